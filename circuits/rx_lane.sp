@@ -1,0 +1,222 @@
+* rimless-cdr-rx receive lane, pads to samples
+.subckt rx_lane rxp rxn ctle_en samp_en cal_short band0 band1 band2 fine0 fine1 fine2 fine3 fine4
++ fine5 fine6 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3
++ trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3
++ trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1 trim5_2 trim5_3
++ trim5_4 trim5_5 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim7_0 trim7_1 trim7_2 trim7_3
++ trim7_4 trim7_5 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 trim9_0 trim9_1 trim9_2 trim9_3
++ trim9_4 trim9_5 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 trim11_0 trim11_1 trim11_2
++ trim11_3 trim11_4 trim11_5 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 trim13_0 trim13_1
++ trim13_2 trim13_3 trim13_4 trim13_5 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 trim15_0
++ trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
++ d40 d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63
++ wclk vdd_a vdd_d vss params: dvtp0=0 dvtn0=0 dvtp1=0 dvtn1=0 dvtp2=0 dvtn2=0 dvtp3=0 dvtn3=0
++ dvtp4=0 dvtn4=0 dvtp5=0 dvtn5=0 dvtp6=0 dvtn6=0 dvtp7=0 dvtn7=0 dvtp8=0 dvtn8=0 dvtp9=0 dvtn9=0
++ dvtp10=0 dvtn10=0 dvtp11=0 dvtn11=0 dvtp12=0 dvtn12=0 dvtp13=0 dvtn13=0 dvtp14=0 dvtn14=0 dvtp15=0
++ dvtn15=0
+
+* front end
+xterm rxp rxn cal_short vdd_a vss rx_term
+xctle rxp rxn outp outn ctle_en vdd_a vss rx_ctle
+cwoutp outp vss {2f*wire_scale} ; line past all 16 samplers
+cwoutn outn vss {2f*wire_scale}
+
+* ring and phase buffers
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 band0 band1 band2 fine0
++ fine1 fine2 fine3 fine4 fine5 fine6 vdd_a vss rx_ring
+xbuf0 ph0 clk0 tap0 samp_en vdd_a vss phase_buffer
+xbuf1 ph1 clk1 tap1 samp_en vdd_a vss phase_buffer
+xbuf2 ph2 clk2 tap2 samp_en vdd_a vss phase_buffer
+xbuf3 ph3 clk3 tap3 samp_en vdd_a vss phase_buffer
+xbuf4 ph4 clk4 tap4 samp_en vdd_a vss phase_buffer
+xbuf5 ph5 clk5 tap5 samp_en vdd_a vss phase_buffer
+xbuf6 ph6 clk6 tap6 samp_en vdd_a vss phase_buffer
+xbuf7 ph7 clk7 tap7 samp_en vdd_a vss phase_buffer
+xbuf8 ph8 clk8 tap8 samp_en vdd_a vss phase_buffer
+xbuf9 ph9 clk9 tap9 samp_en vdd_a vss phase_buffer
+xbuf10 ph10 clk10 tap10 samp_en vdd_a vss phase_buffer
+xbuf11 ph11 clk11 tap11 samp_en vdd_a vss phase_buffer
+xbuf12 ph12 clk12 tap12 samp_en vdd_a vss phase_buffer
+xbuf13 ph13 clk13 tap13 samp_en vdd_a vss phase_buffer
+xbuf14 ph14 clk14 tap14 samp_en vdd_a vss phase_buffer
+xbuf15 ph15 clk15 tap15 samp_en vdd_a vss phase_buffer
+cwclk0 clk0 vss {2f*wire_scale}
+cwclk1 clk1 vss {2f*wire_scale}
+cwclk2 clk2 vss {2f*wire_scale}
+cwclk3 clk3 vss {2f*wire_scale}
+cwclk4 clk4 vss {2f*wire_scale}
+cwclk5 clk5 vss {2f*wire_scale}
+cwclk6 clk6 vss {2f*wire_scale}
+cwclk7 clk7 vss {2f*wire_scale}
+cwclk8 clk8 vss {2f*wire_scale}
+cwclk9 clk9 vss {2f*wire_scale}
+cwclk10 clk10 vss {2f*wire_scale}
+cwclk11 clk11 vss {2f*wire_scale}
+cwclk12 clk12 vss {2f*wire_scale}
+cwclk13 clk13 vss {2f*wire_scale}
+cwclk14 clk14 vss {2f*wire_scale}
+cwclk15 clk15 vss {2f*wire_scale}
+
+* samplers
+xs0 outp outn clk0 q0 qb0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 vdd_a vss sampler dvtp={dvtp0} dvtn={dvtn0}
+xs1 outp outn clk1 q1 qb1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd_a vss sampler dvtp={dvtp1} dvtn={dvtn1}
+xs2 outp outn clk2 q2 qb2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd_a vss sampler dvtp={dvtp2} dvtn={dvtn2}
+xs3 outp outn clk3 q3 qb3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd_a vss sampler dvtp={dvtp3} dvtn={dvtn3}
+xs4 outp outn clk4 q4 qb4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 vdd_a vss sampler dvtp={dvtp4} dvtn={dvtn4}
+xs5 outp outn clk5 q5 qb5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 vdd_a vss sampler dvtp={dvtp5} dvtn={dvtn5}
+xs6 outp outn clk6 q6 qb6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 vdd_a vss sampler dvtp={dvtp6} dvtn={dvtn6}
+xs7 outp outn clk7 q7 qb7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd_a vss sampler dvtp={dvtp7} dvtn={dvtn7}
+xs8 outp outn clk8 q8 qb8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 vdd_a vss sampler dvtp={dvtp8} dvtn={dvtn8}
+xs9 outp outn clk9 q9 qb9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 vdd_a vss sampler dvtp={dvtp9} dvtn={dvtn9}
+xs10 outp outn clk10 q10 qb10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 vdd_a vss sampler dvtp={dvtp10} dvtn={dvtn10}
+xs11 outp outn clk11 q11 qb11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 vdd_a vss sampler dvtp={dvtp11} dvtn={dvtn11}
+xs12 outp outn clk12 q12 qb12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 vdd_a vss sampler dvtp={dvtp12} dvtn={dvtn12}
+xs13 outp outn clk13 q13 qb13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 vdd_a vss sampler dvtp={dvtp13} dvtn={dvtn13}
+xs14 outp outn clk14 q14 qb14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd_a vss sampler dvtp={dvtp14} dvtn={dvtn14}
+xs15 outp outn clk15 q15 qb15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd_a vss sampler dvtp={dvtp15} dvtn={dvtn15}
+
+* deserialiser and word clock
+xdeser q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap6 tap14 tap12 sel0 sel1 sel2 sel3 d0
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27
++ d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51
++ d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63 vdd_d vss deser
+xdiv tap12 tap4 wclk sel0 sel1 sel2 sel3 vdd_d vss word_divider
+
+* local wire loads
+cw_rxp rxp vss {0.15f*wire_scale}
+cw_rxn rxn vss {0.15f*wire_scale}
+cw_ph0 ph0 vss {0.15f*wire_scale}
+cw_ph1 ph1 vss {0.15f*wire_scale}
+cw_ph2 ph2 vss {0.15f*wire_scale}
+cw_ph3 ph3 vss {0.15f*wire_scale}
+cw_ph4 ph4 vss {0.15f*wire_scale}
+cw_ph5 ph5 vss {0.15f*wire_scale}
+cw_ph6 ph6 vss {0.15f*wire_scale}
+cw_ph7 ph7 vss {0.15f*wire_scale}
+cw_ph8 ph8 vss {0.15f*wire_scale}
+cw_ph9 ph9 vss {0.15f*wire_scale}
+cw_ph10 ph10 vss {0.15f*wire_scale}
+cw_ph11 ph11 vss {0.15f*wire_scale}
+cw_ph12 ph12 vss {0.15f*wire_scale}
+cw_ph13 ph13 vss {0.15f*wire_scale}
+cw_ph14 ph14 vss {0.15f*wire_scale}
+cw_ph15 ph15 vss {0.15f*wire_scale}
+cw_tap0 tap0 vss {0.15f*wire_scale}
+cw_tap1 tap1 vss {0.15f*wire_scale}
+cw_tap2 tap2 vss {0.15f*wire_scale}
+cw_tap3 tap3 vss {0.15f*wire_scale}
+cw_tap4 tap4 vss {0.15f*wire_scale}
+cw_tap5 tap5 vss {0.15f*wire_scale}
+cw_tap6 tap6 vss {0.15f*wire_scale}
+cw_tap7 tap7 vss {0.15f*wire_scale}
+cw_tap8 tap8 vss {0.15f*wire_scale}
+cw_tap9 tap9 vss {0.15f*wire_scale}
+cw_tap10 tap10 vss {0.15f*wire_scale}
+cw_tap11 tap11 vss {0.15f*wire_scale}
+cw_tap12 tap12 vss {0.15f*wire_scale}
+cw_tap13 tap13 vss {0.15f*wire_scale}
+cw_tap14 tap14 vss {0.15f*wire_scale}
+cw_tap15 tap15 vss {0.15f*wire_scale}
+cw_q0 q0 vss {0.15f*wire_scale}
+cw_q1 q1 vss {0.15f*wire_scale}
+cw_q2 q2 vss {0.15f*wire_scale}
+cw_q3 q3 vss {0.15f*wire_scale}
+cw_q4 q4 vss {0.15f*wire_scale}
+cw_q5 q5 vss {0.15f*wire_scale}
+cw_q6 q6 vss {0.15f*wire_scale}
+cw_q7 q7 vss {0.15f*wire_scale}
+cw_q8 q8 vss {0.15f*wire_scale}
+cw_q9 q9 vss {0.15f*wire_scale}
+cw_q10 q10 vss {0.15f*wire_scale}
+cw_q11 q11 vss {0.15f*wire_scale}
+cw_q12 q12 vss {0.15f*wire_scale}
+cw_q13 q13 vss {0.15f*wire_scale}
+cw_q14 q14 vss {0.15f*wire_scale}
+cw_q15 q15 vss {0.15f*wire_scale}
+cw_qb0 qb0 vss {0.15f*wire_scale}
+cw_qb1 qb1 vss {0.15f*wire_scale}
+cw_qb2 qb2 vss {0.15f*wire_scale}
+cw_qb3 qb3 vss {0.15f*wire_scale}
+cw_qb4 qb4 vss {0.15f*wire_scale}
+cw_qb5 qb5 vss {0.15f*wire_scale}
+cw_qb6 qb6 vss {0.15f*wire_scale}
+cw_qb7 qb7 vss {0.15f*wire_scale}
+cw_qb8 qb8 vss {0.15f*wire_scale}
+cw_qb9 qb9 vss {0.15f*wire_scale}
+cw_qb10 qb10 vss {0.15f*wire_scale}
+cw_qb11 qb11 vss {0.15f*wire_scale}
+cw_qb12 qb12 vss {0.15f*wire_scale}
+cw_qb13 qb13 vss {0.15f*wire_scale}
+cw_qb14 qb14 vss {0.15f*wire_scale}
+cw_qb15 qb15 vss {0.15f*wire_scale}
+cw_sel0 sel0 vss {0.15f*wire_scale}
+cw_sel1 sel1 vss {0.15f*wire_scale}
+cw_sel2 sel2 vss {0.15f*wire_scale}
+cw_sel3 sel3 vss {0.15f*wire_scale}
+cw_wclk wclk vss {0.15f*wire_scale}
+cw_d0 d0 vss {0.15f*wire_scale}
+cw_d1 d1 vss {0.15f*wire_scale}
+cw_d2 d2 vss {0.15f*wire_scale}
+cw_d3 d3 vss {0.15f*wire_scale}
+cw_d4 d4 vss {0.15f*wire_scale}
+cw_d5 d5 vss {0.15f*wire_scale}
+cw_d6 d6 vss {0.15f*wire_scale}
+cw_d7 d7 vss {0.15f*wire_scale}
+cw_d8 d8 vss {0.15f*wire_scale}
+cw_d9 d9 vss {0.15f*wire_scale}
+cw_d10 d10 vss {0.15f*wire_scale}
+cw_d11 d11 vss {0.15f*wire_scale}
+cw_d12 d12 vss {0.15f*wire_scale}
+cw_d13 d13 vss {0.15f*wire_scale}
+cw_d14 d14 vss {0.15f*wire_scale}
+cw_d15 d15 vss {0.15f*wire_scale}
+cw_d16 d16 vss {0.15f*wire_scale}
+cw_d17 d17 vss {0.15f*wire_scale}
+cw_d18 d18 vss {0.15f*wire_scale}
+cw_d19 d19 vss {0.15f*wire_scale}
+cw_d20 d20 vss {0.15f*wire_scale}
+cw_d21 d21 vss {0.15f*wire_scale}
+cw_d22 d22 vss {0.15f*wire_scale}
+cw_d23 d23 vss {0.15f*wire_scale}
+cw_d24 d24 vss {0.15f*wire_scale}
+cw_d25 d25 vss {0.15f*wire_scale}
+cw_d26 d26 vss {0.15f*wire_scale}
+cw_d27 d27 vss {0.15f*wire_scale}
+cw_d28 d28 vss {0.15f*wire_scale}
+cw_d29 d29 vss {0.15f*wire_scale}
+cw_d30 d30 vss {0.15f*wire_scale}
+cw_d31 d31 vss {0.15f*wire_scale}
+cw_d32 d32 vss {0.15f*wire_scale}
+cw_d33 d33 vss {0.15f*wire_scale}
+cw_d34 d34 vss {0.15f*wire_scale}
+cw_d35 d35 vss {0.15f*wire_scale}
+cw_d36 d36 vss {0.15f*wire_scale}
+cw_d37 d37 vss {0.15f*wire_scale}
+cw_d38 d38 vss {0.15f*wire_scale}
+cw_d39 d39 vss {0.15f*wire_scale}
+cw_d40 d40 vss {0.15f*wire_scale}
+cw_d41 d41 vss {0.15f*wire_scale}
+cw_d42 d42 vss {0.15f*wire_scale}
+cw_d43 d43 vss {0.15f*wire_scale}
+cw_d44 d44 vss {0.15f*wire_scale}
+cw_d45 d45 vss {0.15f*wire_scale}
+cw_d46 d46 vss {0.15f*wire_scale}
+cw_d47 d47 vss {0.15f*wire_scale}
+cw_d48 d48 vss {0.15f*wire_scale}
+cw_d49 d49 vss {0.15f*wire_scale}
+cw_d50 d50 vss {0.15f*wire_scale}
+cw_d51 d51 vss {0.15f*wire_scale}
+cw_d52 d52 vss {0.15f*wire_scale}
+cw_d53 d53 vss {0.15f*wire_scale}
+cw_d54 d54 vss {0.15f*wire_scale}
+cw_d55 d55 vss {0.15f*wire_scale}
+cw_d56 d56 vss {0.15f*wire_scale}
+cw_d57 d57 vss {0.15f*wire_scale}
+cw_d58 d58 vss {0.15f*wire_scale}
+cw_d59 d59 vss {0.15f*wire_scale}
+cw_d60 d60 vss {0.15f*wire_scale}
+cw_d61 d61 vss {0.15f*wire_scale}
+cw_d62 d62 vss {0.15f*wire_scale}
+cw_d63 d63 vss {0.15f*wire_scale}
+.ends rx_lane

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The architecture was reviewed before design work by three independent readings of the requirements and the plan: ordinary operation, limits and mode changes, and budgets. Each finding below came with a worked failing case. The plan was fixed for every finding, and no limit of the specification was eased. A second reading of the plan added the cases S1 to S6. Findings whose test comes with a later part stand in signoff/pending under their own key.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first tracking law (alpha 1/4) integrates the edge error, so the ring frequency ramps between polarity changes. With a 0.12% step the gain was 3.3 codes and a word-level iteration with a two-word loop latency swung the phase by 58 ps (110 ps with both jitters). A three-word latency slipped bits. Rounding the code alone left 5 to 12 ps of dither.
+     - high
+     - Alpha about 1/32 and a loop latency of two words at most. The code is held within 8 codes of its running average and carries 4 fraction bits into a first-order sigma-delta on the fine bank.
+     - Logic unit tests of the sigma-delta mean and the tracking law (tests/test_logic.py, tests/test_sigma_delta.py). The model rows ppm_errors, data_jitter and ring_jitter and the loop wander of model/budget.py are pending (review_R1).
+   * - R2
+     - An open-loop transistor lane at a rounded code is off by half a step (600 to 1000 ppm), so the sample walks 22 to 75 ps over 300 bits. It leaves the slow-corner eye or wraps the data slot, after which every bit compares wrong.
+     - high
+     - The lane drives the fine bank with the sigma-delta sequence of the model's final average code, acquires the edge slot on a 1010 preamble and then holds it. The picker's 15.6 ps quantisation is counted in the margin.
+     - Row prbs_typical (lane bench). tests/test_sigma_delta.py checks that the sequence mean equals the average code within a sixteenth of a code.
+   * - R3
+     - In the first deser, samplers 7 and 15 had 5 phase steps (156 ps, 125 ps at 2.5 GHz) to reach their retime flops, against a 150 ps decision at 10 mV plus latch delay and flop setup at the slow corner.
+     - high
+     - Samplers 0 to 7 are retimed on phase 14 and 8 to 15 on phase 6 of the next cycle. Each has 7 steps (219 ps, 175 ps at 2.5 GHz) and 62.5 ps of hold before the next decision.
+     - Deser bench with 150 ps decisions at ss 105 C and with the ring at 2.75 GHz (scripts/deser_bench.py). The lane row prbs_corners at ss is pending.
+   * - R4
+     - The two retime groups entered phase 0 one ring cycle apart, so samples 0 to 7 of every 16 were 4 UI newer than 8 to 15. The picker saw false transitions at every seam and the bits came out of order.
+     - high
+     - Both groups are collected on phase 12 of the cycle after group B's retime. The staging runs on phase 12 and the word clock is divided from phase 12.
+     - Deser bench with a pattern that differs in every sample and cycle, checked for order. Row prbs_typical.
+   * - R5
+     - Half-speed training used full-rate constants. A 1010 preamble at 4 Gb/s gives 8 edges per word at 2 GHz, so the slowest band already read as fast and the search failed. With only the target fixed, the gain doubled.
+     - high
+     - Counts and gains are taken against the phase step. The edge target is the number of bits per word and the gain uses s/Delta in both modes.
+     - Model rows halfrate_errors and halfrate_bits and a logic bench case, pending with half-speed mode (review_R5).
+   * - R6
+     - The wake re-trim from the end-to-end drift of E aliases. At 1.5% the phase moves 0.96 steps per word and 15.4 steps over the preamble, which reads as -0.6 steps after the wrap. Word-by-word differences fail where a word's transitions split between +3/2 and -3/2.
+     - high
+     - Transitions are unwrapped, the frequency error is the slope of E over the settled preamble words, and the edge slot is re-acquired after the re-trim. The short preamble is 384 UI at full rate. S4 refines the unwrapping.
+     - Model rows wake and wake_drift and a logic case with a 3% drift, pending with idle and wake (review_R6).
+   * - R7
+     - The timing budget used the eye width at zero volts and Q 4.75. At the 60 mV, 0.5 UI floor the half width at the 20 mV taken by offset, kickback and sensitivity is only 10 to 18 ps, and a 10^-6 error rate passes a 10^6-bit run with 37% odds.
+     - high
+     - Timing is budgeted at +-20 mV and Q 5.6. The slow-corner eye target is 0.58 UI at +-20 mV (120 mV and 0.7 UI at zero volts). The specification's floor stays binding.
+     - Eye rows and model_margin, pending (review_R7).
+   * - R8
+     - A band search judged at fine 127 could leave the lock code near the slow end of the bank, or run past band 7 at ss although band 7 covers 2 GHz near code 33.
+     - medium
+     - Bands are judged at fine 64 and the band whose count is nearest the target is kept. A fine result within 16 codes of either end moves one band.
+     - Logic unit test with a lock near the end of the bank. Ring rows and the model's wake row are pending (review_R8).
+   * - R9
+     - Gain calibration at fine 0 and the band search run the ring to 2.5 to 2.7 GHz, beyond the first plan's logic timing and deser target.
+     - medium
+     - rx_logic is timed at 1.45 ns. Samplers, deser and divider must pass preamble edges with the ring at 2.75 GHz.
+     - Deser bench at 2.75 GHz. The row flow_period is pending with the logic flow (review_R9).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ring may drift 2% per 20 C, so up to 14.5% over -40 to 105 C, while the fine bank spans about 15% and only training changes the band. A lock at code 17 leaves 2% (20 C) before the code saturates and the phase slips.
+     - high
+     - The fine bank and the band overlap must leave range for the whole temperature span at every accepted code, or tracking must step the band without a phase hit. A model case ramps the temperature during tracking.
+     - Pending with the tracking temperature case (review_S1).
+   * - S2
+     - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported.
+     - high
+     - A start input driven by reset forces one stage to opposite levels, and the ring bench starts from the equal-node state at every corner and both temperature ends.
+     - Pending with the ring bench (review_S2). The lane bench starts the ring from a differential initial condition.
+   * - S3
+     - Idle turns the CTLE bias off, but the wake row is judged on the model, whose CTLE answers at once. A 50 ns settling at the slow corner would outlast the 48 ns preamble while the model still reports a fast wake.
+     - high
+     - Settling from ctle_en and samp_en to valid decisions is measured in ngspice at every corner and both temperature ends, and the model's samples are invalid for that time after wake.
+     - Pending with idle and wake (review_S3).
+   * - S4
+     - At a 2% ring error the phase moves 1.28 steps per word, and unwrapping each transition against the previous word's mean fails because the last transition of a word is almost 1.5 words later. The estimated slope falls to about half, and the safe limit is about 1.6%, not 3.1%.
+     - high
+     - Each transition is unwrapped against the preceding transition. The wake case runs at +2% and -2% from several starting phases.
+     - Pending with idle and wake (review_S4).
+   * - S5
+     - With a 25% band overlap, a target at fine code 16 moves the search one band up, where the result is 112 and moves it back, until the time-out.
+     - medium
+     - One band move per search, then the result farther from its end of the bank is kept. A logic case puts the target in the middle of the overlap.
+     - Logic unit test of the fine search (tests/test_logic.py).
+   * - S6
+     - At half rate the 384 UI short preamble and the 16-bit delimiter take 100 ns alone, so error-free data comes after the wake limit.
+     - medium
+     - The short preamble is defined as 24 words at both rates (384 UI at full rate, 192 UI at half rate), and the wake case runs at both rates.
+     - Pending with half-speed mode and wake (review_S6).

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Corner header, kit cells and .spiceinit for runs made outside signoff."""
+import argparse
+import os
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set")
+    return pathlib.Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def header(name, temp=None, params=None):
+    table = corners()
+    if name not in table:
+        raise KeyError(f"unknown corner {name}")
+    corner = table[name]
+    values = dict(corner.get("params", {}))
+    values.update(params or {})
+    lines = [f"* {name}",
+             f".include {pdk_root() / 'asap7/models/ngspice' / MODEL_FILES[corner['process']]}",
+             ".option seed=1",
+             f".temp {corner['temp'] if temp is None else temp}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells(names):
+    """Subcircuits of the kit's standard cells, devices renamed for OSDI."""
+    text = (pdk_root() / KIT_CELLS).read_text()
+    blocks = re.findall(r"^\.subckt (\S+).*?^\.ends.*?$", text, re.S | re.M | re.I)
+    bodies = dict(zip(blocks, re.findall(r"^\.subckt \S+.*?^\.ends.*?$", text, re.S | re.M | re.I)))
+    out = []
+    for name in names:
+        if name not in bodies:
+            raise KeyError(f"kit cell {name} not found")
+        wanted = [key for key in bodies if key.startswith(f"PM_{name}%")] + [name]
+        for key in wanted:
+            body = re.sub(r"\s\$.*$", "", bodies[key], flags=re.M)
+            body = re.sub(r"^(M\w+)", r"N\1", body, flags=re.M)
+            body = re.sub(r" W=\S+", "", body)
+            out.append(body)
+    return "\n".join(out) + "\n"
+
+
+def spiceinit(folder):
+    osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
+    path = pathlib.Path(folder) / ".spiceinit"
+    path.write_text(f"set num_threads=1\nosdi {osdi}\n")
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--kit", nargs="*", default=[])
+    parser.add_argument("--blocks", nargs="*", default=[])
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "header.spice").write_text(header(args.corner, args.temp))
+    cells = [f'.include "{ROOT / "circuits" / (b + ".sp")}"' for b in args.blocks]
+    (out / "cells.spice").write_text("\n".join(cells) + "\n" + kit_cells(args.kit))
+    spiceinit(out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Pulse response and eye of the front end, from the far-end transmitter to the sampler inputs."""
+import argparse
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from scripts import prbs, spice_env, transmitter, waves  # noqa: E402
+
+UI_PS = transmitter.UI_PS
+CHANNEL = ROOT / "benches" / "channel_model.sp"
+BLOCKS = ["rx_term", "rx_ctle", "sampler", "trim_dac"]
+SAMPLERS = 16
+MAX_STEP_PS = 2.0
+WAVE_FILE = "front_end.txt"
+
+DT_PS = 1.0
+PULSE_LEAD_BITS = 16
+ZERO_WINDOW_PS = 250.0
+PULSE_SPAN_PS = 2000.0
+STEADY_MV = 1.0
+
+SKIP_PS = 2000.0
+DELAY_SPAN_PS = 6 * UI_PS
+DELAY_POINTS_PER_UI = 250
+MIN_EYE_BITS = 8
+
+FAILED_RUN = re.compile(r"^\s*(Error|error:)|simulation aborted|Timestep too small|"
+                        r"doAnalyses|no such vector", re.M)
+
+
+def line_points(bits):
+    """Transmitter corner points (ps, V) of the positive side, starting from the mid level.
+
+    The channel's coupling capacitors keep the charge of the operating point for microseconds.
+    The source therefore starts at 0 V, the mean of a DC-free pattern, and moves to the first
+    bit on its first edge.
+    """
+    points = transmitter.pwl_points(bits)
+    return [(0.0, 0.0), (transmitter.EDGE_PS, points[0][1])] + [
+        point for point in points[1:] if point[0] > transmitter.EDGE_PS]
+
+
+def front_end_deck(header, netlist, bits, stop_ps, channel=CHANNEL, max_step_ps=MAX_STEP_PS):
+    points = line_points(bits)
+    negative = [(time_ps, -value) for time_ps, value in points]
+    samplers = [f"xs{k} outp outn 0 q{k} qb{k} 0 0 0 0 0 0 vdd_a 0 sampler"
+                for k in range(SAMPLERS)]
+    lines = [
+        "* front end from the far-end transmitter to the sampler inputs",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {channel}",
+        "",
+        "vdda vdd_a 0 {vdd}",
+        "",
+        "* far end",
+        f"vtxp txp_src 0 pwl({transmitter.pwl_text(points)})",
+        f"vtxn txn_src 0 pwl({transmitter.pwl_text(negative)})",
+        "rtxp txp_src txp 50",
+        "rtxn txn_src txn 50",
+        "xpadtp txp pad",
+        "xpadtn txn pad",
+        "xchannel txp txn rxp rxn channel",
+        "xpadrp rxp pad",
+        "xpadrn rxn pad",
+        "",
+        "* termination and ctle",
+        "xterm rxp rxn 0 vdd_a 0 rx_term",
+        "xctle rxp rxn outp outn vdd_a vdd_a 0 rx_ctle",
+        "cwrxp rxp 0 {0.15f*wire_scale}",
+        "cwrxn rxn 0 {0.15f*wire_scale}",
+        "cwoutp outp 0 {2f*wire_scale}",
+        "cwoutn outn 0 {2f*wire_scale}",
+        "",
+        "* samplers as input load with their clocks held low, because kickback is budgeted",
+        "* apart from the eye",
+        *samplers,
+        "",
+        f".tran {DT_PS}p {stop_ps}p 0 {max_step_ps}p",
+        ".control",
+        "run",
+        f"wrdata {WAVE_FILE} v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(run_dir, name, text):
+    run_dir = pathlib.Path(run_dir)
+    (run_dir / name).write_text(text)
+    spice_env.spiceinit(run_dir)
+    log = run_dir / (pathlib.Path(name).stem + ".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", name], cwd=run_dir, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0 or FAILED_RUN.search(log.read_text(errors="replace")):
+        raise RuntimeError(f"ngspice failed in {run_dir}: see {log}")
+
+
+def differential_mv(run_dir, stop_ps):
+    time, (outp, outn) = waves.read_wrdata(pathlib.Path(run_dir) / WAVE_FILE, 2)
+    time_ps = time * 1e12
+    if time_ps[-1] < stop_ps - 0.5 * DT_PS:
+        raise RuntimeError(f"the run stopped at {time_ps[-1]:.1f} ps of {stop_ps:.1f} ps")
+    return time_ps, (outp - outn) * 1e3
+
+
+def pulse_response(time_ps, diff_mv, launch_ps, dt_ps=DT_PS, span_ps=PULSE_SPAN_PS):
+    """Settled zero level before launch_ps and the response after it, every dt_ps."""
+    time_ps = np.asarray(time_ps, dtype=float)
+    diff_mv = np.asarray(diff_mv, dtype=float)
+    if time_ps.ndim != 1 or time_ps.shape != diff_mv.shape or time_ps.size < 2:
+        raise ValueError("time and voltage must be equal-length vectors")
+    if not (np.all(np.isfinite(time_ps)) and np.all(np.isfinite(diff_mv))):
+        raise ValueError("the waveform holds a non-finite value")
+    window = np.arange(launch_ps - ZERO_WINDOW_PS, launch_ps, dt_ps)
+    before = waves.sample_at(time_ps, diff_mv, window)
+    if before.size == 0:
+        raise ValueError("no zeros were recorded before the pulse")
+    if np.ptp(before) > STEADY_MV:
+        raise ValueError(f"the zero level moves by {np.ptp(before):.2f} mV before the pulse")
+    v_zero = float(np.mean(before))
+    instants = launch_ps + dt_ps * np.arange(int(round(span_ps / dt_ps)))
+    response = waves.sample_at(time_ps, diff_mv, instants) - v_zero
+    return {"dt_ps": dt_ps, "v_zero_mv": v_zero, "p_mv": [float(value) for value in response]}
+
+
+def measure_pulse(run_dir, header, netlist, channel=CHANNEL, max_step_ps=MAX_STEP_PS):
+    tail_bits = math.ceil(PULSE_SPAN_PS / UI_PS) + 1
+    bits = [0] * PULSE_LEAD_BITS + [1] + [0] * tail_bits
+    launch_ps = PULSE_LEAD_BITS * UI_PS
+    stop_ps = launch_ps + PULSE_SPAN_PS + DT_PS
+    deck = front_end_deck(header, netlist, bits, stop_ps, channel, max_step_ps)
+    run_deck(run_dir, "pulse.sp", deck)
+    time_ps, diff_mv = differential_mv(run_dir, stop_ps)
+    return pulse_response(time_ps, diff_mv, launch_ps)
+
+
+def _open_interval(delays, margin):
+    """Span of the longest run of positive margin, its ends interpolated to zero."""
+    positive = margin > 0
+    if not positive.any():
+        return 0.0
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], positive.astype(np.int8), [0]))))
+    starts, stops = edges[0::2], edges[1::2] - 1
+    longest = int(np.argmax(stops - starts))
+    first, last = starts[longest], stops[longest]
+    if first == 0 or last == delays.size - 1:
+        raise ValueError("the eye is open at the end of the delay search")
+
+    def zero(i, j):
+        return delays[i] + (delays[j] - delays[i]) * margin[i] / (margin[i] - margin[j])
+
+    return zero(last, last + 1) - zero(first, first - 1)
+
+
+def eye_opening(time_ps, diff_mv, bits, ui_ps=UI_PS, skip_ps=SKIP_PS, delay_span_ps=DELAY_SPAN_PS):
+    """Eye height at the best instant and eye width at 0 mV of a differential waveform.
+
+    Bit k is launched at k * ui_ps and is looked for at every delay from 0 to delay_span_ps.
+    Bits launched before skip_ps are left out, as are bits that some delay would look for
+    beyond the record. The polarity with the larger height is kept and reported.
+    """
+    time_ps = np.asarray(time_ps, dtype=float)
+    diff_mv = np.asarray(diff_mv, dtype=float)
+    bits = np.asarray(bits)
+    if time_ps.ndim != 1 or time_ps.shape != diff_mv.shape or time_ps.size < 2:
+        raise ValueError("time and voltage must be equal-length vectors")
+    if not (np.all(np.isfinite(time_ps)) and np.all(np.isfinite(diff_mv))):
+        raise ValueError("the waveform holds a non-finite value")
+    if np.any(np.diff(time_ps) < 0):
+        raise ValueError("time is not monotonic")
+    if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a flat sequence of 0 and 1")
+    if not (ui_ps > 0 and skip_ps >= 0 and delay_span_ps > ui_ps):
+        raise ValueError("the unit interval, skip and delay span must be positive")
+
+    first = math.ceil(max(skip_ps, time_ps[0]) / ui_ps)
+    last = min(bits.size - 1, math.floor((time_ps[-1] - delay_span_ps) / ui_ps))
+    index = np.arange(first, last + 1)
+    used = bits[index] if index.size else bits[:0]
+    if used.size < MIN_EYE_BITS or used.min() == used.max():
+        raise ValueError(f"{used.size} bits of one value or too few lie inside the record")
+
+    step = ui_ps / DELAY_POINTS_PER_UI
+    delays = np.arange(0.0, delay_span_ps + 0.5 * step, step)
+    instants = index[:, None] * ui_ps + delays[None, :]
+    samples = waves.sample_at(time_ps, diff_mv, instants.ravel()).reshape(instants.shape)
+    ones = used == 1
+
+    best = None
+    for polarity in (1, -1):
+        signed = polarity * samples
+        low_one = signed[ones].min(axis=0)
+        high_zero = signed[~ones].max(axis=0)
+        height = low_one - high_zero
+        centre = int(np.argmax(height))
+        margin = np.minimum(low_one, -high_zero)
+        if best is None or height[centre] > best["height"]:
+            best = {"height": float(height[centre]), "delay": float(delays[centre]),
+                    "margin": margin, "polarity": polarity}
+
+    return {"height_mv": best["height"],
+            "width_ui": float(_open_interval(delays, best["margin"]) / ui_ps),
+            "delay_ps": best["delay"],
+            "polarity": best["polarity"],
+            "bits": int(used.size)}
+
+
+def measure_eye(run_dir, header, netlist, bits=127, channel=CHANNEL, max_step_ps=MAX_STEP_PS):
+    pattern = prbs.prbs7(bits)
+    stop_ps = bits * UI_PS + DELAY_SPAN_PS + DT_PS
+    deck = front_end_deck(header, netlist, pattern, stop_ps, channel, max_step_ps)
+    run_deck(run_dir, "eye.sp", deck)
+    time_ps, diff_mv = differential_mv(run_dir, stop_ps)
+    return eye_opening(time_ps, diff_mv, pattern)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--bench", choices=["pulse", "eye", "both"], default="both")
+    parser.add_argument("--bits", type=int, default=127)
+    parser.add_argument("--channel", default=str(CHANNEL))
+    parser.add_argument("--max-step", type=float, default=MAX_STEP_PS)
+    args = parser.parse_args()
+
+    out = pathlib.Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    header, netlist = out / "header.spice", out / "cells.spice"
+    header.write_text(spice_env.header(args.corner, args.temp))
+    includes = [f".include {ROOT / 'circuits' / (name + '.sp')}\n" for name in BLOCKS]
+    netlist.write_text("".join(includes))
+    channel = pathlib.Path(args.channel).resolve()
+
+    results = {}
+    if args.bench in ("pulse", "both"):
+        folder = out / "pulse"
+        folder.mkdir(exist_ok=True)
+        results["pulse"] = measure_pulse(folder, header, netlist, channel, args.max_step)
+    if args.bench in ("eye", "both"):
+        folder = out / "eye"
+        folder.mkdir(exist_ok=True)
+        results["eye"] = measure_eye(folder, header, netlist, args.bits, channel, args.max_step)
+    (out / "front_end.json").write_text(json.dumps(results, indent=1))
+    for name, result in results.items():
+        shown = {key: value for key, value in result.items() if key != "p_mv"}
+        print(name, json.dumps(shown))
+
+
+if __name__ == "__main__":
+    main()

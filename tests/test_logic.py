@@ -169,6 +169,7 @@ def period_ps(p0, ratio, step, band, fine):
 @pytest.mark.parametrize("case, p0, ratio, band, fine", [
     ("middle of band 3", 618.0, 1.10, 3, 64),
     ("overlap of bands 3 and 4", 500 * 1.1 ** 3 / 1.0236, 1.10, None, None),
+    ("code 16 of a 25% overlap", 500 * 1.1229 ** 3 / 1.0192, 1.1229, None, None),
     ("fast end of the bank", 500 * 1.1 ** 7 / 1.0096, 1.10, 7, 8),
     ("slow end of the bank", 500 / 1.138, 1.10, 0, 115),
     ("band move", 500 * 1.14 ** 3 / 1.0036, 1.14, 4, 120),

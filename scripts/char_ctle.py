@@ -52,7 +52,6 @@ def line_points(bits):
 
 def front_end_deck(header, netlist, bits, stop_ps, channel=CHANNEL, max_step_ps=MAX_STEP_PS):
     points = line_points(bits)
-    negative = [(time_ps, -value) for time_ps, value in points]
     samplers = [f"xs{k} outp outn 0 q{k} qb{k} 0 0 0 0 0 0 vdd_a 0 sampler"
                 for k in range(SAMPLERS)]
     lines = [
@@ -64,15 +63,7 @@ def front_end_deck(header, netlist, bits, stop_ps, channel=CHANNEL, max_step_ps=
         "vdda vdd_a 0 {vdd}",
         "",
         "* far end",
-        f"vtxp txp_src 0 pwl({transmitter.pwl_text(points)})",
-        f"vtxn txn_src 0 pwl({transmitter.pwl_text(negative)})",
-        "rtxp txp_src txp 50",
-        "rtxn txn_src txn 50",
-        "xpadtp txp pad",
-        "xpadtn txn pad",
-        "xchannel txp txn rxp rxn channel",
-        "xpadrp rxp pad",
-        "xpadrn rxn pad",
+        *transmitter.far_end(points),
         "",
         "* termination and ctle",
         "xterm rxp rxn 0 vdd_a 0 rx_term",

@@ -22,16 +22,19 @@ UI_PS = 125.0
 WORD_PS = 16 * UI_PS
 PAIR_SIGMA_MV = 15.0
 LANE_SEED = 1
-PREAMBLE_BITS = 56
+PREAMBLE_BITS = 48
 PRBS_BITS = 136
-TAIL_BITS = 40
+TAIL_BITS = 24
 ACQUIRE_WORDS = 2
 SETTLE_WORDS = 1
 COMPARED_BITS = 127
-MAX_STEP_PS = 1.0
+MAX_STEP_PS = 2.0
 FINE_DRIVE_OHM = 1000
 FINE_EDGE_PS = 20.0
 SAMPLE_STEP_PS = 5.0
+TERM_CM_FRACTION = 0.75
+TX_START_PS = 400.0
+FLUSH_PS = 500.0
 
 
 def threshold_mismatch(seed):
@@ -87,9 +90,9 @@ def _measure(job):
     module = {"ring": char_ring, "pulse": char_ctle, "sampler": char_sampler}[name]
     folder = pathlib.Path(run_dir) / name
     folder.mkdir(parents=True, exist_ok=False)
-    started = time.process_time()
+    started = time.time()
     result = getattr(module, function)(folder, pathlib.Path(header), pathlib.Path(netlist), **options)
-    return name, result, time.process_time() - started
+    return name, result, time.time() - started
 
 
 def characterise(files, dvt_mv):
@@ -102,7 +105,7 @@ def characterise(files, dvt_mv):
                  str(files["netlist"]), options) for name, function, options in jobs]
         for name, result, seconds in pool.map(_measure, work):
             blocks[name] = result
-            print(f"* {name} measured in {seconds:.0f} s of the parent's CPU", flush=True)
+            print(f"* {name} measured in {seconds:.0f} s", flush=True)
     blocks["sampler"]["dvt_mv"] = dvt_mv
     (files["run_dir"] / "blocks.json").write_text(json.dumps(blocks, indent=1))
     return blocks
@@ -149,8 +152,7 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
     ports += [f"d{index}" for index in range(64)] + ["wclk", "vdd_a", "vdd_d", "0"]
     params = " ".join(f"dvtp{k}={dvt_mv[k][0] * 1e-3:.6f} dvtn{k}={dvt_mv[k][1] * 1e-3:.6f}"
                       for k in range(16))
-    points = transmitter.pwl_points(bits)
-    negative = [(time_ps, -value) for time_ps, value in points]
+    points = transmitter.pwl_points(bits, start_ps=TX_START_PS)
     probes = " ".join(["v(wclk)"] + [f"v(d{index})" for index in range(64)])
     window = prbs_window_ps()
     lines = [
@@ -164,23 +166,16 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
         "vdda vdd_a 0 {vdd}",
         "vddd vdd_d 0 {vdd}",
         "",
-        f"vtxp txp_src 0 pwl({transmitter.pwl_text(points)})",
-        f"vtxn txn_src 0 pwl({transmitter.pwl_text(negative)})",
-        "rtxp txp_src txp 50",
-        "rtxn txn_src txn 50",
-        "xpadtp txp pad",
-        "xpadtn txn pad",
-        "xchannel txp txn rxp rxn channel",
-        "xpadrp rxp pad",
-        "xpadrn rxn pad",
+        *transmitter.far_end(points),
         "",
         *fine_sources(codes, files["vdd"]),
         "",
         *wrap(ports, "xlane") ,
         f"+ rx_lane {params}",
         "",
-        f".ic v(xlane.ph0)={files['vdd']} v(xlane.ph8)=0",
-        f".tran {SAMPLE_STEP_PS}p {stop_ps}p 0 {MAX_STEP_PS}p",
+        *initial_conditions(files["vdd"]),
+        ".options klu",
+        f".tran {SAMPLE_STEP_PS}p {stop_ps}p 0 {MAX_STEP_PS}p uic",
         ".control",
         "run",
         f"meas tran charge_a integ i(vdda) from={window[0]}p to={window[1]}p",
@@ -191,6 +186,22 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def initial_conditions(vdd):
+    """Start state for a run without an operating point.
+
+    The flip-flops' operating point does not converge, so the run starts from uic. The ring
+    gets a differential start, and the receive side of the coupling capacitors and the
+    termination's centre tap start at the common mode that they hold in operation.
+    """
+    common_mode = TERM_CM_FRACTION * vdd
+    nodes = [f"v(xlane.ph{k})={vdd if k < 8 else 0}" for k in range(16)]
+    nodes += [f"v(xchannel.x{side}.{node})={common_mode:.4f}"
+              for side in ("p", "n") for node in (13, 14, 15, 16)]
+    nodes += [f"v(rx{side})={common_mode:.4f}" for side in ("p", "n")]
+    nodes += [f"v(xlane.xterm.tap)={common_mode:.4f}"]
+    return wrap(nodes, ".ic")
 
 
 def wrap(words, first, width=100):
@@ -206,7 +217,7 @@ def wrap(words, first, width=100):
 
 
 def prbs_window_ps():
-    start = (PREAMBLE_BITS + 8) * UI_PS
+    start = TX_START_PS + (PREAMBLE_BITS + 8) * UI_PS
     return start, start + COMPARED_BITS * UI_PS
 
 
@@ -227,9 +238,9 @@ def lane(files, blocks, training, dvt_mv):
     folder = files["run_dir"] / "lane"
     folder.mkdir(exist_ok=False)
     bits = sent_bits()
-    words = int(np.ceil(len(bits) * UI_PS / WORD_PS)) + 3
-    codes = sigma_delta.sigma_delta(training["avg_code_x16"], words)
-    deck = lane_deck(files, training, dvt_mv, bits, codes, words * WORD_PS)
+    stop_ps = TX_START_PS + len(bits) * UI_PS + FLUSH_PS
+    codes = sigma_delta.sigma_delta(training["avg_code_x16"], int(np.ceil(stop_ps / WORD_PS)) + 1)
+    deck = lane_deck(files, training, dvt_mv, bits, codes, stop_ps)
     (folder / "lane.sp").write_text(deck)
     started = time.time()
     log = run_ngspice(folder, "lane.sp")

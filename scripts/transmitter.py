@@ -32,3 +32,17 @@ def pwl_points(bits, start_ps=100.0, ui_ps=UI_PS, edge_ps=EDGE_PS, swing_v=SWING
 
 def pwl_text(points):
     return " ".join(f"{time:.3f}p {value:.4f}" for time, value in points)
+
+
+def far_end(points):
+    """Deck lines from the transmitter through both pads and the channel to rxp and rxn."""
+    negative = [(time_ps, -value) for time_ps, value in points]
+    return [f"vtxp txp_src 0 pwl({pwl_text(points)})",
+            f"vtxn txn_src 0 pwl({pwl_text(negative)})",
+            "rtxp txp_src txp 50",
+            "rtxn txn_src txn 50",
+            "xpadtp txp pad",
+            "xpadtn txn pad",
+            "xchannel txp txn rxp rxn channel",
+            "xpadrp rxp pad",
+            "xpadrn rxn pad"]

@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry is a failure met while the first lane was built, with its cause and the fix. Entries marked open are not fixed yet and stand in signoff/pending.
+
+Channel
+-------
+
+Dielectric loss sized from a loss tangent
+   The first ladder lost 11 to 13 dB at 4 GHz, and its dielectric branches added three to five times the line capacitance at low frequency (S11 of -4 to -7 dB). The branches were resized against R rising with the square root of frequency and G rising with frequency, and their effective L and C at 4 GHz were taken out of the series inductance and the line capacitance.
+
+Loss trimmed with the wrong element
+   Raising the 500 ohm dielectric resistor raised the loss, because that branch's conductance peaks near its corner. The loss was trimmed with the middle skin cell of the board section.
+
+Ringing in a synthetic test
+   A flat S21 with linear 20 ps edges rang by 4.7% from the end of the 60 GHz sweep. The synthetic source uses raised-cosine edges.
+
+Front end
+---------
+
+Transmitter started at the first bit
+   The coupling capacitors charge to the transmitter's level at the operating point and hold it for microseconds, so a source that starts at its first bit shifts the received data by half its swing. Every transmitter now idles at 0 V until its first bit.
+
+Over-equalisation
+   With 240 ohm and 900 fF of degeneration (6 dB of peaking at 4.5 GHz) the second post-cursor was -24.5 mV at ss 105 C and the eye width fell from 0.97 to 0.91 UI. The degeneration is 200 ohm and 500 fF, which gives 4.4 dB at tt.
+
+Peaking at 16 to 24 GHz
+   Without an output pole the CTLE response was a shelf. 60 fF on each output places the peak at 6 GHz.
+
+Starved bias mirror
+   A 4-fin PMOS in the bias feed dropped 0.14 V, so the mirror ran at 67 uA instead of about 100 uA. The switch has 12 fins.
+
+Ring and phase buffers
+----------------------
+
+Corner spread of the ring
+   An ideal load capacitor on each ring node gave a 2.6 to 1 spread of frequency over corners. The phase buffer's long-channel input gate is now the main node load, which tracks the stage and keeps the spread near 1.16 to 1.
+
+Drift with temperature
+   Long-channel drivers drifted 0.22% per degree. The stages went back to 20 nm devices and gained 700 ohm supply resistors, which took the drift over 20 C from 2.4% to 1% or less.
+
+Band legs limited by the pull-up
+   Wider pull-down legs made band 7 slower. Main, keeper and leg sizes were rebalanced.
+
+Fine step too large
+   A 20 aF fine unit gave 0.19% steps at tt. The unit is 14 aF.
+
+Settling after a code change
+   The first period after a fine code change was off by up to 1.6 ps. The characterisation drives the code through 200 ohm and waits 250 ps before it measures.
+
+Fine step at the slow corner (open)
+   At ss 105 C the step from code 63 to 64 is 0.23%, above the specification's 0.2%. The period at a code also depends on the previous code by 0.3 to 0.5 ps, because the plate of a switch that opens while its node is high is pushed below ground and the switch leaks. A bias on the open plates is the next attempt.
+
+Samplers
+--------
+
+Hysteresis of the SR latch
+   With the StrongARM outputs on the upper device of each NAND stack the latch showed 16 mV of hysteresis, because their gate load depended on the held state. The outputs drive the bottom devices, which leaves 0.45 mV.
+
+Trim on the integrating nodes
+   1.55 fF on the integrating nodes moved the offset by less than 10 mV, and the effect reversed above about 2.4 fF, because those nodes fall by a threshold within a few picoseconds. The trim capacitors sit on the StrongARM output nodes instead of the integrating nodes that the architecture names.
+
+Trim bank cut out by its sign switches
+   One-fin sign switches isolated the bank during the decision, and large codes were not monotonic from incomplete precharge. The switches have four fins.
+
+Binary capacitors with wire loads
+   The 0.15 fF plate wire load in series with each off capacitor squeezed the small bits and left a 6 LSB step between codes 15 and 16. The capacitor values are chosen so that the steps, not the capacitors, are binary.
+
+Asymmetric dummy
+   A single-capacitor dummy followed cap_scale but not the wire loads and left a 13 mV step between +0 and -0 at ss. The dummy is a copy of the bank with every bit off.
+
+Metastable start
+   .nodeset left the SR latches at their metastable point and the transient collapsed at start-up. The benches set the latches with .ic.
+
+Sampling instant under a ramp
+   A continuous input ramp made the coarse and fine offset runs disagree by more than 2 mV at high codes, because the effective sampling instant lies after the clock edge. The input steps during precharge.
+
+Trim range at the fast corner (open)
+   At ff -40 C the trim spans only -69 to +64 mV from code 0, against the 75 mV of the architecture. Scaling the bank and its dummy by about 1.2 is the next attempt.
+
+Deserialiser
+------------
+
+No operating point
+   The operating point of the kit flip-flops does not converge, under gmin stepping or source stepping, with either solver. Deser and lane runs start from initial conditions (uic) with the ring, the coupling capacitors and the termination's centre tap set to their operating values.
+
+Slow runs with extracted kit cells
+   The kit's flip-flops carry about 800 parasitic elements each, and ngspice's default sparse solver took 369 s per simulated ns for the deser alone. KLU took this to 71 s.
+
+Logic and model
+---------------
+
+Three-word loop latency
+   A pipeline that changed the fine code three words after the samples let the phase overshoot past the edge of the quantiser at +300 ppm, and the average code ran off to 52. The loop is back at two words.
+
+Fine code applied a cycle late in the model
+   Applying a new fine code at the next word boundary instead of the next ring cycle added enough delay that 0.5 to 1 ps of ring jitter made the code run off. The model applies the code in the first ring cycle after the word clock edge, as the bank does. The loop has little latency margin.
+
+Tracking path timing (open)
+   The edge error to fine code path takes about 2.1 ns at the slow corner in a first synthesis, against the 1.45 ns word clock period that training at 2.75 GHz requires. This stands with the logic flow in signoff/pending.
+
+Serial acquisition search
+   The serial search for the busiest slot boundary took 1.63 ns. It is pipelined.
+
+Reset at time zero in Icarus
+   With rst_n low from time zero and no falling edge, the outputs stayed unknown until the first word clock edge. The reset test drives a falling edge.
+
+Truncated synthetic pulse
+   A synthetic pulse that started mid-edge made the model's step response ripple by 6.3 mV. The parameter generator measures the ripple and refuses a pulse above 10% of its peak.

@@ -251,7 +251,7 @@ def ramp_run(run_dir, header, netlist, pairs, segments, warmup, count, vdd, max_
 
 
 def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=11, fine_count=12,
-                    margin_mv=0.5, warmup=1, max_step_ps=2.0, common_mode_v=VCM):
+                    margin_mv=2.0, warmup=1, max_step_ps=2.0, common_mode_v=VCM):
     """Coarse stepped ramp over each window, then a fine one across the coarse bracket.
 
     windows holds, per sampler, a list of (code, low_mv, high_mv); every sampler runs its codes in turn.

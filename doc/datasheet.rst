@@ -48,9 +48,51 @@ Block figures
 
 The block figures come from the block characterisation that the lane bench runs at each corner (scripts/char_ring.py, scripts/char_ctle.py, scripts/char_sampler.py) and from the deser bench (scripts/deser_bench.py). They are schematic figures.
 
-BLOCK_TABLE
+=====================================  ==============================  ========================================
+Figure                                 Value                           Run
+=====================================  ==============================  ========================================
+termination, differential              100.0 ohm                       frontend development bench, tt 25 C
+CTLE DC gain, gain at 4 GHz            +0.5 dB, +4.6 dB                frontend AC run, tt 25 C
+CTLE power                             1.35 mW                         frontend development bench, tt 25 C
+pulse peak at the CTLE output          367 mV                          pulse characterisation, tt 25 C
+CTLE eye, PRBS7 through the channel    353 mV, 0.97 UI                 eye run, tt 25 C, 111 bits
+CTLE eye at the slow corner            334 mV, 0.97 UI (ss 105 C)      eye run, ss 105 C, 111 bits
+                                       399 mV, 0.96 UI (ss -40 C)      eye run, ss -40 C, 111 bits
+ring period over bands and codes       403 to 598 ps (tt 25 C)         ring characterisation, tt 25 C
+ring range without a gap               1.67 to 2.48 GHz (tt 25 C)      ring characterisation
+                                       1.45 to 2.31 GHz (ss 105 C)
+fine step per code                     0.09 to 0.12% (tt 25 C)         ring characterisation
+                                       0.13 to 0.19% (ss 105 C),
+                                       0.23% at the 63 to 64 carry
+phase spacing error at the samplers    0.015 ps (tt), 0.05 ps (ss)     ring characterisation, no mismatch
+ring drift over 20 C                   0.6% (tt), 1.0% (ss)            ring development bench, -40 to -20 C
+sampler decision at 10 mV, 2.1 GHz     33 to 39 ps (tt), 46 to 52 ps   sampler development bench
+                                       (ss 105 C)
+sampler offset sigma, untrimmed        11.6 mV (16 samplers, seed 1)   offset characterisation, tt 25 C
+trim step, range from code 0           3.1 mV, -100 to +92 mV (tt)     offset characterisation
+                                       -69 to +64 mV (ff -40 C)
+deser order and alignment              0 errors in 192 samples         deser bench at tt and ss 105 C (2 GHz),
+                                                                       tt and ff -40 C (2.75 GHz)
+bank stability before wclk             195 ps (tt), 169 ps (ss)        deser bench
+=====================================  ==============================  ========================================
+
+The eye runs hold the sampler clocks low, so the samplers load the CTLE but do not kick it back. A run with all 16 samplers clocked at 2 GHz moved the tt eye by less than 1 mV.
 
 Lane figures
 ------------
 
-LANE_TABLE
+The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and runs the whole transistor lane from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser, with the codes and trims that the logic found and the fine bank driven by the sigma-delta sequence of the final average code. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
+
+=====================================  ==============================  ========================================
+Figure                                 Value                           Run
+=====================================  ==============================  ========================================
+PRBS7 bit errors                       0 in 127 bits                   lane bench, tt 25 C, schematic
+energy per bit, vdd_a                  0.22 pJ/bit                     lane bench, tt 25 C, schematic
+codes found on the model               band 2, fine 48.625             lane bench, tt 25 C, model with logic
+largest trim residual on the model     2.9 mV                          lane bench, tt 25 C, model with logic
+CPU of the transistor lane run         48 minutes                      lane bench, tt 25 C, at a load of 8 to 13
+=====================================  ==============================  ========================================
+
+CORNER_TABLE
+
+A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low.

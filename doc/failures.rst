@@ -75,6 +75,9 @@ Metastable start
 Sampling instant under a ramp
    A continuous input ramp made the coarse and fine offset runs disagree by more than 2 mV at high codes, because the effective sampling instant lies after the clock edge. The input steps during precharge.
 
+Offset search missed its crossing
+   At ff 105 C the fine offset ramp of one sampler held no 50% crossing, because the decision history moved the threshold by more than the 0.5 mV margin around the coarse bracket. The margin is 2 mV.
+
 Trim range at the fast corner (open)
    At ff -40 C the trim spans only -69 to +64 mV from code 0, against the 75 mV of the architecture. Scaling the bank and its dummy by about 1.2 is the next attempt.
 

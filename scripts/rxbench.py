@@ -174,6 +174,7 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
         f"+ rx_lane {params}",
         "",
         *initial_conditions(files["vdd"]),
+        *wrap(probes.split() + ["v(xlane.outp)", "v(xlane.outn)", "i(vdda)"], ".save"),
         ".options klu",
         f".tran {SAMPLE_STEP_PS}p {stop_ps}p 0 {MAX_STEP_PS}p uic",
         ".control",

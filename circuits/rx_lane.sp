@@ -219,4 +219,117 @@ cw_d60 d60 vss {0.15f*wire_scale}
 cw_d61 d61 vss {0.15f*wire_scale}
 cw_d62 d62 vss {0.15f*wire_scale}
 cw_d63 d63 vss {0.15f*wire_scale}
+* code and enable lines
+* the band and fine lines run past all eight ring stages and samp_en past all 16
+* buffers, so each gets the estimate of a phase line; it also keeps the code nodes
+* from being stiffer than the simulator's step
+cw_band0 band0 vss {2f*wire_scale}
+cw_band1 band1 vss {2f*wire_scale}
+cw_band2 band2 vss {2f*wire_scale}
+cw_fine0 fine0 vss {2f*wire_scale}
+cw_fine1 fine1 vss {2f*wire_scale}
+cw_fine2 fine2 vss {2f*wire_scale}
+cw_fine3 fine3 vss {2f*wire_scale}
+cw_fine4 fine4 vss {2f*wire_scale}
+cw_fine5 fine5 vss {2f*wire_scale}
+cw_fine6 fine6 vss {2f*wire_scale}
+cw_samp_en samp_en vss {2f*wire_scale}
+cw_ctle_en ctle_en vss {0.15f*wire_scale}
+cw_cal_short cal_short vss {0.15f*wire_scale}
+cw_trim0_0 trim0_0 vss {0.15f*wire_scale}
+cw_trim0_1 trim0_1 vss {0.15f*wire_scale}
+cw_trim0_2 trim0_2 vss {0.15f*wire_scale}
+cw_trim0_3 trim0_3 vss {0.15f*wire_scale}
+cw_trim0_4 trim0_4 vss {0.15f*wire_scale}
+cw_trim0_5 trim0_5 vss {0.15f*wire_scale}
+cw_trim1_0 trim1_0 vss {0.15f*wire_scale}
+cw_trim1_1 trim1_1 vss {0.15f*wire_scale}
+cw_trim1_2 trim1_2 vss {0.15f*wire_scale}
+cw_trim1_3 trim1_3 vss {0.15f*wire_scale}
+cw_trim1_4 trim1_4 vss {0.15f*wire_scale}
+cw_trim1_5 trim1_5 vss {0.15f*wire_scale}
+cw_trim2_0 trim2_0 vss {0.15f*wire_scale}
+cw_trim2_1 trim2_1 vss {0.15f*wire_scale}
+cw_trim2_2 trim2_2 vss {0.15f*wire_scale}
+cw_trim2_3 trim2_3 vss {0.15f*wire_scale}
+cw_trim2_4 trim2_4 vss {0.15f*wire_scale}
+cw_trim2_5 trim2_5 vss {0.15f*wire_scale}
+cw_trim3_0 trim3_0 vss {0.15f*wire_scale}
+cw_trim3_1 trim3_1 vss {0.15f*wire_scale}
+cw_trim3_2 trim3_2 vss {0.15f*wire_scale}
+cw_trim3_3 trim3_3 vss {0.15f*wire_scale}
+cw_trim3_4 trim3_4 vss {0.15f*wire_scale}
+cw_trim3_5 trim3_5 vss {0.15f*wire_scale}
+cw_trim4_0 trim4_0 vss {0.15f*wire_scale}
+cw_trim4_1 trim4_1 vss {0.15f*wire_scale}
+cw_trim4_2 trim4_2 vss {0.15f*wire_scale}
+cw_trim4_3 trim4_3 vss {0.15f*wire_scale}
+cw_trim4_4 trim4_4 vss {0.15f*wire_scale}
+cw_trim4_5 trim4_5 vss {0.15f*wire_scale}
+cw_trim5_0 trim5_0 vss {0.15f*wire_scale}
+cw_trim5_1 trim5_1 vss {0.15f*wire_scale}
+cw_trim5_2 trim5_2 vss {0.15f*wire_scale}
+cw_trim5_3 trim5_3 vss {0.15f*wire_scale}
+cw_trim5_4 trim5_4 vss {0.15f*wire_scale}
+cw_trim5_5 trim5_5 vss {0.15f*wire_scale}
+cw_trim6_0 trim6_0 vss {0.15f*wire_scale}
+cw_trim6_1 trim6_1 vss {0.15f*wire_scale}
+cw_trim6_2 trim6_2 vss {0.15f*wire_scale}
+cw_trim6_3 trim6_3 vss {0.15f*wire_scale}
+cw_trim6_4 trim6_4 vss {0.15f*wire_scale}
+cw_trim6_5 trim6_5 vss {0.15f*wire_scale}
+cw_trim7_0 trim7_0 vss {0.15f*wire_scale}
+cw_trim7_1 trim7_1 vss {0.15f*wire_scale}
+cw_trim7_2 trim7_2 vss {0.15f*wire_scale}
+cw_trim7_3 trim7_3 vss {0.15f*wire_scale}
+cw_trim7_4 trim7_4 vss {0.15f*wire_scale}
+cw_trim7_5 trim7_5 vss {0.15f*wire_scale}
+cw_trim8_0 trim8_0 vss {0.15f*wire_scale}
+cw_trim8_1 trim8_1 vss {0.15f*wire_scale}
+cw_trim8_2 trim8_2 vss {0.15f*wire_scale}
+cw_trim8_3 trim8_3 vss {0.15f*wire_scale}
+cw_trim8_4 trim8_4 vss {0.15f*wire_scale}
+cw_trim8_5 trim8_5 vss {0.15f*wire_scale}
+cw_trim9_0 trim9_0 vss {0.15f*wire_scale}
+cw_trim9_1 trim9_1 vss {0.15f*wire_scale}
+cw_trim9_2 trim9_2 vss {0.15f*wire_scale}
+cw_trim9_3 trim9_3 vss {0.15f*wire_scale}
+cw_trim9_4 trim9_4 vss {0.15f*wire_scale}
+cw_trim9_5 trim9_5 vss {0.15f*wire_scale}
+cw_trim10_0 trim10_0 vss {0.15f*wire_scale}
+cw_trim10_1 trim10_1 vss {0.15f*wire_scale}
+cw_trim10_2 trim10_2 vss {0.15f*wire_scale}
+cw_trim10_3 trim10_3 vss {0.15f*wire_scale}
+cw_trim10_4 trim10_4 vss {0.15f*wire_scale}
+cw_trim10_5 trim10_5 vss {0.15f*wire_scale}
+cw_trim11_0 trim11_0 vss {0.15f*wire_scale}
+cw_trim11_1 trim11_1 vss {0.15f*wire_scale}
+cw_trim11_2 trim11_2 vss {0.15f*wire_scale}
+cw_trim11_3 trim11_3 vss {0.15f*wire_scale}
+cw_trim11_4 trim11_4 vss {0.15f*wire_scale}
+cw_trim11_5 trim11_5 vss {0.15f*wire_scale}
+cw_trim12_0 trim12_0 vss {0.15f*wire_scale}
+cw_trim12_1 trim12_1 vss {0.15f*wire_scale}
+cw_trim12_2 trim12_2 vss {0.15f*wire_scale}
+cw_trim12_3 trim12_3 vss {0.15f*wire_scale}
+cw_trim12_4 trim12_4 vss {0.15f*wire_scale}
+cw_trim12_5 trim12_5 vss {0.15f*wire_scale}
+cw_trim13_0 trim13_0 vss {0.15f*wire_scale}
+cw_trim13_1 trim13_1 vss {0.15f*wire_scale}
+cw_trim13_2 trim13_2 vss {0.15f*wire_scale}
+cw_trim13_3 trim13_3 vss {0.15f*wire_scale}
+cw_trim13_4 trim13_4 vss {0.15f*wire_scale}
+cw_trim13_5 trim13_5 vss {0.15f*wire_scale}
+cw_trim14_0 trim14_0 vss {0.15f*wire_scale}
+cw_trim14_1 trim14_1 vss {0.15f*wire_scale}
+cw_trim14_2 trim14_2 vss {0.15f*wire_scale}
+cw_trim14_3 trim14_3 vss {0.15f*wire_scale}
+cw_trim14_4 trim14_4 vss {0.15f*wire_scale}
+cw_trim14_5 trim14_5 vss {0.15f*wire_scale}
+cw_trim15_0 trim15_0 vss {0.15f*wire_scale}
+cw_trim15_1 trim15_1 vss {0.15f*wire_scale}
+cw_trim15_2 trim15_2 vss {0.15f*wire_scale}
+cw_trim15_3 trim15_3 vss {0.15f*wire_scale}
+cw_trim15_4 trim15_4 vss {0.15f*wire_scale}
+cw_trim15_5 trim15_5 vss {0.15f*wire_scale}
 .ends rx_lane

@@ -93,6 +93,6 @@ largest trim residual on the model     2.9 mV                          lane benc
 CPU of the transistor lane run         48 minutes                      lane bench, tt 25 C, at a load of 8 to 13
 =====================================  ==============================  ========================================
 
-CORNER_TABLE
+The first corner runs, at tt -40 C, ss -40 C and ss 105 C, stopped at 22.3 ns with a time step too small on a fine code line, and a run at tt 105 C ran out of memory beside seven others. The code lines now carry a 2 fF wire estimate, the deck saves only the vectors it reads, and the lane and the ring characterisation integrate with gear. The corner rows stay pending until these runs pass.
 
 A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low.

@@ -110,3 +110,13 @@ Reset at time zero in Icarus
 
 Truncated synthetic pulse
    A synthetic pulse that started mid-edge made the model's step response ripple by 6.3 mV. The parameter generator measures the ripple and refuses a pulse above 10% of its peak.
+
+Lane
+----
+
+Lane runs out of memory
+   Each transistor lane run held every node voltage, about 4.2 GB, so eight corner runs side by side exceeded the machine's 24 GB and one was killed. The deck saves only the word clock, the 64 sample lines, the CTLE output and the supply current.
+
+Time step too small on a fine code line
+   With the trapezoidal rule, the lane runs at tt -40 C, ss -40 C and ss 105 C stopped at 22.3 ns with a time step too small on fine0, whose only load was the gates of its switches behind the 1 kohm driver. The code and enable lines carry a 2 fF wire estimate, as long as a phase line, and the lane and the ring characterisation integrate with gear so that the trained code sets the same ring frequency in both.
+

@@ -181,7 +181,8 @@ def ring_deck(header, netlist, band, codes, starts_ps, stop_ps, vdd, samplers):
                       + ["i(vring)", "i(vbuffers)"])
     lines += ["",
               ".ic " + " ".join(f"v(ph{k})={vdd if k < PHASES // 2 else 0}" for k in range(PHASES)),
-              ".options klu",
+              # same integration as the lane, so the trained code sets the same frequency there
+              ".options klu method=gear maxord=2",
               f".tran {MAX_STEP_PS}p {stop_ps:.1f}p 0 {MAX_STEP_PS}p",
               ".control",
               "run",

@@ -143,6 +143,12 @@ def rail(bit):
 
 
 def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
+    """The transistor lane deck.
+
+    It integrates with gear, because the trapezoidal rule rang on the code nodes and stopped
+    three corner runs with a time step too small; the ring characterisation uses the same
+    method, so that the code trained on the model sets the same ring frequency here.
+    """
     band = training["band"]
     trims = training["trims"]
     ports = ["rxp", "rxn", "vdd_a", "vdd_a", "0"]
@@ -175,7 +181,7 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
         "",
         *initial_conditions(files["vdd"]),
         *wrap(probes.split() + ["v(xlane.outp)", "v(xlane.outn)", "i(vdda)"], ".save"),
-        ".options klu",
+        ".options klu method=gear maxord=2",
         f".tran {SAMPLE_STEP_PS}p {stop_ps}p 0 {MAX_STEP_PS}p uic",
         ".control",
         "run",

@@ -23,7 +23,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 | ring range at tt 25 C | 1.67 to 2.48 GHz | 1.9 to 2.1 GHz covered | schematic ring with its loads | ring characterisation at tt |
 | pad-to-word latency at tt | 38.7 UI | at most 64 UI | model with logic, measured from the transmitter | lane bench at tt (not yet the specification's row) |
 
-CORNER_LINE
+The same lane bench runs at ss, ff and both temperature ends in every sign-off run. It has not yet been closed there, so those rows stand in signoff/pending, and so does every other row of the limits file that is not listed above.
 
 The eye at the CTLE output in the lane run at tt is in doc/img/lane_eye_tt.png and the channel loss in doc/img/channel_loss.png. The datasheet (doc/datasheet.rst) gives the block figures, doc/design_review.rst the review findings and doc/failures.rst the design failures met.
 

@@ -192,13 +192,6 @@ def ring_deck(header, netlist, band, codes, starts_ps, stop_ps, vdd, samplers):
     return "\n".join(lines) + "\n"
 
 
-def header_vdd(header):
-    found = re.search(r"^\.param vdd=(\S+)", pathlib.Path(header).read_text(), re.M)
-    if not found:
-        raise ValueError(f"no vdd in {header}")
-    return float(found.group(1))
-
-
 def run_deck(folder, name, text):
     folder = pathlib.Path(folder)
     (folder / name).write_text(text)
@@ -255,7 +248,7 @@ def measure_ring(run_dir, header, netlist, bands=range(8),
     and are simulated in the spacing run, which also checks the sweep's period at its code.
     """
     run_dir = pathlib.Path(run_dir)
-    vdd = header_vdd(header)
+    vdd = spice_env.header_vdd(header)
     bands = [int(band) for band in bands]
     codes = [int(code) for code in fine_codes]
     if not bands or not codes:

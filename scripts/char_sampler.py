@@ -226,13 +226,6 @@ def read_decisions(path, count, instants, vdd):
     return bits
 
 
-def header_vdd(header):
-    found = re.search(r"^\.param vdd=(\S+)", pathlib.Path(header).read_text(), re.M)
-    if not found:
-        raise ValueError(f"no vdd in {header}")
-    return float(found.group(1))
-
-
 def coarse_window(code):
     """Coarse search span for a signed code: 4 sigma of mismatch and a 30% error of the LSB."""
     center = code * NOMINAL_LSB_MV
@@ -258,7 +251,7 @@ def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=11, f
     """
     run_dir = pathlib.Path(run_dir)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-    vdd = header_vdd(header)
+    vdd = spice_env.header_vdd(header)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     coarse = ramp_run(run_dir / "coarse", header, netlist, pairs, windows, warmup, coarse_count, vdd,

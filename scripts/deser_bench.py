@@ -172,7 +172,7 @@ def write_deck(run_dir, header, netlist, ring_ghz, cycles, max_step, decision):
     period = 1e-9 / ring_ghz
     stop = FIRST_EDGE + cycles * period
     pattern = sample_pattern(cycles)
-    vdd = _vdd(header)
+    vdd = spice_env.header_vdd(header)
     lines = [f"deser bench, ring at {ring_ghz:g} GHz",
              f".include {pathlib.Path(header).resolve()}",
              f".include {pathlib.Path(netlist).resolve()}",
@@ -196,13 +196,6 @@ def write_deck(run_dir, header, netlist, ring_ghz, cycles, max_step, decision):
               ".end"]
     (pathlib.Path(run_dir) / "deck.sp").write_text("\n".join(lines) + "\n")
     return pattern, period, vdd
-
-
-def _vdd(header):
-    found = re.search(r"^\.param vdd=([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.M)
-    if not found:
-        raise ValueError(f"no vdd in {header}")
-    return float(found.group(1))
 
 
 def _run(run_dir):

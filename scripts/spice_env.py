@@ -41,6 +41,14 @@ def header(name, temp=None, params=None):
     return "\n".join(lines) + "\n"
 
 
+def header_vdd(header):
+    """Supply voltage that a corner header sets with .param vdd."""
+    found = re.search(r"^\.param vdd=([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.M)
+    if not found:
+        raise ValueError(f"no vdd in {header}")
+    return float(found.group(1))
+
+
 def kit_cells(names):
     """Subcircuits of the kit's standard cells, devices renamed for OSDI."""
     text = (pdk_root() / KIT_CELLS).read_text()

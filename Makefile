@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/lane_$(CORNER)
+LABEL ?= lane bench at $(CORNER), $(RUN)
 
 .PHONY: setup lane check test signoff eye channel-plot clean
 
@@ -13,7 +14,7 @@ lane: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	signoff run signoff/rx.toml
 
 check: test signoff
@@ -21,7 +22,7 @@ check: test signoff
 	@cat signoff/pending
 
 eye:
-	$(PYTHON) scripts/plot_eye.py $(RUN)
+	$(PYTHON) scripts/plot_eye.py $(RUN) --label "$(LABEL)"
 
 channel-plot:
 	$(PYTHON) scripts/plot_channel.py --out doc/img/channel_loss.png

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Channel bench: insertion loss at 4 GHz and the single-bit pulse against the FFT of S21."""
 import argparse
+import os
 import pathlib
 import re
 import shutil
@@ -181,17 +182,25 @@ def measure_channel(run_dir, header, netlist, **options):
 
 
 def main():
+    """Under signoff the run folder, header and netlist come from its environment; by hand, --out."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--out", help="run folder, when run outside signoff")
     args = parser.parse_args()
 
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    header = out / "header.spice"
-    netlist = out / "cells.spice"
-    header.write_text(spice_env.header(args.corner))
-    netlist.write_text("\n")
+    if "SIGNOFF_DIR" in os.environ:
+        out = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        if not args.out:
+            parser.error("--out is required outside signoff")
+        out = pathlib.Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        header = out / "header.spice"
+        netlist = out / "cells.spice"
+        header.write_text(spice_env.header(args.corner))
+        netlist.write_text("\n")
     run_dir = out / "run"
     if run_dir.exists():
         shutil.rmtree(run_dir)

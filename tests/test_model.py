@@ -87,8 +87,7 @@ BROKEN_LOGIC = """
 module rx_logic (
   input logic wclk, rst_n, input logic [63:0] samples, input logic idle,
   output logic [2:0] band, output logic [6:0] fine, output logic [95:0] trim,
-  output logic ctle_en, samp_en, cal_short, ring_start, output logic [15:0] data,
-  output logic data_valid,
+  output logic ctle_en, samp_en, cal_short, output logic [15:0] data, output logic data_valid,
   input logic [5:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we,
   output logic [15:0] reg_rdata, output logic locked, fail);
   assign band = 3'd0;
@@ -96,7 +95,6 @@ module rx_logic (
   assign trim = '0;
   assign {ctle_en, samp_en, cal_short, data_valid, locked, fail} = 6'b110000;
   assign reg_rdata = '0;
-  assign ring_start = !rst_n;
   always_ff @(posedge wclk) if (samples[0] === 1'bz) data <= samples[15:0];
 endmodule
 """

@@ -43,7 +43,7 @@ cwinn inn 0 {2f*wire_scale}
 
 * ring
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 band0 band1 band2
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd_ring 0 0 rx_ring
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd_ring 0 rx_ring
 
 * buffers, lines and samplers
 xbuffer0 ph0 clk0 tap0 samp_en vdd_a 0 phase_buffer

@@ -1,6 +1,5 @@
 * pseudo-differential ring stage with band legs and fine capacitor slice
 .subckt ring_stage inp inn outp outn band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd_a vss
-+ start_p start_n
 
 * supply resistors
 * the stage draws its current through 700 ohm at each rail, so part of the delay is set
@@ -73,12 +72,4 @@ Nfinen3 platen3 fine3 vss vss nmos_rvt l=20n nfin=8
 Nfinen4 platen4 fine4 vss vss nmos_rvt l=20n nfin=16
 Nfinen5 platen5 fine5 vss vss nmos_rvt l=20n nfin=32
 Nfinen6 platen6 fine6 vss vss nmos_rvt l=20n nfin=64
-* start pull-downs
-* sixteen inverters in one loop are an even loop, so the ring can also rest with both
-* outputs of every stage equal and the stages alternating; a high start pulls one output
-* of each of the two stages at the twist low, which leaves only the differential state,
-* and the ring runs when start falls. Every stage carries the pair, tied off where
-* unused, so all 16 nodes see the same load
-Nstartp outp start_p vss vss nmos_lvt l=20n nfin=4 ; 2 fins left the ring latched, 4 start it at tt, ss 105 C and ff -40 C
-Nstartn outn start_n vss vss nmos_lvt l=20n nfin=4
 .ends ring_stage

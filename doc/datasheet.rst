@@ -15,7 +15,6 @@ rxp, rxn           in     1       line pads, 150 fF of pad and ESD capacitance e
 ctle_en            in     1       CTLE bias enable
 samp_en            in     1       sampler clock enable
 cal_short          in     1       shorts the CTLE inputs for offset calibration
-start              in     1       high holds the ring in its differential start state; from reset
 band               in     3       ring band, a higher band is faster
 fine               in     7       ring fine code, a set bit adds capacitance
 trim               in     16 x 6  per sampler, bit 5 the sign and bits 4 to 0 the magnitude
@@ -34,7 +33,7 @@ Block             Devices   Design
 ================  ========  ===========================================================================
 rx_term           3         2 x 50 ohm to a centre tap at 0.75 vdd_a, held by a 1.2k/3.6k divider with 2 pF
 rx_ctle           9         NMOS pair with split tails, 200 ohm parallel 500 fF degeneration, 200 ohm loads
-ring_stage        33        main inverters with supply resistors, keepers, three band legs, 7-bit fine bank, start pull-downs
+ring_stage        31        main inverters with supply resistors, keepers, three band legs, 7-bit fine bank
 phase_buffer      10        long-channel input inverter, ungated tap, gated clock driver
 sampler           19        StrongARM and NAND SR latch, input pair with its own threshold mismatch
 trim_dac          11        sign switches and five capacitors on the StrongARM outputs, with a dummy bank

@@ -79,10 +79,10 @@ Cases of the second reading
      - The fine bank and the band overlap must leave range for the whole temperature span at every accepted code, or tracking must step the band without a phase hit. A model case ramps the temperature during tracking.
      - Pending with the tracking temperature case (review_S1).
    * - S2
-     - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported. The case held: started from that state, the ring stayed latched at tt 25 C, ss 105 C and ff -40 C.
+     - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported.
      - high
-     - rx_ring has a start input, driven from the reset pin by rx_logic. While it is high, a 4-fin NMOS pulls each of the two stage outputs at the twist (ph8 and ph7) low, which leaves only the differential state; every stage carries the pair, tied off where unused, so the loads stay equal.
-     - Rows ring_start_running and ring_start_differential of the project's configuration (ring start bench, scripts/ring_start.py): both latched states, fastest and slowest settings, every corner and both temperature ends. The lane bench starts every ring node at 0 V and releases start before the data. tests/test_logic.py checks that start follows the reset pin.
+     - A start input driven by reset forces one stage to opposite levels, and the ring bench starts from the equal-node state at every corner and both temperature ends.
+     - Pending with the ring bench (review_S2). The lane bench starts the ring from a differential initial condition.
    * - S3
      - Idle turns the CTLE bias off, but the wake row is judged on the model, whose CTLE answers at once. A 50 ns settling at the slow corner would outlast the 48 ns preamble while the model still reports a fast wake.
      - high

@@ -48,12 +48,6 @@ Fine step too large
 Settling after a code change
    The first period after a fine code change was off by up to 1.6 ps. The characterisation drives the code through 200 ohm and waits 250 ps before it measures.
 
-Ring latched at power-up
-   Sixteen inverters in one loop are an even loop, so the ring can rest with both outputs of every stage equal and the stages alternating; the 1-fin keepers do not break that state. Started from it without a differential initial condition, the ring with its buffer and sampler loads stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C (ring development bench). There was no start input, so the word clock would never run and no failure would be reported. rx_ring has a start input: while it is high, a 4-fin NMOS on each of ph8 and ph7, the two outputs at the twist, pulls them low, which leaves only the differential state. Every stage carries the same pair, tied off, so all 16 nodes see the same load. rx_logic drives start from the reset pin.
-
-Start pull-downs too small, or pulling the wrong way
-   A first start pair of a PMOS pulling ph0 up and an NMOS pulling ph8 down in stage 0 did not start the ring from both latched states at 4 fins and failed at ss 105 C even at 6 fins, because the PMOS fights the stage's pull-down. Two NMOS pull-downs at the twist need no pull-up; 2 fins left the ring latched at all three corners and 4 fins start it from both latched states at the fastest band.
-
 Fine step at the slow corner (open)
    At ss 105 C the step from code 63 to 64 is 0.23%, above the specification's 0.2%. The period at a code also depends on the previous code by 0.3 to 0.5 ps, because the plate of a switch that opens while its node is high is pushed below ground and the switch leaks. A bias on the open plates is the next attempt.
 
@@ -91,7 +85,7 @@ Deserialiser
 ------------
 
 No operating point
-   The operating point of the kit flip-flops does not converge, under gmin stepping or source stepping, with either solver. Deser and lane runs start from initial conditions (uic). In the lane the coupling capacitors and the termination's centre tap start at their operating values, and the ring nodes start at 0 V until the start input sets the ring going.
+   The operating point of the kit flip-flops does not converge, under gmin stepping or source stepping, with either solver. Deser and lane runs start from initial conditions (uic) with the ring, the coupling capacitors and the termination's centre tap set to their operating values.
 
 Slow runs with extracted kit cells
    The kit's flip-flops carry about 800 parasitic elements each, and ngspice's default sparse solver took 369 s per simulated ns for the deser alone. KLU took this to 71 s.

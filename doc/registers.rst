@@ -8,9 +8,7 @@ Writes (reg_we, reg_wdata) have no effect, and unused addresses read as zero.
 Training order
 --------------
 
-While rst_n is low, ring_start is high and holds the ring in its differential start
-state; ring_start follows the rst_n pin directly, since the ring makes wclk. When rst_n
-rises the ring runs. After rst_n is released through the two-flop synchroniser, the logic raises
+After rst_n is released through the two-flop synchroniser, the logic raises
 ctle_en, samp_en and cal_short, waits 16 words and runs the offset
 calibration. It then drops cal_short and runs the band search, the fine
 search, the gain calibration and the phase acquisition before tracking.

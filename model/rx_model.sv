@@ -56,7 +56,6 @@ module rx_model;
   logic ctle_en;
   logic samp_en;
   logic cal_short;
-  logic ring_start;
   logic [15:0] data;
   logic data_valid;
   logic [5:0] reg_addr = REG_AVERAGE;
@@ -69,7 +68,7 @@ module rx_model;
   rx_logic logic_core (
     .wclk(wclk), .rst_n(rst_n), .samples(samples), .idle(idle),
     .band(band), .fine(fine), .trim(trim),
-    .ctle_en(ctle_en), .samp_en(samp_en), .cal_short(cal_short), .ring_start(ring_start),
+    .ctle_en(ctle_en), .samp_en(samp_en), .cal_short(cal_short),
     .data(data), .data_valid(data_valid),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .locked(locked), .fail(fail)

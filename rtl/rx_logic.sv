@@ -9,7 +9,6 @@ module rx_logic (
   output logic        ctle_en,
   output logic        samp_en,
   output logic        cal_short,
-  output logic        ring_start,
   output logic [15:0] data,
   output logic        data_valid,
   input  logic [5:0]  reg_addr,
@@ -67,10 +66,6 @@ module rx_logic (
   end
   // rst_n also clears directly, so the outputs are known during reset before any wclk edge
   assign reset_n = reset_sync[1] & rst_n;
-
-  // the ring's start input follows the reset pin itself, not the synchronised reset: wclk
-  // comes from the ring, so nothing clocked by it can start the ring
-  assign ring_start = !rst_n;
 
   // sample capture
   always_ff @(posedge wclk or negedge reset_n) begin

@@ -159,7 +159,7 @@ def ring_deck(header, netlist, band, codes, starts_ps, stop_ps, vdd, samplers):
               f"rsampen sampensource samp_en {{{CODE_OHM}*res_scale}}",
               "",
               "xring " + " ".join(f"ph{k}" for k in range(PHASES)) + " band0 band1 band2 "
-              + " ".join(f"fine{bit}" for bit in range(FINE_BITS)) + " vdd_ring 0 0 rx_ring"]
+              + " ".join(f"fine{bit}" for bit in range(FINE_BITS)) + " vdd_ring 0 rx_ring"]
     for k in range(PHASES):
         lines += [f"xbuffer{k} ph{k} clk{k} tap{k} samp_en vdd_a 0 phase_buffer",
                   f"cwph{k} ph{k} 0 {{0.15f*wire_scale}}",
@@ -179,8 +179,6 @@ def ring_deck(header, netlist, band, codes, starts_ps, stop_ps, vdd, samplers):
                       f"cwqb{k} qb{k} 0 {{0.15f*wire_scale}}"]
     probes = " ".join([f"v(ph{k})" for k in range(PHASES)] + [f"v(clk{k})" for k in range(PHASES)]
                       + ["i(vring)", "i(vbuffers)"])
-    # start is held low; the ring begins in the state that a start pulse leaves behind, and
-    # the ring start bench (scripts/ring_start.py) runs the start itself
     lines += ["",
               ".ic " + " ".join(f"v(ph{k})={vdd if k < PHASES // 2 else 0}" for k in range(PHASES)),
               # same integration as the lane, so the trained code sets the same frequency there

@@ -34,7 +34,6 @@ FINE_EDGE_PS = 20.0
 SAMPLE_STEP_PS = 5.0
 TERM_CM_FRACTION = 0.75
 TX_START_PS = 400.0
-START_RELEASE_PS = 300.0
 FLUSH_PS = 500.0
 
 
@@ -139,13 +138,6 @@ def fine_sources(codes, vdd):
     return lines
 
 
-def start_source(vdd):
-    """The ring's start input, high from power-up as reset holds it and released before the data."""
-    points = [(0.0, vdd), (START_RELEASE_PS, vdd), (START_RELEASE_PS + FINE_EDGE_PS, 0.0)]
-    return [f"vstart start_src 0 pwl({transmitter.pwl_text(points)})",
-            f"rstart start_src start {FINE_DRIVE_OHM}"]
-
-
 def rail(bit):
     return "vdd_a" if bit else "0"
 
@@ -159,7 +151,7 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
     """
     band = training["band"]
     trims = training["trims"]
-    ports = ["rxp", "rxn", "vdd_a", "vdd_a", "0", "start"]
+    ports = ["rxp", "rxn", "vdd_a", "vdd_a", "0"]
     ports += [rail((band >> bit) & 1) for bit in range(3)]
     ports += [f"fine{bit}" for bit in range(7)]
     ports += [rail((trims[sampler] >> bit) & 1) for sampler in range(16) for bit in range(6)]
@@ -183,7 +175,6 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
         *transmitter.far_end(points),
         "",
         *fine_sources(codes, files["vdd"]),
-        *start_source(files["vdd"]),
         "",
         *wrap(ports, "xlane") ,
         f"+ rx_lane {params}",
@@ -207,13 +198,13 @@ def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
 def initial_conditions(vdd):
     """Start state for a run without an operating point.
 
-    The flip-flops' operating point does not converge, so the run starts from uic, with every
-    ring node at 0 V; the start input sets the ring going. The receive side of the coupling
-    capacitors and the termination's centre tap start at the common mode that they hold in
-    operation.
+    The flip-flops' operating point does not converge, so the run starts from uic. The ring
+    gets a differential start, and the receive side of the coupling capacitors and the
+    termination's centre tap start at the common mode that they hold in operation.
     """
     common_mode = TERM_CM_FRACTION * vdd
-    nodes = [f"v(xchannel.x{side}.{node})={common_mode:.4f}"
+    nodes = [f"v(xlane.ph{k})={vdd if k < 8 else 0}" for k in range(16)]
+    nodes += [f"v(xchannel.x{side}.{node})={common_mode:.4f}"
               for side in ("p", "n") for node in (13, 14, 15, 16)]
     nodes += [f"v(rx{side})={common_mode:.4f}" for side in ("p", "n")]
     nodes += [f"v(xlane.xterm.tap)={common_mode:.4f}"]

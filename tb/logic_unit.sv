@@ -11,7 +11,6 @@ module logic_unit;
   logic        ctle_en;
   logic        samp_en;
   logic        cal_short;
-  logic        ring_start;
   logic [15:0] data;
   logic        data_valid;
   logic [5:0]  reg_addr = '0;
@@ -34,7 +33,6 @@ module logic_unit;
     .ctle_en    (ctle_en),
     .samp_en    (samp_en),
     .cal_short  (cal_short),
-    .ring_start (ring_start),
     .data       (data),
     .data_valid (data_valid),
     .reg_addr   (reg_addr),
@@ -142,9 +140,7 @@ module logic_unit;
       offset_mv[bad_sampler] = bad_offset_mv;
 
     repeat (3) @(negedge wclk);
-    $display("START reset %0d", ring_start);
     rst_n = 1'b1;
-    #1 $display("START released %0d", ring_start);
 
     for (int w = 0; w < words; w++) begin
       @(negedge wclk);

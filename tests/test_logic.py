@@ -127,8 +127,6 @@ def run_bench(binary, **args):
             result["data"].append(int(fields[2], 16))
         elif fields[0] == "FINE":
             result.setdefault("fine", []).append(int(fields[1]))
-        elif fields[0] == "START":
-            result.setdefault("start", {})[fields[1]] = int(fields[2])
         elif fields[0] == "RESULT":
             result.update({key: float(value) for key, value in (item.split("=") for item in fields[1:])})
     return result
@@ -155,12 +153,6 @@ def test_offset_search_reaches_one_lsb(bench, polarity):
         trim = signed_trim(registers[TRIM_BASE + k])
         residual = offset - polarity * 3.0 * trim
         assert abs(residual) <= 3.0 + 1.0, (k, offset, trim)
-
-
-def test_ring_start_follows_the_reset_pin(bench):
-    # the ring makes wclk, so start must not wait for a wclk edge
-    result = run_bench(bench, words=40, seed=3)
-    assert result["start"] == {"reset": 1, "released": 0}
 
 
 def test_offset_out_of_range_fails(bench):

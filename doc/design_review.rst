@@ -79,10 +79,10 @@ Cases of the second reading
      - The fine bank and the band overlap must leave range for the whole temperature span at every accepted code, or tracking must step the band without a phase hit. A model case ramps the temperature during tracking.
      - Pending with the tracking temperature case (review_S1).
    * - S2
-     - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported.
+     - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported. The case holds: started from that state, the ring with its buffer and sampler loads stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C (ring development bench, start not yet built).
      - high
-     - A start input driven by reset forces one stage to opposite levels, and the ring bench starts from the equal-node state at every corner and both temperature ends.
-     - Pending with the ring bench (review_S2). The lane bench starts the ring from a differential initial condition.
+     - A start input driven from the reset pin. A design was built and run: a 4-fin NMOS on each of the two stage outputs at the twist (ph8 and ph7), pulled low while start is high, with the same pair tied off on every other output so the loads stay equal. It started the ring from both latched states at the fastest and slowest settings at tt, ss and ff at -40 C and 105 C (ring start bench). It is not in the product: the lane deck with it stopped at 22.3 ns with a time step too small at tt, ss 105 C and ff 105 C (doc/failures.rst).
+     - Still open (review_S2). The lane bench starts the ring from a differential initial condition.
    * - S3
      - Idle turns the CTLE bias off, but the wake row is judged on the model, whose CTLE answers at once. A 50 ns settling at the slow corner would outlast the 48 ns preamble while the model still reports a fast wake.
      - high

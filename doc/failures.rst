@@ -48,6 +48,9 @@ Fine step too large
 Settling after a code change
    The first period after a fine code change was off by up to 1.6 ps. The characterisation drives the code through 200 ohm and waits 250 ps before it measures.
 
+Ring latched at power-up (open)
+   Sixteen inverters in one loop are an even loop, so the ring can rest with both outputs of every stage equal and the stages alternating; the 1-fin keepers do not break that state. Started from it without a differential initial condition, the ring with its buffer and sampler loads stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C (ring development bench). Without a start input the word clock would never run and no failure would be reported. A start pair of PMOS pull-up on ph0 and NMOS pull-down on ph8 did not start the ring from both latched states at 4 fins and failed at ss 105 C at 6 fins, because the PMOS fights the stage's pull-down. Two NMOS pull-downs, on ph8 and ph7 at the two ends of the twist, need no pull-up: 2 fins left the ring latched at all three corners, and 4 fins started it from both latched states at the fastest and slowest settings at tt, ss and ff at -40 C and 105 C, with ph0 and ph8 on opposite sides of vdd/2 for at least 98.6% of the time after release. That design, with its ring start bench (scripts/ring_start.py) and tests, is in commit f8ed489 and was reverted in 82242e1, because the lane deck with it did not run through (Lane, time step too small at the edge after the longest run); it is the next attempt once the lane runs.
+
 Fine step at the slow corner (open)
    At ss 105 C the step from code 63 to 64 is 0.23%, above the specification's 0.2%. The period at a code also depends on the previous code by 0.3 to 0.5 ps, because the plate of a switch that opens while its node is high is pushed below ground and the switch leaks. A bias on the open plates is the next attempt.
 
@@ -119,4 +122,7 @@ Lane runs out of memory
 
 Time step too small on a fine code line
    With the trapezoidal rule, the lane runs at tt -40 C, ss -40 C and ss 105 C stopped at 22.3 ns with a time step too small on fine0, whose only load was the gates of its switches behind the 1 kohm driver. The code and enable lines carry a 2 fF wire estimate, as long as a phase line, and the lane and the ring characterisation integrate with gear so that the trained code sets the same ring frequency in both.
+
+Time step too small at the edge after the longest run (open)
+   Every lane run that has stopped did so at 22.275 ns, the falling edge that ends the run of seven ones of PRBS7, with the time step cut below 2.5e-24 s; the node named changes from run to run (fine0, a StrongARM integrating node, ph12, a fine-bank plate). With gear the ff runs stopped there in one sign-off run; with the ring start pull-downs, the runs at tt, ss 105 C and ff 105 C stopped there while tt -40 C, ss -40 C, ff -40 C, tt 105 C and ss with doubled wires passed with 0 errors in 127 bits. On the tt deck with the start pull-downs, itl4=100, gmin=1e-10, rshunt=1e9 and a 0.37 ps shift of every transmitter edge each stopped at the same edge. The cause is not found; a longer compared run or a smaller step would not avoid that edge, which every PRBS7 period holds.
 

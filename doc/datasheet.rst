@@ -86,13 +86,14 @@ The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corn
 =====================================  ==============================  ========================================
 Figure                                 Value                           Run
 =====================================  ==============================  ========================================
-PRBS7 bit errors                       0 in 127 bits                   lane bench, tt 25 C, schematic
-energy per bit, vdd_a                  0.22 pJ/bit                     lane bench, tt 25 C, schematic
-codes found on the model               band 2, fine 48.625             lane bench, tt 25 C, model with logic
-largest trim residual on the model     2.9 mV                          lane bench, tt 25 C, model with logic
-CPU of the transistor lane run         48 minutes                      lane bench, tt 25 C, at a load of 8 to 13
+PRBS7 bit errors                       0 in 127 bits                   lane bench, tt 25 C, schematic, CI run
+energy per bit, vdd_a                  0.2225 pJ/bit                   lane bench, tt 25 C, schematic, CI run
+codes found on the model               band 2, fine 47.625             lane bench, tt 25 C, model, CI run
+largest trim residual on the model     3.1 mV                          lane bench, tt 25 C, model, CI run
+transient of the transistor lane run   3,314 s                         lane bench, tt 25 C, CI run, eight lanes
+                                                                       side by side on 8 cores
 =====================================  ==============================  ========================================
 
-The first corner runs, at tt -40 C, ss -40 C and ss 105 C, stopped at 22.3 ns with a time step too small on a fine code line, and a run at tt 105 C ran out of memory beside seven others. The code lines now carry a 2 fF wire estimate, the deck saves only the vectors it reads, and the lane and the ring characterisation integrate with gear. The corner rows stay pending until these runs pass.
+"CI run" is the run of .ci/run on a clean clone of commit 82242e1 on 2026-12-20. In the same run the lane passed with 0 errors in 127 bits at tt -40 C (0.2240 pJ/bit), tt 105 C (0.2249), ss -40 C (0.1606), ss 105 C (0.1612) and ss with doubled wire loads (0.1675); the runs at ff -40 C and ff 105 C stopped at 22.275 ns with a time step too small, at the falling edge after PRBS7's run of seven ones (doc/failures.rst). The corner rows stay pending until these runs pass.
 
 A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low.

@@ -49,6 +49,60 @@ def header_vdd(header):
     return float(found.group(1))
 
 
+PARAMS = ("res_scale", "cap_scale", "wire_scale")
+
+
+def header_corner(header):
+    """Model file, temperature, supply and scale parameters that a corner header sets."""
+    text = pathlib.Path(header).read_text()
+    found = {}
+    model = re.search(r"^\.include\s+\"?(\S+?\.pm)\"?\s*$", text, re.M)
+    temp = re.search(r"^\.temp\s+([0-9.eE+-]+)\s*$", text, re.M)
+    if not model or not temp:
+        raise ValueError(f"no model file or temperature in {header}")
+    found["model"] = pathlib.Path(model.group(1)).name
+    found["temp"] = float(temp.group(1))
+    found["vdd"] = header_vdd(header)
+    for name in PARAMS:
+        value = re.search(rf"^\.param {name}=([0-9.eE+-]+)\s*$", text, re.M)
+        if not value:
+            raise ValueError(f"no {name} in {header}")
+        found[name] = float(value.group(1))
+    return found
+
+
+def check_corner(header, environ=None):
+    """Print the corner a bench runs and refuse a header that disagrees with signoff's variables.
+
+    Kind models does not check that a corner reached the deck, so each bench compares the
+    header it includes with SIGNOFF_PROCESS, _TEMP, _VDD and the scale parameters. Outside
+    signoff (no SIGNOFF_PROCESS) only the print is made.
+    """
+    environ = os.environ if environ is None else environ
+    found = header_corner(header)
+    print("corner: model {model}, temp {temp:g} C, vdd {vdd:g} V, res_scale {res_scale:g}, "
+          "cap_scale {cap_scale:g}, wire_scale {wire_scale:g}".format(**found), flush=True)
+    if "SIGNOFF_PROCESS" not in environ:
+        return found
+    wanted = {"model": MODEL_FILES.get(environ["SIGNOFF_PROCESS"], "?"),
+              "temp": environ.get("SIGNOFF_TEMP"), "vdd": environ.get("SIGNOFF_VDD")}
+    wanted.update({name: environ.get(f"SIGNOFF_{name.upper()}") for name in PARAMS})
+    wrong = []
+    for name, value in wanted.items():
+        if name == "model":
+            same = value == found[name]
+        else:
+            try:
+                same = abs(float(value) - found[name]) <= 1e-9 * max(1.0, abs(found[name]))
+            except (TypeError, ValueError):
+                same = False
+        if not same:
+            wrong.append(f"{name} {found[name]} in the header, {value} from signoff")
+    if wrong:
+        raise ValueError("corner disagrees: " + "; ".join(wrong))
+    return found
+
+
 def kit_cells(names):
     """Subcircuits of the kit's standard cells, devices renamed for OSDI."""
     text = (pdk_root() / KIT_CELLS).read_text()

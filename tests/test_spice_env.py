@@ -28,3 +28,42 @@ def test_header_vdd_refuses_a_header_without_a_supply(tmp_path, text):
 def test_header_vdd_refuses_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         spice_env.header_vdd(tmp_path / "absent.spice")
+
+
+def signoff_env(**changes):
+    environ = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "105", "SIGNOFF_VDD": "0.665",
+               "SIGNOFF_RES_SCALE": "1.15", "SIGNOFF_CAP_SCALE": "1.15", "SIGNOFF_WIRE_SCALE": "1.0"}
+    environ.update(changes)
+    return environ
+
+
+def test_check_corner_accepts_the_matching_corner(tmp_path, capsys):
+    path = tmp_path / "header.spice"
+    path.write_text(spice_env.header("ss"))
+    found = spice_env.check_corner(path, signoff_env())
+    assert found["model"] == "7nm_SS.pm" and found["temp"] == 105 and found["cap_scale"] == 1.15
+    assert "model 7nm_SS.pm, temp 105 C, vdd 0.665 V" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_PROCESS": "ff"}, {"SIGNOFF_TEMP": "-40"},
+                                    {"SIGNOFF_VDD": "0.7"}, {"SIGNOFF_RES_SCALE": "0.85"},
+                                    {"SIGNOFF_CAP_SCALE": "1.0"}, {"SIGNOFF_WIRE_SCALE": "2"},
+                                    {"SIGNOFF_WIRE_SCALE": "garbled"}])
+def test_check_corner_refuses_each_disagreement(tmp_path, change):
+    path = tmp_path / "header.spice"
+    path.write_text(spice_env.header("ss"))
+    with pytest.raises(ValueError):
+        spice_env.check_corner(path, signoff_env(**change))
+
+
+def test_check_corner_reads_a_temperature_override(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(spice_env.header("ss", temp=-40))
+    assert spice_env.check_corner(path, signoff_env(SIGNOFF_TEMP="-40"))["temp"] == -40
+
+
+def test_check_corner_refuses_a_header_without_a_scale(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(spice_env.header("tt").replace(".param wire_scale=1.0\n", ""))
+    with pytest.raises(ValueError):
+        spice_env.check_corner(path, {})

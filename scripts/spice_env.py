@@ -12,6 +12,18 @@ LIMITS = ROOT / "signoff" / "rx.limits.toml"
 KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# crossings that the specification's ranges allow, outside the locked corners
+CROSSED = {
+    "slow_cold": {"process": "ss", "temp": -40, "vdd": 0.665,
+                  "params": {"res_scale": 1.15, "cap_scale": 1.15, "wire_scale": 1.0}},
+    "fast_hot_low": {"process": "ff", "temp": 105, "vdd": 0.665,
+                     "params": {"res_scale": 0.85, "cap_scale": 0.85, "wire_scale": 1.0}},
+    "slow_fast_passives": {"process": "ss", "temp": 105, "vdd": 0.665,
+                           "params": {"res_scale": 0.85, "cap_scale": 0.85, "wire_scale": 1.0}},
+    "fast_slow_passives": {"process": "ff", "temp": -40, "vdd": 0.735,
+                           "params": {"res_scale": 1.15, "cap_scale": 1.15, "wire_scale": 1.0}},
+}
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
@@ -25,8 +37,9 @@ def corners():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
-def header(name, temp=None, params=None):
-    table = corners()
+def header(name, temp=None, params=None, vdd=None):
+    """Corner header as signoff writes it, for a locked corner or a crossed one."""
+    table = {**corners(), **CROSSED}
     if name not in table:
         raise KeyError(f"unknown corner {name}")
     corner = table[name]
@@ -36,7 +49,7 @@ def header(name, temp=None, params=None):
              f".include {pdk_root() / 'asap7/models/ngspice' / MODEL_FILES[corner['process']]}",
              ".option seed=1",
              f".temp {corner['temp'] if temp is None else temp}",
-             f".param vdd={corner['vdd']}"]
+             f".param vdd={corner['vdd'] if vdd is None else vdd}"]
     lines += [f".param {key}={value}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 
@@ -130,7 +143,7 @@ def spiceinit(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a locked corner or one of " + ", ".join(CROSSED))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--kit", nargs="*", default=[])
     parser.add_argument("--blocks", nargs="*", default=[])

@@ -67,3 +67,19 @@ def test_check_corner_refuses_a_header_without_a_scale(tmp_path):
     path.write_text(spice_env.header("tt").replace(".param wire_scale=1.0\n", ""))
     with pytest.raises(ValueError):
         spice_env.check_corner(path, {})
+
+
+def test_crossed_corner_headers_carry_their_own_supply_and_passives(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(spice_env.header("fast_hot_low"))
+    found = spice_env.header_corner(path)
+    assert found == {"model": "7nm_FF.pm", "temp": 105.0, "vdd": 0.665, "res_scale": 0.85,
+                     "cap_scale": 0.85, "wire_scale": 1.0}
+    path.write_text(spice_env.header("slow_fast_passives"))
+    found = spice_env.header_corner(path)
+    assert (found["model"], found["res_scale"], found["cap_scale"]) == ("7nm_SS.pm", 0.85, 0.85)
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(KeyError):
+        spice_env.header("nokit")

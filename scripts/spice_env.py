@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -114,6 +115,20 @@ def check_corner(header, environ=None):
     if wrong:
         raise ValueError("corner disagrees: " + "; ".join(wrong))
     return found
+
+
+def run_counted(command, cwd, log_path):
+    """Run one simulator process to a log and return its exit code and its own CPU seconds.
+
+    The CPU time comes from the kernel's accounting of that one child (wait4), so runs made
+    side by side in other processes do not add to it.
+    """
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def kit_cells(names):

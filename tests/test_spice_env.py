@@ -1,4 +1,6 @@
 """Corner header read-back: the supply that the benches take from a header."""
+import sys
+
 import pytest
 
 from scripts import spice_env
@@ -83,3 +85,17 @@ def test_crossed_corner_headers_carry_their_own_supply_and_passives(tmp_path):
 def test_unknown_corner_is_refused():
     with pytest.raises(KeyError):
         spice_env.header("nokit")
+
+
+def test_run_counted_reads_the_child_cpu(tmp_path):
+    burn = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\n"
+    code, seconds = spice_env.run_counted([sys.executable, "-c", burn], tmp_path, tmp_path / "a.log")
+    assert code == 0 and 0.35 < seconds < 0.8
+    code, seconds = spice_env.run_counted([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path,
+                                          tmp_path / "b.log")
+    assert code == 3 and seconds < 0.35
+
+
+def test_run_counted_fails_on_a_missing_program(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice_env.run_counted([str(tmp_path / "absent")], tmp_path, tmp_path / "c.log")

@@ -1,5 +1,5 @@
 * rimless-cdr-rx receive lane, pads to samples
-.subckt rx_lane rxp rxn ctle_en samp_en cal_short band0 band1 band2 fine0 fine1 fine2 fine3 fine4
+.subckt rx_lane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3
 + trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3
 + trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1 trim5_2 trim5_3
@@ -24,7 +24,7 @@ cwoutn outn vss {2f*wire_scale}
 
 * ring and phase buffers
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 band0 band1 band2 fine0
-+ fine1 fine2 fine3 fine4 fine5 fine6 vdd_a vss rx_ring
++ fine1 fine2 fine3 fine4 fine5 fine6 ring_start vdd_a vss rx_ring
 xbuf0 ph0 clk0 tap0 samp_en vdd_a vss phase_buffer
 xbuf1 ph1 clk1 tap1 samp_en vdd_a vss phase_buffer
 xbuf2 ph2 clk2 tap2 samp_en vdd_a vss phase_buffer
@@ -236,6 +236,7 @@ cw_fine6 fine6 vss {2f*wire_scale}
 cw_samp_en samp_en vss {2f*wire_scale}
 cw_ctle_en ctle_en vss {0.15f*wire_scale}
 cw_cal_short cal_short vss {0.15f*wire_scale}
+cw_ring_start ring_start vss {0.15f*wire_scale}
 cw_trim0_0 trim0_0 vss {0.15f*wire_scale}
 cw_trim0_1 trim0_1 vss {0.15f*wire_scale}
 cw_trim0_2 trim0_2 vss {0.15f*wire_scale}

@@ -103,3 +103,108 @@ Cases of the second reading
      - medium
      - The short preamble is defined as 24 words at both rates (384 UI at full rate, 192 UI at half rate), and the wake case runs at both rates.
      - Pending with half-speed mode and wake (review_S6).
+
+Review of the first lane
+------------------------
+
+The first landed lane was read as a design review: netlists, benches, logic, model and the CI record, with a few short runs made for the review alone. The plan was revised for every finding and read once more, which gave W1 to W5. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The 112 fine-bank plates of the ring carried no wire estimate. With 0.15 fF on each plate the step at tt 25 C, band 2, was 0.90% at code 31 to 32 and 1.35% at 63 to 64. An open plate was pushed about 0.39 V below ground when its node fell, so its switch leaked. Only codes 0, 16, ..., 127 were measured, so no carry step was seen.
+     - high
+     - Every plate carries its wire estimate, the capacitors are sized so that the steps are binary, open plates are held at a DC level, and every fine code between 1.9 and 2.1 GHz is measured at every corner.
+     - @V1@
+   * - V2
+     - The phase buffer drew its input devices 400 nm long, while the kit's gate is exactly 20 nm (design rule manual, gate rules, GATE.W.1) and its model has no length bins.
+     - high
+     - 20 nm gates only, with the ring re-centred and measured again.
+     - @V2@
+   * - V3
+     - The ring start was still out of the product, and every bench started the ring from a differential initial condition.
+     - high
+     - The start pull-downs return on a new lane port, ring_start, driven from reset, and the lane starts from reset.
+     - @V3@
+   * - V4
+     - The lane at ff -40 C and ff 105 C stopped at 22.275 ns with a time step too small. After a breakpoint the step ramps back to 2 ps, rounding leaves a time point a few hundred ULPs short of a later source corner, and the forced step of about 1e-22 s did not converge in the deck with the kit flip-flops' RC networks.
+     - high
+     - Remove the cause and show the lane at every corner.
+     - @V4@
+   * - V5
+     - CI took 86 of its 120 minutes with four rows met. The lane cost 15 CPU s a bit, each of its eight runs repeated 2,200 CPU s of block runs, and pytest ran transistor benches for 27 minutes.
+     - high
+     - The budgets of the architecture, read from the CPU time that every bench prints.
+     - @V5@
+   * - V6
+     - The trim spanned only -69 to +64 mV at ff -40 C against the +-75 mV that 5 sigma of 15 mV needs, and the precharge used its whole half period at 2.75 GHz.
+     - medium
+     - A larger bank and dummy with the precharge widened to match, checked at 2.75 GHz at ff and ss.
+     - @V6@
+   * - V7
+     - The tracking loop latency was 3 words in the logic bench and about 3.5 in the model, against the 2 of the plan, which gives 27 ps of peak wander.
+     - high
+     - The latency is counted as built, the model applies a code when the logic does, and the budget is redone at that latency.
+     - Pending with the model rows (review_V7).
+   * - V8
+     - The tracking path missed the 1.45 ns word clock by 472 ps in a first synthesis on the slow cells.
+     - high
+     - The gain divided by the edge count is tabulated at gain calibration, so no divider sits in the word path.
+     - Pending with the logic flow (review_V8).
+   * - V9
+     - data_valid rose when tracking started, with no delimiter search, and the model's far end ended its preamble on the receiver's lock.
+     - high
+     - Delimiter search at every bit offset, a fixed preamble in the model and a delimiter time-out.
+     - Pending with the logic bench (review_V9).
+   * - V10
+     - The ring characterisation returned no drift and the model's reader took 0 for it.
+     - high
+     - A missing parameter fails, and the ring is measured at the corner's temperature and 20 C away.
+     - Pending with the model bench (review_V10).
+   * - V11
+     - A dead far end was reported as a ring out of range after the whole search, and no step had a time-out.
+     - medium
+     - A no-signal cause and the sequencer's time-outs.
+     - Pending with the sequencer (review_V11).
+   * - V12
+     - The reset test never saw the outputs during reset, because reset started low with no falling edge.
+     - high
+     - Reset driven high to low at a set time and every output checked from then on.
+     - Pending with the reset test (review_V12).
+   * - V13
+     - The lane and block benches were decks written by Python f-strings, so the lane could not be rerun by hand.
+     - medium
+     - Plain decks under benches/ that include small generated files.
+     - @V13@
+   * - W1
+     - Holding both outputs of one stage low is itself an equal-node state, so a start on the two outputs at the twist would leave the ring latched.
+     - high
+     - The start pulls ph7 (stage 0's true input) and ph8 (stage 0's complement output) low, so stage 1 leaves reset with a differential input.
+     - @W1@
+   * - W2
+     - The loop latency is about 3.3 words, not 3, and the interpolated wander about 34 ps.
+     - high
+     - The latency is counted as built and budget.py iterates at the logic's own latency.
+     - Pending with the model rows (review_W2).
+   * - W3
+     - A band move sized from the band search's count slips the phase 7.8 ps a word until the loop answers, peaking near 44 ps.
+     - high
+     - The matching code of each neighbouring band is found at calibration to 0.05%, and a 6 ps hit is in the timing sum.
+     - Pending with tracking over temperature (review_W3).
+   * - W4
+     - Warming in tracking can leave the average at code 9, and 20 C more in idle puts the wake re-trim below code 0.
+     - high
+     - The wake re-trim moves the band as tracking does.
+     - Pending with idle and wake (review_W4).
+   * - W5
+     - With the kit's flip-flops the lane costs 134 CPU s per ns, so 200 bits need at least 3,350 CPU s.
+     - high
+     - The deser and divider use the project's own flip-flop and clock gate with wire estimates.
+     - @W5@

@@ -5,9 +5,9 @@ import json
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ProcessPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -28,11 +28,8 @@ TAIL_BITS = 24
 ACQUIRE_WORDS = 2
 SETTLE_WORDS = 1
 COMPARED_BITS = 127
-MAX_STEP_PS = 2.0
 FINE_DRIVE_OHM = 1000
 FINE_EDGE_PS = 20.0
-SAMPLE_STEP_PS = 5.0
-TERM_CM_FRACTION = 0.75
 TX_START_PS = 400.0
 FLUSH_PS = 500.0
 
@@ -90,9 +87,10 @@ def _measure(job):
     module = {"ring": char_ring, "pulse": char_ctle, "sampler": char_sampler}[name]
     folder = pathlib.Path(run_dir) / name
     folder.mkdir(parents=True, exist_ok=False)
-    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = getattr(module, function)(folder, pathlib.Path(header), pathlib.Path(netlist), **options)
-    return name, result, time.time() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return name, result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def characterise(files, dvt_mv):
@@ -105,7 +103,8 @@ def characterise(files, dvt_mv):
                  str(files["netlist"]), options) for name, function, options in jobs]
         for name, result, seconds in pool.map(_measure, work):
             blocks[name] = result
-            print(f"* {name} measured in {seconds:.0f} s", flush=True)
+            print(f"* {name} measured, ngspice {seconds:.0f} CPU s", flush=True)
+            blocks.setdefault("cpu_s", {})[name] = round(seconds, 1)
     blocks["sampler"]["dvt_mv"] = dvt_mv
     (files["run_dir"] / "blocks.json").write_text(json.dumps(blocks, indent=1))
     return blocks
@@ -138,89 +137,52 @@ def fine_sources(codes, vdd):
     return lines
 
 
-def rail(bit):
-    return "vdd_a" if bit else "0"
-
-
-def lane_deck(files, training, dvt_mv, bits, codes, stop_ps):
-    """The transistor lane deck.
-
-    It integrates with gear, because the trapezoidal rule rang on the code nodes and stopped
-    three corner runs with a time step too small; the ring characterisation uses the same
-    method, so that the code trained on the model sets the same ring frequency here.
-    """
+def code_sources(training, codes, vdd):
+    """Band and trim levels and the fine bank's sigma-delta sequence, as the deck's code file."""
     band = training["band"]
-    trims = training["trims"]
-    ports = ["rxp", "rxn", "vdd_a", "vdd_a", "0"]
-    ports += [rail((band >> bit) & 1) for bit in range(3)]
-    ports += [f"fine{bit}" for bit in range(7)]
-    ports += [rail((trims[sampler] >> bit) & 1) for sampler in range(16) for bit in range(6)]
-    ports += [f"d{index}" for index in range(64)] + ["wclk", "vdd_a", "vdd_d", "0"]
-    params = " ".join(f"dvtp{k}={dvt_mv[k][0] * 1e-3:.6f} dvtn{k}={dvt_mv[k][1] * 1e-3:.6f}"
-                      for k in range(16))
+    lines = [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
+    for sampler, code in enumerate(training["trims"]):
+        lines += [f"vtrim{sampler}_{bit} trim{sampler}_{bit} 0 {vdd * ((code >> bit) & 1)}"
+                  for bit in range(6)]
+    return lines + fine_sources(codes, vdd)
+
+
+def mismatch_params(dvt_mv):
+    return [f".param mismatch_p{k}={dvt_mv[k][0] * 1e-3:.6f} mismatch_n{k}={dvt_mv[k][1] * 1e-3:.6f}"
+            for k in range(16)]
+
+
+def write_lane_files(folder, files, training, dvt_mv, bits, codes):
+    """The small files that benches/lane.sp includes, and a copy of the deck beside them."""
+    vdd = files["vdd"]
     points = transmitter.pwl_points(bits, start_ps=TX_START_PS)
-    probes = " ".join(["v(wclk)"] + [f"v(d{index})" for index in range(64)])
-    window = prbs_window_ps()
-    lines = [
-        "* rimless-cdr-rx lane, prbs7 from the far end to sample words",
-        f".include {files['header']}",
-        f".include {files['netlist']}",
-        f".include {ROOT / 'circuits' / 'rx_ring.sp'}",
-        f".include {ROOT / 'circuits' / 'rx_lane.sp'}",
-        f".include {ROOT / 'benches' / 'channel_model.sp'}",
-        "",
-        "vdda vdd_a 0 {vdd}",
-        "vddd vdd_d 0 {vdd}",
-        "",
-        *transmitter.far_end(points),
-        "",
-        *fine_sources(codes, files["vdd"]),
-        "",
-        *wrap(ports, "xlane") ,
-        f"+ rx_lane {params}",
-        "",
-        *initial_conditions(files["vdd"]),
-        *wrap(probes.split() + ["v(xlane.outp)", "v(xlane.outn)", "i(vdda)"], ".save"),
-        ".options klu method=gear maxord=2",
-        f".tran {SAMPLE_STEP_PS}p {stop_ps}p 0 {MAX_STEP_PS}p uic",
-        ".control",
-        "run",
-        f"meas tran charge_a integ i(vdda) from={window[0]}p to={window[1]}p",
-        "wrdata eye.txt v(xlane.outp) v(xlane.outn)",
-        f"linearize {probes}",
-        f"wrdata words.txt {probes}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    levels = [ROOT / "circuits" / "rx_ring.sp", ROOT / "circuits" / "rx_lane.sp",
+              ROOT / "benches" / "channel_model.sp"]
+    contents = {
+        "header.spice": [f".include {files['header']}"],
+        "cells.spice": [f".include {files['netlist']}"],
+        "levels.spice": [f".include {path}" for path in levels],
+        "stimulus.spice": transmitter.far_end(points),
+        "codes.spice": code_sources(training, codes, vdd),
+        "mismatch.spice": mismatch_params(dvt_mv),
+    }
+    for name, lines in contents.items():
+        (folder / name).write_text("\n".join(lines) + "\n")
+    deck = (ROOT / "benches" / "lane.sp").read_text()
+    (folder / "lane.sp").write_text(deck)
+    return deck
 
 
-def initial_conditions(vdd):
-    """Start state for a run without an operating point.
-
-    The flip-flops' operating point does not converge, so the run starts from uic. The ring
-    gets a differential start, and the receive side of the coupling capacitors and the
-    termination's centre tap start at the common mode that they hold in operation.
-    """
-    common_mode = TERM_CM_FRACTION * vdd
-    nodes = [f"v(xlane.ph{k})={vdd if k < 8 else 0}" for k in range(16)]
-    nodes += [f"v(xchannel.x{side}.{node})={common_mode:.4f}"
-              for side in ("p", "n") for node in (13, 14, 15, 16)]
-    nodes += [f"v(rx{side})={common_mode:.4f}" for side in ("p", "n")]
-    nodes += [f"v(xlane.xterm.tap)={common_mode:.4f}"]
-    return wrap(nodes, ".ic")
-
-
-def wrap(words, first, width=100):
-    lines, current = [], first
-    for word in words:
-        if len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current += " " + word
-    lines.append(current)
-    return lines
+def check_deck_times(deck, stop_ps, window):
+    """The deck's stop time and energy window must be the ones this script compares bits over."""
+    tran = re.search(r"^\.tran\s+\S+\s+([0-9.]+)p\b", deck, re.M)
+    meas = re.search(r"^meas tran charge_a integ i\(vdda\) from=([0-9.]+)p to=([0-9.]+)p", deck, re.M)
+    if not tran or not meas:
+        raise ValueError("the lane deck has no .tran stop or no energy window")
+    if float(tran.group(1)) < stop_ps:
+        raise ValueError(f"the deck stops at {tran.group(1)} ps, before the bits end at {stop_ps} ps")
+    if (float(meas.group(1)), float(meas.group(2))) != tuple(window):
+        raise ValueError(f"the deck's energy window {meas.groups()} is not the compared bits {window}")
 
 
 def prbs_window_ps():
@@ -229,16 +191,15 @@ def prbs_window_ps():
 
 
 def run_ngspice(folder, deck_name):
+    """Run a deck; returns its log and the CPU seconds of that ngspice process."""
     spice_env.spiceinit(folder)
     log = folder / (pathlib.Path(deck_name).stem + ".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
+    code, cpu = spice_env.run_counted(["ngspice", "-b", deck_name], folder, log)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*(Error|error:)|simulation aborted|"
-                                         r"Timestep too small", text, re.M):
+    if code != 0 or re.search(r"^\s*(Error|error:)|simulation aborted|"
+                              r"Timestep too small", text, re.M | re.I):
         raise RuntimeError(f"ngspice failed in {folder}: see {log}")
-    return text
+    return text, cpu
 
 
 def lane(files, blocks, training, dvt_mv):
@@ -247,11 +208,9 @@ def lane(files, blocks, training, dvt_mv):
     bits = sent_bits()
     stop_ps = TX_START_PS + len(bits) * UI_PS + FLUSH_PS
     codes = sigma_delta.sigma_delta(training["avg_code_x16"], int(np.ceil(stop_ps / WORD_PS)) + 1)
-    deck = lane_deck(files, training, dvt_mv, bits, codes, stop_ps)
-    (folder / "lane.sp").write_text(deck)
-    started = time.time()
-    log = run_ngspice(folder, "lane.sp")
-    elapsed = time.time() - started
+    deck = write_lane_files(folder, files, training, dvt_mv, bits, codes)
+    check_deck_times(deck, stop_ps, prbs_window_ps())
+    log, cpu = run_ngspice(folder, "lane.sp")
     charge = re.search(r"^charge_a\s*=\s*(\S+)", log, re.M)
     if not charge:
         raise RuntimeError("the supply charge of vdd_a was not measured")
@@ -267,7 +226,7 @@ def lane(files, blocks, training, dvt_mv):
     energy_j = -float(charge.group(1)) * files["vdd"]
     energy_pj = energy_j / ((window[1] - window[0]) / UI_PS) * 1e12
     result = {"errors": compared["errors"], "bits": compared["bits"], "lag": compared["lag"],
-              "energy_pj": energy_pj, "words": len(sample_words), "seconds": elapsed}
+              "energy_pj": energy_pj, "words": len(sample_words), "cpu_s": cpu}
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
@@ -281,16 +240,19 @@ def main():
     args = parser.parse_args()
 
     files = corner_files(args)
+    spice_env.check_corner(files["header"])
     dvt_mv = threshold_mismatch(LANE_SEED)
     blocks = characterise(files, dvt_mv)
     training = train(files, blocks)
+    print(f"* model: build {training['build_cpu_s']:.0f} CPU s, run {training['run_cpu_s']:.0f} CPU s")
     print(f"* trained: band {training['band']}, fine {training['avg_code_x16'] / 16:.4f}, "
           f"trims {training['trims']}", flush=True)
     if args.bench == "model":
         return
 
     result = lane(files, blocks, training, dvt_mv)
-    print(f"* lane run: {result['words']} words, {result['seconds']:.0f} s")
+    print(f"* lane run: {result['words']} words, ngspice {result['cpu_s']:.0f} CPU s")
+    print(f"cpu_s = {result['cpu_s'] + sum(blocks['cpu_s'].values()):.0f}")
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"energy_pj = {result['energy_pj']:.4f}")

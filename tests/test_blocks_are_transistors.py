@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "rx.toml"
 LEVELS = ["rx_ring", "rx_lane"]
 ALLOWED = {"n": "transistor", "r": "resistor", "c": "capacitor", "x": "instance"}
+SUPPLIES = {"vdd_a", "vdd_d", "vss", "0"}
 
 
 def listed_cells():
@@ -41,6 +42,35 @@ def check_block(name, path, known):
             assert words[-1] in known, f"{path.name}: {words[-1]} is not a listed block or kit cell"
         if kind == "n":
             assert re.search(r"\b[np]mos_(lvt|rvt|slvt)\b", line), f"{path.name}: {line}"
+            lengths = re.findall(r"\bl=(\S+)", line, re.I)
+            assert lengths == ["20n"], f"{path.name}: {line.split()[0]} is not drawn at the kit's 20 nm gate"
+    check_wire_estimates(path.name, heads[0], body)
+
+
+def nets_of(line):
+    """Nodes of a device or instance line, in the order they are written."""
+    words = [word for word in line.split() if "=" not in word and word != "params:"]
+    kind = words[0][0].lower()
+    if kind == "n":
+        return words[1:5]
+    if kind in "rc":
+        return words[1:3]
+    return words[1:-1]
+
+
+def check_wire_estimates(name, head, body):
+    """Every net inside a block, ports and supplies aside, carries a wire capacitor to vss."""
+    ports = {word for word in head.split()[2:] if "=" not in word and word != "params:"}
+    nets, loaded = set(), set()
+    for line in body:
+        if line.startswith("."):
+            continue
+        nodes = nets_of(line)
+        nets.update(nodes)
+        if line[0].lower() == "c" and "wire_scale" in line and nodes[1] in ("vss", "0"):
+            loaded.add(nodes[0])
+    missing = sorted(nets - ports - SUPPLIES - loaded)
+    assert not missing, f"{name}: nets without a wire estimate: {' '.join(missing[:8])}"
 
 
 def test_every_listed_block_is_transistors():
@@ -66,3 +96,28 @@ def test_a_behavioural_source_is_refused(tmp_path):
     switch.write_text("* sw\n.subckt sw a b c vss\nS1 a b c vss swmod\n.ends\n")
     with pytest.raises(AssertionError):
         check_block("sw", switch, set())
+
+
+def test_a_gate_length_the_kit_cannot_draw_is_refused(tmp_path):
+    long_gate = tmp_path / "long.sp"
+    long_gate.write_text("* long\n.subckt long a b vdd_a vss\n"
+                         "Ninv b a vss vss nmos_lvt l=400n nfin=2\n.ends\n")
+    with pytest.raises(AssertionError, match="20 nm"):
+        check_block("long", long_gate, set())
+    drawn = tmp_path / "drawn.sp"
+    drawn.write_text("* drawn\n.subckt drawn a b vdd_a vss\n"
+                     "Ninv b a vss vss nmos_lvt l=20n nfin=2\n.ends\n")
+    check_block("drawn", drawn, set())
+
+
+def test_a_net_without_its_wire_estimate_is_refused(tmp_path):
+    bare = tmp_path / "bare.sp"
+    bare.write_text("* bare\n.subckt bare a b vdd_a vss\n"
+                    "Ntop b a plate vss nmos_lvt l=20n nfin=2\n"
+                    "Cplate plate vss {14a*cap_scale}\n.ends\n")
+    with pytest.raises(AssertionError, match="plate"):
+        check_block("bare", bare, set())
+    loaded = tmp_path / "loaded.sp"
+    loaded.write_text(bare.read_text().replace("bare", "loaded").replace(
+        ".ends", "Cwplate plate vss {0.15f*wire_scale}\n.ends"))
+    check_block("loaded", loaded, set())

@@ -6,6 +6,7 @@ rimless-cdr-rx lane, prbs7 from the far end through every transistor block to sa
 .include stimulus.spice
 .include codes.spice
 .include mismatch.spice
+.include initial.spice
 
 * supplies
 vdda vdd_a 0 {vdd}
@@ -53,8 +54,9 @@ xlane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1
 + v(d55) v(d56) v(d57) v(d58) v(d59) v(d60) v(d61) v(d62) v(d63) v(xlane.outp) v(xlane.outn) i(vdda)
 .options klu method=gear maxord=2
 
-* the 2 ps maximum step is what held the start from rest at every corner
-.tran 5p 26900p 0 2p
+* the lane starts from rest with ring_start high, because its operating point does not
+* converge; a maximum step above 2 ps stopped that start at some corners
+.tran 5p 26900p 0 2p uic
 
 .control
 run

@@ -32,6 +32,7 @@ FINE_DRIVE_OHM = 1000
 FINE_EDGE_PS = 20.0
 TX_START_PS = 400.0
 FLUSH_PS = 500.0
+TERM_CM_FRACTION = 0.75
 
 
 def threshold_mismatch(seed):
@@ -147,6 +148,21 @@ def code_sources(training, codes, vdd):
     return lines + fine_sources(codes, vdd)
 
 
+def initial_conditions(vdd):
+    """Start state of the far end and the line, the ring left at rest under ring_start.
+
+    A whole-lane operating point does not converge, so the run starts from rest with the
+    supplies up (uic). The channel's coupling capacitors and the termination's centre tap
+    would take tens of ns to charge, so they start at the common mode they hold in use.
+    """
+    common_mode = TERM_CM_FRACTION * vdd
+    nodes = [f"v(xchannel.x{side}.{node})={common_mode:.4f}"
+             for side in ("p", "n") for node in (13, 14, 15, 16)]
+    nodes += [f"v(rx{side})={common_mode:.4f}" for side in ("p", "n")]
+    nodes += [f"v(xlane.xterm.tap)={common_mode:.4f}"]
+    return [".ic " + " ".join(nodes)]
+
+
 def mismatch_params(dvt_mv):
     return [f".param mismatch_p{k}={dvt_mv[k][0] * 1e-3:.6f} mismatch_n{k}={dvt_mv[k][1] * 1e-3:.6f}"
             for k in range(16)]
@@ -165,6 +181,7 @@ def write_lane_files(folder, files, training, dvt_mv, bits, codes):
         "stimulus.spice": transmitter.far_end(points),
         "codes.spice": code_sources(training, codes, vdd),
         "mismatch.spice": mismatch_params(dvt_mv),
+        "initial.spice": initial_conditions(vdd),
     }
     for name, lines in contents.items():
         (folder / name).write_text("\n".join(lines) + "\n")

@@ -2,14 +2,31 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/lane_$(CORNER)
 LABEL ?= lane bench at $(CORNER), $(RUN)
+BENCHES := ring sampler eye deser
+CROSSED := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSED_RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSED),build/crossed/$(bench)_$(corner).log))
 
-.PHONY: setup lane check test signoff eye channel-plot clean
+.PHONY: setup lane check test signoff lane-eye channel-plot clean crossed $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 lane: setup
 	$(PYTHON) scripts/rxbench.py lane --corner $(CORNER) --out $(RUN)
+
+$(BENCHES): setup
+	$(PYTHON) scripts/$@_bench.py --corner $(CORNER) --out build/$@_$(CORNER)
+
+# crossed corners, outside CI: each block's shortest bench once at every crossing
+crossed: $(CROSSED_RUNS)
+	$(PYTHON) scripts/crossed.py $(CROSSED_RUNS) > build/crossed/table.rst
+	@cat build/crossed/table.rst
+
+build/crossed/%.log: | setup
+	@mkdir -p build/crossed
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	$(PYTHON) scripts/$${bench}_bench.py --corner $$corner --out build/crossed/$* > $@ 2>&1; \
+	echo "exit = $$?" >> $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -21,7 +38,7 @@ check: test signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-eye:
+lane-eye:
 	$(PYTHON) scripts/plot_eye.py $(RUN) --label "$(LABEL)"
 
 channel-plot:

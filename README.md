@@ -42,7 +42,7 @@ The tools are ngspice 45, Verilator 5, Icarus Verilog 12 or newer, Python 3.11, 
 |---|---|
 | `make lane` | the main job: characterises the blocks at the typical corner, trains the logic on the model and runs the transistor lane with PRBS7, printing `errors` and `bits` (about an hour of CPU) |
 | `make check` | the tests and `signoff run signoff/rx.toml`, whole, then the pending list (the command that .ci/run calls) |
-| `make eye RUN=build/lane_tt LABEL="..."` | redraws the eye of a lane run, with a label that names the run |
+| `make lane-eye RUN=build/lane_tt LABEL="..."` | redraws the eye of a lane run, with a label that names the run |
 
 `make lane CORNER=ss` runs another corner of the limits file.
 

@@ -156,8 +156,10 @@ def _open_interval(delays, margin):
     return zero(last, last + 1) - zero(first, first - 1)
 
 
-def eye_opening(time_ps, diff_mv, bits, ui_ps=UI_PS, skip_ps=SKIP_PS, delay_span_ps=DELAY_SPAN_PS):
-    """Eye height at the best instant and eye width at 0 mV of a differential waveform.
+def eye_opening(time_ps, diff_mv, bits, ui_ps=UI_PS, skip_ps=SKIP_PS, delay_span_ps=DELAY_SPAN_PS,
+                band_mv=20.0):
+    """Eye height at the best instant, and eye width at 0 mV and at +-band_mv, of a differential
+    waveform.
 
     Bit k is launched at k * ui_ps and is looked for at every delay from 0 to delay_span_ps.
     Bits launched before skip_ps are left out, as are bits that some delay would look for
@@ -176,6 +178,8 @@ def eye_opening(time_ps, diff_mv, bits, ui_ps=UI_PS, skip_ps=SKIP_PS, delay_span
         raise ValueError("bits must be a flat sequence of 0 and 1")
     if not (ui_ps > 0 and skip_ps >= 0 and delay_span_ps > ui_ps):
         raise ValueError("the unit interval, skip and delay span must be positive")
+    if not band_mv >= 0:
+        raise ValueError("the band around zero must not be negative")
 
     first = math.ceil(max(skip_ps, time_ps[0]) / ui_ps)
     last = min(bits.size - 1, math.floor((time_ps[-1] - delay_span_ps) / ui_ps))
@@ -204,6 +208,7 @@ def eye_opening(time_ps, diff_mv, bits, ui_ps=UI_PS, skip_ps=SKIP_PS, delay_span
 
     return {"height_mv": best["height"],
             "width_ui": float(_open_interval(delays, best["margin"]) / ui_ps),
+            "width_band_ui": float(_open_interval(delays, best["margin"] - band_mv) / ui_ps),
             "delay_ps": best["delay"],
             "polarity": best["polarity"],
             "bits": int(used.size)}

@@ -144,3 +144,31 @@ def test_a_failed_run_raises(tmp_path):
             ".endc\n.end\n")
     with pytest.raises(RuntimeError):
         char_ctle.run_deck(tmp_path, "broken.sp", deck)
+
+
+def test_band_width_of_clean_edges():
+    # 50 ps edges over 200 mV cross +-20 mV 5 ps either side of zero, +-40 mV 10 ps
+    time, value = nrz(edge=50.0)
+    assert char_ctle.eye_opening(time, value, BITS)["width_band_ui"] == pytest.approx(
+        1.0 - 10.0 / UI, abs=0.01)
+    wide = char_ctle.eye_opening(time, value, BITS, band_mv=40.0)
+    assert wide["width_band_ui"] == pytest.approx(1.0 - 20.0 / UI, abs=0.01)
+    assert wide["width_ui"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [40.0, -40.0])
+def test_band_width_is_set_by_the_nearer_rail(offset):
+    # 40 mV of offset leaves 60 mV on one side: that side's edges cross the far edge
+    # of the band 15 ps from their midpoints
+    time, value = nrz(edge=50.0, offset=offset)
+    eye = char_ctle.eye_opening(time, value, BITS)
+    assert eye["width_band_ui"] == pytest.approx(1.0 - 30.0 / UI, abs=0.01)
+
+
+def test_band_wider_than_the_eye_gives_no_width():
+    time, value = nrz(amplitude=15.0)
+    eye = char_ctle.eye_opening(time, value, BITS)
+    assert eye["width_ui"] > 0.9
+    assert eye["width_band_ui"] == 0.0
+    with pytest.raises(ValueError):
+        char_ctle.eye_opening(time, value, BITS, band_mv=-1.0)

@@ -2,8 +2,9 @@
 .include header.spice
 .include cells.spice
 
-* vfull is the offset at code +31 at tt, to be set for other corners
-.param vcm=0.5 vin=10m vfull=92m rsrc=200 rclk=100
+* vfull is the offset at code +31, set for each corner in dev.spice
+.include dev.spice
+.param vcm=0.5 vin=10m rsrc=200 rclk=100
 .param period=476.19p fast=363.64p ring=500p step=31.25p
 
 Vdda vdd_a 0 {vdd}
@@ -162,6 +163,19 @@ meas tran ttrimmedfast5 trig v(clktrimmedfast) val=$&half rise=5 targ v(qtrimmed
 meas tran ttrimmedfast6 trig v(clktrimmedfast) val=$&half rise=6 targ v(qbtrimmedfast) val=$&half rise=3
 meas tran ttrimmedfast7 trig v(clktrimmedfast) val=$&half rise=7 targ v(qtrimmedfast) val=$&half rise=4
 meas tran ttrimmedfast8 trig v(clktrimmedfast) val=$&half rise=8 targ v(qbtrimmedfast) val=$&half rise=4
+
+* precharge at the next evaluation edge, 2.75 GHz with the whole bank on setb
+meas tran presetb6 find v(xtrimmedfast.setb) when v(clktrimmedfast)=$&half rise=6
+meas tran presetb7 find v(xtrimmedfast.setb) when v(clktrimmedfast)=$&half rise=7
+meas tran presetb8 find v(xtrimmedfast.setb) when v(clktrimmedfast)=$&half rise=8
+meas tran preresetb6 find v(xtrimmedfast.resetb) when v(clktrimmedfast)=$&half rise=6
+meas tran preresetb7 find v(xtrimmedfast.resetb) when v(clktrimmedfast)=$&half rise=7
+meas tran preresetb8 find v(xtrimmedfast.resetb) when v(clktrimmedfast)=$&half rise=8
+meas tran prebank6 find v(xtrimmedfast.xtrim.bank) when v(clktrimmedfast)=$&half rise=6
+meas tran prebank7 find v(xtrimmedfast.xtrim.bank) when v(clktrimmedfast)=$&half rise=7
+meas tran prebank8 find v(xtrimmedfast.xtrim.bank) when v(clktrimmedfast)=$&half rise=8
+meas tran lowsetb min v(xtrimmedfast.setb) from=2n to=4n
+meas tran lowresetb min v(xtrimmedfast.resetb) from=2n to=4n
 
 * kickback against the 10 mV source over the last two ring cycles
 let kick = v(kp)-v(kn)

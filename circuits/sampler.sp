@@ -4,17 +4,17 @@
 * strongarm
 Ntail tail clk vss vss nmos_lvt l=20n nfin=8 ; keeps the pair sources near vss during integration
 Ninp intp inp tail vss nmos_slvt l=20n nfin=4 delvtrand={dvtp} ; slvt for overdrive at a 0.45 V common mode
-Ninn intn inn tail vss nmos_slvt l=20n nfin=4 delvtrand={dvtn}
-Nlatchp setb resetb intp vss nmos_lvt l=20n nfin=2
-Nlatchn resetb setb intn vss nmos_lvt l=20n nfin=2
-Nloadp setb resetb vdd_a vdd_a pmos_lvt l=20n nfin=2
-Nloadn resetb setb vdd_a vdd_a pmos_lvt l=20n nfin=2
+Ninn intn inn tail vss nmos_slvt l=20n nfin=4 delvtrand={dvtn} ; as ninp
+Nlatchp setb resetb intp vss nmos_lvt l=20n nfin=2 ; half the input pair, so the input sets the decision
+Nlatchn resetb setb intn vss nmos_lvt l=20n nfin=2 ; as nlatchp
+Nloadp setb resetb vdd_a vdd_a pmos_lvt l=20n nfin=2 ; equal to the nmos pair for a balanced regeneration
+Nloadn resetb setb vdd_a vdd_a pmos_lvt l=20n nfin=2 ; as nloadp
 
 * precharge
-Nprep setb clk vdd_a vdd_a pmos_lvt l=20n nfin=2 ; restores setb and the full trim bank within 180 ps at 2.75 GHz
-Npren resetb clk vdd_a vdd_a pmos_lvt l=20n nfin=2
-Nprip intp clk vdd_a vdd_a pmos_lvt l=20n nfin=1
-Nprin intn clk vdd_a vdd_a pmos_lvt l=20n nfin=1
+Nprep setb clk vdd_a vdd_a pmos_lvt l=20n nfin=3 ; restores setb and the full 1.2x trim bank within the half period at 2.75 GHz
+Npren resetb clk vdd_a vdd_a pmos_lvt l=20n nfin=3 ; as nprep
+Nprip intp clk vdd_a vdd_a pmos_lvt l=20n nfin=1 ; minimum, the node holds only the pair and latch diffusions
+Nprin intn clk vdd_a vdd_a pmos_lvt l=20n nfin=1 ; as nprip
 
 * the trim sits on the outputs. On intp and intn it moved the offset by under 10 mV and
 * changed sign above 2 fF, because those nodes fall by a threshold within a few ps.
@@ -24,13 +24,13 @@ Xtrim setb resetb trim0 trim1 trim2 trim3 trim4 trim5 vdd_a vss trim_dac
 * the strongarm outputs drive the foot of each stack, so that their load does not
 * depend on the held state; with them on top the latch gave 16 mV of hysteresis
 Nsetp q setb vdd_a vdd_a pmos_lvt l=20n nfin=1 ; minimum, a single flip-flop input follows
-Nsetq q qb vdd_a vdd_a pmos_lvt l=20n nfin=1
-Nsetn q qb sets vss nmos_lvt l=20n nfin=1
-Nsetm sets setb vss vss nmos_lvt l=20n nfin=1
-Nresetp qb resetb vdd_a vdd_a pmos_lvt l=20n nfin=1
-Nresetq qb q vdd_a vdd_a pmos_lvt l=20n nfin=1
-Nresetn qb q resets vss nmos_lvt l=20n nfin=1
-Nresetm resets resetb vss vss nmos_lvt l=20n nfin=1
+Nsetq q qb vdd_a vdd_a pmos_lvt l=20n nfin=1 ; minimum, as nsetp
+Nsetn q qb sets vss nmos_lvt l=20n nfin=1 ; minimum, as nsetp
+Nsetm sets setb vss vss nmos_lvt l=20n nfin=1 ; minimum, a light load on setb
+Nresetp qb resetb vdd_a vdd_a pmos_lvt l=20n nfin=1 ; as nsetp
+Nresetq qb q vdd_a vdd_a pmos_lvt l=20n nfin=1 ; as nsetq
+Nresetn qb q resets vss nmos_lvt l=20n nfin=1 ; as nsetn
+Nresetm resets resetb vss vss nmos_lvt l=20n nfin=1 ; as nsetm
 
 * wire loads
 Cwtail tail vss {0.15f*wire_scale}

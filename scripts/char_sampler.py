@@ -1,24 +1,31 @@
 #!/usr/bin/env python3
-"""Sampler offset and trim characterisation on slow input ramps."""
+"""Sampler offsets and trim steps on stepped inputs, with benches/sampler.sp."""
 import argparse
 import json
 import pathlib
 import re
-import resource
-import subprocess
 
 import numpy as np
 
 from scripts import spice_env, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "sampler.sp"
+SAMPLERS = 16
 PERIOD_PS = 500.0
 VCM = 0.5
-SOURCE_OHM = 200
-CLOCK_OHM = 100
+MAX_STEP_PS = 2.0
 CODES = tuple(range(-31, 32))
-NOMINAL_LSB_MV = 3.1
-LOG_ERRORS = re.compile(r"error|abort|timestep too small|no convergence", re.I)
+NOMINAL_LSB_MV = 3.5
+PAIR_SIGMA_MV = 15.0
+
+# one trim code a sampler besides code 0; the carries 7-8 and 15-16 are taken on both sides
+CURVE_CODES = (31, -31, 24, -24, 16, -16, 15, -15, 8, -8, 7, -7, 4, -4, 2, -2)
+
+FAILED_RUN = re.compile(r"^\s*(Error|error:)|simulation aborted|Timestep too small|"
+                        r"doAnalyses|no such vector|can't find|could not find|no convergence",
+                        re.M | re.I)
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def decision_crossing(inputs_mv, decisions, window=2):
@@ -109,6 +116,72 @@ def expand_trim(codes, offsets_mv):
     return values.tolist()
 
 
+def trim_curve(codes, offsets_mv, thresholds_mv):
+    """Shift from code 0 against signed code, one point a sampler, 0 at code 0.
+
+    Every sampler gives the shift of its own threshold from its own offset, so the
+    mismatch drops out and the points of all samplers form one curve.
+    """
+    codes = [int(code) for code in codes]
+    offsets = np.asarray(offsets_mv, dtype=float)
+    thresholds = np.asarray(thresholds_mv, dtype=float)
+    if not (len(codes) == offsets.size == thresholds.size) or not codes:
+        raise ValueError("need one code, offset and threshold a sampler")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("non-finite offset or threshold")
+    shifts = {}
+    for code, offset, threshold in zip(codes, offsets, thresholds):
+        if code == 0:
+            raise ValueError("code 0 is the reference of the curve")
+        shifts.setdefault(code, []).append(threshold - offset)
+    merged = sorted((code, float(np.mean(values))) for code, values in shifts.items())
+    if min(code for code, _ in merged) > 0 or max(code for code, _ in merged) < 0:
+        raise ValueError("the curve needs codes of both signs")
+    points = sorted(merged + [(0, 0.0)])
+    return [code for code, _ in points], [shift for _, shift in points]
+
+
+def trim_range(codes, offsets_mv, thresholds_mv):
+    """Smallest reach of the full codes: (worst shift at -31, worst shift at +31)."""
+    codes = np.asarray(codes)
+    shifts = np.asarray(thresholds_mv, dtype=float) - np.asarray(offsets_mv, dtype=float)
+    if codes.shape != shifts.shape or not np.all(np.isfinite(shifts)):
+        raise ValueError("need one finite code, offset and threshold a sampler")
+    low, high = shifts[codes == -31], shifts[codes == 31]
+    if not low.size or not high.size:
+        raise ValueError("no sampler ran code -31 and code +31")
+    return float(low.max()), float(high.min())
+
+
+def common_shift(pair):
+    """Mean threshold shift (mV) of a pair's two devices."""
+    dvtp, dvtn = pair
+    return (dvtp + dvtn) / 2
+
+
+def trim_gain(codes, shifts_mv, common_mv):
+    """Relative growth of the trim step per mV of common threshold shift of the input pair.
+
+    A pair whose devices are both slow passes less current, so its trim moves the offset
+    further, as at the slow corner. The fit takes log(shift / code) as a slope for each sign
+    plus gain times the common shift, weighted by |code| because the small codes carry the
+    crossing resolution as a large relative error.
+    """
+    codes = np.asarray(codes, dtype=float)
+    shifts = np.asarray(shifts_mv, dtype=float)
+    common = np.asarray(common_mv, dtype=float)
+    if not (codes.shape == shifts.shape == common.shape) or np.any(codes == 0):
+        raise ValueError("need one nonzero code, shift and common shift a sampler")
+    if not np.all(np.isfinite(shifts)) or np.any(shifts / codes <= 0):
+        raise ValueError("a trim code moved the offset the wrong way or not at all")
+    if not np.any(codes > 0) or not np.any(codes < 0) or np.ptp(common) == 0:
+        raise ValueError("the gain fit needs codes of both signs and unequal common shifts")
+    terms = np.column_stack([codes > 0, codes < 0, common]).astype(float)
+    weight = np.abs(codes)[:, None]
+    solution, *_ = np.linalg.lstsq(terms * weight, np.log(shifts / codes) * weight[:, 0], rcond=None)
+    return float(solution[2])
+
+
 def trim_bits(code):
     """Six trim levels (trim0..trim5) of a signed code, 1 for high."""
     code = int(code)
@@ -118,7 +191,7 @@ def trim_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(5)] + [int(code < 0)]
 
 
-def mismatch_pairs(seed, count=16, sigma_mv=15.0):
+def mismatch_pairs(seed, count=SAMPLERS, sigma_mv=PAIR_SIGMA_MV):
     """Fixed-seed delvtrand pairs (mV) whose difference has the stated sigma."""
     rng = np.random.default_rng(seed)
     return (rng.normal(0.0, sigma_mv / np.sqrt(2.0), size=(count, 2))).round(3).tolist()
@@ -146,16 +219,20 @@ def pwl(times, points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, points)) + ")"
 
 
-def ramp_deck(header, netlist, pairs, segments, warmup, count, vdd, max_step_ps, common_mode_v):
-    """One sampler per pair, each running its segments in turn: a trim code and a stepped ramp."""
-    lines = ["* sampler offset ramps",
-             f".include {header}",
-             f".include {netlist}",
-             "",
-             "Vdda vdd_a 0 {vdd}",
-             ""]
-    probes, plan = [], []
-    for index, ((dvtp, dvtn), runs) in enumerate(zip(pairs, segments)):
+def run_files(pairs, segments, warmup, count, vdd, max_step_ps=MAX_STEP_PS, common_mode_v=VCM):
+    """Text of mismatch.spice, stimulus.spice and trims.spice for the sampler deck.
+
+    segments holds, per sampler, a list of (code, low_mv, high_mv); every sampler runs its
+    segments in turn, each a trim code and a stepped input from low to high.
+    """
+    if len(pairs) != SAMPLERS or len(segments) != SAMPLERS:
+        raise ValueError(f"the deck holds {SAMPLERS} samplers")
+    if len({len(runs) for runs in segments}) != 1:
+        raise ValueError("every sampler must run the same number of segments")
+    mismatch = [f".param dvtp{index}={dvtp * 1e-3:.6g} dvtn{index}={dvtn * 1e-3:.6g}"
+                for index, (dvtp, dvtn) in enumerate(pairs)]
+    stimulus, trims, plan = [], [], []
+    for index, runs in enumerate(segments):
         levels, bits, keep, inputs = [], [], [], []
         for code, low, high in runs:
             values = np.linspace(low, high, count)
@@ -165,51 +242,50 @@ def ramp_deck(header, netlist, pairs, segments, warmup, count, vdd, max_step_ps,
             inputs.append(values)
         levels = np.array(levels) * 1e-3
         edges, times, points, stop = staircase(list(levels))
-        lines += [f"Vclock{index} clocks{index} 0 pulse(0 {{vdd}} {PERIOD_PS / 2 - 10}p 20p 20p {PERIOD_PS / 2 - 20}p {PERIOD_PS}p)",
-                  f"Rclock{index} clocks{index} clock{index} {CLOCK_OHM}",
-                  f"Cclock{index} clock{index} 0 {{2f*wire_scale}}",
-                  f"Vinp{index} sourcep{index} 0 {pwl(times, [common_mode_v + v / 2 for v in points])}",
-                  f"Vinn{index} sourcen{index} 0 {pwl(times, [common_mode_v - v / 2 for v in points])}",
-                  f"Rinp{index} sourcep{index} inp{index} {SOURCE_OHM}",
-                  f"Rinn{index} sourcen{index} inn{index} {SOURCE_OHM}",
-                  f"Cinp{index} inp{index} 0 {{2f*wire_scale}}",
-                  f"Cinn{index} inn{index} 0 {{2f*wire_scale}}"]
+        stimulus += [f"Vinp{index} sourcep{index} 0 {pwl(times, [common_mode_v + v / 2 for v in points])}",
+                     f"Vinn{index} sourcen{index} 0 {pwl(times, [common_mode_v - v / 2 for v in points])}"]
         for bit in range(6):
             column = [vdd * row[bit] for row in bits]
             _, bit_times, bit_points, _ = staircase(column)
-            lines.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 {pwl(bit_times, bit_points)}")
-        trims = " ".join(f"trim{index}_{bit}" for bit in range(6))
-        lines += [f"X{index} inp{index} inn{index} clock{index} q{index} qb{index} {trims} vdd_a 0 sampler"
-                  f" dvtp={dvtp * 1e-3:.6g} dvtn={dvtn * 1e-3:.6g}",
-                  ""]
-        probes += [f"v(q{index})", f"v(qb{index})"]
+            trims.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 {pwl(bit_times, bit_points)}")
         plan.append(inputs)
     instants = (edges + 0.75 * PERIOD_PS * 1e-12)[np.array(keep)]
-
-    # hold the latches in the operating point: left at their metastable point they
-    # regenerate at t=0, and at ff -40 C the step then collapsed
-    held = " ".join(f"v(q{index})=0 v(qb{index})={{vdd}}" for index in range(len(pairs)))
-    lines += [f".ic {held}",
-              ".options method=gear maxord=2 klu",
-              f".tran 10p {stop:.6e} 0 {max_step_ps}p",
-              ".control",
-              "run",
-              "wrdata decisions.txt " + " ".join(probes),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n", instants, plan
+    stimulus.insert(0, f".param period={PERIOD_PS:g}p stop={stop:.6e} max_step={max_step_ps:g}p")
+    files = {"mismatch.spice": "\n".join(mismatch) + "\n",
+             "stimulus.spice": "\n".join(stimulus) + "\n",
+             "trims.spice": "\n".join(trims) + "\n"}
+    return files, instants, plan
 
 
-def run_deck(run_dir, text):
+def read_log(path):
+    """CPU seconds that ngspice reports for its analysis; a failed run raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no ngspice log {path}")
+    text = path.read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if FAILED_RUN.search(line)]
+    if bad:
+        raise RuntimeError(f"ngspice failed ({path}): " + "; ".join(bad[:5]))
+    found = ANALYSIS_TIME.findall(text)
+    if not found:
+        raise RuntimeError(f"{path} holds no analysis time, so the run did not finish")
+    return float(found[-1])
+
+
+def run_deck(run_dir, header, netlist, files):
+    """Write the run's small files into run_dir and run the plain deck there."""
     run_dir = pathlib.Path(run_dir)
-    (run_dir / "ramp.sp").write_text(text)
+    run_dir.mkdir(parents=True)
+    (run_dir / "header.spice").write_text(f'.include "{pathlib.Path(header).resolve()}"\n')
+    (run_dir / "cells.spice").write_text(f'.include "{pathlib.Path(netlist).resolve()}"\n')
+    for name, text in files.items():
+        (run_dir / name).write_text(text)
     spice_env.spiceinit(run_dir)
-    done = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=run_dir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run_dir / "ramp.log").write_text(log)
-    bad = [line for line in log.splitlines() if LOG_ERRORS.search(line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {run_dir}: " + "; ".join(bad[:5]))
+    code, _ = spice_env.run_counted(["ngspice", "-b", str(DECK)], run_dir, run_dir / "sampler.log")
+    cpu = read_log(run_dir / "sampler.log")
+    if code != 0:
+        raise RuntimeError(f"ngspice exited with {code} in {run_dir}")
+    return cpu
 
 
 def read_decisions(path, count, instants, vdd):
@@ -226,36 +302,32 @@ def read_decisions(path, count, instants, vdd):
     return bits
 
 
-def coarse_window(code):
+def coarse_window(code, center_mv=0.0):
     """Coarse search span for a signed code: 4 sigma of mismatch and a 30% error of the LSB."""
-    center = code * NOMINAL_LSB_MV
-    half = 60.0 + abs(code) * 1.0
+    center = center_mv + code * NOMINAL_LSB_MV
+    half = 4 * PAIR_SIGMA_MV + abs(code) * 1.1
     return center - half, center + half
 
 
-def ramp_run(run_dir, header, netlist, pairs, segments, warmup, count, vdd, max_step_ps, common_mode_v):
-    run_dir.mkdir()
-    text, instants, plan = ramp_deck(header, netlist, pairs, segments, warmup, count, vdd,
-                                     max_step_ps, common_mode_v)
-    run_deck(run_dir, text)
-    bits = read_decisions(run_dir / "decisions.txt", len(pairs), instants, vdd)
-    return [[(inputs, decided[place * count:(place + 1) * count]) for place, inputs in enumerate(ramps)]
-            for ramps, decided in zip(plan, bits)]
+def ramp_run(run_dir, header, netlist, pairs, segments, warmup, count, vdd, max_step_ps):
+    files, instants, plan = run_files(pairs, segments, warmup, count, vdd, max_step_ps)
+    cpu = run_deck(run_dir, header, netlist, files)
+    bits = read_decisions(pathlib.Path(run_dir) / "decisions.txt", len(pairs), instants, vdd)
+    found = [[(inputs, decided[place * count:(place + 1) * count]) for place, inputs in enumerate(ramps)]
+             for ramps, decided in zip(plan, bits)]
+    return found, cpu
 
 
-def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=11, fine_count=12,
-                    margin_mv=2.0, warmup=1, max_step_ps=2.0, common_mode_v=VCM):
+def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=10, fine_count=10,
+                    margin_mv=2.0, warmup=1, max_step_ps=MAX_STEP_PS):
     """Coarse stepped ramp over each window, then a fine one across the coarse bracket.
 
     windows holds, per sampler, a list of (code, low_mv, high_mv); every sampler runs its codes in turn.
     """
     run_dir = pathlib.Path(run_dir)
-    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
     vdd = spice_env.header_vdd(header)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    coarse = ramp_run(run_dir / "coarse", header, netlist, pairs, windows, warmup, coarse_count, vdd,
-                      max_step_ps, common_mode_v)
+    coarse, coarse_cpu = ramp_run(run_dir / "coarse", header, netlist, pairs, windows, warmup,
+                                  coarse_count, vdd, max_step_ps)
     fine_windows = []
     for sampler, (runs, found) in enumerate(zip(windows, coarse)):
         row = []
@@ -267,8 +339,8 @@ def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=11, f
             row.append((code, low - margin_mv, high + margin_mv))
         fine_windows.append(row)
 
-    fine = ramp_run(run_dir / "fine", header, netlist, pairs, fine_windows, warmup, fine_count, vdd,
-                    max_step_ps, common_mode_v)
+    fine, fine_cpu = ramp_run(run_dir / "fine", header, netlist, pairs, fine_windows, warmup,
+                              fine_count, vdd, max_step_ps)
     thresholds = []
     for sampler, (runs, found) in enumerate(zip(fine_windows, fine)):
         row = []
@@ -279,52 +351,122 @@ def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=11, f
                 raise ValueError(f"fine ramp, sampler {sampler}, code {code}: {error}") from error
         thresholds.append(row)
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     resolution = max((high - low) / (fine_count - 1) for row in fine_windows for _, low, high in row)
-    return thresholds, {"cpu_s": round(cpu, 1), "max_step_ps": max_step_ps,
-                        "resolution_mv": round(resolution, 3),
-                        "decisions_per_code": coarse_count + fine_count + 2 * warmup}
+    slots = len(windows[0]) * (coarse_count + fine_count + 2 * warmup)
+    return thresholds, {"cpu_s": round(coarse_cpu + fine_cpu, 1), "max_step_ps": max_step_ps,
+                        "resolution_mv": round(resolution, 3), "decisions": slots}
 
 
 def check_pairs(dvt_mv):
     pairs = [tuple(float(value) for value in pair) for pair in dvt_mv]
-    if len(pairs) != 16 or any(len(pair) != 2 for pair in pairs):
-        raise ValueError("dvt_mv must hold 16 (dvtp, dvtn) pairs")
+    if len(pairs) != SAMPLERS or any(len(pair) != 2 for pair in pairs):
+        raise ValueError(f"dvt_mv must hold {SAMPLERS} (dvtp, dvtn) pairs")
     return pairs
 
 
-def measure_offsets(run_dir, header, netlist, dvt_mv, trim_codes=(-31, -16, -8, 0, 8, 16, 31), **options):
+def predicted_offset(pair):
+    """Input offset (mV) that a delvtrand pair gives to first order: the threshold difference."""
+    dvtp, dvtn = pair
+    return dvtn - dvtp
+
+
+def search(run_dir, header, netlist, pairs, windows, wide_windows, options, wide_options):
+    """Threshold search in narrow windows, repeated over wide ones when a crossing lies outside."""
+    try:
+        return find_thresholds(run_dir, header, netlist, pairs, windows, **options)
+    except ValueError as error:
+        if "coarse ramp" not in str(error):
+            raise
+        print(f"search widened: {error}", flush=True)
+    narrow_cpu = read_log(pathlib.Path(run_dir) / "coarse" / "sampler.log")
+    thresholds, run = find_thresholds(pathlib.Path(run_dir) / "wide", header, netlist, pairs,
+                                      wide_windows, **wide_options)
+    return thresholds, {**run, "cpu_s": round(run["cpu_s"] + narrow_cpu, 1), "widened": True}
+
+
+def measure_offsets(run_dir, header, netlist, dvt_mv, curve_codes=CURVE_CODES, curve=None, **options):
+    """Offset of each sampler at code 0 and the trim table the model reads.
+
+    Each sampler runs code 0 and one code of curve_codes. The shifts from code 0 form one
+    trim curve, scaled for each sampler by the common shift of its pair and added to its own
+    offset. With curve, the trim curve and gain of an earlier result at the same corner, only
+    code 0 is run.
+    """
     pairs = check_pairs(dvt_mv)
-    codes = [int(code) for code in trim_codes]
-    if 0 not in codes or len(set(codes)) != len(codes):
-        raise ValueError("trim codes must be distinct and include 0")
+    if curve is not None:
+        return offsets_on_curve(run_dir, header, netlist, pairs, curve, **options)
+    codes = [int(code) for code in curve_codes]
+    if len(codes) != SAMPLERS:
+        raise ValueError(f"curve_codes must hold {SAMPLERS} codes")
     for code in codes:
         trim_bits(code)
-    windows = [[(code, *coarse_window(code)) for code in codes] for _ in pairs]
+    if 31 not in codes or -31 not in codes or 0 in codes:
+        raise ValueError("curve codes must hold -31 and +31 and leave out 0")
+    windows = [[(0, *coarse_window(0)), (code, *coarse_window(code))] for code in codes]
     thresholds, run = find_thresholds(run_dir, header, netlist, pairs, windows, **options)
-    table = np.array(thresholds)
-    offsets = table[:, codes.index(0)].tolist()
-    return {"offset_mv": offsets,
-            "trim_mv": [expand_trim(codes, row) for row in table],
-            "lsb_mv": [trim_lsb(codes, row) for row in table],
-            "trim_codes": codes,
-            "trim_measured_mv": table.tolist(),
-            "dvt_mv": [list(pair) for pair in pairs],
-            "raw_sigma_mv": raw_sigma(offsets),
+    offsets = [row[0] for row in thresholds]
+    reached = [row[1] for row in thresholds]
+    common = [common_shift(pair) for pair in pairs]
+    gain = trim_gain(codes, np.subtract(reached, offsets), common)
+
+    # the curve is taken back to a pair with no common shift
+    scaled = [offset + (threshold - offset) / np.exp(gain * shift)
+              for offset, threshold, shift in zip(offsets, reached, common)]
+    curve_at, curve_mv = trim_curve(codes, offsets, scaled)
+    low, high = trim_range(codes, offsets, reached)
+    return {**offset_result(pairs, offsets, curve_at, curve_mv, gain),
+            "curve_code": codes,
+            "curve_threshold_mv": reached,
+            "trim_min_mv": low,
+            "trim_max_mv": high,
             **run}
 
 
-def measure_residual(run_dir, header, netlist, dvt_mv, trims, **options):
+def offsets_on_curve(run_dir, header, netlist, pairs, curve, half_mv=20.0, **options):
+    if any(key not in curve for key in ("trim_codes", "trim_curve_mv", "trim_gain_per_mv")):
+        raise ValueError("a trim curve needs trim_codes, trim_curve_mv and trim_gain_per_mv")
+    curve_at = [int(code) for code in curve["trim_codes"]]
+    curve_mv = [float(value) for value in curve["trim_curve_mv"]]
+    gain = float(curve["trim_gain_per_mv"])
+    if len(curve_at) != len(curve_mv) or 0 not in curve_at or curve_mv[curve_at.index(0)] != 0.0:
+        raise ValueError("a trim curve needs codes and shifts, with 0 at code 0")
+    windows = [[(0, predicted_offset(pair) - half_mv, predicted_offset(pair) + half_mv)] for pair in pairs]
+    wide = [[(0, *coarse_window(0))] for _ in pairs]
+    thresholds, run = search(run_dir, header, netlist, pairs, windows, wide,
+                             {"coarse_count": 6, "fine_count": 8, **options}, options)
+    offsets = [row[0] for row in thresholds]
+    return {**offset_result(pairs, offsets, curve_at, curve_mv, gain), "curve_from": curve.get("run", "given"),
+            **run}
+
+
+def offset_result(pairs, offsets, curve_at, curve_mv, gain):
+    shifts = np.array(expand_trim(curve_at, curve_mv))
+    scales = [float(np.exp(gain * common_shift(pair))) for pair in pairs]
+    return {"offset_mv": offsets,
+            "trim_mv": [(offset + scale * shifts).tolist() for offset, scale in zip(offsets, scales)],
+            "lsb_mv": [scale * trim_lsb(curve_at, curve_mv) for scale in scales],
+            "trim_codes": curve_at,
+            "trim_curve_mv": curve_mv,
+            "trim_gain_per_mv": gain,
+            "dvt_mv": [list(pair) for pair in pairs],
+            "raw_sigma_mv": raw_sigma(offsets)}
+
+
+def measure_residual(run_dir, header, netlist, dvt_mv, trims, expected_mv=None, half_mv=12.0, **options):
+    """Input offset of each sampler at its signed trim code, searched around expected_mv."""
     pairs = check_pairs(dvt_mv)
     trims = [int(code) for code in trims]
-    if len(trims) != 16:
-        raise ValueError("trims must hold 16 signed codes")
+    if len(trims) != SAMPLERS:
+        raise ValueError(f"trims must hold {SAMPLERS} signed codes")
     for code in trims:
         trim_bits(code)
-    options = {"coarse_count": 16, "fine_count": 24, **options}
-    windows = [[(code, -60.0, 60.0)] for code in trims]
-    thresholds, run = find_thresholds(run_dir, header, netlist, pairs, windows, **options)
+    expected = [0.0] * SAMPLERS if expected_mv is None else [float(value) for value in expected_mv]
+    if len(expected) != SAMPLERS:
+        raise ValueError(f"expected_mv must hold {SAMPLERS} values")
+    windows = [[(code, center - half_mv, center + half_mv)] for code, center in zip(trims, expected)]
+    wide = [[(code, -4 * PAIR_SIGMA_MV, 4 * PAIR_SIGMA_MV)] for code in trims]
+    thresholds, run = search(run_dir, header, netlist, pairs, windows, wide,
+                             {"coarse_count": 7, "fine_count": 8, **options}, options)
     residuals = [row[0] for row in thresholds]
     return {"residual_mv": residuals, "residual_max_mv": worst_offset(residuals),
             "trims": trims, "dvt_mv": [list(pair) for pair in pairs], **run}
@@ -336,7 +478,6 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", required=True)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--codes", default="-31,-16,-8,0,8,16,31")
     parser.add_argument("--trims", help="16 signed codes: measure the residual offsets instead")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
@@ -345,15 +486,13 @@ def main():
     netlist = out / "cells.spice"
     header.write_text(spice_env.header(args.corner, args.temp))
     netlist.write_text("".join(f'.include "{ROOT / "circuits" / name}.sp"\n' for name in ("sampler", "trim_dac")))
-    run_dir = out / "run"
-    run_dir.mkdir()
     pairs = mismatch_pairs(args.seed)
     if args.trims:
-        result = measure_residual(run_dir, header, netlist, pairs, [int(c) for c in args.trims.split(",")])
+        result = measure_residual(out / "run", header, netlist, pairs, [int(c) for c in args.trims.split(",")])
     else:
-        result = measure_offsets(run_dir, header, netlist, pairs, [int(c) for c in args.codes.split(",")])
+        result = measure_offsets(out / "run", header, netlist, pairs)
     (out / "sampler.json").write_text(json.dumps(result, indent=1))
-    print(json.dumps({key: value for key, value in result.items() if key not in ("trim_mv",)}, indent=1))
+    print(json.dumps({key: value for key, value in result.items() if key != "trim_mv"}, indent=1))
 
 
 if __name__ == "__main__":

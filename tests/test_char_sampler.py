@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -137,7 +139,11 @@ def test_bad_pairs_and_codes_raise(tmp_path):
     with pytest.raises(ValueError):
         char_sampler.measure_offsets(tmp_path, tmp_path / "h", tmp_path / "n", [(0, 0)] * 15)
     with pytest.raises(ValueError):
-        char_sampler.measure_offsets(tmp_path, tmp_path / "h", tmp_path / "n", [(0, 0)] * 16, trim_codes=(8, 16))
+        char_sampler.measure_offsets(tmp_path, tmp_path / "h", tmp_path / "n", [(0, 0)] * 16,
+                                     curve_codes=[8, 16] * 8)
+    with pytest.raises(ValueError):
+        char_sampler.measure_offsets(tmp_path, tmp_path / "h", tmp_path / "n", [(0, 0)] * 16,
+                                     curve_codes=(0,) + char_sampler.CURVE_CODES[1:])
     with pytest.raises(ValueError):
         char_sampler.measure_residual(tmp_path, tmp_path / "h", tmp_path / "n", [(0, 0)] * 16, [40] * 16)
 
@@ -160,28 +166,190 @@ def test_unresolved_latch_raises(tmp_path):
     assert list(bits[0]) == [1]
 
 
-def test_deck_holds_input_and_trim_at_each_decision(tmp_path):
-    pairs = [(1.0, -2.0), (0.0, 0.0)]
-    segments = [[(-5, -20.0, 10.0), (7, 0.0, 30.0)], [(0, -6.0, 6.0), (31, 60.0, 120.0)]]
-    text, instants, plan = char_sampler.ramp_deck(tmp_path / "h", tmp_path / "n", pairs, segments,
-                                                  warmup=1, count=4, vdd=0.7, max_step_ps=2.0,
-                                                  common_mode_v=0.5)
+def segments_of_two(code_a, code_b):
+    return [[(code_a, -20.0, 10.0), (code_b, 0.0, 30.0)] for _ in range(16)]
+
+
+def test_run_files_hold_input_trim_and_mismatch_at_each_decision():
+    pairs = [(1.0, -2.0)] + [(0.0, 0.0)] * 15
+    segments = segments_of_two(-5, 7)
+    segments[3] = [(0, -6.0, 6.0), (31, 60.0, 120.0)]
+    files, instants, plan = char_sampler.run_files(pairs, segments, warmup=1, count=4, vdd=0.7)
     assert instants.size == 8
     edges = instants - 0.75 * char_sampler.PERIOD_PS * 1e-12
 
-    def source(name):
+    def source(name, text):
         line = next(row for row in text.splitlines() if row.startswith(name + " "))
         values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
         return np.array(values[0::2]), np.array(values[1::2])
 
-    for index, runs in enumerate(segments):
-        times_p, volts_p = source(f"Vinp{index}")
-        times_n, volts_n = source(f"Vinn{index}")
+    for index in (0, 3):
+        times_p, volts_p = source(f"Vinp{index}", files["stimulus.spice"])
+        times_n, volts_n = source(f"Vinn{index}", files["stimulus.spice"])
         held = (np.interp(edges, times_p, volts_p) - np.interp(edges, times_n, volts_n)) * 1e3
         assert np.allclose(held, np.concatenate(plan[index]))
-        for place, (code, _, _) in enumerate(runs):
+        for place, (code, _, _) in enumerate(segments[index]):
             for bit, level in enumerate(char_sampler.trim_bits(code)):
-                times, volts = source(f"Vtrim{index}_{bit}")
+                times, volts = source(f"Vtrim{index}_{bit}", files["trims.spice"])
                 at = np.interp(edges[place * 4:(place + 1) * 4], times, volts)
                 assert np.allclose(at, 0.7 * level)
-    assert "dvtp=0.001 dvtn=-0.002" in text
+    assert ".param dvtp0=0.001 dvtn0=-0.002" in files["mismatch.spice"]
+    assert "max_step=2p" in files["stimulus.spice"]
+
+
+def test_run_files_need_sixteen_equal_samplers():
+    with pytest.raises(ValueError):
+        char_sampler.run_files([(0.0, 0.0)] * 15, segments_of_two(1, 2)[:15], 1, 4, 0.7)
+    segments = segments_of_two(1, 2)
+    segments[5] = segments[5][:1]
+    with pytest.raises(ValueError):
+        char_sampler.run_files([(0.0, 0.0)] * 16, segments, 1, 4, 0.7)
+
+
+def test_deck_reads_every_generated_file():
+    deck = char_sampler.DECK.read_text()
+    assert deck.startswith("* ")
+    for name in ("header.spice", "cells.spice", "mismatch.spice", "stimulus.spice", "trims.spice"):
+        assert f".include {name}" in deck
+    for index in range(16):
+        assert f"dvtp={{dvtp{index}}} dvtn={{dvtn{index}}}" in deck
+        assert f"v(q{index}) v(qb{index})" in deck
+
+
+def test_curve_removes_each_offset_and_keeps_sign():
+    codes = [31, -31, 8, -8]
+    offsets = [5.0, -12.0, 0.5, 20.0]
+    thresholds = [5.0 + 93.0, -12.0 - 96.0, 0.5 + 24.0, 20.0 - 25.0]
+    at, shift = char_sampler.trim_curve(codes, offsets, thresholds)
+    assert at == [-31, -8, 0, 8, 31]
+    assert shift == pytest.approx([-96.0, -25.0, 0.0, 24.0, 93.0])
+
+
+def test_curve_averages_repeated_codes_and_rejects_bad_input():
+    at, shift = char_sampler.trim_curve([31, 31, -31], [0.0, 2.0, 0.0], [90.0, 96.0, -90.0])
+    assert shift[at.index(31)] == pytest.approx(92.0)
+    with pytest.raises(ValueError):
+        char_sampler.trim_curve([31, 8], [0.0, 0.0], [90.0, 24.0])
+    with pytest.raises(ValueError):
+        char_sampler.trim_curve([0, -8], [0.0, 0.0], [1.0, -24.0])
+    with pytest.raises(ValueError):
+        char_sampler.trim_curve([31, -8], [0.0, np.nan], [90.0, -24.0])
+    with pytest.raises(ValueError):
+        char_sampler.trim_curve([31, -8], [0.0], [90.0, -24.0])
+
+
+def test_range_is_the_least_reach_in_both_orders():
+    codes = [31, -31, 31, -31]
+    offsets = [0.0, 0.0, 10.0, -10.0]
+    thresholds = [88.0, -95.0, 90.0, -88.0]
+    assert char_sampler.trim_range(codes, offsets, thresholds) == (-78.0, 80.0)
+    assert char_sampler.trim_range(codes[::-1], offsets[::-1], thresholds[::-1]) == (-78.0, 80.0)
+    with pytest.raises(ValueError):
+        char_sampler.trim_range([31, 8], [0.0, 0.0], [90.0, 24.0])
+
+
+def test_log_gives_analysis_time(tmp_path):
+    log = tmp_path / "sampler.log"
+    log.write_text("Circuit: * sampler\nTotal analysis time (seconds) = 71.36\nTotal elapsed time (seconds) = 80\n")
+    assert char_sampler.read_log(log) == pytest.approx(71.36)
+
+
+@pytest.mark.parametrize("text", [
+    "Total elapsed time (seconds) = 3\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.75e-10\nTotal analysis time (seconds) = 0.7\n",
+    "Error: Could not find include file header.spice\n",
+    "",
+])
+def test_failed_or_cut_log_raises(tmp_path, text):
+    log = tmp_path / "sampler.log"
+    log.write_text(text)
+    with pytest.raises(RuntimeError):
+        char_sampler.read_log(log)
+    with pytest.raises(FileNotFoundError):
+        char_sampler.read_log(tmp_path / "none.log")
+
+
+def test_predicted_offset_follows_the_threshold_difference():
+    assert char_sampler.predicted_offset((3.0, -4.0)) == -7.0
+    assert char_sampler.predicted_offset((-4.0, 3.0)) == 7.0
+
+
+def test_curve_without_code_zero_raises(tmp_path):
+    with pytest.raises(ValueError):
+        char_sampler.measure_offsets(tmp_path, tmp_path / "h", tmp_path / "n", [(0, 0)] * 16,
+                                     curve={"trim_codes": [-31, 31], "trim_curve_mv": [-90.0, 90.0]})
+
+
+def fake_search(tmp_path, monkeypatch, first_error):
+    calls = []
+
+    def find(run_dir, header, netlist, pairs, windows, **options):
+        calls.append((pathlib.Path(run_dir), windows, options))
+        if len(calls) == 1:
+            coarse = pathlib.Path(run_dir) / "coarse"
+            coarse.mkdir(parents=True)
+            (coarse / "sampler.log").write_text("Total analysis time (seconds) = 10.0\n")
+            raise ValueError(first_error)
+        return [[1.5]] * 16, {"cpu_s": 20.0}
+
+    monkeypatch.setattr(char_sampler, "find_thresholds", find)
+    return calls
+
+
+def test_search_widens_once_and_counts_both_runs(tmp_path, monkeypatch):
+    calls = fake_search(tmp_path, monkeypatch, "coarse ramp, sampler 3, code 0: no 50% crossing inside the ramp")
+    thresholds, run = char_sampler.search(tmp_path, "h", "n", [(0, 0)] * 16, [["narrow"]] * 16,
+                                          [["wide"]] * 16, {"coarse_count": 6}, {})
+    assert thresholds[0] == [1.5]
+    assert run["cpu_s"] == 30.0 and run["widened"]
+    assert calls[1][0] == tmp_path / "wide"
+    assert calls[1][1][0] == ["wide"] and calls[1][2] == {}
+
+
+def test_search_does_not_hide_a_fine_failure(tmp_path, monkeypatch):
+    fake_search(tmp_path, monkeypatch, "fine ramp, sampler 3, code 0: no 50% crossing inside the ramp")
+    with pytest.raises(ValueError, match="fine ramp"):
+        char_sampler.search(tmp_path, "h", "n", [(0, 0)] * 16, [["narrow"]] * 16, [["wide"]] * 16, {}, {})
+
+
+def gain_case(gain=0.006, plus=3.8, minus=4.2):
+    codes = np.array(char_sampler.CURVE_CODES)
+    common = np.linspace(-12.0, 12.0, codes.size)[::-1]
+    slopes = np.where(codes > 0, plus, minus)
+    return codes, codes * slopes * np.exp(gain * common), common
+
+
+def test_gain_of_known_curve():
+    codes, shifts, common = gain_case()
+    assert char_sampler.trim_gain(codes, shifts, common) == pytest.approx(0.006, abs=1e-9)
+    codes, shifts, common = gain_case(gain=0.012)
+    assert char_sampler.trim_gain(codes, shifts, common) == pytest.approx(0.012, abs=1e-9)
+
+
+def test_gain_sign_follows_the_common_shift():
+    codes, shifts, common = gain_case()
+    assert char_sampler.trim_gain(codes, shifts, -common) == pytest.approx(-0.006, abs=1e-9)
+    order = np.arange(codes.size)[::-1]
+    assert char_sampler.trim_gain(codes[order], shifts[order], common[order]) == pytest.approx(0.006, abs=1e-9)
+
+
+def test_gain_rejects_a_wrong_way_trim_and_one_sign():
+    codes, shifts, common = gain_case()
+    shifts[3] = -shifts[3]
+    with pytest.raises(ValueError, match="wrong way"):
+        char_sampler.trim_gain(codes, shifts, common)
+    codes, shifts, common = gain_case()
+    with pytest.raises(ValueError):
+        char_sampler.trim_gain(codes[codes > 0], shifts[codes > 0], common[codes > 0])
+    with pytest.raises(ValueError):
+        char_sampler.trim_gain(codes, shifts, np.zeros(codes.size))
+
+
+def test_table_scales_the_curve_by_each_common_shift():
+    pairs = [(10.0, 10.0), (-10.0, -10.0)] + [(0.0, 0.0)] * 14
+    offsets = [2.0, -3.0] + [0.0] * 14
+    result = char_sampler.offset_result(pairs, offsets, [-31, 0, 31], [-124.0, 0.0, 120.0], 0.01)
+    assert result["trim_mv"][0][62] == pytest.approx(2.0 + 120.0 * np.exp(0.1))
+    assert result["trim_mv"][1][0] == pytest.approx(-3.0 - 124.0 * np.exp(-0.1))
+    assert result["trim_mv"][2][31] == 0.0
+    assert result["lsb_mv"][0] > result["lsb_mv"][2] > result["lsb_mv"][1]

@@ -1,0 +1,176 @@
+* sampler offsets, sixteen samplers on stepped differential inputs with their own trims and mismatch
+.include header.spice
+.include cells.spice
+.include mismatch.spice
+.include stimulus.spice
+.include trims.spice
+
+.param rsource=200 rclock=100
+
+Vdda vdd_a 0 {vdd}
+
+* clocks through a phase buffer's impedance
+Vclock0 clocks0 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock0 clocks0 clock0 {rclock}
+Cclock0 clock0 0 {2f*wire_scale}
+Vclock1 clocks1 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock1 clocks1 clock1 {rclock}
+Cclock1 clock1 0 {2f*wire_scale}
+Vclock2 clocks2 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock2 clocks2 clock2 {rclock}
+Cclock2 clock2 0 {2f*wire_scale}
+Vclock3 clocks3 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock3 clocks3 clock3 {rclock}
+Cclock3 clock3 0 {2f*wire_scale}
+Vclock4 clocks4 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock4 clocks4 clock4 {rclock}
+Cclock4 clock4 0 {2f*wire_scale}
+Vclock5 clocks5 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock5 clocks5 clock5 {rclock}
+Cclock5 clock5 0 {2f*wire_scale}
+Vclock6 clocks6 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock6 clocks6 clock6 {rclock}
+Cclock6 clock6 0 {2f*wire_scale}
+Vclock7 clocks7 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock7 clocks7 clock7 {rclock}
+Cclock7 clock7 0 {2f*wire_scale}
+Vclock8 clocks8 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock8 clocks8 clock8 {rclock}
+Cclock8 clock8 0 {2f*wire_scale}
+Vclock9 clocks9 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock9 clocks9 clock9 {rclock}
+Cclock9 clock9 0 {2f*wire_scale}
+Vclock10 clocks10 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock10 clocks10 clock10 {rclock}
+Cclock10 clock10 0 {2f*wire_scale}
+Vclock11 clocks11 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock11 clocks11 clock11 {rclock}
+Cclock11 clock11 0 {2f*wire_scale}
+Vclock12 clocks12 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock12 clocks12 clock12 {rclock}
+Cclock12 clock12 0 {2f*wire_scale}
+Vclock13 clocks13 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock13 clocks13 clock13 {rclock}
+Cclock13 clock13 0 {2f*wire_scale}
+Vclock14 clocks14 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock14 clocks14 clock14 {rclock}
+Cclock14 clock14 0 {2f*wire_scale}
+Vclock15 clocks15 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
+Rclock15 clocks15 clock15 {rclock}
+Cclock15 clock15 0 {2f*wire_scale}
+
+* inputs through the ctle's output resistance
+Rinp0 sourcep0 inp0 {rsource}
+Rinn0 sourcen0 inn0 {rsource}
+Cinp0 inp0 0 {2f*wire_scale}
+Cinn0 inn0 0 {2f*wire_scale}
+Rinp1 sourcep1 inp1 {rsource}
+Rinn1 sourcen1 inn1 {rsource}
+Cinp1 inp1 0 {2f*wire_scale}
+Cinn1 inn1 0 {2f*wire_scale}
+Rinp2 sourcep2 inp2 {rsource}
+Rinn2 sourcen2 inn2 {rsource}
+Cinp2 inp2 0 {2f*wire_scale}
+Cinn2 inn2 0 {2f*wire_scale}
+Rinp3 sourcep3 inp3 {rsource}
+Rinn3 sourcen3 inn3 {rsource}
+Cinp3 inp3 0 {2f*wire_scale}
+Cinn3 inn3 0 {2f*wire_scale}
+Rinp4 sourcep4 inp4 {rsource}
+Rinn4 sourcen4 inn4 {rsource}
+Cinp4 inp4 0 {2f*wire_scale}
+Cinn4 inn4 0 {2f*wire_scale}
+Rinp5 sourcep5 inp5 {rsource}
+Rinn5 sourcen5 inn5 {rsource}
+Cinp5 inp5 0 {2f*wire_scale}
+Cinn5 inn5 0 {2f*wire_scale}
+Rinp6 sourcep6 inp6 {rsource}
+Rinn6 sourcen6 inn6 {rsource}
+Cinp6 inp6 0 {2f*wire_scale}
+Cinn6 inn6 0 {2f*wire_scale}
+Rinp7 sourcep7 inp7 {rsource}
+Rinn7 sourcen7 inn7 {rsource}
+Cinp7 inp7 0 {2f*wire_scale}
+Cinn7 inn7 0 {2f*wire_scale}
+Rinp8 sourcep8 inp8 {rsource}
+Rinn8 sourcen8 inn8 {rsource}
+Cinp8 inp8 0 {2f*wire_scale}
+Cinn8 inn8 0 {2f*wire_scale}
+Rinp9 sourcep9 inp9 {rsource}
+Rinn9 sourcen9 inn9 {rsource}
+Cinp9 inp9 0 {2f*wire_scale}
+Cinn9 inn9 0 {2f*wire_scale}
+Rinp10 sourcep10 inp10 {rsource}
+Rinn10 sourcen10 inn10 {rsource}
+Cinp10 inp10 0 {2f*wire_scale}
+Cinn10 inn10 0 {2f*wire_scale}
+Rinp11 sourcep11 inp11 {rsource}
+Rinn11 sourcen11 inn11 {rsource}
+Cinp11 inp11 0 {2f*wire_scale}
+Cinn11 inn11 0 {2f*wire_scale}
+Rinp12 sourcep12 inp12 {rsource}
+Rinn12 sourcen12 inn12 {rsource}
+Cinp12 inp12 0 {2f*wire_scale}
+Cinn12 inn12 0 {2f*wire_scale}
+Rinp13 sourcep13 inp13 {rsource}
+Rinn13 sourcen13 inn13 {rsource}
+Cinp13 inp13 0 {2f*wire_scale}
+Cinn13 inn13 0 {2f*wire_scale}
+Rinp14 sourcep14 inp14 {rsource}
+Rinn14 sourcen14 inn14 {rsource}
+Cinp14 inp14 0 {2f*wire_scale}
+Cinn14 inn14 0 {2f*wire_scale}
+Rinp15 sourcep15 inp15 {rsource}
+Rinn15 sourcen15 inn15 {rsource}
+Cinp15 inp15 0 {2f*wire_scale}
+Cinn15 inn15 0 {2f*wire_scale}
+
+* samplers, each q loaded by an estimate of the retime flop input (two 1-fin pass devices) and its wire
+X0 inp0 inn0 clock0 q0 qb0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 vdd_a 0 sampler dvtp={dvtp0} dvtn={dvtn0}
+Cload0 q0 0 {0.3f+0.15f*wire_scale}
+X1 inp1 inn1 clock1 q1 qb1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd_a 0 sampler dvtp={dvtp1} dvtn={dvtn1}
+Cload1 q1 0 {0.3f+0.15f*wire_scale}
+X2 inp2 inn2 clock2 q2 qb2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd_a 0 sampler dvtp={dvtp2} dvtn={dvtn2}
+Cload2 q2 0 {0.3f+0.15f*wire_scale}
+X3 inp3 inn3 clock3 q3 qb3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd_a 0 sampler dvtp={dvtp3} dvtn={dvtn3}
+Cload3 q3 0 {0.3f+0.15f*wire_scale}
+X4 inp4 inn4 clock4 q4 qb4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 vdd_a 0 sampler dvtp={dvtp4} dvtn={dvtn4}
+Cload4 q4 0 {0.3f+0.15f*wire_scale}
+X5 inp5 inn5 clock5 q5 qb5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 vdd_a 0 sampler dvtp={dvtp5} dvtn={dvtn5}
+Cload5 q5 0 {0.3f+0.15f*wire_scale}
+X6 inp6 inn6 clock6 q6 qb6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 vdd_a 0 sampler dvtp={dvtp6} dvtn={dvtn6}
+Cload6 q6 0 {0.3f+0.15f*wire_scale}
+X7 inp7 inn7 clock7 q7 qb7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd_a 0 sampler dvtp={dvtp7} dvtn={dvtn7}
+Cload7 q7 0 {0.3f+0.15f*wire_scale}
+X8 inp8 inn8 clock8 q8 qb8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 vdd_a 0 sampler dvtp={dvtp8} dvtn={dvtn8}
+Cload8 q8 0 {0.3f+0.15f*wire_scale}
+X9 inp9 inn9 clock9 q9 qb9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 vdd_a 0 sampler dvtp={dvtp9} dvtn={dvtn9}
+Cload9 q9 0 {0.3f+0.15f*wire_scale}
+X10 inp10 inn10 clock10 q10 qb10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 vdd_a 0 sampler dvtp={dvtp10} dvtn={dvtn10}
+Cload10 q10 0 {0.3f+0.15f*wire_scale}
+X11 inp11 inn11 clock11 q11 qb11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 vdd_a 0 sampler dvtp={dvtp11} dvtn={dvtn11}
+Cload11 q11 0 {0.3f+0.15f*wire_scale}
+X12 inp12 inn12 clock12 q12 qb12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 vdd_a 0 sampler dvtp={dvtp12} dvtn={dvtn12}
+Cload12 q12 0 {0.3f+0.15f*wire_scale}
+X13 inp13 inn13 clock13 q13 qb13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 vdd_a 0 sampler dvtp={dvtp13} dvtn={dvtn13}
+Cload13 q13 0 {0.3f+0.15f*wire_scale}
+X14 inp14 inn14 clock14 q14 qb14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd_a 0 sampler dvtp={dvtp14} dvtn={dvtn14}
+Cload14 q14 0 {0.3f+0.15f*wire_scale}
+X15 inp15 inn15 clock15 q15 qb15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd_a 0 sampler dvtp={dvtp15} dvtn={dvtn15}
+Cload15 q15 0 {0.3f+0.15f*wire_scale}
+
+* the latches start held, because from their metastable point they regenerate at t=0
+* and at ff -40 C the first step collapsed
+.ic v(q0)=0 v(qb0)={vdd} v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
++ v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd}
++ v(q8)=0 v(qb8)={vdd} v(q9)=0 v(qb9)={vdd} v(q10)=0 v(qb10)={vdd} v(q11)=0 v(qb11)={vdd}
++ v(q12)=0 v(qb12)={vdd} v(q13)=0 v(qb13)={vdd} v(q14)=0 v(qb14)={vdd} v(q15)=0 v(qb15)={vdd}
+.options method=gear maxord=2 klu
+.tran 10p {stop} 0 {max_step}
+
+.control
+run
+wrdata decisions.txt v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
+rusage all
+.endc
+.end

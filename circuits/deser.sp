@@ -4,126 +4,176 @@
 + d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47 d48 d49
 + d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63 vdd_d vss
 
+* clock buffers
+* each phase tap sees one small inverter, so the sampler on the same tap keeps its edge.
+* The retime clocks pass four slow inverters more, which move the retime edge later, because
+* samplers 7 and 15 settle only a few ps ahead of phases 14 and 6 at 2.75 GHz.
+Nretime14delay1n retime14delay1 clk14 vss vss nmos_rvt l=20n nfin=1 ; delay stage, rvt and one fin
+Nretime14delay1p retime14delay1 clk14 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime14delay2n retime14delay2 retime14delay1 vss vss nmos_rvt l=20n nfin=1 ; as the first delay stage
+Nretime14delay2p retime14delay2 retime14delay1 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime14delay3n retime14delay3 retime14delay2 vss vss nmos_rvt l=20n nfin=1 ; as the first delay stage
+Nretime14delay3p retime14delay3 retime14delay2 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime14delay4n retime14delay4 retime14delay3 vss vss nmos_rvt l=20n nfin=1 ; as the first delay stage
+Nretime14delay4p retime14delay4 retime14delay3 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime14bn retime14b retime14delay4 vss vss nmos_lvt l=20n nfin=3 ; drives clkb of eight flops and the second inverter
+Nretime14bp retime14b retime14delay4 vdd_d vdd_d pmos_lvt l=20n nfin=3 ; matches the nmos
+Nretime14n retime14 retime14b vss vss nmos_lvt l=20n nfin=4 ; drives clk of eight flops
+Nretime14p retime14 retime14b vdd_d vdd_d pmos_lvt l=20n nfin=4 ; matches the nmos
+Nretime6delay1n retime6delay1 clk6 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
+Nretime6delay1p retime6delay1 clk6 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime6delay2n retime6delay2 retime6delay1 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
+Nretime6delay2p retime6delay2 retime6delay1 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime6delay3n retime6delay3 retime6delay2 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
+Nretime6delay3p retime6delay3 retime6delay2 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime6delay4n retime6delay4 retime6delay3 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
+Nretime6delay4p retime6delay4 retime6delay3 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
+Nretime6bn retime6b retime6delay4 vss vss nmos_lvt l=20n nfin=3 ; as on phase 14
+Nretime6bp retime6b retime6delay4 vdd_d vdd_d pmos_lvt l=20n nfin=3 ; matches the nmos
+Nretime6n retime6 retime6b vss vss nmos_lvt l=20n nfin=4 ; as on phase 14
+Nretime6p retime6 retime6b vdd_d vdd_d pmos_lvt l=20n nfin=4 ; matches the nmos
+Ncollect12bn collect12b clk12 vss vss nmos_lvt l=20n nfin=2 ; drives the second inverter only
+Ncollect12bp collect12b clk12 vdd_d vdd_d pmos_lvt l=20n nfin=2 ; matches the nmos
+Ncollect12n collect12 collect12b vss vss nmos_lvt l=20n nfin=4 ; drives the four clock gates
+Ncollect12p collect12 collect12b vdd_d vdd_d pmos_lvt l=20n nfin=4 ; matches the nmos
+
 * retime, samplers 0-7 on phase 14
-xretime0 vss vdd_d clk14 s0 r0 DFFHQNx1_ASAP7_75t_R
-xretime1 vss vdd_d clk14 s1 r1 DFFHQNx1_ASAP7_75t_R
-xretime2 vss vdd_d clk14 s2 r2 DFFHQNx1_ASAP7_75t_R
-xretime3 vss vdd_d clk14 s3 r3 DFFHQNx1_ASAP7_75t_R
-xretime4 vss vdd_d clk14 s4 r4 DFFHQNx1_ASAP7_75t_R
-xretime5 vss vdd_d clk14 s5 r5 DFFHQNx1_ASAP7_75t_R
-xretime6 vss vdd_d clk14 s6 r6 DFFHQNx1_ASAP7_75t_R
-xretime7 vss vdd_d clk14 s7 r7 DFFHQNx1_ASAP7_75t_R
+xretime0 s0 retime14 retime14b r0 vdd_d vss retime_flop
+xretime1 s1 retime14 retime14b r1 vdd_d vss retime_flop
+xretime2 s2 retime14 retime14b r2 vdd_d vss retime_flop
+xretime3 s3 retime14 retime14b r3 vdd_d vss retime_flop
+xretime4 s4 retime14 retime14b r4 vdd_d vss retime_flop
+xretime5 s5 retime14 retime14b r5 vdd_d vss retime_flop
+xretime6 s6 retime14 retime14b r6 vdd_d vss retime_flop
+xretime7 s7 retime14 retime14b r7 vdd_d vss retime_flop
 
 * retime, samplers 8-15 on phase 6 of the next cycle
-xretime8 vss vdd_d clk6 s8 r8 DFFHQNx1_ASAP7_75t_R
-xretime9 vss vdd_d clk6 s9 r9 DFFHQNx1_ASAP7_75t_R
-xretime10 vss vdd_d clk6 s10 r10 DFFHQNx1_ASAP7_75t_R
-xretime11 vss vdd_d clk6 s11 r11 DFFHQNx1_ASAP7_75t_R
-xretime12 vss vdd_d clk6 s12 r12 DFFHQNx1_ASAP7_75t_R
-xretime13 vss vdd_d clk6 s13 r13 DFFHQNx1_ASAP7_75t_R
-xretime14 vss vdd_d clk6 s14 r14 DFFHQNx1_ASAP7_75t_R
-xretime15 vss vdd_d clk6 s15 r15 DFFHQNx1_ASAP7_75t_R
+xretime8 s8 retime6 retime6b r8 vdd_d vss retime_flop
+xretime9 s9 retime6 retime6b r9 vdd_d vss retime_flop
+xretime10 s10 retime6 retime6b r10 vdd_d vss retime_flop
+xretime11 s11 retime6 retime6b r11 vdd_d vss retime_flop
+xretime12 s12 retime6 retime6b r12 vdd_d vss retime_flop
+xretime13 s13 retime6 retime6b r13 vdd_d vss retime_flop
+xretime14 s14 retime6 retime6b r14 vdd_d vss retime_flop
+xretime15 s15 retime6 retime6b r15 vdd_d vss retime_flop
 
-* bank clocks, one ICG per bank on phase 12
-xgate0 vss vdd_d sel0 vss clk12 gclk0 ICGx1_ASAP7_75t_R
-xgate1 vss vdd_d sel1 vss clk12 gclk1 ICGx1_ASAP7_75t_R
-xgate2 vss vdd_d sel2 vss clk12 gclk2 ICGx1_ASAP7_75t_R
-xgate3 vss vdd_d sel3 vss clk12 gclk3 ICGx1_ASAP7_75t_R
+* bank clocks on phase 12
+xgate0 sel0 collect12 gclk0 gclkb0 vdd_d vss clock_gate
+xgate1 sel1 collect12 gclk1 gclkb1 vdd_d vss clock_gate
+xgate2 sel2 collect12 gclk2 gclkb2 vdd_d vss clock_gate
+xgate3 sel3 collect12 gclk3 gclkb3 vdd_d vss clock_gate
 
-* the retime flops hand on inverted samples and the bank flops invert them back
 * word_divider loads the banks in order, so bank 0 holds the oldest cycle at the wclk rising edge
 
 * bank 0, oldest cycle
-xbank0_0 vss vdd_d gclk0 r0 d0 DFFHQNx1_ASAP7_75t_R
-xbank0_1 vss vdd_d gclk0 r1 d1 DFFHQNx1_ASAP7_75t_R
-xbank0_2 vss vdd_d gclk0 r2 d2 DFFHQNx1_ASAP7_75t_R
-xbank0_3 vss vdd_d gclk0 r3 d3 DFFHQNx1_ASAP7_75t_R
-xbank0_4 vss vdd_d gclk0 r4 d4 DFFHQNx1_ASAP7_75t_R
-xbank0_5 vss vdd_d gclk0 r5 d5 DFFHQNx1_ASAP7_75t_R
-xbank0_6 vss vdd_d gclk0 r6 d6 DFFHQNx1_ASAP7_75t_R
-xbank0_7 vss vdd_d gclk0 r7 d7 DFFHQNx1_ASAP7_75t_R
-xbank0_8 vss vdd_d gclk0 r8 d8 DFFHQNx1_ASAP7_75t_R
-xbank0_9 vss vdd_d gclk0 r9 d9 DFFHQNx1_ASAP7_75t_R
-xbank0_10 vss vdd_d gclk0 r10 d10 DFFHQNx1_ASAP7_75t_R
-xbank0_11 vss vdd_d gclk0 r11 d11 DFFHQNx1_ASAP7_75t_R
-xbank0_12 vss vdd_d gclk0 r12 d12 DFFHQNx1_ASAP7_75t_R
-xbank0_13 vss vdd_d gclk0 r13 d13 DFFHQNx1_ASAP7_75t_R
-xbank0_14 vss vdd_d gclk0 r14 d14 DFFHQNx1_ASAP7_75t_R
-xbank0_15 vss vdd_d gclk0 r15 d15 DFFHQNx1_ASAP7_75t_R
+xbank0_0 r0 gclk0 gclkb0 d0 vdd_d vss retime_flop
+xbank0_1 r1 gclk0 gclkb0 d1 vdd_d vss retime_flop
+xbank0_2 r2 gclk0 gclkb0 d2 vdd_d vss retime_flop
+xbank0_3 r3 gclk0 gclkb0 d3 vdd_d vss retime_flop
+xbank0_4 r4 gclk0 gclkb0 d4 vdd_d vss retime_flop
+xbank0_5 r5 gclk0 gclkb0 d5 vdd_d vss retime_flop
+xbank0_6 r6 gclk0 gclkb0 d6 vdd_d vss retime_flop
+xbank0_7 r7 gclk0 gclkb0 d7 vdd_d vss retime_flop
+xbank0_8 r8 gclk0 gclkb0 d8 vdd_d vss retime_flop
+xbank0_9 r9 gclk0 gclkb0 d9 vdd_d vss retime_flop
+xbank0_10 r10 gclk0 gclkb0 d10 vdd_d vss retime_flop
+xbank0_11 r11 gclk0 gclkb0 d11 vdd_d vss retime_flop
+xbank0_12 r12 gclk0 gclkb0 d12 vdd_d vss retime_flop
+xbank0_13 r13 gclk0 gclkb0 d13 vdd_d vss retime_flop
+xbank0_14 r14 gclk0 gclkb0 d14 vdd_d vss retime_flop
+xbank0_15 r15 gclk0 gclkb0 d15 vdd_d vss retime_flop
 
 * bank 1
-xbank1_0 vss vdd_d gclk1 r0 d16 DFFHQNx1_ASAP7_75t_R
-xbank1_1 vss vdd_d gclk1 r1 d17 DFFHQNx1_ASAP7_75t_R
-xbank1_2 vss vdd_d gclk1 r2 d18 DFFHQNx1_ASAP7_75t_R
-xbank1_3 vss vdd_d gclk1 r3 d19 DFFHQNx1_ASAP7_75t_R
-xbank1_4 vss vdd_d gclk1 r4 d20 DFFHQNx1_ASAP7_75t_R
-xbank1_5 vss vdd_d gclk1 r5 d21 DFFHQNx1_ASAP7_75t_R
-xbank1_6 vss vdd_d gclk1 r6 d22 DFFHQNx1_ASAP7_75t_R
-xbank1_7 vss vdd_d gclk1 r7 d23 DFFHQNx1_ASAP7_75t_R
-xbank1_8 vss vdd_d gclk1 r8 d24 DFFHQNx1_ASAP7_75t_R
-xbank1_9 vss vdd_d gclk1 r9 d25 DFFHQNx1_ASAP7_75t_R
-xbank1_10 vss vdd_d gclk1 r10 d26 DFFHQNx1_ASAP7_75t_R
-xbank1_11 vss vdd_d gclk1 r11 d27 DFFHQNx1_ASAP7_75t_R
-xbank1_12 vss vdd_d gclk1 r12 d28 DFFHQNx1_ASAP7_75t_R
-xbank1_13 vss vdd_d gclk1 r13 d29 DFFHQNx1_ASAP7_75t_R
-xbank1_14 vss vdd_d gclk1 r14 d30 DFFHQNx1_ASAP7_75t_R
-xbank1_15 vss vdd_d gclk1 r15 d31 DFFHQNx1_ASAP7_75t_R
+xbank1_0 r0 gclk1 gclkb1 d16 vdd_d vss retime_flop
+xbank1_1 r1 gclk1 gclkb1 d17 vdd_d vss retime_flop
+xbank1_2 r2 gclk1 gclkb1 d18 vdd_d vss retime_flop
+xbank1_3 r3 gclk1 gclkb1 d19 vdd_d vss retime_flop
+xbank1_4 r4 gclk1 gclkb1 d20 vdd_d vss retime_flop
+xbank1_5 r5 gclk1 gclkb1 d21 vdd_d vss retime_flop
+xbank1_6 r6 gclk1 gclkb1 d22 vdd_d vss retime_flop
+xbank1_7 r7 gclk1 gclkb1 d23 vdd_d vss retime_flop
+xbank1_8 r8 gclk1 gclkb1 d24 vdd_d vss retime_flop
+xbank1_9 r9 gclk1 gclkb1 d25 vdd_d vss retime_flop
+xbank1_10 r10 gclk1 gclkb1 d26 vdd_d vss retime_flop
+xbank1_11 r11 gclk1 gclkb1 d27 vdd_d vss retime_flop
+xbank1_12 r12 gclk1 gclkb1 d28 vdd_d vss retime_flop
+xbank1_13 r13 gclk1 gclkb1 d29 vdd_d vss retime_flop
+xbank1_14 r14 gclk1 gclkb1 d30 vdd_d vss retime_flop
+xbank1_15 r15 gclk1 gclkb1 d31 vdd_d vss retime_flop
 
 * bank 2
-xbank2_0 vss vdd_d gclk2 r0 d32 DFFHQNx1_ASAP7_75t_R
-xbank2_1 vss vdd_d gclk2 r1 d33 DFFHQNx1_ASAP7_75t_R
-xbank2_2 vss vdd_d gclk2 r2 d34 DFFHQNx1_ASAP7_75t_R
-xbank2_3 vss vdd_d gclk2 r3 d35 DFFHQNx1_ASAP7_75t_R
-xbank2_4 vss vdd_d gclk2 r4 d36 DFFHQNx1_ASAP7_75t_R
-xbank2_5 vss vdd_d gclk2 r5 d37 DFFHQNx1_ASAP7_75t_R
-xbank2_6 vss vdd_d gclk2 r6 d38 DFFHQNx1_ASAP7_75t_R
-xbank2_7 vss vdd_d gclk2 r7 d39 DFFHQNx1_ASAP7_75t_R
-xbank2_8 vss vdd_d gclk2 r8 d40 DFFHQNx1_ASAP7_75t_R
-xbank2_9 vss vdd_d gclk2 r9 d41 DFFHQNx1_ASAP7_75t_R
-xbank2_10 vss vdd_d gclk2 r10 d42 DFFHQNx1_ASAP7_75t_R
-xbank2_11 vss vdd_d gclk2 r11 d43 DFFHQNx1_ASAP7_75t_R
-xbank2_12 vss vdd_d gclk2 r12 d44 DFFHQNx1_ASAP7_75t_R
-xbank2_13 vss vdd_d gclk2 r13 d45 DFFHQNx1_ASAP7_75t_R
-xbank2_14 vss vdd_d gclk2 r14 d46 DFFHQNx1_ASAP7_75t_R
-xbank2_15 vss vdd_d gclk2 r15 d47 DFFHQNx1_ASAP7_75t_R
+xbank2_0 r0 gclk2 gclkb2 d32 vdd_d vss retime_flop
+xbank2_1 r1 gclk2 gclkb2 d33 vdd_d vss retime_flop
+xbank2_2 r2 gclk2 gclkb2 d34 vdd_d vss retime_flop
+xbank2_3 r3 gclk2 gclkb2 d35 vdd_d vss retime_flop
+xbank2_4 r4 gclk2 gclkb2 d36 vdd_d vss retime_flop
+xbank2_5 r5 gclk2 gclkb2 d37 vdd_d vss retime_flop
+xbank2_6 r6 gclk2 gclkb2 d38 vdd_d vss retime_flop
+xbank2_7 r7 gclk2 gclkb2 d39 vdd_d vss retime_flop
+xbank2_8 r8 gclk2 gclkb2 d40 vdd_d vss retime_flop
+xbank2_9 r9 gclk2 gclkb2 d41 vdd_d vss retime_flop
+xbank2_10 r10 gclk2 gclkb2 d42 vdd_d vss retime_flop
+xbank2_11 r11 gclk2 gclkb2 d43 vdd_d vss retime_flop
+xbank2_12 r12 gclk2 gclkb2 d44 vdd_d vss retime_flop
+xbank2_13 r13 gclk2 gclkb2 d45 vdd_d vss retime_flop
+xbank2_14 r14 gclk2 gclkb2 d46 vdd_d vss retime_flop
+xbank2_15 r15 gclk2 gclkb2 d47 vdd_d vss retime_flop
 
 * bank 3, newest cycle
-xbank3_0 vss vdd_d gclk3 r0 d48 DFFHQNx1_ASAP7_75t_R
-xbank3_1 vss vdd_d gclk3 r1 d49 DFFHQNx1_ASAP7_75t_R
-xbank3_2 vss vdd_d gclk3 r2 d50 DFFHQNx1_ASAP7_75t_R
-xbank3_3 vss vdd_d gclk3 r3 d51 DFFHQNx1_ASAP7_75t_R
-xbank3_4 vss vdd_d gclk3 r4 d52 DFFHQNx1_ASAP7_75t_R
-xbank3_5 vss vdd_d gclk3 r5 d53 DFFHQNx1_ASAP7_75t_R
-xbank3_6 vss vdd_d gclk3 r6 d54 DFFHQNx1_ASAP7_75t_R
-xbank3_7 vss vdd_d gclk3 r7 d55 DFFHQNx1_ASAP7_75t_R
-xbank3_8 vss vdd_d gclk3 r8 d56 DFFHQNx1_ASAP7_75t_R
-xbank3_9 vss vdd_d gclk3 r9 d57 DFFHQNx1_ASAP7_75t_R
-xbank3_10 vss vdd_d gclk3 r10 d58 DFFHQNx1_ASAP7_75t_R
-xbank3_11 vss vdd_d gclk3 r11 d59 DFFHQNx1_ASAP7_75t_R
-xbank3_12 vss vdd_d gclk3 r12 d60 DFFHQNx1_ASAP7_75t_R
-xbank3_13 vss vdd_d gclk3 r13 d61 DFFHQNx1_ASAP7_75t_R
-xbank3_14 vss vdd_d gclk3 r14 d62 DFFHQNx1_ASAP7_75t_R
-xbank3_15 vss vdd_d gclk3 r15 d63 DFFHQNx1_ASAP7_75t_R
+xbank3_0 r0 gclk3 gclkb3 d48 vdd_d vss retime_flop
+xbank3_1 r1 gclk3 gclkb3 d49 vdd_d vss retime_flop
+xbank3_2 r2 gclk3 gclkb3 d50 vdd_d vss retime_flop
+xbank3_3 r3 gclk3 gclkb3 d51 vdd_d vss retime_flop
+xbank3_4 r4 gclk3 gclkb3 d52 vdd_d vss retime_flop
+xbank3_5 r5 gclk3 gclkb3 d53 vdd_d vss retime_flop
+xbank3_6 r6 gclk3 gclkb3 d54 vdd_d vss retime_flop
+xbank3_7 r7 gclk3 gclkb3 d55 vdd_d vss retime_flop
+xbank3_8 r8 gclk3 gclkb3 d56 vdd_d vss retime_flop
+xbank3_9 r9 gclk3 gclkb3 d57 vdd_d vss retime_flop
+xbank3_10 r10 gclk3 gclkb3 d58 vdd_d vss retime_flop
+xbank3_11 r11 gclk3 gclkb3 d59 vdd_d vss retime_flop
+xbank3_12 r12 gclk3 gclkb3 d60 vdd_d vss retime_flop
+xbank3_13 r13 gclk3 gclkb3 d61 vdd_d vss retime_flop
+xbank3_14 r14 gclk3 gclkb3 d62 vdd_d vss retime_flop
+xbank3_15 r15 gclk3 gclkb3 d63 vdd_d vss retime_flop
 
 * wire loads
-cwr0 r0 vss {0.15f*wire_scale}
-cwr1 r1 vss {0.15f*wire_scale}
-cwr2 r2 vss {0.15f*wire_scale}
-cwr3 r3 vss {0.15f*wire_scale}
-cwr4 r4 vss {0.15f*wire_scale}
-cwr5 r5 vss {0.15f*wire_scale}
-cwr6 r6 vss {0.15f*wire_scale}
-cwr7 r7 vss {0.15f*wire_scale}
-cwr8 r8 vss {0.15f*wire_scale}
-cwr9 r9 vss {0.15f*wire_scale}
-cwr10 r10 vss {0.15f*wire_scale}
-cwr11 r11 vss {0.15f*wire_scale}
-cwr12 r12 vss {0.15f*wire_scale}
-cwr13 r13 vss {0.15f*wire_scale}
-cwr14 r14 vss {0.15f*wire_scale}
-cwr15 r15 vss {0.15f*wire_scale}
-cwgclk0 gclk0 vss {0.15f*wire_scale}
-cwgclk1 gclk1 vss {0.15f*wire_scale}
-cwgclk2 gclk2 vss {0.15f*wire_scale}
-cwgclk3 gclk3 vss {0.15f*wire_scale}
+Cwretime14delay1 retime14delay1 vss {0.15f*wire_scale}
+Cwretime14delay2 retime14delay2 vss {0.15f*wire_scale}
+Cwretime14delay3 retime14delay3 vss {0.15f*wire_scale}
+Cwretime14delay4 retime14delay4 vss {0.15f*wire_scale}
+Cwretime14b retime14b vss {0.15f*wire_scale}
+Cwretime14 retime14 vss {0.15f*wire_scale}
+Cwretime6delay1 retime6delay1 vss {0.15f*wire_scale}
+Cwretime6delay2 retime6delay2 vss {0.15f*wire_scale}
+Cwretime6delay3 retime6delay3 vss {0.15f*wire_scale}
+Cwretime6delay4 retime6delay4 vss {0.15f*wire_scale}
+Cwretime6b retime6b vss {0.15f*wire_scale}
+Cwretime6 retime6 vss {0.15f*wire_scale}
+Cwcollect12b collect12b vss {0.15f*wire_scale}
+Cwcollect12 collect12 vss {0.15f*wire_scale}
+Cwr0 r0 vss {0.15f*wire_scale}
+Cwr1 r1 vss {0.15f*wire_scale}
+Cwr2 r2 vss {0.15f*wire_scale}
+Cwr3 r3 vss {0.15f*wire_scale}
+Cwr4 r4 vss {0.15f*wire_scale}
+Cwr5 r5 vss {0.15f*wire_scale}
+Cwr6 r6 vss {0.15f*wire_scale}
+Cwr7 r7 vss {0.15f*wire_scale}
+Cwr8 r8 vss {0.15f*wire_scale}
+Cwr9 r9 vss {0.15f*wire_scale}
+Cwr10 r10 vss {0.15f*wire_scale}
+Cwr11 r11 vss {0.15f*wire_scale}
+Cwr12 r12 vss {0.15f*wire_scale}
+Cwr13 r13 vss {0.15f*wire_scale}
+Cwr14 r14 vss {0.15f*wire_scale}
+Cwr15 r15 vss {0.15f*wire_scale}
+Cwgclk0 gclk0 vss {0.15f*wire_scale}
+Cwgclk1 gclk1 vss {0.15f*wire_scale}
+Cwgclk2 gclk2 vss {0.15f*wire_scale}
+Cwgclk3 gclk3 vss {0.15f*wire_scale}
+Cwgclkb0 gclkb0 vss {0.15f*wire_scale}
+Cwgclkb1 gclkb1 vss {0.15f*wire_scale}
+Cwgclkb2 gclkb2 vss {0.15f*wire_scale}
+Cwgclkb3 gclkb3 vss {0.15f*wire_scale}
 .ends deser

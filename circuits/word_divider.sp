@@ -1,26 +1,58 @@
 * word clock divider and bank selects
 .subckt word_divider clk12 clk4 wclk sel0 sel1 sel2 sel3 vdd_d vss
 
+* clock buffers
+Ncount12bn count12b clk12 vss vss nmos_lvt l=20n nfin=1 ; one fin keeps the load on phase 12 small
+Ncount12bp count12b clk12 vdd_d vdd_d pmos_lvt l=20n nfin=1 ; matches the nmos
+Ncount12n count12 count12b vss vss nmos_lvt l=20n nfin=2 ; clk of two flops
+Ncount12p count12 count12b vdd_d vdd_d pmos_lvt l=20n nfin=2 ; matches the nmos
+Nword4bn word4b clk4 vss vss nmos_lvt l=20n nfin=1 ; one flop on phase 4
+Nword4bp word4b clk4 vdd_d vdd_d pmos_lvt l=20n nfin=1 ; matches the nmos
+Nword4n word4 word4b vss vss nmos_lvt l=20n nfin=1 ; one flop
+Nword4p word4 word4b vdd_d vdd_d pmos_lvt l=20n nfin=1 ; matches the nmos
+
 * johnson counter on phase 12
-xcountx vss vdd_d clk12 yn xn DFFHQNx1_ASAP7_75t_R
-xinvx vss vdd_d xn x INVx1_ASAP7_75t_R
-xcounty vss vdd_d clk12 x yn DFFHQNx1_ASAP7_75t_R
-xinvy vss vdd_d yn y INVx1_ASAP7_75t_R
+xcountx yn count12 count12b x vdd_d vss retime_flop
+xcounty x count12 count12b y vdd_d vss retime_flop
+Ninvxn xn x vss vss nmos_lvt l=20n nfin=1 ; two nor inputs and the word flop
+Ninvxp xn x vdd_d vdd_d pmos_lvt l=20n nfin=1 ; matches the nmos
+Ninvyn yn y vss vss nmos_lvt l=20n nfin=1 ; two nor inputs and the counter flop
+Ninvyp yn y vdd_d vdd_d pmos_lvt l=20n nfin=1 ; matches the nmos
 
 * one-hot bank selects
 * (x, y) counts 00, 10, 11, 01, so sel0 to sel3 rise in turn and x falls on the edge that loads
 * bank 3. wclk is x inverted on phase 4 and rises half a ring cycle after the newest bank loads
-xsel0 vss vdd_d x yn sel0 NOR2xp33_ASAP7_75t_R
-xsel1 vss vdd_d x y sel1 NOR2xp33_ASAP7_75t_R
-xsel2 vss vdd_d xn y sel2 NOR2xp33_ASAP7_75t_R
-xsel3 vss vdd_d xn yn sel3 NOR2xp33_ASAP7_75t_R
+Nsel0pa sel0pa x vdd_d vdd_d pmos_lvt l=20n nfin=1 ; sel drives one latch input, speed is not needed
+Nsel0pb sel0 yn sel0pa vdd_d pmos_lvt l=20n nfin=1 ; as above
+Nsel0na sel0 x vss vss nmos_lvt l=20n nfin=1 ; minimum
+Nsel0nb sel0 yn vss vss nmos_lvt l=20n nfin=1 ; minimum
+Nsel1pa sel1pa x vdd_d vdd_d pmos_lvt l=20n nfin=1 ; as sel0
+Nsel1pb sel1 y sel1pa vdd_d pmos_lvt l=20n nfin=1 ; as sel0
+Nsel1na sel1 x vss vss nmos_lvt l=20n nfin=1 ; as sel0
+Nsel1nb sel1 y vss vss nmos_lvt l=20n nfin=1 ; as sel0
+Nsel2pa sel2pa xn vdd_d vdd_d pmos_lvt l=20n nfin=1 ; as sel0
+Nsel2pb sel2 y sel2pa vdd_d pmos_lvt l=20n nfin=1 ; as sel0
+Nsel2na sel2 xn vss vss nmos_lvt l=20n nfin=1 ; as sel0
+Nsel2nb sel2 y vss vss nmos_lvt l=20n nfin=1 ; as sel0
+Nsel3pa sel3pa xn vdd_d vdd_d pmos_lvt l=20n nfin=1 ; as sel0
+Nsel3pb sel3 yn sel3pa vdd_d pmos_lvt l=20n nfin=1 ; as sel0
+Nsel3na sel3 xn vss vss nmos_lvt l=20n nfin=1 ; as sel0
+Nsel3nb sel3 yn vss vss nmos_lvt l=20n nfin=1 ; as sel0
 
 * word clock
-xword vss vdd_d clk4 x wclk DFFHQNx1_ASAP7_75t_R
+xword xn word4 word4b wclk vdd_d vss retime_flop
 
 * wire loads
-cwxn xn vss {0.15f*wire_scale}
-cwx x vss {0.15f*wire_scale}
-cwyn yn vss {0.15f*wire_scale}
-cwy y vss {0.15f*wire_scale}
+Cwcount12b count12b vss {0.15f*wire_scale}
+Cwcount12 count12 vss {0.15f*wire_scale}
+Cwword4b word4b vss {0.15f*wire_scale}
+Cwword4 word4 vss {0.15f*wire_scale}
+Cwxn xn vss {0.15f*wire_scale}
+Cwx x vss {0.15f*wire_scale}
+Cwyn yn vss {0.15f*wire_scale}
+Cwy y vss {0.15f*wire_scale}
+Cwsel0pa sel0pa vss {0.15f*wire_scale}
+Cwsel1pa sel1pa vss {0.15f*wire_scale}
+Cwsel2pa sel2pa vss {0.15f*wire_scale}
+Cwsel3pa sel3pa vss {0.15f*wire_scale}
 .ends word_divider

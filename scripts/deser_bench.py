@@ -2,19 +2,27 @@
 """Deserialiser bench: a known sample pattern through deser and word_divider, checked at wclk."""
 import argparse
 import math
+import os
 import pathlib
 import re
-import resource
 import subprocess
+import sys
 
 import numpy as np
 
-from scripts import prbs, spice_env, waves
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "benches" / "deser.sp"
-BLOCKS = ("deser", "word_divider")
-KIT = ("DFFHQNx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R")
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from scripts import prbs, spice_env, waves  # noqa: E402
+
+DECK = ROOT / "benches" / "deser.sp"
+CELLS = ("retime_flop", "clock_gate", "deser", "word_divider")
+RATES_GHZ = {"": 2.0, "fast_": 2.75}
+CYCLES = 13
+# a 10 ps maximum step stopped with a time step too small at tt, while the flops settled
+# after the supply ramp
+MAX_STEP = 5e-12
 TAPS = (4, 6, 12, 14)
 PHASES = 16
 SAMPLES = 64
@@ -152,6 +160,39 @@ def count_errors(words, expected):
     return errors, checked
 
 
+def gate_errors(time, clock, gates, vdd, skip=2):
+    """Phase-12 cycles whose bank clocks are wrong, and the cycles judged.
+
+    In each cycle, from one rising clock crossing to the next, exactly one bank clock must
+    pass 80% of vdd, every other one must stay below 20%, and the bank must follow the one
+    of the cycle before. The first `skip` cycles are left out while the supply comes up.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    gates = np.asarray(gates, dtype=float)
+    if gates.ndim != 2 or gates.shape[0] != 4 or gates.shape[1] != time.size or clock.shape != time.shape:
+        raise ValueError("expected four bank clocks and the phase-12 clock on one time axis")
+    if not (np.isfinite(gates).all() and np.isfinite(clock).all()):
+        raise ValueError("waveforms hold non-finite values")
+    edges = waves.crossings(time, clock, vdd / 2, "rise")
+    if edges.size < skip + 3:
+        raise ValueError("too few phase-12 cycles to judge the bank clocks")
+    errors = judged = 0
+    previous = None
+    for begin, end in zip(edges[skip:-1], edges[skip + 1:]):
+        inside = (time >= begin) & (time < end)
+        peaks = gates[:, inside].max(axis=1)
+        full = np.flatnonzero(peaks >= 0.8 * vdd)
+        runts = np.count_nonzero((peaks > 0.2 * vdd) & (peaks < 0.8 * vdd))
+        wrong = full.size != 1 or runts > 0
+        if not wrong and previous is not None and full[0] != (previous + 1) % 4:
+            wrong = True
+        previous = full[0] if full.size == 1 else None
+        errors += int(wrong)
+        judged += 1
+    return errors, judged
+
+
 def bank_margins(time, data, edges, vdd):
     """Least time from a bank transition to a following edge (setup), and from an edge to the next one (hold)."""
     if len(edges) == 0:
@@ -168,93 +209,124 @@ def bank_margins(time, data, edges, vdd):
     return setup, hold
 
 
-def write_deck(run_dir, header, netlist, ring_ghz, cycles, max_step, decision):
+def stimulus(ring_ghz, cycles, vdd, max_step=MAX_STEP, decision=DECISION):
+    """Text of stimulus.spice (clock taps, latch outputs, transient card) and the pattern it carries."""
     period = 1e-9 / ring_ghz
     stop = FIRST_EDGE + cycles * period
     pattern = sample_pattern(cycles)
-    vdd = spice_env.header_vdd(header)
-    lines = [f"deser bench, ring at {ring_ghz:g} GHz",
-             f".include {pathlib.Path(header).resolve()}",
-             f".include {pathlib.Path(netlist).resolve()}",
-             f".include {FIXTURE}",
-             "",
-             f"vdd vdd_d 0 pwl(0 0 {EDGE * 1e12:g}p {vdd:g})"]
+    lines = [f"* ring at {ring_ghz:g} GHz, {cycles} cycles, decisions {decision * 1e12:g} ps after each phase"]
     for k in TAPS:
         lines.append(_pwl_text(f"tap{k}", f"tap{k}", clock_pwl(k, period, stop, vdd)))
     for j in range(PHASES):
         lines.append(_pwl_text(f"latch{j}", f"latch{j}", latch_pwl(j, pattern, period, vdd, decision)))
-    ports = [f"tap{k}" for k in TAPS] + [f"latch{j}" for j in range(PHASES)] + ["wclk"]
-    ports += [f"d{i}" for i in range(SAMPLES)] + ["vdd_d", "0", "deser_bench"]
-    lines.append("xbench " + " ".join(ports))
-    vectors = " ".join(["v(wclk)"] + [f"v(d{i})" for i in range(SAMPLES)])
-    lines += ["",
-              ".option klu",
-              ".control",
-              f"tran {max_step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p uic",
-              f"wrdata words.txt {vectors}",
-              ".endc",
-              ".end"]
-    (pathlib.Path(run_dir) / "deck.sp").write_text("\n".join(lines) + "\n")
-    return pattern, period, vdd
+    lines.append(f".tran 1p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p uic")
+    return "\n".join(lines) + "\n", pattern, period
 
 
-def _run(run_dir):
-    spice_env.spiceinit(run_dir)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
-    log = result.stdout + result.stderr
-    (pathlib.Path(run_dir) / "deck.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^error|aborted|too small|failed -", log, re.I | re.M):
-        raise RuntimeError(f"ngspice failed in {run_dir}, see deck.log")
-    return cpu
+FAILED_RUN = re.compile(r"^\s*(Error|error:)|simulation aborted|Timestep too small|"
+                        r"doAnalyses|no such vector|can't find|could not find", re.M | re.I)
 
 
-def run_deser(run_dir, header, netlist, ring_ghz=2.0, cycles=17, max_step=2e-12, decision=DECISION):
-    """Errors and checked samples of one bench run, with the bank stability around wclk."""
-    run_dir = pathlib.Path(run_dir)
-    pattern, period, vdd = write_deck(run_dir, header, netlist, ring_ghz, cycles, max_step, decision)
-    cpu = _run(run_dir)
-    time, vectors = waves.read_wrdata(run_dir / "words.txt", 1 + SAMPLES)
+def log_figures(text):
+    """CPU seconds of the analysis, equations and time points from ngspice's rusage report."""
+    if FAILED_RUN.search(text):
+        raise RuntimeError("ngspice reported an error or stopped early")
+    figures = {}
+    for key, label in (("cpu_s", r"Total analysis time \(seconds\)"), ("equations", "Circuit Equations"),
+                       ("timepoints", "Transient timepoints")):
+        found = re.search(rf"^{label} = ([0-9.eE+-]+)", text, re.M)
+        if not found:
+            raise RuntimeError(f"the log holds no '{label}'")
+        figures[key] = float(found.group(1))
+    return figures
+
+
+def run_rate(folder, header, netlist, ring_ghz, cycles=CYCLES, max_step=MAX_STEP, decision=DECISION):
+    """One bench run in its own folder: errors, checked words, bank margins and ngspice's figures."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=False)
+    vdd = spice_env.header_vdd(header)
+    text, pattern, period = stimulus(ring_ghz, cycles, vdd, max_step, decision)
+    (folder / "stimulus.spice").write_text(text)
+    (folder / "header.spice").write_text(f'.include "{pathlib.Path(header).resolve()}"\n')
+    (folder / "cells.spice").write_text(f'.include "{pathlib.Path(netlist).resolve()}"\n')
+    spice_env.spiceinit(folder)
+
+    log = folder / "deck.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode} in {folder}")
+    figures = log_figures(log.read_text(errors="replace"))
+
+    time, vectors = waves.read_wrdata(folder / "words.txt", 1 + SAMPLES)
     edges, levels = sample_banks(time, vectors[0], vectors[1:], vdd)
-    words = decide(levels, vdd)
     expected = expected_words(edges, pattern, period)
-    errors, checked = count_errors(words, expected)
+    errors, checked = count_errors(decide(levels, vdd), expected)
     if checked < 2 * SAMPLES:
-        raise RuntimeError(f"only {checked // SAMPLES} words could be checked")
+        raise RuntimeError(f"only {checked // SAMPLES} words could be checked in {folder}")
     used = [edge for edge, want in zip(edges, expected) if want is not None]
     setup, hold = bank_margins(time, vectors[1:], used, vdd)
-    return {"errors": errors, "checked": checked, "ring_ghz": ring_ghz, "max_step_ps": max_step * 1e12,
-            "decision_ps": decision * 1e12, "setup_ps": _ps(setup), "hold_ps": _ps(hold), "cpu_s": round(cpu, 1)}
+    time, vectors = waves.read_wrdata(folder / "gates.txt", 5)
+    glitches, _ = gate_errors(time, vectors[0], vectors[1:], vdd)
+    return {"errors": errors, "words": checked // SAMPLES, "gate_errors": glitches,
+            "setup_ps": _ps(setup), "hold_ps": _ps(hold),
+            "cpu_s": figures["cpu_s"], "equations": int(figures["equations"]),
+            "timepoints": int(figures["timepoints"]), "simulated_ns": (FIRST_EDGE + cycles * period) * 1e9}
 
 
 def _ps(value):
     return round(float(value) * 1e12, 1) if math.isfinite(value) else None
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--ring-ghz", type=float, default=2.0)
-    parser.add_argument("--cycles", type=int, default=17)
-    parser.add_argument("--max-step", type=float, default=2.0, help="ps")
-    parser.add_argument("--decision", type=float, default=DECISION * 1e12, help="ps")
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args()
-    out = pathlib.Path(args.out)
-    run_dir = out / "run"
-    run_dir.mkdir(parents=True, exist_ok=False)
-    header = out / "header.spice"
-    netlist = out / "cells.spice"
+def corner_files(args):
+    """Run folder, header and netlist, from signoff's environment or written here for a named corner."""
+    if "SIGNOFF_DIR" in os.environ:
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
+                pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+    if not args.out:
+        raise SystemExit("--out is needed outside signoff")
+    out = pathlib.Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=False)
+    header, netlist = out / "header.spice", out / "cells.spice"
     header.write_text(spice_env.header(args.corner, args.temp))
-    includes = [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in BLOCKS]
-    netlist.write_text("\n".join(includes) + "\n" + spice_env.kit_cells(KIT))
-    result = run_deser(run_dir, header, netlist, args.ring_ghz, args.cycles, args.max_step * 1e-12,
-                       args.decision * 1e-12)
-    for key, value in result.items():
-        print(f"{key} = {value:g}" if isinstance(value, float) else f"{key} = {value}")
+    netlist.write_text("".join(f'.include "{ROOT / "circuits" / (name + ".sp")}"\n' for name in CELLS))
+    return out, header, netlist
+
+
+def arguments(argv=None):
+    corners = list(spice_env.corners()) + list(spice_env.CROSSED)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=corners)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="ps")
+    parser.add_argument("--decision", type=float, default=DECISION * 1e12, help="ps")
+    parser.add_argument("--rate", type=float, help="GHz, one run in place of 2.0 and 2.75, figures unprefixed")
+    parser.add_argument("--out")
+    return parser.parse_args(argv)
+
+
+def main():
+    args = arguments()
+    run_dir, header, netlist = corner_files(args)
+    spice_env.check_corner(header)
+
+    rates = RATES_GHZ if args.rate is None else {"": args.rate}
+    cpu = 0.0
+    for prefix, ring_ghz in rates.items():
+        result = run_rate(run_dir / f"ring_{ring_ghz:g}ghz", header, netlist, ring_ghz, args.cycles,
+                          args.max_step * 1e-12, args.decision * 1e-12)
+        cpu += result["cpu_s"]
+        print(f"* ring {ring_ghz:g} GHz: {result['simulated_ns']:.2f} ns simulated, {result['equations']} "
+              f"equations, {result['timepoints']} time points, {result['cpu_s']:.1f} CPU s", flush=True)
+        for key in ("errors", "words", "gate_errors", "setup_ps", "hold_ps"):
+            if result[key] is None:
+                raise RuntimeError(f"no {key} at {ring_ghz:g} GHz")
+            print(f"{prefix}{key} = {result[key]:g}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

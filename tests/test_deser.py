@@ -159,63 +159,149 @@ def test_pattern_differs_every_cycle():
         bench.sample_pattern(0)
 
 
-PINS = {"DFFHQNx1_ASAP7_75t_R": ("CLK", "D", "QN"), "ICGx1_ASAP7_75t_R": ("ENA", "SE", "CLK", "GCLK"),
-        "INVx1_ASAP7_75t_R": ("A", "Y"), "NOR2xp33_ASAP7_75t_R": ("A", "B", "Y")}
+PINS = {"retime_flop": ("d", "clk", "clkb", "q", "vdd", "vss"),
+        "clock_gate": ("en", "clk", "gclk", "gclkb", "vdd", "vss")}
+SUPPLY = {"vdd_d": 1, "vss": 0}
 
 
-def instances(name):
-    """Kit cell instances of a block file as {instance: (cell, {pin: net})}."""
+def netlist(name):
+    """Cell instances {name: (cell, {pin: net})}, transistors [(drain, gate, source, kind)] and the
+    nets that leave the transistors (ports and cell pins) of a block."""
     text = (bench.ROOT / "circuits" / f"{name}.sp").read_text()
-    found = {}
+    text = text.replace("\n+", " ")
+    cells, devices, pins = {}, [], set()
     for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("x") and words[-1] in PINS:
-            assert words[1:3] == ["vss", "vdd_d"]
-            found[words[0]] = (words[-1], dict(zip(PINS[words[-1]], words[3:-1])))
-    return found
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            pins.update(words[2:])
+        elif words[0].startswith("x"):
+            assert words[-1] in PINS, f"{words[0]} is an unknown cell"
+            cells[words[0]] = (words[-1], dict(zip(PINS[words[-1]], words[1:-1])))
+        elif words[0].startswith("N"):
+            kind = "n" if words[5].startswith("nmos") else "p"
+            devices.append((words[1], words[2], words[3], kind))
+    for _, connections in cells.values():
+        pins.update(connections.values())
+    return cells, devices, pins
+
+
+def settle(devices, pins, nets):
+    """Static CMOS levels of every net that a transistor drives, from the nets already known.
+
+    A net is 1 through a chain of conducting pmos to vdd_d and 0 through conducting nmos to
+    vss. The chain may pass only stack nodes, which no gate and no pin uses.
+    """
+    nets = {**nets, **SUPPLY}
+    gates = {gate for _, gate, _, _ in devices}
+    channels = {net for drain, _, source, _ in devices for net in (drain, source)} - set(SUPPLY)
+    stacks = channels - gates - set(pins)
+    outputs = channels - stacks - set(nets)
+    for _ in range(len(devices)):
+        changed = False
+        for net in outputs:
+            level = None
+            for rail, kind in (("vdd_d", "p"), ("vss", "n")):
+                if _conducts(devices, nets, net, rail, kind, stacks):
+                    assert level is None, f"{net} is driven both ways"
+                    level = SUPPLY[rail]
+            if nets.get(net) != level:
+                nets[net] = level
+                changed = True
+        if not changed:
+            return nets
+    raise AssertionError("the gates do not settle")
+
+
+def _conducts(devices, nets, start, rail, kind, stacks):
+    on = 1 if kind == "n" else 0
+    seen, todo = {start}, [start]
+    while todo:
+        net = todo.pop()
+        for drain, gate, source, device in devices:
+            if device != kind or nets.get(gate) != on or net not in (drain, source):
+                continue
+            other = source if net == drain else drain
+            if other == rail:
+                return True
+            if other in stacks and other not in seen:
+                seen.add(other)
+                todo.append(other)
+    return False
+
+
+def test_settle_knows_a_nor_and_an_inverter():
+    devices = [("y", "a", "mid", "p"), ("mid", "b", "vdd_d", "p"), ("y", "a", "vss", "n"), ("y", "b", "vss", "n"),
+               ("z", "y", "vss", "n"), ("z", "y", "vdd_d", "p")]
+    for a in (0, 1):
+        for b in (0, 1):
+            nets = settle(devices, {"a", "b", "y", "z"}, {"a": a, "b": b})
+            assert nets["y"] == int(not (a or b))
+            assert nets["z"] == 1 - nets["y"]
+    with pytest.raises(AssertionError):
+        settle([("y", "a", "vss", "n"), ("y", "b", "vdd_d", "p")], {"a", "b", "y"}, {"a": 1, "b": 0})
 
 
 def test_deser_wiring():
-    cells = instances("deser")
-    flops = {name: pins for name, (cell, pins) in cells.items() if cell.startswith("DFF")}
-    gates = {name: pins for name, (cell, pins) in cells.items() if cell.startswith("ICG")}
+    cells, devices, pins = netlist("deser")
+    flops = {name: pins for name, (cell, pins) in cells.items() if cell == "retime_flop"}
+    gates = {name: pins for name, (cell, pins) in cells.items() if cell == "clock_gate"}
     assert len(flops) == 80 and len(gates) == 4
-    for j in range(16):
-        assert flops[f"xretime{j}"] == {"CLK": "clk14" if j < 8 else "clk6", "D": f"s{j}", "QN": f"r{j}"}
-    for k in range(4):
-        assert gates[f"xgate{k}"] == {"ENA": f"sel{k}", "SE": "vss", "CLK": "clk12", "GCLK": f"gclk{k}"}
+    for clock in (0, 1):
+        nets = settle(devices, pins, {"clk14": clock, "clk6": clock, "clk12": clock})
         for j in range(16):
-            assert flops[f"xbank{k}_{j}"] == {"CLK": f"gclk{k}", "D": f"r{j}", "QN": f"d{16 * k + j}"}
+            flop = flops[f"xretime{j}"]
+            assert (flop["d"], flop["q"]) == (f"s{j}", f"r{j}")
+            assert nets[flop["clk"]] == clock and nets[flop["clkb"]] == 1 - clock
+            phase = "clk14" if j < 8 else "clk6"
+            assert flop["clk"] in _follows(devices, phase)
+        for k in range(4):
+            gate = gates[f"xgate{k}"]
+            assert gate["en"] == f"sel{k}" and nets[gate["clk"]] == clock
+            assert gate["clk"] in _follows(devices, "clk12")
+            for j in range(16):
+                assert flops[f"xbank{k}_{j}"] == {"d": f"r{j}", "clk": gate["gclk"], "clkb": gate["gclkb"],
+                                "q": f"d{16 * k + j}", "vdd": "vdd_d", "vss": "vss"}
+
+
+def _follows(devices, source):
+    """Nets that a chain of inverters drives from `source`."""
+    found, todo = set(), [source]
+    while todo:
+        net = todo.pop()
+        for drain, gate, _, _ in devices:
+            if gate == net and drain not in found:
+                found.add(drain)
+                todo.append(drain)
+    return found
 
 
 def test_word_divider_counts_in_bank_order():
-    cells = instances("word_divider")
-    nets = {"x": 0, "xn": 1, "y": 0, "yn": 1, "wclk": 0}
+    cells, devices, pins = netlist("word_divider")
+    flops = [connections for cell, connections in cells.values() if cell == "retime_flop"]
+    assert len(flops) == 3
+    state = {flop["q"]: 0 for flop in flops}
 
-    def settle():
-        for _ in range(4):
-            for cell, pins in cells.values():
-                if cell.startswith("INV"):
-                    nets[pins["Y"]] = 1 - nets[pins["A"]]
-                elif cell.startswith("NOR2"):
-                    nets[pins["Y"]] = int(not (nets[pins["A"]] or nets[pins["B"]]))
+    def clock(phase):
+        before = settle(devices, pins, {**state, "clk12": 0, "clk4": 0, phase: 0})
+        after = settle(devices, pins, {**state, "clk12": 0, "clk4": 0, phase: 1})
+        for flop in flops:
+            assert after[flop["clkb"]] == 1 - after[flop["clk"]]
+        rising = [flop for flop in flops if before[flop["clk"]] == 0 and after[flop["clk"]] == 1]
+        state.update({flop["q"]: before[flop["d"]] for flop in rising})
+        return len(rising)
 
-    def clock(edge):
-        captured = {pins["QN"]: 1 - nets[pins["D"]] for cell, pins in cells.values()
-                    if cell.startswith("DFF") and pins["CLK"] == edge}
-        nets.update(captured)
-        settle()
-
-    settle()
     loaded, rises = [], []
     for _ in range(12):
+        nets = settle(devices, pins, {**state, "clk12": 0, "clk4": 0})
         selected = [k for k in range(4) if nets[f"sel{k}"]]
         assert len(selected) == 1
-        clock("clk12")
+        assert clock("clk12") == 2
         loaded.append(selected[0])
-        before = nets["wclk"]
-        clock("clk4")
-        if nets["wclk"] and not before:
+        before = state["wclk"]
+        assert clock("clk4") == 1
+        if state["wclk"] and not before:
             rises.append(len(loaded))
     assert all((b - a) % 4 == 1 for a, b in zip(loaded, loaded[1:]))
     assert rises and all(loaded[rise - 1] == 3 for rise in rises)

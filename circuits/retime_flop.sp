@@ -1,0 +1,29 @@
+* transmission-gate master-slave flip-flop, rising edge
+* clk and clkb come from the group clock buffer, with clkb one inverter ahead of clk
+.subckt retime_flop d clk clkb q vdd vss
+
+* master, open while clk is low
+* the master has no keeper and holds by charge while clk is high, half a ring cycle at most.
+* The slave keeps a bank word static over its four ring cycles.
+Nmasterpassn master clkb d vss nmos_lvt l=20n nfin=1 ; minimum, the sampler latch drives it through about 2k
+Nmasterpassp master clk d vdd pmos_lvt l=20n nfin=1 ; minimum, pairs with the nmos pass device
+Nmasterinvn masterb master vss vss nmos_lvt l=20n nfin=1 ; drives only the slave pass gate
+Nmasterinvp masterb master vdd vdd pmos_lvt l=20n nfin=1 ; matches the nmos
+
+* slave, open while clk is high
+Nslavepassn slave clk masterb vss nmos_lvt l=20n nfin=1 ; minimum, loads only the slave inverter
+Nslavepassp slave clkb masterb vdd pmos_lvt l=20n nfin=1 ; minimum
+Nslaveinvn q slave vss vss nmos_lvt l=20n nfin=2 ; a retime output feeds four bank flops and its wire
+Nslaveinvp q slave vdd vdd pmos_lvt l=20n nfin=2 ; matches the nmos for equal edges
+Nslavekeepp1 slavekeepp q vdd vdd pmos_lvt l=20n nfin=1 ; minimum, holds a bank word for four ring cycles
+Nslavekeepp2 slave clk slavekeepp vdd pmos_lvt l=20n nfin=1 ; minimum
+Nslavekeepn2 slave clkb slavekeepn vss nmos_lvt l=20n nfin=1 ; minimum
+Nslavekeepn1 slavekeepn q vss vss nmos_lvt l=20n nfin=1 ; minimum
+
+* wire loads
+Cwmaster master vss {0.15f*wire_scale}
+Cwmasterb masterb vss {0.15f*wire_scale}
+Cwslave slave vss {0.15f*wire_scale}
+Cwslavekeepp slavekeepp vss {0.15f*wire_scale}
+Cwslavekeepn slavekeepn vss {0.15f*wire_scale}
+.ends retime_flop

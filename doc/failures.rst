@@ -30,6 +30,12 @@ Peaking at 16 to 24 GHz
 Starved bias mirror
    A 4-fin PMOS in the bias feed dropped 0.14 V, so the mirror ran at 67 uA instead of about 100 uA. The switch has 12 fins.
 
+Eye run simulated twice
+   With a .meas line in the netlist and run in the control block, ngspice in batch mode ran the transient twice. The eye deck ends its control block with quit.
+
+Time step in the eye bench
+   A 4 ps maximum step saved a third of the time points and moved the ss eye by under 1 mV, but stopped with a time step too small at 861.55 ps on a board node of the channel at ff with slow passives. The eye deck keeps 2 ps.
+
 Ring and phase buffers
 ----------------------
 
@@ -81,17 +87,38 @@ Sampling instant under a ramp
 Offset search missed its crossing
    At ff 105 C the fine offset ramp of one sampler held no 50% crossing, because the decision history moved the threshold by more than the 0.5 mV margin around the coarse bracket. The margin is 2 mV.
 
-Trim range at the fast corner (open)
-   At ff -40 C the trim spans only -69 to +64 mV from code 0, against the 75 mV of the architecture. Scaling the bank and its dummy by about 1.2 is the next attempt.
+Trim range at the fast corner
+   At ff -40 C the trim spanned only -69 to +64 mV from code 0, against the 75 mV of the architecture. The bank and its dummy are 1.2 times larger, the sign switches have 5 fins and the precharge devices on the StrongARM outputs 3 fins. The trim now reaches -85.8 to +81.8 mV at ff -40 C and the outputs still precharge to the rail at 2.75 GHz at ff -40 C and ss 105 C (sampler development bench).
+
+Sign step from the dummy
+   With the larger bank, ff 105 C gave -10.1 mV at code -2 against +4.4 mV at +2. An off bit switch conducts once its plate is pushed below ground, which the dummy's fixed capacitors with 1 Gohm did not copy. The dummy's plates sit on off switches like the bank's, which gave -4.96 and +5.04 mV at -2 and +2 at ff -40 C.
+
+Time step in the offset runs
+   A 4 ps maximum step moved the thresholds at codes -31 and +31 by about 4 mV against 2 ps, and 6 to 20 ps stopped at the first clock edge with a time step too small. The offset decks keep the lane's 2 ps.
+
+Cost of the trim table
+   Seven codes of 25 decisions for every sampler took more than 230 CPU s for the coarse pass alone at tt, because the cost follows the number of decisions at the 2 ps step. The first seed measures code 0 and one curve code for each sampler, which gives one shared trim curve scaled for each sampler by the common threshold shift of its pair. The other seeds measure code 0 only.
+
+Shared trim curve without a gain term
+   Without the per-sampler gain the residuals predicted on the model and measured on transistors differed by up to 4.9 mV at tt and 3.1 mV at ff, because a sampler whose pair is slow on both devices moves further for the same code. With the gain term fitted from the same runs (0.48 to 0.87% per mV) they differ by at most 2.0 mV at tt and 0.86 mV at ff over 64 samplers.
 
 Deserialiser
 ------------
 
 No operating point
-   The operating point of the kit flip-flops does not converge, under gmin stepping or source stepping, with either solver. Deser and lane runs start from initial conditions (uic) with the ring, the coupling capacitors and the termination's centre tap set to their operating values.
+   The operating point of the kit flip-flops does not converge, under gmin stepping or source stepping, with either solver. The lane, with the project's own flip-flops, still has none with ring_start high (gmin, source stepping and the transient operating point failed at tt), so it starts from rest with the supplies up and the coupling capacitors and the termination's centre tap at their operating values.
 
 Slow runs with extracted kit cells
-   The kit's flip-flops carry about 800 parasitic elements each, and ngspice's default sparse solver took 369 s per simulated ns for the deser alone. KLU took this to 71 s.
+   The kit's flip-flops carry about 800 parasitic elements each. In a 3 ns lane run at tt (band 2, code 47.625) they made the deck 41,848 equations, and the run took 374.9 CPU s, 72% of it device loading and 17% factoring; without the deser and divider it took 63.9 s with 2,896 equations and the same 1,639 time points. The deser and divider alone took 292.0 CPU s for 3.05 ns with the kit cells and 73.1 s with the project's own cells, run side by side. They now use retime_flop and clock_gate, 1,124 transistors and 497 wire capacitors against 2,116 transistors and 68,638 parasitic elements.
+
+Static flip-flop too costly
+   A 16-transistor flip-flop with keepers on master and slave took 275 CPU s for 8.55 ns of the deser bench, at about 9 us per device evaluation. The master holds by charge for at most half a ring cycle, so it has no keeper, which leaves 12 transistors. The slave keeps its clocked keeper, so a bank word is held statically.
+
+Time step in the deser bench
+   A 10 ps maximum step stopped with a time step too small at clk4 during the supply ramp, and gear at 5 ps cost a quarter more than the trapezoidal rule. The deser bench runs at 5 ps with the trapezoidal rule.
+
+Retime setup at 2.75 GHz
+   With a two-inverter clock buffer the retime flops of samplers 6, 7, 14 and 15 had less than 15 ps of setup at 2.75 GHz. Four rvt delay inverters before the buffer move the retime edge 34 ps later at ff -40 C and 57 ps at ss 105 C. A decision sweep then passes up to 175 ps at ff -40 C and 185 ps at ss 105 C against the 150 ps decision.
 
 Logic and model
 ---------------

@@ -258,7 +258,7 @@ def run_files(pairs, segments, warmup, count, vdd, max_step_ps=MAX_STEP_PS, comm
 
 
 def read_log(path):
-    """CPU seconds that ngspice reports for its analysis; a failed run raises."""
+    """Analysis seconds that ngspice reports, which count the wall clock; a failed run raises."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no ngspice log {path}")
@@ -281,8 +281,9 @@ def run_deck(run_dir, header, netlist, files):
     for name, text in files.items():
         (run_dir / name).write_text(text)
     spice_env.spiceinit(run_dir)
-    code, _ = spice_env.run_counted(["ngspice", "-b", str(DECK)], run_dir, run_dir / "sampler.log")
-    cpu = read_log(run_dir / "sampler.log")
+    code, cpu = spice_env.run_counted(["ngspice", "-b", str(DECK)], run_dir, run_dir / "sampler.log")
+    (run_dir / "cpu_s.txt").write_text(f"{cpu:.3f}\n")
+    read_log(run_dir / "sampler.log")
     if code != 0:
         raise RuntimeError(f"ngspice exited with {code} in {run_dir}")
     return cpu
@@ -378,7 +379,7 @@ def search(run_dir, header, netlist, pairs, windows, wide_windows, options, wide
         if "coarse ramp" not in str(error):
             raise
         print(f"search widened: {error}", flush=True)
-    narrow_cpu = read_log(pathlib.Path(run_dir) / "coarse" / "sampler.log")
+    narrow_cpu = float((pathlib.Path(run_dir) / "coarse" / "cpu_s.txt").read_text())
     thresholds, run = find_thresholds(pathlib.Path(run_dir) / "wide", header, netlist, pairs,
                                       wide_windows, **wide_options)
     return thresholds, {**run, "cpu_s": round(run["cpu_s"] + narrow_cpu, 1), "widened": True}

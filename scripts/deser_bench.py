@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -228,11 +229,15 @@ FAILED_RUN = re.compile(r"^\s*(Error|error:)|simulation aborted|Timestep too sma
 
 
 def log_figures(text):
-    """CPU seconds of the analysis, equations and time points from ngspice's rusage report."""
+    """Analysis seconds, equations and time points from ngspice's rusage report.
+
+    ngspice's analysis time counts the wall clock, so under load it runs above the CPU time
+    that the bench reports from the kernel.
+    """
     if FAILED_RUN.search(text):
         raise RuntimeError("ngspice reported an error or stopped early")
     figures = {}
-    for key, label in (("cpu_s", r"Total analysis time \(seconds\)"), ("equations", "Circuit Equations"),
+    for key, label in (("analysis_s", r"Total analysis time \(seconds\)"), ("equations", "Circuit Equations"),
                        ("timepoints", "Transient timepoints")):
         found = re.search(rf"^{label} = ([0-9.eE+-]+)", text, re.M)
         if not found:
@@ -253,9 +258,12 @@ def run_rate(folder, header, netlist, ring_ghz, cycles=CYCLES, max_step=MAX_STEP
     spice_env.spiceinit(folder)
 
     log = folder / "deck.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if done.returncode != 0:
         raise RuntimeError(f"ngspice exited with {done.returncode} in {folder}")
     figures = log_figures(log.read_text(errors="replace"))
@@ -272,7 +280,7 @@ def run_rate(folder, header, netlist, ring_ghz, cycles=CYCLES, max_step=MAX_STEP
     glitches, _ = gate_errors(time, vectors[0], vectors[1:], vdd)
     return {"errors": errors, "words": checked // SAMPLES, "gate_errors": glitches,
             "setup_ps": _ps(setup), "hold_ps": _ps(hold),
-            "cpu_s": figures["cpu_s"], "equations": int(figures["equations"]),
+            "cpu_s": round(cpu, 1), "analysis_s": figures["analysis_s"], "equations": int(figures["equations"]),
             "timepoints": int(figures["timepoints"]), "simulated_ns": (FIRST_EDGE + cycles * period) * 1e9}
 
 

@@ -288,7 +288,7 @@ def fake_search(tmp_path, monkeypatch, first_error):
         if len(calls) == 1:
             coarse = pathlib.Path(run_dir) / "coarse"
             coarse.mkdir(parents=True)
-            (coarse / "sampler.log").write_text("Total analysis time (seconds) = 10.0\n")
+            (coarse / "cpu_s.txt").write_text("10.0\n")
             raise ValueError(first_error)
         return [[1.5]] * 16, {"cpu_s": 20.0}
 

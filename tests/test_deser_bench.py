@@ -54,7 +54,7 @@ def test_stimulus_latch_matches_the_pattern():
 
 def test_log_figures_known_answer():
     figures = bench.log_figures((CASES / "deser_log_good.txt").read_text())
-    assert figures == {"cpu_s": 90.1196, "equations": 3202, "timepoints": 2203}
+    assert figures == {"analysis_s": 90.1196, "equations": 3202, "timepoints": 2203}
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(d7)", "doAnalyses: TRAN:  Timestep too small",
@@ -142,7 +142,7 @@ def test_run_rate_counts_a_perfect_deser(tmp_path, monkeypatch):
     _, pattern, period = bench.stimulus(2.0, 13, VDD)
     result = run_faked(tmp_path, monkeypatch, good, ideal_words(pattern, period))
     assert result["errors"] == 0 and result["words"] >= 2 and result["gate_errors"] == 0
-    assert result["cpu_s"] == 90.1196
+    assert result["analysis_s"] == 90.1196 and 0 <= result["cpu_s"] < 5
 
 
 def test_run_rate_catches_a_wrong_bit(tmp_path, monkeypatch):

@@ -32,6 +32,8 @@ vfine6 finesource6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
 rfine6 finesource6 fine6 {200*res_scale}
 vsampen sampensource 0 {vdd}
 rsampen sampensource samp_en {200*res_scale}
+vstart startsource 0 pwl(0 {vdd} 100p {vdd} 120p 0)
+rstart startsource start {200*res_scale}
 
 * sampler inputs at the ctle output common mode
 vinp inputsourcep 0 0.51
@@ -43,7 +45,7 @@ cwinn inn 0 {2f*wire_scale}
 
 * ring
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 band0 band1 band2
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd_ring 0 rx_ring
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 start vdd_ring 0 rx_ring
 
 * buffers, lines and samplers
 xbuffer0 ph0 clk0 tap0 samp_en vdd_a 0 phase_buffer
@@ -80,6 +82,7 @@ xsampler14 inp inn clk14 q14 qb14 0 0 0 0 0 0 vdd_a 0 sampler
 xsampler15 inp inn clk15 q15 qb15 0 0 0 0 0 0 vdd_a 0 sampler
 
 * wire loads
+cwstart start 0 {2f*wire_scale}
 cwph0 ph0 0 {0.15f*wire_scale}
 cwph1 ph1 0 {0.15f*wire_scale}
 cwph2 ph2 0 {0.15f*wire_scale}
@@ -161,15 +164,16 @@ cwqb14 qb14 0 {0.15f*wire_scale}
 cwq15 q15 0 {0.15f*wire_scale}
 cwqb15 qb15 0 {0.15f*wire_scale}
 
-* frozen differential state, ph0 to ph7 high
-.ic v(ph0)={vdd} v(ph1)={vdd} v(ph2)={vdd} v(ph3)={vdd} v(ph4)={vdd} v(ph5)={vdd} v(ph6)={vdd} v(ph7)={vdd}
-+ v(ph8)=0 v(ph9)=0 v(ph10)=0 v(ph11)=0 v(ph12)=0 v(ph13)=0 v(ph14)=0 v(ph15)=0
+* equal-node latched state, odd phases high; the start pulse above releases it
+.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd} v(ph4)=0 v(ph5)={vdd} v(ph6)=0 v(ph7)={vdd}
++ v(ph8)=0 v(ph9)={vdd} v(ph10)=0 v(ph11)={vdd} v(ph12)=0 v(ph13)={vdd} v(ph14)=0 v(ph15)={vdd}
 
-.options klu
-.tran 1p 3n 0 1p
+.options klu method=gear maxord=2
+.tran 2p 3n 0 2p
 
 .control
 run
+rusage time
 meas tran ring_current avg i(vring) from=1n to=3n
 meas tran buffer_current avg i(vbuffers) from=1n to=3n
 wrdata ring_dev.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)

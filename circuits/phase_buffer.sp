@@ -2,10 +2,14 @@
 .subckt phase_buffer in clk tap samp_en vdd_a vss
 
 * input inverter
-* a long channel makes this gate most of the ring node load, because a gate tracks the
-* ring's own devices over the corners far better than an ideal capacitor would
-Ninp inb in vdd_a vdd_a pmos_lvt l=400n nfin=8
-Ninn inb in vss vss nmos_lvt l=400n nfin=8
+Ninp inb in vdd_a vdd_a pmos_lvt l=20n nfin=4
+Ninn inb in vss vss nmos_lvt l=20n nfin=4
+
+* gate load
+* a pair of 20 nm gates takes the place of the long-channel input inverter, which the kit
+* cannot draw; the gate part of the node load tracks the ring's own devices over the corners
+Nloadn vss in vss vss nmos_lvt l=20n nfin=8
+Nloadp vdd_a in vdd_a vdd_a pmos_lvt l=20n nfin=8
 
 * ungated tap
 Ntapp tap inb vdd_a vdd_a pmos_lvt l=20n nfin=2

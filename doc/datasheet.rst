@@ -1,27 +1,28 @@
 rimless-cdr-rx datasheet
 ========================
 
-rimless-cdr-rx is the receive lane of an 8 Gb/s NRZ port in ASAP7 at 0.7 V. It needs no reference clock. An eight-stage pseudo-differential ring at 2 GHz gives 16 phases 31.25 ps apart, 16 StrongARM samplers take four samples of every bit, and a deserialiser built from kit flip-flops hands 64 samples per 500 MHz word clock to the logic. The logic finds the data edges among the samples, picks the sample opposite the edge for each bit and steers the ring code with the quantised edge error.
+rimless-cdr-rx is the receive lane of an 8 Gb/s NRZ port in ASAP7 at 0.7 V. It needs no reference clock. An eight-stage pseudo-differential ring at 2 GHz gives 16 phases 31.25 ps apart, 16 StrongARM samplers take four samples of every bit, and a deserialiser built from the project's own flip-flops hands 64 samples per 500 MHz word clock to the logic. The logic finds the data edges among the samples, picks the sample opposite the edge for each bit and steers the ring code with the quantised edge error.
 
 Every figure below is from a schematic simulation in ngspice 45 on the kit's predictive models, or from the real-number model, as its row says. Nothing is extracted from a layout.
 
 Lane ports
 ----------
 
-=================  =====  ======  =====================================================
-Port               Dir    Width   Meaning
-=================  =====  ======  =====================================================
-rxp, rxn           in     1       line pads, 150 fF of pad and ESD capacitance each
-ctle_en            in     1       CTLE bias enable
-samp_en            in     1       sampler clock enable
-cal_short          in     1       shorts the CTLE inputs for offset calibration
-band               in     3       ring band, a higher band is faster
-fine               in     7       ring fine code, a set bit adds capacitance
-trim               in     16 x 6  per sampler, bit 5 the sign and bits 4 to 0 the magnitude
-samples            out    64      sample i from phase i mod 16 in ring cycle i div 16
-wclk               out    1       word clock, 500 MHz
-vdd_a, vdd_d, vss  supply         analog and clock buffers, deserialiser and divider, ground
-=================  =====  ======  =====================================================
+=================  ======  ======  =====================================================
+Port               Dir     Width   Meaning
+=================  ======  ======  =====================================================
+rxp, rxn           in      1       line pads, 150 fF of pad and ESD capacitance each
+ctle_en            in      1       CTLE bias enable
+samp_en            in      1       sampler clock enable
+cal_short          in      1       shorts the CTLE inputs for offset calibration
+ring_start         in      1       high with reset, holds ph7 and ph8 low so the ring starts
+band               in      3       ring band, a higher band is faster
+fine               in      7       ring fine code, a set bit adds capacitance
+trim               in      16 x 6  per sampler, bit 5 the sign and bits 4 to 0 the magnitude
+samples            out     64      sample i from phase i mod 16 in ring cycle i div 16
+wclk               out     1       word clock, 500 MHz
+vdd_a, vdd_d, vss  supply          analog and clock buffers, deserialiser and divider, ground
+=================  ======  ======  =====================================================
 
 The logic's ports and status registers are in registers.rst.
 
@@ -33,67 +34,105 @@ Block             Devices   Design
 ================  ========  ===========================================================================
 rx_term           3         2 x 50 ohm to a centre tap at 0.75 vdd_a, held by a 1.2k/3.6k divider with 2 pF
 rx_ctle           9         NMOS pair with split tails, 200 ohm parallel 500 fF degeneration, 200 ohm loads
-ring_stage        31        main inverters with supply resistors, keepers, three band legs, 7-bit fine bank
-phase_buffer      10        long-channel input inverter, ungated tap, gated clock driver
+ring_stage        40        main inverters with 300 ohm supply resistors, 4-fin keepers, three band bits
+                            of pull-down and pull-up legs with their own resistors, 7-bit fine bank
+rx_ring           22        eight ring_stages, band complements, 64-fin start pull-downs on ph7 and ph8
+                            and the same device held off on the other 14 phases
+phase_buffer      12        20 nm input inverter and 20 nm gate load, ungated tap, gated clock driver
 sampler           19        StrongARM and NAND SR latch, input pair with its own threshold mismatch
-trim_dac          11        sign switches and five capacitors on the StrongARM outputs, with a dummy bank
-deser             84 cells  16 retime and 64 bank flip-flops, 4 clock gates
-word_divider      9 cells   Johnson counter on phase 12, one-hot bank selects, word clock retimed on phase 4
+trim_dac          16        sign switches and five capacitors on the StrongARM outputs, with a dummy bank
+retime_flop       12        transmission-gate master-slave flip-flop, clocked keeper on the slave only
+clock_gate        18        enable latch open while the clock is low, NAND and output inverter
+deser             28        16 retime and 64 bank retime_flops, 4 clock_gates, retime clocks delayed by
+                            four rvt inverters
+word_divider      28        Johnson counter on phase 12, one-hot bank selects, word clock retimed on phase 4
 ================  ========  ===========================================================================
+
+Devices counts the transistors written in the block itself. Every transistor is drawn at the kit's 20 nm gate, and every net inside a block, capacitor plates included, carries its wire estimate (tests/test_blocks_are_transistors.py).
+
+The fine bank of each stage side is built from identical cells: 268 aF from the output to a plate, 650 aF from the plate to ground, the plate's 0.15 fF wire estimate, a one-fin rvt switch and a 500 kohm resistor that holds an open plate near ground. Bit k is 2^k cells, so the steps are binary at every corner, and an open plate swings only about 0.09 V around ground.
 
 The word clock is retimed on phase 4, half a ring cycle from every bank load, so that the banks are stable around its rising edge. The 64-bit word register of the architecture is the first register of the logic, which samples the banks on that edge.
 
 Block figures
 -------------
 
-The block figures come from the block characterisation that the lane bench runs at each corner (scripts/char_ring.py, scripts/char_ctle.py, scripts/char_sampler.py) and from the deser bench (scripts/deser_bench.py). They are schematic figures.
+Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-=====================================  ==============================  ========================================
-Figure                                 Value                           Run
-=====================================  ==============================  ========================================
-termination, differential              100.0 ohm                       frontend development bench, tt 25 C
-CTLE DC gain, gain at 4 GHz            +0.5 dB, +4.6 dB                frontend AC run, tt 25 C
-CTLE power                             1.35 mW                         frontend development bench, tt 25 C
-pulse peak at the CTLE output          367 mV                          pulse characterisation, tt 25 C
-CTLE eye, PRBS7 through the channel    353 mV, 0.97 UI                 eye run, tt 25 C, 111 bits
-CTLE eye at the slow corner            334 mV, 0.97 UI (ss 105 C)      eye run, ss 105 C, 111 bits
-                                       399 mV, 0.96 UI (ss -40 C)      eye run, ss -40 C, 111 bits
-ring period over bands and codes       403 to 598 ps (tt 25 C)         ring characterisation, tt 25 C
-ring range without a gap               1.67 to 2.48 GHz (tt 25 C)      ring characterisation
-                                       1.45 to 2.31 GHz (ss 105 C)
-fine step per code                     0.09 to 0.12% (tt 25 C)         ring characterisation
-                                       0.13 to 0.19% (ss 105 C),
-                                       0.23% at the 63 to 64 carry
-phase spacing error at the samplers    0.015 ps (tt), 0.05 ps (ss)     ring characterisation, no mismatch
-ring drift over 20 C                   0.6% (tt), 1.0% (ss)            ring development bench, -40 to -20 C
-sampler decision at 10 mV, 2.1 GHz     33 to 39 ps (tt), 46 to 52 ps   sampler development bench
-                                       (ss 105 C)
-sampler offset sigma, untrimmed        11.6 mV (16 samplers, seed 1)   offset characterisation, tt 25 C
-trim step, range from code 0           3.1 mV, -100 to +92 mV (tt)     offset characterisation
-                                       -69 to +64 mV (ff -40 C)
-deser order and alignment              0 errors in 192 samples         deser bench at tt and ss 105 C (2 GHz),
-                                                                       tt and ff -40 C (2.75 GHz)
-bank stability before wclk             195 ps (tt), 169 ps (ss)        deser bench
-=====================================  ==============================  ========================================
+The table gives the figures of the sign-off run named below the table, with the corner where each is worst.
 
-The eye runs hold the sampler clocks low, so the samplers load the CTLE but do not kick it back. A run with all 16 samplers clocked at 2 GHz moved the tt eye by less than 1 mV.
+=======================================  ===================================  ===============================
+Figure                                   Value                                Bench and corner
+=======================================  ===================================  ===============================
+CTLE eye, PRBS7 through the channel      334 mV, 0.964 UI (0.901 UI at        eye, ss 105 C, 127 bits
+with all 16 samplers clocked             +-20 mV)
+                                         398 mV, 0.957 UI (0.908 UI at        eye, ss -40 C, 127 bits
+                                         +-20 mV)
+ring range without a gap from 2 GHz      1.852 to 4.171 GHz (ff 105 C),       ring, every corner end
+                                         0.902 to 2.138 GHz (ss 105 C)
+largest fine step between 1.9 and        0.185% (ss -40 C), 0.154% at best    ring, every corner end
+2.1 GHz                                  (ff 105 C)
+smallest fine step there                 0.120% (ff 105 C)                    ring, every corner end
+smallest band overlap                    31.0% (ff -40 C)                     ring, every corner end
+phase spacing error at the sampler       0.27 ps (ss 105 C)                   ring, every corner end
+clock pins
+ring start from both latched states      starts at every corner end           ring, every corner end
+ring power at 2 GHz                      0.62 to 0.73 mW                      ring, every corner end
+sampler offset sigma, untrimmed          16.69 to 16.73 mV (64 offsets,       sampler, tt, ss, ff
+                                         seeds 1 to 4)
+worst residual offset after trim         7.17 mV (ss), 5.99 mV (tt),          sampler, tt, ss, ff
+                                         3.64 mV (ff)
+trim range from code 0, first seed       -85.8 to +81.8 mV (ff), -124.8 to    sampler, tt, ss, ff
+                                         +120.9 mV (tt), -166.7 to +165.6 mV
+                                         (ss)
+deser at 2.0 GHz                         0 errors, 217.7 ps of setup and      deser, tt, ss, ff
+                                         266.7 ps of hold at wclk at worst
+deser at 2.75 GHz                        0 errors, 150.1 ps of setup and      deser_fast, every corner end
+                                         198.2 ps of hold at wclk at worst
+=======================================  ===================================  ===============================
+
+The sampler bench measures the raw offsets of 16 samplers over four fixed seeds of delvtrand on the input pair, with 15 mV sigma across the pair. The trims are the ones that the logic's offset calibration finds on the model with the measured trim table, and the residual is then measured on transistors. The ring and pulse parameters of that model run are synthetic, because offset calibration runs with the CTLE inputs shorted and takes only the sampler table. The sampler outputs in that bench carry a 0.3 fF load in place of the retime flip-flop's input, to save time.
+
+The sampler decides a 10 mV input within 49 to 57 ps at ss 105 C and 26 to 31 ps at ff -40 C at 2.1 GHz, and at 2.75 GHz its outputs and trim bank are precharged to the rail at the evaluation edge at both corners (sampler development bench, benches/sampler_dev.sp). Its kickback on a 10 mV input is under 0.2 mV.
+
+Earlier block figures that no bench of this release repeats: termination 100.0 ohm, CTLE DC gain +0.5 dB and +4.6 dB at 4 GHz, CTLE power 1.35 mW, pulse peak 367 mV at the CTLE output (frontend development bench and pulse characterisation, tt 25 C).
+
+
+Crossed corners
+---------------
+
+Each block bench was also run once outside CI at the crossings that the specification's ranges allow (`make crossed`): slow and cold (ss, -40 C, 0.665 V), fast and hot at the low supply (ff, 105 C, 0.665 V, passives 0.85), and passives against transistors (ss with res_scale and cap_scale 0.85 at 105 C, ff with 1.15 at -40 C). Slow and cold is the corner ss at -40 C of the locked rows.
+
+The eye, sampler and deser figures of this table are from runs of `scripts/eye_bench.py`, `scripts/sampler_bench.py --seeds 1` and `scripts/deser_bench.py` with `--corner` set to each crossing, made on 2026-12-20 on the circuits of this release. The ring figures are from `scripts/ring_bench.py` runs of the same day; slow and cold is the ring bench's ss -40 C run.
+
+======================  ==============================================  ==============================================
+Crossing                Ring (low, high, largest and smallest step,     Eye at the CTLE output (height, width, width
+                        phase error, start)                             at +-20 mV)
+======================  ==============================================  ==============================================
+slow and cold           0.887, 2.171 GHz, 0.185%, 0.156%, 0.23 ps,      398 mV, 0.957 UI, 0.908 UI
+                        starts
+fast, hot, low supply   1.663, 3.766 GHz, 0.165%, 0.122%, 0.04 ps,      261 mV, 0.952 UI, 0.883 UI
+                        starts
+ss, fast passives       1.253, 2.860 GHz, 0.164%, 0.127%, 0.04 ps,      214 mV, 0.947 UI, 0.858 UI
+                        starts
+ff, slow passives       1.273, 3.088 GHz, 0.187%, 0.142%, 0.34 ps,      422 mV, 0.956 UI, 0.918 UI
+                        starts
+======================  ==============================================  ==============================================
+
+======================  ==============================================  ==============================================
+Crossing                Sampler, first seed (worst residual, trim       Deser at 2.0 and 2.75 GHz
+                        range from code 0)
+======================  ==============================================  ==============================================
+slow and cold           4.71 mV, -143.0 to +144.5 mV                    0 errors at both rates
+fast, hot, low supply   3.86 mV, -117.8 to +115.5 mV                    0 errors at both rates
+ss, fast passives       3.29 mV, -120.5 to +120.9 mV                    0 errors at both rates
+ff, slow passives       4.71 mV, -120.5 to +118.1 mV                    0 errors at both rates
+======================  ==============================================  ==============================================
+
+No block stopped working and no row of the specification was missed at a crossing. The eye at ss with fast passives is 0.858 UI wide at +-20 mV, just under the 0.86 UI that the timing budget of the architecture asks of the slow-corner eye; that target is not a limit of the specification, and the CTLE was left as it is.
+
 
 Lane figures
 ------------
 
-The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and runs the whole transistor lane from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser, with the codes and trims that the logic found and the fine bank driven by the sigma-delta sequence of the final average code. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
-
-=====================================  ==============================  ========================================
-Figure                                 Value                           Run
-=====================================  ==============================  ========================================
-PRBS7 bit errors                       0 in 127 bits                   lane bench, tt 25 C, schematic, CI run
-energy per bit, vdd_a                  0.2225 pJ/bit                   lane bench, tt 25 C, schematic, CI run
-codes found on the model               band 2, fine 47.625             lane bench, tt 25 C, model, CI run
-largest trim residual on the model     3.1 mV                          lane bench, tt 25 C, model, CI run
-transient of the transistor lane run   3,314 s                         lane bench, tt 25 C, CI run, eight lanes
-                                                                       side by side on 8 cores
-=====================================  ==============================  ========================================
-
-"CI run" is the run of .ci/run on a clean clone of commit 82242e1 on 2026-12-20. In the same run the lane passed with 0 errors in 127 bits at tt -40 C (0.2240 pJ/bit), tt 105 C (0.2249), ss -40 C (0.1606), ss 105 C (0.1612) and ss with doubled wire loads (0.1675); the runs at ff -40 C and ff 105 C stopped at 22.275 ns with a time step too small, at the falling edge after PRBS7's run of seven ones (doc/failures.rst). The corner rows stay pending until these runs pass.
-
-A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low.
+@LANE@

@@ -122,32 +122,32 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The 112 fine-bank plates of the ring carried no wire estimate. With 0.15 fF on each plate the step at tt 25 C, band 2, was 0.90% at code 31 to 32 and 1.35% at 63 to 64. An open plate was pushed about 0.39 V below ground when its node fell, so its switch leaked. Only codes 0, 16, ..., 127 were measured, so no carry step was seen.
      - high
      - Every plate carries its wire estimate, the capacitors are sized so that the steps are binary, open plates are held at a DC level, and every fine code between 1.9 and 2.1 GHz is measured at every corner.
-     - @V1@
+     - Rows ring_step and ring_monotonic over every code between 1.9 and 2.1 GHz at tt, ss and ff at -40 and 105 C (ring bench). tests/test_blocks_are_transistors.py refuses a net without its wire estimate.
    * - V2
      - The phase buffer drew its input devices 400 nm long, while the kit's gate is exactly 20 nm (design rule manual, gate rules, GATE.W.1) and its model has no length bins.
      - high
      - 20 nm gates only, with the ring re-centred and measured again.
-     - @V2@
+     - tests/test_blocks_are_transistors.py refuses any gate length but 20 nm. Ring rows at every corner end.
    * - V3
      - The ring start was still out of the product, and every bench started the ring from a differential initial condition.
      - high
      - The start pull-downs return on a new lane port, ring_start, driven from reset, and the lane starts from reset.
-     - @V3@
+     - The project's row ring_start at every corner end (ring bench, both latched states). Every lane run starts from rest under ring_start.
    * - V4
      - The lane at ff -40 C and ff 105 C stopped at 22.275 ns with a time step too small. After a breakpoint the step ramps back to 2 ps, rounding leaves a time point a few hundred ULPs short of a later source corner, and the forced step of about 1e-22 s did not converge in the deck with the kit flip-flops' RC networks.
      - high
      - Remove the cause and show the lane at every corner.
-     - @V4@
+     - Row prbs_corners at every corner end (lane bench); the cause and fix are in doc/failures.rst.
    * - V5
      - CI took 86 of its 120 minutes with four rows met. The lane cost 15 CPU s a bit, each of its eight runs repeated 2,200 CPU s of block runs, and pytest ran transistor benches for 27 minutes.
      - high
      - The budgets of the architecture, read from the CPU time that every bench prints.
-     - @V5@
+     - The CPU time that every bench prints in the CI log, tabulated in the datasheet. The lane transient meets its budget; the block runs that the lane repeats and the whole CI do not yet (datasheet, CPU time).
    * - V6
      - The trim spanned only -69 to +64 mV at ff -40 C against the +-75 mV that 5 sigma of 15 mV needs, and the precharge used its whole half period at 2.75 GHz.
      - medium
      - A larger bank and dummy with the precharge widened to match, checked at 2.75 GHz at ff and ss.
-     - @V6@
+     - Rows sampler_offset and sampler_mismatch at tt, ss and ff, and the project's row sampler_trim_reach (at least 75 mV); the crossed corners in the datasheet.
    * - V7
      - The tracking loop latency was 3 words in the logic bench and about 3.5 in the model, against the 2 of the plan, which gives 27 ps of peak wander.
      - high
@@ -182,12 +182,12 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The lane and block benches were decks written by Python f-strings, so the lane could not be rerun by hand.
      - medium
      - Plain decks under benches/ that include small generated files.
-     - @V13@
+     - Every bench of signoff/rx.toml runs a plain deck under benches/ (lane, eye, ring, sampler, deser).
    * - W1
      - Holding both outputs of one stage low is itself an equal-node state, so a start on the two outputs at the twist would leave the ring latched.
      - high
      - The start pulls ph7 (stage 0's true input) and ph8 (stage 0's complement output) low, so stage 1 leaves reset with a differential input.
-     - @W1@
+     - The project's row ring_start at every corner end; the lane runs from rest under ring_start.
    * - W2
      - The loop latency is about 3.3 words, not 3, and the interpolated wander about 34 ps.
      - high
@@ -207,4 +207,4 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - With the kit's flip-flops the lane costs 134 CPU s per ns, so 200 bits need at least 3,350 CPU s.
      - high
      - The deser and divider use the project's own flip-flop and clock gate with wire estimates.
-     - @W5@
+     - The project's deser rows at 2.0 and 2.75 GHz (deser and deser_fast benches) and the lane's CPU time in the CI log.

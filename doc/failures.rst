@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first lane was built, with its cause and the fix. Entries marked open are not fixed yet and stand in signoff/pending.
+Each entry is a failure met while the lane was built, with its cause and the fix. Entries marked open are not fixed yet and stand in signoff/pending.
 
 Channel
 -------
@@ -54,11 +54,23 @@ Fine step too large
 Settling after a code change
    The first period after a fine code change was off by up to 1.6 ps. The characterisation drives the code through 200 ohm and waits 250 ps before it measures.
 
-Ring latched at power-up (open)
-   Sixteen inverters in one loop are an even loop, so the ring can rest with both outputs of every stage equal and the stages alternating; the 1-fin keepers do not break that state. Started from it without a differential initial condition, the ring with its buffer and sampler loads stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C (ring development bench). Without a start input the word clock would never run and no failure would be reported. A start pair of PMOS pull-up on ph0 and NMOS pull-down on ph8 did not start the ring from both latched states at 4 fins and failed at ss 105 C at 6 fins, because the PMOS fights the stage's pull-down. Two NMOS pull-downs, on ph8 and ph7 at the two ends of the twist, need no pull-up: 2 fins left the ring latched at all three corners, and 4 fins started it from both latched states at the fastest and slowest settings at tt, ss and ff at -40 C and 105 C, with ph0 and ph8 on opposite sides of vdd/2 for at least 98.6% of the time after release. That design, with its ring start bench (scripts/ring_start.py) and tests, is in commit f8ed489 and was reverted in 82242e1, because the lane deck with it did not run through (Lane, time step too small at the edge after the longest run); it is the next attempt once the lane runs.
+Ring latched at power-up
+   Sixteen inverters in one loop are an even loop, so the ring can rest with both outputs of every stage equal and the stages alternating; the keepers do not break that state. Started from it without a differential initial condition, the first ring stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C. A PMOS pull-up on ph0 with an NMOS pull-down on ph8 did not start it from both latched states, because the PMOS fights the stage's pull-down. The start input pulls ph7 (stage 0's true input) and ph8 (its complement output) low, which gives stage 1 a differential input; holding both outputs of one stage low would be an equal-node state again. On the re-centred ring 8-fin pull-downs could not beat the 25-fin main pull-up from the equal-node state at ss 105 C, so they have 64 fins, with the same device held off on the other 14 phases. The ring bench starts the ring from both latched states at every corner end, and the lane starts from rest under ring_start.
 
-Fine step at the slow corner (open)
-   At ss 105 C the step from code 63 to 64 is 0.23%, above the specification's 0.2%. The period at a code also depends on the previous code by 0.3 to 0.5 ps, because the plate of a switch that opens while its node is high is pushed below ground and the switch leaks. A bias on the open plates is the next attempt.
+Fine-bank plates without wire loads
+   With 0.15 fF on each plate the first bank stepped 0.90% at code 31 to 32 and 1.35% at 63 to 64 at tt 25 C, and an open plate was pushed about 0.39 V below ground, so its switch leaked and the period depended on the previous code by 0.3 to 0.5 ps. Each bit is now 2^k identical cells, each with a 650 aF plate capacitor, the plate's wire estimate and a 500 kohm resistor that holds the open plate near ground. The steps are binary at every corner, and the largest step between 1.9 and 2.1 GHz is 0.185% (ss -40 C). A plate loaded only by its wire had let the fine range vary 1.7 times over the corners; the plate capacitor brings that to about 1.2.
+
+Slow plate settling read as a frequency step
+   With a 2 Mohm hold resistor an opened plate settled with a 2 ns time constant, and the half-period measurement read the duty-cycle shift as frequency, which gave an odd and even pattern of 0.30% and 0.06% steps. The hold resistor is 500 kohm, the period is measured over full cycles, and each code change waits 12 ps for every cell that it opens.
+
+Band steps saturating in one supply resistor
+   With every band leg behind the stage's shared supply resistor the band steps shrank from 17% to 5% up the bands, the band overlap fell to about 3%, and the spread between ss 105 C and ff -40 C was about 2 to 1. Each band bit has pull-down and pull-up legs with their own resistors, scaled from the main one, and the main resistors are 300 ohm; the smallest band overlap is now 31%. Removing the supply resistors in a trial widened the spread to 2.42 and was reverted.
+
+Long-channel phase buffer input
+   The phase buffer's input devices were 400 nm long, a length the kit cannot draw. The input is a 20 nm inverter and the node load a 20 nm gate of 8 fins a side, and the ring was re-centred and measured again at every corner end.
+
+Ring bench loads and references
+   The first ring bench put 2 fF on the ring nodes, where the lane has 0.15 fF (the 2 fF lines are the sampler clocks), and its phase-error reference gave 500 ps. Both were corrected before any figure was kept. A 4 ps maximum step stopped with a time step too small at the start release at ff -40 C, so the ring bench keeps 2 ps.
 
 Samplers
 --------

@@ -12,23 +12,22 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-| Figure | Value | Limit | Source | Run |
+Every figure below comes from `signoff run signoff/rx.toml` in @CIRUN@ and is a schematic figure unless the row says otherwise. The worst corner is given where a row holds at several.
+
+| Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
-| channel loss at 4 GHz, pads excluded | 6.249 dB | 6.0 to 6.5 dB | channel ladder in ngspice | channel bench in the CI run below |
-| channel pulse against the inverse FFT of S21 | 0.033% | at most 5% | channel ladder in ngspice | channel bench in the CI run below |
-| PRBS7 bit errors at tt 25 C, pad to word | 0 in 127 bits | 0, at least 127 bits | schematic lane, picker RTL | lane bench at tt in the CI run below |
-| energy per bit on vdd_a at tt | 0.2225 pJ/bit | at most 1.2 pJ/bit | schematic lane | lane bench at tt in the CI run below |
-| codes found by the logic at tt | band 2, fine 47.625, trims within 3.1 mV on the model | | model with logic, blocks measured at tt | lane bench at tt in the CI run below |
-| PRBS7 bit errors at the other corner ends | 0 in 127 bits at tt -40 C, tt 105 C, ss -40 C and ss 105 C; the ff runs at -40 C and 105 C stopped at 22.275 ns with a time step too small | 0, at least 127 bits | schematic lane, picker RTL | lane bench in the CI run below (row pending) |
-| CTLE eye at ss 105 C | 334 mV, 0.97 UI | at least 60 mV, 0.5 UI | schematic, channel to CTLE | `python3 scripts/char_ctle.py --corner ss --temp 105 --bench eye` |
-| ring range at tt 25 C | 1.67 to 2.48 GHz | 1.9 to 2.1 GHz covered | schematic ring with its loads | ring characterisation of the lane bench at tt in the CI run below |
-| pad-to-word latency at tt | 38.7 UI | at most 64 UI | model with logic, measured from the transmitter | lane bench at tt (not yet the specification's row) |
+| channel loss at 4 GHz, pads excluded | 6.249 dB | 6.0 to 6.5 dB | channel ladder in ngspice | channel |
+| channel pulse against the inverse FFT of S21 | 0.033% | at most 5% | channel ladder in ngspice | channel |
+| CTLE eye at the slow corner, PRBS7, every sampler clocked | 334 mV and 0.964 UI at ss 105 C, 398 mV and 0.957 UI at ss -40 C | at least 60 mV and 0.5 UI | schematic | eye, ss at -40 and 105 C |
+| ring range without a gap from 2 GHz | 1.852 GHz at worst (ff 105 C) to 2.138 GHz at worst (ss 105 C) | 1.9 GHz or lower, 2.1 GHz or higher | schematic ring with its loads | ring, tt, ss and ff at -40 and 105 C |
+| fine step between 1.9 and 2.1 GHz | 0.120% to 0.185% | at most 0.2%, never negative | schematic, every code | ring, as above |
+| phase spacing at the sampler clock pins | 0.27 ps at worst | at most 3 ps | schematic | ring, as above |
+| ring start from both latched states | starts | | schematic | ring, as above |
+| sampler residual offset after trim, worst of 64 | 7.17 mV (ss) | at most 10 mV | schematic, trims from offset calibration on the model | sampler, tt, ss and ff, seeds 1 to 4 |
+| sampler offset sigma, untrimmed | 16.7 mV | 10 to 20 mV | schematic, 15 mV pair sigma | sampler, as above |
+@LANEROWS@
 
-"The CI run below" is a run of .ci/run on a clean clone of commit 82242e1 on 2026-12-20, with an empty HOME, on 8 cores: 187 tests passed and signoff ended SIGNOFF OPEN; it took 1 h 18 min and 34,773 s of CPU, of which the typical-corner lane transient alone took 3,314 s. The lane figures of the table rows without that name come from earlier runs of the same bench. The same lane bench runs at ss, ff and both temperature ends in every sign-off run; the ff runs stop at the edge after PRBS7's longest run (doc/failures.rst), so those rows stand in signoff/pending, and so does every other row of the limits file that is not listed above.
-
-The eye at the CTLE output in the lane run at tt of the CI run is in doc/img/lane_eye_tt.png and the channel loss in doc/img/channel_loss.png. The datasheet (doc/datasheet.rst) gives the block figures, doc/design_review.rst the review findings and doc/failures.rst the design failures met.
-
-Figures from the model are estimates on the model's own assumptions. A transistor run of a few hundred bits shows that the lane carries data, not that its error rate is low.
+A run of 127 bits shows that the lane carries data at a corner, not that its error rate is low. The eye at the CTLE output at the slow corner is in doc/img/eye_ss.png (ss 105 C) and doc/img/eye_ss_cold.png (ss -40 C), the eye of the typical-corner lane in doc/img/lane_eye_tt.png, and the channel loss in doc/img/channel_loss.png. The datasheet (doc/datasheet.rst) gives the block figures, the crossed corners and the CPU time of every bench, doc/design_review.rst the review findings and doc/failures.rst the design failures met. Every row of the limits file that is not in this table stands in signoff/pending with its reason; the model, the logic bench, the reset test and the logic flow are not built yet.
 
 ## Sign-off
 
@@ -40,7 +39,9 @@ The tools are ngspice 45, Verilator 5, Icarus Verilog 12 or newer, Python 3.11, 
 
 | command | what it does |
 |---|---|
-| `make lane` | the main job: characterises the blocks at the typical corner, trains the logic on the model and runs the transistor lane with PRBS7, printing `errors` and `bits` (about an hour of CPU) |
+| `make lane` | the main job: characterises the blocks at the typical corner, trains the logic on the model and runs the transistor lane with PRBS7, printing `errors` and `bits` (about half an hour of CPU) |
+| `make ring`, `make sampler`, `make eye`, `make deser` | one block bench at `CORNER` (default tt), as signoff runs it |
+| `make crossed` | each block bench once at the crossed corners, outside CI, with a table of the results |
 | `make check` | the tests and `signoff run signoff/rx.toml`, whole, then the pending list (the command that .ci/run calls) |
 | `make lane-eye RUN=build/lane_tt LABEL="..."` | redraws the eye of a lane run, with a label that names the run |
 
@@ -51,7 +52,7 @@ The tools are ngspice 45, Verilator 5, Icarus Verilog 12 or newer, Python 3.11, 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on the ASAP7 kit |
-| benches/ | ngspice decks and bench models (channel, deser, development benches) |
+| benches/ | plain ngspice decks: lane, eye, ring, sampler, deser, channel and development benches |
 | rtl/ | the logic in SystemVerilog |
 | model/ | the real-number model around the logic |
 | tb/ | logic testbenches |

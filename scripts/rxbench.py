@@ -171,7 +171,7 @@ def mismatch_params(dvt_mv):
 def write_lane_files(folder, files, training, dvt_mv, bits, codes):
     """The small files that benches/lane.sp includes, and a copy of the deck beside them."""
     vdd = files["vdd"]
-    points = transmitter.pwl_points(bits, start_ps=TX_START_PS, every_bit=True)
+    points = transmitter.pwl_points(bits, start_ps=TX_START_PS)
     levels = [ROOT / "circuits" / "rx_ring.sp", ROOT / "circuits" / "rx_lane.sp",
               ROOT / "benches" / "channel_model.sp"]
     contents = {

@@ -6,14 +6,8 @@ EDGE_PS = 20.0
 UI_PS = 125.0
 
 
-def pwl_points(bits, start_ps=100.0, ui_ps=UI_PS, edge_ps=EDGE_PS, swing_v=SWING_V, every_bit=False):
+def pwl_points(bits, start_ps=100.0, ui_ps=UI_PS, edge_ps=EDGE_PS, swing_v=SWING_V):
     """Corner points (ps, V) of one side's open-circuit voltage; the other side is its negative.
-
-    With every_bit a corner also marks each bit boundary without a transition. It leaves the
-    waveform as it is and gives ngspice a breakpoint every unit interval, because after a
-    long run of equal bits the time accumulated over hundreds of maximum steps fell a few
-    hundred ULPs short of the next edge, and the step forced to close that gap did not
-    converge.
 
     Behind 50 ohm a side swings +-swing_v open circuit, which is 400 mVppd across a matched
     100 ohm load for the default swing. The source idles at 0 V until start_ps, because the
@@ -29,12 +23,10 @@ def pwl_points(bits, start_ps=100.0, ui_ps=UI_PS, edge_ps=EDGE_PS, swing_v=SWING
     level = np.where(bits == 1, swing_v, -swing_v)
     points = [(0.0, 0.0), (start_ps, 0.0), (start_ps + edge_ps, level[0])]
     for index in range(1, bits.size):
-        edge = start_ps + index * ui_ps
         if level[index] != level[index - 1]:
+            edge = start_ps + index * ui_ps
             points.append((edge, level[index - 1]))
             points.append((edge + edge_ps, level[index]))
-        elif every_bit:
-            points.append((edge, level[index]))
     return points
 
 

@@ -163,5 +163,4 @@ Time step too small on a fine code line
    With the trapezoidal rule, the lane runs at tt -40 C, ss -40 C and ss 105 C stopped at 22.3 ns with a time step too small on fine0, whose only load was the gates of its switches behind the 1 kohm driver. The code and enable lines carry a 2 fF wire estimate, as long as a phase line, and the lane and the ring characterisation integrate with gear so that the trained code sets the same ring frequency in both.
 
 Time step too small at the edge after the longest run (open)
-   Every lane run that has stopped did so at 22.275 ns, the falling edge that ends the run of seven ones of PRBS7, with the time step cut to 2.5e-24 s; the node named changes from run to run (fine0, a StrongARM integrating node, ph12, a fine-bank plate). Without the start pull-downs and with gear, the ff runs at -40 C and 105 C stopped there in both sign-off runs that reached that edge, the last being the clean-clone CI run of commit 82242e1; with the ring start pull-downs, the runs at tt, ss 105 C and ff 105 C stopped there while tt -40 C, ss -40 C, ff -40 C, tt 105 C and ss with doubled wires passed with 0 errors in 127 bits. On the tt deck with the start pull-downs, itl4=100, gmin=1e-10, rshunt=1e9 and a 0.37 ps shift of every transmitter edge each stopped at the same edge. The cause is not found; a longer compared run or a smaller step would not avoid that edge, which every PRBS7 period holds.
-
+   With the kit's flip-flops the lane runs at ff -40 C and ff 105 C stopped at 22.275 ns, the falling edge that ends the run of seven ones of PRBS7, with the time step cut to 2.5e-24 s, and the review traced it to the kit cells' RC networks failing on a forced step of about 1e-22 s. The project's own flip-flops removed those networks, and the ff runs now pass that edge (lane bench at ff -40 C and ff 105 C, 0 errors in 127 bits). The stop is not gone: in the sign-off run of this release the lanes at tt -40 C, ss -40 C and ss 105 C stopped at the same 22.275 ns with the same 2.5e-24 s step, on the branch of a trim source, while tt 25 C, tt 105 C, ff -40 C, ff 105 C and ss with doubled wires passed. A corner at every bit boundary of the transmitter, so that no run of maximum steps is longer than one unit interval, moved the stop of all three to 22.150 ns, the first added corner after the one at 22.025 ns, again on a trim source's branch; it was reverted. The stop time is the same at corners whose ring runs at different codes and bands, so it follows the stimulus's time grid rather than anything that moves in the circuit, but the cause is still not found. The rows prbs_corners and prbs_corners_bits stay in signoff/pending.

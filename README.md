@@ -27,6 +27,8 @@ Every figure below comes from `signoff run signoff/rx.toml` in @CIRUN@ and is a 
 | sampler offset sigma, untrimmed | 16.7 mV | 10 to 20 mV | schematic, 15 mV pair sigma | sampler, as above |
 @LANEROWS@
 
+![CTLE eye at ss 105 C](doc/img/eye_ss.png) ![CTLE eye at ss -40 C](doc/img/eye_ss_cold.png) ![CTLE eye of the lane at tt](doc/img/lane_eye_tt.png)
+
 A run of 127 bits shows that the lane carries data at a corner, not that its error rate is low. The eye at the CTLE output at the slow corner is in doc/img/eye_ss.png (ss 105 C) and doc/img/eye_ss_cold.png (ss -40 C), the eye of the typical-corner lane in doc/img/lane_eye_tt.png, and the channel loss in doc/img/channel_loss.png. The datasheet (doc/datasheet.rst) gives the block figures, the crossed corners and the CPU time of every bench, doc/design_review.rst the review findings and doc/failures.rst the design failures met. Every row of the limits file that is not in this table stands in signoff/pending with its reason; the model, the logic bench, the reset test and the logic flow are not built yet.
 
 ## Sign-off

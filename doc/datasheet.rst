@@ -59,7 +59,7 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The table gives the figures of the sign-off run named below the table, with the corner where each is worst.
+The figures are from the CI run of commit 6ef60d5 on 2026-12-20 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst.
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
@@ -135,4 +135,61 @@ No block stopped working and no row of the specification was missed at a crossin
 Lane figures
 ------------
 
-@LANE@
+The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band and trim levels with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
+
+The figures are from the CI run of commit 6ef60d5, a clean clone run by `bash .ci/run` with an empty HOME on 8 cores on 2026-12-20. Every figure is schematic, and the codes come from the model with the logic.
+
+====================  ======================  ============================================
+Corner                Codes on the model      PRBS7 errors, energy on vdd_a
+====================  ======================  ============================================
+tt 25 C               band 3, fine 56.5625    0 in 127 bits, 0.2781 pJ/bit
+tt -40 C              band 3, fine 63.0000    stopped at 22.275 ns, time step too small
+tt 105 C              band 3, fine 63.4375    0 in 127 bits, 0.2815 pJ/bit
+ss -40 C              band 7, fine 47.6875    stopped at 22.275 ns, time step too small
+ss 105 C              band 7, fine 40.3125    stopped at 22.275 ns, time step too small
+ff -40 C              band 0, fine 63.4375    0 in 127 bits, 0.3618 pJ/bit
+ff 105 C              band 0, fine 70.1875    0 in 127 bits, 0.3631 pJ/bit
+ss 105 C, wires x2    band 7, fine 24.8125    0 in 127 bits, 0.2245 pJ/bit
+====================  ======================  ============================================
+
+A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d.
+
+CPU time
+--------
+
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run named above, on 8 cores with every bench of the configuration running side by side, so they include the slowdown of a loaded machine.
+
+============================  ==========================================================  ============
+Bench and corner              Block runs before the lane (CPU s)                           CPU s
+============================  ==========================================================  ============
+lane, tt 25 C                 ring 290, pulse 18, sampler 133, model build 25             1008
+lane, tt -40 C                ring 300, pulse 16, sampler 137, model build 25             stopped
+lane, tt 105 C                ring 306, pulse 16, sampler 143, model build 30             973
+lane, ss -40 C                ring 357, pulse 16, sampler 140, model build 30             stopped
+lane, ss 105 C                ring 350, pulse 16, sampler 141, model build 31             stopped
+lane, ff -40 C                ring 284, pulse 18, sampler 143, model build 31             1054
+lane, ff 105 C                ring 289, pulse 17, sampler 150, model build 30             1010
+lane, ss 105 C, wires x2      ring 314, pulse 15, sampler 140, model build 21             849
+ring, ff -40                                                                              760.113
+ring, ff 105                                                                              690.101
+ring, ss -40                                                                              887.873
+ring, ss 105                                                                              838.159
+ring, tt -40                                                                              1166.48
+ring, tt 105                                                                              1125.5
+sampler, ff                                                                               479.2
+sampler, ss                                                                               478.7
+sampler, tt                                                                               474.6
+eye, ss -40                                                                               224.1
+eye, ss 105                                                                               209.9
+deser, ff                                                                                 72.1
+deser, ss                                                                                 69.9
+deser, tt                                                                                 65.7
+deser_fast, ff -40                                                                        62.4
+deser_fast, ff 105                                                                        61.3
+deser_fast, ss -40                                                                        46.3
+deser_fast, ss 105                                                                        51.9
+deser_fast, tt -40                                                                        50.7
+deser_fast, tt 105                                                                        51.8
+============================  ==========================================================  ============
+
+The lane column gives the lane transient alone. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 973 to 1,054 s here) and by pytest (116.8 s of 5 minutes). They are missed by the block runs that the lane bench repeats at every corner (at most 300 CPU s; 441 to 513 s of ngspice here, plus 21 to 31 s to build the model), by the ring bench (690 to 1,166 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (about 475 s for four seeds), and the whole CI took @WALL@ against the 60 minutes aimed at. Nothing was shortened to meet them: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.

@@ -192,4 +192,4 @@ deser_fast, tt -40                                                              
 deser_fast, tt 105                                                                        51.8
 ============================  ==========================================================  ============
 
-The lane column gives the lane transient alone. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 973 to 1,054 s here) and by pytest (116.8 s of 5 minutes). They are missed by the block runs that the lane bench repeats at every corner (at most 300 CPU s; 441 to 513 s of ngspice here, plus 21 to 31 s to build the model), by the ring bench (690 to 1,166 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (about 475 s for four seeds), and the whole CI took @WALL@ against the 60 minutes aimed at. Nothing was shortened to meet them: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.
+The lane column gives the lane transient alone. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 973 to 1,054 s here) and by pytest (116.8 s of 5 minutes). They are missed by the block runs that the lane bench repeats at every corner (at most 300 CPU s; 441 to 513 s of ngspice here, plus 21 to 31 s to build the model), by the ring bench (690 to 1,166 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (about 475 s for four seeds), The whole CI took 52 min 57 s of wall time and 20,355 CPU s of user time, within the 60 minutes aimed at. Nothing was shortened to meet them: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.

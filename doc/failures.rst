@@ -99,6 +99,9 @@ Sampling instant under a ramp
 Offset search missed its crossing
    At ff 105 C the fine offset ramp of one sampler held no 50% crossing, because the decision history moved the threshold by more than the 0.5 mV margin around the coarse bracket. The margin is 2 mV.
 
+Planted trim slip stopped the offset search
+   The first version of the planted slip trim_msb_weight resized only the bank's largest capacitor. The dummy then no longer matched the bank, code 0 moved out of the fine search window at ss, and the sampler bench stopped there, which sign-off counts as no catch (CI run of commit 6ef60d5). The slip now resizes the dummy's copy of that capacitor too, as a copied line would, so only the trim reach falls.
+
 Trim range at the fast corner
    At ff -40 C the trim spanned only -69 to +64 mV from code 0, against the 75 mV of the architecture. The bank and its dummy are 1.2 times larger, the sign switches have 5 fins and the precharge devices on the StrongARM outputs 3 fins. The trim now reaches -85.8 to +81.8 mV at ff -40 C and the outputs still precharge to the rail at 2.75 GHz at ff -40 C and ss 105 C (sampler development bench).
 

@@ -80,7 +80,7 @@ def read_waveform(run_dir, stop_ps):
 
 
 def judge(time_ps, diff_mv, bits):
-    """Eye over exactly one PRBS7 period after the lead-in."""
+    """Eye over exactly one PRBS7 period, skipping the settling bits before it."""
     judged = np.asarray(bits)[:LEAD_BITS + JUDGED_BITS]
     eye = char_ctle.eye_opening(time_ps, diff_mv, judged, skip_ps=LEAD_BITS * UI_PS,
                                 band_mv=BAND_MV)

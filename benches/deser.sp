@@ -325,7 +325,9 @@ cwdload62 dload62 0 {0.15f*wire_scale}
 cwdload63 dload63 0 {0.15f*wire_scale}
 cwwload wload 0 {0.15f*wire_scale}
 
-.option klu
+* a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
+* about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
+.option klu minbreak=1f
 .control
 run
 wrdata words.txt v(wclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)

@@ -124,6 +124,9 @@ cwqb15 qb15 0 {0.15f*wire_scale}
 * 18.6 ns holds 16 lead-in bits, one PRBS7 period and the 6 UI delay search.
 * A 4 ps maximum step saved a third of the time points at ss but stopped with a time step
 * too small in the channel ladder at ff -40 C with slow passives, so the step stays at 2 ps.
+* a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
+* about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
+.options minbreak=1f
 .tran 1p 18600p 0 2p
 
 * clock edge at the sampler pin

@@ -52,7 +52,9 @@ xlane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1
 + v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(d33) v(d34) v(d35) v(d36) v(d37) v(d38) v(d39) v(d40)
 + v(d41) v(d42) v(d43) v(d44) v(d45) v(d46) v(d47) v(d48) v(d49) v(d50) v(d51) v(d52) v(d53) v(d54)
 + v(d55) v(d56) v(d57) v(d58) v(d59) v(d60) v(d61) v(d62) v(d63) v(xlane.outp) v(xlane.outn) i(vdda)
-.options klu method=gear maxord=2
+* a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
+* about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
+.options klu method=gear maxord=2 minbreak=1f
 
 * the lane starts from rest with ring_start high, because its operating point does not
 * converge; a maximum step above 2 ps stopped that start at some corners

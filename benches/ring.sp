@@ -170,7 +170,9 @@ cwtap14 tap14 0 {0.15f*wire_scale}
 cwtap15 tap15 0 {0.15f*wire_scale}
 
 * same integration as the lane, so that a trained code sets the same frequency there
-.options klu method=gear maxord=2
+* a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
+* about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
+.options klu method=gear maxord=2 minbreak=1f
 .control
 run
 rusage time

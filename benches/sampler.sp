@@ -165,7 +165,9 @@ Cload15 q15 0 {0.3f+0.15f*wire_scale}
 + v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd}
 + v(q8)=0 v(qb8)={vdd} v(q9)=0 v(qb9)={vdd} v(q10)=0 v(qb10)={vdd} v(q11)=0 v(qb11)={vdd}
 + v(q12)=0 v(qb12)={vdd} v(q13)=0 v(qb13)={vdd} v(q14)=0 v(qb14)={vdd} v(q15)=0 v(qb15)={vdd}
-.options method=gear maxord=2 klu
+* a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
+* about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
+.options method=gear maxord=2 klu minbreak=1f
 .tran 10p {stop} 0 {max_step}
 
 .control

@@ -137,7 +137,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The lane at ff -40 C and ff 105 C stopped at 22.275 ns with a time step too small. After a breakpoint the step ramps back to 2 ps, rounding leaves a time point a few hundred ULPs short of a later source corner, and the forced step of about 1e-22 s did not converge in the deck with the kit flip-flops' RC networks.
      - high
      - Remove the cause and show the lane at every corner.
-     - Still open. The own flip-flops took the ff runs past the stop, but tt -40 C, ss -40 C and ss 105 C still stop at 22.275 ns (doc/failures.rst); prbs_corners stands in signoff/pending.
+     - Closed. The cause is ngspice's forced step onto a source corner that the 2 ps grid misses by a rounding error; every bench deck sets minbreak to 1 fs (doc/failures.rst, Lane). The three stopped decks then ran through with 0 errors in 127 bits each (run by hand).
    * - V5
      - CI took 86 of its 120 minutes with four rows met. The lane cost 15 CPU s a bit, each of its eight runs repeated 2,200 CPU s of block runs, and pytest ran transistor benches for 27 minutes.
      - high

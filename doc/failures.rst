@@ -165,5 +165,9 @@ Lane runs out of memory
 Time step too small on a fine code line
    With the trapezoidal rule, the lane runs at tt -40 C, ss -40 C and ss 105 C stopped at 22.3 ns with a time step too small on fine0, whose only load was the gates of its switches behind the 1 kohm driver. The code and enable lines carry a 2 fF wire estimate, as long as a phase line, and the lane and the ring characterisation integrate with gear so that the trained code sets the same ring frequency in both.
 
-Time step too small at the edge after the longest run (open)
-   With the kit's flip-flops the lane runs at ff -40 C and ff 105 C stopped at 22.275 ns, the falling edge that ends the run of seven ones of PRBS7, with the time step cut to 2.5e-24 s, and the review traced it to the kit cells' RC networks failing on a forced step of about 1e-22 s. The project's own flip-flops removed those networks, and the ff runs now pass that edge (lane bench at ff -40 C and ff 105 C, 0 errors in 127 bits). The stop is not gone: in the sign-off run of this release the lanes at tt -40 C, ss -40 C and ss 105 C stopped at the same 22.275 ns with the same 2.5e-24 s step, on the branch of a trim source, while tt 25 C, tt 105 C, ff -40 C, ff 105 C and ss with doubled wires passed. A corner at every bit boundary of the transmitter, so that no run of maximum steps is longer than one unit interval, moved the stop of all three to 22.150 ns, the first added corner after the one at 22.025 ns, again on a trim source's branch; it was reverted. The stop time is the same at corners whose ring runs at different codes and bands, so it follows the stimulus's time grid rather than anything that moves in the circuit, but the cause is still not found. The rows prbs_corners and prbs_corners_bits stay in signoff/pending.
+Time step too small at the edge after the longest run
+   With the kit's flip-flops the lane runs at ff -40 C and ff 105 C stopped at 22.275 ns, the falling edge that ends the run of seven ones of PRBS7, with the time step cut to 2.5e-24 s. The project's own flip-flops took the ff runs past that edge, but in the sign-off run of commit 6ef60d5 the lanes at tt -40 C, ss -40 C and ss 105 C stopped at the same 22.275 ns with the same step, on the branch of a trim source. Two attempts that did not remove it: a 0.37 ps shift of every transmitter edge (same stop), and a corner at every bit boundary of the transmitter (stop moved to 22.150 ns, reverted).
+
+   Cause, read from ngspice's transient loop (dctran.c, the XSPICE build that ngspice 45 is): when a step would pass the next source corner, the step is cut to end on it, and a corner is dropped only if it lies within 100 ULPs of the present time or within minbreak, which defaults to ten times delmin, 2e-22 s at the 2 ps maximum step. The time points that the stopped ss 105 C run printed (eye.txt) step 0.2, 0.4, 0.8 and 1.6 ps after the corner at 21.420 ns and then 2 ps, the step limit governing, up to a last point printed as 22.275 ns: the grid reaches that corner only through 426 additions of 2 ps. Their rounding leaves the last point short of the corner by more than 100 ULPs (3.3e-22 s, or the corner would have counted as reached) and by less than the 5e-17 s that the print resolves, so ngspice takes a step of that size. At a step of 1e-21 s a 1 fF capacitor's companion conductance is 1e6 S, so rounding noise in the node voltages puts currents far above abstol through the ideal trim and code sources, Newton does not converge, and the step is cut by eight to delmin (2e-23 s) and once more to 2.5e-24 s, where the run stops. The grid follows the stimulus and the step limit, not the circuit, which is why the stop time was the same at every corner that stopped, and why more corners only moved it.
+
+   Fix: every bench deck sets minbreak to 1 fs, so a corner less than 1 fs ahead is dropped and the next step passes it by less than 1 fs; no stimulus has two corners closer than 20 ps. ngspice 45 reads the option without a message either way, so a two-corner deck was run by hand to see it act: with it, a corner 0.1 fs after another left no time point of its own; without it, ngspice stepped from the first corner in steps from 1e-16 s upwards. The three stopped decks of that sign-off run, copied and changed in that option only, then ran to 26.9 ns with 0 errors in 127 bits each: tt -40 C 0.2801 pJ/bit (965 CPU s), ss -40 C 0.2191 (947 CPU s) and ss 105 C 0.2187 (910 CPU s), schematic, run by hand on this machine, 2026-12-20.

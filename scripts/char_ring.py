@@ -43,6 +43,16 @@ def bounds(slowest_ps, points):
     return result
 
 
+def sweep_order(bands, codes):
+    """(band, fine) points of one sweep, every band at the lowest code first.
+
+    The codes rise through the sweep, so a code change only closes fine cells; a change
+    that opens cells needs about 12 ps a cell for the opened plates to settle (ring bench,
+    plan), which in band-major order cost up to 1.5 ns at each band change.
+    """
+    return [(int(band), int(code)) for code in sorted(codes) for band in bands]
+
+
 def measure_ring(run_dir, header, netlist, bands=range(8), fine_codes=FINE_CODES):
     """Period table over bands and fine codes and the phase errors nearest 2 GHz.
 
@@ -66,18 +76,20 @@ def measure_ring(run_dir, header, netlist, bands=range(8), fine_codes=FINE_CODES
     slowest = SLOWEST_PS[model]
 
     halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
-    jobs = []
+    jobs, swept = [], []
     for index, (group, state) in enumerate(zip(halves, ring_bench.STATES)):
         if not group:
             continue
-        points = [(band, code) for band in group for code in codes]
+        points = sweep_order(group, codes)
+        swept.append(points)
         jobs.append((ring_bench.sweep, run_dir / f"sweep{index}", header, netlist, vdd, points,
                      bounds(slowest, points), slowest, state))
     results = ring_bench.parallel(jobs)
     if not all(result["started"] for result in results):
         raise ValueError("the ring did not start from a latched state")
-    periods = [period for result in results for period in result["periods_ps"]]
-    table = np.array(periods).reshape(len(bands), len(codes))
+    measured = {point: period for points, result in zip(swept, results)
+                for point, period in zip(points, result["periods_ps"])}
+    table = np.array([[measured[(band, code)] for code in codes] for band in bands])
 
     row, column = nearest_point(table, TARGET_PS)
     clocks = ring_bench.spacing(run_dir / "spacing", header, netlist, vdd, bands[row], codes[column],

@@ -2,7 +2,6 @@
 """Deserialiser bench: a known sample pattern through deser and word_divider, checked at wclk."""
 import argparse
 import math
-import os
 import pathlib
 import re
 import resource
@@ -288,22 +287,6 @@ def _ps(value):
     return round(float(value) * 1e12, 1) if math.isfinite(value) else None
 
 
-def corner_files(args):
-    """Run folder, header and netlist, from signoff's environment or written here for a named corner."""
-    if "SIGNOFF_DIR" in os.environ:
-        return (pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
-                pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve())
-    if not args.out:
-        raise SystemExit("--out is needed outside signoff")
-    out = pathlib.Path(args.out).resolve()
-    out.mkdir(parents=True, exist_ok=False)
-    header, netlist = out / "header.spice", out / "cells.spice"
-    header.write_text(spice_env.header(args.corner, args.temp))
-    netlist.write_text("".join(f'.include "{ROOT / "circuits" / (name + ".sp")}"\n' for name in CELLS))
-    return out, header, netlist
-
-
 def arguments(argv=None):
     corners = list(spice_env.corners()) + list(spice_env.CROSSED)
     parser = argparse.ArgumentParser()
@@ -319,7 +302,7 @@ def arguments(argv=None):
 
 def main():
     args = arguments()
-    run_dir, header, netlist = corner_files(args)
+    run_dir, header, netlist = spice_env.bench_files(args.corner, args.temp, args.out, CELLS)
     spice_env.check_corner(header)
 
     rates = RATES_GHZ if args.rate is None else {"": args.rate}

@@ -2,7 +2,6 @@
 """Eye at the CTLE output at one corner, from benches/eye.sp."""
 import argparse
 import json
-import os
 import pathlib
 import re
 import sys
@@ -104,20 +103,9 @@ def log_figures(text):
 
 def corner_files(args):
     """Run folder, corner header and cell netlist, from signoff's environment or made here."""
-    if "SIGNOFF_DIR" in os.environ:
-        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    else:
-        temp = "" if args.temp is None else f"_{args.temp:g}c".replace("-", "m")
-        run_dir = pathlib.Path(args.out or ROOT / "build" / "eye_dev" / f"{args.corner}{temp}")
-        run_dir = run_dir.resolve()
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header = run_dir / "header.spice"
-        header.write_text(spice_env.header(args.corner, args.temp))
-        netlist = run_dir / "cells.spice"
-        netlist.write_text("".join(f'.include "{ROOT / "circuits" / (name + ".sp")}"\n'
-                                   for name in BLOCKS))
+    temp = "" if args.temp is None else f"_{args.temp:g}c".replace("-", "m")
+    out = args.out or ROOT / "build" / "eye_dev" / f"{args.corner}{temp}"
+    run_dir, header, netlist = spice_env.bench_files(args.corner, args.temp, out, BLOCKS)
     for name, path in (("header.spice", header), ("cells.spice", netlist)):
         if path != run_dir / name:
             (run_dir / name).write_text(f'.include "{path}"\n')

@@ -431,16 +431,11 @@ def band_bound(slowest_ps, band):
 
 def setup(args):
     """Run folder, header and netlist from signoff's environment, or made here for a corner."""
-    if "SIGNOFF_HEADER" in os.environ:
-        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-                pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
     name = args.corner if args.temp is None else f"{args.corner}_{args.temp:g}"
-    out = pathlib.Path(args.out or ROOT / "build" / "ring" / name).resolve()
-    out.mkdir(parents=True, exist_ok=False)
-    (out / "header.spice").write_text(spice_env.header(args.corner, args.temp))
+    out = args.out or ROOT / "build" / "ring" / name
     blocks = ["ring_stage", "phase_buffer", "sampler", "trim_dac"]
-    (out / "cells.spice").write_text("".join(f".include {ROOT / 'circuits' / (b + '.sp')}\n" for b in blocks))
-    return out / "run", out / "header.spice", out / "cells.spice"
+    run_dir, header, netlist = spice_env.bench_files(args.corner, args.temp, out, blocks)
+    return (run_dir if "SIGNOFF_DIR" in os.environ else run_dir / "run"), header, netlist
 
 
 def main():

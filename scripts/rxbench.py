@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
@@ -43,43 +42,18 @@ def threshold_mismatch(seed):
 
 
 def corner_files(args):
-    if "SIGNOFF_DIR" in os.environ:
-        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        run_dir = pathlib.Path(args.out).resolve()
-        run_dir.mkdir(parents=True, exist_ok=True)
-        setup = run_dir / "corner"
-        command = [sys.executable, str(ROOT / "scripts" / "spice_env.py"), "--corner", args.corner,
-                   "--out", str(setup), "--blocks", *own_blocks(), "--kit", *kit_cells()]
-        if args.temp is not None:
-            command += ["--temp", str(args.temp)]
-        subprocess.run(command, check=True)
-        header, netlist = setup / "header.spice", setup / "cells.spice"
-        table = spice_env.corners()[args.corner]
-        corner = args.corner
-        temp = table["temp"] if args.temp is None else args.temp
-        vdd = table["vdd"]
+    """Run folder, header and netlist (signoff's, or written here), with the corner they hold."""
+    run_dir, header, netlist = spice_env.bench_files(args.corner, args.temp, args.out, own_blocks())
+    found = spice_env.header_corner(header)
+    corner = os.environ.get("SIGNOFF_CORNER", "?") if "SIGNOFF_DIR" in os.environ else args.corner
     return {"run_dir": run_dir, "header": header, "netlist": netlist,
-            "corner": corner, "temp": temp, "vdd": vdd}
-
-
-def _config():
-    import tomllib
-    return tomllib.loads((ROOT / "signoff" / "rx.toml").read_text())
+            "corner": corner, "temp": found["temp"], "vdd": found["vdd"]}
 
 
 def own_blocks():
-    return [cell["name"] for cell in _config().get("cell", [])]
-
-
-def kit_cells():
-    own = set(own_blocks())
-    return [name for name in _config()["library"]["cells"] if name not in own]
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "rx.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", [])]
 
 
 def _measure(job):

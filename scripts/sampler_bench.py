@@ -21,21 +21,9 @@ CELLS = ("sampler", "trim_dac")
 
 
 def corner_files(args):
-    if "SIGNOFF_DIR" in os.environ:
-        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    else:
-        if not args.out:
-            sys.exit("--out is needed outside signoff")
-        run_dir = pathlib.Path(args.out).resolve()
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header, netlist = run_dir / "header.spice", run_dir / "cells.spice"
-        header.write_text(spice_env.header(args.corner, args.temp))
-        netlist.write_text("".join(f'.include "{ROOT / "circuits" / name}.sp"\n' for name in CELLS))
-        corner = args.corner
-    return run_dir, header.resolve(), netlist.resolve(), corner
+    run_dir, header, netlist = spice_env.bench_files(args.corner, args.temp, args.out, CELLS)
+    corner = os.environ.get("SIGNOFF_CORNER", "?") if "SIGNOFF_DIR" in os.environ else args.corner
+    return run_dir, header, netlist, corner
 
 
 def model_blocks(offsets, corner, temp):

@@ -149,6 +149,26 @@ def kit_cells(names):
     return "\n".join(out) + "\n"
 
 
+def bench_files(corner, temp, out, blocks):
+    """Run folder, corner header and cell netlist of a command bench, as resolved paths.
+
+    Under signoff they are the ones its environment names (SIGNOFF_DIR, SIGNOFF_HEADER,
+    SIGNOFF_NETLIST). In a run by hand, out names the folder, and the header of the named
+    corner and an include of each block are written there.
+    """
+    if "SIGNOFF_DIR" in os.environ:
+        return tuple(pathlib.Path(os.environ[name]).resolve()
+                     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not out:
+        raise SystemExit("--out is needed outside signoff")
+    run_dir = pathlib.Path(out).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header_path, netlist = run_dir / "header.spice", run_dir / "cells.spice"
+    header_path.write_text(header(corner, temp))
+    netlist.write_text("".join(f'.include "{ROOT / "circuits" / (name + ".sp")}"\n' for name in blocks))
+    return run_dir, header_path, netlist
+
+
 def spiceinit(folder):
     osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
     path = pathlib.Path(folder) / ".spiceinit"

@@ -63,3 +63,28 @@ def test_default_codes_span_the_bank():
     codes = list(char_ring.FINE_CODES)
     assert codes[0] == 0 and codes[-1] == ring_bench.FINE_TOP
     assert codes == sorted(set(codes))
+
+
+def test_sweep_order_raises_the_code_through_the_sweep():
+    points = char_ring.sweep_order([4, 5], [127, 0, 64])
+    assert points == [(4, 0), (5, 0), (4, 64), (5, 64), (4, 127), (5, 127)]
+    assert all(ring_bench.cells_off(a[1], b[1]) == 0 for a, b in zip(points, points[1:]))
+
+
+def test_table_rows_are_bands_whatever_the_sweep_order(tmp_path, monkeypatch):
+    # each swept point returns a period that names it, so a row or column mix-up shows
+    def fake_parallel(jobs):
+        return [{"periods_ps": [1000.0 + 10 * band - code / 10 for band, code in job[5]], "started": True,
+                 "cpu_s": 1.0} for job in jobs]
+
+    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps):
+        return {"period_ps": period_ps, "errors_ps": [0.0] * 16, "cpu_s": 1.0}
+
+    monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
+    monkeypatch.setattr(ring_bench, "spacing", fake_spacing)
+    result = char_ring.measure_ring(tmp_path / "run", header(tmp_path), tmp_path / "cells.spice")
+    table = result["period_ps"]
+    assert len(table) == 8 and all(len(row) == 3 for row in table)
+    assert table[6][2] == pytest.approx(1000.0 + 60 - 12.7)
+    assert table[1][0] == pytest.approx(1010.0)
+    assert result["cpu_s"] == pytest.approx(3.0)

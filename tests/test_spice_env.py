@@ -99,3 +99,27 @@ def test_run_counted_reads_the_child_cpu(tmp_path):
 def test_run_counted_fails_on_a_missing_program(tmp_path):
     with pytest.raises(FileNotFoundError):
         spice_env.run_counted([str(tmp_path / "absent")], tmp_path, tmp_path / "c.log")
+
+
+def test_bench_files_take_signoffs_paths_under_signoff(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    found = spice_env.bench_files("tt", None, tmp_path / "ignored", ["sampler"])
+    assert found == (tmp_path / "signoff_dir", tmp_path / "signoff_header", tmp_path / "signoff_netlist")
+    assert not (tmp_path / "ignored").exists()
+
+
+def test_bench_files_write_the_named_corner_by_hand(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    run_dir, header, netlist = spice_env.bench_files("ss", -40, tmp_path / "run", ["sampler", "trim_dac"])
+    assert run_dir == (tmp_path / "run").resolve()
+    found = spice_env.header_corner(header)
+    assert (found["model"], found["temp"], found["vdd"]) == ("7nm_SS.pm", -40.0, 0.665)
+    lines = netlist.read_text().splitlines()
+    assert [line.rsplit("/", 1)[1] for line in lines] == ['sampler.sp"', 'trim_dac.sp"']
+
+
+def test_bench_files_need_a_folder_by_hand(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        spice_env.bench_files("tt", None, None, ["sampler"])

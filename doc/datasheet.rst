@@ -59,7 +59,7 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The figures are from the CI run of commit 6ef60d5 on 2026-12-20 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst.
+The figures are from the CI run of commit a26f8a2 on 2026-12-20 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst. Every one of them is the same as in the CI run of commit 6ef60d5, before the decks set minbreak (doc/failures.rst, Lane).
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
@@ -103,7 +103,7 @@ Crossed corners
 
 Each block bench was also run once outside CI at the crossings that the specification's ranges allow (`make crossed`): slow and cold (ss, -40 C, 0.665 V), fast and hot at the low supply (ff, 105 C, 0.665 V, passives 0.85), and passives against transistors (ss with res_scale and cap_scale 0.85 at 105 C, ff with 1.15 at -40 C). Slow and cold is the corner ss at -40 C of the locked rows.
 
-The eye, sampler and deser figures of this table are from runs of `scripts/eye_bench.py`, `scripts/sampler_bench.py --seeds 1` and `scripts/deser_bench.py` with `--corner` set to each crossing, made on 2026-12-20 on the circuits of this release. The ring figures are from `scripts/ring_bench.py` runs of the same day; slow and cold is the ring bench's ss -40 C run.
+The eye, sampler and deser figures of this table are from runs of `scripts/eye_bench.py`, `scripts/sampler_bench.py --seeds 1` and `scripts/deser_bench.py` with `--corner` set to each crossing, made on 2026-12-20 on the circuits of this release, with the decks as they were before they set minbreak. The ring figures are from `scripts/ring_bench.py` runs of the same day; slow and cold is the ring bench's ss -40 C run.
 
 ======================  ==============================================  ==============================================
 Crossing                Ring (low, high, largest and smallest step,     Eye at the CTLE output (height, width, width
@@ -137,19 +137,19 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band and trim levels with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
 
-The figures are from the CI run of commit 6ef60d5, a clean clone run by `bash .ci/run` with an empty HOME on 8 cores on 2026-12-20. Every figure is schematic, and the codes come from the model with the logic.
+The figures are from the CI run of commit a26f8a2, a clean clone run by `bash .ci/run` with an empty HOME on 8 cores on 2026-12-20. Every figure is schematic, and the codes come from the model with the logic.
 
 ====================  ======================  ============================================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a
 ====================  ======================  ============================================
-tt 25 C               band 3, fine 56.5625    0 in 127 bits, 0.2781 pJ/bit
-tt -40 C              band 3, fine 63.0000    stopped at 22.275 ns, time step too small
+tt 25 C               band 3, fine 56.6875    0 in 127 bits, 0.2781 pJ/bit
+tt -40 C              band 3, fine 63.1250    0 in 127 bits, 0.2802 pJ/bit
 tt 105 C              band 3, fine 63.4375    0 in 127 bits, 0.2815 pJ/bit
-ss -40 C              band 7, fine 47.6875    stopped at 22.275 ns, time step too small
-ss 105 C              band 7, fine 40.3125    stopped at 22.275 ns, time step too small
+ss -40 C              band 7, fine 47.6875    0 in 127 bits, 0.2191 pJ/bit
+ss 105 C              band 7, fine 40.3750    0 in 127 bits, 0.2187 pJ/bit
 ff -40 C              band 0, fine 63.4375    0 in 127 bits, 0.3618 pJ/bit
-ff 105 C              band 0, fine 70.1875    0 in 127 bits, 0.3631 pJ/bit
-ss 105 C, wires x2    band 7, fine 24.8125    0 in 127 bits, 0.2245 pJ/bit
+ff 105 C              band 0, fine 70.1250    0 in 127 bits, 0.3631 pJ/bit
+ss 105 C, wires x2    band 7, fine 24.8750    0 in 127 bits, 0.2245 pJ/bit
 ====================  ======================  ============================================
 
 A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d.
@@ -160,36 +160,36 @@ CPU time
 Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run named above, on 8 cores with every bench of the configuration running side by side, so they include the slowdown of a loaded machine.
 
 ============================  ==========================================================  ============
-Bench and corner              Block runs before the lane (CPU s)                           CPU s
+Bench and corner              Block runs before the lane (CPU s)                          CPU s
 ============================  ==========================================================  ============
-lane, tt 25 C                 ring 290, pulse 18, sampler 133, model build 25             1008
-lane, tt -40 C                ring 300, pulse 16, sampler 137, model build 25             stopped
-lane, tt 105 C                ring 306, pulse 16, sampler 143, model build 30             973
-lane, ss -40 C                ring 357, pulse 16, sampler 140, model build 30             stopped
-lane, ss 105 C                ring 350, pulse 16, sampler 141, model build 31             stopped
-lane, ff -40 C                ring 284, pulse 18, sampler 143, model build 31             1054
-lane, ff 105 C                ring 289, pulse 17, sampler 150, model build 30             1010
-lane, ss 105 C, wires x2      ring 314, pulse 15, sampler 140, model build 21             849
-ring, ff -40                                                                              760.113
-ring, ff 105                                                                              690.101
-ring, ss -40                                                                              887.873
-ring, ss 105                                                                              838.159
-ring, tt -40                                                                              1166.48
-ring, tt 105                                                                              1125.5
-sampler, ff                                                                               479.2
-sampler, ss                                                                               478.7
-sampler, tt                                                                               474.6
-eye, ss -40                                                                               224.1
-eye, ss 105                                                                               209.9
-deser, ff                                                                                 72.1
-deser, ss                                                                                 69.9
-deser, tt                                                                                 65.7
-deser_fast, ff -40                                                                        62.4
-deser_fast, ff 105                                                                        61.3
-deser_fast, ss -40                                                                        46.3
-deser_fast, ss 105                                                                        51.9
-deser_fast, tt -40                                                                        50.7
-deser_fast, tt 105                                                                        51.8
+lane, tt 25 C                 ring 211, pulse 20, sampler 124, model build 25             1016
+lane, tt -40 C                ring 211, pulse 18, sampler 127, model build 26             1047
+lane, tt 105 C                ring 203, pulse 16, sampler 121, model build 26             1019
+lane, ss -40 C                ring 259, pulse 16, sampler 125, model build 30             996
+lane, ss 105 C                ring 236, pulse 17, sampler 123, model build 29             965
+lane, ff -40 C                ring 176, pulse 17, sampler 121, model build 25             1067
+lane, ff 105 C                ring 165, pulse 17, sampler 121, model build 24             1010
+lane, ss 105 C, wires x2      ring 260, pulse 14, sampler 128, model build 26             802
+ring, ff -40                                                                              692.685
+ring, ff 105                                                                              617.132
+ring, ss -40                                                                              832.443
+ring, ss 105                                                                              764.328
+ring, tt -40                                                                              1103.04
+ring, tt 105                                                                              1100.41
+sampler, ff                                                                               514.5
+sampler, ss                                                                               469.5
+sampler, tt                                                                               470.1
+eye, ss -40                                                                               160.8
+eye, ss 105                                                                               153.3
+deser, ff                                                                                 55.0
+deser, ss                                                                                 53.7
+deser, tt                                                                                 53.4
+deser_fast, ff -40                                                                        49.3
+deser_fast, ff 105                                                                        45.9
+deser_fast, ss -40                                                                        47.1
+deser_fast, ss 105                                                                        50.5
+deser_fast, tt -40                                                                        50.6
+deser_fast, tt 105                                                                        48.3
 ============================  ==========================================================  ============
 
-The lane column gives the lane transient alone. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 973 to 1,054 s here) and by pytest (116.8 s of 5 minutes). They are missed by the block runs that the lane bench repeats at every corner (at most 300 CPU s; 441 to 513 s of ngspice here, plus 21 to 31 s to build the model), by the ring bench (690 to 1,166 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (about 475 s for four seeds), The whole CI took 52 min 57 s of wall time and 20,355 CPU s of user time, within the 60 minutes aimed at. Nothing was shortened to meet them: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.
+The lane column gives the lane transient alone. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 802 to 1,067 s here) and by pytest (85.3 s of 5 minutes). They are missed by the block runs that the lane bench repeats at every corner (at most 300 CPU s; 303 to 400 s of ngspice here, plus 24 to 30 s to build the model), by the ring bench (617 to 1,103 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (470 to 515 s for four seeds). The ring characterisation before the lane now sweeps every band at one fine code before raising the code, so that no code change opens fine cells whose plates must settle; at tt 25 C and ss 105 C, run by hand beside three lane runs, it took 223 and 253 CPU s against 290 and 350 s in the band-by-band order of the CI run of commit 6ef60d5, with periods within 0.01% of that run's. The whole CI took 49 min 16 s of wall time and 19,667 CPU s of user time, within the 60 minutes aimed at. Nothing was shortened to meet a budget: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.

@@ -137,12 +137,12 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The lane at ff -40 C and ff 105 C stopped at 22.275 ns with a time step too small. After a breakpoint the step ramps back to 2 ps, rounding leaves a time point a few hundred ULPs short of a later source corner, and the forced step of about 1e-22 s did not converge in the deck with the kit flip-flops' RC networks.
      - high
      - Remove the cause and show the lane at every corner.
-     - Closed. The cause is ngspice's forced step onto a source corner that the 2 ps grid misses by a rounding error; every bench deck sets minbreak to 1 fs (doc/failures.rst, Lane). The three stopped decks then ran through with 0 errors in 127 bits each (run by hand).
+     - Closed. The cause is ngspice's forced step onto a source corner that the 2 ps grid misses by a rounding error; every bench deck sets minbreak to 1 fs (doc/failures.rst, Lane). The three stopped decks then ran through with 0 errors in 127 bits each (run by hand), and in the CI run of commit a26f8a2 the lane bench gave 0 errors in 127 bits at all eight corner runs (rows prbs_corners and prbs_corners_bits met).
    * - V5
      - CI took 86 of its 120 minutes with four rows met. The lane cost 15 CPU s a bit, each of its eight runs repeated 2,200 CPU s of block runs, and pytest ran transistor benches for 27 minutes.
      - high
      - The budgets of the architecture, read from the CPU time that every bench prints.
-     - The CPU time that every bench prints in the CI log, tabulated in the datasheet. The lane transient meets its budget; the block runs that the lane repeats and the whole CI do not yet (datasheet, CPU time).
+     - The CPU time that every bench prints in the CI log, tabulated in the datasheet. In the CI run of commit a26f8a2 the lane transient (802 to 1,067 CPU s), pytest (85 s) and the whole CI (49 min 16 s) meet their budgets; the block runs that the lane repeats (303 to 400 CPU s against 300) do not yet (datasheet, CPU time).
    * - V6
      - The trim spanned only -69 to +64 mV at ff -40 C against the +-75 mV that 5 sigma of 15 mV needs, and the precharge used its whole half period at 2.75 GHz.
      - medium

@@ -100,7 +100,7 @@ Offset search missed its crossing
    At ff 105 C the fine offset ramp of one sampler held no 50% crossing, because the decision history moved the threshold by more than the 0.5 mV margin around the coarse bracket. The margin is 2 mV.
 
 Planted trim slip stopped the offset search
-   The first version of the planted slip trim_msb_weight resized only the bank's largest capacitor. The dummy then no longer matched the bank, code 0 moved out of the fine search window at ss, and the sampler bench stopped there, which sign-off counts as no catch (CI run of commit 6ef60d5). The slip now resizes the dummy's copy of that capacitor too, as a copied line would, so only the trim reach falls: in the fault runs of `signoff run signoff/rx.toml --only faults` on a clean clone of commit 65b4ea9 the faulted sampler bench reached 63.7 mV at ff (94.4 mV at tt, 131.9 mV at ss) and stopped nowhere. That sign-off run was stopped before its clean comparison, which reruns every bench, for lack of session time; the clean figure at ff is 81.8 mV from the CI run of commit 6ef60d5.
+   The first version of the planted slip trim_msb_weight resized only the bank's largest capacitor. The dummy then no longer matched the bank, code 0 moved out of the fine search window at ss, and the sampler bench stopped there, which sign-off counts as no catch (CI run of commit 6ef60d5). The slip now resizes the dummy's copy of that capacitor too, as a copied line would, so only the trim reach falls: in the fault runs of `signoff run signoff/rx.toml --only faults` on a clean clone of commit 65b4ea9 the faulted sampler bench reached 63.7 mV at ff (94.4 mV at tt, 131.9 mV at ss) and stopped nowhere. That sign-off run was stopped before its clean comparison, which reruns every bench, for lack of session time. In the CI run of commit a26f8a2 signoff's fault check passed, with the same faulted figures (63.67 mV at ff against the clean 81.81 mV).
 
 Trim range at the fast corner
    At ff -40 C the trim spanned only -69 to +64 mV from code 0, against the 75 mV of the architecture. The bank and its dummy are 1.2 times larger, the sign switches have 5 fins and the precharge devices on the StrongARM outputs 3 fins. The trim now reaches -85.8 to +81.8 mV at ff -40 C and the outputs still precharge to the rail at 2.75 GHz at ff -40 C and ss 105 C (sampler development bench).

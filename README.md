@@ -12,7 +12,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rx.toml` in the CI run of commit 6ef60d5 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores, 2026-12-20) and is a schematic figure unless the row says otherwise. The worst corner is given where a row holds at several.
+Every figure below comes from `signoff run signoff/rx.toml` in the CI run of commit a26f8a2 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores, 2026-12-20) and is a schematic figure unless the row says otherwise. The worst corner is given where a row holds at several.
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
@@ -27,9 +27,9 @@ Every figure below comes from `signoff run signoff/rx.toml` in the CI run of com
 | sampler offset sigma, untrimmed | 16.7 mV | 10 to 20 mV | schematic, 15 mV pair sigma | sampler, as above |
 | PRBS7 bit errors at tt 25 C, pad to word | 0 in 127 bits | 0, at least 127 bits | schematic lane, picker RTL | lane, tt |
 | energy per bit on vdd_a at tt 25 C | 0.2781 pJ/bit | at most 1.2 pJ/bit | schematic lane | lane, tt |
-| PRBS7 at the other corner ends | 0 in 127 bits at tt 105 C, ff -40 C and ff 105 C; the runs at tt -40 C, ss -40 C and ss 105 C stop at 22.275 ns with a time step too small (row pending) | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
+| PRBS7 at the other corner ends | 0 in 127 bits at each of tt, ss and ff at -40 and 105 C; 0.2187 to 0.3631 pJ/bit | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
 | PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2245 pJ/bit | 0 | schematic lane | lane, ss 105 C, wire_scale 2 |
-| codes found by the logic at tt 25 C | band 3, fine 56.5625 | | model with logic, blocks measured at the corner | lane, tt |
+| codes found by the logic at tt 25 C | band 3, fine 56.6875 | | model with logic, blocks measured at the corner | lane, tt |
 
 ![CTLE eye at ss 105 C](doc/img/eye_ss.png) ![CTLE eye at ss -40 C](doc/img/eye_ss_cold.png) ![CTLE eye of the lane at tt](doc/img/lane_eye_tt.png)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Corner header, kit cells and .spiceinit for runs made outside signoff."""
+"""Corner header, bench files and .spiceinit for runs made outside signoff."""
 import argparse
 import os
 import pathlib
@@ -10,7 +10,6 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rx.limits.toml"
-KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # crossings that the specification's ranges allow, outside the locked corners
@@ -131,24 +130,6 @@ def run_counted(command, cwd, log_path):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def kit_cells(names):
-    """Subcircuits of the kit's standard cells, devices renamed for OSDI."""
-    text = (pdk_root() / KIT_CELLS).read_text()
-    blocks = re.findall(r"^\.subckt (\S+).*?^\.ends.*?$", text, re.S | re.M | re.I)
-    bodies = dict(zip(blocks, re.findall(r"^\.subckt \S+.*?^\.ends.*?$", text, re.S | re.M | re.I)))
-    out = []
-    for name in names:
-        if name not in bodies:
-            raise KeyError(f"kit cell {name} not found")
-        wanted = [key for key in bodies if key.startswith(f"PM_{name}%")] + [name]
-        for key in wanted:
-            body = re.sub(r"\s\$.*$", "", bodies[key], flags=re.M)
-            body = re.sub(r"^(M\w+)", r"N\1", body, flags=re.M)
-            body = re.sub(r" W=\S+", "", body)
-            out.append(body)
-    return "\n".join(out) + "\n"
-
-
 def bench_files(corner, temp, out, blocks):
     """Run folder, corner header and cell netlist of a command bench, as resolved paths.
 
@@ -180,7 +161,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="a locked corner or one of " + ", ".join(CROSSED))
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--kit", nargs="*", default=[])
     parser.add_argument("--blocks", nargs="*", default=[])
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
@@ -188,7 +168,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     (out / "header.spice").write_text(header(args.corner, args.temp))
     cells = [f'.include "{ROOT / "circuits" / (b + ".sp")}"' for b in args.blocks]
-    (out / "cells.spice").write_text("\n".join(cells) + "\n" + kit_cells(args.kit))
+    (out / "cells.spice").write_text("\n".join(cells) + "\n")
     spiceinit(out)
 
 

@@ -142,6 +142,11 @@ def bench_files(corner, temp, out, blocks):
                      for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not out:
         raise SystemExit("--out is needed outside signoff")
+    return write_corner_files(out, corner, temp, blocks)
+
+
+def write_corner_files(out, corner, temp, blocks):
+    """Header of the named corner and an include of each block, written into out."""
     run_dir = pathlib.Path(out).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header_path, netlist = run_dir / "header.spice", run_dir / "cells.spice"
@@ -164,12 +169,8 @@ def main():
     parser.add_argument("--blocks", nargs="*", default=[])
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "header.spice").write_text(header(args.corner, args.temp))
-    cells = [f'.include "{ROOT / "circuits" / (b + ".sp")}"' for b in args.blocks]
-    (out / "cells.spice").write_text("\n".join(cells) + "\n")
-    spiceinit(out)
+    run_dir, _, _ = write_corner_files(args.out, args.corner, args.temp, args.blocks)
+    spiceinit(run_dir)
 
 
 if __name__ == "__main__":

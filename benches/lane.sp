@@ -52,6 +52,9 @@ xlane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1
 + v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(d33) v(d34) v(d35) v(d36) v(d37) v(d38) v(d39) v(d40)
 + v(d41) v(d42) v(d43) v(d44) v(d45) v(d46) v(d47) v(d48) v(d49) v(d50) v(d51) v(d52) v(d53) v(d54)
 + v(d55) v(d56) v(d57) v(d58) v(d59) v(d60) v(d61) v(d62) v(d63) v(xlane.outp) v(xlane.outn) i(vdda)
++ v(xlane.clk0) v(xlane.clk1) v(xlane.clk2) v(xlane.clk3) v(xlane.clk4) v(xlane.clk5) v(xlane.clk6)
++ v(xlane.clk7) v(xlane.clk8) v(xlane.clk9) v(xlane.clk10) v(xlane.clk11) v(xlane.clk12)
++ v(xlane.clk13) v(xlane.clk14) v(xlane.clk15)
 * a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
 * about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
 .options klu method=gear maxord=2 minbreak=1f
@@ -68,6 +71,11 @@ rusage all
 meas tran charge_a integ i(vdda) from=7400p to=23275p
 
 wrdata eye.txt v(xlane.outp) v(xlane.outn)
+
+* sampler clocks, for the instants of the picked samples
+wrdata clocks.txt v(xlane.clk0) v(xlane.clk1) v(xlane.clk2) v(xlane.clk3) v(xlane.clk4) v(xlane.clk5)
++ v(xlane.clk6) v(xlane.clk7) v(xlane.clk8) v(xlane.clk9) v(xlane.clk10) v(xlane.clk11) v(xlane.clk12)
++ v(xlane.clk13) v(xlane.clk14) v(xlane.clk15)
 linearize v(wclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
 + v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26)
 + v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(d33) v(d34) v(d35) v(d36) v(d37) v(d38) v(d39) v(d40)

@@ -151,7 +151,7 @@ Serial acquisition search
    The serial search for the busiest slot boundary took 1.63 ns. It is pipelined.
 
 Reset at time zero in Icarus
-   With rst_n low from time zero and no falling edge, the outputs stayed unknown until the first word clock edge. The reset test drives a falling edge.
+   With rst_n low from time zero and no falling edge, the outputs stayed unknown until the first word clock edge. The reset test now starts with rst_n high, drives it low at a set time and checks every output bit of rx_logic for unknown values from 1 ps after that falling edge, through reset and after release, for a reset at start-up and a second one during training, once with wclk running and once with wclk stopped from before the fall until after release.
 
 Truncated synthetic pulse
    A synthetic pulse that started mid-edge made the model's step response ripple by 6.3 mV. The parameter generator measures the ripple and refuses a pulse above 10% of its peak.

@@ -1,72 +1,158 @@
-Logic status registers
-======================
+Logic registers
+===============
 
-rx_logic holds a small read-only register map for status. The address is
-placed on reg_addr and the value appears on reg_rdata one wclk cycle later.
-Writes (reg_we, reg_wdata) have no effect, and unused addresses read as zero.
+rx_logic holds a register block of 64 addresses on wclk. A write takes place
+at the wclk rising edge at which reg_we is high. reg_rdata is registered and
+shows the register that was addressed at the previous wclk edge, so a read
+in the cycle of a write returns the old value. Unused addresses read as zero,
+and writes to read-only addresses are ignored.
 
 Training order
 --------------
 
-After rst_n is released through the two-flop synchroniser, the logic raises
-ctle_en, samp_en and cal_short, waits 16 words and runs the offset
-calibration. It then drops cal_short and runs the band search, the fine
-search, the gain calibration and the phase acquisition before tracking.
-locked and data_valid are asserted together when tracking starts. Any
-failure stops training, asserts fail and leaves its cause in FAIL_CAUSE.
+rst_n clears the logic asynchronously, and its release passes through a
+two-flop synchroniser on wclk. The sequencer then raises ctle_en, samp_en
+and cal_short and waits 16 words, during which the writable registers can be
+set. CTRL.half_rate is sampled when the offset calibration starts. After the
+offset calibration, cal_short is dropped and the cdr is started for the band
+search, fine search, gain calibration (with the search for the matching
+codes of the neighbouring bands) and phase acquisition. The sequencer
+follows the cdr step and counts the words of each of its own states, and a
+state that outlasts its TIMEOUT register fails with a time-out. Once the cdr
+tracks, the delimiter is searched at every bit offset of the picked stream.
+locked is high in DELIMITER and DATA, and data_valid is high only in DATA,
+on every word at full rate and on the words that complete 16 bits at half
+rate.
 
-==============  ====================================================
-STATE value     meaning
-==============  ====================================================
-0               reset
-1               power-up wait, cal_short high
-2               offset calibration
-3               band search to phase acquisition
-4               locked
-5               failed
-==============  ====================================================
+A failure asserts fail, aborts the cdr with its codes held and leaves the
+cause in FAIL_CAUSE. Writing 1 to CTRL.retrain restarts training from the
+offset calibration and clears FAIL_CAUSE, from any state after the power-up
+wait.
 
-==============  ====================================================
-CDR_STATE value meaning
-==============  ====================================================
-0               idle
-1               band search
-2               fine search
-3               gain count at fine 64
-4               gain count at fine 0
-5               gain division
-6               step table
-7               phase acquisition
-8               tracking
-9               failed
-==============  ====================================================
+An idle request (the idle pin or CTRL.idle_request) in DATA drops ctle_en
+and samp_en and holds the cdr, so band, fine, gain and trims are kept. When
+the request is released, the enables are restored and the cdr re-trims from
+its held code during WAKE (cdr steps 7 to 9), and the delimiter is searched
+again before DATA.
+
+==========  ============  ==============================================================
+state       name          outputs and exit
+==========  ============  ==============================================================
+0           RESET         all enables low; left on the first word after reset
+1           POWER_UP      ctle_en, samp_en, cal_short high; 16 words
+2           OFFSET        offset calibration with cal_short high; TIMEOUT_OFFSET
+3           BAND          cdr step 1; TIMEOUT_BAND
+4           FINE          cdr step 2; TIMEOUT_FINE
+5           GAIN          cdr steps 3 and 4; TIMEOUT_GAIN
+6           ACQUIRE       cdr step 5; TIMEOUT_ACQUIRE
+7           DELIMITER     cdr tracking, locked high, delimiter search; TIMEOUT_DELIMITER
+8           DATA          locked and data_valid; left on an idle request
+9           IDLE          ctle_en, samp_en low, cdr held; left when the request ends
+10          WAKE          cdr steps 7 to 9; TIMEOUT_WAKE
+15          FAILED        fail high; left only by reset or CTRL.retrain
+==========  ============  ==============================================================
+
+==========  ==============  ==========================================================
+cdr step    name            meaning
+==========  ==============  ==========================================================
+0           IDLE            waiting for start or wake
+1           BAND_SEARCH     edges counted over 16-word windows, band stepped up
+2           FINE_SEARCH     binary search of the fine code over 64-word windows
+3           GAIN            counts at fine 64 and fine 0
+4           MATCH           matching codes of the neighbouring bands
+5           ACQUIRE         edge slot taken from the busiest pair of boundaries
+6           TRACK           tracking
+7           WAKE_SETTLE     samples ignored for WAKE_SETTLE words
+8           WAKE_RETRIM     frequency error measured on the wake preamble and removed
+9           WAKE_ACQUIRE    edge slot acquired again
+15          FAIL            stopped with a failure flag
+==========  ==============  ==========================================================
 
 Register map
 ------------
 
-=========  ==========  ======  ===========================================================
-address    name        bits    content
-=========  ==========  ======  ===========================================================
-0x00       STATUS      2:0     STATE
-                       3       locked
-                       4       fail
-                       8:5     CDR_STATE
-                       10:9    edge slot e
-                       11      idle input
-0x01       FAIL_CAUSE  0       a trim ended at -31 or +31, or the trim had no effect
-                       1       ring out of range: no band and fine code reach the data rate
-                       2       gain calibration: the count at fine 0 was not below the count at fine 64
-0x02       BAND        2:0     band output
-0x03       FINE        6:0     fine output as driven this word
-0x04       AVG_CODE    10:0    running average of the tracking code, 7 integer and 4 fraction bits
-0x05       GAIN        8:0     GAIN in codes per phase step per word, 7 fraction bits
-0x06       EDGE_SLOT   1:0     edge slot e
-0x07       TRIM_FAIL   15:0    one bit per sampler whose trim failed
-0x08       COUNT_MID   12:0    transitions over 64 words at fine 64
-0x09       COUNT_MAX   12:0    transitions over 64 words at fine 0
-0x0A       SEARCH      6:0     fine code kept by the fine search
-0x10-0x1F  TRIMk       5:0     trim of sampler k (bit 5 sign, bits 4-0 magnitude)
-=========  ==========  ======  ===========================================================
+All registers are 16 bits wide. Bits not listed read as zero.
+
+=========  =================  ======  ======  ======  ==========================================================
+address    name               access  reset   bits    content
+=========  =================  ======  ======  ======  ==========================================================
+0x00       CTRL               RW      0       0       half_rate, sampled when training starts
+                                              1       prbs_enable, runs the pattern checker on data
+                                              2       prbs31 (0 selects PRBS7)
+                                              3       idle_request, ORed with the idle pin
+                                              4       retrain, write 1 to restart from the offset calibration; reads 0
+0x01       LOOP               RW      5       2:0     alpha_shift, alpha = 2^-alpha_shift (3 to 7 are used)
+0x02       WAKE_SETTLE        RW      8       7:0     words of samples ignored after wake
+0x03       TIMEOUT_OFFSET     RW      512     15:0    words allowed in OFFSET
+0x04       TIMEOUT_BAND       RW      256     15:0    words allowed in BAND
+0x05       TIMEOUT_FINE       RW      1536    15:0    words allowed in FINE
+0x06       TIMEOUT_GAIN       RW      4096    15:0    words allowed in GAIN, the gain counts and the band match
+0x07       TIMEOUT_ACQUIRE    RW      64      15:0    words allowed in ACQUIRE
+0x08       TIMEOUT_DELIMITER  RW      8192    15:0    words allowed in DELIMITER
+0x09       TIMEOUT_WAKE       RW      64      15:0    words allowed in WAKE (settle, re-trim, acquire)
+0x10       STATUS             R       0       3:0     sequencer state
+                                              4       locked
+                                              5       fail
+                                              6       data_valid
+                                              7       half rate in use
+                                              8       idle requested (pin or CTRL.idle_request)
+                                              11:9    edge slot
+                                              15:12   cdr step
+0x11       FAIL_CAUSE         R       0       0       time-out
+                                              1       a trim ended at -31 or +31, or had no effect
+                                              2       no band and fine code reach the data rate
+                                              3       R_max <= R_mid in the gain calibration
+                                              4       no signal: under half the target edges in a band window
+                                              11:8    state in which training failed
+0x12       BAND               R       0       2:0     band driven now
+0x13       FINE               R       64      6:0     fine code driven now
+0x14       AVERAGE            R       1024    10:0    running average code, 4 fraction bits
+0x15       GAIN               R       0       8:0     GAIN x128, codes per phase step per word
+0x16       EDGE_SLOT          R       0       2:0     edge slot
+0x17       OFFSET_FAIL_MASK   R       0       15:0    bit k set when sampler k's trim failed (FAIL_CAUSE bit 1)
+0x18       COUNT_MID          R       0       12:0    edges counted at fine 64 in the gain window
+0x19       COUNT_MAX          R       0       12:0    edges counted at fine 0 in the gain window
+0x1A       SEARCH_RESULT      R       0       6:0     fine code found by the fine search
+0x1B       DELIMITER          R       0       3:0     bit offset of the delimiter in its word
+                                              4       delimiter found
+0x1C       PRBS_STATUS        R       0       0       pattern checker locked
+0x1D       PRBS_ERRORS        R       0       15:0    bit errors since the checker locked, saturating
+0x1E       MATCH_UP           R       0       6:0     fine code of band + 1 that matches the lock code
+                                              7       MATCH_UP valid
+0x1F       MATCH_DOWN         R       0       6:0     fine code of band - 1 that matches the lock code
+                                              7       MATCH_DOWN valid
+0x20-0x2F  TRIM0-TRIM15       R       0       5:0     trim of sampler k (bit 5 sign, bits 4-0 magnitude)
+0x30-0x3F                     R       0               read 0
+=========  =================  ======  ======  ======  ==========================================================
+
+Time-outs count the words spent in one sequencer state, starting at zero when
+the state is entered, and fire when the count reaches the register value.
+
+Delimiter
+---------
+
+The far end sends the 16-bit pattern 0xF0B4, bit 15 first, right after its
+1010 preamble. Each picked word is searched together with the previous one
+at every start that ends in the present word, so a pattern that straddles two
+words is found. The pattern differs in at least two bits from every window
+shifted by 1 to 15 bits into the preamble or into a PRBS7 or PRBS31 payload
+started from all ones.
+On a match, data_valid rises from the next word. DELIMITER[3:0] gives the bit
+of the word at which the pattern started, which is also the bit at which the
+far end's payload words start in every received word. Words are not
+realigned.
+
+Pattern checker
+---------------
+
+With CTRL.prbs_enable set, the checker runs on data and data_valid. PRBS7 is
+x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1, with data[0] as the oldest bit.
+While unlocked, the checker loads its 31-bit history from the received bits
+every word and locks after 8 consecutive words that follow the recurrence
+and are not all zero. From then on its generator runs on its own, and every
+bit that differs is counted in PRBS_ERRORS, which restarts from zero at each
+lock. Four consecutive words with errors drop the lock, and the checker
+seeds itself again from the received data.
 
 Trim code
 ---------
@@ -78,7 +164,7 @@ sampler and takes the direction from the larger count, then picks the sign at
 trim 0 and searches the five magnitude bits from the top, 64 decisions
 (16 words) per step after a settling time of 6 words. A sampler whose ones
 count is equal at +31 and -31, or whose magnitude ends at 31, sets its bit in
-TRIM_FAIL.
+OFFSET_FAIL_MASK.
 
 Data and edge error
 -------------------

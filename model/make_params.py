@@ -67,21 +67,52 @@ def _codes(values, low, high, where):
     return [int(code) for code in values]
 
 
+def _required(section, key, where):
+    if key not in section:
+        raise ValueError(f"{where}.{key} is missing")
+    return section[key]
+
+
 def ring_table(blocks):
+    """Period of every band at every fine code, phase errors, and drift per C.
+
+    The table must hold every fine code as measured or composed from the bank's bit
+    weights; a table at a few codes would hide the bank's carries.
+    """
     ring = _section(blocks, "ring")
-    codes = _codes(ring.get("fine_codes"), 0, FINE_CODES - 1, "ring.fine_codes")
-    periods = ring.get("period_ps")
+    codes = _codes(_required(ring, "fine_codes", "ring"), 0, FINE_CODES - 1, "ring.fine_codes")
+    if codes != list(range(FINE_CODES)):
+        raise ValueError(f"ring.fine_codes must list every code 0..{FINE_CODES - 1}")
+    periods = _required(ring, "period_ps", "ring")
     if not isinstance(periods, list) or len(periods) != BANDS:
         raise ValueError(f"ring.period_ps: expected {BANDS} bands")
     table = []
     for band, row in enumerate(periods):
-        row = _numbers(row, len(codes), f"ring.period_ps[{band}]")
+        row = _numbers(row, FINE_CODES, f"ring.period_ps[{band}]")
         if min(row) <= 0:
             raise ValueError(f"ring.period_ps[{band}]: periods must be positive")
-        table.append(interpolate(codes, row, range(FINE_CODES)))
-    phase = _numbers(ring.get("phase_error_ps"), PHASES, "ring.phase_error_ps")
-    drift = _number(ring.get("drift_per_c", 0.0), "ring.drift_per_c")
-    return table, phase, drift
+        table.append(row)
+    phase = _numbers(_required(ring, "phase_error_ps", "ring"), PHASES, "ring.phase_error_ps")
+    drift = _number(_required(ring, "drift_per_c", "ring"), "ring.drift_per_c")
+    drift_temp = _number(_required(ring, "drift_temp", "ring"), "ring.drift_temp")
+    return table, phase, drift, drift_temp
+
+
+def settle_table(blocks):
+    """CTLE settling after ctle_en rises: time, and the swing envelope from the enable on."""
+    settle = _section(blocks, "settle")
+    time_ps = _number(_required(settle, "time_ps", "settle"), "settle.time_ps")
+    dt_ps = _number(_required(settle, "envelope_dt_ps", "settle"), "settle.envelope_dt_ps")
+    envelope = _numbers(_required(settle, "envelope", "settle"), None, "settle.envelope")
+    if time_ps < 0 or dt_ps <= 0 or not envelope:
+        raise ValueError("settle.time_ps must be at least 0, envelope_dt_ps positive, envelope not empty")
+    return time_ps, dt_ps, envelope
+
+
+def wake_settle_words(blocks, word_ps=2000.0):
+    """WAKE_SETTLE in words: the measured settling time rounded up, at least one word."""
+    time_ps, _, _ = settle_table(blocks)
+    return max(1, math.ceil(time_ps / word_ps - 1e-9))
 
 
 def pulse_table(blocks):
@@ -171,7 +202,8 @@ def _nested(rows):
 
 
 def render(blocks):
-    ring, phase, drift = ring_table(blocks)
+    ring, phase, drift, drift_temp = ring_table(blocks)
+    settle_ps, envelope_dt_ps, envelope = settle_table(blocks)
     ui_ps, dt_ps, ui_points, v_zero, pulse, ripple = pulse_table(blocks)
     offsets = sampler_table(blocks)
     corner = blocks.get("corner")
@@ -188,6 +220,7 @@ def render(blocks):
         f"localparam real UI_PS = {_real(ui_ps)};",
         "",
         "// ring",
+        f"// drift per C measured between {_real(temp)} C and {_real(drift_temp)} C",
         f"localparam real RING_DRIFT_PER_C = {_real(drift)};",
         f"real RING_PERIOD_PS [{BANDS}][{FINE_CODES}] = {_nested(ring)};",
         f"real PHASE_ERROR_PS [{PHASES}] = {_array(phase)};",
@@ -199,6 +232,13 @@ def render(blocks):
         f"localparam real V_ZERO_MV = {_real(v_zero)};",
         f"localparam real PULSE_RIPPLE_MV = {_real(ripple)};",
         f"real PULSE_MV [{len(pulse)}] = {_array(pulse)};",
+        "",
+        "// ctle settling after ctle_en rises",
+        f"localparam real SETTLE_PS = {_real(settle_ps)};",
+        f"localparam int WAKE_SETTLE_WORDS = {wake_settle_words(blocks)};",
+        f"localparam real ENVELOPE_DT_PS = {_real(envelope_dt_ps)};",
+        f"localparam int ENVELOPE_POINTS = {len(envelope)};",
+        f"real ENVELOPE [{len(envelope)}] = {_array(envelope)};",
         "",
         "// samplers, offset at trim codes -31..+31",
         f"real SAMPLER_OFFSET_MV [{SAMPLERS}][{len(TRIM_CODES)}] = {_nested(offsets)};",
@@ -219,12 +259,12 @@ SYNTHETIC_OFFSETS_MV = [-8.2, 7.1, -5.5, 4.4, -2.9, 2.3, -1.2, 0.6,
 
 def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_mv=300.0,
                      postcursor_mv=30.0, delay_ps=150.0, edge_sigma_ps=30.0, trim_lsb_mv=3.0,
-                     offsets_mv=None):
-    """A linear ring with 2 GHz at band 3 fine 64, a smooth two-level pulse and linear trims."""
+                     offsets_mv=None, drift_per_c=1.0e-4, settle_ps=600.0):
+    """A binary bank with 2 GHz at band 3 fine 64, a smooth two-level pulse, linear trims,
+    and a CTLE whose swing rises linearly over settle_ps."""
     ui_ps = 125.0
-    codes = [0, 32, 64, 96, 127]
     periods = [[period_scale * 500.0 * band_ratio ** (band - 3) * (1.0 + fine_step * (code - 64))
-                for code in codes] for band in range(BANDS)]
+                for code in range(FINE_CODES)] for band in range(BANDS)]
 
     # a cursor and a postcursor behind gaussian edges
     def edge(t):
@@ -236,14 +276,20 @@ def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_
         pulse.append(cursor_mv * (edge(start) - edge(start - ui_ps))
                      + postcursor_mv * (edge(start - ui_ps) - edge(start - 2 * ui_ps)))
     offsets = list(SYNTHETIC_OFFSETS_MV if offsets_mv is None else offsets_mv)
+    envelope_dt_ps = 2 * ui_ps
+    points = max(1, math.ceil(settle_ps / envelope_dt_ps)) + 1
+    envelope = [min(1.0, (index + 1) * envelope_dt_ps / settle_ps) if settle_ps > 0 else 1.0
+                for index in range(points)]
     return {
         "run": "synthetic",
         "corner": "tt",
         "temp": 25.0,
         "ui_ps": ui_ps,
-        "ring": {"fine_codes": codes, "period_ps": periods, "phase_error_ps": [0.0] * PHASES},
+        "ring": {"fine_codes": list(range(FINE_CODES)), "period_ps": periods,
+                 "phase_error_ps": [0.0] * PHASES, "drift_per_c": drift_per_c, "drift_temp": 45.0},
         "pulse": {"dt_ps": 1.0, "v_zero_mv": -(cursor_mv + postcursor_mv) / 2.0, "p_mv": pulse},
         "sampler": {"offset_mv": offsets, "trim_mv": {"lsb_mv": [trim_lsb_mv] * SAMPLERS}},
+        "settle": {"time_ps": settle_ps, "envelope_dt_ps": envelope_dt_ps, "envelope": envelope},
     }
 
 

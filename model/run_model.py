@@ -24,12 +24,14 @@ PARAMS_NAME = "model_params.svh"
 SCENARIO = {
     "lock_limit": int,
     "reset_words": int,
-    "prbs_word": int,
+    "preamble_words": int,
+    "wake_preamble_words": int,
     "idle_word": int,
     "wake_word": int,
-    "wake_preamble_bits": int,
     "delimiter_bits": int,
     "delimiter": int,
+    "half_rate": int,
+    "prbs31": int,
     "bit_ps": float,
     "ppm": float,
     "data_jitter_ps": float,
@@ -39,8 +41,31 @@ SCENARIO = {
     "source_phase_ps": float,
 }
 
+# far end's fixed cold preamble: the sum of the default time-outs of the training steps
+# (offset 512, band 256, fine 1536, gain 4096, acquire 64) and the power-up wait, rounded up
+PREAMBLE_WORDS = 6656
 
-FAIL_CAUSES = {0: "offset calibration", 1: "ring out of range", 2: "gain calibration"}
+# writable registers
+REG_CTRL = 0x00
+REG_LOOP = 0x01
+REG_WAKE_SETTLE = 0x02
+TIMEOUTS = {"offset": 0x03, "band": 0x04, "fine": 0x05, "gain": 0x06, "acquire": 0x07,
+            "delimiter": 0x08, "wake": 0x09}
+CTRL_HALF_RATE = 1 << 0
+CTRL_PRBS_ENABLE = 1 << 1
+CTRL_PRBS31 = 1 << 2
+
+FAIL_CAUSES = {0: "time-out", 1: "trim at end of range", 2: "no band", 3: "R_max <= R_mid",
+               4: "no signal"}
+STATES = {0: "RESET", 1: "POWER_UP", 2: "OFFSET", 3: "BAND", 4: "FINE", 5: "GAIN", 6: "ACQUIRE",
+          7: "DELIMITER", 8: "DATA", 9: "IDLE", 10: "WAKE", 15: "FAILED"}
+
+# source spans as the model writes them
+SPAN_IDLE, SPAN_PREAMBLE, SPAN_DELIMITER, SPAN_PRBS = 0, 1, 2, 3
+PRBS_TAPS = {False: (7, 6), True: (31, 28)}
+LATENCY_SEARCH_BITS = 256
+ALIGN_BITS = 512
+SLIP_CHUNK_WORDS = 256
 
 
 class ModelError(RuntimeError):
@@ -64,7 +89,10 @@ def logic_sources():
 
 
 def build(run_dir, params_text, sources, simulator="verilator"):
-    """Compile the model, once for each simulator, source set and parameter set."""
+    """Compile the model, once for each simulator, source set and parameter set.
+
+    Runs that share run_dir share the build folder of each such set.
+    """
     if simulator not in ("verilator", "icarus"):
         raise ValueError(f"unknown simulator {simulator}")
     digest = hashlib.sha1((simulator + params_text).encode())
@@ -96,6 +124,27 @@ def build(run_dir, params_text, sources, simulator="verilator"):
     return runner, _children_cpu() - start
 
 
+def register_writes(blocks, scenario, registers=None):
+    """Register values written during the power-up wait, as {address: value}.
+
+    WAKE_SETTLE comes from the measured CTLE settling and CTRL from the rate and the PRBS
+    of the scenario; registers adds or overrides any writable register.
+    """
+    ctrl = CTRL_PRBS_ENABLE
+    if scenario.get("half_rate"):
+        ctrl |= CTRL_HALF_RATE
+    if scenario.get("prbs31"):
+        ctrl |= CTRL_PRBS31
+    writes = {REG_CTRL: ctrl, REG_WAKE_SETTLE: make_params.wake_settle_words(blocks)}
+    for address, value in (registers or {}).items():
+        if not 0 <= int(address) <= 0x0F or not 0 <= int(value) < 1 << 16:
+            raise ValueError(f"register {address:#x} = {value} is not a writable register value")
+        writes[int(address)] = int(value)
+    if bool(writes[REG_CTRL] & CTRL_HALF_RATE) != bool(scenario.get("half_rate")):
+        raise ValueError("CTRL.half_rate must agree with the scenario's rate")
+    return writes
+
+
 def parse_result(path):
     if not path.is_file():
         raise ModelError(f"the model wrote no result file {path}")
@@ -106,6 +155,7 @@ def parse_result(path):
     trims = {}
     margins = {}
     spans = []
+    state_words = {}
     for line in lines[:-1]:
         fields = line.split()
         if fields[0] == "trim":
@@ -113,8 +163,10 @@ def parse_result(path):
             trims[int(sampler)] = (int(field), int(code), float(residual))
         elif fields[0] == "margin_mv":
             margins[int(fields[1])] = (float(fields[2]), float(fields[3]))
-        elif fields[0] == "prbs_span":
-            spans.append((int(fields[1]), int(fields[2])))
+        elif fields[0] == "span":
+            spans.append(tuple(int(field) for field in fields[1:5]))
+        elif fields[0] == "state_words":
+            state_words[int(fields[1])] = int(fields[2])
         elif fields[0] == "stop":
             values["stop"] = fields[1]
         else:
@@ -123,7 +175,8 @@ def parse_result(path):
     if sorted(trims) != list(range(16)):
         raise ModelError(f"result file {path} lacks trims")
     needed = ["words", "band", "fine", "avg_code_x16", "e", "locked", "fail", "lock_word",
-              "assertion_failures", "tx_ui_ps", "source_phase_ps", "prbs_first_bit"]
+              "valid_word", "assertion_failures", "tx_ui_ps", "bit_ps", "source_phase_ps",
+              "idle_release_ps", "delimiter_done_bit", "half_rate", "prbs31"]
     missing = [key for key in needed if key not in values]
     if missing:
         raise ModelError(f"result file {path} lacks {', '.join(missing)}")
@@ -131,7 +184,8 @@ def parse_result(path):
         raise ModelError(f"result file {path} lacks the slot margins")
     values["slot_margin_mv"] = [margins[j][0] if margins[j][0] < 1e8 else None for j in range(4)]
     values["slot_margin_at_ps"] = [margins[j][1] for j in range(4)]
-    values["prbs_spans"] = spans
+    values["spans"] = spans
+    values["state_words"] = state_words
     values["trims"] = [trims[k][0] for k in range(16)]
     values["trim_codes"] = [trims[k][1] for k in range(16)]
     values["residual_mv"] = [trims[k][2] for k in range(16)]
@@ -139,7 +193,7 @@ def parse_result(path):
 
 
 def read_words(path):
-    """Data words captured after lock: (word index, wclk edge in ps, 16-bit data)."""
+    """Valid data words: (word index, wclk edge in ps, 16-bit data)."""
     if not path.is_file():
         raise ModelError(f"the model wrote no data file {path}")
     words = []
@@ -149,58 +203,154 @@ def read_words(path):
     return words
 
 
-def check_prbs(words, spans, tx_ui_ps, source_phase_ps, bit_ps):
-    """Bit errors of PRBS7 data after alignment, and the worst transmitter-to-word latency.
+def prbs_sequence(count, prbs31=False, state=None):
+    """PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) from an all-ones state.
 
-    spans lists the (first, end) transmitter bits of each stretch of PRBS, whose generator
-    runs on across the gaps.
+    Bit n is bit n - length xor bit n - tap, as the far end's shift register makes it.
     """
-    if not words or not spans:
-        return {"errors": 0, "bits": 0, "latency_ui": None}
-    index = np.array([word[0] for word in words])
-    if np.any(np.diff(index) != 1):
-        raise ModelError("captured data words are not consecutive")
-    starts = np.array([first for first, _ in spans])
-    ends = np.array([end for _, end in spans])
-    if np.any(ends < starts) or np.any(starts[1:] < ends[:-1]):
-        raise ModelError("PRBS spans overlap or run backwards")
-    earlier = np.concatenate(([0], np.cumsum(ends - starts)[:-1]))
-    edges = np.array([word[1] for word in words])
-    values = np.array([word[2] for word in words])
-    stream = ((values[:, None] >> np.arange(16)) & 1).ravel()
-    period = prbs.PERIOD
-    reference = prbs.prbs7(period)
+    length, tap = PRBS_TAPS[bool(prbs31)]
+    history = np.ones(length, dtype=np.int8) if state is None else np.asarray(state, dtype=np.int8)
+    if history.shape != (length,) or not history.any():
+        raise ValueError(f"the PRBS state must be {length} bits, not all zero")
+    bits = np.empty(length + int(count), dtype=np.int8)
+    bits[:length] = history
+    step = tap
+    for start in range(length, length + int(count), step):
+        stop = min(start + step, length + int(count))
+        bits[start:stop] = bits[start - length:stop - length] ^ bits[start - tap:stop - tap]
+    return bits[length:]
 
-    # align on the last bits, which are PRBS for sure
-    tail = min(len(stream), 2 * period)
-    start = len(stream) - tail
-    positions = start + np.arange(tail)
-    mismatches = [np.count_nonzero(stream[start:] != reference[(positions + offset) % period])
-                  for offset in range(period)]
-    offset = int(np.argmin(mismatches))
-    aligned = mismatches[offset] <= tail // 10
 
-    # the last word's oldest bit is the latest one launched before its edge with that position
-    last_index = len(stream) - 16
-    position = (last_index + offset) % period
-    anchor = starts[-1] - earlier[-1]
-    launched = int((edges[-1] - source_phase_ps - 0.5 * tx_ui_ps) // tx_ui_ps)
-    last_sent = launched - ((launched - anchor - position) % period)
+def expected_stream(spans, prbs31=False, delimiter_bits=16):
+    """Every bit the far end sent, rebuilt from its spans (kind, first, end, start value)."""
+    if not spans:
+        return np.zeros(0, dtype=np.int8)
+    if spans[0][1] != 0 or any(b[1] != a[2] for a, b in zip(spans, spans[1:])):
+        raise ModelError("source spans do not join up")
+    total = spans[-1][2]
+    prbs_total = sum(end - first for kind, first, end, _ in spans if kind == SPAN_PRBS)
+    reference = prbs_sequence(prbs_total, prbs31)
+    stream = np.zeros(total, dtype=np.int8)
+    for kind, first, end, start in spans:
+        length = end - first
+        if length < 0:
+            raise ModelError("a source span runs backwards")
+        if kind == SPAN_PREAMBLE:
+            stream[first:end] = (np.arange(length) + start) % 2
+        elif kind == SPAN_DELIMITER:
+            if length > delimiter_bits:
+                raise ModelError("a delimiter span is longer than the delimiter")
+            stream[first:end] = [(start >> (delimiter_bits - 1 - bit)) & 1 for bit in range(length)]
+        elif kind == SPAN_PRBS:
+            stream[first:end] = reference[start:start + length]
+        elif kind != SPAN_IDLE:
+            raise ModelError(f"unknown span kind {kind}")
+    return stream
 
-    sent = last_sent - last_index + np.arange(len(stream))
-    span = np.clip(np.searchsorted(starts, sent, side="right") - 1, 0, None)
-    inside = (sent >= starts[span]) & (sent < ends[span])
-    expected = reference[(sent - starts[span] + earlier[span])[inside] % period]
-    errors = int(np.count_nonzero(stream[inside] != expected))
-    centre = source_phase_ps + (sent[::16] + 0.5) * tx_ui_ps
-    latency = (edges - centre)[inside[::16]]
-    return {"errors": errors, "bits": int(np.count_nonzero(inside)),
-            "latency_ui": float(latency.max() / bit_ps) if aligned and latency.size else None}
+
+def _best_lag(received, expected, newest, tail):
+    """(mismatches, lag) of the last tail bits against what was sent, newest - lag the last."""
+    best = None
+    for lag in range(LATENCY_SEARCH_BITS + 1):
+        last = newest - lag
+        first = last - tail + 1
+        if first < 0 or last >= len(expected):
+            continue
+        wrong = int(np.count_nonzero(received[-tail:] != expected[first:last + 1]))
+        if best is None or wrong < best[0]:
+            best = (wrong, lag)
+    return best
+
+
+def _segments(words, stride):
+    """Runs of valid words whose indices step by the stride."""
+    runs, current = [], []
+    for word in words:
+        if current and word[0] - current[-1][0] != stride:
+            runs.append(current)
+            current = []
+        current.append(word)
+    if current:
+        runs.append(current)
+    return runs
+
+
+def _span_at(spans, bit):
+    for span in spans:
+        if span[1] <= bit < span[2]:
+            return span
+    return None
+
+
+def check_data(words, spans, tx_ui_ps, source_phase_ps, bit_ps, prbs31=False, half_rate=False,
+               idle_release_ps=-1.0, delimiter_bits=16):
+    """Errors of the valid data against what was sent, the worst latency, and the wake time.
+
+    Each run of consecutive valid words is aligned on its own, on its last bits, within
+    LATENCY_SEARCH_BITS of the newest bit launched before its last word clock. Every bit of
+    a valid word is compared, so delimiter and PRBS alike must be right. The first valid
+    word of a run must not end before the delimiter does. The wake time runs from the idle
+    release to the word clock of the first word after which no bit is wrong. Slips counts
+    the changes of alignment between chunks of a run, which tell a slipped bit from
+    scattered errors; the errors of a run are counted against its single alignment.
+    """
+    expected = expected_stream(spans, prbs31, delimiter_bits)
+    result = {"errors": 0, "bits": 0, "latency_ui": None, "wake_ns": None, "early_valid": 0, "slips": 0}
+    if not words:
+        return result
+    latencies, after_release = [], []
+    for run in _segments(words, 2 if half_rate else 1):
+        edges = np.array([word[1] for word in run])
+        values = np.array([word[2] for word in run])
+        received = ((values[:, None] >> np.arange(16)) & 1).astype(np.int8).ravel()
+        newest = int((edges[-1] - source_phase_ps - 0.5 * tx_ui_ps) // tx_ui_ps)
+        best = _best_lag(received, expected, newest, min(len(received), ALIGN_BITS))
+        if best is None:
+            raise ModelError("a run of valid words lies outside what was sent")
+        sent = newest - best[1] - len(received) + 1 + np.arange(len(received))
+
+        # a bit slipped or repeated shows as a change of the bit count from word to word
+        chunks = range(SLIP_CHUNK_WORDS, len(run), SLIP_CHUNK_WORDS)
+        offsets = []
+        for end in list(chunks) + [len(run)]:
+            chunk = received[16 * max(0, end - SLIP_CHUNK_WORDS):16 * end]
+            found = _best_lag(chunk, expected, int(sent[16 * end - 1]) + 8, len(chunk))
+            offsets.append(None if found is None or found[0] > len(chunk) // 10 else found[1])
+        known = [offset for offset in offsets if offset is not None]
+        result["slips"] += sum(1 for a, b in zip(known, known[1:]) if a != b)
+        inside = (sent >= 0) & (sent < len(expected))
+        wrong = np.zeros(len(received), dtype=bool)
+        wrong[inside] = received[inside] != expected[sent[inside]]
+        wrong[~inside] = True
+        result["errors"] += int(np.count_nonzero(wrong))
+        result["bits"] += len(received)
+
+        # the first valid word must hold the delimiter's end or later bits
+        span = _span_at(spans, int(sent[15]))
+        if span is None or span[0] in (SPAN_IDLE, SPAN_PREAMBLE) or (
+                span[0] == SPAN_DELIMITER and sent[15] != span[2] - 1):
+            result["early_valid"] += 1
+
+        if not half_rate:
+            centre = source_phase_ps + (sent[::16] + 0.5) * tx_ui_ps
+            latencies.append(float(np.max(edges - centre)) / bit_ps)
+        if idle_release_ps >= 0:
+            for number, edge in enumerate(edges):
+                if edge > idle_release_ps:
+                    after_release.append((edge, bool(wrong[16 * number:16 * number + 16].any())))
+    if latencies:
+        result["latency_ui"] = max(latencies)
+    if idle_release_ps >= 0 and after_release:
+        bad = [number for number, (_, wrong) in enumerate(after_release) if wrong]
+        start = bad[-1] + 1 if bad else 0
+        if start < len(after_release):
+            result["wake_ns"] = (after_release[start][0] - idle_release_ps) / 1000.0
+    return result
 
 
 def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="verilator",
-              require_lock=True, **scenario):
-    """Train and run the lane model, and return what the logic found and the PRBS7 check."""
+              require_lock=True, registers=None, build_dir=None, **scenario):
+    """Train and run the lane model, and return what the logic found and the data check."""
     run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     unknown = sorted(set(scenario) - set(SCENARIO))
@@ -212,14 +362,19 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
     make_params.write_params(blocks, run_dir / PARAMS_NAME)
     sources = list(sources) if sources is not None else logic_sources()
     sources = [pathlib.Path(path).resolve() for path in sources]
-    runner, build_cpu = build(run_dir, params_text, sources, simulator)
+    build_dir = run_dir if build_dir is None else pathlib.Path(build_dir).resolve()
+    runner, build_cpu = build(build_dir, params_text, sources, simulator)
 
+    writes = register_writes(blocks, scenario, registers)
+    registers_path = run_dir / "registers.txt"
+    registers_path.write_text("".join(f"{address:02x} {value:04x}\n" for address, value in writes.items()))
     result_path = run_dir / "result.txt"
     data_path = run_dir / "data.txt"
     for path in (result_path, data_path):
         path.unlink(missing_ok=True)
     command = runner + [f"+words={int(words)}", f"+seed={int(seed)}", f"+result={result_path}",
-                        f"+data={data_path}", f"+trace={run_dir / 'trace.txt'}"]
+                        f"+data={data_path}", f"+trace={run_dir / 'trace.txt'}",
+                        f"+registers={registers_path}"]
     for key, value in scenario.items():
         kind = SCENARIO[key]
         if key == "delimiter":
@@ -228,6 +383,7 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
             command.append(f"+{key}={int(value)}")
         else:
             command.append(f"+{key}={float(value):.9g}")
+    (run_dir / "command.txt").write_text(" ".join(command) + "\n")
     start = _children_cpu()
     with open(run_dir / "run.log", "w") as log:
         status = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
@@ -241,9 +397,12 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "corner": blocks.get("corner"),
         "temp": blocks.get("temp"),
         "seed": int(seed),
+        "scenario": dict(scenario),
+        "registers": {f"{address:#04x}": value for address, value in writes.items()},
         "words": values["words"],
         "band": values["band"],
         "fine": values["fine"],
+        "status": values.get("status_register"),
         "avg_code_x16": values["avg_code_x16"],
         "avg_code": values["avg_code_x16"] / 16.0,
         "trims": values["trims"],
@@ -254,14 +413,22 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "locked": bool(values["locked"]),
         "fail": bool(values["fail"]),
         "fail_cause": values.get("fail_cause"),
+        "delimiter_register": values.get("delimiter_register"),
+        "prbs_checker_locked": bool(values.get("prbs_status", 0) & 1),
+        "prbs_checker_errors": values.get("prbs_errors_register"),
         "lock_words": values["lock_word"] if values["lock_word"] >= 0 else None,
+        "valid_words": values["valid_word"] if values["valid_word"] >= 0 else None,
+        "state_words": {STATES.get(state, str(state)): count
+                        for state, count in values["state_words"].items() if count},
         "margin_mv": values["slot_margin_mv"][(values["e"] + 2) % 4],
         "slot_margin_mv": values["slot_margin_mv"],
         "slot_margin_at_ps": values["slot_margin_at_ps"],
-        "prbs_first_bit": values["prbs_first_bit"],
-        "prbs_spans": values["prbs_spans"],
+        "spans": values["spans"],
         "tx_ui_ps": values["tx_ui_ps"],
+        "bit_ps": values["bit_ps"],
         "source_phase_ps": values["source_phase_ps"],
+        "idle_release_ps": values["idle_release_ps"],
+        "drift_applied_c": values.get("drift_applied_c"),
         "pulse_ripple_mv": values.get("pulse_ripple_mv"),
         "data_jitter_ps": values.get("data_jitter_ps"),
         "ring_jitter_ps": values.get("ring_jitter_ps"),
@@ -269,20 +436,26 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "build_cpu_s": round(build_cpu, 2),
         "run_cpu_s": round(run_cpu, 2),
     }
-    bit_ps = float(scenario.get("bit_ps", blocks["ui_ps"]))
-    result.update(check_prbs(read_words(data_path), values["prbs_spans"],
-                             values["tx_ui_ps"], values["source_phase_ps"], bit_ps))
+    result.update(check_data(read_words(data_path), values["spans"], values["tx_ui_ps"],
+                             values["source_phase_ps"], values["bit_ps"], bool(values["prbs31"]),
+                             bool(values["half_rate"]), values["idle_release_ps"],
+                             int(scenario.get("delimiter_bits", 16))))
 
     if values["assertion_failures"]:
         failed = [line for line in log_text.splitlines() if "model assertion failed" in line]
         raise ModelError("model assertions failed:\n" + "\n".join(failed[:20]), result)
     if result["fail"]:
-        causes = [text for bit, text in FAIL_CAUSES.items() if (result["fail_cause"] or 0) >> bit & 1]
-        raise ModelError(f"the logic asserted fail: {', '.join(causes) or 'no cause given'}", result)
+        cause = result["fail_cause"] or 0
+        causes = [text for bit, text in FAIL_CAUSES.items() if cause >> bit & 1]
+        state = STATES.get(cause >> 8 & 15, str(cause >> 8 & 15))
+        raise ModelError(f"the logic asserted fail in {state}: {', '.join(causes) or 'no cause given'}",
+                         result)
     if values["stop"] != "words":
         raise ModelError(f"the model stopped early ({values['stop']})", result)
     if require_lock and not result["locked"]:
         raise ModelError(f"no lock within {result['words']} words", result)
+    if result["early_valid"]:
+        raise ModelError("data_valid rose on a word that ends before the delimiter", result)
     return result
 
 
@@ -296,6 +469,8 @@ def main():
     parser.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator")
     parser.add_argument("--set", nargs="*", default=[], metavar="KEY=VALUE",
                         help="scenario settings, for example ppm=300 data_jitter_ps=2")
+    parser.add_argument("--register", nargs="*", default=[], metavar="ADDRESS=VALUE",
+                        help="writable registers, for example 0x08=16384 (TIMEOUT_DELIMITER)")
     args = parser.parse_args()
     if args.blocks:
         blocks = json.loads(pathlib.Path(args.blocks).read_text())
@@ -307,9 +482,16 @@ def main():
         if key not in SCENARIO or not value:
             parser.error(f"bad setting {item}")
         scenario[key] = SCENARIO[key](float(value)) if SCENARIO[key] is int else float(value)
+    registers = {}
+    for item in args.register:
+        address, _, value = item.partition("=")
+        try:
+            registers[int(address, 0)] = int(value, 0)
+        except ValueError:
+            parser.error(f"bad register {item}")
     try:
-        result = run_model(blocks, args.out, words=args.words, seed=args.seed,
-                           sources=args.rtl, simulator=args.simulator, **scenario)
+        result = run_model(blocks, args.out, words=args.words, seed=args.seed, sources=args.rtl,
+                           simulator=args.simulator, registers=registers, **scenario)
     except ModelError as error:
         if error.result:
             print(json.dumps(error.result, indent=1))

@@ -10,29 +10,59 @@ module rx_model;
   localparam int SOURCE_PRBS = 3;
 
   localparam int EDGE_SLOTS = 4096;
-  localparam int PRBS_SPANS = 64;
+  localparam int MAX_SPANS = 256;
   localparam int MARGIN_DELAY_WORDS = 8;
   localparam int FINE_SPREAD = 8;
+  localparam int BAND_MOVE_WORDS = 8;
+  localparam int POLL_SLACK_WORDS = 4;
   localparam int STEP_POINTS = PULSE_POINTS + 2 * UI_POINTS;
+  localparam real CODE_SETTLE_PS = 1.0;
 
-  // register addresses of rx_logic
-  localparam logic [5:0] REG_FAIL_CAUSE = 6'h01;
-  localparam logic [5:0] REG_BAND = 6'h02;
-  localparam logic [5:0] REG_FINE = 6'h03;
-  localparam logic [5:0] REG_AVERAGE = 6'h04;
-  localparam logic [5:0] REG_GAIN = 6'h05;
-  localparam logic [5:0] REG_EDGE_SLOT = 6'h06;
+  // register map
+  localparam logic [5:0] REG_CTRL = 6'h00;
+  localparam logic [5:0] REG_TIMEOUT_OFFSET = 6'h03;
+  localparam logic [5:0] REG_TIMEOUT_BAND = 6'h04;
+  localparam logic [5:0] REG_TIMEOUT_FINE = 6'h05;
+  localparam logic [5:0] REG_TIMEOUT_GAIN = 6'h06;
+  localparam logic [5:0] REG_TIMEOUT_ACQUIRE = 6'h07;
+  localparam logic [5:0] REG_TIMEOUT_DELIMITER = 6'h08;
+  localparam logic [5:0] REG_TIMEOUT_WAKE = 6'h09;
+  localparam logic [5:0] REG_STATUS = 6'h10;
+  localparam logic [5:0] REG_FAIL_CAUSE = 6'h11;
+  localparam logic [5:0] REG_BAND = 6'h12;
+  localparam logic [5:0] REG_FINE = 6'h13;
+  localparam logic [5:0] REG_AVERAGE = 6'h14;
+  localparam logic [5:0] REG_GAIN = 6'h15;
+  localparam logic [5:0] REG_EDGE_SLOT = 6'h16;
+  localparam logic [5:0] REG_DELIMITER = 6'h1B;
+  localparam logic [5:0] REG_PRBS_STATUS = 6'h1C;
+  localparam logic [5:0] REG_PRBS_ERRORS = 6'h1D;
+
+  // sequencer states
+  localparam int STATE_RESET = 0;
+  localparam int STATE_POWER_UP = 1;
+  localparam int STATE_OFFSET = 2;
+  localparam int STATE_BAND = 3;
+  localparam int STATE_FINE = 4;
+  localparam int STATE_GAIN = 5;
+  localparam int STATE_ACQUIRE = 6;
+  localparam int STATE_DELIMITER = 7;
+  localparam int STATE_DATA = 8;
+  localparam int STATE_WAKE = 10;
+  localparam int POWER_UP_WORDS = 16;
 
   // scenario
   int words;
   int lock_limit;
   int reset_words;
-  int prbs_word;
+  int preamble_words;
+  int wake_preamble_words;
   int idle_word;
   int wake_word;
-  int wake_preamble_bits;
   int delimiter_bits;
   int unsigned delimiter;
+  int half_rate;
+  int prbs31;
   longint unsigned seed;
   real bit_ps;
   real ppm;
@@ -44,6 +74,7 @@ module rx_model;
   string result_path;
   string data_path;
   string trace_path;
+  string registers_path;
 
   // lane and logic
   logic wclk = 1'b0;
@@ -58,7 +89,7 @@ module rx_model;
   logic cal_short;
   logic [15:0] data;
   logic data_valid;
-  logic [5:0] reg_addr = REG_AVERAGE;
+  logic [5:0] reg_addr = REG_STATUS;
   logic [15:0] reg_wdata = '0;
   logic reg_we = 1'b0;
   logic [15:0] reg_rdata;
@@ -99,6 +130,58 @@ module rx_model;
     return radius * $cos(6.283185307179586 * uniform(stream));
   endfunction
 
+  // registers the model writes, with their reset values
+  logic [15:0] register_value [64];
+  logic [5:0] write_address [64];
+  logic [15:0] write_data [64];
+  int writes;
+
+  task automatic read_registers_file();
+    int file;
+    int found;
+    int unsigned address;
+    int unsigned value;
+    for (int i = 0; i < 64; i++) register_value[i] = '0;
+    register_value[1] = 16'd5;
+    register_value[2] = 16'd8;
+    register_value[3] = 16'd512;
+    register_value[4] = 16'd256;
+    register_value[5] = 16'd1536;
+    register_value[6] = 16'd4096;
+    register_value[7] = 16'd64;
+    register_value[8] = 16'd8192;
+    register_value[9] = 16'd64;
+    writes = 0;
+    if (registers_path == "") return;
+    file = $fopen(registers_path, "r");
+    if (file == 0) $fatal(1, "model: cannot open %s", registers_path);
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%h %h\n", address, value);
+      if (found != 2) break;
+      if (address > 6'h0f || writes == 16) $fatal(1, "model: register %0h is not writable here", address);
+      write_address[writes] = 6'(address);
+      write_data[writes] = 16'(value);
+      register_value[address] = 16'(value);
+      writes++;
+    end
+    $fclose(file);
+  endtask
+
+  function automatic int state_limit(int state);
+    case (state)
+      STATE_RESET: return 4;
+      STATE_POWER_UP: return POWER_UP_WORDS + 8;
+      STATE_OFFSET: return int'(register_value[REG_TIMEOUT_OFFSET]);
+      STATE_BAND: return int'(register_value[REG_TIMEOUT_BAND]);
+      STATE_FINE: return int'(register_value[REG_TIMEOUT_FINE]);
+      STATE_GAIN: return int'(register_value[REG_TIMEOUT_GAIN]);
+      STATE_ACQUIRE: return int'(register_value[REG_TIMEOUT_ACQUIRE]);
+      STATE_DELIMITER: return int'(register_value[REG_TIMEOUT_DELIMITER]);
+      STATE_WAKE: return int'(register_value[REG_TIMEOUT_WAKE]);
+      default: return -1;
+    endcase
+  endfunction
+
   // channel and ctle as a step response
   real step_mv [STEP_POINTS];
   real step_final_mv;
@@ -126,19 +209,38 @@ module rx_model;
     return step_mv[index] + (position - index) * (step_mv[index + 1] - step_mv[index]);
   endfunction
 
+  // swing of the ctle output as a fraction of its settled swing, after ctle_en rises
+  function automatic real envelope_at(real age_ps);
+    real position;
+    int index;
+    if (age_ps <= 0.0) return 0.0;
+    position = age_ps / ENVELOPE_DT_PS;
+    index = int'($floor(position));
+    if (index >= ENVELOPE_POINTS - 1) return ENVELOPE[ENVELOPE_POINTS - 1];
+    return ENVELOPE[index] + (position - index) * (ENVELOPE[index + 1] - ENVELOPE[index]);
+  endfunction
+
   // far-end source
   real tx_ui_ps;
+  int bits_per_word;
   longint bit_index;
   logic last_bit;
-  logic [6:0] prbs_state;
-  longint prbs_first_bit;
-  longint prbs_span_start [PRBS_SPANS];
-  longint prbs_span_end [PRBS_SPANS];
-  int prbs_spans;
+  logic [30:0] prbs_state;
+  longint prbs_sent;
   int source_mode;
+  int mode_bits_left;
   int delimiter_sent;
-  int preamble_left;
+  logic source_idle;
   logic wake_pending;
+
+  // spans of what was sent: kind, first bit, end bit, and the value it starts from
+  int span_kind [MAX_SPANS];
+  longint span_first [MAX_SPANS];
+  longint span_end [MAX_SPANS];
+  longint span_start_value [MAX_SPANS];
+  int spans;
+  real delimiter_done_ps;
+  longint delimiter_done_bit;
 
   real edge_time [EDGE_SLOTS];
   real edge_sign [EDGE_SLOTS];
@@ -153,59 +255,75 @@ module rx_model;
   longint first_edge_bit;
   longint last_edge_bit;
 
+  task automatic open_span(int kind, longint start_value);
+    if (spans > 0) span_end[spans - 1] = bit_index;
+    if (spans == MAX_SPANS) $fatal(1, "model: too many source spans");
+    span_kind[spans] = kind;
+    span_first[spans] = bit_index;
+    span_end[spans] = -1;
+    span_start_value[spans] = start_value;
+    spans++;
+    source_mode = kind;
+  endtask
+
+  function automatic logic prbs_bit();
+    logic value;
+    if (prbs31 != 0) begin
+      value = prbs_state[30] ^ prbs_state[27];
+      prbs_state = {prbs_state[29:0], value};
+    end else begin
+      value = prbs_state[6] ^ prbs_state[5];
+      prbs_state = {prbs_state[30:7], prbs_state[5:0], value};
+    end
+    prbs_sent++;
+    return value;
+  endfunction
+
+  // the source follows the scenario only, never the receiver
+  task automatic advance_source(real boundary_ps);
+    if (source_idle) begin
+      if (source_mode != SOURCE_IDLE) open_span(SOURCE_IDLE, 0);
+      return;
+    end
+    if (source_mode == SOURCE_IDLE) begin
+      open_span(SOURCE_PREAMBLE, last_bit ? 0 : 1);
+      mode_bits_left = (spans == 1 ? preamble_words : wake_preamble_words) * bits_per_word;
+    end
+    if (source_mode == SOURCE_PREAMBLE && mode_bits_left == 0) begin
+      open_span(SOURCE_DELIMITER, longint'(delimiter));
+      delimiter_sent = 0;
+    end
+    if (source_mode == SOURCE_DELIMITER && delimiter_sent == delimiter_bits) begin
+      delimiter_done_ps = boundary_ps;
+      delimiter_done_bit = bit_index;
+      open_span(SOURCE_PRBS, prbs_sent);
+    end
+  endtask
+
   function automatic logic source_bit();
     logic value;
     case (source_mode)
-      SOURCE_PREAMBLE: value = ~last_bit;
+      SOURCE_PREAMBLE: begin
+        value = ~last_bit;
+        mode_bits_left--;
+      end
       SOURCE_DELIMITER: begin
         value = delimiter[delimiter_bits - 1 - delimiter_sent];
         delimiter_sent++;
       end
-      SOURCE_PRBS: begin
-        value = prbs_state[6] ^ prbs_state[5];
-        prbs_state = {prbs_state[5:0], value};
-      end
+      SOURCE_PRBS: value = prbs_bit();
       default: value = 1'b0;
     endcase
     return value;
   endfunction
 
-  // modes follow the logic as each bit is launched
-  task automatic update_source_mode(int word);
-    if (!rst_n || cal_short || idle) begin
-      if (source_mode == SOURCE_PRBS) prbs_span_end[prbs_spans - 1] = bit_index;
-      source_mode = SOURCE_IDLE;
-      if (idle) wake_pending = 1'b1;
-      return;
-    end
-    if (wake_pending) begin
-      wake_pending = 1'b0;
-      preamble_left = wake_preamble_bits;
-      delimiter_sent = 0;
-      source_mode = SOURCE_PREAMBLE;
-    end
-    if (source_mode == SOURCE_IDLE) source_mode = SOURCE_PREAMBLE;
-    if (source_mode == SOURCE_PREAMBLE) begin
-      if (preamble_left > 0) preamble_left--;
-      else if (locked || word >= prbs_word) source_mode = SOURCE_DELIMITER;
-    end
-    if (source_mode == SOURCE_DELIMITER && delimiter_sent >= delimiter_bits) begin
-      source_mode = SOURCE_PRBS;
-      if (prbs_first_bit < 0) prbs_first_bit = bit_index;
-      if (prbs_spans == PRBS_SPANS) $fatal(1, "model: too many PRBS spans");
-      prbs_span_start[prbs_spans] = bit_index;
-      prbs_span_end[prbs_spans] = -1;
-      prbs_spans++;
-    end
-  endtask
-
-  task automatic launch_until(real until_ps, int word);
+  task automatic launch_until(real until_ps);
     real boundary;
     logic value;
     while (bit_index * tx_ui_ps + source_phase_ps - 8.0 * data_jitter_ps <= until_ps) begin
       boundary = bit_index * tx_ui_ps + source_phase_ps;
+      advance_source(boundary);
       boundary += data_jitter_ps * gauss(DATA_STREAM);
-      update_source_mode(word);
       value = source_bit();
       if (value != last_bit) begin
         if ((edge_tail + 1) % EDGE_SLOTS == edge_head) $fatal(1, "model: edge buffer overflow");
@@ -226,16 +344,19 @@ module rx_model;
     end
   endtask
 
-  function automatic real lane_mv(real at_ps);
-    real value;
-    int slot;
-
-    // edges older than the step record fold into one settled level
+  // edges older than the step record fold into one settled level
+  function automatic void fold_edges(real at_ps);
     while (edge_head != edge_tail &&
            edge_time[edge_head] < at_ps - (STEP_POINTS + UI_POINTS) * PULSE_DT_PS) begin
       settled_mv += edge_sign[edge_head] * step_final_mv;
       edge_head = (edge_head + 1) % EDGE_SLOTS;
     end
+  endfunction
+
+  function automatic real lane_mv(real at_ps);
+    real value;
+    int slot;
+    fold_edges(at_ps);
     value = V_ZERO_MV + settled_mv;
     for (slot = edge_head; slot != edge_tail; slot = (slot + 1) % EDGE_SLOTS)
       value += edge_sign[slot] * step_at(at_ps - edge_time[slot]);
@@ -259,6 +380,7 @@ module rx_model;
   longint cycle;
   real cycle_start_ps;
   real period_ps;
+  real period_jitter_ps;
   real nominal_period_ps;
   real phase_ps [16];
   real drift_now_c;
@@ -267,6 +389,8 @@ module rx_model;
   longint period_count;
   real period_square_sum;
   logic [15:0] cycle_samples [8];
+  logic ctle_on;
+  real ctle_rise_ps;
 
   function automatic real ring_period_ps(int band_code, int fine_code);
     return RING_PERIOD_PS[band_code][fine_code] * (1.0 + RING_DRIFT_PER_C * drift_now_c);
@@ -280,18 +404,27 @@ module rx_model;
   // bookkeeping
   int word_count = 0;
   int lock_word = -1;
+  int valid_word = -1;
   int assertion_failures = 0;
   logic reset_done = 1'b0;
   logic stop_request = 1'b0;
   logic reading_registers = 1'b0;
   logic [95:0] held_trim;
-  logic [2:0] locked_band;
   logic cal_short_before = 1'b1;
-  logic locked_before = 1'b0;
+  logic data_valid_before = 1'b0;
+  logic [2:0] band_before;
+  int band_move_word = -1000;
   int result_file;
   int data_file;
   int trace_file;
   real wclk_rise_ps;
+  real idle_release_ps = -1.0;
+  logic [5:0] polled_address = REG_STATUS;
+  int state_now = -1;
+  int state_entry_word = 0;
+  logic state_late = 1'b0;
+  int state_words [16];
+  int average_x16 = -1;
 
   task automatic model_assert(logic condition, string message);
     if (!condition) begin
@@ -302,16 +435,18 @@ module rx_model;
 
   task automatic read_arguments();
     if (!$value$plusargs("words=%d", words)) words = 2000;
-    if (!$value$plusargs("lock_limit=%d", lock_limit)) lock_limit = 4000;
+    if (!$value$plusargs("lock_limit=%d", lock_limit)) lock_limit = 16384;
     if (!$value$plusargs("reset_words=%d", reset_words)) reset_words = 4;
-    if (!$value$plusargs("prbs_word=%d", prbs_word)) prbs_word = 1 << 30;
+    if (!$value$plusargs("preamble_words=%d", preamble_words)) preamble_words = 6656;
+    if (!$value$plusargs("wake_preamble_words=%d", wake_preamble_words)) wake_preamble_words = 24;
     if (!$value$plusargs("idle_word=%d", idle_word)) idle_word = -1;
     if (!$value$plusargs("wake_word=%d", wake_word)) wake_word = -1;
-    if (!$value$plusargs("wake_preamble_bits=%d", wake_preamble_bits)) wake_preamble_bits = 384;
-    if (!$value$plusargs("delimiter_bits=%d", delimiter_bits)) delimiter_bits = 0;
-    if (!$value$plusargs("delimiter=%h", delimiter)) delimiter = 0;
+    if (!$value$plusargs("delimiter_bits=%d", delimiter_bits)) delimiter_bits = 16;
+    if (!$value$plusargs("delimiter=%h", delimiter)) delimiter = 32'hf0b4;
+    if (!$value$plusargs("half_rate=%d", half_rate)) half_rate = 0;
+    if (!$value$plusargs("prbs31=%d", prbs31)) prbs31 = 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    if (!$value$plusargs("bit_ps=%f", bit_ps)) bit_ps = UI_PS;
+    if (!$value$plusargs("bit_ps=%f", bit_ps)) bit_ps = half_rate != 0 ? 2.0 * UI_PS : UI_PS;
     if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
     if (!$value$plusargs("data_jitter_ps=%f", data_jitter_ps)) data_jitter_ps = 0.0;
     if (!$value$plusargs("ring_jitter_ps=%f", ring_jitter_ps)) ring_jitter_ps = 0.0;
@@ -321,25 +456,33 @@ module rx_model;
     if (!$value$plusargs("result=%s", result_path)) result_path = "result.txt";
     if (!$value$plusargs("data=%s", data_path)) data_path = "data.txt";
     if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
-    if (delimiter_bits < 0 || delimiter_bits > 32) $fatal(1, "model: delimiter_bits out of range");
+    if (!$value$plusargs("registers=%s", registers_path)) registers_path = "";
+    if (delimiter_bits < 1 || delimiter_bits > 32) $fatal(1, "model: delimiter_bits out of range");
+    if (preamble_words < 1 || wake_preamble_words < 1) $fatal(1, "model: preambles must be positive");
+    if (idle_word >= 0 && wake_word <= idle_word) $fatal(1, "model: wake_word must follow idle_word");
   endtask
 
   // lane
   initial begin
     read_arguments();
+    read_registers_file();
     for (int stream = 0; stream < 3; stream++) random_state[stream] = seed * 3 + longint'(stream) + 1;
+    for (int state = 0; state < 16; state++) state_words[state] = 0;
     build_step();
 
     tx_ui_ps = bit_ps / (1.0 + ppm * 1.0e-6);
+    bits_per_word = half_rate != 0 ? 8 : 16;
     bit_index = 0;
     last_bit = 1'b0;
-    prbs_state = 7'h7f;
-    prbs_first_bit = -1;
-    prbs_spans = 0;
+    prbs_state = 31'h7fffffff;
+    prbs_sent = 0;
+    spans = 0;
     source_mode = SOURCE_IDLE;
+    source_idle = 1'b0;
+    mode_bits_left = 0;
     delimiter_sent = 0;
-    preamble_left = 0;
-    wake_pending = 1'b0;
+    delimiter_done_ps = -1.0;
+    delimiter_done_bit = -1;
     edge_head = 0;
     edge_tail = 0;
     settled_mv = 0.0;
@@ -351,6 +494,8 @@ module rx_model;
     cycle_start_ps = 0.0;
     word_band = 0;
     word_fine = 64;
+    ctle_on = 1'b0;
+    ctle_rise_ps = 0.0;
 
     data_file = $fopen(data_path, "w");
     if (data_file == 0) $fatal(1, "model: cannot open %s", data_path);
@@ -360,26 +505,48 @@ module rx_model;
     end
 
     for (cycle = 0; !stop_request; cycle++) begin
-      // a new code reaches the ring in the first cycle after the wclk edge
-      if (cycle % 4 == 2 && reset_done) begin
-        word_band = int'(band);
-        word_fine = int'(fine);
-        model_assert((^{band, fine}) !== 1'bx, "unknown ring code");
-      end
-
       nominal_period_ps = ring_period_ps(word_band, word_fine);
-      period_ps = nominal_period_ps + ring_jitter_ps * gauss(RING_STREAM);
-      period_square_sum += (period_ps - nominal_period_ps) ** 2;
+      period_jitter_ps = ring_jitter_ps * gauss(RING_STREAM);
+      period_ps = nominal_period_ps + period_jitter_ps;
+      period_square_sum += period_jitter_ps ** 2;
       period_count++;
       for (int k = 0; k < 16; k++)
         phase_ps[k] = cycle_start_ps + k * period_ps / 16.0 + PHASE_ERROR_PS[k] - PHASE_ERROR_PS[0];
 
+      // word clock rises on phase 4, half a cycle after the last bank load
+      #(phase_ps[4] - $realtime);
+      if (cycle % 4 == 1) begin
+        wclk = 1'b1;
+        wclk_rise_ps = $realtime;
+      end
+      if (cycle % 4 == 3) wclk = 1'b0;
+
+      // the fine lines switch within a stage delay of the wclk edge, so stages from
+      // phase 5 on run at the new code
+      if (cycle % 4 == 1 && reset_done) begin
+        #(CODE_SETTLE_PS);
+        word_band = int'(band);
+        word_fine = int'(fine);
+        model_assert((^{band, fine}) !== 1'bx, "unknown ring code");
+        period_ps = ring_period_ps(word_band, word_fine) + period_jitter_ps;
+        for (int k = 5; k < 16; k++)
+          phase_ps[k] = phase_ps[4] - PHASE_ERROR_PS[4] + (k - 4) * period_ps / 16.0 + PHASE_ERROR_PS[k];
+        period_ps = phase_ps[15] - PHASE_ERROR_PS[15] + PHASE_ERROR_PS[0] + period_ps / 16.0
+                    - cycle_start_ps;
+      end
+
+      // the ctle output grows as measured after its enable
+      if (ctle_en === 1'b1 && !ctle_on) ctle_rise_ps = phase_ps[0];
+      ctle_on = ctle_en === 1'b1;
+
       // sample the cycle
-      launch_until(phase_ps[15], word_count);
+      launch_until(phase_ps[15]);
+      fold_edges(phase_ps[0]);
       for (int k = 0; k < 16; k++) begin
         real input_mv;
         real noise_mv;
-        input_mv = (ctle_en === 1'b1 && cal_short !== 1'b1) ? lane_mv(phase_ps[k]) : 0.0;
+        input_mv = (ctle_on && cal_short !== 1'b1) ?
+                   lane_mv(phase_ps[k]) * envelope_at(phase_ps[k] - ctle_rise_ps) : 0.0;
         if (margin_open && (input_mv < 0.0 ? -input_mv : input_mv) < margin_mv[k % 4]) begin
           margin_mv[k % 4] = input_mv < 0.0 ? -input_mv : input_mv;
           margin_at_ps[k % 4] = phase_ps[k];
@@ -389,14 +556,6 @@ module rx_model;
           decision[k] = (input_mv - trim_offset_mv(k) + noise_mv) > 0.0;
       end
       cycle_samples[int'(cycle % 8)] = decision;
-
-      // word clock rises on phase 4, half a cycle after the last bank load
-      #(phase_ps[4] - $realtime);
-      if (cycle % 4 == 1) begin
-        wclk = 1'b1;
-        wclk_rise_ps = $realtime;
-      end
-      if (cycle % 4 == 3) wclk = 1'b0;
 
       // the deser collects the previous four cycles on phase 12
       #(phase_ps[12] - $realtime);
@@ -414,14 +573,49 @@ module rx_model;
     end
   end
 
-  // temperature drift ramps over the idle interval
+  // idle request, far-end idle and temperature drift over the idle interval
   always @(negedge wclk) begin
-    if (idle_word >= 0 && wake_word > idle_word && word_count >= idle_word) begin
+    if (idle_word >= 0 && word_count >= idle_word) begin
       if (word_count >= wake_word) drift_now_c = drift_c;
       else drift_now_c = drift_c * (word_count - idle_word) / real'(wake_word - idle_word);
     end
-    idle <= (word_count >= idle_word && idle_word >= 0 && (word_count < wake_word || wake_word < 0));
+    source_idle = idle_word >= 0 && word_count >= idle_word && word_count < wake_word;
+    if (idle && !source_idle && idle_release_ps < 0.0) idle_release_ps = $realtime;
+    idle <= source_idle;
   end
+
+  // register writes during the power-up wait, then STATUS and AVERAGE polled in turn
+  always @(negedge wclk) begin
+    if (reset_done && !reading_registers) begin
+      if (polled_address == REG_STATUS) check_state(int'(reg_rdata[3:0]));
+      if (polled_address == REG_AVERAGE) average_x16 = int'(reg_rdata[10:0]);
+      reg_we = 1'b0;
+      if (word_count >= 4 && word_count - 4 < writes) begin
+        reg_addr = write_address[word_count - 4];
+        reg_wdata = write_data[word_count - 4];
+        reg_we = 1'b1;
+        polled_address = 6'h3f;
+      end else begin
+        polled_address = polled_address == REG_STATUS ? REG_AVERAGE : REG_STATUS;
+        reg_addr = polled_address;
+      end
+    end
+  end
+
+  task automatic check_state(int state);
+    int limit;
+    if (state != state_now) begin
+      state_now = state;
+      state_entry_word = word_count;
+      state_late = 1'b0;
+    end
+    state_words[state] = word_count - state_entry_word;
+    limit = state_limit(state);
+    if (limit >= 0 && !state_late && word_count - state_entry_word > limit + POLL_SLACK_WORDS) begin
+      state_late = 1'b1;
+      model_assert(1'b0, $sformatf("state %0d outlasts its time-out of %0d words", state, limit));
+    end
+  endtask
 
   // checks and capture
   always @(negedge wclk) begin
@@ -432,30 +626,37 @@ module rx_model;
                    "unknown output after reset");
       if (!cal_short && !cal_short_before)
         model_assert(trim == held_trim, "trim changed with cal_short low");
-      if (locked && locked_before) begin
-        model_assert(band == locked_band, "band changed while locked");
-        if (!reading_registers)
-          model_assert(int'(fine) * 16 <= int'(reg_rdata) + 16 * (FINE_SPREAD + 1) &&
-                       int'(fine) * 16 >= int'(reg_rdata) - 16 * (FINE_SPREAD + 1),
-                       $sformatf("fine %0d strays from the average %0.2f", fine, reg_rdata / 16.0));
-      end
+      if (band != band_before) band_move_word = word_count;
+      if (locked && state_now == STATE_DATA && average_x16 >= 0 && !reading_registers &&
+          word_count > band_move_word + BAND_MOVE_WORDS)
+        model_assert(int'(fine) * 16 <= average_x16 + 16 * (FINE_SPREAD + 1) &&
+                     int'(fine) * 16 >= average_x16 - 16 * (FINE_SPREAD + 1),
+                     $sformatf("fine %0d strays from the average %0.2f", fine, average_x16 / 16.0));
+      if (average_x16 >= 0)
+        model_assert(average_x16 <= 127 * 16, $sformatf("average code %0d x16 out of range", average_x16));
+      if (data_valid && !data_valid_before)
+        model_assert(delimiter_done_ps >= 0.0 && delimiter_done_ps < wclk_rise_ps,
+                     "data_valid rose before the delimiter was sent in full");
       if (locked && lock_word < 0) lock_word = word_count;
-      margin_open = locked && word_count > lock_word + MARGIN_DELAY_WORDS && prbs_first_bit >= 0;
+      if (data_valid && valid_word < 0) valid_word = word_count;
+      margin_open = locked && data_valid && half_rate == 0 && idle_word < 0 &&
+                    word_count > valid_word + MARGIN_DELAY_WORDS;
       held_trim = trim;
-      locked_band = band;
+      band_before = band;
       cal_short_before = cal_short;
-      locked_before = locked;
-      if (locked && data_valid)
+      data_valid_before = data_valid;
+      if (data_valid)
         $fwrite(data_file, "%0d %.3f %04h\n", word_count, wclk_rise_ps, data);
       if (trace_path != "")
-        $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %016h\n",
-                word_count, band, fine, cal_short, locked, fail, samples);
+        $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %016h\n",
+                word_count, band, fine, cal_short, locked, fail, state_now, samples);
     end
   end
 
   // read-out
   task automatic read_register(input logic [5:0] address, output logic [15:0] value);
     @(negedge wclk);
+    reg_we = 1'b0;
     reg_addr = address;
     @(negedge wclk);
     @(negedge wclk);
@@ -463,12 +664,16 @@ module rx_model;
   endtask
 
   initial begin : read_out
+    logic [15:0] status_value;
     logic [15:0] band_value;
     logic [15:0] fine_value;
     logic [15:0] average_value;
     logic [15:0] gain_value;
     logic [15:0] edge_slot_value;
     logic [15:0] fail_cause;
+    logic [15:0] delimiter_value;
+    logic [15:0] prbs_status;
+    logic [15:0] prbs_errors;
     string stop_reason;
 
     wait (reset_done);
@@ -491,31 +696,45 @@ module rx_model;
     end
 
     reading_registers = 1'b1;
+    read_register(REG_STATUS, status_value);
     read_register(REG_BAND, band_value);
     read_register(REG_FINE, fine_value);
     read_register(REG_AVERAGE, average_value);
     read_register(REG_GAIN, gain_value);
     read_register(REG_EDGE_SLOT, edge_slot_value);
     read_register(REG_FAIL_CAUSE, fail_cause);
+    read_register(REG_DELIMITER, delimiter_value);
+    read_register(REG_PRBS_STATUS, prbs_status);
+    read_register(REG_PRBS_ERRORS, prbs_errors);
 
     // let the capture of this edge finish before the files close
     stop_request = 1'b1;
     #1;
+    if (spans > 0) span_end[spans - 1] = bit_index;
     result_file = $fopen(result_path, "w");
     if (result_file == 0) $fatal(1, "model: cannot open %s", result_path);
     $fwrite(result_file, "stop %s\n", stop_reason);
     $fwrite(result_file, "words %0d\n", word_count);
+    $fwrite(result_file, "half_rate %0d\n", half_rate);
+    $fwrite(result_file, "prbs31 %0d\n", prbs31);
     $fwrite(result_file, "band %0d\n", band);
     $fwrite(result_file, "fine %0d\n", fine);
+    $fwrite(result_file, "status_register %0d\n", status_value);
     $fwrite(result_file, "band_register %0d\n", band_value);
     $fwrite(result_file, "fine_register %0d\n", fine_value);
     $fwrite(result_file, "avg_code_x16 %0d\n", average_value);
     $fwrite(result_file, "gain_register %0d\n", gain_value);
     $fwrite(result_file, "e %0d\n", edge_slot_value);
     $fwrite(result_file, "fail_cause %0d\n", fail_cause);
+    $fwrite(result_file, "delimiter_register %0d\n", delimiter_value);
+    $fwrite(result_file, "prbs_status %0d\n", prbs_status);
+    $fwrite(result_file, "prbs_errors_register %0d\n", prbs_errors);
     $fwrite(result_file, "locked %0d\n", locked);
     $fwrite(result_file, "fail %0d\n", fail);
     $fwrite(result_file, "lock_word %0d\n", lock_word);
+    $fwrite(result_file, "valid_word %0d\n", valid_word);
+    for (int state = 0; state < 16; state++)
+      $fwrite(result_file, "state_words %0d %0d\n", state, state_words[state]);
     for (int k = 0; k < 16; k++) begin
       $fwrite(result_file, "trim %0d %0d %0d %.4f\n", k, trim[6 * k +: 6], trim_code(k), trim_offset_mv(k));
     end
@@ -531,11 +750,14 @@ module rx_model;
               (bit_ps * (last_edge_bit - first_edge_bit) / (last_edge_ps - first_edge_ps) - 1.0) * 1.0e6);
     $fwrite(result_file, "pulse_ripple_mv %.4f\n", PULSE_RIPPLE_MV);
     $fwrite(result_file, "tx_ui_ps %.9f\n", tx_ui_ps);
+    $fwrite(result_file, "bit_ps %.9f\n", bit_ps);
     $fwrite(result_file, "source_phase_ps %.6f\n", source_phase_ps);
-    $fwrite(result_file, "prbs_first_bit %0d\n", prbs_first_bit);
-    for (int span = 0; span < prbs_spans; span++)
-      $fwrite(result_file, "prbs_span %0d %0d\n", prbs_span_start[span],
-              prbs_span_end[span] < 0 ? bit_index : prbs_span_end[span]);
+    $fwrite(result_file, "idle_release_ps %.3f\n", idle_release_ps);
+    $fwrite(result_file, "delimiter_done_bit %0d\n", delimiter_done_bit);
+    $fwrite(result_file, "drift_applied_c %.4f\n", drift_now_c);
+    for (int span = 0; span < spans; span++)
+      $fwrite(result_file, "span %0d %0d %0d %0d\n", span_kind[span], span_first[span],
+              span_end[span], span_start_value[span]);
     $fwrite(result_file, "assertion_failures %0d\n", assertion_failures);
     $fwrite(result_file, "end\n");
     $fclose(result_file);

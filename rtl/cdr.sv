@@ -1,119 +1,146 @@
 module cdr #(
-  parameter int BITS_PER_WORD = 16,
   parameter int SETTLE_WORDS = 6,
   parameter int ACQUIRE_WORDS = 16,
-  parameter int ALPHA_SHIFT = 5,
-  parameter int AVERAGE_SHIFT = 6
+  parameter int WAKE_ACQUIRE_WORDS = 2,
+  parameter int CODE_SETTLE_WORDS = 1,
+  parameter int AVERAGE_SHIFT = 6,
+  parameter int RETRIM_WORDS = 8
 ) (
-  input  logic              wclk,
-  input  logic              reset_n,
-  input  logic              start,
-  input  logic signed [9:0] edge_sum,
-  input  logic [6:0]        edge_count,
-  output logic              acquire,
-  output logic [2:0]        band,
-  output logic [6:0]        fine,
-  output logic              tracking,
-  output logic              failed,
-  output logic [1:0]        fail_cause,
-  output logic [3:0]        state_code,
-  output logic [6:0]        search_result,
-  output logic [10:0]       average_code,
-  output logic [8:0]        gain,
-  output logic [12:0]       count_mid,
-  output logic [12:0]       count_max
+  input  logic               wclk,
+  input  logic               reset_n,
+  input  logic               start,
+  input  logic               wake,
+  input  logic               hold,
+  input  logic               abort,
+  input  logic               half_rate,
+  input  logic [2:0]         alpha_shift,
+  input  logic [7:0]         wake_settle,
+  // edge statistics of the picker, registered with edge_sum except edge_count_next,
+  // which is the count being registered; bit_edges, last_edge and edge_seen are
+  // the picker's median-filtered bit edges for the re-trim and the matching windows
+  input  logic signed [10:0] edge_sum,
+  input  logic [6:0]         edge_count,
+  input  logic [6:0]         edge_count_next,
+  input  logic [6:0]         edge_magnitude,
+  input  logic               edge_negative,
+  input  logic [4:0]         bit_edges,
+  input  logic [5:0]         last_edge,
+  input  logic               edge_seen,
+  output logic               acquire,
+  output logic [2:0]         band,
+  output logic [6:0]         fine,
+  output logic [3:0]         step,
+  output logic               tracking,
+  output logic               failed,
+  output logic               fail_no_band,
+  output logic               fail_gain,
+  output logic               fail_no_signal,
+  output logic [10:0]        average_code,
+  output logic [8:0]         gain,
+  output logic [12:0]        count_mid,
+  output logic [12:0]        count_max,
+  output logic [6:0]         search_result,
+  output logic [7:0]         match_up,
+  output logic [7:0]         match_down
 );
 
   localparam int BAND_WINDOW = 16;
   localparam int FINE_WINDOW = 64;
-  localparam logic [12:0] BAND_TARGET = 13'(BAND_WINDOW * BITS_PER_WORD);
-  localparam logic [12:0] FINE_TARGET = 13'(FINE_WINDOW * BITS_PER_WORD);
-  localparam int EDGE_MARGIN = 16;
-  localparam logic [12:0] GAIN_NUMERATOR = 13'((BITS_PER_WORD / 4) << (15 - ALPHA_SHIFT));
+  localparam int MATCH_WINDOW = 128;
+  localparam logic [6:0] EDGE_MARGIN = 7'd16;
+  localparam logic [6:0] LOW_MOVE = EDGE_MARGIN;
+  localparam logic [6:0] HIGH_MOVE = 7'd127 - EDGE_MARGIN;
   localparam int AVERAGE_BITS = 11 + AVERAGE_SHIFT;
   localparam logic signed [AVERAGE_BITS+1:0] AVERAGE_HALF = 1 << (AVERAGE_SHIFT - 1);
+  localparam int RETRIM_SHIFT = 2 * $clog2(RETRIM_WORDS / 2) + 3;
 
   typedef enum logic [3:0] {
-    IDLE = 4'd0,
-    BAND_SEARCH = 4'd1,
-    FINE_SEARCH = 4'd2,
-    GAIN_MID = 4'd3,
-    GAIN_MAX = 4'd4,
-    GAIN_DIVIDE = 4'd5,
-    GAIN_TABLE = 4'd6,
-    ACQUIRE = 4'd7,
-    TRACK = 4'd8,
-    FAIL = 4'd9
+    IDLE, BAND_SEARCH, FINE_SEARCH, GAIN_MID, GAIN_MAX, GAIN_DIVIDE, MATCH_REFERENCE,
+    MATCH_SEARCH, MATCH_NEAREST, ACQUIRE, TRACK, WAKE_SETTLE, WAKE_RETRIM, WAKE_APPLY, WAKE_ACQUIRE, FAIL
   } state_t;
 
+  typedef enum logic [1:0] {NO_MOVE, MOVED_UP, MOVED_DOWN} move_t;
+
   state_t state;
-  assign state_code = state;
+
+  always_comb begin
+    case (state)
+      IDLE: step = 4'd0;
+      BAND_SEARCH: step = 4'd1;
+      FINE_SEARCH: step = 4'd2;
+      GAIN_MID, GAIN_MAX, GAIN_DIVIDE: step = 4'd3;
+      MATCH_REFERENCE, MATCH_SEARCH, MATCH_NEAREST: step = 4'd4;
+      ACQUIRE: step = 4'd5;
+      TRACK: step = 4'd6;
+      WAKE_SETTLE: step = 4'd7;
+      WAKE_RETRIM, WAKE_APPLY: step = 4'd8;
+      WAKE_ACQUIRE: step = 4'd9;
+      default: step = 4'd15;
+    endcase
+  end
+
+  // edge-count targets scale with the bits per word
+  logic [13:0] band_target;
+  logic [13:0] fine_target;
+  assign band_target = half_rate ? 14'(BAND_WINDOW * 8) : 14'(BAND_WINDOW * 16);
+  assign fine_target = half_rate ? 14'(FINE_WINDOW * 8) : 14'(FINE_WINDOW * 16);
 
   // window counter
-  logic [3:0]  settle_left;
-  logic [6:0]  words_left;
-  logic [12:0] window_count;
+  logic [7:0]  settle_left;
+  logic [7:0]  words_left;
+  logic [13:0] window_count;
   logic        measuring;
   logic        counting;
   logic        window_ready;
 
   assign counting = measuring && settle_left == 0 && words_left != 0;
   assign window_ready = measuring && settle_left == 0 && words_left == 0;
-  assign acquire = state == ACQUIRE && counting;
+  assign acquire = (state == ACQUIRE || state == WAKE_ACQUIRE) && counting;
 
-  // search registers
+  // searches
   logic [6:0]  search_code;
+  logic [6:0]  partial;
   logic [2:0]  bit_index;
-  logic [12:0] previous_count;
+  logic [13:0] previous_count;
+  logic [15:0] target;
   logic        band_moved;
   logic [2:0]  saved_band;
   logic [6:0]  saved_fine;
   logic [6:0]  trial_result;
   logic [6:0]  kept_fine;
   logic [2:0]  kept_band;
-  logic        keep_bit;
+  logic [2:0]  lock_band;
+  logic        matching_up;
+  logic [15:0] kept_count;
+  logic [15:0] phase_count;
+  logic [5:0]  window_edge;
+  logic [15:0] measure;
+  logic        matching;
+  logic [3:0]  fraction;
+  logic [15:0] fraction_remainder;
+  logic [15:0] fraction_span;
+  logic [2:0]  fraction_left;
+  logic        finishing;
 
-  // gain division
-  logic [12:0] divisor;
-  logic [12:0] dividend;
-  logic [12:0] remainder;
-  logic [12:0] quotient;
-  logic [3:0]  divide_index;
-  logic [13:0] shifted;
-  logic        fits;
-
-  // tracking
-  logic [10:0] code;
-  logic [AVERAGE_BITS-1:0] average;
-  logic        have_sign;
-  logic        last_negative;
-  logic        restart;
-  logic [7:0]  magnitude;
-  logic [10:0] reciprocal;
-  logic [10:0] reciprocal_table [128];
-  logic [18:0] error_product;
-  logic [4:0]  error;
-  logic        error_negative;
-  logic        error_zero;
-  logic [6:0]  step_table [25];
-  logic [13:0] table_sum;
-  logic [4:0]  table_index;
-  logic [6:0]  step;
-  logic [6:0]  largest_step;
-  logic [10:0] base_low;
-  logic [10:0] base_high;
-  logic [10:0] code_limited;
-  logic [10:0] average_limited;
-  logic [10:0] code_next;
-  logic signed [AVERAGE_BITS+1:0] average_delta;
+  // the table's GAIN is capped where the largest error of a word would step more than 63/16 codes
+  function automatic logic [8:0] table_gain(input logic [8:0] value);
+    logic [8:0] cap;
+    cap = half_rate ? 9'd144 : 9'd336;
+    return value > cap ? cap : value;
+  endfunction
 
   function automatic logic [6:0] distance_to_end(input logic [6:0] value);
     return value < 7'd64 ? value : 7'd127 - value;
   endfunction
 
-  // sar step and band move choice
-  assign keep_bit = window_count <= FINE_TARGET;
-  assign trial_result = keep_bit ? search_code : search_result;
+  // a set fine bit slows the ring, so a bit is kept while the ring is not slow
+  assign trial_result = measure <= target ? search_code : partial;
+
+  // the matching windows add the drift of the last bit edge to the count, in
+  // samples, which resolves a quarter (half rate an eighth) of an edge
+  assign matching = state == MATCH_REFERENCE || state == MATCH_SEARCH || state == MATCH_NEAREST;
+  assign measure = matching ? phase_count : 16'(window_count);
+
   always_comb begin
     kept_fine = trial_result;
     kept_band = band;
@@ -123,45 +150,207 @@ module cdr #(
     end
   end
 
-  // mean edge error in 1/16 step, |E| = |sum of 2K| / (2 count) <= 3/2
-  assign reciprocal_table[0] = '0;
-  for (genvar c = 1; c < 128; c++) begin : g_reciprocal
-    assign reciprocal_table[c] = 11'((2048 / c + 1) / 2);
+  // divider for GAIN and the step table, one quotient bit a word
+  logic [17:0] dividend;
+  logic [12:0] divisor;
+  logic [12:0] remainder;
+  logic [17:0] quotient;
+  logic [4:0]  divide_left;
+  logic        dividing;
+  logic        gain_ready;
+  logic        table_ready;
+  logic [4:0]  table_index;
+  logic [13:0] shifted;
+  logic        fits;
+  logic [11:0] step_table [17];
+  logic [17:0] numerator;
+
+  assign shifted = {remainder, dividend[17]};
+  assign fits = shifted >= {1'b0, divisor};
+  assign numerator = (half_rate ? 18'd65536 : 18'd131072) >> alpha_shift;
+
+  // tracking
+  logic [10:0] code;
+  logic [AVERAGE_BITS-1:0] average;
+  logic signed [AVERAGE_BITS+1:0] average_delta;
+  logic [10:0] low_bound;
+  logic [10:0] high_bound;
+  logic        have_sign;
+  logic        last_negative;
+  logic        restart;
+  logic        error_negative;
+  logic        error_zero;
+  logic [6:0]  error_magnitude;
+  logic [4:0]  table_address;
+  logic [11:0] gain_per_edge;
+  logic [18:0] product;
+  logic signed [19:0] code_sum;
+  logic [10:0] base;
+  logic [10:0] unclamped;
+  logic [10:0] code_next;
+  logic [10:0] code_rounded;
+  logic [10:0] drive;
+  logic [10:0] moved_code;
+  logic        code_live;
+  logic        calibrated;
+
+  // wake re-trim: each bit edge unwrapped against the one before it
+  logic signed [11:0] unwrapped;
+  logic signed [11:0] unwrapped_next;
+  logic [5:0]  previous_edge;
+  logic [9:0]  elapsed;
+  logic [3:0]  retrim_word;
+  logic signed [14:0] first_half;
+  logic signed [14:0] second_half;
+  logic signed [24:0] retrim_product;
+  logic signed [13:0] retrim_rounded;
+  logic signed [13:0] retrim_delta;
+  logic signed [13:0] wake_sum;
+  logic signed [13:0] wake_code;
+  logic [10:0] wake_clamped;
+  logic        wake_up;
+  logic        wake_down;
+  logic [1:0]  apply_step;
+
+  // band moves keep the phase by carrying code and average over by one delta
+  logic [10:0] match_up_code;
+  logic [10:0] match_down_code;
+  logic        match_up_valid;
+  logic        match_down_valid;
+  move_t       last_move;
+  logic        up_known;
+  logic        down_known;
+  logic signed [11:0] up_delta;
+  logic signed [11:0] down_delta;
+  logic        move_up;
+  logic        move_down;
+  logic signed [11:0] move_delta;
+
+  assign match_up = {match_up_valid, match_up_code[10:4] + 7'(match_up_code[3] && match_up_code[10:4] != 7'd127)};
+  assign match_down = {match_down_valid,
+                       match_down_code[10:4] + 7'(match_down_code[3] && match_down_code[10:4] != 7'd127)};
+
+  // after a move the way back is its exact inverse; a second move the same way
+  // reuses the measured delta, which assumes the next band is spaced alike
+  always_comb begin
+    up_known = band != 3'd7 && (last_move == MOVED_DOWN || match_up_valid);
+    down_known = band != 3'd0 && (last_move == MOVED_UP || match_down_valid);
+    up_delta = last_move == MOVED_DOWN
+               ? $signed({1'b0, HIGH_MOVE, 4'b0}) - $signed({1'b0, match_down_code})
+               : $signed({1'b0, match_up_code}) - $signed({1'b0, LOW_MOVE, 4'b0});
+    down_delta = last_move == MOVED_UP
+               ? $signed({1'b0, LOW_MOVE, 4'b0}) - $signed({1'b0, match_up_code})
+               : $signed({1'b0, match_down_code}) - $signed({1'b0, HIGH_MOVE, 4'b0});
   end
-  assign reciprocal = reciprocal_table[edge_count];
-  assign magnitude = edge_sum[9] ? 8'(-edge_sum) : edge_sum[7:0];
-  assign error_product = magnitude * reciprocal;
-  assign error = error_product[11:7] + 5'(error_product[6]);
-  assign error_negative = edge_sum[9];
+
+  assign move_up = average_code < {LOW_MOVE, 4'b0} && up_known;
+  assign move_down = average_code > {HIGH_MOVE, 4'b0} && down_known;
+  assign move_delta = move_up ? up_delta : down_delta;
+  assign moved_code = 11'($signed({1'b0, code}) + move_delta);
+
+  // mean edge error times GAIN from one table lookup and one multiply
+  assign error_negative = edge_negative;
   assign error_zero = edge_sum == 0;
+  assign error_magnitude = edge_magnitude;
 
-  // the base is clamped before the step is added, which keeps the clamp off the error path
-  assign largest_step = step_table[24];
-  assign base_low = average_code < 11'd128 ? 11'(largest_step) : average_code - 11'd128 + 11'(largest_step);
-  assign base_high = average_code > 11'd1919 ? 11'd2047 - 11'(largest_step) : average_code + 11'd128 - 11'(largest_step);
-  assign code_limited = code < base_low ? base_low : code > base_high ? base_high : code;
-  assign average_limited = average_code < base_low ? base_low : average_code > base_high ? base_high : average_code;
+  // The lookup is registered beside the picker's edge register, from the count it is
+  // registering. A word of more than 16 transitions is noise and steps nothing, which
+  // also bounds the error to 7 bits.
+  assign table_address = edge_count_next > 7'd16 ? 5'd0 : 5'(edge_count_next);
+  assign product = error_magnitude * gain_per_edge;
 
-  // code step in 1/16 code, restarted from the average when the error changes sign
+  // The base is clamped 65/16 codes inside the 8-code window, and the step table is
+  // capped so that no step exceeds 63/16 codes, so no clamp follows the add.
   assign restart = have_sign && !error_zero && error_negative != last_negative;
-  assign step = step_table[error];
-  assign code_next = (restart ? average_limited : code_limited) + (error_negative ? -11'(step) : 11'(step));
+  assign unclamped = restart ? average_code : code;
+  assign base = unclamped < low_bound ? low_bound : unclamped > high_bound ? high_bound : unclamped;
+
+  // the rounding half of the step rides in the base's low bits
+  assign code_sum = $signed({2'b0, base, 7'b1000000})
+                    + (error_negative ? -$signed({1'b0, product}) : $signed({1'b0, product}));
+  assign code_next = code_sum[17:7];
 
   // rounded both ways, so the average settles on the code and not a step below it
-  assign average_code = average[AVERAGE_BITS-1:AVERAGE_SHIFT] + 11'(average[AVERAGE_SHIFT-1]);
+  assign average_code = average[AVERAGE_BITS-1:AVERAGE_SHIFT]
+                        + 11'(average[AVERAGE_SHIFT-1] && average[AVERAGE_BITS-1:AVERAGE_SHIFT] != 11'd2047);
   assign average_delta = $signed({2'b0, code, {AVERAGE_SHIFT{1'b0}}}) - $signed({2'b0, average})
                          + AVERAGE_HALF;
+  assign code_rounded = code[10:4] == 7'd127 ? {7'd127, 4'b0} : {code[10:4] + 7'(code[3]), 4'b0};
 
-  // restoring divider, one quotient bit per word
-  assign shifted = {remainder, dividend[12]};
-  assign fits = shifted >= {1'b0, divisor};
+  // the fine bank takes a moved code on the same edge as the band
+  always_comb begin
+    if (state == TRACK && !hold)
+      drive = move_up || move_down ? moved_code : code_next;
+    else if (state == WAKE_APPLY && apply_step == 2'd2 && !hold)
+      drive = wake_clamped;
+    else if (state == WAKE_RETRIM || state == WAKE_APPLY || state == WAKE_ACQUIRE
+             || (state == TRACK && hold))
+      drive = hold ? code_rounded : code;
+    else if (code_live)
+      drive = code_rounded;
+    else
+      drive = {search_code, 4'b0};
+  end
 
   sigma_delta modulator (
     .wclk    (wclk),
     .reset_n (reset_n),
-    .code    (state == TRACK ? code_next : {search_code, 4'b0}),
+    .code    (drive),
     .fine    (fine)
   );
+
+  // wake re-trim
+  assign unwrapped_next = unwrapped + 12'(last_edge) + 12'(elapsed) - 12'(previous_edge)
+                          - (half_rate ? 12'(bit_edges) << 3 : 12'(bit_edges) << 2);
+
+  // slope (B - A) / (RETRIM_WORDS / 2)^2 steps a word, times GAIN / alpha codes a step;
+  // outside the move codes the band moves as in tracking
+  assign retrim_rounded = 14'(((retrim_product <<< alpha_shift) + (25'sd1 <<< (RETRIM_SHIFT - 1)))
+                              >>> RETRIM_SHIFT);
+  assign wake_sum = $signed({3'b0, code}) + retrim_delta;
+  assign wake_up = wake_sum < $signed({7'b0, LOW_MOVE, 4'b0}) && up_known;
+  assign wake_down = !wake_up && wake_sum > $signed({7'b0, HIGH_MOVE, 4'b0}) && down_known;
+  assign wake_code = wake_up ? wake_sum + 14'(up_delta) : wake_down ? wake_sum + 14'(down_delta) : wake_sum;
+  assign wake_clamped = wake_code < 0 ? 11'd0 : wake_code > 14'sd2047 ? 11'd2047 : 11'(wake_code);
+
+  // a match too near either end of its bank would move straight back, so it is refused
+  task automatic finish_match(input logic [10:0] result);
+    if (matching_up) begin
+      match_up_code <= result;
+      match_up_valid <= result[10:4] > LOW_MOVE + 7'd4 && result[10:4] < HIGH_MOVE - 7'd4;
+    end else begin
+      match_down_code <= result;
+      match_down_valid <= result[10:4] > LOW_MOVE + 7'd4 && result[10:4] < HIGH_MOVE - 7'd4;
+    end
+    band <= lock_band;
+    if (matching_up && lock_band != 3'd0) begin
+      matching_up <= 1'b0;
+      state <= MATCH_REFERENCE;
+      search_code <= HIGH_MOVE;
+      begin_window(8'(MATCH_WINDOW));
+    end else begin
+      state <= ACQUIRE;
+      search_code <= search_result;
+      code <= {search_result, 4'b0};
+      average <= AVERAGE_BITS'({search_result, 4'b0}) << AVERAGE_SHIFT;
+      begin_window(8'(ACQUIRE_WORDS));
+    end
+  endtask
+
+  task automatic begin_window(input logic [7:0] words);
+    measuring <= 1'b1;
+    settle_left <= 8'(SETTLE_WORDS);
+    words_left <= words;
+    window_count <= '0;
+    phase_count <= '0;
+  endtask
+
+  task automatic begin_search(input logic [15:0] count);
+    partial <= '0;
+    bit_index <= 3'd6;
+    search_code <= 7'd64;
+    target <= count;
+  endtask
 
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n) begin
@@ -172,218 +361,422 @@ module cdr #(
       measuring <= 1'b0;
       band <= '0;
       search_code <= 7'd64;
-      search_result <= '0;
+      partial <= '0;
+      search_result <= 7'd64;
       bit_index <= '0;
       previous_count <= '0;
+      target <= '0;
       band_moved <= 1'b0;
       saved_band <= '0;
       saved_fine <= '0;
+      lock_band <= '0;
+      matching_up <= 1'b0;
+      kept_count <= '0;
+      fraction <= '0;
+      fraction_remainder <= '0;
+      fraction_span <= '0;
+      fraction_left <= '0;
+      finishing <= 1'b0;
+      phase_count <= '0;
+      window_edge <= '0;
       count_mid <= '0;
       count_max <= '0;
-      divisor <= '0;
       dividend <= '0;
+      divisor <= '0;
       remainder <= '0;
       quotient <= '0;
-      divide_index <= '0;
-      gain <= '0;
+      divide_left <= '0;
+      dividing <= 1'b0;
+      gain_ready <= 1'b0;
+      table_ready <= 1'b0;
       table_index <= '0;
-      table_sum <= '0;
-      for (int j = 0; j < 25; j++)
+      gain <= '0;
+      for (int j = 0; j < 17; j++)
         step_table[j] <= '0;
+      gain_per_edge <= '0;
       code <= 11'd1024;
       average <= AVERAGE_BITS'(1024) << AVERAGE_SHIFT;
+      low_bound <= '0;
+      high_bound <= 11'd2047;
       have_sign <= 1'b0;
       last_negative <= 1'b0;
+      code_live <= 1'b0;
+      calibrated <= 1'b0;
+      match_up_code <= '0;
+      match_down_code <= '0;
+      match_up_valid <= 1'b0;
+      match_down_valid <= 1'b0;
+      last_move <= NO_MOVE;
       tracking <= 1'b0;
       failed <= 1'b0;
-      fail_cause <= '0;
+      fail_no_band <= 1'b0;
+      fail_gain <= 1'b0;
+      fail_no_signal <= 1'b0;
+      unwrapped <= '0;
+      previous_edge <= '0;
+      elapsed <= '0;
+      retrim_word <= '0;
+      first_half <= '0;
+      second_half <= '0;
+      retrim_delta <= '0;
+      retrim_product <= '0;
+      apply_step <= '0;
     end else begin
-      if (measuring) begin
+      gain_per_edge <= step_table[table_address];
+
+      // clamp window of the code, a step inside 8 codes of the average
+      if (!(state == TRACK && !hold && (move_up || move_down))) begin
+        low_bound <= average_code < 11'd129 ? 11'd64 : average_code - 11'd65;
+        high_bound <= average_code > 11'd1918 ? 11'd1983 : average_code + 11'd65;
+      end
+
+      // window of edge counts
+      if (measuring && !hold) begin
         if (settle_left != 0) begin
-          settle_left <= settle_left - 4'd1;
+          settle_left <= settle_left - 8'd1;
+          window_edge <= last_edge;
         end else if (words_left != 0) begin
-          window_count <= window_count + 13'(edge_count);
-          words_left <= words_left - 7'd1;
+          window_count <= window_count + 14'(edge_count);
+          phase_count <= phase_count + (half_rate ? 16'(bit_edges) << 3 : 16'(bit_edges) << 2)
+                         + 16'(window_edge) - 16'(last_edge);
+          window_edge <= last_edge;
+          words_left <= words_left - 8'd1;
         end else begin
           measuring <= 1'b0;
         end
       end
 
-      case (state)
-        IDLE: begin
-          if (start) begin
-            state <= BAND_SEARCH;
-            band <= '0;
-            search_code <= 7'd64;
-            measuring <= 1'b1;
-            settle_left <= 4'(SETTLE_WORDS);
-            words_left <= 7'(BAND_WINDOW);
-            window_count <= '0;
+      // GAIN first, then GAIN x 8 / c for c = 1 to 16
+      if (dividing) begin
+        if (divide_left != 0) begin
+          remainder <= fits ? 13'(shifted - {1'b0, divisor}) : shifted[12:0];
+          quotient <= {quotient[16:0], fits};
+          dividend <= dividend << 1;
+          divide_left <= divide_left - 5'd1;
+        end else if (!gain_ready) begin
+          gain <= quotient > 18'd511 ? 9'd511 : quotient[8:0];
+          gain_ready <= 1'b1;
+          table_index <= 5'd1;
+          dividend <= 18'(table_gain(quotient > 18'd511 ? 9'd511 : quotient[8:0]) * 8) << 5;
+          divisor <= 13'd1;
+          remainder <= '0;
+          quotient <= '0;
+          divide_left <= 5'd13;
+        end else begin
+          step_table[table_index] <= quotient[11:0];
+          if (table_index == 5'd16) begin
+            dividing <= 1'b0;
+            table_ready <= 1'b1;
+          end else begin
+            table_index <= table_index + 5'd1;
+            dividend <= (18'(table_gain(gain)) * 8 + 18'((table_index + 5'd1) >> 1)) << 5;
+            divisor <= 13'(table_index + 5'd1);
+            remainder <= '0;
+            quotient <= '0;
+            divide_left <= 5'd13;
           end
         end
+      end
 
-        // bands from the slowest up until the count says fast
-        BAND_SEARCH: begin
-          if (window_ready) begin
-            // band 7 is kept when still slow, and the fine search then decides whether it reaches
-            if (window_count > BAND_TARGET && band != 3'd7) begin
-              previous_count <= window_count;
-              band <= band + 3'd1;
-              measuring <= 1'b1;
-              settle_left <= 4'(SETTLE_WORDS);
-              words_left <= 7'(BAND_WINDOW);
-              window_count <= '0;
-            end else begin
-              if (band != 0 && window_count <= BAND_TARGET
-                  && previous_count - BAND_TARGET < BAND_TARGET - window_count)
-                band <= band - 3'd1;
-              state <= FINE_SEARCH;
-              search_result <= '0;
-              bit_index <= 3'd6;
-              search_code <= 7'd64;
-              measuring <= 1'b1;
-              settle_left <= 4'(SETTLE_WORDS);
-              words_left <= 7'(FINE_WINDOW);
-              window_count <= '0;
-            end
-          end
-        end
-
-        // a set fine bit slows the ring, so a bit is kept while the ring is not slow
-        FINE_SEARCH: begin
-          if (window_ready) begin
-            if (bit_index != 0) begin
-              search_result <= trial_result;
-              search_code <= trial_result | (7'd1 << (bit_index - 3'd1));
-              bit_index <= bit_index - 3'd1;
-              measuring <= 1'b1;
-              settle_left <= 4'(SETTLE_WORDS);
-              words_left <= 7'(FINE_WINDOW);
-              window_count <= '0;
-            end else if (!band_moved && trial_result < 7'(EDGE_MARGIN) && band != 3'd7) begin
-              band_moved <= 1'b1;
-              saved_band <= band;
-              saved_fine <= trial_result;
-              band <= band + 3'd1;
-              search_result <= '0;
-              bit_index <= 3'd6;
-              search_code <= 7'd64;
-              measuring <= 1'b1;
-              settle_left <= 4'(SETTLE_WORDS);
-              words_left <= 7'(FINE_WINDOW);
-              window_count <= '0;
-            end else if (!band_moved && trial_result > 7'(127 - EDGE_MARGIN) && band != 3'd0) begin
-              band_moved <= 1'b1;
-              saved_band <= band;
-              saved_fine <= trial_result;
-              band <= band - 3'd1;
-              search_result <= '0;
-              bit_index <= 3'd6;
-              search_code <= 7'd64;
-              measuring <= 1'b1;
-              settle_left <= 4'(SETTLE_WORDS);
-              words_left <= 7'(FINE_WINDOW);
-              window_count <= '0;
-            end else begin
-              band <= kept_band;
-              search_result <= kept_fine;
-              if (kept_fine == 7'd0 || kept_fine == 7'd127) begin
+      if (abort) begin
+        state <= IDLE;
+        measuring <= 1'b0;
+        tracking <= 1'b0;
+      end else if (start) begin
+        state <= BAND_SEARCH;
+        band <= '0;
+        search_code <= 7'd64;
+        band_moved <= 1'b0;
+        code_live <= 1'b0;
+        calibrated <= 1'b0;
+        gain_ready <= 1'b0;
+        table_ready <= 1'b0;
+        dividing <= 1'b0;
+        match_up_valid <= 1'b0;
+        match_down_valid <= 1'b0;
+        last_move <= NO_MOVE;
+        tracking <= 1'b0;
+        failed <= 1'b0;
+        fail_no_band <= 1'b0;
+        fail_gain <= 1'b0;
+        fail_no_signal <= 1'b0;
+        begin_window(8'(BAND_WINDOW));
+      end else if (wake && calibrated) begin
+        state <= WAKE_SETTLE;
+        measuring <= 1'b0;
+        tracking <= 1'b0;
+        settle_left <= wake_settle;
+      end else if (!hold) begin
+        case (state)
+          // bands from the slowest up until the count says fast
+          BAND_SEARCH: begin
+            if (window_ready) begin
+              if (window_count < band_target >> 1) begin
                 state <= FAIL;
                 failed <= 1'b1;
-                fail_cause[0] <= 1'b1;
+                fail_no_signal <= 1'b1;
+              end else if (window_count > band_target && band != 3'd7) begin
+                previous_count <= window_count;
+                band <= band + 3'd1;
+                begin_window(8'(BAND_WINDOW));
               end else begin
-                state <= GAIN_MID;
-                search_code <= 7'd64;
-                measuring <= 1'b1;
-                settle_left <= 4'(SETTLE_WORDS);
-                words_left <= 7'(FINE_WINDOW);
-                window_count <= '0;
+                // band 7 is kept when still slow, and the fine search then decides whether it reaches
+                if (band != 0 && window_count <= band_target
+                    && previous_count - band_target < band_target - window_count)
+                  band <= band - 3'd1;
+                state <= FINE_SEARCH;
+                begin_search(fine_target);
+                begin_window(8'(FINE_WINDOW));
               end
             end
           end
-        end
 
-        GAIN_MID: begin
-          if (window_ready) begin
-            count_mid <= window_count;
-            state <= GAIN_MAX;
-            search_code <= 7'd0;
-            measuring <= 1'b1;
-            settle_left <= 4'(SETTLE_WORDS);
-            words_left <= 7'(FINE_WINDOW);
-            window_count <= '0;
-          end
-        end
-
-        GAIN_MAX: begin
-          if (window_ready) begin
-            count_max <= window_count;
-            if (window_count >= count_mid) begin
-              state <= FAIL;
-              failed <= 1'b1;
-              fail_cause[1] <= 1'b1;
-            end else begin
-              state <= GAIN_DIVIDE;
-              divisor <= count_mid - window_count;
-              dividend <= GAIN_NUMERATOR + ((count_mid - window_count) >> 1);
-              remainder <= '0;
-              quotient <= '0;
-              divide_index <= 4'd13;
-              search_code <= search_result;
+          // one band move per search, then the result farther from its end is kept
+          FINE_SEARCH: begin
+            if (window_ready) begin
+              if (bit_index != 0) begin
+                partial <= trial_result;
+                search_code <= trial_result | (7'd1 << (bit_index - 3'd1));
+                bit_index <= bit_index - 3'd1;
+                begin_window(8'(FINE_WINDOW));
+              end else if (!band_moved && trial_result < EDGE_MARGIN && band != 3'd7) begin
+                band_moved <= 1'b1;
+                saved_band <= band;
+                saved_fine <= trial_result;
+                band <= band + 3'd1;
+                begin_search(fine_target);
+                begin_window(8'(FINE_WINDOW));
+              end else if (!band_moved && trial_result > 7'd127 - EDGE_MARGIN && band != 3'd0) begin
+                band_moved <= 1'b1;
+                saved_band <= band;
+                saved_fine <= trial_result;
+                band <= band - 3'd1;
+                begin_search(fine_target);
+                begin_window(8'(FINE_WINDOW));
+              end else begin
+                band <= kept_band;
+                lock_band <= kept_band;
+                search_result <= kept_fine;
+                if (kept_fine == 7'd0 || kept_fine == 7'd127) begin
+                  state <= FAIL;
+                  failed <= 1'b1;
+                  fail_no_band <= 1'b1;
+                end else begin
+                  state <= GAIN_MID;
+                  search_code <= 7'd64;
+                  begin_window(8'(FINE_WINDOW));
+                end
+              end
             end
           end
-        end
 
-        // gain = round(numerator / (count_mid - count_max)), saturated
-        GAIN_DIVIDE: begin
-          if (divide_index != 0) begin
-            remainder <= fits ? 13'(shifted - {1'b0, divisor}) : shifted[12:0];
-            quotient <= {quotient[11:0], fits};
-            dividend <= dividend << 1;
-            divide_index <= divide_index - 4'd1;
-          end else begin
-            gain <= quotient > 13'd511 ? 9'd511 : quotient[8:0];
-            state <= GAIN_TABLE;
-            table_index <= '0;
-            table_sum <= 14'd64;
+          GAIN_MID: begin
+            if (window_ready) begin
+              count_mid <= 13'(window_count);
+              state <= GAIN_MAX;
+              search_code <= 7'd0;
+              begin_window(8'(FINE_WINDOW));
+            end
           end
-        end
 
-        // step for each error value, round(j gain / 128), so tracking needs no multiplier
-        GAIN_TABLE: begin
-          step_table[table_index] <= table_sum[13:7];
-          table_sum <= table_sum + 14'(gain);
-          table_index <= table_index + 5'd1;
-          if (table_index == 5'd24) begin
-            state <= ACQUIRE;
-            measuring <= 1'b1;
-            settle_left <= 4'(SETTLE_WORDS);
-            words_left <= 7'(ACQUIRE_WORDS);
-            window_count <= '0;
+          // GAIN = round(numerator / (count_mid - count_max)) with the numerator scaled by rate and alpha
+          GAIN_MAX: begin
+            if (window_ready) begin
+              count_max <= 13'(window_count);
+              if (window_count >= 14'(count_mid)) begin
+                state <= FAIL;
+                failed <= 1'b1;
+                fail_gain <= 1'b1;
+              end else begin
+                state <= GAIN_DIVIDE;
+                divisor <= 13'(14'(count_mid) - window_count);
+                dividend <= numerator + 18'((14'(count_mid) - window_count) >> 1);
+                remainder <= '0;
+                quotient <= '0;
+                divide_left <= 5'd18;
+                dividing <= 1'b1;
+                gain_ready <= 1'b0;
+                table_ready <= 1'b0;
+              end
+            end
           end
-        end
 
-        ACQUIRE: begin
-          if (window_ready) begin
-            state <= TRACK;
-            tracking <= 1'b1;
-            code <= {search_result, 4'b0};
-            average <= AVERAGE_BITS'({search_result, 4'b0}) << AVERAGE_SHIFT;
-            have_sign <= 1'b0;
+          // the step table fills while the neighbouring bands are searched
+          GAIN_DIVIDE: begin
+            if (gain_ready) begin
+              matching_up <= lock_band != 3'd7;
+              state <= MATCH_REFERENCE;
+              search_code <= lock_band != 3'd7 ? LOW_MOVE : HIGH_MOVE;
+              begin_window(8'(MATCH_WINDOW));
+            end
           end
-        end
 
-        TRACK: begin
-          code <= code_next;
-          average <= AVERAGE_BITS'($signed({2'b0, average}) + (average_delta >>> AVERAGE_SHIFT));
-          if (!error_zero) begin
-            have_sign <= 1'b1;
-            last_negative <= error_negative;
+          // count at the move code of the lock band, then search the neighbour for it
+          MATCH_REFERENCE: begin
+            if (window_ready) begin
+              state <= MATCH_SEARCH;
+              band <= matching_up ? lock_band + 3'd1 : lock_band - 3'd1;
+              begin_search(measure);
+              begin_window(8'(MATCH_WINDOW));
+            end
           end
-        end
 
-        default: ;
-      endcase
+          MATCH_SEARCH: begin
+            if (window_ready) begin
+              if (measure <= target)
+                kept_count <= measure;
+              if (bit_index != 0) begin
+                partial <= trial_result;
+                search_code <= trial_result | (7'd1 << (bit_index - 3'd1));
+                bit_index <= bit_index - 3'd1;
+                begin_window(8'(MATCH_WINDOW));
+              end else if (trial_result != 7'd127) begin
+                state <= MATCH_NEAREST;
+                partial <= trial_result;
+                search_code <= trial_result + 7'd1;
+                begin_window(8'(MATCH_WINDOW));
+              end else begin
+                finish_match({trial_result, 4'b0});
+              end
+            end
+          end
+
+          // the search keeps the last code that is not slow; the fraction towards the next is interpolated
+          MATCH_NEAREST: begin
+            if (window_ready) begin
+              if (measure > target) begin
+                fraction_remainder <= target - kept_count;
+                fraction_span <= measure - kept_count;
+                fraction <= '0;
+                fraction_left <= 3'd4;
+              end else begin
+                finish_match({partial, 4'd15});
+              end
+            end else if (fraction_left != 0) begin
+              if ({fraction_remainder, 1'b0} >= {1'b0, fraction_span}) begin
+                fraction_remainder <= 16'({fraction_remainder, 1'b0} - {1'b0, fraction_span});
+                fraction <= {fraction[2:0], 1'b1};
+              end else begin
+                fraction_remainder <= {fraction_remainder[14:0], 1'b0};
+                fraction <= {fraction[2:0], 1'b0};
+              end
+              fraction_left <= fraction_left - 3'd1;
+              if (fraction_left == 3'd1)
+                finishing <= 1'b1;
+            end else if (finishing) begin
+              finishing <= 1'b0;
+              finish_match({partial, fraction});
+            end
+          end
+
+          ACQUIRE: begin
+            if (window_ready && !table_ready) begin
+              begin_window(8'(ACQUIRE_WORDS));
+            end else if (window_ready) begin
+              state <= TRACK;
+              tracking <= 1'b1;
+              code_live <= 1'b1;
+              calibrated <= 1'b1;
+              have_sign <= 1'b0;
+            end
+          end
+
+          TRACK: begin
+            if (move_up || move_down) begin
+              band <= move_up ? band + 3'd1 : band - 3'd1;
+              last_move <= move_t'(move_up ? MOVED_UP : MOVED_DOWN);
+              code <= moved_code;
+              average <= AVERAGE_BITS'($signed({1'b0, average}) + (AVERAGE_BITS'(move_delta) << AVERAGE_SHIFT));
+              low_bound <= 11'($signed({1'b0, low_bound}) + move_delta);
+              high_bound <= 11'($signed({1'b0, high_bound}) + move_delta);
+            end else begin
+              code <= code_next;
+              average <= AVERAGE_BITS'($signed({2'b0, average}) + (average_delta >>> AVERAGE_SHIFT));
+              if (!error_zero) begin
+                have_sign <= 1'b1;
+                last_negative <= error_negative;
+              end
+            end
+          end
+
+          WAKE_SETTLE: begin
+            if (settle_left > 8'd1) begin
+              settle_left <= settle_left - 8'd1;
+            end else begin
+              state <= WAKE_RETRIM;
+              retrim_word <= '0;
+              unwrapped <= '0;
+              elapsed <= '0;
+              first_half <= '0;
+              second_half <= '0;
+            end
+          end
+
+          // the first word gives the reference edge and counts as zero in the first half sum
+          WAKE_RETRIM: begin
+            if (retrim_word == 0) begin
+              previous_edge <= last_edge;
+              elapsed <= 10'd64;
+              if (edge_seen)
+                retrim_word <= 4'd1;
+            end else begin
+              if (edge_seen) begin
+                unwrapped <= unwrapped_next;
+                previous_edge <= last_edge;
+                elapsed <= 10'd64;
+              end else begin
+                elapsed <= elapsed + 10'd64;
+              end
+              if (retrim_word < 4'(RETRIM_WORDS / 2))
+                first_half <= first_half + 15'(edge_seen ? unwrapped_next : unwrapped);
+              else
+                second_half <= second_half + 15'(edge_seen ? unwrapped_next : unwrapped);
+              if (retrim_word == 4'(RETRIM_WORDS - 1)) begin
+                state <= WAKE_APPLY;
+                apply_step <= '0;
+              end
+              retrim_word <= retrim_word + 4'd1;
+            end
+          end
+
+          WAKE_APPLY: begin
+            if (apply_step == 2'd0) begin
+              retrim_product <= 25'(($signed(second_half) - $signed(first_half)) * $signed({1'b0, gain}));
+              apply_step <= 2'd1;
+            end else if (apply_step == 2'd1) begin
+              retrim_delta <= retrim_rounded;
+              apply_step <= 2'd2;
+            end else begin
+              if (wake_up) begin
+                band <= band + 3'd1;
+                last_move <= MOVED_UP;
+              end else if (wake_down) begin
+                band <= band - 3'd1;
+                last_move <= MOVED_DOWN;
+              end
+              code <= wake_clamped;
+              average <= AVERAGE_BITS'(wake_clamped) << AVERAGE_SHIFT;
+              state <= WAKE_ACQUIRE;
+              measuring <= 1'b1;
+              settle_left <= 8'(CODE_SETTLE_WORDS);
+              words_left <= 8'(WAKE_ACQUIRE_WORDS);
+              window_count <= '0;
+            end
+          end
+
+          WAKE_ACQUIRE: begin
+            if (window_ready) begin
+              state <= TRACK;
+              tracking <= 1'b1;
+              have_sign <= 1'b0;
+            end
+          end
+
+          default: ;
+        endcase
+      end else begin
+        tracking <= 1'b0;
+      end
     end
   end
 

@@ -9,7 +9,8 @@ module offset_cal #(
   output logic [95:0] trim,
   output logic        busy,
   output logic        done,
-  output logic [15:0] fail_mask
+  output logic [15:0] fail_mask,
+  output logic [15:0] at_end
 );
 
   localparam int HALF = STEP_WORDS * 2;
@@ -52,6 +53,7 @@ module offset_cal #(
       want_fewer <= '0;
       sign <= '0;
       fail_mask <= '0;
+      at_end <= '0;
       for (int k = 0; k < 16; k++) begin
         ones[k] <= '0;
         ones_plus[k] <= '0;
@@ -64,6 +66,7 @@ module offset_cal #(
       settle_left <= 4'(SETTLE_WORDS);
       words_left <= 6'(STEP_WORDS);
       fail_mask <= '0;
+      at_end <= '0;
       for (int k = 0; k < 16; k++) begin
         ones[k] <= '0;
         trim[6*k +: 6] <= 6'b011111;
@@ -103,8 +106,10 @@ module offset_cal #(
               trim[6*k +: 6] <= {sign[k], magnitude[k] | next_trial_bit};
             end
             if (step == 3'(LAST_STEP)) begin
-              if ((magnitude[k] | (past[k] ? 5'd0 : trial_bit)) == 5'd31)
+              if ((magnitude[k] | (past[k] ? 5'd0 : trial_bit)) == 5'd31) begin
                 fail_mask[k] <= 1'b1;
+                at_end[k] <= 1'b1;
+              end
               trim[6*k +: 6] <= {sign[k], magnitude[k] | (past[k] ? 5'd0 : trial_bit)};
             end
           end

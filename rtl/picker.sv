@@ -1,136 +1,227 @@
-module picker #(
-  parameter int SAMPLES_PER_BIT = 4
-) (
-  input  logic                     wclk,
-  input  logic                     reset_n,
-  input  logic [63:0]              word,
-  input  logic                     acquire,
-  output logic [64/SAMPLES_PER_BIT-1:0] data,
-  output logic [$clog2(SAMPLES_PER_BIT)-1:0] edge_slot,
-  output logic signed [9:0]        edge_sum,
-  output logic [6:0]               edge_count
+module picker (
+  input  logic               wclk,
+  input  logic               reset_n,
+  input  logic [63:0]        word,
+  input  logic               half_rate,
+  input  logic               acquire,
+  output logic [15:0]        data,
+  output logic               data_strobe,
+  output logic [2:0]         edge_slot,
+  output logic signed [10:0] edge_sum,
+  output logic [6:0]         edge_count,
+  output logic [6:0]         edge_count_next,
+  output logic [6:0]         edge_magnitude,
+  output logic               edge_negative,
+  output logic [4:0]         bit_edges,
+  output logic [5:0]         last_edge,
+  output logic               edge_seen
 );
 
-  localparam int BITS = 64 / SAMPLES_PER_BIT;
-  localparam int SLOT_BITS = $clog2(SAMPLES_PER_BIT);
-  localparam int HALF = SAMPLES_PER_BIT / 2;
   localparam int ACCUMULATOR_BITS = 12;
 
-  logic                    last_sample;
-  logic [63:0]             transitions;
-  logic [6:0]              slot_count [SAMPLES_PER_BIT];
-  logic [6:0]              rotated [SAMPLES_PER_BIT];
-  logic signed [9:0]       sum_next;
-  logic [6:0]              count_next;
-  logic [ACCUMULATOR_BITS-1:0] accumulator [SAMPLES_PER_BIT];
-  logic [ACCUMULATOR_BITS:0]   pair [SAMPLES_PER_BIT];
-  logic [ACCUMULATOR_BITS:0]   candidate_pair [SAMPLES_PER_BIT];
-  logic [SLOT_BITS-1:0]    candidate_slot [SAMPLES_PER_BIT];
-  logic                    halve;
-  logic [SLOT_BITS-1:0]    data_slot;
-  logic [BITS-1:0]         data_next;
+  logic [63:0] transitions;
+  logic [66:0] history;
+  logic [64:0] smoothed;
+  logic [2:0]  last_samples;
+  logic [6:0]  count8 [8];
+  logic [6:0]  slot_count [8];
+  logic signed [10:0] sum_next;
+  logic [6:0]  magnitude_next;
+  logic        negative_next;
+  logic [2:0]  slot_mask;
+  logic [63:0] bit_edge;
+  logic [4:0]  bit_edges_next;
+  logic [5:0]  last_edge_next;
+  logic        edge_seen_next;
 
   // transitions, the first against the previous word
-  assign transitions = word ^ {word[62:0], last_sample};
+  assign transitions = word ^ {word[62:0], last_samples[2]};
+  assign slot_mask = half_rate ? 3'd7 : 3'd3;
 
-  // transitions per slot boundary
+  // transitions per slot boundary, slots 4 to 7 empty at full rate
   always_comb begin
-    for (int j = 0; j < SAMPLES_PER_BIT; j++) begin
-      slot_count[j] = '0;
-      for (int b = 0; b < BITS; b++)
-        slot_count[j] = slot_count[j] + 7'(transitions[b * SAMPLES_PER_BIT + j]);
+    for (int j = 0; j < 8; j++) begin
+      count8[j] = '0;
+      for (int b = 0; b < 8; b++)
+        count8[j] = count8[j] + 7'(transitions[8 * b + j]);
     end
+    for (int j = 0; j < 8; j++)
+      slot_count[j] = half_rate ? count8[j] : j < 4 ? count8[j] + count8[j + 4] : '0;
   end
 
-  // 2K per boundary: m = (slot - e) mod spb gives 2m - 1, wrapped past +spb/2
+  // Sums for every edge slot are formed in parallel and e only picks one, so no
+  // rotation or variable weight sits on the path. Boundary m = (j - e) mod S has
+  // 2K = 2m - 1, less 2S past the middle, summed apart for late and early edges.
+  logic [9:0]  late_sum [12];
+  logic [9:0]  early_sum [12];
+  logic [9:0]  late_next;
+  logic [9:0]  early_next;
+  logic [3:0]  candidate;
+
   always_comb begin
-    for (int m = 0; m < SAMPLES_PER_BIT; m++)
-      rotated[m] = slot_count[(int'(edge_slot) + m) % SAMPLES_PER_BIT];
-    sum_next = '0;
-    count_next = '0;
-    for (int m = 0; m < SAMPLES_PER_BIT; m++) begin
-      count_next = count_next + rotated[m];
-      if (m > HALF)
-        sum_next = sum_next + 10'(2 * m - 1 - 2 * SAMPLES_PER_BIT) * $signed({3'b0, rotated[m]});
-      else
-        sum_next = sum_next + 10'(2 * m - 1) * $signed({3'b0, rotated[m]});
+    for (int c = 0; c < 12; c++) begin
+      late_sum[c] = '0;
+      early_sum[c] = '0;
+    end
+    for (int e = 0; e < 4; e++) begin
+      for (int m = 0; m < 4; m++) begin
+        if (m == 0 || m == 3)
+          early_sum[e] = early_sum[e] + 10'(slot_count[(m + e) % 4]) * (m == 0 ? 1 : 3);
+        else
+          late_sum[e] = late_sum[e] + 10'(slot_count[(m + e) % 4]) * (2 * m - 1);
+      end
+    end
+    for (int e = 0; e < 8; e++) begin
+      for (int m = 0; m < 8; m++) begin
+        if (m == 0)
+          early_sum[4 + e] = early_sum[4 + e] + 10'(slot_count[(m + e) % 8]);
+        else if (m > 4)
+          early_sum[4 + e] = early_sum[4 + e] + 10'(slot_count[(m + e) % 8]) * (17 - 2 * m);
+        else
+          late_sum[4 + e] = late_sum[4 + e] + 10'(slot_count[(m + e) % 8]) * (2 * m - 1);
+      end
+    end
+    edge_count_next = '0;
+    for (int j = 0; j < 8; j++)
+      edge_count_next = edge_count_next + slot_count[j];
+  end
+
+  assign candidate = half_rate ? 4'(4 + int'(edge_slot)) : 4'(edge_slot[1:0]);
+  assign late_next = late_sum[candidate];
+  assign early_next = early_sum[candidate];
+  assign sum_next = $signed({1'b0, late_next}) - $signed({1'b0, early_next});
+  // seven bits hold every word of up to 16 transitions, the only words the cdr steps on
+  assign magnitude_next = late_next >= early_next ? 7'(late_next - early_next) : 7'(early_next - late_next);
+  assign negative_next = late_next < early_next;
+
+  // bit edges for the wake re-trim and the matching windows
+  // The samples pass a median of three first, so a lone noisy sample next to an
+  // edge is not taken for two more edges. Edges come out one sample late.
+  assign history = {word, last_samples};
+  always_comb begin
+    for (int i = 0; i < 65; i++)
+      smoothed[i] = (history[i] & history[i + 1]) | (history[i + 1] & history[i + 2])
+                    | (history[i] & history[i + 2]);
+    bit_edges_next = '0;
+    last_edge_next = '0;
+    edge_seen_next = 1'b0;
+    for (int i = 0; i < 64; i++) begin
+      bit_edge[i] = smoothed[i + 1] ^ smoothed[i];
+      bit_edges_next = bit_edges_next + 5'(bit_edge[i]);
+      if (bit_edge[i]) begin
+        last_edge_next = 6'(i);
+        edge_seen_next = 1'b1;
+      end
     end
   end
 
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n) begin
-      last_sample <= 1'b0;
+      last_samples <= '0;
       edge_sum <= '0;
+      edge_magnitude <= '0;
+      edge_negative <= 1'b0;
       edge_count <= '0;
+      bit_edges <= '0;
+      last_edge <= '0;
+      edge_seen <= 1'b0;
     end else begin
-      last_sample <= word[63];
+      last_samples <= word[63:61];
       edge_sum <= sum_next;
-      edge_count <= count_next;
+      edge_magnitude <= magnitude_next;
+      edge_negative <= negative_next;
+      edge_count <= edge_count_next;
+      bit_edges <= bit_edges_next;
+      last_edge <= last_edge_next;
+      edge_seen <= edge_seen_next;
     end
   end
 
   // phase acquisition
+  logic [ACCUMULATOR_BITS-1:0] accumulator [8];
+  logic [ACCUMULATOR_BITS:0]   pair [8];
+  logic [ACCUMULATOR_BITS:0]   best_pair;
+  logic [2:0]                  best_slot;
+  logic                        halve;
+
   always_comb begin
     halve = 1'b0;
-    for (int j = 0; j < SAMPLES_PER_BIT; j++)
+    for (int j = 0; j < 8; j++)
       halve = halve | accumulator[j][ACCUMULATOR_BITS-1];
   end
 
+  // largest pair by a tree of compares, the lower slot on a tie
+  logic [ACCUMULATOR_BITS:0] level1_pair [4];
+  logic [2:0]                level1_slot [4];
+  logic [ACCUMULATOR_BITS:0] level2_pair [2];
+  logic [2:0]                level2_slot [2];
+
   always_comb begin
-    for (int j = 0; j < SAMPLES_PER_BIT; j++) begin
-      candidate_pair[j] = pair[j];
-      candidate_slot[j] = SLOT_BITS'(j);
+    for (int j = 0; j < 4; j++) begin
+      level1_pair[j] = pair[2 * j + 1] > pair[2 * j] ? pair[2 * j + 1] : pair[2 * j];
+      level1_slot[j] = pair[2 * j + 1] > pair[2 * j] ? 3'(2 * j + 1) : 3'(2 * j);
     end
-    for (int level = 1; level <= SLOT_BITS; level++) begin
-      for (int j = 0; j < SAMPLES_PER_BIT / 2; j++) begin
-        if (j >= (SAMPLES_PER_BIT >> level)) begin
-        end else if (candidate_pair[2*j+1] > candidate_pair[2*j]) begin
-          candidate_pair[j] = candidate_pair[2*j+1];
-          candidate_slot[j] = candidate_slot[2*j+1];
-        end else begin
-          candidate_pair[j] = candidate_pair[2*j];
-          candidate_slot[j] = candidate_slot[2*j];
-        end
-      end
+    for (int j = 0; j < 2; j++) begin
+      level2_pair[j] = level1_pair[2 * j + 1] > level1_pair[2 * j] ? level1_pair[2 * j + 1] : level1_pair[2 * j];
+      level2_slot[j] = level1_pair[2 * j + 1] > level1_pair[2 * j] ? level1_slot[2 * j + 1] : level1_slot[2 * j];
     end
+    best_pair = level2_pair[1] > level2_pair[0] ? level2_pair[1] : level2_pair[0];
+    best_slot = level2_pair[1] > level2_pair[0] ? level2_slot[1] : level2_slot[0];
   end
 
   // counts are halved together before they overflow, which keeps their ratio
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n) begin
-      for (int j = 0; j < SAMPLES_PER_BIT; j++) begin
+      for (int j = 0; j < 8; j++) begin
         accumulator[j] <= '0;
         pair[j] <= '0;
       end
       edge_slot <= '0;
     end else if (acquire) begin
-      for (int j = 0; j < SAMPLES_PER_BIT; j++) begin
+      for (int j = 0; j < 8; j++) begin
         accumulator[j] <= (halve ? accumulator[j] >> 1 : accumulator[j])
                           + ACCUMULATOR_BITS'(slot_count[j]);
-        pair[j] <= {1'b0, accumulator[j]} + {1'b0, accumulator[(j + 1) % SAMPLES_PER_BIT]};
+        pair[j] <= {1'b0, accumulator[j]} + {1'b0, accumulator[(3'(j) + 3'd1) & slot_mask]};
       end
-      edge_slot <= candidate_slot[0];
+      edge_slot <= best_slot;
     end else begin
-      for (int j = 0; j < SAMPLES_PER_BIT; j++) begin
+      for (int j = 0; j < 8; j++) begin
         accumulator[j] <= '0;
         pair[j] <= '0;
       end
     end
   end
 
-  // data select
-  assign data_slot = edge_slot + SLOT_BITS'(HALF);
+  // data select, one register after the word register; at half rate each
+  // word shifts eight bits in from the top, so data[0] stays the oldest bit
+  logic [2:0]  data_slot;
+  logic [15:0] picked;
+  logic        odd_word;
+
+  assign data_slot = (edge_slot + (half_rate ? 3'd4 : 3'd2)) & slot_mask;
 
   always_comb begin
-    for (int b = 0; b < BITS; b++)
-      data_next[b] = word[b * SAMPLES_PER_BIT + int'(data_slot)];
+    for (int b = 0; b < 16; b++)
+      picked[b] = word[4 * b + int'(data_slot[1:0])];
+    if (half_rate)
+      for (int b = 0; b < 8; b++)
+        picked[b] = word[8 * b + int'(data_slot)];
   end
 
   always_ff @(posedge wclk or negedge reset_n) begin
-    if (!reset_n)
+    if (!reset_n) begin
       data <= '0;
-    else
-      data <= data_next;
+      data_strobe <= 1'b0;
+      odd_word <= 1'b0;
+    end else if (half_rate) begin
+      data <= {picked[7:0], data[15:8]};
+      odd_word <= !odd_word;
+      data_strobe <= odd_word;
+    end else begin
+      data <= picked;
+      odd_word <= 1'b0;
+      data_strobe <= 1'b1;
+    end
   end
 
 endmodule

@@ -19,43 +19,78 @@ module rx_logic (
   output logic        fail
 );
 
-  localparam int POWER_UP_WORDS = 16;
+  localparam logic [3:0] DELIMITER_STATE = 4'd7;
+  localparam logic [3:0] DATA_STATE = 4'd8;
 
-  typedef enum logic [2:0] {
-    RESET = 3'd0,
-    POWER_UP = 3'd1,
-    OFFSET = 3'd2,
-    TRAIN = 3'd3,
-    LOCKED = 3'd4,
-    FAILED = 3'd5
-  } state_t;
-
-  state_t      state;
   logic [1:0]  reset_sync;
   logic        reset_n;
   logic [63:0] word;
-  logic [4:0]  wait_left;
 
+  // registers
+  logic        half_rate_request;
+  logic        prbs_enable;
+  logic        prbs31;
+  logic        idle_request;
+  logic        retrain;
+  logic [2:0]  alpha_shift;
+  logic [7:0]  wake_settle;
+  logic [15:0] timeout_offset;
+  logic [15:0] timeout_band;
+  logic [15:0] timeout_fine;
+  logic [15:0] timeout_gain;
+  logic [15:0] timeout_acquire;
+  logic [15:0] timeout_delimiter;
+  logic [15:0] timeout_wake;
+
+  // sequencer
+  logic [3:0]  state;
+  logic        idle_wanted;
+  logic        offset_start;
+  logic        cdr_start;
+  logic        cdr_wake;
+  logic        cdr_hold;
+  logic        cdr_abort;
+  logic        half_rate;
+  logic [15:0] fail_cause;
+
+  // picker
   logic        acquire;
-  logic [1:0]  edge_slot;
-  logic signed [9:0] edge_sum;
+  logic        data_strobe;
+  logic [2:0]  edge_slot;
+  logic signed [10:0] edge_sum;
   logic [6:0]  edge_count;
+  logic [6:0]  edge_count_next;
+  logic [6:0]  edge_magnitude;
+  logic        edge_negative;
+  logic [4:0]  bit_edges;
+  logic [5:0]  last_edge;
+  logic        edge_seen;
 
-  logic        offset_busy;
+  // offset calibration
   logic        offset_done;
   logic [15:0] offset_fail_mask;
 
-  logic        cdr_start;
+  // cdr
+  logic [3:0]  cdr_step;
   logic        cdr_tracking;
   logic        cdr_failed;
-  logic [1:0]  cdr_fail_cause;
-  logic [3:0]  cdr_state;
-  logic [6:0]  search_result;
+  logic        cdr_fail_no_band;
+  logic        cdr_fail_gain;
+  logic        cdr_fail_no_signal;
   logic [10:0] average_code;
   logic [8:0]  gain;
   logic [12:0] count_mid;
   logic [12:0] count_max;
-  logic [2:0]  fail_cause;
+  logic [6:0]  search_result;
+  logic [7:0]  match_up;
+  logic [7:0]  match_down;
+
+  // delimiter and pattern checker
+  logic        delimiter_match;
+  logic        delimiter_found;
+  logic [3:0]  delimiter_offset;
+  logic        prbs_locked;
+  logic [15:0] prbs_errors;
 
   // reset release
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -64,6 +99,7 @@ module rx_logic (
     else
       reset_sync <= {reset_sync[0], 1'b1};
   end
+
   // rst_n also clears directly, so the outputs are known during reset before any wclk edge
   assign reset_n = reset_sync[1] & rst_n;
 
@@ -75,129 +111,181 @@ module rx_logic (
       word <= samples;
   end
 
-  picker #(.SAMPLES_PER_BIT(4)) picker (
-    .wclk       (wclk),
-    .reset_n    (reset_n),
-    .word       (word),
-    .acquire    (acquire),
-    .data       (data),
-    .edge_slot  (edge_slot),
-    .edge_sum   (edge_sum),
-    .edge_count (edge_count)
+  regs regs (
+    .wclk              (wclk),
+    .reset_n           (reset_n),
+    .addr              (reg_addr),
+    .wdata             (reg_wdata),
+    .we                (reg_we),
+    .rdata             (reg_rdata),
+    .half_rate_request (half_rate_request),
+    .prbs_enable       (prbs_enable),
+    .prbs31            (prbs31),
+    .idle_request      (idle_request),
+    .retrain           (retrain),
+    .alpha_shift       (alpha_shift),
+    .wake_settle       (wake_settle),
+    .timeout_offset    (timeout_offset),
+    .timeout_band      (timeout_band),
+    .timeout_fine      (timeout_fine),
+    .timeout_gain      (timeout_gain),
+    .timeout_acquire   (timeout_acquire),
+    .timeout_delimiter (timeout_delimiter),
+    .timeout_wake      (timeout_wake),
+    .state             (state),
+    .locked            (locked),
+    .fail              (fail),
+    .data_valid        (data_valid),
+    .half_rate         (half_rate),
+    .idle              (idle_wanted),
+    .edge_slot         (edge_slot),
+    .cdr_step          (cdr_step),
+    .fail_cause        (fail_cause),
+    .band              (band),
+    .fine              (fine),
+    .average_code      (average_code),
+    .gain              (gain),
+    .offset_fail_mask  (offset_fail_mask),
+    .count_mid         (count_mid),
+    .count_max         (count_max),
+    .search_result     (search_result),
+    .delimiter_offset  (delimiter_offset),
+    .delimiter_found   (delimiter_found),
+    .prbs_locked       (prbs_locked),
+    .prbs_errors       (prbs_errors),
+    .match_up          (match_up),
+    .match_down        (match_down),
+    .trim              (trim)
+  );
+
+  assign idle_wanted = idle | idle_request;
+
+  sequencer sequencer (
+    .wclk               (wclk),
+    .reset_n            (reset_n),
+    .idle_request       (idle_wanted),
+    .retrain            (retrain),
+    .half_rate_request  (half_rate_request),
+    .timeout_offset     (timeout_offset),
+    .timeout_band       (timeout_band),
+    .timeout_fine       (timeout_fine),
+    .timeout_gain       (timeout_gain),
+    .timeout_acquire    (timeout_acquire),
+    .timeout_delimiter  (timeout_delimiter),
+    .timeout_wake       (timeout_wake),
+    .offset_done        (offset_done),
+    .offset_failed      (offset_fail_mask != 0),
+    .cdr_step           (cdr_step),
+    .cdr_tracking       (cdr_tracking),
+    .cdr_failed         (cdr_failed),
+    .cdr_fail_no_band   (cdr_fail_no_band),
+    .cdr_fail_gain      (cdr_fail_gain),
+    .cdr_fail_no_signal (cdr_fail_no_signal),
+    .delimiter_match    (delimiter_match),
+    .state              (state),
+    .offset_start       (offset_start),
+    .cdr_start          (cdr_start),
+    .cdr_wake           (cdr_wake),
+    .cdr_hold           (cdr_hold),
+    .cdr_abort          (cdr_abort),
+    .half_rate          (half_rate),
+    .ctle_en            (ctle_en),
+    .samp_en            (samp_en),
+    .cal_short          (cal_short),
+    .locked             (locked),
+    .fail               (fail),
+    .fail_cause         (fail_cause)
+  );
+
+  picker picker (
+    .wclk        (wclk),
+    .reset_n     (reset_n),
+    .word        (word),
+    .half_rate   (half_rate),
+    .acquire     (acquire),
+    .data        (data),
+    .data_strobe (data_strobe),
+    .edge_slot   (edge_slot),
+    .edge_sum    (edge_sum),
+    .edge_count  (edge_count),
+    .edge_count_next (edge_count_next),
+    .edge_magnitude  (edge_magnitude),
+    .edge_negative   (edge_negative),
+    .bit_edges   (bit_edges),
+    .last_edge   (last_edge),
+    .edge_seen   (edge_seen)
   );
 
   offset_cal offset_cal (
     .wclk      (wclk),
     .reset_n   (reset_n),
-    .start     (state == OFFSET && !offset_busy && !offset_done),
+    .start     (offset_start),
     .word      (word),
     .trim      (trim),
-    .busy      (offset_busy),
+    .busy      (),
     .done      (offset_done),
-    .fail_mask (offset_fail_mask)
+    .fail_mask (offset_fail_mask),
+    .at_end    ()
   );
 
-  assign cdr_start = state == TRAIN;
-
-  cdr #(.BITS_PER_WORD(16)) cdr (
-    .wclk          (wclk),
-    .reset_n       (reset_n),
-    .start         (cdr_start),
-    .edge_sum      (edge_sum),
-    .edge_count    (edge_count),
-    .acquire       (acquire),
-    .band          (band),
-    .fine          (fine),
-    .tracking      (cdr_tracking),
-    .failed        (cdr_failed),
-    .fail_cause    (cdr_fail_cause),
-    .state_code    (cdr_state),
-    .search_result (search_result),
-    .average_code  (average_code),
-    .gain          (gain),
-    .count_mid     (count_mid),
-    .count_max     (count_max)
+  cdr cdr (
+    .wclk           (wclk),
+    .reset_n        (reset_n),
+    .start          (cdr_start),
+    .wake           (cdr_wake),
+    .hold           (cdr_hold),
+    .abort          (cdr_abort),
+    .half_rate      (half_rate),
+    .alpha_shift    (alpha_shift),
+    .wake_settle    (wake_settle),
+    .edge_sum       (edge_sum),
+    .edge_count     (edge_count),
+    .edge_count_next (edge_count_next),
+    .edge_magnitude (edge_magnitude),
+    .edge_negative  (edge_negative),
+    .bit_edges      (bit_edges),
+    .last_edge      (last_edge),
+    .edge_seen      (edge_seen),
+    .acquire        (acquire),
+    .band           (band),
+    .fine           (fine),
+    .step           (cdr_step),
+    .tracking       (cdr_tracking),
+    .failed         (cdr_failed),
+    .fail_no_band   (cdr_fail_no_band),
+    .fail_gain      (cdr_fail_gain),
+    .fail_no_signal (cdr_fail_no_signal),
+    .average_code   (average_code),
+    .gain           (gain),
+    .count_mid      (count_mid),
+    .count_max      (count_max),
+    .search_result  (search_result),
+    .match_up       (match_up),
+    .match_down     (match_down)
   );
 
-  // training order
-  always_ff @(posedge wclk or negedge reset_n) begin
-    if (!reset_n) begin
-      state <= RESET;
-      wait_left <= '0;
-      ctle_en <= 1'b0;
-      samp_en <= 1'b0;
-      cal_short <= 1'b0;
-      locked <= 1'b0;
-      data_valid <= 1'b0;
-      fail <= 1'b0;
-    end else begin
-      case (state)
-        RESET: begin
-          state <= POWER_UP;
-          wait_left <= 5'(POWER_UP_WORDS);
-          ctle_en <= 1'b1;
-          samp_en <= 1'b1;
-          cal_short <= 1'b1;
-        end
-        POWER_UP: begin
-          if (wait_left == 0)
-            state <= OFFSET;
-          else
-            wait_left <= wait_left - 5'd1;
-        end
-        OFFSET: begin
-          if (offset_done) begin
-            cal_short <= 1'b0;
-            if (offset_fail_mask != 0) begin
-              state <= FAILED;
-              fail <= 1'b1;
-            end else begin
-              state <= TRAIN;
-            end
-          end
-        end
-        TRAIN: begin
-          if (cdr_failed) begin
-            state <= FAILED;
-            fail <= 1'b1;
-          end else if (cdr_tracking) begin
-            state <= LOCKED;
-            locked <= 1'b1;
-            data_valid <= 1'b1;
-          end
-        end
-        default: ;
-      endcase
-    end
-  end
+  delimiter delimiter (
+    .wclk        (wclk),
+    .reset_n     (reset_n),
+    .search      (state == DELIMITER_STATE),
+    .data        (data),
+    .data_strobe (data_strobe),
+    .match       (delimiter_match),
+    .found       (delimiter_found),
+    .offset      (delimiter_offset)
+  );
 
-  assign fail_cause = {cdr_fail_cause, offset_fail_mask != 0};
+  prbs_chk prbs_chk (
+    .wclk       (wclk),
+    .reset_n    (reset_n),
+    .enable     (prbs_enable),
+    .prbs31     (prbs31),
+    .data       (data),
+    .data_valid (data_valid),
+    .locked     (prbs_locked),
+    .errors     (prbs_errors)
+  );
 
-  // status read-out, one word after the address
-  always_ff @(posedge wclk or negedge reset_n) begin
-    if (!reset_n) begin
-      reg_rdata <= '0;
-    end else begin
-      case (reg_addr)
-        6'h00: reg_rdata <= {4'b0, idle, edge_slot, cdr_state, fail, locked, state};
-        6'h01: reg_rdata <= {13'b0, fail_cause};
-        6'h02: reg_rdata <= {13'b0, band};
-        6'h03: reg_rdata <= {9'b0, fine};
-        6'h04: reg_rdata <= {5'b0, average_code};
-        6'h05: reg_rdata <= {7'b0, gain};
-        6'h06: reg_rdata <= {14'b0, edge_slot};
-        6'h07: reg_rdata <= offset_fail_mask;
-        6'h08: reg_rdata <= {3'b0, count_mid};
-        6'h09: reg_rdata <= {3'b0, count_max};
-        6'h0a: reg_rdata <= {9'b0, search_result};
-        default: begin
-          if (reg_addr[5:4] == 2'b01)
-            reg_rdata <= {10'b0, trim[6*reg_addr[3:0] +: 6]};
-          else
-            reg_rdata <= '0;
-        end
-      endcase
-    end
-  end
+  assign data_valid = state == DATA_STATE && data_strobe;
 
 endmodule

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pulse response and eye of the front end, from the far-end transmitter to the sampler inputs."""
+"""Pulse response, eye and enable settling of the front end, from the far-end transmitter to
+the sampler inputs."""
 import argparse
 import json
 import math
@@ -223,12 +224,105 @@ def measure_eye(run_dir, header, netlist, bits=127, channel=CHANNEL, max_step_ps
     return eye_opening(time_ps, diff_mv, pattern)
 
 
+SETTLE_DECK = ROOT / "benches" / "settle.sp"
+SETTLE_WAVE_FILE = "settle.txt"
+ENABLE_PS = 2000.0
+ENABLE_EDGE_PS = 20.0
+SETTLE_STOP_PS = 4500.0
+SETTLED_SPAN_PS = 1000.0
+SWING_TOLERANCE = 0.05
+COMMON_MODE_TOLERANCE_MV = 10.0
+
+
+def settle_files(run_dir, header, netlist, channel=CHANNEL):
+    """The small files that benches/settle.sp includes: corner, cells, channel, 1010 data, enable."""
+    run_dir = pathlib.Path(run_dir)
+    bits = [index % 2 for index in range(int(SETTLE_STOP_PS // UI_PS) + 1)]
+    points = transmitter.pwl_points(bits, start_ps=100.0)
+    vdd = spice_env.header_vdd(header)
+    enable = [(0.0, 0.0), (ENABLE_PS, 0.0), (ENABLE_PS + ENABLE_EDGE_PS, vdd)]
+    files = {
+        "header.spice": [f".include {pathlib.Path(header).resolve()}"],
+        "cells.spice": [f".include {pathlib.Path(netlist).resolve()}"],
+        "channel_model.sp": [f".include {pathlib.Path(channel).resolve()}"],
+        "stimulus.spice": ["* far end, 1010 at 8 Gb/s", *transmitter.far_end(points)],
+        "enable.spice": ["* ctle_en from 0 to vdd",
+                         f"venable enable_src 0 pwl({transmitter.pwl_text(enable)})"],
+    }
+    for name, lines in files.items():
+        (run_dir / name).write_text("\n".join(lines) + "\n")
+
+
+def settle_time(time_ps, outp_v, outn_v, enable_ps, ui_ps=UI_PS, settled_span_ps=SETTLED_SPAN_PS,
+                swing_tolerance=SWING_TOLERANCE, common_mode_tolerance_mv=COMMON_MODE_TOLERANCE_MV):
+    """Settling of the CTLE output after its enable, on 1010 data.
+
+    Swing (peak to peak of the differential output) and common mode are taken over each
+    pattern period of two bits from the enable on. The settled values are the means over
+    the last settled_span_ps, which must itself be flat. The settling time runs from the
+    enable to the end of the last period whose swing or common mode lies outside its
+    tolerance. The envelope is each period's swing as a fraction of the settled swing.
+    """
+    time_ps = np.asarray(time_ps, dtype=float)
+    outp = np.asarray(outp_v, dtype=float)
+    outn = np.asarray(outn_v, dtype=float)
+    if time_ps.ndim != 1 or outp.shape != time_ps.shape or outn.shape != time_ps.shape:
+        raise ValueError("time and both outputs must be equal-length vectors")
+    if not (np.all(np.isfinite(outp)) and np.all(np.isfinite(outn))):
+        raise ValueError("the waveform holds a non-finite value")
+    period = 2.0 * ui_ps
+    count = int((time_ps[-1] - enable_ps) // period)
+    settled_count = int(round(settled_span_ps / period))
+    if enable_ps < time_ps[0] or count < 2 * settled_count:
+        raise ValueError("the record must hold the enable and twice the settled span after it")
+
+    grid = np.arange(enable_ps, enable_ps + count * period, 1.0)
+    diff = np.interp(grid, time_ps, outp - outn).reshape(count, -1) * 1e3
+    common = np.interp(grid, time_ps, (outp + outn) / 2.0).reshape(count, -1) * 1e3
+    swing = diff.max(axis=1) - diff.min(axis=1)
+    level = common.mean(axis=1)
+    final_swing = float(np.mean(swing[-settled_count:]))
+    final_level = float(np.mean(level[-settled_count:]))
+    if final_swing <= 0:
+        raise ValueError("the output carries no swing")
+    swing_off = np.abs(swing / final_swing - 1.0) > swing_tolerance
+    level_off = np.abs(level - final_level) > common_mode_tolerance_mv
+    if swing_off[-settled_count:].any() or level_off[-settled_count:].any():
+        raise ValueError("the output has not settled by the end of the record")
+    outside = np.flatnonzero(swing_off | level_off)
+    settle = 0.0 if outside.size == 0 else float((outside[-1] + 1) * period)
+    last = int(outside[-1]) + 2 if outside.size else 1
+    return {"time_ps": settle, "swing_mv": final_swing, "common_mode_mv": final_level,
+            "swing_tolerance": swing_tolerance, "common_mode_tolerance_mv": common_mode_tolerance_mv,
+            "envelope_dt_ps": period, "envelope": [float(value) for value in swing[:last] / final_swing]}
+
+
+def measure_settle(run_dir, header, netlist, channel=CHANNEL):
+    """Settling of the CTLE output at the corner, from benches/settle.sp."""
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    settle_files(run_dir, header, netlist, channel)
+    (run_dir / SETTLE_WAVE_FILE).unlink(missing_ok=True)
+    spice_env.spiceinit(run_dir)
+    log = run_dir / "settle.log"
+    code, cpu_s = spice_env.run_counted(["ngspice", "-b", str(SETTLE_DECK)], run_dir, log)
+    if code != 0 or FAILED_RUN.search(log.read_text(errors="replace")):
+        raise RuntimeError(f"ngspice failed in {run_dir}: see {log}")
+    time, (outp, outn, _) = waves.read_wrdata(run_dir / SETTLE_WAVE_FILE, 3)
+    time_ps = time * 1e12
+    if time_ps[-1] < SETTLE_STOP_PS - 0.5 * DT_PS:
+        raise RuntimeError(f"the settle run stopped at {time_ps[-1]:.1f} ps")
+    result = settle_time(time_ps, outp, outn, ENABLE_PS + ENABLE_EDGE_PS / 2)
+    result["cpu_s"] = cpu_s
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--bench", choices=["pulse", "eye", "both"], default="both")
+    parser.add_argument("--bench", choices=["pulse", "eye", "settle", "both"], default="both")
     parser.add_argument("--bits", type=int, default=127)
     parser.add_argument("--channel", default=str(CHANNEL))
     parser.add_argument("--max-step", type=float, default=MAX_STEP_PS)
@@ -251,6 +345,9 @@ def main():
         folder = out / "eye"
         folder.mkdir(exist_ok=True)
         results["eye"] = measure_eye(folder, header, netlist, args.bits, channel, args.max_step)
+    if args.bench == "settle":
+        folder = out / "settle"
+        results["settle"] = measure_settle(folder, header, netlist, channel)
     (out / "front_end.json").write_text(json.dumps(results, indent=1))
     for name, result in results.items():
         shown = {key: value for key, value in result.items() if key != "p_mv"}

@@ -7,7 +7,7 @@ import pathlib
 import re
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -59,7 +59,7 @@ def own_blocks():
 def _measure(job):
     name, function, run_dir, header, netlist, options = job
     from scripts import char_ctle, char_ring, char_sampler
-    module = {"ring": char_ring, "pulse": char_ctle, "sampler": char_sampler}[name]
+    module = {"ring": char_ring, "pulse": char_ctle, "settle": char_ctle, "sampler": char_sampler}[name]
     folder = pathlib.Path(run_dir) / name
     folder.mkdir(parents=True, exist_ok=False)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -69,25 +69,179 @@ def _measure(job):
 
 
 def characterise(files, dvt_mv):
-    jobs = [("ring", "measure_ring", {}),
-            ("pulse", "measure_pulse", {}),
-            ("sampler", "measure_offsets", {"dvt_mv": dvt_mv})]
+    """Block runs at the corner, at most three ngspice runs at once.
+
+    The ring takes two at a time and the samplers one; the pulse and the settling runs
+    start when the ring is done.
+    """
+    jobs = {"ring": ("measure_ring", {}),
+            "sampler": ("measure_offsets", {"dvt_mv": dvt_mv}),
+            "pulse": ("measure_pulse", {}),
+            "settle": ("measure_settle", {})}
     blocks = {"corner": files["corner"], "temp": files["temp"], "vdd": files["vdd"], "ui_ps": UI_PS}
-    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-        work = [(name, function, str(files["run_dir"]), str(files["header"]),
-                 str(files["netlist"]), options) for name, function, options in jobs]
-        for name, result, seconds in pool.map(_measure, work):
-            blocks[name] = result
-            print(f"* {name} measured, ngspice {seconds:.0f} CPU s", flush=True)
-            blocks.setdefault("cpu_s", {})[name] = round(seconds, 1)
+
+    def work(name):
+        function, options = jobs[name]
+        return (name, function, str(files["run_dir"]), str(files["header"]), str(files["netlist"]), options)
+
+    def record(future):
+        name, result, seconds = future.result()
+        blocks[name] = result
+        blocks.setdefault("cpu_s", {})[name] = round(seconds, 1)
+        print(f"* {name} measured, ngspice {seconds:.0f} CPU s", flush=True)
+
+    with ProcessPoolExecutor(max_workers=3) as pool:
+        ring = pool.submit(_measure, work("ring"))
+        sampler = pool.submit(_measure, work("sampler"))
+        record(ring)
+        later = [pool.submit(_measure, work(name)) for name in ("pulse", "settle")]
+        for future in [sampler] + later:
+            record(future)
     blocks["sampler"]["dvt_mv"] = dvt_mv
     (files["run_dir"] / "blocks.json").write_text(json.dumps(blocks, indent=1))
     return blocks
 
 
-def train(files, blocks):
+MODEL_SEED = 1
+OFFSET_BITS = 1_000_000
+HALF_RATE_BITS = 100_000
+# a little above the 300 ppm, 2 ps and 1 ps that the rows require, because the rows take
+# the figures measured from the seeded edges and periods, which scatter about the setting
+PPM = 300.5
+DATA_JITTER_PS = 2.02
+RING_JITTER_PS = 1.01
+DRIFT_C = 20.0
+WAKE_PHASES = 4
+DATA_WORDS_BEFORE_IDLE = 1000
+IDLE_WORDS = 500
+WORDS_AFTER_WAKE = 1500
+SETTLED_WORDS = 1024
+MODEL_WORKERS = 3
+
+
+def model_cases(preamble_words):
+    """Every model run of the bench: name, words and scenario.
+
+    Each run trains from cold on the fixed preamble, so SETTLED_WORDS covers the
+    delimiter and the lock before the compared bits start.
+    """
+    cold = preamble_words + SETTLED_WORDS
+    jitter = {"data_jitter_ps": DATA_JITTER_PS, "ring_jitter_ps": RING_JITTER_PS}
+    cases = [("cold", cold + 256, {})]
+    offset_words = cold + -(-OFFSET_BITS // 16) + 64
+    cases.append(("ppm_plus", offset_words, {"ppm": PPM, "prbs31": 0, **jitter}))
+    cases.append(("ppm_minus", offset_words, {"ppm": -PPM, "prbs31": 1, **jitter}))
+    cases.append(("half_rate", cold + 2 * -(-HALF_RATE_BITS // 16) + 64,
+                  {"half_rate": 1, "bit_ps": 2 * UI_PS, **jitter}))
+    idle_word = cold + DATA_WORDS_BEFORE_IDLE
+    wake_word = idle_word + IDLE_WORDS
+    for half_rate in (0, 1):
+        bit_ps = UI_PS * (2 if half_rate else 1)
+        for sign in (1, -1):
+            for phase in range(WAKE_PHASES):
+                name = f"wake_{'half' if half_rate else 'full'}_{'warm' if sign > 0 else 'cool'}_{phase}"
+                cases.append((name, wake_word + WORDS_AFTER_WAKE,
+                              {"half_rate": half_rate, "bit_ps": bit_ps, "idle_word": idle_word,
+                               "wake_word": wake_word, "drift_c": sign * DRIFT_C,
+                               "source_phase_ps": phase * bit_ps / WAKE_PHASES, **jitter}))
+    return cases
+
+
+def _model_run(job):
     from model import run_model
-    result = run_model.run_model(blocks, files["run_dir"] / "model")
+    name, blocks, folder, build_dir, words, scenario = job
+    try:
+        result = run_model.run_model(blocks, folder, words=words, seed=MODEL_SEED, build_dir=build_dir,
+                                     preamble_words=blocks["preamble_words"], **scenario)
+        return name, result, None
+    except run_model.ModelError as error:
+        return name, error.result, str(error)
+
+
+def model_runs(files, blocks, preamble_words=None, names=None):
+    """The cold lock, both offset runs, the half-rate run and the wake cases on the model,
+    or the named ones of them."""
+    from model import run_model
+    preamble_words = run_model.PREAMBLE_WORDS if preamble_words is None else preamble_words
+    folder = files["run_dir"] / "model"
+    build_dir = folder / "build"
+    blocks = dict(blocks, preamble_words=preamble_words)
+    jobs = [(name, blocks, folder / name, build_dir, words, scenario)
+            for name, words, scenario in model_cases(preamble_words) if names is None or name in names]
+
+    # the first run builds the model that the others share
+    results, errors = {}, {}
+    for name, result, error in [_model_run(jobs[0])]:
+        results[name], errors[name] = result, error
+    with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        for name, result, error in pool.map(_model_run, jobs[1:]):
+            results[name], errors[name] = result, error
+    for name, error in errors.items():
+        if error:
+            print(f"* model run {name} failed: {error}", flush=True)
+    (folder / "runs.json").write_text(json.dumps({"results": results, "errors": errors}, indent=1))
+    return results, {name: error for name, error in errors.items() if error}
+
+
+def model_figures(results, errors):
+    """The bench's figures from the model runs; a missing one is None."""
+    def pick(names, key):
+        values = [results[name][key] for name in names
+                  if name not in errors and results.get(name) and results[name].get(key) is not None]
+        return values if len(values) == len(names) else None
+
+    offset = ["ppm_plus", "ppm_minus"]
+    full = ["cold"] + offset
+    wake = [name for name in results if name.startswith("wake_")]
+    figures = {}
+    latency = pick(full, "latency_ui")
+    figures["latency_ui"] = max(latency) if latency else None
+    wake_ns = pick(wake, "wake_ns") if wake else None
+    figures["wake_ns"] = max(wake_ns) if wake_ns else None
+    drift = pick(wake, "drift_applied_c") if wake else None
+    figures["drift_c"] = min(abs(value) for value in drift) if drift else None
+    errors_found = pick(offset, "errors")
+    figures["ppm_errors"] = max(errors_found) if errors_found else None
+    slips = pick(offset, "slips")
+    figures["ppm_slips"] = max(slips) if slips else None
+    bits = pick(offset, "bits")
+    figures["ppm_bits"] = min(bits) if bits else None
+    ppm = pick(offset, "ppm_measured")
+    figures["ppm_abs"] = min(abs(value) for value in ppm) if ppm else None
+    for key in ("data_jitter_ps", "ring_jitter_ps"):
+        values = pick(offset, key)
+        figures[key] = min(values) if values else None
+    checker = pick(offset, "prbs_checker_errors")
+    checker_locked = pick(offset, "prbs_checker_locked")
+    figures["ppm_checker_errors"] = max(checker) if checker else None
+    figures["ppm_checker_locked"] = int(all(checker_locked)) if checker_locked else None
+    half = pick(["half_rate"], "errors")
+    figures["halfrate_errors"] = half[0] if half else None
+    half_bits = pick(["half_rate"], "bits")
+    figures["halfrate_bits"] = half_bits[0] if half_bits else None
+    return figures
+
+
+def print_figures(figures):
+    """One name = value line a figure; returns the names that have no value."""
+    missing = []
+    for name, value in figures.items():
+        if value is None:
+            missing.append(name)
+        elif isinstance(value, float):
+            print(f"{name} = {value:.4f}")
+        else:
+            print(f"{name} = {value}")
+    return missing
+
+
+def train(files, blocks, results=None):
+    """Codes, trims and average code of the cold lock, for the transistor lane."""
+    if results is None:
+        results, errors = model_runs(files, blocks, names=["cold"])
+        if errors.get("cold"):
+            raise RuntimeError(f"the cold lock failed on the model: {errors['cold']}")
+    result = results["cold"]
     (files["run_dir"] / "training.json").write_text(json.dumps(result, indent=1))
     return result
 
@@ -218,6 +372,10 @@ def lane(files, blocks, training, dvt_mv):
     energy_pj = energy_j / ((window[1] - window[0]) / UI_PS) * 1e12
     result = {"errors": compared["errors"], "bits": compared["bits"], "lag": compared["lag"],
               "energy_pj": energy_pj, "words": len(sample_words), "cpu_s": cpu}
+
+    from scripts import lane_compare
+    result.update(lane_compare.compare_lane(folder, blocks, training, bits, files["vdd"], SETTLE_WORDS,
+                                            ACQUIRE_WORDS, PREAMBLE_BITS, COMPARED_BITS, TX_START_PS, UI_PS))
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
@@ -228,25 +386,48 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", default="build/rxbench")
+    parser.add_argument("--blocks", help="blocks.json of an earlier run instead of the block runs")
     args = parser.parse_args()
 
     files = corner_files(args)
     spice_env.check_corner(files["header"])
     dvt_mv = threshold_mismatch(LANE_SEED)
-    blocks = characterise(files, dvt_mv)
+    if args.blocks:
+        blocks = json.loads(pathlib.Path(args.blocks).read_text())
+        print(f"* blocks read from {args.blocks}, measured at {blocks['corner']} {blocks['temp']:g} C")
+    else:
+        blocks = characterise(files, dvt_mv)
+    blocks_cpu = sum(blocks.get("cpu_s", {}).values())
+
+    if args.bench == "model":
+        results, errors = model_runs(files, blocks)
+        model_cpu = sum(result.get("build_cpu_s", 0) + result.get("run_cpu_s", 0)
+                        for result in results.values() if result)
+        if results.get("cold"):
+            train(files, blocks, results)
+        for name, seconds in blocks.get("cpu_s", {}).items():
+            print(f"{name}_cpu_s = {seconds:.1f}")
+        print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+        print(f"model_cpu_s = {model_cpu:.1f}")
+        missing = print_figures(model_figures(results, errors))
+        if errors or missing:
+            sys.exit(f"model bench failed: runs {sorted(errors)} failed, figures {missing} missing")
+        return
+
     training = train(files, blocks)
     print(f"* model: build {training['build_cpu_s']:.0f} CPU s, run {training['run_cpu_s']:.0f} CPU s")
     print(f"* trained: band {training['band']}, fine {training['avg_code_x16'] / 16:.4f}, "
           f"trims {training['trims']}", flush=True)
-    if args.bench == "model":
-        return
-
     result = lane(files, blocks, training, dvt_mv)
     print(f"* lane run: {result['words']} words, ngspice {result['cpu_s']:.0f} CPU s")
-    print(f"cpu_s = {result['cpu_s'] + sum(blocks['cpu_s'].values()):.0f}")
+    print(f"cpu_s = {result['cpu_s'] + blocks_cpu:.0f}")
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"energy_pj = {result['energy_pj']:.4f}")
+    print(f"margin_mv_transistor = {result['margin_mv_transistor']:.2f}")
+    print(f"margin_mv_model = {result['margin_mv_model']:.2f}")
+    print(f"eye_width_delta_pct = {result['eye_width_delta_pct']:.3f}")
+    print(f"margin_delta_pct = {result['margin_delta_pct']:.3f}")
 
 
 if __name__ == "__main__":

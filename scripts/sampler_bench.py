@@ -38,6 +38,9 @@ def model_blocks(offsets, corner, temp):
     return blocks
 
 
+TRIM_AT_END = 1 << 1
+
+
 def model_trims(blocks, run_dir):
     """Signed trim codes and model residuals that the logic's offset calibration settles on."""
     try:
@@ -45,7 +48,7 @@ def model_trims(blocks, run_dir):
                                      require_lock=False)
     except run_model.ModelError as error:
         # a trim at the end of its range raises fail; its residual is then measured like any other
-        if error.result is None or error.result.get("fail_cause") != 1:
+        if error.result is None or not (error.result.get("fail_cause") or 0) & TRIM_AT_END:
             raise
         result = error.result
         print(f"offset calibration flagged a trim at the end of its range: {result['trim_codes']}", flush=True)

@@ -2,9 +2,12 @@
 
 module logic_unit;
 
+  localparam logic [15:0] DELIMITER_PATTERN = 16'hF0B4;
+
   logic        wclk = 1'b0;
   logic        rst_n = 1'b0;
   logic [63:0] samples = '0;
+  logic        idle = 1'b0;
   logic [2:0]  band;
   logic [6:0]  fine;
   logic [95:0] trim;
@@ -14,6 +17,8 @@ module logic_unit;
   logic [15:0] data;
   logic        data_valid;
   logic [5:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
   logic        locked;
   logic        fail;
@@ -22,11 +27,22 @@ module logic_unit;
   logic [10:0] modulator_code = '0;
   logic [6:0]  modulator_fine;
 
+  logic        unit_reset_n = 1'b0;
+  logic [15:0] unit_data = '0;
+  logic        unit_strobe = 1'b0;
+  logic        unit_search = 1'b0;
+  logic        unit_prbs31 = 1'b0;
+  logic        delimiter_match;
+  logic        delimiter_found;
+  logic [3:0]  delimiter_offset;
+  logic        checker_locked;
+  logic [15:0] checker_errors;
+
   rx_logic dut (
     .wclk       (wclk),
     .rst_n      (rst_n),
     .samples    (samples),
-    .idle       (1'b0),
+    .idle       (idle),
     .band       (band),
     .fine       (fine),
     .trim       (trim),
@@ -36,8 +52,8 @@ module logic_unit;
     .data       (data),
     .data_valid (data_valid),
     .reg_addr   (reg_addr),
-    .reg_wdata  (16'h0000),
-    .reg_we     (1'b0),
+    .reg_wdata  (reg_wdata),
+    .reg_we     (reg_we),
     .reg_rdata  (reg_rdata),
     .locked     (locked),
     .fail       (fail)
@@ -48,6 +64,28 @@ module logic_unit;
     .reset_n (modulator_reset_n),
     .code    (modulator_code),
     .fine    (modulator_fine)
+  );
+
+  delimiter delimiter_unit (
+    .wclk        (wclk),
+    .reset_n     (unit_reset_n),
+    .search      (unit_search),
+    .data        (unit_data),
+    .data_strobe (unit_strobe),
+    .match       (delimiter_match),
+    .found       (delimiter_found),
+    .offset      (delimiter_offset)
+  );
+
+  prbs_chk checker_unit (
+    .wclk       (wclk),
+    .reset_n    (unit_reset_n),
+    .enable     (1'b1),
+    .prbs31     (unit_prbs31),
+    .data       (unit_data),
+    .data_valid (unit_strobe),
+    .locked     (checker_locked),
+    .errors     (checker_errors)
   );
 
   always #1 wclk = ~wclk;
@@ -69,14 +107,31 @@ module logic_unit;
   int     bad_sampler = -1;
   real    bad_offset_mv = 0.0;
   int     words = 3000;
-  int     prbs_after = 64;
+  int     delimiter_after = 64;
+  int     send_delimiter = 1;
+  int     dead = 0;
+  int     prbs31 = 0;
+  int     idle_at = -1;
+  int     idle_words = 40;
+  int     wake_preamble_bits = 384;
+  int     retrain_at = -1;
+  int     half_rate = 0;
   string  mode = "lane";
+  string  words_file = "";
 
   real    ring_ps = 0.0;
   real    data_start_ps = 0.0;
-  longint prbs_start = 64'h7fffffffffffffff;
-  bit     prbs [127];
+  longint delimiter_start = 64'h7fffffffffffffff;
+  bit     prbs7_bits [127];
+  bit     prbs31_bits [];
   int     lock_word = -1;
+  int     last_state = -1;
+  int     word_index = 0;
+  bit     lane_running = 1'b0;
+  bit     retrain_pending = 1'b0;
+  bit     relocking = 1'b0;
+  int     control = 0;
+  int     written [10];
 
   function automatic real period_ps(input logic [2:0] code_band, input logic [6:0] code_fine);
     return p0_ps / (band_ratio ** code_band) * (1.0 + fine_step * code_fine);
@@ -86,10 +141,23 @@ module logic_unit;
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
   endfunction
 
+  function automatic longint line_index(input real instant);
+    return longint'($floor((instant - data_start_ps) / ui_ps));
+  endfunction
+
+  // far end: 1010 preamble, the delimiter bit 15 first, then PRBS7 or PRBS31
   function automatic bit line_bit(input longint n);
-    if (n < prbs_start)
+    longint payload;
+    if (dead)
+      return 1'b0;
+    if (n < delimiter_start)
       return n[0];
-    return prbs[(n - prbs_start) % 127];
+    if (n < delimiter_start + 16)
+      return DELIMITER_PATTERN[15 - (n - delimiter_start)];
+    payload = n - delimiter_start - 16;
+    if (prbs31)
+      return prbs31_bits[payload % prbs31_bits.size()];
+    return prbs7_bits[payload % 127];
   endfunction
 
   function automatic logic [63:0] next_word();
@@ -97,7 +165,6 @@ module logic_unit;
     real         period;
     real         instant;
     real         input_mv;
-    longint      n;
     int          k;
     period = period_ps(band, fine);
     for (int i = 0; i < 64; i++) begin
@@ -108,12 +175,10 @@ module logic_unit;
       if (!samp_en) begin
         value[i] = 1'b0;
       end else begin
-        if (cal_short) begin
+        if (cal_short)
           input_mv = 0.0;
-        end else begin
-          n = longint'($floor((instant - data_start_ps) / ui_ps));
-          input_mv = line_bit(n) ? swing_mv : -swing_mv;
-        end
+        else
+          input_mv = line_bit(line_index(instant)) ? swing_mv : -swing_mv;
         input_mv = input_mv + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0;
         value[i] = input_mv - offset_mv[k] + polarity * lsb_mv * signed_trim(trim[6*k +: 6]) > 0.0;
       end
@@ -122,8 +187,69 @@ module logic_unit;
     return value;
   endfunction
 
+  // one lane word a wclk cycle, also while registers are read
+  always @(negedge wclk) begin
+    int     state;
+    longint now_bit;
+    if (lane_running) begin
+      samples = next_word();
+      now_bit = line_index(ring_ps);
+      state = dut.sequencer.state;
+      if (state != last_state)
+        $display("STATE %0d %0d ctle_en=%0d samp_en=%0d locked=%0d", word_index, state, ctle_en, samp_en,
+                 locked);
+      last_state = state;
+      if (!locked)
+        relocking = 1'b0;
+      if (locked && lock_word < 0 && !relocking) begin
+        lock_word = word_index;
+        if (send_delimiter)
+          delimiter_start = now_bit + delimiter_after;
+      end
+      if (word_index == idle_at)
+        idle = 1'b1;
+      if (idle_at >= 0 && word_index == idle_at + idle_words) begin
+        idle = 1'b0;
+        delimiter_start = send_delimiter ? now_bit + wake_preamble_bits : 64'h7fffffffffffffff;
+      end
+      if (word_index == retrain_at) begin
+        retrain_pending = 1'b1;
+        relocking = 1'b1;
+        delimiter_start = 64'h7fffffffffffffff;
+        lock_word = -1;
+      end
+      if (data_valid)
+        $display("DATA %0d %04h %0d", word_index, data, fine);
+      word_index++;
+    end
+  end
+
+  task automatic write_register(input int address, input int value);
+    @(negedge wclk);
+    reg_addr = 6'(address);
+    reg_wdata = 16'(value);
+    reg_we = 1'b1;
+    @(negedge wclk);
+    reg_we = 1'b0;
+  endtask
+
+  // one write a cycle, so that all of them land in the power-up wait
+  task automatic write_plusarg_registers();
+    for (int address = 0; address < 10; address++) begin
+      if (written[address] >= 0) begin
+        reg_addr = 6'(address);
+        reg_wdata = 16'(written[address]);
+        reg_we = 1'b1;
+        if (address == 0)
+          control = written[address];
+        @(negedge wclk);
+      end
+    end
+    reg_we = 1'b0;
+  endtask
+
   task automatic read_registers();
-    for (int address = 0; address < 32; address++) begin
+    for (int address = 0; address < 64; address++) begin
       @(negedge wclk);
       reg_addr = 6'(address);
       @(negedge wclk);
@@ -132,6 +258,9 @@ module logic_unit;
   endtask
 
   task automatic run_lane();
+    int     state;
+    int     last_state;
+    longint now_bit;
     for (int k = 0; k < 16; k++) begin
       offset_mv[k] = sigma_mv * $dist_normal(seed, 0, 1000) / 1000.0;
       $display("OFFSET %0d %f", k, offset_mv[k]);
@@ -141,18 +270,16 @@ module logic_unit;
 
     repeat (3) @(negedge wclk);
     rst_n = 1'b1;
+    repeat (2) @(negedge wclk);
+    write_plusarg_registers();
 
-    for (int w = 0; w < words; w++) begin
+    lane_running = 1'b1;
+    while (word_index < words && !fail) begin
       @(negedge wclk);
-      samples = next_word();
-      if (locked && lock_word < 0) begin
-        lock_word = w;
-        prbs_start = longint'($floor((ring_ps - data_start_ps) / ui_ps)) + prbs_after;
+      if (retrain_pending) begin
+        retrain_pending = 1'b0;
+        write_register(0, control | 16);
       end
-      if (data_valid)
-        $display("DATA %0d %04h %0d", w, data, fine);
-      if (fail)
-        break;
     end
 
     $display("RESULT locked=%0d fail=%0d lock_word=%0d band=%0d fine=%0d period_ps=%f",
@@ -173,6 +300,43 @@ module logic_unit;
     end
   endtask
 
+  // delimiter and pattern checker alone, fed from a file of strobe and word
+  task automatic run_unit();
+    int file;
+    int strobe;
+    int value;
+    int search_from = 0;
+    int w;
+    void'($value$plusargs("search_from=%d", search_from));
+    unit_prbs31 = prbs31 != 0;
+    file = $fopen(words_file, "r");
+    if (file == 0)
+      $fatal(1, "cannot open %s", words_file);
+    repeat (2) @(negedge wclk);
+    unit_reset_n = 1'b1;
+    w = 0;
+    while ($fscanf(file, "%d %h\n", strobe, value) == 2) begin
+      @(negedge wclk);
+      unit_strobe = strobe != 0;
+      unit_data = 16'(value);
+      unit_search = w >= search_from;
+      #0.5;
+      $display("UNIT %0d match=%0d found=%0d offset=%0d locked=%0d errors=%0d",
+               w, delimiter_match, delimiter_found, delimiter_offset, checker_locked, checker_errors);
+      w++;
+    end
+    $fclose(file);
+  endtask
+
+  task automatic run_registers();
+    repeat (3) @(negedge wclk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge wclk);
+    read_registers();
+    write_plusarg_registers();
+    read_registers();
+  endtask
+
   initial begin
     void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("p0_ps=%f", p0_ps));
@@ -188,19 +352,44 @@ module logic_unit;
     void'($value$plusargs("bad_sampler=%d", bad_sampler));
     void'($value$plusargs("bad_offset_mv=%f", bad_offset_mv));
     void'($value$plusargs("words=%d", words));
-    ui_ps = 125.0 / (1.0 + ppm * 1.0e-6);
+    void'($value$plusargs("delimiter_after=%d", delimiter_after));
+    void'($value$plusargs("send_delimiter=%d", send_delimiter));
+    void'($value$plusargs("dead=%d", dead));
+    void'($value$plusargs("prbs31=%d", prbs31));
+    void'($value$plusargs("idle_at=%d", idle_at));
+    void'($value$plusargs("idle_words=%d", idle_words));
+    void'($value$plusargs("wake_preamble_bits=%d", wake_preamble_bits));
+    void'($value$plusargs("retrain_at=%d", retrain_at));
+    void'($value$plusargs("words_file=%s", words_file));
+    void'($value$plusargs("half_rate=%d", half_rate));
+    for (int address = 0; address < 10; address++) begin
+      int value;
+      written[address] = -1;
+      if ($value$plusargs($sformatf("reg%0d=%%d", address), value))
+        written[address] = value;
+    end
+    ui_ps = (half_rate ? 250.0 : 125.0) / (1.0 + ppm * 1.0e-6);
     data_start_ps = 37.0;
 
-    // prbs7, x^7 + x^6 + 1
+    // prbs7, x^7 + x^6 + 1, and prbs31, x^31 + x^28 + 1, both from all ones
     for (int n = 0; n < 7; n++)
-      prbs[n] = 1'b1;
+      prbs7_bits[n] = 1'b1;
     for (int n = 7; n < 127; n++)
-      prbs[n] = prbs[n-7] ^ prbs[n-6];
+      prbs7_bits[n] = prbs7_bits[n-7] ^ prbs7_bits[n-6];
+    prbs31_bits = new[1 << 18];
+    for (int n = 0; n < 31; n++)
+      prbs31_bits[n] = 1'b1;
+    for (int n = 31; n < prbs31_bits.size(); n++)
+      prbs31_bits[n] = prbs31_bits[n-31] ^ prbs31_bits[n-28];
 
     if (mode == "lane")
       run_lane();
     else if (mode == "modulator")
       run_modulator();
+    else if (mode == "unit")
+      run_unit();
+    else if (mode == "registers")
+      run_registers();
     else
       $fatal(1, "unknown mode %s", mode);
     $display("BENCH_DONE");

@@ -172,3 +172,66 @@ def test_band_wider_than_the_eye_gives_no_width():
     assert eye["width_band_ui"] == 0.0
     with pytest.raises(ValueError):
         char_ctle.eye_opening(time, value, BITS, band_mv=-1.0)
+
+
+# settling after the enable
+
+ENABLE_PS = 1000.0
+
+
+def enabled_output(cm_tau_ps=0.0, ramp_ps=0.0, swing_mv=300.0, stop_ps=6000.0):
+    """CTLE outputs in V against ps on 1010 data: the common mode falls from 0.7 V to 0.5 V with
+    cm_tau_ps and the swing grows linearly over ramp_ps, both from ENABLE_PS on."""
+    time = np.arange(0.0, stop_ps, 1.0)
+    after = np.clip(time - ENABLE_PS, 0.0, None)
+    on = time >= ENABLE_PS
+    common = np.where(on, 0.5 + 0.2 * (np.exp(-after / cm_tau_ps) if cm_tau_ps else 0.0), 0.7)
+    growth = np.where(on, np.clip(after / ramp_ps, 0.0, 1.0) if ramp_ps else 1.0, 0.0)
+    sign = np.where((time // UI) % 2 == 0, 1.0, -1.0)
+    diff = growth * sign * swing_mv * 1e-3 / 2
+    return time, common + diff / 2, common - diff / 2
+
+
+@pytest.mark.parametrize("tau, expected", [(200.0, 500.0), (400.0, 1250.0)])
+def test_common_mode_settling_to_10_mv(tau, expected):
+    result = char_ctle.settle_time(*enabled_output(cm_tau_ps=tau), ENABLE_PS)
+    assert result["time_ps"] == pytest.approx(expected)
+    assert result["common_mode_mv"] == pytest.approx(500.0, abs=0.5)
+    assert result["swing_mv"] == pytest.approx(300.0, abs=1.0)
+
+
+@pytest.mark.parametrize("ramp", [1000.0, 2000.0])
+def test_swing_settling_to_5_percent(ramp):
+    result = char_ctle.settle_time(*enabled_output(ramp_ps=ramp), ENABLE_PS)
+    assert result["time_ps"] == pytest.approx(ramp, abs=250.0)
+    assert result["envelope"][0] < 0.25
+    assert result["envelope"][-1] >= 0.95
+    assert len(result["envelope"]) * result["envelope_dt_ps"] == pytest.approx(result["time_ps"] + 250.0)
+
+
+def test_settling_needs_a_settled_record():
+    with pytest.raises(ValueError, match="not settled"):
+        char_ctle.settle_time(*enabled_output(ramp_ps=4500.0), ENABLE_PS)
+    time, outp, outn = enabled_output()
+    with pytest.raises(ValueError):
+        char_ctle.settle_time(time, outp, outn[:-1], ENABLE_PS)
+    with pytest.raises(ValueError):
+        char_ctle.settle_time(time[:1500], outp[:1500], outn[:1500], ENABLE_PS)
+    outp = outp.copy()
+    outp[3000] = np.nan
+    with pytest.raises(ValueError):
+        char_ctle.settle_time(time, outp, outn, ENABLE_PS)
+
+
+def test_settle_files_hold_the_enable_step_and_1010(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    char_ctle.settle_files(tmp_path, header, tmp_path / "cells.spice")
+    enable = (tmp_path / "enable.spice").read_text()
+    assert "2000.000p 0.0000 2020.000p 0.7000" in enable
+    stimulus = (tmp_path / "stimulus.spice").read_text()
+    assert "vtxp txp_src 0 pwl(" in stimulus
+    deck = (char_ctle.SETTLE_DECK).read_text()
+    assert f".tran 1p {char_ctle.SETTLE_STOP_PS:g}p" in deck
+    for name in ("header.spice", "cells.spice", "channel_model.sp", "stimulus.spice", "enable.spice"):
+        assert f".include {name}" in deck

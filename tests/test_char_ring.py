@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from scripts import char_ring, ring_bench
@@ -40,51 +41,136 @@ def test_bounds_stay_above_the_measured_ring():
     assert all(b > p for b, p in zip(bound, measured.values()))
 
 
-def test_bad_codes_fail_before_any_run(tmp_path):
-    path = header(tmp_path)
-    with pytest.raises(ValueError):
-        char_ring.measure_ring(tmp_path / "run", path, tmp_path / "cells.spice", fine_codes=(64, 0))
-    with pytest.raises(ValueError):
-        char_ring.measure_ring(tmp_path / "run", path, tmp_path / "cells.spice", fine_codes=(0, 128))
-    with pytest.raises(ValueError):
-        char_ring.measure_ring(tmp_path / "run", path, tmp_path / "cells.spice", bands=[8])
-    with pytest.raises(ValueError):
-        char_ring.measure_ring(tmp_path / "run", path, tmp_path / "cells.spice", bands=[])
-    assert not (tmp_path / "run").exists()
-
-
 def test_unknown_model_fails(tmp_path):
     path = header(tmp_path, "nokit.pm")
     with pytest.raises(KeyError):
         char_ring.measure_ring(tmp_path / "run", path, tmp_path / "cells.spice")
 
 
-def test_default_codes_span_the_bank():
-    codes = list(char_ring.FINE_CODES)
-    assert codes[0] == 0 and codes[-1] == ring_bench.FINE_TOP
-    assert codes == sorted(set(codes))
+def test_a_partial_band_list_fails_before_any_run(tmp_path):
+    with pytest.raises(ValueError):
+        char_ring.measure_ring(tmp_path / "run", header(tmp_path), tmp_path / "cells.spice", bands=[0, 1])
+    assert not (tmp_path / "run").exists()
 
 
-def test_sweep_order_raises_the_code_through_the_sweep():
-    points = char_ring.sweep_order([4, 5], [127, 0, 64])
-    assert points == [(4, 0), (5, 0), (4, 64), (5, 64), (4, 127), (5, 127)]
-    assert all(ring_bench.cells_off(a[1], b[1]) == 0 for a, b in zip(points, points[1:]))
+def test_stair_codes_only_close_cells_until_the_msb():
+    codes = [0, *char_ring.STAIR_CODES, 127]
+    assert codes == [0, 1, 3, 7, 15, 31, 63, 127]
+    assert all(ring_bench.cells_off(a, b) == 0 for a, b in zip(codes, codes[1:]))
+    assert char_ring.MSB_CODE == 64
 
 
-def test_table_rows_are_bands_whatever_the_sweep_order(tmp_path, monkeypatch):
-    # each swept point returns a period that names it, so a row or column mix-up shows
+# a binary bank of 0.75 ps steps whose period grows as C + beta C^2, as the ring's does at ss
+CAPACITANCES = [0.75 * 2 ** bit for bit in range(7)]
+BETA = 5e-4
+MEASURED = [0, 1, 3, 7, 15, 31, 63, 127, 64]
+
+
+def period(code, capacitances=CAPACITANCES, beta=BETA, base=467.8):
+    total = sum(c for bit, c in enumerate(capacitances) if code >> bit & 1)
+    return base + total + beta * total ** 2
+
+
+def test_bank_fit_recovers_capacitances_and_curvature():
+    capacitances, beta = char_ring.bank_fit({code: period(code) for code in MEASURED})
+    assert capacitances == pytest.approx(CAPACITANCES, rel=1e-9)
+    assert beta == pytest.approx(BETA, rel=1e-6)
+    capacitances, beta = char_ring.bank_fit({code: period(code, beta=-2e-4) for code in MEASURED})
+    assert beta == pytest.approx(-2e-4, rel=1e-6)
+    with pytest.raises(ValueError):
+        char_ring.bank_fit({code: period(code) for code in MEASURED[:-1]})
+
+
+def test_composed_table_matches_a_curved_bank_code_by_code():
+    ends = [[period(0), period(127)]]
+    table = char_ring.compose_table(ends, *char_ring.bank_fit({code: period(code) for code in MEASURED}))
+    assert table.shape == (1, 128)
+    assert table[0] == pytest.approx([period(code) for code in range(128)], abs=1e-9)
+    # without the curvature code 39 comes out about 0.5 ps slow
+    linear = char_ring.compose_table(ends, CAPACITANCES, 0.0)
+    assert linear[0, 39] - period(39) > 0.4
+
+
+def test_other_bands_share_their_range_as_the_fitted_bank():
+    fit = char_ring.bank_fit({code: period(code) for code in MEASURED})
+    table = char_ring.compose_table([[400.0, 480.0], [period(0), period(127)]], *fit)
+    share = (table[0] - 400.0) / 80.0
+    assert share == pytest.approx((table[1] - period(0)) / (period(127) - period(0)))
+    assert table[0, 0] == 400.0 and table[0, 127] == 480.0
+
+
+def test_a_swapped_bit_shows_in_every_band():
+    swapped = list(CAPACITANCES)
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    fit = char_ring.bank_fit({code: period(code, swapped) for code in MEASURED})
+    assert fit[0] == pytest.approx(swapped, rel=1e-6)
+    table = char_ring.compose_table([[500.0, 600.0], [450.0, 540.0]], *fit)
+    # code 8 (bit 3 alone) is now slower than code 16 (bit 4 alone)
+    assert table[0, 8] > table[0, 16] and table[1, 8] > table[1, 16]
+
+
+def test_a_bit_that_does_not_slow_the_ring_is_refused():
+    measured = {code: period(code) for code in MEASURED}
+    measured[7] = measured[3] - 0.1
+    with pytest.raises(ValueError):
+        char_ring.bank_fit(measured)
+    with pytest.raises(ValueError):
+        char_ring.compose_table([[500.0, 600.0]], [1.0, -0.1, 4.0, 8.0, 16.0, 32.0, 64.0], 0.0)
+    with pytest.raises(ValueError):
+        char_ring.compose_table([[600.0, 500.0]], CAPACITANCES, 0.0)
+
+
+def test_drift_from_two_known_tables_in_both_orders():
+    cold = [500.0, 600.0]
+    warm = [505.0, 606.0]
+    assert char_ring.drift_per_c(cold, warm, 25.0, 45.0) == pytest.approx(0.01 / 20)
+    assert char_ring.drift_per_c(warm, cold, 45.0, 25.0) == pytest.approx((1 - 1 / 1.01) / 20)
+    assert char_ring.drift_per_c(warm, cold, 105.0, 85.0) == pytest.approx((1 / 1.01 - 1) / -20)
+    with pytest.raises(ValueError):
+        char_ring.drift_per_c(cold, warm, 25.0, 25.0)
+    with pytest.raises(ValueError):
+        char_ring.drift_per_c(cold, warm[:1], 25.0, 45.0)
+
+
+@pytest.mark.parametrize("temp, other", [(25.0, 45.0), (-40.0, -20.0), (105.0, 85.0), (90.0, 70.0)])
+def test_drift_temperature_stays_inside_the_range(temp, other):
+    assert char_ring.drift_temperature(temp) == other
+
+
+def test_header_copy_moves_only_the_temperature(tmp_path):
+    copy = char_ring.header_at(header(tmp_path), 45.0, tmp_path / "other" / "header.spice")
+    text = copy.read_text()
+    assert ".temp 45\n" in text and ".temp 25" not in text
+    assert text.replace(".temp 45", ".temp 25") == header(tmp_path).read_text()
+
+
+def test_measure_ring_composes_fits_and_drifts(tmp_path, monkeypatch):
+    # band b at fine 0 is 640 - 40 b ps on top of the curved bank; 20 C later every period is
+    # 0.4% longer; band 5 has its mid code nearest 500 ps
+    def band_period(band, code, scale=1.0):
+        return scale * (period(code, base=0.0) + 640.0 - 40 * band)
+
     def fake_parallel(jobs):
-        return [{"periods_ps": [1000.0 + 10 * band - code / 10 for band, code in job[5]], "started": True,
-                 "cpu_s": 1.0} for job in jobs]
+        results = []
+        for job in jobs:
+            scale = 1.004 if "drift" in str(job[1]) else 1.0
+            results.append({"periods_ps": [band_period(band, code, scale) for band, code in job[5]],
+                            "started": True, "cpu_s": 1.0})
+        return results
 
     def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps):
-        return {"period_ps": period_ps, "errors_ps": [0.0] * 16, "cpu_s": 1.0}
+        return {"period_ps": band_period(band, fine), "errors_ps": [0.0] * 16, "cpu_s": 1.0}
 
     monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
     monkeypatch.setattr(ring_bench, "spacing", fake_spacing)
     result = char_ring.measure_ring(tmp_path / "run", header(tmp_path), tmp_path / "cells.spice")
-    table = result["period_ps"]
-    assert len(table) == 8 and all(len(row) == 3 for row in table)
-    assert table[6][2] == pytest.approx(1000.0 + 60 - 12.7)
-    assert table[1][0] == pytest.approx(1010.0)
-    assert result["cpu_s"] == pytest.approx(3.0)
+    table = np.array(result["period_ps"])
+    assert table.shape == (8, 128)
+    assert table[5] == pytest.approx([band_period(5, code) for code in range(128)])
+    assert table[1, 0] == pytest.approx(600.0)
+    assert result["weight_band"] == result["drift_band"] == 5
+    assert result["bit_capacitance_ps"] == pytest.approx(CAPACITANCES)
+    assert result["bank_beta_per_ps"] == pytest.approx(BETA)
+    assert result["drift_per_c"] == pytest.approx(0.004 / 20)
+    assert result["drift_temp"] == 45.0
+    assert result["cpu_s"] == pytest.approx(5.0)

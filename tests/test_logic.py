@@ -1,26 +1,30 @@
 import pathlib
-import random
 import subprocess
 
 import pytest
 
-from scripts.picker_replay import replay, run_picker
 from scripts.sigma_delta import sigma_delta
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tb" / "logic_unit.sv"
 
+DELIMITER_PATTERN = 0xF0B4
 
-# sample words from a bit stream, four samples a bit
+# sequencer states
+OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA, IDLE, WAKE, FAILED = 2, 3, 4, 5, 6, 7, 8, 9, 10, 15
 
-def sample_words(bits, boundaries):
-    """Bit n starts at sample 4n + boundaries[n], so its edge lies before slot boundaries[n] mod 4."""
-    samples = [1 - bits[0]] * boundaries[0]
-    for n, bit in enumerate(bits[:-1]):
-        samples += [bit] * (4 + boundaries[n + 1] - boundaries[n])
-    return [sum(value << i for i, value in enumerate(samples[64 * w:64 * (w + 1)]))
-            for w in range(len(samples) // 64)]
+# fail causes
+TIMEOUT, TRIM, NO_BAND, NO_SIGNAL = 1, 2, 4, 16
+
+# registers
+STATUS, FAIL_CAUSE, BAND_REGISTER = 0x10, 0x11, 0x12
+GAIN_REGISTER, OFFSET_FAIL_MASK, COUNT_MID, COUNT_MAX = 0x15, 0x17, 0x18, 0x19
+SEARCH_RESULT, DELIMITER_REGISTER, PRBS_STATUS, PRBS_ERRORS = 0x1A, 0x1B, 0x1C, 0x1D
+TRIM_BASE = 0x20
+PRBS_ENABLE = 2
+RESET_VALUES = {0x00: 0, 0x01: 5, 0x02: 8, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
+                0x07: 64, 0x08: 8192, 0x09: 64}
 
 
 def stream(words):
@@ -30,72 +34,43 @@ def stream(words):
     return bits
 
 
-def contains(haystack, needle):
-    text = "".join(map(str, haystack))
-    return "".join(map(str, needle)) in text
+def pack(bits):
+    if len(bits) % 16:
+        raise ValueError("bits must fill whole words")
+    return [sum(bit << b for b, bit in enumerate(bits[n:n + 16])) for n in range(0, len(bits), 16)]
 
 
-@pytest.mark.parametrize("edge_slot", [0, 1, 2, 3])
-def test_picker_finds_edge_and_bits(edge_slot, tmp_path):
-    rng = random.Random(edge_slot)
-    preamble = [n & 1 for n in range(16 * 24)]
-    payload = [rng.getrandbits(1) for _ in range(16 * 40)]
-    bits = preamble + payload
-    # edges alternate between the boundaries before and after sample e
-    boundaries = [4 + edge_slot + (n & 1) for n in range(len(bits) + 1)]
-    words = sample_words(bits, boundaries)
-    rows = replay(words, 16, tmp_path)
-    assert rows[-1]["e"] == edge_slot
-    received = stream([row["data"] for row in rows if row["valid"]])
-    assert len(received) == 16 * (len(words) - 16)
-    # every bit once and in order, also where the bit straddles two words (e = 2, 3)
-    assert contains(bits, received)
+def prbs(count, length, tap):
+    """x^length + x^tap + 1 from all ones, the oldest bit first."""
+    bits = [1] * length
+    while len(bits) < count:
+        bits.append(bits[-length] ^ bits[-tap])
+    return bits[:count]
 
 
-def test_run_picker_returns_valid_words_only(tmp_path):
-    bits = [n & 1 for n in range(16 * 20)]
-    words = sample_words(bits, [5 + (n & 1) for n in range(len(bits) + 1)])
-    data = run_picker(words, 8, tmp_path)
-    assert len(data) == len(words) - 8
-    assert set(data) <= {0x5555, 0xAAAA}
+def prbs7(count):
+    return prbs(count, 7, 6)
 
 
-def test_edge_error_sign(tmp_path):
-    # acquire on edge slot 2, then move every edge a step early and a step late
-    bits = [n & 1 for n in range(16 * 60)]
-    acquire = [6 + (n & 1) for n in range(16 * 20)]
-    early = [6] * (16 * 20)
-    late = [7] * (16 * 20)
-    words = sample_words(bits, acquire + early + late + [7])
-    rows = replay(words, 20, tmp_path)
-    assert rows[-1]["e"] == 2
-    early_rows = rows[22:38]
-    late_rows = rows[42:58]
-    # an edge before sample e is early and gives K = -1/2
-    assert all(row["edge_sum"] == -row["edge_count"] for row in early_rows)
-    assert all(row["edge_sum"] == row["edge_count"] for row in late_rows)
-    assert all(row["edge_count"] == 16 for row in early_rows + late_rows)
+def prbs31(count):
+    return prbs(count, 31, 28)
 
 
-def test_edge_error_wraps_at_three_halves(tmp_path):
-    bits = [n & 1 for n in range(16 * 40)]
-    boundaries = [5 + (n & 1) for n in range(16 * 20)] + [7] * (16 * 10) + [4] * (16 * 10) + [4]
-    rows = replay(sample_words(bits, boundaries), 20, tmp_path)
-    assert rows[-1]["e"] == 1
-    # the boundary after e + 1 gives +3/2, the boundary before e - 1 gives -3/2
-    assert all(row["edge_sum"] == 3 * row["edge_count"] for row in rows[22:28])
-    assert all(row["edge_sum"] == -3 * row["edge_count"] for row in rows[32:38])
+def pattern_bits(value=DELIMITER_PATTERN):
+    return [(value >> (15 - j)) & 1 for j in range(16)]
 
 
-def test_replay_rejects_garbled_words(tmp_path):
-    with pytest.raises(ValueError):
-        replay([1 << 64], 0, tmp_path)
-    with pytest.raises(ValueError):
-        replay([-1], 0, tmp_path)
-    with pytest.raises(ValueError):
-        replay([0, 1], 3, tmp_path)
-    with pytest.raises(ValueError):
-        replay([], 0, tmp_path)
+def prbs_violations(words):
+    bits = stream(words)
+    return sum(1 for n in range(7, len(bits)) if bits[n] != bits[n - 7] ^ bits[n - 6])
+
+
+def signed_trim(code):
+    return -(code & 31) if code & 32 else code & 31
+
+
+def cause(bits, state):
+    return bits | state << 8
 
 
 # rx_logic around the behavioural lane of tb/logic_unit.sv
@@ -112,9 +87,9 @@ def bench(tmp_path_factory):
 
 def run_bench(binary, **args):
     command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in args.items()]
-    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(command, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0 and "BENCH_DONE" in run.stdout, run.stdout[-2000:] + run.stderr
-    result = {"offsets": {}, "registers": {}, "data": []}
+    result = {"offsets": {}, "registers": {}, "data": [], "data_words": [], "states": [], "unit": []}
     for line in run.stdout.splitlines():
         fields = line.split()
         if not fields:
@@ -124,31 +99,30 @@ def run_bench(binary, **args):
         elif fields[0] == "REG":
             result["registers"][int(fields[1])] = int(fields[2])
         elif fields[0] == "DATA":
+            result["data_words"].append(int(fields[1]))
             result["data"].append(int(fields[2], 16))
+        elif fields[0] == "STATE":
+            flags = dict(item.split("=") for item in fields[3:])
+            result["states"].append((int(fields[1]), int(fields[2]), {key: int(value) for key, value in flags.items()}))
         elif fields[0] == "FINE":
             result.setdefault("fine", []).append(int(fields[1]))
+        elif fields[0] == "UNIT":
+            row = {key: int(value) for key, value in (item.split("=") for item in fields[2:])}
+            result["unit"].append(row)
         elif fields[0] == "RESULT":
             result.update({key: float(value) for key, value in (item.split("=") for item in fields[1:])})
     return result
 
 
-def prbs_violations(words, skip_words=8):
-    bits = stream(words[skip_words:])
-    return sum(1 for n in range(7, len(bits)) if bits[n] != bits[n - 7] ^ bits[n - 6])
-
-
-def signed_trim(code):
-    return -(code & 31) if code & 32 else code & 31
-
-
-TRIM_BASE = 0x10
+def state_order(result):
+    return [state for _, state, _ in result["states"]]
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_offset_search_reaches_one_lsb(bench, polarity):
     result = run_bench(bench, words=400, seed=3, polarity=polarity, lsb_mv=3.0, noise_mv=1.0)
     registers = result["registers"]
-    assert registers[0x07] == 0
+    assert registers[OFFSET_FAIL_MASK] == 0
     for k, offset in result["offsets"].items():
         trim = signed_trim(registers[TRIM_BASE + k])
         residual = offset - polarity * 3.0 * trim
@@ -158,8 +132,8 @@ def test_offset_search_reaches_one_lsb(bench, polarity):
 def test_offset_out_of_range_fails(bench):
     result = run_bench(bench, words=400, seed=3, bad_sampler=5, bad_offset_mv=120.0)
     assert result["fail"] == 1 and result["locked"] == 0
-    assert result["registers"][0x07] == 1 << 5
-    assert result["registers"][0x01] & 1
+    assert result["registers"][OFFSET_FAIL_MASK] == 1 << 5
+    assert result["registers"][FAIL_CAUSE] == cause(TRIM, OFFSET)
 
 
 def period_ps(p0, ratio, step, band, fine):
@@ -175,33 +149,44 @@ def period_ps(p0, ratio, step, band, fine):
     ("band move", 500 * 1.14 ** 3 / 1.0036, 1.14, 4, 120),
 ])
 def test_band_and_fine_search(bench, case, p0, ratio, band, fine):
-    result = run_bench(bench, words=2200, p0_ps=p0, band_ratio=ratio, jitter_ps=1)
+    result = run_bench(bench, words=2600, p0_ps=p0, band_ratio=ratio, jitter_ps=1, reg0=PRBS_ENABLE)
     assert result["locked"] == 1 and result["fail"] == 0, case
     registers = result["registers"]
-    found_band, found_fine = registers[0x02], registers[0x0A]
+    found_band, found_fine = registers[BAND_REGISTER], registers[SEARCH_RESULT]
     if band is not None:
         assert found_band == band, case
         assert abs(found_fine - fine) <= 2, case
     assert abs(period_ps(p0, ratio, 0.0012, found_band, found_fine) - 500) <= 2 * 0.6, case
+    assert len(result["data"]) > 500, case
     assert prbs_violations(result["data"]) == 0, case
+    assert registers[PRBS_STATUS] == 1 and registers[PRBS_ERRORS] == 0, case
 
 
 def test_ring_out_of_reach_fails(bench):
-    result = run_bench(bench, words=2200, p0_ps=300.0)
+    result = run_bench(bench, words=2600, p0_ps=300.0)
     assert result["fail"] == 1 and result["locked"] == 0
-    assert result["registers"][0x01] & 2
+    fail_cause = result["registers"][FAIL_CAUSE]
+    assert fail_cause & 0xFF == NO_BAND
+    assert fail_cause >> 8 in (BAND, FINE)
+
+
+def test_dead_far_end_is_no_signal(bench):
+    result = run_bench(bench, words=1000, dead=1)
+    assert result["fail"] == 1 and result["locked"] == 0
+    assert result["registers"][FAIL_CAUSE] == cause(NO_SIGNAL, BAND)
 
 
 @pytest.mark.parametrize("ppm", [300, -300])
 def test_tracking_holds_offset(bench, ppm):
-    result = run_bench(bench, words=6000, ppm=ppm, jitter_ps=2)
+    result = run_bench(bench, words=6000, ppm=ppm, jitter_ps=2, reg0=PRBS_ENABLE)
     assert result["locked"] == 1
     assert len(result["data"]) > 4000
     assert prbs_violations(result["data"]) == 0
-    # gain is about 32 / (count_mid - count_max) codes, held with 7 fraction bits
     registers = result["registers"]
-    expected = 4096 / (registers[0x08] - registers[0x09])
-    assert abs(registers[0x05] - expected) <= 1
+    assert registers[PRBS_STATUS] == 1 and registers[PRBS_ERRORS] == 0
+    # gain is about 32 / (count_mid - count_max) codes, held with 7 fraction bits
+    expected = 4096 / (registers[COUNT_MID] - registers[COUNT_MAX])
+    assert abs(registers[GAIN_REGISTER] - expected) <= 1
 
 
 @pytest.mark.parametrize("code_x16", [64 * 16 + 5, 21 * 16 + 11])
@@ -209,3 +194,223 @@ def test_modulator_matches_python(bench, code_x16):
     result = run_bench(bench, mode="modulator", code=code_x16, words=256)
     assert result["fine"] == sigma_delta(code_x16, 256)
     assert abs(sum(result["fine"]) / 256 - code_x16 / 16) <= 1 / 16
+
+
+# training order, delimiter, idle and wake on the lane
+
+def test_training_order_and_data_after_delimiter(bench):
+    result = run_bench(bench, words=2600, delimiter_after=40, reg0=PRBS_ENABLE)
+    order = state_order(result)
+    assert order == [1, OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
+    delimiter_word = next(word for word, state, _ in result["states"] if state == DELIMITER)
+    data_word = next(word for word, state, _ in result["states"] if state == DATA)
+    # 40 bits of preamble after lock, so the delimiter cannot end before the third word
+    assert data_word - delimiter_word >= 3
+    assert result["data_words"][0] == data_word
+    assert result["data_words"] == list(range(data_word, data_word + len(result["data_words"])))
+    assert result["registers"][DELIMITER_REGISTER] & 0x10
+    assert prbs_violations(result["data"]) == 0
+
+
+def test_delimiter_offset_follows_the_far_end(bench):
+    offsets = []
+    for delay in (40, 45):
+        result = run_bench(bench, words=1600, delimiter_after=delay)
+        offsets.append(result["registers"][DELIMITER_REGISTER] & 0xF)
+    assert (offsets[1] - offsets[0]) % 16 == 5
+
+
+def test_half_rate_data_on_alternate_words(bench):
+    result = run_bench(bench, words=3000, half_rate=1, reg0=PRBS_ENABLE | 1)
+    assert result["locked"] == 1 and result["fail"] == 0
+    words = result["data_words"]
+    assert len(words) > 500
+    assert all(later - earlier == 2 for earlier, later in zip(words, words[1:]))
+    assert prbs_violations(result["data"]) == 0
+    registers = result["registers"]
+    assert registers[STATUS] & 0x80
+    assert registers[PRBS_STATUS] == 1 and registers[PRBS_ERRORS] == 0
+
+
+def test_delimiter_timeout(bench):
+    result = run_bench(bench, words=2600, send_delimiter=0, reg8=200)
+    assert result["fail"] == 1 and result["locked"] == 0
+    assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, DELIMITER)
+    assert result["data"] == []
+
+
+def test_idle_and_wake(bench):
+    result = run_bench(bench, words=2600, idle_at=1700, idle_words=50, wake_preamble_bits=640, reg0=PRBS_ENABLE)
+    assert state_order(result)[-5:] == [DATA, IDLE, WAKE, DELIMITER, DATA]
+    idle_flags = next(flags for _, state, flags in result["states"] if state == IDLE)
+    wake_flags = next(flags for _, state, flags in result["states"] if state == WAKE)
+    assert idle_flags["ctle_en"] == 0 and idle_flags["samp_en"] == 0 and idle_flags["locked"] == 0
+    assert wake_flags["ctle_en"] == 1 and wake_flags["samp_en"] == 1
+    idle_word = next(word for word, state, _ in result["states"] if state == IDLE)
+    back_word = [word for word, state, _ in result["states"] if state == DATA][-1]
+    assert not [word for word in result["data_words"] if idle_word <= word < back_word]
+    after = [data for word, data in zip(result["data_words"], result["data"]) if word >= back_word]
+    assert len(after) > 200 and prbs_violations(after) == 0
+    assert result["locked"] == 1 and result["fail"] == 0
+
+
+def test_retrain_restarts_from_offset(bench):
+    result = run_bench(bench, words=3600, retrain_at=1400, reg0=PRBS_ENABLE)
+    order = state_order(result)
+    assert order[:8] == [1, OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
+    assert order[8:] == [OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
+    assert result["locked"] == 1 and result["registers"][FAIL_CAUSE] == 0
+
+
+@pytest.mark.parametrize("address, value, state", [
+    (0x03, 5, OFFSET),
+    (0x04, 5, BAND),
+    (0x05, 20, FINE),
+    (0x06, 20, GAIN),
+    (0x07, 5, ACQUIRE),
+])
+def test_step_timeout(bench, address, value, state):
+    result = run_bench(bench, words=2600, **{f"reg{address}": value})
+    assert result["fail"] == 1 and result["locked"] == 0
+    assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, state)
+    assert result["registers"][STATUS] & 0xF == FAILED
+
+
+def test_band_timeout_on_dead_lane(bench):
+    result = run_bench(bench, words=1000, dead=1, reg4=5)
+    assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, BAND)
+
+
+def test_wake_timeout(bench):
+    result = run_bench(bench, words=2600, idle_at=1700, idle_words=20, reg9=3)
+    assert result["fail"] == 1
+    assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, WAKE)
+
+
+# registers
+
+def test_register_reset_values_and_read_back(bench):
+    written = {0x00: 0b1110 | 0x10, 0x01: 3, 0x02: 0x21, 0x03: 0x1234, 0x04: 0x0567, 0x05: 0x89AB,
+               0x06: 0x0CDE, 0x07: 0x00F1, 0x08: 0x2222, 0x09: 0x0333}
+    result = run_bench(bench, mode="registers", **{f"reg{address}": value for address, value in written.items()})
+    registers = result["registers"]
+    assert len(registers) == 64
+    masks = {0x00: 0xF, 0x01: 0x7, 0x02: 0xFF}
+    for address, value in written.items():
+        assert registers[address] == value & masks.get(address, 0xFFFF), hex(address)
+    assert all(registers[address] == 0 for address in range(0x30, 0x40))
+    fresh = run_bench(bench, mode="registers")["registers"]
+    for address, value in RESET_VALUES.items():
+        assert fresh[address] == value, hex(address)
+    assert fresh[FAIL_CAUSE] == 0 and fresh[PRBS_ERRORS] == 0
+
+
+# delimiter and pattern checker alone
+
+def write_unit_words(path, words, strobes=None):
+    strobes = strobes or [1] * len(words)
+    path.write_text("".join(f"{strobe} {word:04x}\n" for strobe, word in zip(strobes, words)))
+    return path
+
+
+def run_unit(binary, path, **args):
+    return run_bench(binary, mode="unit", words_file=path, **args)["unit"]
+
+
+def delimited_stream(offset, payload, preamble_words=8, phase=0):
+    bits = [(n + phase) & 1 for n in range(16 * preamble_words + offset)]
+    bits += pattern_bits() + payload
+    return bits[:len(bits) - len(bits) % 16]
+
+
+@pytest.mark.parametrize("offset", range(16))
+def test_delimiter_found_at_every_offset(bench, tmp_path, offset):
+    words = pack(delimited_stream(offset, prbs7(256)))
+    rows = run_unit(bench, write_unit_words(tmp_path / "words.txt", words))
+    last_word = (16 * 8 + offset + 15) // 16
+    matches = [w for w, row in enumerate(rows) if row["match"]]
+    assert matches == [last_word]
+    assert rows[last_word + 1]["found"] == 1 and rows[last_word + 1]["offset"] == offset
+    assert not any(row["found"] for row in rows[:last_word + 1])
+
+
+@pytest.mark.parametrize("offset", [0, 7, 15])
+def test_delimiter_skips_words_without_strobe(bench, tmp_path, offset):
+    words = pack(delimited_stream(offset, prbs31(256), phase=1))
+    spread = []
+    strobes = []
+    for word in words:
+        spread += [0xFFFF ^ word, word]
+        strobes += [0, 1]
+    rows = run_unit(bench, write_unit_words(tmp_path / "words.txt", spread, strobes))
+    last_word = (16 * 8 + offset + 15) // 16
+    matches = [w for w, row in enumerate(rows) if row["match"]]
+    assert matches == [2 * last_word + 1]
+    assert rows[-1]["offset"] == offset
+
+
+@pytest.mark.parametrize("payload", ["prbs7", "prbs31"])
+@pytest.mark.parametrize("phase", [0, 1])
+def test_delimiter_has_no_shifted_match(payload, phase):
+    generator = prbs7 if payload == "prbs7" else prbs31
+    preamble = [(n + phase) & 1 for n in range(64)]
+    bits = preamble + pattern_bits() + generator(64)
+    true_start = len(preamble)
+    starts = [start for start in range(len(bits) - 15) if start != true_start
+              and bits[start:start + 16] == pattern_bits()]
+    assert starts == []
+    # a shift into the far end's preamble or payload costs at least two bit errors
+    for shift in range(1, 16):
+        for start in (true_start - shift, true_start + shift):
+            differences = sum(a != b for a, b in zip(bits[start:start + 16], pattern_bits()))
+            assert differences >= 2, (payload, phase, shift)
+
+
+def test_pattern_bits_order():
+    assert pattern_bits()[:4] == [1, 1, 1, 1] and pattern_bits()[-4:] == [0, 1, 0, 0]
+    assert pack(list(reversed(pattern_bits()))) == [DELIMITER_PATTERN]
+
+
+@pytest.mark.parametrize("name, generator, prbs31_flag", [("prbs7", prbs7, 0), ("prbs31", prbs31, 1)])
+def test_checker_clean_and_single_error(bench, tmp_path, name, generator, prbs31_flag):
+    words = pack(generator(16 * 200))
+    clean = run_unit(bench, write_unit_words(tmp_path / "clean.txt", words), prbs31=prbs31_flag)
+    assert clean[-1]["locked"] == 1 and clean[-1]["errors"] == 0, name
+    lock_word = next(w for w, row in enumerate(clean) if row["locked"])
+    assert lock_word <= 12
+    hit = list(words)
+    hit[150] ^= 1 << 9
+    rows = run_unit(bench, write_unit_words(tmp_path / "hit.txt", hit), prbs31=prbs31_flag)
+    assert rows[149]["errors"] == 0 and rows[-1]["errors"] == 1, name
+    assert all(row["locked"] for row in rows[lock_word + 1:])
+
+
+def test_checker_prbs_kind_must_match(bench, tmp_path):
+    words = pack(prbs7(16 * 100))
+    rows = run_unit(bench, write_unit_words(tmp_path / "words.txt", words), prbs31=1)
+    assert not any(row["locked"] for row in rows)
+
+
+@pytest.mark.parametrize("name, generator, prbs31_flag", [("prbs7", prbs7, 0), ("prbs31", prbs31, 1)])
+def test_checker_rejects_swapped_bit_order(bench, tmp_path, name, generator, prbs31_flag):
+    words = pack(generator(16 * 100))
+    swapped = [int(f"{word:016b}"[::-1], 2) for word in words]
+    assert swapped != words
+    rows = run_unit(bench, write_unit_words(tmp_path / "words.txt", swapped), prbs31=prbs31_flag)
+    assert not any(row["locked"] for row in rows), name
+
+
+def test_checker_loses_lock_on_a_burst_and_reseeds(bench, tmp_path):
+    # a slip of five bits in the middle looks like a burst of errors until the checker re-seeds
+    bits = prbs7(16 * 200 + 5)
+    slipped = pack(bits[:16 * 80] + bits[16 * 80 + 5:])
+    rows = run_unit(bench, write_unit_words(tmp_path / "words.txt", slipped))
+    assert rows[79]["locked"] == 1 and rows[79]["errors"] == 0
+    unlocked = [w for w, row in enumerate(rows) if w > 80 and not row["locked"]]
+    assert unlocked and unlocked[0] <= 86
+    assert rows[-2]["locked"] == 1 and rows[-2]["errors"] == 0
+
+
+def test_checker_never_locks_on_zeros(bench, tmp_path):
+    rows = run_unit(bench, write_unit_words(tmp_path / "words.txt", [0] * 40))
+    assert not any(row["locked"] for row in rows)

@@ -1,103 +1,260 @@
+import copy
+
 import numpy as np
 import pytest
 
 from model import make_params, run_model
-from scripts import prbs
 
 LSB_MV = 3.0
+DELIMITER = 0xF0B4
 
-
-@pytest.fixture(scope="module")
-def trained(tmp_path_factory):
-    blocks = make_params.synthetic_blocks(trim_lsb_mv=LSB_MV)
-    folder = tmp_path_factory.mktemp("model")
-    return blocks, run_model.run_model(blocks, folder, words=2000), folder
-
-
-# training on the real logic
-
-def test_training_finds_band_3_and_fine_64(trained):
-    _, result, _ = trained
-    assert result["locked"] and not result["fail"]
-    assert result["band"] == 3
-    assert abs(result["avg_code"] - 64) <= 3
-    assert result["avg_code"] == result["avg_code_x16"] / 16
-    assert result["lock_words"] < 2000
-
-
-def test_trims_leave_less_than_one_lsb(trained):
-    blocks, result, _ = trained
-    assert len(result["trims"]) == 16
-    assert all(0 <= code < 64 for code in result["trims"])
-    assert max(abs(value) for value in result["residual_mv"]) <= LSB_MV
-    offsets = blocks["sampler"]["offset_mv"]
-    for offset, code, residual in zip(offsets, result["trim_codes"], result["residual_mv"]):
-        assert residual == pytest.approx(offset + LSB_MV * code, abs=1e-3)
-
-
-def test_prbs_after_lock_is_error_free(trained):
-    _, result, _ = trained
-    assert result["bits"] >= 2000
-    assert result["errors"] == 0
-
-
-def test_margin_matches_the_pulse_sum(trained):
-    blocks, result, _ = trained
-    pulse = np.array(blocks["pulse"]["p_mv"])
-    dt = blocks["pulse"]["dt_ps"]
-    slot = (result["e"] + 2) % 4
-    instant = result["slot_margin_at_ps"][slot]
-    ui = result["tx_ui_ps"]
-    first = result["prbs_first_bit"]
-    last = int((instant - result["source_phase_ps"]) // ui)
-    oldest = last - int(len(pulse) * dt // ui) - 1
-    assert oldest >= first
-    sequence = prbs.prbs7(prbs.PERIOD)
-    value = blocks["pulse"]["v_zero_mv"]
-    for bit in range(oldest, last + 1):
-        age = instant - result["source_phase_ps"] - bit * ui
-        value += sequence[(bit - first) % prbs.PERIOD] * np.interp(
-            age, np.arange(len(pulse)) * dt, pulse, left=0.0, right=0.0)
-    assert abs(value) == pytest.approx(result["margin_mv"], abs=0.01)
-    assert result["margin_mv"] > 50
-
-
-def test_lock_bound_is_asserted(trained):
-    blocks, _, folder = trained
-    with pytest.raises(run_model.ModelError, match="no lock within 300 words"):
-        run_model.run_model(blocks, folder, words=2000, lock_limit=300)
-
-
-def test_no_band_reaching_2ghz_raises(tmp_path):
-    blocks = make_params.synthetic_blocks(period_scale=2.0)
-    with pytest.raises(run_model.ModelError, match="ring out of range"):
-        run_model.run_model(blocks, tmp_path, words=2000)
-
-
-def test_no_unknown_outputs_after_reset_in_icarus(tmp_path):
-    result = run_model.run_model(make_params.synthetic_blocks(), tmp_path, words=200,
-                                 simulator="icarus", require_lock=False)
-    assert result["words"] >= 200
-    with pytest.raises(run_model.ModelError, match="no lock"):
-        run_model.run_model(make_params.synthetic_blocks(), tmp_path, words=200,
-                            simulator="icarus")
-
-
-BROKEN_LOGIC = """
+# a stand-in logic with the ports of rx_logic: codes held, sequencer shown in DATA, no data
+HOLDING_LOGIC = """
 module rx_logic (
   input logic wclk, rst_n, input logic [63:0] samples, input logic idle,
   output logic [2:0] band, output logic [6:0] fine, output logic [95:0] trim,
   output logic ctle_en, samp_en, cal_short, output logic [15:0] data, output logic data_valid,
   input logic [5:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we,
   output logic [15:0] reg_rdata, output logic locked, fail);
-  assign band = 3'd0;
+  assign band = 3'd3;
   assign fine = 7'd64;
   assign trim = '0;
   assign {ctle_en, samp_en, cal_short, data_valid, locked, fail} = 6'b110000;
-  assign reg_rdata = '0;
-  always_ff @(posedge wclk) if (samples[0] === 1'bz) data <= samples[15:0];
+  assign data = '0;
+  assign reg_rdata = 16'd8;
 endmodule
 """
+
+BROKEN_LOGIC = HOLDING_LOGIC.replace("assign data = '0;",
+                                     "always_ff @(posedge wclk) if (samples[0] === 1'bz) data <= samples[15:0];")
+
+
+# parameters
+
+def _without(path):
+    blocks = make_params.synthetic_blocks()
+    target = blocks
+    for key in path[:-1]:
+        target = target[key]
+    del target[path[-1]]
+    return blocks
+
+
+REQUIRED = [("ring",), ("ring", "fine_codes"), ("ring", "period_ps"), ("ring", "phase_error_ps"),
+            ("ring", "drift_per_c"), ("ring", "drift_temp"), ("pulse",), ("pulse", "dt_ps"),
+            ("pulse", "v_zero_mv"), ("pulse", "p_mv"), ("sampler",), ("sampler", "offset_mv"),
+            ("sampler", "trim_mv"), ("settle",), ("settle", "time_ps"), ("settle", "envelope_dt_ps"),
+            ("settle", "envelope"), ("ui_ps",), ("corner",), ("temp",)]
+
+
+@pytest.mark.parametrize("path", REQUIRED, ids=".".join)
+def test_each_missing_parameter_is_refused(path):
+    with pytest.raises(ValueError):
+        make_params.render(_without(path))
+
+
+def test_synthetic_blocks_render():
+    text = make_params.render(make_params.synthetic_blocks())
+    assert "localparam real RING_DRIFT_PER_C = 0.0001;" in text
+    assert "between 25.0 C and 45.0 C" in text
+    assert "localparam int WAKE_SETTLE_WORDS = 1;" in text
+
+
+GARBLED = [
+    (("ring", "period_ps"), [[500.0] * 128] * 7),
+    (("ring", "period_ps"), [[500.0] * 5] * 8),
+    (("ring", "fine_codes"), [0, 32, 64, 96, 127]),
+    (("ring", "drift_per_c"), "small"),
+    (("ring", "phase_error_ps"), [0.0] * 15),
+    (("pulse", "p_mv"), [float("nan")] * 600),
+    (("pulse", "dt_ps"), 0.7),
+    (("sampler", "offset_mv"), [1.0] * 15),
+    (("sampler", "trim_mv"), 3.0),
+    (("settle", "time_ps"), -1.0),
+    (("settle", "envelope"), []),
+    (("corner",), None),
+]
+
+
+@pytest.mark.parametrize("path, value", GARBLED)
+def test_garbled_blocks_raise(path, value):
+    blocks = make_params.synthetic_blocks()
+    target = blocks
+    for key in path[:-1]:
+        target = target[key]
+    target[path[-1]] = value
+    with pytest.raises(ValueError):
+        make_params.render(blocks)
+
+
+def test_wake_settle_rounds_up_to_words():
+    assert make_params.wake_settle_words(make_params.synthetic_blocks(settle_ps=250.0)) == 1
+    assert make_params.wake_settle_words(make_params.synthetic_blocks(settle_ps=2000.0)) == 1
+    assert make_params.wake_settle_words(make_params.synthetic_blocks(settle_ps=2001.0)) == 2
+    assert make_params.wake_settle_words(make_params.synthetic_blocks(settle_ps=4500.0)) == 3
+
+
+def test_register_writes_carry_rate_prbs_and_settling():
+    blocks = make_params.synthetic_blocks(settle_ps=4500.0)
+    writes = run_model.register_writes(blocks, {"half_rate": 1, "prbs31": 1}, {0x08: 16384})
+    assert writes == {0x00: 0b111, 0x02: 3, 0x08: 16384}
+    assert run_model.register_writes(blocks, {})[0x00] == 0b010
+    with pytest.raises(ValueError):
+        run_model.register_writes(blocks, {}, {0x10: 1})
+    with pytest.raises(ValueError):
+        run_model.register_writes(blocks, {"half_rate": 1}, {0x00: 0})
+
+
+# far end and data check
+
+def test_prbs7_repeats_every_127_bits_and_matches_its_recurrence():
+    bits = run_model.prbs_sequence(400)
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert len(set(tuple(bits[i:i + 127]) for i in range(1, 7))) == 6
+    assert np.array_equal(bits[7:], bits[:-7] ^ bits[1:-6])
+    assert np.count_nonzero(bits[:127]) == 64
+
+
+def test_prbs31_matches_its_recurrence_and_does_not_repeat_early():
+    bits = run_model.prbs_sequence(5000, prbs31=True)
+    assert np.array_equal(bits[31:], bits[:-31] ^ bits[3:-28])
+    assert not np.array_equal(bits[:127], bits[127:254])
+    assert abs(np.mean(bits[100:]) - 0.5) < 0.03
+    # the first bits from the all-ones state: 31 - 28 = 3 taps back gives zeros first
+    assert list(bits[:3]) == [0, 0, 0]
+
+
+def _spans(preamble=64, prbs_bits=4000, prbs31=False):
+    return [(run_model.SPAN_PREAMBLE, 0, preamble, 1),
+            (run_model.SPAN_DELIMITER, preamble, preamble + 16, DELIMITER),
+            (run_model.SPAN_PRBS, preamble + 16, preamble + 16 + prbs_bits, 0)]
+
+
+def test_expected_stream_rebuilds_preamble_delimiter_and_prbs():
+    stream = run_model.expected_stream(_spans(preamble=6, prbs_bits=20, prbs31=True), prbs31=True)
+    assert list(stream[:6]) == [1, 0, 1, 0, 1, 0]
+    assert list(stream[6:22]) == [int(bit) for bit in f"{DELIMITER:016b}"]
+    assert np.array_equal(stream[22:], run_model.prbs_sequence(20, prbs31=True))
+    with pytest.raises(run_model.ModelError):
+        run_model.expected_stream([(1, 0, 6, 1), (3, 7, 20, 0)])
+
+
+def _received(stream, first_bit, count, latency_ui, ui=125.0, start_index=100, stride=1):
+    """Words as the logic would give them, data[0] oldest, with the edge latency_ui after."""
+    words = []
+    for word in range(count):
+        oldest = first_bit + 16 * word
+        value = sum(int(stream[oldest + bit]) << bit for bit in range(16))
+        words.append((start_index + stride * word, (oldest + 0.5 + latency_ui) * ui, value))
+    return words
+
+
+@pytest.mark.parametrize("prbs31", [False, True])
+def test_data_check_counts_bits_errors_and_latency(prbs31):
+    spans = _spans(prbs31=prbs31)
+    stream = run_model.expected_stream(spans, prbs31)
+    words = _received(stream, 90, 200, 37.0)
+    clean = run_model.check_data(words, spans, 125.0, 0.0, 125.0, prbs31)
+    assert clean["errors"] == 0 and clean["bits"] == 3200
+    assert clean["latency_ui"] == pytest.approx(37.0)
+    assert clean["early_valid"] == 0
+
+    flipped = list(words)
+    for index, bit in ((5, 3), (20, 0), (133, 15)):
+        number, edge, value = flipped[index]
+        flipped[index] = (number, edge, value ^ (1 << bit))
+    assert run_model.check_data(flipped, spans, 125.0, 0.0, 125.0, prbs31)["errors"] == 3
+
+
+def test_a_dropped_bit_counts_as_a_slip_and_fails_every_bit_before_it():
+    spans = _spans(prbs_bits=40000)
+    stream = run_model.expected_stream(spans)
+    early = _received(stream, 90, 1000, 40.0)
+    late = _received(stream, 90 + 16 * 1000 + 1, 1000, 40.0, start_index=1100)
+    checked = run_model.check_data(early + late, spans, 125.0, 0.0, 125.0)
+    assert checked["slips"] == 1
+    assert checked["errors"] > 4000
+    clean = run_model.check_data(early, spans, 125.0, 0.0, 125.0)
+    assert clean["slips"] == 0 and clean["errors"] == 0
+
+
+def test_data_check_catches_reversed_bit_order_and_the_wrong_prbs():
+    spans = _spans(prbs31=True)
+    stream = run_model.expected_stream(spans, True)
+    words = _received(stream, 90, 200, 20.0)
+    reversed_words = [(n, t, int(f"{v:016b}"[::-1], 2)) for n, t, v in words]
+    assert run_model.check_data(reversed_words, spans, 125.0, 0.0, 125.0, True)["errors"] > 1000
+    assert run_model.check_data(words, spans, 125.0, 0.0, 125.0, False)["errors"] > 1000
+
+
+def test_data_check_flags_valid_data_before_the_delimiter_ends():
+    spans = _spans()
+    stream = run_model.expected_stream(spans)
+    # newest bit of the first word is the delimiter's last: allowed; one bit earlier is not
+    assert run_model.check_data(_received(stream, 64, 100, 30.0), spans, 125.0, 0.0, 125.0)["early_valid"] == 0
+    assert run_model.check_data(_received(stream, 63, 100, 30.0), spans, 125.0, 0.0, 125.0)["early_valid"] == 1
+    assert run_model.check_data(_received(stream, 40, 100, 30.0), spans, 125.0, 0.0, 125.0)["early_valid"] == 1
+
+
+def test_wake_time_runs_to_the_first_word_after_the_last_error():
+    spans = _spans(prbs_bits=20000)
+    stream = run_model.expected_stream(spans)
+    words = _received(stream, 1000, 900, 40.0)
+    release = words[100][1] - 1.0
+    number, edge, value = words[300]
+    words[300] = (number, edge, value ^ 1)
+    checked = run_model.check_data(words, spans, 125.0, 0.0, 125.0, idle_release_ps=release)
+    assert checked["wake_ns"] == pytest.approx((words[301][1] - release) / 1000.0)
+    words[300] = (number, edge, value)
+    checked = run_model.check_data(words, spans, 125.0, 0.0, 125.0, idle_release_ps=release)
+    assert checked["wake_ns"] == pytest.approx(0.001)
+
+
+def test_half_rate_words_are_valid_on_alternate_indices():
+    spans = _spans()
+    stream = run_model.expected_stream(spans)
+    words = _received(stream, 90, 100, 20.0, ui=250.0, stride=2)
+    checked = run_model.check_data(words, spans, 250.0, 0.0, 250.0, half_rate=True)
+    assert checked["errors"] == 0 and checked["bits"] == 1600
+    # the same words read as full rate are 100 runs of one word each, most misaligned
+    assert run_model.check_data(words, spans, 250.0, 0.0, 250.0)["bits"] == 1600
+
+
+def test_incomplete_result_file_raises(tmp_path):
+    path = tmp_path / "result.txt"
+    path.write_text("stop words\nwords 10\nband 3\n")
+    with pytest.raises(run_model.ModelError):
+        run_model.parse_result(path)
+    with pytest.raises(run_model.ModelError):
+        run_model.parse_result(tmp_path / "missing.txt")
+    with pytest.raises(run_model.ModelError):
+        run_model.read_words(tmp_path / "missing.txt")
+
+
+# the model in Icarus with a stand-in logic
+
+@pytest.fixture(scope="module")
+def far_end(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("far_end")
+    source = folder / "rx_logic.sv"
+    source.write_text(HOLDING_LOGIC)
+    return run_model.run_model(make_params.synthetic_blocks(), folder, words=300, sources=[source],
+                               simulator="icarus", require_lock=False, seed=3, preamble_words=40,
+                               ppm=300.0, data_jitter_ps=2.0, ring_jitter_ps=1.0)
+
+
+def test_far_end_offset_and_jitter_are_measured_from_its_edges(far_end):
+    assert far_end["ppm_measured"] == pytest.approx(300.0, abs=2.0)
+    assert far_end["data_jitter_ps"] == pytest.approx(2.0, abs=0.15)
+    assert far_end["ring_jitter_ps"] == pytest.approx(1.0, abs=0.15)
+
+
+def test_far_end_sends_its_fixed_preamble_then_the_delimiter(far_end):
+    kinds = [span[0] for span in far_end["spans"]]
+    assert kinds == [run_model.SPAN_PREAMBLE, run_model.SPAN_DELIMITER, run_model.SPAN_PRBS]
+    assert far_end["spans"][0][1:3] == (0, 40 * 16)
+    assert far_end["spans"][1][3] == DELIMITER
+    assert far_end["registers"]["0x02"] == 1
 
 
 def test_unknown_output_after_reset_raises(tmp_path):
@@ -108,153 +265,52 @@ def test_unknown_output_after_reset_raises(tmp_path):
                             sources=[source], simulator="icarus", require_lock=False)
 
 
-# parameters
-
-def _garble(path, value):
-    blocks = make_params.synthetic_blocks()
-    target = blocks
-    for key in path[:-1]:
-        target = target[key]
-    if value is KeyError:
-        del target[path[-1]]
-    else:
-        target[path[-1]] = value
-    return blocks
-
-
-GARBLED = [
-    (("ring",), KeyError),
-    (("ring", "period_ps"), [[500.0] * 5] * 7),
-    (("ring", "fine_codes"), [0, 64, 32, 96, 127]),
-    (("ring", "fine_codes"), [1, 32, 64, 96, 127]),
-    (("ring", "phase_error_ps"), [0.0] * 15),
-    (("pulse", "p_mv"), [float("nan")] * 600),
-    (("pulse", "dt_ps"), 0.7),
-    (("pulse", "v_zero_mv"), "low"),
-    (("sampler", "offset_mv"), [1.0] * 15),
-    (("sampler", "trim_mv"), [[0.0] * 62] * 16),
-    (("sampler", "trim_mv"), 3.0),
-    (("ui_ps",), KeyError),
-    (("corner",), None),
-]
-
-
-@pytest.mark.parametrize("path, value", GARBLED)
-def test_garbled_blocks_raise(path, value):
-    with pytest.raises(ValueError):
-        make_params.render(_garble(path, value))
+def test_a_state_past_its_time_out_is_asserted(tmp_path):
+    source = tmp_path / "rx_logic.sv"
+    source.write_text(HOLDING_LOGIC.replace("16'd8", "16'd3"))
+    with pytest.raises(run_model.ModelError, match="state 3 outlasts its time-out of 20 words"):
+        run_model.run_model(make_params.synthetic_blocks(), tmp_path, words=80, sources=[source],
+                            simulator="icarus", require_lock=False, registers={0x04: 20})
 
 
 def test_run_model_rejects_garbled_blocks_before_building(tmp_path):
+    blocks = copy.deepcopy(make_params.synthetic_blocks())
+    del blocks["ring"]["drift_per_c"]
     with pytest.raises(ValueError):
-        run_model.run_model(_garble(("ring", "period_ps"), [[1.0]]), tmp_path)
+        run_model.run_model(blocks, tmp_path)
     assert not list(tmp_path.glob("build_*"))
     with pytest.raises(TypeError):
         run_model.run_model(make_params.synthetic_blocks(), tmp_path, jitter=2.0)
 
 
-def test_ring_table_interpolates_between_measured_codes():
-    blocks = make_params.synthetic_blocks()
-    blocks["ring"]["fine_codes"] = [0, 100, 127]
-    blocks["ring"]["period_ps"] = [[400.0 + band, 600.0, 654.0] for band in range(8)]
-    table, _, drift = make_params.ring_table(blocks)
-    assert table[0][50] == pytest.approx(500.0)
-    assert table[5][0] == pytest.approx(405.0)
-    assert table[7][109] == pytest.approx(618.0)
-    assert table[2][127] == pytest.approx(654.0)
-    assert drift == 0.0
+# training on the logic in rtl/, which must follow the register map of the model
+
+@pytest.fixture(scope="module")
+def trained(tmp_path_factory):
+    blocks = make_params.synthetic_blocks(trim_lsb_mv=LSB_MV)
+    folder = tmp_path_factory.mktemp("model")
+    words = run_model.PREAMBLE_WORDS + 1500
+    return blocks, run_model.run_model(blocks, folder, words=words), folder
 
 
-def test_trim_tables_linear_and_tabulated():
-    blocks = make_params.synthetic_blocks(trim_lsb_mv=2.5)
-    table = make_params.sampler_table(blocks)
-    offset = blocks["sampler"]["offset_mv"][4]
-    assert table[4][31] == pytest.approx(offset)
-    assert table[4][31 + 7] == pytest.approx(offset + 17.5)
-    assert table[4][0] == pytest.approx(offset - 77.5)
-
-    blocks["sampler"]["trim_codes"] = [-31, 0, 31]
-    blocks["sampler"]["trim_mv"] = [[-60.0, 2.0 * k, 40.0] for k in range(16)]
-    table = make_params.sampler_table(blocks)
-    assert table[3][31] == pytest.approx(6.0)
-    assert table[3][31 + 31] == pytest.approx(40.0)
-    assert table[0][31 - 10] == pytest.approx(-60.0 * 10 / 31)
-
-    # full rows beside the measured codes, as the sampler characterisation writes them
-    blocks["sampler"]["trim_codes"] = [-31, -16, -8, 0, 8, 16, 31]
-    blocks["sampler"]["trim_mv"] = [[0.5 * code - k for code in range(-31, 32)] for k in range(16)]
-    table = make_params.sampler_table(blocks)
-    assert table[9][31 + 5] == pytest.approx(2.5 - 9)
-    assert table[9][0] == pytest.approx(-15.5 - 9)
+def test_training_finds_band_3_and_fine_64(trained):
+    _, result, _ = trained
+    assert result["locked"] and not result["fail"]
+    assert result["band"] == 3
+    assert abs(result["avg_code"] - 64) <= 3
+    assert result["delimiter_register"] & 0x10
 
 
-def test_include_names_its_source_run(tmp_path):
-    path = make_params.write_params(make_params.synthetic_blocks(), tmp_path / "p.svh")
-    first = path.read_text().splitlines()[0]
-    assert first.startswith("// generated by model/make_params.py from the block run synthetic")
+def test_data_after_the_delimiter_is_error_free(trained):
+    _, result, _ = trained
+    assert result["bits"] >= 8000
+    assert result["errors"] == 0
+    assert result["latency_ui"] < 64
 
 
-# prbs check
-
-def _words(sent_from, count, spans, latency_ui, ui=125.0):
-    sequence = prbs.prbs7(prbs.PERIOD)
-    words = []
-    for word in range(count):
-        oldest = sent_from + 16 * word
-        value = 0
-        for bit in range(16):
-            sent = oldest + bit
-            level = sent % 2
-            earlier = 0
-            for first, end in spans:
-                if first <= sent < end:
-                    level = sequence[(sent - first + earlier) % prbs.PERIOD]
-                earlier += end - first
-            value |= int(level) << bit
-        words.append((500 + word, (oldest + 0.5 + latency_ui) * ui, value))
-    return words
-
-
-def test_prbs_check_counts_bits_errors_and_latency():
-    words = _words(90, 40, [(100, 10**6)], 37)
-    clean = run_model.check_prbs(words, [(100, 10**6)], 125.0, 0.0, 125.0)
-    assert clean == {"errors": 0, "bits": 40 * 16 - 10, "latency_ui": pytest.approx(37.0)}
-
-    flipped = list(words)
-    for index, bit in ((5, 3), (20, 0), (33, 15)):
-        number, edge, value = flipped[index]
-        flipped[index] = (number, edge, value ^ (1 << bit))
-    assert run_model.check_prbs(flipped, [(100, 10**6)], 125.0, 0.0, 125.0)["errors"] == 3
-
-
-def test_prbs_check_skips_gaps_between_prbs_spans():
-    spans = [(100, 300), (400, 10**6)]
-    words = _words(90, 40, spans, 30)
-    checked = run_model.check_prbs(words, spans, 125.0, 0.0, 125.0)
-    assert checked["errors"] == 0
-    assert checked["bits"] == 200 + 730 - 400
-    assert run_model.check_prbs(words, [(100, 10**6)], 125.0, 0.0, 125.0)["errors"] > 20
-
-
-def test_prbs_check_catches_reversed_bit_order():
-    words = _words(100, 40, [(100, 10**6)], 20)
-    reversed_words = [(n, t, int(f"{v:016b}"[::-1], 2)) for n, t, v in words]
-    checked = run_model.check_prbs(reversed_words, [(100, 10**6)], 125.0, 0.0, 125.0)
-    assert checked["errors"] > 100
-    assert checked["latency_ui"] is None
-
-
-def test_prbs_check_rejects_missing_words():
-    words = _words(100, 10, [(100, 10**6)], 20)
-    del words[4]
-    with pytest.raises(run_model.ModelError):
-        run_model.check_prbs(words, [(100, 10**6)], 125.0, 0.0, 125.0)
-
-
-def test_incomplete_result_file_raises(tmp_path):
-    path = tmp_path / "result.txt"
-    path.write_text("stop words\nwords 10\nband 3\n")
-    with pytest.raises(run_model.ModelError):
-        run_model.parse_result(path)
-    with pytest.raises(run_model.ModelError):
-        run_model.parse_result(tmp_path / "missing.txt")
+def test_trims_leave_less_than_one_lsb(trained):
+    blocks, result, _ = trained
+    offsets = blocks["sampler"]["offset_mv"]
+    for offset, code, residual in zip(offsets, result["trim_codes"], result["residual_mv"]):
+        assert abs(residual) <= LSB_MV
+        assert residual == pytest.approx(offset + LSB_MV * code, abs=1e-3)

@@ -44,3 +44,74 @@ def test_a_deck_that_disagrees_is_refused(old, new):
     stop = rxbench.TX_START_PS + len(rxbench.sent_bits()) * rxbench.UI_PS + rxbench.FLUSH_PS
     with pytest.raises(ValueError):
         rxbench.check_deck_times(deck, stop, rxbench.prbs_window_ps())
+
+
+# model bench figures
+
+def _run(**values):
+    base = {"latency_ui": 40.0, "errors": 0, "bits": 1_000_000, "ppm_measured": 300.0,
+            "data_jitter_ps": 2.0, "ring_jitter_ps": 1.0, "prbs_checker_errors": 0,
+            "prbs_checker_locked": True, "wake_ns": None, "drift_applied_c": 0.0, "slips": 0}
+    base.update(values)
+    return base
+
+
+def known_results():
+    return {
+        "cold": _run(latency_ui=38.5, bits=20_000),
+        "ppm_plus": _run(latency_ui=41.0, errors=2, slips=1, bits=1_000_400, ppm_measured=299.9,
+                         data_jitter_ps=2.01, ring_jitter_ps=0.99, prbs_checker_errors=3),
+        "ppm_minus": _run(latency_ui=39.0, errors=0, bits=1_000_200, ppm_measured=-300.2,
+                          data_jitter_ps=1.98, ring_jitter_ps=1.02),
+        "half_rate": _run(errors=1, bits=100_016, latency_ui=None),
+        "wake_full_warm_0": _run(wake_ns=61.5, drift_applied_c=20.0),
+        "wake_half_cool_3": _run(wake_ns=88.25, drift_applied_c=-20.0),
+    }
+
+
+def test_model_figures_take_the_worst_of_each_kind():
+    figures = rxbench.model_figures(known_results(), {})
+    assert figures == {
+        "latency_ui": 41.0, "wake_ns": 88.25, "drift_c": 20.0, "ppm_errors": 2, "ppm_slips": 1,
+        "ppm_bits": 1_000_200, "ppm_abs": pytest.approx(299.9), "data_jitter_ps": 1.98,
+        "ring_jitter_ps": 0.99, "ppm_checker_errors": 3, "ppm_checker_locked": 1,
+        "halfrate_errors": 1, "halfrate_bits": 100_016}
+
+
+def test_model_figures_in_the_other_order():
+    results = known_results()
+    results["ppm_plus"], results["ppm_minus"] = results["ppm_minus"], results["ppm_plus"]
+    results["wake_full_warm_0"]["wake_ns"], results["wake_half_cool_3"]["wake_ns"] = 88.25, 61.5
+    figures = rxbench.model_figures(results, {})
+    assert figures["latency_ui"] == 41.0 and figures["wake_ns"] == 88.25
+    assert figures["ppm_errors"] == 2 and figures["ppm_bits"] == 1_000_200
+
+
+def test_a_failed_or_missing_run_leaves_its_figures_out():
+    results = known_results()
+    figures = rxbench.model_figures(results, {"ppm_minus": "model assertions failed"})
+    assert figures["ppm_errors"] is None and figures["ppm_bits"] is None and figures["latency_ui"] is None
+    results["wake_half_cool_3"]["wake_ns"] = None
+    assert rxbench.model_figures(results, {})["wake_ns"] is None
+    del results["half_rate"]
+    assert rxbench.model_figures(results, {})["halfrate_bits"] is None
+
+
+def test_figure_lines(capsys):
+    missing = rxbench.print_figures({"latency_ui": 41.0, "ppm_errors": 2, "wake_ns": None})
+    assert capsys.readouterr().out == "latency_ui = 41.0000\nppm_errors = 2\n"
+    assert missing == ["wake_ns"]
+
+
+def test_model_cases_cover_both_offsets_half_rate_and_every_wake():
+    cases = {name: (words, scenario) for name, words, scenario in rxbench.model_cases(12288)}
+    assert cases["ppm_plus"][1]["ppm"] >= 300.0 and cases["ppm_minus"][1]["ppm"] <= -300.0
+    assert cases["ppm_plus"][1]["data_jitter_ps"] >= 2.0 and cases["ppm_plus"][1]["ring_jitter_ps"] >= 1.0
+    assert (cases["ppm_plus"][0] - 12288 - rxbench.SETTLED_WORDS) * 16 >= 1_000_000
+    assert cases["half_rate"][1]["bit_ps"] == 250.0
+    assert (cases["half_rate"][0] - 12288 - rxbench.SETTLED_WORDS) * 8 >= 100_000
+    wake = [scenario for name, (_, scenario) in cases.items() if name.startswith("wake_")]
+    assert len(wake) == 16
+    assert {scenario["drift_c"] for scenario in wake} == {20.0, -20.0}
+    assert {scenario["half_rate"] for scenario in wake} == {0, 1}
+    assert len({(s["half_rate"], s["source_phase_ps"]) for s in wake}) == 8

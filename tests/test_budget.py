@@ -1,0 +1,121 @@
+import copy
+
+import numpy as np
+import pytest
+
+from model import budget, make_params
+
+UI = 125.0
+FLAT = np.full(128, 4 * UI)
+LINEAR = 4 * UI * (1.0 + 0.0012 * (np.arange(128) - 64))
+
+
+def trapezoid_blocks(amplitude=200.0, rise=40.0):
+    """Blocks whose pulse is one UI of NRZ with linear edges, so the eye is known exactly."""
+    blocks = make_params.synthetic_blocks()
+    t = np.arange(1000.0)
+    ramp = lambda start: np.clip((t - start) / rise, 0.0, 1.0)  # noqa: E731
+    blocks["pulse"] = {"dt_ps": 1.0, "v_zero_mv": -amplitude / 2,
+                       "p_mv": list(amplitude * (ramp(100.0) - ramp(100.0 + UI)))}
+    blocks["ring"]["drift_per_c"] = 5e-4
+    return blocks
+
+
+def test_no_jitter_no_offset_gives_no_wander():
+    _, phases = budget.track(FLAT, 40, 3.3125, 2000)
+    assert np.abs(phases).max() < 1e-6
+
+
+def test_open_loop_phase_follows_the_ppm_with_its_sign():
+    for ppm in (300.0, -300.0):
+        _, phases = budget.track(FLAT, 0, 3.3125, 1001, ppm=ppm)
+        assert phases[1000, 0] == pytest.approx(1000 * 16 * UI * ppm * 1e-6, rel=1e-9)
+
+
+def test_loop_moves_the_code_towards_the_far_end_rate():
+    start = 64.0
+    expected = 1000e-6 / 0.0012
+    for ppm in (1000.0, -1000.0):
+        codes, phases = budget.track(LINEAR, 40, 3.3125, 6000, ppm=ppm, start_code=start)
+        mean = codes[2000:].mean() / 16 - start
+        assert mean == pytest.approx(np.sign(ppm) * expected, abs=0.25)
+        assert np.abs(phases[2000:]).max() < UI / 2
+
+
+def test_longer_latency_gives_more_wander():
+    peaks = []
+    for latency in (2.3125, 4.3125):
+        _, phases = budget.track(LINEAR, 40, latency, 12000, 300.0, 2.0, 1.0, seed=3)
+        peaks.append(np.abs(phases[2000:]).max())
+    assert peaks[1] > peaks[0] + 5.0
+
+
+def test_latency_is_counted_as_built():
+    assert budget.latency_words() == pytest.approx(53 / 16)
+    terms = budget.latency_terms()
+    assert terms["latency_retime_collect_ui"] == 7
+    assert terms["latency_other_cycles_ui"] == 12
+    assert terms["latency_word_register_ui"] == 2
+    assert sum(terms.values()) == 38
+
+
+def test_edge_error_matches_the_logic_table():
+    assert budget.edge_error_x16(0, 8) == (0, False)
+    assert budget.edge_error_x16(8, 16) == (4, False)
+    assert budget.edge_error_x16(-48, 16) == (24, True)
+    assert budget.edge_error_x16(3, 0) == (0, False)
+
+
+def test_eye_of_a_known_pulse():
+    eye = budget.prbs_eye(trapezoid_blocks())
+    assert eye["height_mv"] == pytest.approx(200.0, abs=1.0)
+    assert eye["width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert eye["width_band_ui"] * UI == pytest.approx(UI - 2 * 40.0 * 20.0 / 200.0, abs=1.0)
+    narrow = budget.prbs_eye(trapezoid_blocks(amplitude=100.0))
+    assert narrow["height_mv"] == pytest.approx(100.0, abs=1.0)
+    assert narrow["width_band_ui"] < eye["width_band_ui"] - 0.05
+
+
+def test_residual_offset_keeps_the_worst_sampler_in_either_order():
+    for worst_first in (True, False):
+        blocks = make_params.synthetic_blocks(offsets_mv=[4.0] + [5.5] * 15)
+        if not worst_first:
+            blocks["sampler"]["offset_mv"] = [5.5] * 15 + [4.0]
+        assert budget.residual_offset_mv(blocks) == pytest.approx(1.0)
+
+
+def test_gain_follows_alpha_and_the_step():
+    assert budget.gain_x128(LINEAR, 5) == round(31.25 / (0.0012 * 500.0) / 4 / 32 * 128)
+    assert budget.gain_x128(LINEAR, 4) == pytest.approx(2 * budget.gain_x128(LINEAR, 5), abs=1)
+    with pytest.raises(ValueError):
+        budget.gain_x128(FLAT, 5)
+
+
+def test_missing_drift_fails_after_the_other_figures():
+    blocks = trapezoid_blocks()
+    del blocks["ring"]["drift_per_c"]
+    seen = {}
+    with pytest.raises(budget.MissingKey, match="ring.drift_per_c"):
+        for name, value in budget.budgets(blocks, words=200):
+            seen[name] = value
+    assert "timing_margin_ps" in seen and "latency_ui" in seen
+
+
+@pytest.mark.parametrize("path", ["pulse.p_mv", "ring.period_ps", "ring.phase_error_ps",
+                                  "sampler.offset_mv", "ui_ps"])
+def test_missing_keys_fail_with_their_name(path):
+    blocks = copy.deepcopy(trapezoid_blocks())
+    section, _, key = path.rpartition(".")
+    del (blocks[section] if section else blocks)[key]
+    with pytest.raises(budget.MissingKey, match=path.replace(".", r"\.")):
+        for _ in budget.budgets(blocks, words=200):
+            pass
+
+
+def test_lane_energy_is_read_and_a_log_without_it_fails(tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("errors = 0\nenergy_pj = 0.2781\n")
+    assert budget.lane_energy(log) == pytest.approx(0.2781)
+    log.write_text("errors = 0\n")
+    with pytest.raises(ValueError):
+        budget.lane_energy(log)

@@ -139,19 +139,43 @@ Logic and model
 ---------------
 
 Three-word loop latency
-   A pipeline that changed the fine code three words after the samples let the phase overshoot past the edge of the quantiser at +300 ppm, and the average code ran off to 52. The loop is back at two words.
+   A pipeline that changed the fine code three words after the samples let the phase overshoot past the edge of the quantiser at +300 ppm, and the average code ran off to 52. Counted from the word whose samples are judged to the first sample taken with the new code, the loop latency as built is 3.3 words (the code register fires 53 UI after the start of that word), and GAIN at alpha 1/32 is set for it.
 
 Fine code applied a cycle late in the model
-   Applying a new fine code at the next word boundary instead of the next ring cycle added enough delay that 0.5 to 1 ps of ring jitter made the code run off. The model applies the code in the first ring cycle after the word clock edge, as the bank does. The loop has little latency margin.
+   Applying a new fine code at the next word boundary instead of the next ring cycle added enough delay that 0.5 to 1 ps of ring jitter made the code run off. The model first applied the code at the start of the next ring cycle, 3 UI later than the bank sees it. It now runs the stages from phase 5 of the cycle in which wclk rises at the new code, as the fine lines switch within a stage delay of that edge.
+
+Loop latency of a registered ring code
+   Registering band and fine once more after the code register added a word of loop latency, and at 0 ppm the data broke about 750 words after lock. The code register drives the bank directly. A fourth pipeline stage (L = 4.5 words) gave a 54 ps phase peak at +300 ppm and 9 bit errors in a temperature ramp on the loop's own bench, so the tracking path must close at 1.45 ns without one.
 
 Tracking path timing (open)
-   The edge error to fine code path takes about 2.1 ns at the slow corner in a first synthesis, against the 1.45 ns word clock period that training at 2.75 GHz requires. This stands with the logic flow in signoff/pending.
+   The edge error to fine code path took about 2.1 ns at the slow corner in a first synthesis, against the 1.45 ns word clock period that training at 2.75 GHz requires. The step table indexed by the edge count (GAIN divided by the count, tabulated at gain calibration), the lookup beside the picker's edge register, one edge sum per slot with e selecting one, a step table capped so that no clamp follows the add, a tree compare for the edge slot and two-cycle products in the wake re-trim and the band match brought it from -1,398 ps to between -24 and -96 ps of setup slack (flow/synth_sta.sh, Yosys and OpenSTA on the slow ASAP7 libraries, 5% late derate, no wires). The picker's edge stage misses by 185 ps. This stands with the logic flow in signoff/pending.
+
+Band move slipped the phase
+   The first band move in tracking slipped 45 to 65 ps and made 9 bit errors in a warming ramp. The moved code reached the fine bank a word after the band, the move cleared the last error sign so the restart from the average was lost, and the match code came from edge counts quantised to one edge (about 0.4 code). The moved code now enters the sigma-delta on the band's edge, the sign is kept, and the match is interpolated to 1/16 code from windows that also count the drift of the last bit edge. The mean phase step at a move is 3.4 to 5.4 ps on the loop's bench.
+
+Wake re-trim too short
+   A re-trim over 4 preamble words missed by up to 4.4 codes. It runs over 8 words, the reference word counted as the first. A faster running average after wake (1/8 for 64 words) made it worse, up to 136 bit errors, and was dropped.
 
 Serial acquisition search
    The serial search for the busiest slot boundary took 1.63 ns. It is pipelined.
 
 Reset at time zero in Icarus
    With rst_n low from time zero and no falling edge, the outputs stayed unknown until the first word clock edge. The reset test now starts with rst_n high, drives it low at a set time and checks every output bit of rx_logic for unknown values from 1 ps after that falling edge, through reset and after release, for a reset at start-up and a second one during training, once with wclk running and once with wclk stopped from before the fall until after release.
+
+Edge buffer overflow with a free-running far end
+   Once the far end ran on its own fixed preamble instead of following the receiver, old edges were folded into the settled level only while the CTLE was on, and the edge buffer overflowed in idle. Edges are folded every ring cycle.
+
+Ring table composed linearly from bit weights
+   Adding the bit steps to the period at code 0 gave 499.15 ps at band 7 code 39 at ss 105 C, 0.104% off the 498.63 ps of a direct run, because the period grows faster than linearly with the bank's capacitance. The table is the period at code 0 plus a fitted C + beta C^2 over the bank's capacitance, with code 64 in the fit, and agrees with the direct run within 0.015%.
+
+Idle release missed in the model
+   Two always blocks on the same word clock edge raced, so the idle release time was never recorded. It is taken in the block that drives idle.
+
+Checker lost lock at the end of a logic run
+   The behavioural lane stopped feeding samples while the testbench read the registers, and the PRBS checker dropped lock at the end of every run. Samples are fed by a process of their own.
+
+Model against transistors at the ring's start
+   The first comparison of model and transistor lane refused a real run, because the picker's first word was sampled while the ring was still starting (the first whole clock cycle came at 507 ps). The model ring is extended backwards by whole cycles and the model line holds its first level before the far end starts.
 
 Truncated synthetic pulse
    A synthetic pulse that started mid-edge made the model's step response ripple by 6.3 mV. The parameter generator measures the ripple and refuses a pulse above 10% of its peak.

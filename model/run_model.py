@@ -39,6 +39,18 @@ SCENARIO = {
     "sampler_noise_mv": float,
     "drift_c": float,
     "source_phase_ps": float,
+    "offset_sampler": int,
+    "offset_add_mv": float,
+    "dead_far_end": int,
+    "ring_scale": float,
+    "drift_per_c": float,
+    "temp_start_c": float,
+    "temp_end_c": float,
+    "ramp_word": int,
+    "ramp_words": int,
+    "reset_pulse_word": int,
+    "reset_pulse_words": int,
+    "wake_ring_error": float,
 }
 
 # far end's fixed cold preamble: the sum of the default time-outs of the training steps
@@ -429,6 +441,14 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "source_phase_ps": values["source_phase_ps"],
         "idle_release_ps": values["idle_release_ps"],
         "drift_applied_c": values.get("drift_applied_c"),
+        "temp_c": values.get("temp_c"),
+        "ring_error": values.get("ring_error"),
+        "ring_scale": values.get("ring_scale"),
+        "band_moves": values.get("band_moves"),
+        "idle_band": values.get("idle_band"),
+        "idle_average_code": (values["idle_average_x16"] / 16.0
+                              if values.get("idle_average_x16", -1) >= 0 else None),
+        "resets": values.get("resets"),
         "pulse_ripple_mv": values.get("pulse_ripple_mv"),
         "data_jitter_ps": values.get("data_jitter_ps"),
         "ring_jitter_ps": values.get("ring_jitter_ps"),

@@ -71,6 +71,18 @@ module rx_model;
   real sampler_noise_mv;
   real drift_c;
   real source_phase_ps;
+  int offset_sampler;
+  real offset_add_mv;
+  int dead_far_end;
+  real ring_scale;
+  real drift_per_c;
+  real temp_start_c;
+  real temp_end_c;
+  int ramp_word;
+  int ramp_words;
+  int reset_pulse_word;
+  int reset_pulse_words;
+  real wake_ring_error;
   string result_path;
   string data_path;
   string trace_path;
@@ -281,7 +293,7 @@ module rx_model;
 
   // the source follows the scenario only, never the receiver
   task automatic advance_source(real boundary_ps);
-    if (source_idle) begin
+    if (source_idle || dead_far_end != 0) begin
       if (source_mode != SOURCE_IDLE) open_span(SOURCE_IDLE, 0);
       return;
     end
@@ -373,7 +385,8 @@ module rx_model;
   endfunction
 
   function automatic real trim_offset_mv(int sampler);
-    return SAMPLER_OFFSET_MV[sampler][trim_code(sampler) + 31];
+    return SAMPLER_OFFSET_MV[sampler][trim_code(sampler) + 31]
+           + (sampler == offset_sampler ? offset_add_mv : 0.0);
   endfunction
 
   // ring
@@ -384,6 +397,8 @@ module rx_model;
   real nominal_period_ps;
   real phase_ps [16];
   real drift_now_c;
+  real temp_now_c;
+  real ring_error_now;
   int word_band;
   int word_fine;
   longint period_count;
@@ -393,7 +408,8 @@ module rx_model;
   real ctle_rise_ps;
 
   function automatic real ring_period_ps(int band_code, int fine_code);
-    return RING_PERIOD_PS[band_code][fine_code] * (1.0 + RING_DRIFT_PER_C * drift_now_c);
+    return RING_PERIOD_PS[band_code][fine_code] * ring_scale
+           * (1.0 + drift_per_c * (drift_now_c + temp_now_c - PARAMS_TEMP_C)) * (1.0 + ring_error_now);
   endfunction
 
   // smallest ctle output per sample slot once data flows
@@ -425,6 +441,11 @@ module rx_model;
   logic state_late = 1'b0;
   int state_words [16];
   int average_x16 = -1;
+  int band_moves = 0;
+  int idle_band = -1;
+  int idle_average_x16 = -1;
+  int resets = 0;
+  int write_start_word = 4;
 
   task automatic model_assert(logic condition, string message);
     if (!condition) begin
@@ -453,6 +474,18 @@ module rx_model;
     if (!$value$plusargs("sampler_noise_mv=%f", sampler_noise_mv)) sampler_noise_mv = 0.0;
     if (!$value$plusargs("drift_c=%f", drift_c)) drift_c = 0.0;
     if (!$value$plusargs("source_phase_ps=%f", source_phase_ps)) source_phase_ps = 0.0;
+    if (!$value$plusargs("offset_sampler=%d", offset_sampler)) offset_sampler = -1;
+    if (!$value$plusargs("offset_add_mv=%f", offset_add_mv)) offset_add_mv = 0.0;
+    if (!$value$plusargs("dead_far_end=%d", dead_far_end)) dead_far_end = 0;
+    if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
+    if (!$value$plusargs("drift_per_c=%f", drift_per_c)) drift_per_c = RING_DRIFT_PER_C;
+    if (!$value$plusargs("temp_start_c=%f", temp_start_c)) temp_start_c = PARAMS_TEMP_C;
+    if (!$value$plusargs("temp_end_c=%f", temp_end_c)) temp_end_c = temp_start_c;
+    if (!$value$plusargs("ramp_word=%d", ramp_word)) ramp_word = -1;
+    if (!$value$plusargs("ramp_words=%d", ramp_words)) ramp_words = 1;
+    if (!$value$plusargs("reset_pulse_word=%d", reset_pulse_word)) reset_pulse_word = -1;
+    if (!$value$plusargs("reset_pulse_words=%d", reset_pulse_words)) reset_pulse_words = 4;
+    if (!$value$plusargs("wake_ring_error=%f", wake_ring_error)) wake_ring_error = 0.0;
     if (!$value$plusargs("result=%s", result_path)) result_path = "result.txt";
     if (!$value$plusargs("data=%s", data_path)) data_path = "data.txt";
     if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
@@ -460,6 +493,7 @@ module rx_model;
     if (delimiter_bits < 1 || delimiter_bits > 32) $fatal(1, "model: delimiter_bits out of range");
     if (preamble_words < 1 || wake_preamble_words < 1) $fatal(1, "model: preambles must be positive");
     if (idle_word >= 0 && wake_word <= idle_word) $fatal(1, "model: wake_word must follow idle_word");
+    if (ring_scale <= 0.0 || ramp_words < 1 || reset_pulse_words < 1) $fatal(1, "model: bad ring or reset setting");
   endtask
 
   // lane
@@ -491,6 +525,8 @@ module rx_model;
     period_count = 0;
     period_square_sum = 0.0;
     drift_now_c = 0.0;
+    temp_now_c = temp_start_c;
+    ring_error_now = 0.0;
     cycle_start_ps = 0.0;
     word_band = 0;
     word_fine = 64;
@@ -573,12 +609,20 @@ module rx_model;
     end
   end
 
-  // idle request, far-end idle and temperature drift over the idle interval
+  // idle request, far-end idle, drift over the idle interval and the temperature ramp
   always @(negedge wclk) begin
     if (idle_word >= 0 && word_count >= idle_word) begin
-      if (word_count >= wake_word) drift_now_c = drift_c;
-      else drift_now_c = drift_c * (word_count - idle_word) / real'(wake_word - idle_word);
+      if (word_count >= wake_word) begin
+        drift_now_c = drift_c;
+        ring_error_now = wake_ring_error;
+      end else begin
+        drift_now_c = drift_c * (word_count - idle_word) / real'(wake_word - idle_word);
+        ring_error_now = wake_ring_error * (word_count - idle_word) / real'(wake_word - idle_word);
+      end
     end
+    if (ramp_word >= 0 && word_count >= ramp_word)
+      temp_now_c = word_count >= ramp_word + ramp_words ? temp_end_c
+                   : temp_start_c + (temp_end_c - temp_start_c) * (word_count - ramp_word) / real'(ramp_words);
     source_idle = idle_word >= 0 && word_count >= idle_word && word_count < wake_word;
     if (idle && !source_idle && idle_release_ps < 0.0) idle_release_ps = $realtime;
     idle <= source_idle;
@@ -590,15 +634,37 @@ module rx_model;
       if (polled_address == REG_STATUS) check_state(int'(reg_rdata[3:0]));
       if (polled_address == REG_AVERAGE) average_x16 = int'(reg_rdata[10:0]);
       reg_we = 1'b0;
-      if (word_count >= 4 && word_count - 4 < writes) begin
-        reg_addr = write_address[word_count - 4];
-        reg_wdata = write_data[word_count - 4];
+      if (word_count >= write_start_word && word_count - write_start_word < writes) begin
+        reg_addr = write_address[word_count - write_start_word];
+        reg_wdata = write_data[word_count - write_start_word];
         reg_we = 1'b1;
         polled_address = 6'h3f;
       end else begin
         polled_address = polled_address == REG_STATUS ? REG_AVERAGE : REG_STATUS;
         reg_addr = polled_address;
       end
+    end
+  end
+
+  // reset pulse in the middle of a run; the writes are repeated after its release
+  always @(negedge wclk) begin
+    if (reset_done && reset_pulse_word >= 0) begin
+      if (word_count == reset_pulse_word) begin
+        rst_n = 1'b0;
+        resets++;
+      end
+      if (word_count == reset_pulse_word + reset_pulse_words) begin
+        rst_n = 1'b1;
+        write_start_word = word_count + 4;
+      end
+    end
+  end
+
+  // band and average code a little after the idle request
+  always @(negedge wclk) begin
+    if (idle_word >= 0 && word_count == idle_word + 8) begin
+      idle_band = int'(band);
+      idle_average_x16 = average_x16;
     end
   end
 
@@ -624,9 +690,12 @@ module rx_model;
       model_assert((^{band, fine, trim, ctle_en, samp_en, cal_short,
                       data, data_valid, reg_rdata, locked, fail}) !== 1'bx,
                    "unknown output after reset");
-      if (!cal_short && !cal_short_before)
+      if (!cal_short && !cal_short_before && rst_n)
         model_assert(trim == held_trim, "trim changed with cal_short low");
-      if (band != band_before) band_move_word = word_count;
+      if (band != band_before) begin
+        band_move_word = word_count;
+        if (state_now == STATE_DATA || state_now == STATE_DELIMITER || state_now == STATE_WAKE) band_moves++;
+      end
       if (locked && state_now == STATE_DATA && average_x16 >= 0 && !reading_registers &&
           word_count > band_move_word + BAND_MOVE_WORDS)
         model_assert(int'(fine) * 16 <= average_x16 + 16 * (FINE_SPREAD + 1) &&
@@ -755,6 +824,13 @@ module rx_model;
     $fwrite(result_file, "idle_release_ps %.3f\n", idle_release_ps);
     $fwrite(result_file, "delimiter_done_bit %0d\n", delimiter_done_bit);
     $fwrite(result_file, "drift_applied_c %.4f\n", drift_now_c);
+    $fwrite(result_file, "temp_c %.4f\n", temp_now_c);
+    $fwrite(result_file, "ring_error %.6f\n", ring_error_now);
+    $fwrite(result_file, "ring_scale %.9f\n", ring_scale);
+    $fwrite(result_file, "band_moves %0d\n", band_moves);
+    $fwrite(result_file, "idle_band %0d\n", idle_band);
+    $fwrite(result_file, "idle_average_x16 %0d\n", idle_average_x16);
+    $fwrite(result_file, "resets %0d\n", resets);
     for (int span = 0; span < spans; span++)
       $fwrite(result_file, "span %0d %0d %0d %0d\n", span_kind[span], span_first[span],
               span_end[span], span_start_value[span]);

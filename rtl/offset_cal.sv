@@ -5,6 +5,7 @@ module offset_cal #(
   input  logic        wclk,
   input  logic        reset_n,
   input  logic        start,
+  input  logic        abort,
   input  logic [63:0] word,
   output logic [95:0] trim,
   output logic        busy,
@@ -59,7 +60,7 @@ module offset_cal #(
         ones_plus[k] <= '0;
         magnitude[k] <= '0;
       end
-    end else if (start && !busy) begin
+    end else if (start) begin
       busy <= 1'b1;
       done <= 1'b0;
       step <= '0;
@@ -71,6 +72,10 @@ module offset_cal #(
         ones[k] <= '0;
         trim[6*k +: 6] <= 6'b011111;
       end
+    end else if (abort) begin
+      // a time-out leaves the trims where the search stopped
+      busy <= 1'b0;
+      done <= 1'b0;
     end else if (busy && settle_left != 0) begin
       settle_left <= settle_left - 4'd1;
     end else if (busy && words_left != 0) begin

@@ -220,6 +220,7 @@ module rx_logic (
     .wclk      (wclk),
     .reset_n   (reset_n),
     .start     (offset_start),
+    .abort     (cdr_abort),
     .word      (word),
     .trim      (trim),
     .busy      (),

@@ -1,0 +1,227 @@
+import json
+import pathlib
+
+import pytest
+
+from model import make_params, run_model
+from scripts import logic_bench
+from tests.test_model import HOLDING_LOGIC
+
+CASES = pathlib.Path(__file__).parent / "cases" / "logic_bench_results.json"
+
+# the stand-in logic with data valid on every word and STATUS counting the reset pulses
+COUNTING_LOGIC = (HOLDING_LOGIC
+                  .replace("  assign band", "  logic [7:0] resets = '0;\n"
+                           "  always @(negedge rst_n) resets <= resets + 8'd1;\n  assign band")
+                  .replace("6'b110000", "6'b110110")
+                  .replace("assign data = '0;", "assign data = samples[15:0];")
+                  .replace("assign reg_rdata = 16'd8;", "assign reg_rdata = {resets, 8'd8};"))
+
+
+@pytest.fixture(scope="module")
+def results():
+    return json.loads(CASES.read_text())
+
+
+def run(name, results):
+    return {"name": name, "result": dict(results[name]["result"]), "error": results[name]["error"]}
+
+
+# checks on known result dicts
+
+def test_clean_lock_passes(results):
+    assert logic_bench.data_reasons(run("cold", results)) == []
+
+
+def test_data_errors_and_a_quiet_checker_are_misses(results):
+    outcome = run("cold", results)
+    outcome["result"].update(errors=3, prbs_checker_locked=False)
+    reasons = logic_bench.data_reasons(outcome)
+    assert "3 bit errors" in reasons and "pattern checker not locked" in reasons
+    outcome = run("cold", results)
+    outcome["result"]["delimiter_register"] = 0x05
+    assert logic_bench.data_reasons(outcome) == ["delimiter not found"]
+
+
+def test_too_few_bits_is_a_miss(results):
+    outcome = run("cold", results)
+    assert logic_bench.data_reasons(outcome, min_bits=outcome["result"]["bits"] + 1)
+
+
+def test_expected_fail_passes_only_with_its_cause_and_state(results):
+    dead = run("dead", results)
+    assert logic_bench.fail_reasons(dead, ["no signal"], "BAND") == []
+    assert logic_bench.fail_reasons(dead, ["no band"], "BAND")
+    assert logic_bench.fail_reasons(dead, ["no signal"], "FINE")
+    assert logic_bench.fail_reasons(dead, ["no signal", "no band"], "BAND")
+
+
+def test_no_band_instead_of_no_signal_is_a_miss(results):
+    dead = run("dead", results)
+    dead["result"]["fail_cause"] = (3 << 8) | (1 << 2)
+    assert logic_bench.fail_reasons(dead, ["no signal"], "BAND") == ["cause no band instead of no signal"]
+
+
+def test_a_lock_where_a_fail_is_expected_is_a_miss(results):
+    assert logic_bench.fail_reasons(run("cold", results), ["time-out"], "OFFSET")
+
+
+def test_a_model_assertion_in_a_fail_case_is_a_miss(results):
+    dead = run("dead", results)
+    dead["error"] = "model assertions failed:\nmodel assertion failed at word 43: trim changed with cal_short low"
+    assert logic_bench.fail_reasons(dead, ["no signal"], "BAND") == [
+        "model assertion failed at word 43: trim changed with cal_short low"]
+
+
+def test_missing_keys_stop_the_bench(results):
+    for key in ("errors", "locked", "delimiter_register"):
+        outcome = run("cold", results)
+        del outcome["result"][key]
+        with pytest.raises(logic_bench.BenchError, match=key):
+            logic_bench.data_reasons(outcome)
+    outcome = run("dead", results)
+    del outcome["result"]["fail_cause"]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.fail_reasons(outcome, ["no signal"], "BAND")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.fail_reasons({"name": "x", "result": None, "error": "no result file"}, ["trim"], "OFFSET")
+
+
+def test_kept_code_must_stay_16_codes_from_either_end(results):
+    outcome = run("cold", results)
+    for code, misses in ((15.9, True), (16.0, False), (111.0, False), (111.1, True)):
+        outcome["result"]["avg_code"] = code
+        assert bool(logic_bench.code_reasons(outcome)) is misses
+
+
+def test_wake_time_is_judged_against_100_ns(results):
+    outcome = run("cold", results)
+    outcome["result"]["wake_ns"] = 99.0
+    assert logic_bench.wake_reasons(outcome) == []
+    outcome["result"]["wake_ns"] = 101.0
+    assert logic_bench.wake_reasons(outcome) == ["first error-free word 101.0 ns after wake"]
+    outcome["result"]["wake_ns"] = None
+    assert logic_bench.wake_reasons(outcome) == ["no error-free data after wake"]
+
+
+def test_band_move_at_wake_must_be_one_band_up(results):
+    outcome = run("cold", results)
+    outcome["result"].update(idle_band=3, band=4)
+    assert logic_bench.band_up_reasons(outcome) == []
+    for band in (3, 2, 5):
+        outcome["result"]["band"] = band
+        assert logic_bench.band_up_reasons(outcome)
+
+
+def test_ramp_needs_its_band_moves_and_its_end_temperature(results):
+    outcome = run("cold", results)
+    outcome["result"].update(temp_c=105.0, band_moves=0)
+    assert logic_bench.ramp_reasons(outcome, 0) == []
+    assert logic_bench.ramp_reasons(outcome, 1) == ["0 band moves"]
+    outcome["result"]["temp_c"] = 25.0
+    assert logic_bench.ramp_reasons(outcome, 0) == ["ramp ended at 25.0 C"]
+
+
+def test_report_prints_one_line_a_case_and_the_figures(capsys):
+    judged = {"cold_full": ("V9", [], []), "dead_far_end": ("V11", [], ["cause no band instead of no signal"])}
+    assert logic_bench.report(judged, 12.34) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["cold_full [V9] pass", "dead_far_end [V11] MISS: cause no band instead of no signal",
+                     "failures = 1", "cases = 2", "cpu_s = 12.3"]
+
+
+def test_case_table_has_every_required_case_once():
+    blocks = logic_bench.load_blocks()
+    names = [case[0] for case in logic_bench.cases(blocks)]
+    assert len(names) == len(set(names)) >= 12
+    timeouts = {name for name in names if name.startswith("timeout_")}
+    assert timeouts == {f"timeout_{state}" for state in run_model.TIMEOUTS}
+
+
+def test_ring_scales_put_the_target_where_named():
+    blocks = logic_bench.load_blocks()
+    periods = blocks["ring"]["period_ps"]
+    scales = logic_bench.ring_scales(blocks)
+    assert periods[7][33] * scales["fast_end"] == pytest.approx(500.0)
+    assert periods[0][94] * scales["slow_end"] == pytest.approx(500.0)
+    middle = 500.0 / scales["overlap_middle"]
+    assert periods[4][127] > middle > periods[3][0]
+
+
+def test_parameter_file_names_its_origin_and_renders():
+    first = logic_bench.PARAMS.read_text().splitlines()[0]
+    assert first.startswith('{"generated_by": ')
+    blocks = logic_bench.load_blocks()
+    assert "generated_by" not in blocks and blocks["corner"] == "tt"
+
+
+def test_a_garbled_parameter_file_is_refused(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text('{"generated_by": "test", "corner": "tt"}')
+    with pytest.raises(ValueError):
+        logic_bench.load_blocks(path)
+
+
+# model hooks, in Icarus around the stand-in logic
+
+@pytest.fixture(scope="module")
+def hook_run(tmp_path_factory):
+    build_dir = tmp_path_factory.mktemp("hook_build")
+    source = build_dir / "rx_logic.sv"
+    source.write_text(COUNTING_LOGIC)
+    blocks = make_params.synthetic_blocks()
+
+    def hook(name, words=40, **scenario):
+        folder = build_dir / name
+        try:
+            result = run_model.run_model(blocks, folder, words=words, sources=[source], simulator="icarus",
+                                         require_lock=False, build_dir=build_dir, preamble_words=8,
+                                         **scenario)
+        except run_model.ModelError as error:
+            result = error.result
+        result = {**run_model.parse_result(folder / "result.txt"), **(result or {})}
+        edges = [edge for _, edge, _ in run_model.read_words(folder / "data.txt")]
+        return result, edges
+    return hook
+
+
+def word_ps(edges, first, last):
+    return (edges[last] - edges[first]) / (last - first)
+
+
+def test_offset_hook_moves_one_sampler(hook_run):
+    plain, _ = hook_run("plain")
+    moved, _ = hook_run("offset", offset_sampler=5, offset_add_mv=300.0)
+    shifts = [after - before for before, after in zip(plain["residual_mv"], moved["residual_mv"])]
+    assert shifts[5] == pytest.approx(300.0)
+    assert all(shift == 0.0 for k, shift in enumerate(shifts) if k != 5)
+
+
+def test_dead_far_end_sends_no_transition(hook_run):
+    plain, _ = hook_run("plain")
+    dead, _ = hook_run("dead", dead_far_end=1)
+    assert plain["edges"] > 100 and len(plain["spans"]) > 1
+    assert dead["edges"] == 0 and not dead["spans"]
+
+
+def test_ring_scale_stretches_every_period(hook_run):
+    _, plain = hook_run("plain")
+    _, scaled = hook_run("scaled", ring_scale=1.25)
+    assert word_ps(scaled, 5, 30) / word_ps(plain, 5, 30) == pytest.approx(1.25, rel=1e-3)
+
+
+def test_temperature_ramp_moves_the_period_by_the_drift(hook_run):
+    _, edges = hook_run("ramp", words=60, temp_end_c=125.0, ramp_word=20, ramp_words=10, drift_per_c=-1.0e-3)
+    assert word_ps(edges, 40, 55) / word_ps(edges, 3, 18) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_wake_ring_error_is_in_place_after_wake(hook_run):
+    _, edges = hook_run("wake", words=60, idle_word=15, wake_word=25, wake_ring_error=0.02)
+    assert word_ps(edges, 35, 55) / word_ps(edges, 3, 13) == pytest.approx(1.02, rel=1e-3)
+
+
+def test_reset_pulse_reaches_the_logic(hook_run):
+    plain, _ = hook_run("plain")
+    pulsed, _ = hook_run("pulse", reset_pulse_word=10, reset_pulse_words=3)
+    assert pulsed["resets"] == 1 and plain["resets"] == 0
+    assert (pulsed["status"] >> 8) - (plain["status"] >> 8) == 1

@@ -6,13 +6,25 @@ BENCHES := ring sampler eye deser
 CROSSED := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSED_RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSED),build/crossed/$(bench)_$(corner).log))
 
-.PHONY: setup lane check test signoff lane-eye channel-plot clean crossed $(BENCHES)
+.PHONY: setup lane model logic reset budget check test signoff lane-eye channel-plot clean crossed $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 lane: setup
 	$(PYTHON) scripts/rxbench.py lane --corner $(CORNER) --out $(RUN)
+
+model: setup
+	$(PYTHON) scripts/rxbench.py model --corner $(CORNER) --out build/model_$(CORNER)
+
+logic: setup
+	$(PYTHON) scripts/logic_bench.py --out build/logic
+
+reset: setup
+	$(PYTHON) scripts/reset_bench.py --out build/reset
+
+budget: model
+	$(PYTHON) model/budget.py build/model_$(CORNER)/blocks.json
 
 $(BENCHES): setup
 	$(PYTHON) scripts/$@_bench.py --corner $(CORNER) --out build/$@_$(CORNER)

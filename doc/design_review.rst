@@ -18,8 +18,8 @@ Findings of the first review
    * - R1
      - The first tracking law (alpha 1/4) integrates the edge error, so the ring frequency ramps between polarity changes. With a 0.12% step the gain was 3.3 codes and a word-level iteration with a two-word loop latency swung the phase by 58 ps (110 ps with both jitters). A three-word latency slipped bits. Rounding the code alone left 5 to 12 ps of dither.
      - high
-     - Alpha about 1/32 and a loop latency of two words at most. The code is held within 8 codes of its running average and carries 4 fraction bits into a first-order sigma-delta on the fine bank.
-     - Logic unit tests of the sigma-delta mean and the tracking law (tests/test_logic.py, tests/test_sigma_delta.py). The model rows ppm_errors, data_jitter and ring_jitter and the loop wander of model/budget.py are pending (review_R1).
+     - Alpha 1/32 at the loop latency as built (V7, W2). The code is held within 8 codes of its running average and carries 4 fraction bits into a first-order sigma-delta on the fine bank.
+     - Model rows ppm_errors, ppm_bits, data_jitter and ring_jitter: 0 errors in about 10^6 bits at +300 and -300 ppm with 2 ps rms data jitter and 1 ps rms ring jitter at tt, ss and ff (model bench). model/budget.py iterates the law at the built latency. tests/test_cdr.py runs the loop at +-300 ppm, tests/test_sigma_delta.py checks the sequence mean.
    * - R2
      - An open-loop transistor lane at a rounded code is off by half a step (600 to 1000 ppm), so the sample walks 22 to 75 ps over 300 bits. It leaves the slow-corner eye or wraps the data slot, after which every bit compares wrong.
      - high
@@ -39,22 +39,22 @@ Findings of the first review
      - Half-speed training used full-rate constants. A 1010 preamble at 4 Gb/s gives 8 edges per word at 2 GHz, so the slowest band already read as fast and the search failed. With only the target fixed, the gain doubled.
      - high
      - Counts and gains are taken against the phase step. The edge target is the number of bits per word and the gain uses s/Delta in both modes.
-     - Model rows halfrate_errors and halfrate_bits and a logic bench case, pending with half-speed mode (review_R5).
+     - Model rows halfrate_errors and halfrate_bits at tt, ss and ff (model bench) and the logic bench case cold_half.
    * - R6
      - The wake re-trim from the end-to-end drift of E aliases. At 1.5% the phase moves 0.96 steps per word and 15.4 steps over the preamble, which reads as -0.6 steps after the wrap. Word-by-word differences fail where a word's transitions split between +3/2 and -3/2.
      - high
      - Transitions are unwrapped, the frequency error is the slope of E over the settled preamble words, and the edge slot is re-acquired after the re-trim. The short preamble is 384 UI at full rate. S4 refines the unwrapping.
-     - Model rows wake and wake_drift and a logic case with a 3% drift, pending with idle and wake (review_R6).
+     - Model rows wake and wake_drift: the worst of 16 wake cases a corner (both rates, +20 and -20 C, four starting phases) at tt, ss and ff (model bench). Logic bench cases wake_full and wake_half at +2% and -2% ring error from four starting phases.
    * - R7
      - The timing budget used the eye width at zero volts and Q 4.75. At the 60 mV, 0.5 UI floor the half width at the 20 mV taken by offset, kickback and sensitivity is only 10 to 18 ps, and a 10^-6 error rate passes a 10^6-bit run with 37% odds.
      - high
      - Timing is budgeted at +-20 mV and Q 5.6. The slow-corner eye target is 0.58 UI at +-20 mV (120 mV and 0.7 UI at zero volts). The specification's floor stays binding.
-     - Eye rows and model_margin, pending (review_R7).
+     - Eye rows at ss -40 and 105 C (eye bench), the lane row model_margin at every corner end, and the timing margin that model/budget.py prints at +-20 mV.
    * - R8
      - A band search judged at fine 127 could leave the lock code near the slow end of the bank, or run past band 7 at ss although band 7 covers 2 GHz near code 33.
      - medium
      - Bands are judged at fine 64 and the band whose count is nearest the target is kept. A fine result within 16 codes of either end moves one band.
-     - Logic unit test with a lock near the end of the bank. Ring rows and the model's wake row are pending (review_R8).
+     - Logic bench case bank_ends (locks at both ends of the bank keep a code at least 16 from either end), ring rows at every corner end, model row wake.
    * - R9
      - Gain calibration at fine 0 and the band search run the ring to 2.5 to 2.7 GHz, beyond the first plan's logic timing and deser target.
      - medium
@@ -77,7 +77,7 @@ Cases of the second reading
      - The ring may drift 2% per 20 C, so up to 14.5% over -40 to 105 C, while the fine bank spans about 15% and only training changes the band. A lock at code 17 leaves 2% (20 C) before the code saturates and the phase slips.
      - high
      - The fine bank and the band overlap must leave range for the whole temperature span at every accepted code, or tracking must step the band without a phase hit. A model case ramps the temperature during tracking.
-     - Pending with the tracking temperature case (review_S1).
+     - Logic bench cases ramp_measured (-40 to 105 C during tracking at the drift measured at tt) and ramp_steep (the same span at 2% per 20 C, two band moves). tests/test_cdr.py ramps the loop both ways.
    * - S2
      - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported. The case holds: started from that state, the ring with its buffer and sampler loads stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C (ring development bench, start not yet built).
      - high
@@ -87,22 +87,22 @@ Cases of the second reading
      - Idle turns the CTLE bias off, but the wake row is judged on the model, whose CTLE answers at once. A 50 ns settling at the slow corner would outlast the 48 ns preamble while the model still reports a fast wake.
      - high
      - Settling from ctle_en and samp_en to valid decisions is measured in ngspice at every corner and both temperature ends, and the model's samples are invalid for that time after wake.
-     - Pending with idle and wake (review_S3).
+     - The CTLE settling after ctle_en rises is measured on transistors at each corner (benches/settle.sp, scripts/char_ctle.py) and the model scales the CTLE output by the measured envelope after wake. WAKE_SETTLE is written from it. Logic bench case wake_settle, model row wake. The sampler clock path after samp_en is not measured and the model takes decisions as soon as samp_en is high.
    * - S4
      - At a 2% ring error the phase moves 1.28 steps per word, and unwrapping each transition against the previous word's mean fails because the last transition of a word is almost 1.5 words later. The estimated slope falls to about half, and the safe limit is about 1.6%, not 3.1%.
      - high
      - Each transition is unwrapped against the preceding transition. The wake case runs at +2% and -2% from several starting phases.
-     - Pending with idle and wake (review_S4).
+     - Logic bench cases wake_full and wake_half at +2% and -2% from four starting phases, tests/test_cdr.py wake cases, model row wake.
    * - S5
      - With a 25% band overlap, a target at fine code 16 moves the search one band up, where the result is 112 and moves it back, until the time-out.
      - medium
      - One band move per search, then the result farther from its end of the bank is kept. A logic case puts the target in the middle of the overlap.
-     - Logic unit test of the fine search (tests/test_logic.py).
+     - Logic bench case band_overlap (the target in the middle of an overlap and at the fine-64 tie point) and the fine-search unit tests of tests/test_logic.py.
    * - S6
      - At half rate the 384 UI short preamble and the 16-bit delimiter take 100 ns alone, so error-free data comes after the wake limit.
      - medium
      - The short preamble is defined as 24 words at both rates (384 UI at full rate, 192 UI at half rate), and the wake case runs at both rates.
-     - Pending with half-speed mode and wake (review_S6).
+     - The model sends the 24-word short preamble at both rates, and the model row wake is the worst over both rates. Logic bench case wake_half.
 
 Review of the first lane
 ------------------------
@@ -151,33 +151,33 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
    * - V7
      - The tracking loop latency was 3 words in the logic bench and about 3.5 in the model, against the 2 of the plan, which gives 27 ps of peak wander.
      - high
-     - The latency is counted as built, the model applies a code when the logic does, and the budget is redone at that latency.
-     - Pending with the model rows (review_V7).
+     - The latency is counted as built, from the word whose samples are judged to the first sample taken with the new code, the model applies a code when the bank does, and the budget is redone at that latency.
+     - The model runs the ring at a new code from phase 5 of the cycle in which wclk rises, as the bank sees it, which puts the latency at 3.3 words (53 UI). Model rows ppm_errors, data_jitter and ring_jitter, and model/budget.py iterating at 3.3 words.
    * - V8
      - The tracking path missed the 1.45 ns word clock by 472 ps in a first synthesis on the slow cells.
      - high
      - The gain divided by the edge count is tabulated at gain calibration, so no divider sits in the word path.
-     - Pending with the logic flow (review_V8).
+     - GAIN divided by the edge count is tabulated at gain calibration and the word path holds one lookup and one multiply. A synthesis on the slow cells with a 5% derate (flow/synth_sta.sh) still leaves the tracking path 24 to 96 ps and the picker edge stage 185 ps short of 1.45 ns, so it stays pending with the logic flow (review_V8).
    * - V9
      - data_valid rose when tracking started, with no delimiter search, and the model's far end ended its preamble on the receiver's lock.
      - high
      - Delimiter search at every bit offset, a fixed preamble in the model and a delimiter time-out.
-     - Pending with the logic bench (review_V9).
+     - The delimiter is searched at every bit offset and data_valid rises only after a match. The model sends a fixed cold preamble of 6,656 words and asserts that data_valid never rises on a word that ends before the delimiter. Logic bench cases cold_full, timeout_delimiter and prbs31.
    * - V10
      - The ring characterisation returned no drift and the model's reader took 0 for it.
      - high
      - A missing parameter fails, and the ring is measured at the corner's temperature and 20 C away.
-     - Pending with the model bench (review_V10).
+     - model/make_params.py refuses every missing parameter (tests/test_model.py). The ring is measured at the corner temperature and 20 C away. Model rows wake and wake_drift.
    * - V11
      - A dead far end was reported as a ring out of range after the whole search, and no step had a time-out.
      - medium
      - A no-signal cause and the sequencer's time-outs.
-     - Pending with the sequencer (review_V11).
+     - Logic bench cases dead_far_end (no signal, in BAND) and the seven time-out cases, each failing with a time-out in its own state.
    * - V12
      - The reset test never saw the outputs during reset, because reset started low with no falling edge.
      - high
      - Reset driven high to low at a set time and every output checked from then on.
-     - Pending with the reset test (review_V12).
+     - Rows reset_unknowns and reset_checked (reset bench, Icarus).
    * - V13
      - The lane and block benches were decks written by Python f-strings, so the lane could not be rerun by hand.
      - medium
@@ -192,17 +192,17 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The loop latency is about 3.3 words, not 3, and the interpolated wander about 34 ps.
      - high
      - The latency is counted as built and budget.py iterates at the logic's own latency.
-     - Pending with the model rows (review_W2).
+     - model/budget.py iterates the tracking law at the built 3.3 words and prints the wander, and the timing margin at +-20 mV.
    * - W3
      - A band move sized from the band search's count slips the phase 7.8 ps a word until the loop answers, peaking near 44 ps.
      - high
      - The matching code of each neighbouring band is found at calibration to 0.05%, and a 6 ps hit is in the timing sum.
-     - Pending with tracking over temperature (review_W3).
+     - Logic bench case ramp_steep (two band moves in one direction) and ramp_measured. model/budget.py prints the band-move phase hit.
    * - W4
      - Warming in tracking can leave the average at code 9, and 20 C more in idle puts the wake re-trim below code 0.
      - high
      - The wake re-trim moves the band as tracking does.
-     - Pending with idle and wake (review_W4).
+     - Logic bench case wake_band_move (a lock cooled to code 20.5, then 2% slower at wake, re-trim below 16 and the band moved) and the wake from code 9 in tests/test_cdr.py.
    * - W5
      - With the kit's flip-flops the lane costs 134 CPU s per ns, so 200 bits need at least 3,350 CPU s.
      - high

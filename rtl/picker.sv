@@ -169,7 +169,11 @@ module picker (
     best_slot = level2_pair[1] > level2_pair[0] ? level2_slot[1] : level2_slot[0];
   end
 
-  // counts are halved together before they overflow, which keeps their ratio
+  // counts are halved together before they overflow, which keeps their ratio;
+  // pair and edge_slot trail the counts by a word each, so they run on for two
+  // words after acquire falls, or a short wake window would never reach them
+  logic [1:0] acquire_tail;
+
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n) begin
       for (int j = 0; j < 8; j++) begin
@@ -177,18 +181,26 @@ module picker (
         pair[j] <= '0;
       end
       edge_slot <= '0;
-    end else if (acquire) begin
-      for (int j = 0; j < 8; j++) begin
-        accumulator[j] <= (halve ? accumulator[j] >> 1 : accumulator[j])
-                          + ACCUMULATOR_BITS'(slot_count[j]);
-        pair[j] <= {1'b0, accumulator[j]} + {1'b0, accumulator[(3'(j) + 3'd1) & slot_mask]};
-      end
-      edge_slot <= best_slot;
+      acquire_tail <= '0;
     end else begin
-      for (int j = 0; j < 8; j++) begin
-        accumulator[j] <= '0;
-        pair[j] <= '0;
+      acquire_tail <= {acquire_tail[0], acquire};
+      if (acquire) begin
+        for (int j = 0; j < 8; j++)
+          accumulator[j] <= (halve ? accumulator[j] >> 1 : accumulator[j])
+                            + ACCUMULATOR_BITS'(slot_count[j]);
+      end else if (acquire_tail == 2'b00) begin
+        for (int j = 0; j < 8; j++)
+          accumulator[j] <= '0;
       end
+      if (acquire || acquire_tail[0]) begin
+        for (int j = 0; j < 8; j++)
+          pair[j] <= {1'b0, accumulator[j]} + {1'b0, accumulator[(3'(j) + 3'd1) & slot_mask]};
+      end else if (acquire_tail == 2'b00) begin
+        for (int j = 0; j < 8; j++)
+          pair[j] <= '0;
+      end
+      if (acquire || acquire_tail != 2'b00)
+        edge_slot <= best_slot;
     end
   end
 

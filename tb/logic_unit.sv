@@ -3,6 +3,7 @@
 module logic_unit;
 
   localparam logic [15:0] DELIMITER_PATTERN = 16'hF0B4;
+  localparam int DELIMITER_STATE = 7;
 
   logic        wclk = 1'b0;
   logic        rst_n = 1'b0;
@@ -160,6 +161,15 @@ module logic_unit;
     return prbs7_bits[payload % 127];
   endfunction
 
+  // distance of the first data sample of the next word from the middle of its bit, in UI
+  function automatic real data_phase();
+    int  slot;
+    real position;
+    slot = half_rate ? (int'(dut.edge_slot) + 4) % 8 : (int'(dut.edge_slot) + 2) % 4;
+    position = (ring_ps + slot * period_ps(band, fine) / 16.0 - data_start_ps) / ui_ps;
+    return position - $floor(position) - 0.5;
+  endfunction
+
   function automatic logic [63:0] next_word();
     logic [63:0] value;
     real         period;
@@ -192,9 +202,11 @@ module logic_unit;
     int     state;
     longint now_bit;
     if (lane_running) begin
+      state = dut.sequencer.state;
+      if (state != last_state && state == DELIMITER_STATE)
+        $display("PHASE %0d %f", word_index, data_phase());
       samples = next_word();
       now_bit = line_index(ring_ps);
-      state = dut.sequencer.state;
       if (state != last_state)
         $display("STATE %0d %0d ctle_en=%0d samp_en=%0d locked=%0d", word_index, state, ctle_en, samp_en,
                  locked);

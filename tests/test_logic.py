@@ -21,10 +21,15 @@ TIMEOUT, TRIM, NO_BAND, NO_SIGNAL = 1, 2, 4, 16
 STATUS, FAIL_CAUSE, BAND_REGISTER = 0x10, 0x11, 0x12
 GAIN_REGISTER, OFFSET_FAIL_MASK, COUNT_MID, COUNT_MAX = 0x15, 0x17, 0x18, 0x19
 SEARCH_RESULT, DELIMITER_REGISTER, PRBS_STATUS, PRBS_ERRORS = 0x1A, 0x1B, 0x1C, 0x1D
+FINE_REGISTER, AVERAGE_REGISTER = 0x13, 0x14
 TRIM_BASE = 0x20
-PRBS_ENABLE = 2
+PRBS_ENABLE, HALF_RATE = 2, 1
 RESET_VALUES = {0x00: 0, 0x01: 5, 0x02: 8, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
                 0x07: 64, 0x08: 8192, 0x09: 64}
+
+# cold training with the default time-outs ends near word 3,400 (3,800 for the band move), so every
+# lane case is in DATA by this word
+TRAINED = 4000
 
 
 def stream(words):
@@ -78,19 +83,26 @@ def cause(bits, state):
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("logic_unit")
-    binary = folder / "logic_unit.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(BENCH), *map(str, RTL)],
+    build = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--top-module", "logic_unit", "-Mdir", str(folder), str(BENCH), *map(str, RTL)],
                            capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
+    binary = folder / "Vlogic_unit"
+    assert build.returncode == 0 and binary.exists(), build.stderr[-3000:]
     return binary
 
 
 def run_bench(binary, **args):
-    command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in args.items()]
-    run = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0 and "BENCH_DONE" in run.stdout, run.stdout[-2000:] + run.stderr
+    command = [str(binary)] + [f"+{key}={value}" for key, value in args.items()]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr
+    return parse(run.stdout)
+
+
+def parse(text):
+    if "BENCH_DONE" not in text:
+        raise ValueError("bench log has no BENCH_DONE")
     result = {"offsets": {}, "registers": {}, "data": [], "data_words": [], "states": [], "unit": []}
-    for line in run.stdout.splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
@@ -104,6 +116,8 @@ def run_bench(binary, **args):
         elif fields[0] == "STATE":
             flags = dict(item.split("=") for item in fields[3:])
             result["states"].append((int(fields[1]), int(fields[2]), {key: int(value) for key, value in flags.items()}))
+        elif fields[0] == "PHASE":
+            result.setdefault("phases", []).append((int(fields[1]), float(fields[2])))
         elif fields[0] == "FINE":
             result.setdefault("fine", []).append(int(fields[1]))
         elif fields[0] == "UNIT":
@@ -112,6 +126,17 @@ def run_bench(binary, **args):
         elif fields[0] == "RESULT":
             result.update({key: float(value) for key, value in (item.split("=") for item in fields[1:])})
     return result
+
+
+def test_parse_rejects_a_cut_or_garbled_log():
+    good = "STATE 16 2 ctle_en=1 samp_en=1 locked=0\nPHASE 3418 -0.115\nREG 17 1793\nBENCH_DONE\n"
+    result = parse(good)
+    assert result["states"] == [(16, 2, {"ctle_en": 1, "samp_en": 1, "locked": 0})]
+    assert result["phases"] == [(3418, -0.115)] and result["registers"] == {17: 1793}
+    with pytest.raises(ValueError):
+        parse(good.replace("BENCH_DONE\n", ""))
+    with pytest.raises(ValueError):
+        parse(good.replace("REG 17 1793", "REG 17 x"))
 
 
 def state_order(result):
@@ -149,7 +174,7 @@ def period_ps(p0, ratio, step, band, fine):
     ("band move", 500 * 1.14 ** 3 / 1.0036, 1.14, 4, 120),
 ])
 def test_band_and_fine_search(bench, case, p0, ratio, band, fine):
-    result = run_bench(bench, words=2600, p0_ps=p0, band_ratio=ratio, jitter_ps=1, reg0=PRBS_ENABLE)
+    result = run_bench(bench, words=TRAINED + 800, p0_ps=p0, band_ratio=ratio, jitter_ps=1, reg0=PRBS_ENABLE)
     assert result["locked"] == 1 and result["fail"] == 0, case
     registers = result["registers"]
     found_band, found_fine = registers[BAND_REGISTER], registers[SEARCH_RESULT]
@@ -162,12 +187,13 @@ def test_band_and_fine_search(bench, case, p0, ratio, band, fine):
     assert registers[PRBS_STATUS] == 1 and registers[PRBS_ERRORS] == 0, case
 
 
-def test_ring_out_of_reach_fails(bench):
-    result = run_bench(bench, words=2600, p0_ps=300.0)
+@pytest.mark.parametrize("p0, band, fine", [(300.0, 0, 127), (1200.0, 7, 0)])
+def test_ring_out_of_reach_fails(bench, p0, band, fine):
+    result = run_bench(bench, words=2000, p0_ps=p0)
     assert result["fail"] == 1 and result["locked"] == 0
-    fail_cause = result["registers"][FAIL_CAUSE]
-    assert fail_cause & 0xFF == NO_BAND
-    assert fail_cause >> 8 in (BAND, FINE)
+    registers = result["registers"]
+    assert registers[FAIL_CAUSE] == cause(NO_BAND, FINE)
+    assert registers[BAND_REGISTER] == band and registers[SEARCH_RESULT] == fine
 
 
 def test_dead_far_end_is_no_signal(bench):
@@ -178,7 +204,7 @@ def test_dead_far_end_is_no_signal(bench):
 
 @pytest.mark.parametrize("ppm", [300, -300])
 def test_tracking_holds_offset(bench, ppm):
-    result = run_bench(bench, words=6000, ppm=ppm, jitter_ps=2, reg0=PRBS_ENABLE)
+    result = run_bench(bench, words=TRAINED + 4600, ppm=ppm, jitter_ps=2, reg0=PRBS_ENABLE)
     assert result["locked"] == 1
     assert len(result["data"]) > 4000
     assert prbs_violations(result["data"]) == 0
@@ -199,7 +225,7 @@ def test_modulator_matches_python(bench, code_x16):
 # training order, delimiter, idle and wake on the lane
 
 def test_training_order_and_data_after_delimiter(bench):
-    result = run_bench(bench, words=2600, delimiter_after=40, reg0=PRBS_ENABLE)
+    result = run_bench(bench, words=TRAINED + 600, delimiter_after=40, reg0=PRBS_ENABLE)
     order = state_order(result)
     assert order == [1, OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
     delimiter_word = next(word for word, state, _ in result["states"] if state == DELIMITER)
@@ -215,13 +241,14 @@ def test_training_order_and_data_after_delimiter(bench):
 def test_delimiter_offset_follows_the_far_end(bench):
     offsets = []
     for delay in (40, 45):
-        result = run_bench(bench, words=1600, delimiter_after=delay)
+        result = run_bench(bench, words=TRAINED, delimiter_after=delay)
+        assert result["registers"][DELIMITER_REGISTER] & 0x10, delay
         offsets.append(result["registers"][DELIMITER_REGISTER] & 0xF)
     assert (offsets[1] - offsets[0]) % 16 == 5
 
 
 def test_half_rate_data_on_alternate_words(bench):
-    result = run_bench(bench, words=3000, half_rate=1, reg0=PRBS_ENABLE | 1)
+    result = run_bench(bench, words=TRAINED + 1200, half_rate=1, reg0=PRBS_ENABLE | HALF_RATE)
     assert result["locked"] == 1 and result["fail"] == 0
     words = result["data_words"]
     assert len(words) > 500
@@ -233,14 +260,17 @@ def test_half_rate_data_on_alternate_words(bench):
 
 
 def test_delimiter_timeout(bench):
-    result = run_bench(bench, words=2600, send_delimiter=0, reg8=200)
+    result = run_bench(bench, words=TRAINED, send_delimiter=0, reg8=200)
     assert result["fail"] == 1 and result["locked"] == 0
     assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, DELIMITER)
     assert result["data"] == []
 
 
-def test_idle_and_wake(bench):
-    result = run_bench(bench, words=2600, idle_at=1700, idle_words=50, wake_preamble_bits=640, reg0=PRBS_ENABLE)
+# the far end's wake preamble is 384 UI at full rate and 192 UI at half rate
+@pytest.mark.parametrize("half_rate, preamble_bits", [(0, 384), (1, 192)])
+def test_idle_and_wake(bench, half_rate, preamble_bits):
+    result = run_bench(bench, words=TRAINED + 600, idle_at=TRAINED, idle_words=50, wake_preamble_bits=preamble_bits,
+                       half_rate=half_rate, reg0=PRBS_ENABLE | half_rate)
     assert state_order(result)[-5:] == [DATA, IDLE, WAKE, DELIMITER, DATA]
     idle_flags = next(flags for _, state, flags in result["states"] if state == IDLE)
     wake_flags = next(flags for _, state, flags in result["states"] if state == WAKE)
@@ -250,16 +280,43 @@ def test_idle_and_wake(bench):
     back_word = [word for word, state, _ in result["states"] if state == DATA][-1]
     assert not [word for word in result["data_words"] if idle_word <= word < back_word]
     after = [data for word, data in zip(result["data_words"], result["data"]) if word >= back_word]
-    assert len(after) > 200 and prbs_violations(after) == 0
+    assert len(after) > (100 if half_rate else 200) and prbs_violations(after) == 0
     assert result["locked"] == 1 and result["fail"] == 0
 
 
+# an acquired edge slot leaves the data sample an eighth of a UI from the bit middle plus the drift
+# over the acquire window, so 0.3 UI leaves room and still catches a slot that is one off
+def acquired_phases(bench, half_rate, wake):
+    phases = []
+    for seed in range(1, 11):
+        for ppm in (300, -300):
+            result = run_bench(bench, words=TRAINED + 100, idle_at=TRAINED if wake else -1, idle_words=50,
+                               wake_preamble_bits=192 if half_rate else 384, half_rate=half_rate,
+                               reg0=PRBS_ENABLE | half_rate, ppm=ppm, jitter_ps=2, seed=seed)
+            assert len(result.get("phases", [])) == (2 if wake else 1), (seed, ppm)
+            phases.append((seed, ppm, result["phases"][-1][1]))
+    return phases
+
+
+@pytest.mark.parametrize("half_rate", [0, 1])
+def test_cold_acquire_centres_the_data_sample(bench, half_rate):
+    assert [row for row in acquired_phases(bench, half_rate, wake=False) if abs(row[2]) > 0.3] == []
+
+
+@pytest.mark.parametrize("half_rate", [0, 1])
+def test_wake_acquire_centres_the_data_sample(bench, half_rate):
+    assert [row for row in acquired_phases(bench, half_rate, wake=True) if abs(row[2]) > 0.3] == []
+
+
 def test_retrain_restarts_from_offset(bench):
-    result = run_bench(bench, words=3600, retrain_at=1400, reg0=PRBS_ENABLE)
+    result = run_bench(bench, words=2 * TRAINED, retrain_at=TRAINED, reg0=PRBS_ENABLE)
     order = state_order(result)
     assert order[:8] == [1, OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
     assert order[8:] == [OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
     assert result["locked"] == 1 and result["registers"][FAIL_CAUSE] == 0
+    back_word = [word for word, state, _ in result["states"] if state == DATA][-1]
+    after = [data for word, data in zip(result["data_words"], result["data"]) if word >= back_word]
+    assert len(after) > 200 and prbs_violations(after) == 0
 
 
 @pytest.mark.parametrize("address, value, state", [
@@ -270,7 +327,7 @@ def test_retrain_restarts_from_offset(bench):
     (0x07, 5, ACQUIRE),
 ])
 def test_step_timeout(bench, address, value, state):
-    result = run_bench(bench, words=2600, **{f"reg{address}": value})
+    result = run_bench(bench, words=TRAINED, **{f"reg{address}": value})
     assert result["fail"] == 1 and result["locked"] == 0
     assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, state)
     assert result["registers"][STATUS] & 0xF == FAILED
@@ -282,7 +339,7 @@ def test_band_timeout_on_dead_lane(bench):
 
 
 def test_wake_timeout(bench):
-    result = run_bench(bench, words=2600, idle_at=1700, idle_words=20, reg9=3)
+    result = run_bench(bench, words=TRAINED + 200, idle_at=TRAINED, idle_words=20, reg9=3)
     assert result["fail"] == 1
     assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, WAKE)
 
@@ -303,6 +360,7 @@ def test_register_reset_values_and_read_back(bench):
     for address, value in RESET_VALUES.items():
         assert fresh[address] == value, hex(address)
     assert fresh[FAIL_CAUSE] == 0 and fresh[PRBS_ERRORS] == 0
+    assert fresh[FINE_REGISTER] == 64 and fresh[AVERAGE_REGISTER] == 1024
 
 
 # delimiter and pattern checker alone

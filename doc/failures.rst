@@ -162,6 +162,18 @@ Serial acquisition search
 Reset at time zero in Icarus
    With rst_n low from time zero and no falling edge, the outputs stayed unknown until the first word clock edge. The reset test now starts with rst_n high, drives it low at a set time and checks every output bit of rx_logic for unknown values from 1 ps after that falling edge, through reset and after release, for a reset at start-up and a second one during training, once with wclk running and once with wclk stopped from before the fall until after release.
 
+Edge slot never acquired at wake
+   The picker's pair registers trail its slot counts by a word and the edge slot trails the pairs by another, so the 2-word wake acquisition always left the edge slot at its tie value 0. After a wake the data sample sat up to 0.5 UI from the bit centre (more than 0.25 UI in about half of 180 unit-bench runs), and in 2 of 360 runs at +300 ppm a bit slipped and the delimiter was missed. The pairs and the slot now run on for two words after the window, the wake acquisition takes 4 words, and WAKE_SETTLE resets to 2 words (the measured CTLE settling is 250 ps at tt, ss and ff) so that the wake still fits its 24-word preamble.
+
+Second band move off its match
+   Tracking over -40 to 105 C at 2% per 20 C moves the band twice. The second move reused the difference measured for the first and landed about 6 codes (1%) from the matching code, which gave 136 bit errors and a bit slip. The calibration now measures two pairs each way (band b + 1 against code 16 of b, then b + 2 against code 16 of b + 1, and the same downwards against code 111) over 92-word windows, inside the 4,096 words of TIMEOUT_GAIN, and each move uses the pair it crosses. Cold training takes about 4,600 words.
+
+Move back over a band pair (open)
+   A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. No bench ramps the temperature back over a move. Measuring the four return pairs would take about 3,700 more calibration words.
+
+Wake re-trim across a band (open)
+   With WAKE_SETTLE at 2 words and a 4-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows, with no bit errors. The test stays in as a listed miss.
+
 Edge buffer overflow with a free-running far end
    Once the far end ran on its own fixed preamble instead of following the receiver, old edges were folded into the settled level only while the CTLE was on, and the edge buffer overflowed in idle. Edges are folded every ring cycle.
 

@@ -82,7 +82,7 @@ address    name               access  reset   bits    content
                                               3       idle_request, ORed with the idle pin
                                               4       retrain, write 1 to restart from the offset calibration; reads 0
 0x01       LOOP               RW      5       2:0     alpha_shift, alpha = 2^-alpha_shift (3 to 7 are used)
-0x02       WAKE_SETTLE        RW      8       7:0     words of samples ignored after wake
+0x02       WAKE_SETTLE        RW      2       7:0     words of samples ignored after wake
 0x03       TIMEOUT_OFFSET     RW      512     15:0    words allowed in OFFSET
 0x04       TIMEOUT_BAND       RW      256     15:0    words allowed in BAND
 0x05       TIMEOUT_FINE       RW      1536    15:0    words allowed in FINE
@@ -112,14 +112,14 @@ address    name               access  reset   bits    content
 0x17       OFFSET_FAIL_MASK   R       0       15:0    bit k set when sampler k's trim failed (FAIL_CAUSE bit 1)
 0x18       COUNT_MID          R       0       12:0    edges counted at fine 64 in the gain window
 0x19       COUNT_MAX          R       0       12:0    edges counted at fine 0 in the gain window
-0x1A       SEARCH_RESULT      R       0       6:0     fine code found by the fine search
+0x1A       SEARCH_RESULT      R       64      6:0     fine code found by the fine search
 0x1B       DELIMITER          R       0       3:0     bit offset of the delimiter in its word
                                               4       delimiter found
 0x1C       PRBS_STATUS        R       0       0       pattern checker locked
 0x1D       PRBS_ERRORS        R       0       15:0    bit errors since the checker locked, saturating
-0x1E       MATCH_UP           R       0       6:0     fine code of band + 1 that matches the lock code
+0x1E       MATCH_UP           R       0       6:0     fine code of band + 1 that matches code 16 of the lock band
                                               7       MATCH_UP valid
-0x1F       MATCH_DOWN         R       0       6:0     fine code of band - 1 that matches the lock code
+0x1F       MATCH_DOWN         R       0       6:0     fine code of band - 1 that matches code 111 of the lock band
                                               7       MATCH_DOWN valid
 0x20-0x2F  TRIM0-TRIM15       R       0       5:0     trim of sampler k (bit 5 sign, bits 4-0 magnitude)
 0x30-0x3F                     R       0               read 0
@@ -169,19 +169,43 @@ OFFSET_FAIL_MASK.
 Data and edge error
 -------------------
 
-data[0] is the oldest bit of a word. Bit b of a word is sample 4b + d of the
-same sample word, with d = (e + 2) mod 4, so every word carries 16
-consecutive bits and the bit order is kept when d wraps. A transition just
-before sample e gives K = -1/2 (an early edge), one just after it gives
-K = +1/2 (a late edge). A positive edge error raises the fine code, which
-slows the ring.
+data[0] is the oldest bit of a word. At full rate bit b of a word is sample
+4b + d of the same sample word, with d = (e + 2) mod 4, so every word carries
+16 consecutive bits and the bit order is kept when d wraps. At half rate there
+are eight samples a bit, d = (e + 4) mod 8, each word carries 8 bits, and
+data is completed on every other word. A transition just before sample e
+gives K = -1/2 (an early edge), one just after it gives K = +1/2 (a late
+edge), up to +-3/2 at full rate and +-7/2 at half rate. A positive edge error
+raises the fine code, which slows the ring. The edge slot is taken during
+ACQUIRE (16 words) and WAKE_ACQUIRE (4 words) and held otherwise.
 
-Loop latency
-------------
+Loop gain and latency
+---------------------
+
+Gain calibration counts the edges at fine 64 and at fine 0 and sets GAIN,
+in codes per phase step per word, from their difference. It then divides
+GAIN once by every edge count from 1 to 16 into a table, so tracking takes
+the mean edge error of a word as one lookup by the count and one multiply by
+the sum of 2K. The code holds 4 fraction bits, stays within 8 codes of its
+running average, restarts from the average when the error changes sign, and
+drives the fine bank through a first-order sigma-delta.
 
 The samples are registered on the wclk edge at which the deserialiser
 presents them (edge n). The picker registers the sum of 2K and the
-transition count on edge n + 1, and the fine output changes on edge n + 2.
-GAIN is the rounded value of 32 / (COUNT_MID - COUNT_MAX), and the step
-added to the code is looked up from a 25-entry table of the mean edge error
-in sixteenths of a step, filled once after the gain calibration.
+transition count on edge n + 1, with the table lookup beside it, and the
+fine output changes on edge n + 2. Counted from the start of the word whose
+samples are judged to the first sample taken with the new code, the loop
+latency is 53 UI, or 3.3 words.
+
+Band moves
+----------
+
+After the gain calibration the cdr searches, over 92-word windows, the code
+of band b + 1 that gives the ring frequency of code 16 of the lock band b,
+then the code of band b + 2 that matches code 16 of band b + 1, and in the
+same way bands b - 1 and b - 2 against code 111. A pair is searched only
+where its band exists and the inner match was found. In tracking, when the
+running average comes within 16 codes of either end of the bank, the band
+moves one step and the code and average move by the measured difference of
+the pair crossed. A move back over the same pair uses the inverse of that
+difference, which is not measured on its own.

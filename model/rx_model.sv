@@ -155,7 +155,7 @@ module rx_model;
     int unsigned value;
     for (int i = 0; i < 64; i++) register_value[i] = '0;
     register_value[1] = 16'd5;
-    register_value[2] = 16'd8;
+    register_value[2] = 16'd2;
     register_value[3] = 16'd512;
     register_value[4] = 16'd256;
     register_value[5] = 16'd1536;

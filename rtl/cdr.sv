@@ -1,7 +1,7 @@
 module cdr #(
   parameter int SETTLE_WORDS = 6,
   parameter int ACQUIRE_WORDS = 16,
-  parameter int WAKE_ACQUIRE_WORDS = 2,
+  parameter int WAKE_ACQUIRE_WORDS = 4,
   parameter int CODE_SETTLE_WORDS = 1,
   parameter int AVERAGE_SHIFT = 6,
   parameter int RETRIM_WORDS = 8
@@ -46,7 +46,8 @@ module cdr #(
 
   localparam int BAND_WINDOW = 16;
   localparam int FINE_WINDOW = 64;
-  localparam int MATCH_WINDOW = 128;
+  // four matches of nine windows each stay 350 words inside TIMEOUT_GAIN
+  localparam int MATCH_WINDOW = 92;
   localparam logic [6:0] EDGE_MARGIN = 7'd16;
   localparam logic [6:0] LOW_MOVE = EDGE_MARGIN;
   localparam logic [6:0] HIGH_MOVE = 7'd127 - EDGE_MARGIN;
@@ -58,8 +59,6 @@ module cdr #(
     IDLE, BAND_SEARCH, FINE_SEARCH, GAIN_MID, GAIN_MAX, GAIN_DIVIDE, MATCH_REFERENCE,
     MATCH_SEARCH, MATCH_NEAREST, ACQUIRE, TRACK, WAKE_SETTLE, WAKE_RETRIM, WAKE_APPLY, WAKE_ACQUIRE, FAIL
   } state_t;
-
-  typedef enum logic [1:0] {NO_MOVE, MOVED_UP, MOVED_DOWN} move_t;
 
   state_t state;
 
@@ -111,6 +110,7 @@ module cdr #(
   logic [2:0]  kept_band;
   logic [2:0]  lock_band;
   logic        matching_up;
+  logic        matching_outer;
   logic [15:0] kept_count;
   logic [15:0] phase_count;
   logic [5:0]  window_edge;
@@ -217,7 +217,11 @@ module cdr #(
   logic [10:0] match_down_code;
   logic        match_up_valid;
   logic        match_down_valid;
-  move_t       last_move;
+  logic [10:0] outer_up_code;
+  logic [10:0] outer_down_code;
+  logic        outer_up_valid;
+  logic        outer_down_valid;
+  logic [2:0]  band_offset;
   logic        up_known;
   logic        down_known;
   logic signed [11:0] up_delta;
@@ -230,18 +234,19 @@ module cdr #(
   assign match_down = {match_down_valid,
                        match_down_code[10:4] + 7'(match_down_code[3] && match_down_code[10:4] != 7'd127)};
 
-  // after a move the way back is its exact inverse; a second move the same way
-  // reuses the measured delta, which assumes the next band is spaced alike
-  always_comb begin
-    up_known = band != 3'd7 && (last_move == MOVED_DOWN || match_up_valid);
-    down_known = band != 3'd0 && (last_move == MOVED_UP || match_down_valid);
-    up_delta = last_move == MOVED_DOWN
-               ? $signed({1'b0, HIGH_MOVE, 4'b0}) - $signed({1'b0, match_down_code})
-               : $signed({1'b0, match_up_code}) - $signed({1'b0, LOW_MOVE, 4'b0});
-    down_delta = last_move == MOVED_UP
-               ? $signed({1'b0, LOW_MOVE, 4'b0}) - $signed({1'b0, match_up_code})
-               : $signed({1'b0, match_down_code}) - $signed({1'b0, HIGH_MOVE, 4'b0});
-  end
+  // Each band pair within two of the lock band has its own match, and the way back
+  // over a pair is the inverse of its move out. The deltas are registered from the
+  // band a word late, which is safe because a move lands more than 4 codes inside
+  // the move codes and so cannot move again on the next word.
+  function automatic logic signed [11:0] delta_up(input logic [10:0] matched);
+    return $signed({1'b0, matched}) - $signed({1'b0, LOW_MOVE, 4'b0});
+  endfunction
+
+  function automatic logic signed [11:0] delta_down(input logic [10:0] matched);
+    return $signed({1'b0, matched}) - $signed({1'b0, HIGH_MOVE, 4'b0});
+  endfunction
+
+  assign band_offset = band - lock_band;
 
   assign move_up = average_code < {LOW_MOVE, 4'b0} && up_known;
   assign move_down = average_code > {HIGH_MOVE, 4'b0} && down_known;
@@ -313,22 +318,41 @@ module cdr #(
   assign wake_code = wake_up ? wake_sum + 14'(up_delta) : wake_down ? wake_sum + 14'(down_delta) : wake_sum;
   assign wake_clamped = wake_code < 0 ? 11'd0 : wake_code > 14'sd2047 ? 11'd2047 : 11'(wake_code);
 
-  // a match too near either end of its bank would move straight back, so it is refused
+  // A match too near either end of its bank would move straight back, so it is refused.
+  // The pairs are measured outwards: lock band to band + 1, band + 1 to band + 2, then
+  // the same downwards. The outer pair's reference is the move code of the inner band.
+  function automatic logic usable(input logic [10:0] result);
+    return result[10:4] > LOW_MOVE + 7'd4 && result[10:4] < HIGH_MOVE - 7'd4;
+  endfunction
+
   task automatic finish_match(input logic [10:0] result);
-    if (matching_up) begin
-      match_up_code <= result;
-      match_up_valid <= result[10:4] > LOW_MOVE + 7'd4 && result[10:4] < HIGH_MOVE - 7'd4;
-    end else begin
-      match_down_code <= result;
-      match_down_valid <= result[10:4] > LOW_MOVE + 7'd4 && result[10:4] < HIGH_MOVE - 7'd4;
-    end
-    band <= lock_band;
-    if (matching_up && lock_band != 3'd0) begin
+    case ({matching_up, matching_outer})
+      2'b10: begin match_up_code <= result; match_up_valid <= usable(result); end
+      2'b11: begin outer_up_code <= result; outer_up_valid <= usable(result); end
+      2'b00: begin match_down_code <= result; match_down_valid <= usable(result); end
+      default: begin outer_down_code <= result; outer_down_valid <= usable(result); end
+    endcase
+    if (matching_up && !matching_outer && usable(result) && lock_band < 3'd6) begin
+      matching_outer <= 1'b1;
+      band <= lock_band + 3'd1;
+      state <= MATCH_REFERENCE;
+      search_code <= LOW_MOVE;
+      begin_window(8'(MATCH_WINDOW));
+    end else if (matching_up && lock_band != 3'd0) begin
       matching_up <= 1'b0;
+      matching_outer <= 1'b0;
+      band <= lock_band;
+      state <= MATCH_REFERENCE;
+      search_code <= HIGH_MOVE;
+      begin_window(8'(MATCH_WINDOW));
+    end else if (!matching_up && !matching_outer && usable(result) && lock_band > 3'd1) begin
+      matching_outer <= 1'b1;
+      band <= lock_band - 3'd1;
       state <= MATCH_REFERENCE;
       search_code <= HIGH_MOVE;
       begin_window(8'(MATCH_WINDOW));
     end else begin
+      band <= lock_band;
       state <= ACQUIRE;
       search_code <= search_result;
       code <= {search_result, 4'b0};
@@ -371,6 +395,7 @@ module cdr #(
       saved_fine <= '0;
       lock_band <= '0;
       matching_up <= 1'b0;
+      matching_outer <= 1'b0;
       kept_count <= '0;
       fraction <= '0;
       fraction_remainder <= '0;
@@ -406,7 +431,14 @@ module cdr #(
       match_down_code <= '0;
       match_up_valid <= 1'b0;
       match_down_valid <= 1'b0;
-      last_move <= NO_MOVE;
+      outer_up_code <= '0;
+      outer_down_code <= '0;
+      outer_up_valid <= 1'b0;
+      outer_down_valid <= 1'b0;
+      up_known <= 1'b0;
+      down_known <= 1'b0;
+      up_delta <= '0;
+      down_delta <= '0;
       tracking <= 1'b0;
       failed <= 1'b0;
       fail_no_band <= 1'b0;
@@ -423,6 +455,41 @@ module cdr #(
       apply_step <= '0;
     end else begin
       gain_per_edge <= step_table[table_address];
+
+      // move deltas of the present band
+      up_known <= 1'b0;
+      down_known <= 1'b0;
+      up_delta <= '0;
+      down_delta <= '0;
+      case (band_offset)
+        3'd0: begin
+          up_known <= match_up_valid;
+          up_delta <= delta_up(match_up_code);
+          down_known <= match_down_valid;
+          down_delta <= delta_down(match_down_code);
+        end
+        3'd1: begin
+          up_known <= outer_up_valid;
+          up_delta <= delta_up(outer_up_code);
+          down_known <= match_up_valid;
+          down_delta <= -delta_up(match_up_code);
+        end
+        3'd2: begin
+          down_known <= outer_up_valid;
+          down_delta <= -delta_up(outer_up_code);
+        end
+        3'd7: begin
+          up_known <= match_down_valid;
+          up_delta <= -delta_down(match_down_code);
+          down_known <= outer_down_valid;
+          down_delta <= delta_down(outer_down_code);
+        end
+        3'd6: begin
+          up_known <= outer_down_valid;
+          up_delta <= -delta_down(outer_down_code);
+        end
+        default: ;
+      endcase
 
       // clamp window of the code, a step inside 8 codes of the average
       if (!(state == TRACK && !hold && (move_up || move_down))) begin
@@ -494,7 +561,8 @@ module cdr #(
         dividing <= 1'b0;
         match_up_valid <= 1'b0;
         match_down_valid <= 1'b0;
-        last_move <= NO_MOVE;
+        outer_up_valid <= 1'b0;
+        outer_down_valid <= 1'b0;
         tracking <= 1'b0;
         failed <= 1'b0;
         fail_no_band <= 1'b0;
@@ -605,6 +673,7 @@ module cdr #(
           GAIN_DIVIDE: begin
             if (gain_ready) begin
               matching_up <= lock_band != 3'd7;
+              matching_outer <= 1'b0;
               state <= MATCH_REFERENCE;
               search_code <= lock_band != 3'd7 ? LOW_MOVE : HIGH_MOVE;
               begin_window(8'(MATCH_WINDOW));
@@ -615,7 +684,7 @@ module cdr #(
           MATCH_REFERENCE: begin
             if (window_ready) begin
               state <= MATCH_SEARCH;
-              band <= matching_up ? lock_band + 3'd1 : lock_band - 3'd1;
+              band <= matching_up ? band + 3'd1 : band - 3'd1;
               begin_search(measure);
               begin_window(8'(MATCH_WINDOW));
             end
@@ -684,7 +753,6 @@ module cdr #(
           TRACK: begin
             if (move_up || move_down) begin
               band <= move_up ? band + 3'd1 : band - 3'd1;
-              last_move <= move_t'(move_up ? MOVED_UP : MOVED_DOWN);
               code <= moved_code;
               average <= AVERAGE_BITS'($signed({1'b0, average}) + (AVERAGE_BITS'(move_delta) << AVERAGE_SHIFT));
               low_bound <= 11'($signed({1'b0, low_bound}) + move_delta);
@@ -747,13 +815,10 @@ module cdr #(
               retrim_delta <= retrim_rounded;
               apply_step <= 2'd2;
             end else begin
-              if (wake_up) begin
+              if (wake_up)
                 band <= band + 3'd1;
-                last_move <= MOVED_UP;
-              end else if (wake_down) begin
+              else if (wake_down)
                 band <= band - 3'd1;
-                last_move <= MOVED_DOWN;
-              end
               code <= wake_clamped;
               average <= AVERAGE_BITS'(wake_clamped) << AVERAGE_SHIFT;
               state <= WAKE_ACQUIRE;

@@ -61,7 +61,7 @@ module regs (
       control <= '0;
       retrain <= 1'b0;
       alpha_shift <= 3'd5;
-      wake_settle <= 8'd8;
+      wake_settle <= 8'd2;
       timeout_offset <= 16'd512;
       timeout_band <= 16'd256;
       timeout_fine <= 16'd1536;

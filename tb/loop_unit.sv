@@ -12,7 +12,7 @@ module loop_unit;
   logic        abort = 1'b0;
   logic        half_rate = 1'b0;
   logic [2:0]  alpha_shift = 3'd5;
-  logic [7:0]  wake_settle = 8'd8;
+  logic [7:0]  wake_settle = 8'd2;
 
   logic [15:0] data;
   logic        data_strobe;
@@ -107,6 +107,7 @@ module loop_unit;
   // ring: linear period table with temperature drift and seeded jitter
   real    p0_ps = 618.0;
   real    band_ratio = 1.10;
+  real    ratio_bend = 0.0;
   real    fine_step = 0.0012;
   real    drift_per_c = 0.0007;
   real    temperature = 25.0;
@@ -115,10 +116,19 @@ module loop_unit;
   logic [2:0] ring_band = 3'd0;
   logic [6:0] ring_fine = 7'd64;
 
+  // ratio_bend narrows the band steps towards the fast bands, as the transistor ring's do
+  function automatic real band_period_ps(input logic [2:0] code_band);
+    real value;
+    value = p0_ps;
+    for (int j = 0; j < int'(code_band); j++)
+      value = value / (band_ratio - ratio_bend * (j - 3));
+    return value;
+  endfunction
+
   function automatic real period_ps(input logic [2:0] code_band, input logic [6:0] code_fine);
     int effective;
     effective = broken_zero && code_fine == 0 ? 127 : int'(code_fine);
-    return p0_ps / (band_ratio ** code_band) * (1.0 + fine_step * effective)
+    return band_period_ps(code_band) * (1.0 + fine_step * effective)
            * (1.0 + drift_per_c * (temperature - 25.0));
   endfunction
 
@@ -310,7 +320,7 @@ module loop_unit;
   endfunction
 
   int     lock_word = -1;
-  int     words = 4000;
+  int     words = 8000;
   int     track_words = 2000;
   int     check_delay = 12;
   real    ramp_from = 25.0;
@@ -345,6 +355,10 @@ module loop_unit;
     $display("count_max = %0d", count_max);
     $display("match_up = %0d", match_up);
     $display("match_down = %0d", match_down);
+    $display("match_up_x16 = %0d", cdr.match_up_valid ? int'(cdr.match_up_code) : -1);
+    $display("match_down_x16 = %0d", cdr.match_down_valid ? int'(cdr.match_down_code) : -1);
+    $display("outer_up_x16 = %0d", cdr.outer_up_valid ? int'(cdr.outer_up_code) : -1);
+    $display("outer_down_x16 = %0d", cdr.outer_down_valid ? int'(cdr.outer_down_code) : -1);
     $display("edge_slot = %0d", edge_slot);
   endtask
 
@@ -405,6 +419,8 @@ module loop_unit;
           move_peak_ps = phase_ps > before_mean ? phase_ps - before_mean : before_mean - phase_ps;
         since++;
         if (since == 64) begin
+          $display("move_%0d_band = %0d", moves, band);
+          $display("move_%0d_step_ps = %0.2f", moves, after_mean - before_mean);
           if (after_mean - before_mean > move_step_ps || before_mean - after_mean > move_step_ps)
             move_step_ps = after_mean > before_mean ? after_mean - before_mean : before_mean - after_mean;
           since = -1;
@@ -426,7 +442,7 @@ module loop_unit;
   function automatic real ideal_code(input logic [2:0] code_band);
     real target;
     target = (half_rate ? 2.0 : 4.0) * ui_ps;
-    return (target / (p0_ps / (band_ratio ** code_band) * (1.0 + drift_per_c * (temperature - 25.0))) - 1.0)
+    return (target / (band_period_ps(code_band) * (1.0 + drift_per_c * (temperature - 25.0))) - 1.0)
            / fine_step;
   endfunction
 
@@ -482,13 +498,14 @@ module loop_unit;
     int settle;
     half = 0;
     alpha = 5;
-    settle = 8;
+    settle = 2;
     void'($value$plusargs("scenario=%s", scenario));
     void'($value$plusargs("half=%d", half));
     void'($value$plusargs("alpha_shift=%d", alpha));
     void'($value$plusargs("wake_settle=%d", settle));
     void'($value$plusargs("p0_ps=%f", p0_ps));
     void'($value$plusargs("band_ratio=%f", band_ratio));
+    void'($value$plusargs("ratio_bend=%f", ratio_bend));
     void'($value$plusargs("fine_step=%f", fine_step));
     void'($value$plusargs("drift_per_c=%f", drift_per_c));
     void'($value$plusargs("temperature=%f", temperature));

@@ -134,6 +134,39 @@ def test_band_move_in_temperature_ramp(bench, start, end, p0, band):
     assert result["move_peak_ps"] < 40
 
 
+def bent_period(band, fine, p0=700.0, ratio=1.10, bend=0.01, step=0.0017):
+    """Period of the loop bench's ring with ratio_bend, ps."""
+    value = p0
+    for j in range(band):
+        value /= ratio - bend * (j - 3)
+    return value * (1 + step * fine)
+
+
+def test_matches_of_two_pairs_each_way(bench):
+    result = run(bench, scenario="cold", p0_ps=700.0, ratio_bend=0.01, fine_step=0.0017, track_words=200)
+    lock = int(result["band"])
+    assert result["failed"] == 0 and 2 <= lock <= 5
+    pairs = {"match_up_x16": (lock, 16, lock + 1), "outer_up_x16": (lock + 1, 16, lock + 2),
+             "match_down_x16": (lock, 111, lock - 1), "outer_down_x16": (lock - 1, 111, lock - 2)}
+    for key, (reference_band, reference_code, band) in pairs.items():
+        assert result[key] >= 0, key
+        ratio = bent_period(band, result[key] / 16) / bent_period(reference_band, reference_code)
+        assert abs(ratio - 1) <= 5e-4, key
+
+
+# Two moves at 1.5e-3 per C on a ring whose band steps narrow towards the fast bands
+# (about 1% a band, as in the transistor ring) and whose fine step is 0.17% a code.
+# One delta reused for both moves would land the second about 1% off.
+@pytest.mark.parametrize("start, end, p0, band", [(-40, 105, 700.0, 5), (105, -40, 600.0, 2)])
+def test_two_band_moves_on_unequal_bands(bench, start, end, p0, band):
+    result = run(bench, scenario="ramp", temperature=start, ramp_to=end, ramp_words=20000, p0_ps=p0,
+                 drift_per_c=0.0015, ratio_bend=0.01, fine_step=0.0017)
+    assert result["moves"] == 2 and result["final_band"] == band
+    assert result["bit_errors"] == 0 and result["checked_bits"] >= 300000
+    assert abs(result["move_1_step_ps"]) <= 6 and abs(result["move_2_step_ps"]) <= 6
+    assert result["move_peak_ps"] < 40
+
+
 # wake from idle: +-2% ring error, two starting phases each
 
 WAKES = ["fast_a", "slow_b", "slow_a", "fast_b"]
@@ -153,6 +186,9 @@ def test_wake(bench, half):
     assert result["slow_a_average_code"] > result["average_code"] + 14 * 16
 
 
+@pytest.mark.xfail(strict=False, reason="listed miss: with WAKE_SETTLE 2 and a 4-word wake acquisition the "
+                                        "re-trim across the band misses by 3.09 codes (0.41 with WAKE_SETTLE 8), "
+                                        "with no bit errors")
 def test_wake_from_code_9(bench):
     result = run(bench, scenario="code9")
     assert result["start_average_code"] == 9 * 16

@@ -24,12 +24,12 @@ SEARCH_RESULT, DELIMITER_REGISTER, PRBS_STATUS, PRBS_ERRORS = 0x1A, 0x1B, 0x1C, 
 FINE_REGISTER, AVERAGE_REGISTER = 0x13, 0x14
 TRIM_BASE = 0x20
 PRBS_ENABLE, HALF_RATE = 2, 1
-RESET_VALUES = {0x00: 0, 0x01: 5, 0x02: 8, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
+RESET_VALUES = {0x00: 0, 0x01: 5, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
                 0x07: 64, 0x08: 8192, 0x09: 64}
 
-# cold training with the default time-outs ends near word 3,400 (3,800 for the band move), so every
+# cold training with the default time-outs ends near word 4,600, so every
 # lane case is in DATA by this word
-TRAINED = 4000
+TRAINED = 5200
 
 
 def stream(words):

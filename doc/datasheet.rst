@@ -154,6 +154,61 @@ ss 105 C, wires x2    band 7, fine 24.8750    0 in 127 bits, 0.2245 pJ/bit
 
 A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d.
 
+Logic and model
+---------------
+
+rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-word power-up wait it calibrates the sampler offsets with the CTLE inputs shorted, searches the band and the fine code on the far end's 1010 preamble, calibrates the loop gain from the edge counts at fine 64 and fine 0, measures the matching codes of two neighbouring bands each way, acquires the edge slot and tracks. data_valid rises only after the 16-bit delimiter is found at one of the 16 bit offsets. Every step has a time-out in words and the fail cause tells a time-out, a trim at the end of its range, no band, R_max <= R_mid and no signal apart. Half rate (4 Gb/s) keeps the ring at 2 GHz with eight samples a bit. In idle the CTLE and the sampler clocks are off and the ring holds its code. At wake the logic ignores the measured settling time, re-trims the frequency on a 24-word preamble from transition-to-transition phase steps, moves the band if the new code leaves the bank, acquires the edge slot again and finds the delimiter. registers.rst gives the register map, the training order and the loop.
+
+The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
+
+The figures below are from model bench runs made by hand on 2026-12-20: the blocks measured by `python3 scripts/rxbench.py model --corner C` on the circuits of this release, and the model runs repeated with `--blocks` on the logic of this release. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6.
+
+==========================================  ====================  ====================  ====================  ===============
+Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
+==========================================  ====================  ====================  ====================  ===============
+pad-to-word latency, worst bit              39.39 UI              39.35 UI              39.30 UI              64 UI (48)
+wake to error-free data, worst of 16        61.05 ns              61.14 ns              61.19 ns              100 ns
+bit errors at +300 and -300 ppm             0 in 1,020,784        0 in 1,026,928        0 in 1,013,872        0 in 10^6
+offset and data jitter measured             300.51 ppm, 2.018 ps  300.50 ppm, 2.018 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
+ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
+bit errors at half rate                     0 in 110,384          0 in 113,456          0 in 107,024          0 in 10^5
+cold lock: band, average code, words        3, 56.56, 4,588       7, 40.56, 2,860       0, 63.44, 2,704
+block runs, model runs (CPU s)              398, 54               419, 53               382, 57               300, 300
+==========================================  ====================  ====================  ====================  ===============
+
+The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. A run by hand gave 0 failures in 21 cases in 33 CPU s. The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits, 8 CPU s.
+
+model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), with both jitters and 300 ppm over 10^5 words. On the blocks of the runs above:
+
+==========================================  ====================  ====================  ====================
+Budget (model/budget.py)                    tt 25 C               ss 105 C              ff -40 C
+==========================================  ====================  ====================  ====================
+loop wander, rms and peak                   11.2 ps, 44.7 ps      11.4 ps, 39.5 ps      10.8 ps, 37.1 ps
+band-move phase hit                         0.07 ps               0.71 ps               1.53 ps
+timing sum at Q 5.6                         56.0 ps               51.6 ps               49.9 ps
+eye width at +-20 mV from the pulse         113.0 ps              111.8 ps              112.8 ps
+timing margin (half eye less the sum)       0.5 ps                4.3 ps                6.5 ps
+voltage margin                              163.5 mV              155.7 mV              154.5 mV
+ring drift over 20 C                        0.06%                 0.33%                 0.37%
+==========================================  ====================  ====================  ====================
+
+The timing margin is thin at every corner: the wander peak over 10^5 words is above the 34 ps that the architecture first interpolated. budget.py puts the peak at alpha 1/64 near 36 ps, but in a model bench run at tt by hand with alpha 1/64 the worst wake took 88.9 ns against 61 ns, so alpha stays at 1/32.
+
+The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read from the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. Lane runs made by hand on 2026-12-20 with the logic as it stood at commits ce7f20d and 5bca8b7 gave:
+
+================  ==========================  ==========================  ==============
+Corner            Eye width, model against    Sampling margin,            Limit
+                  transistors                 transistors and model
+================  ==========================  ==========================  ==============
+tt 25 C           0.85%                       161.9, 162.6 mV (0.41%)     20%
+tt -40 C          0.61%                       178.0, 178.2 mV (0.08%)     20%
+tt 105 C          1.22%                       139.3, 144.9 mV (4.01%)     20%
+ss -40 C          0.13%                       180.7, 183.9 mV (1.74%)     20%
+ss 105 C          0.61%                       66.4, 76.1 mV (14.73%)      20%
+ff -40 C          0.61%                       157.4, 155.0 mV (1.55%)     20%
+ff 105 C          0.69%                       126.6, 125.7 mV (0.74%)     20%
+================  ==========================  ==========================  ==============
+
 CPU time
 --------
 

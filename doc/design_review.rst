@@ -157,7 +157,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The tracking path missed the 1.45 ns word clock by 472 ps in a first synthesis on the slow cells.
      - high
      - The gain divided by the edge count is tabulated at gain calibration, so no divider sits in the word path.
-     - GAIN divided by the edge count is tabulated at gain calibration and the word path holds one lookup and one multiply. A synthesis on the slow cells with a 5% derate (flow/synth_sta.sh) still leaves the tracking path 24 to 96 ps and the picker edge stage 185 ps short of 1.45 ns, so it stays pending with the logic flow (review_V8).
+     - GAIN divided by the edge count is tabulated at gain calibration and the word path holds one lookup and one multiply. A synthesis on the slow cells with a 5% derate (flow/synth_sta.sh) still leaves the tracking path 77 ps and the picker's edge stage 287 ps short of 1.45 ns, so it stays pending with the logic flow (review_V8).
    * - V9
      - data_valid rose when tracking started, with no delimiter search, and the model's far end ended its preamble on the receiver's lock.
      - high

@@ -148,7 +148,7 @@ Loop latency of a registered ring code
    Registering band and fine once more after the code register added a word of loop latency, and at 0 ppm the data broke about 750 words after lock. The code register drives the bank directly. A fourth pipeline stage (L = 4.5 words) gave a 54 ps phase peak at +300 ppm and 9 bit errors in a temperature ramp on the loop's own bench, so the tracking path must close at 1.45 ns without one.
 
 Tracking path timing (open)
-   The edge error to fine code path took about 2.1 ns at the slow corner in a first synthesis, against the 1.45 ns word clock period that training at 2.75 GHz requires. The step table indexed by the edge count (GAIN divided by the count, tabulated at gain calibration), the lookup beside the picker's edge register, one edge sum per slot with e selecting one, a step table capped so that no clamp follows the add, a tree compare for the edge slot and two-cycle products in the wake re-trim and the band match brought it from -1,398 ps to between -24 and -96 ps of setup slack (flow/synth_sta.sh, Yosys and OpenSTA on the slow ASAP7 libraries, 5% late derate, no wires). The picker's edge stage misses by 185 ps. This stands with the logic flow in signoff/pending.
+   The edge error to fine code path took about 2.1 ns at the slow corner in a first synthesis, against the 1.45 ns word clock period that training at 2.75 GHz requires. The step table indexed by the edge count (GAIN divided by the count, tabulated at gain calibration), the lookup beside the picker's edge register, one edge sum per slot with e selecting one, a step table capped so that no clamp follows the add, a tree compare for the edge slot and two-cycle products in the wake re-trim and the band match brought it from -1,398 ps to between +2 and -96 ps of setup slack over the revisions of the cdr (flow/synth_sta.sh, Yosys and OpenSTA on the slow ASAP7 libraries, 5% late derate, no wires), and -77 ps in this release, where the picker's edge stage misses by 287 ps. This stands with the logic flow in signoff/pending.
 
 Band move slipped the phase
    The first band move in tracking slipped 45 to 65 ps and made 9 bit errors in a warming ramp. The moved code reached the fine bank a word after the band, the move cleared the last error sign so the restart from the average was lost, and the match code came from edge counts quantised to one edge (about 0.4 code). The moved code now enters the sigma-delta on the band's edge, the sign is kept, and the match is interpolated to 1/16 code from windows that also count the drift of the last bit edge. The mean phase step at a move is 3.4 to 5.4 ps on the loop's bench.
@@ -163,16 +163,19 @@ Reset at time zero in Icarus
    With rst_n low from time zero and no falling edge, the outputs stayed unknown until the first word clock edge. The reset test now starts with rst_n high, drives it low at a set time and checks every output bit of rx_logic for unknown values from 1 ps after that falling edge, through reset and after release, for a reset at start-up and a second one during training, once with wclk running and once with wclk stopped from before the fall until after release.
 
 Edge slot never acquired at wake
-   The picker's pair registers trail its slot counts by a word and the edge slot trails the pairs by another, so the 2-word wake acquisition always left the edge slot at its tie value 0. After a wake the data sample sat up to 0.5 UI from the bit centre (more than 0.25 UI in about half of 180 unit-bench runs), and in 2 of 360 runs at +300 ppm a bit slipped and the delimiter was missed. The pairs and the slot now run on for two words after the window, the wake acquisition takes 4 words, and WAKE_SETTLE resets to 2 words (the measured CTLE settling is 250 ps at tt, ss and ff) so that the wake still fits its 24-word preamble.
+   The picker's pair registers trail its slot counts by a word and the edge slot trails the pairs by another, so the 2-word wake acquisition always left the edge slot at its tie value 0. After a wake the data sample sat up to 0.5 UI from the bit centre (more than 0.25 UI in about half of 180 unit-bench runs), and in 2 of 360 runs at +300 ppm a bit slipped and the delimiter was missed. The pairs and the slot now run on for two words after the window, and WAKE_SETTLE resets to 2 words (the measured CTLE settling is 250 ps at tt, ss and ff) so that the wake keeps room in its 24-word preamble.
 
 Second band move off its match
    Tracking over -40 to 105 C at 2% per 20 C moves the band twice. The second move reused the difference measured for the first and landed about 6 codes (1%) from the matching code, which gave 136 bit errors and a bit slip. The calibration now measures two pairs each way (band b + 1 against code 16 of b, then b + 2 against code 16 of b + 1, and the same downwards against code 111) over 92-word windows, inside the 4,096 words of TIMEOUT_GAIN, and each move uses the pair it crosses. Cold training takes about 4,600 words.
+
+Wake sensitive to the acquisition window
+   With the slot pipeline fixed, the 16 wake cases of the model bench were run with three seeds each on the blocks measured at ss 105 C, for wake acquisition windows of 2, 3 and 4 words. With 2 words one run in 48 found a false delimiter, and with 4 words one run in 48 made 6 bit errors about 500 ns after wake. With 3 words none of 208 runs (tt, ss and ff, three seeds, and four more seeds at ss) made an error, and the worst wake took 61.2 ns. The window is 3 words. The outcome turning on one word shows that the wake path is close to its limit, and the cause of the two failing runs is not known yet.
 
 Move back over a band pair (open)
    A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. No bench ramps the temperature back over a move. Measuring the four return pairs would take about 3,700 more calibration words.
 
 Wake re-trim across a band (open)
-   With WAKE_SETTLE at 2 words and a 4-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows, with no bit errors. The test stays in as a listed miss.
+   With WAKE_SETTLE at 2 words and a 3-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows, with no bit errors. The test stays in as a listed miss.
 
 Edge buffer overflow with a free-running far end
    Once the far end ran on its own fixed preamble instead of following the receiver, old edges were folded into the settled level only while the CTLE was on, and the edge buffer overflowed in idle. Edges are folded every ring cycle.

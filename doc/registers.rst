@@ -177,7 +177,7 @@ data is completed on every other word. A transition just before sample e
 gives K = -1/2 (an early edge), one just after it gives K = +1/2 (a late
 edge), up to +-3/2 at full rate and +-7/2 at half rate. A positive edge error
 raises the fine code, which slows the ring. The edge slot is taken during
-ACQUIRE (16 words) and WAKE_ACQUIRE (4 words) and held otherwise.
+ACQUIRE (16 words) and WAKE_ACQUIRE (3 words) and held otherwise.
 
 Loop gain and latency
 ---------------------

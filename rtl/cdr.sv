@@ -1,7 +1,7 @@
 module cdr #(
   parameter int SETTLE_WORDS = 6,
   parameter int ACQUIRE_WORDS = 16,
-  parameter int WAKE_ACQUIRE_WORDS = 4,
+  parameter int WAKE_ACQUIRE_WORDS = 3,
   parameter int CODE_SETTLE_WORDS = 1,
   parameter int AVERAGE_SHIFT = 6,
   parameter int RETRIM_WORDS = 8

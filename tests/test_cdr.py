@@ -186,7 +186,7 @@ def test_wake(bench, half):
     assert result["slow_a_average_code"] > result["average_code"] + 14 * 16
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: with WAKE_SETTLE 2 and a 4-word wake acquisition the "
+@pytest.mark.xfail(strict=False, reason="listed miss: with WAKE_SETTLE 2 and a 3-word wake acquisition the "
                                         "re-trim across the band misses by 3.09 codes (0.41 with WAKE_SETTLE 8), "
                                         "with no bit errors")
 def test_wake_from_code_9(bench):

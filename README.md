@@ -31,9 +31,21 @@ Every figure below comes from `signoff run signoff/rx.toml` in the CI run of com
 | PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2245 pJ/bit | 0 | schematic lane | lane, ss 105 C, wire_scale 2 |
 | codes found by the logic at tt 25 C | band 3, fine 56.6875 | | model with logic, blocks measured at the corner | lane, tt |
 
+The rows of the model and the logic below come from runs made by hand on 2026-12-20 on this release (datasheet, Logic and model), not from the CI run above.
+
+| Figure | Value | Limit | Source | Bench and corners |
+|---|---|---|---|---|
+| pad-to-word latency, worst bit | 39.39 UI at worst (tt) | at most 64 UI (stretch 48) | model with logic | model, tt, ss and ff |
+| wake to error-free data after 20 C of drift, worst of 16 cases | 61.19 ns at worst (ff) | at most 100 ns | model with logic | model, as above |
+| bit errors at +300 and -300 ppm, 2 ps data and 1 ps ring jitter | 0 in at least 1,013,872 bits each | 0 in at least 10^6 bits | model with logic, an estimate | model, as above |
+| bit errors at half rate (4 Gb/s) | 0 in at least 107,024 bits | 0 in at least 10^5 bits | model with logic | model, as above |
+| logic bench | 0 failures in 21 cases | 0 failures, at least 8 cases | rx_logic in the model, tt blocks | logic |
+| unknown output bits after reset | 0 of 144 | 0, at least 16 checked | rx_logic in Icarus | reset |
+| model against transistors, eye width and sampling margin | at most 1.22% and 14.73% (ss 105 C) | at most 20% each | lane runs by hand, logic of commits ce7f20d and 5bca8b7 | lane, every corner end |
+
 ![CTLE eye at ss 105 C](doc/img/eye_ss.png) ![CTLE eye at ss -40 C](doc/img/eye_ss_cold.png) ![CTLE eye of the lane at tt](doc/img/lane_eye_tt.png)
 
-A run of 127 bits shows that the lane carries data at a corner, not that its error rate is low. The eye at the CTLE output at the slow corner is in doc/img/eye_ss.png (ss 105 C) and doc/img/eye_ss_cold.png (ss -40 C), the eye of the typical-corner lane in doc/img/lane_eye_tt.png, and the channel loss in doc/img/channel_loss.png. The datasheet (doc/datasheet.rst) gives the block figures, the crossed corners and the CPU time of every bench, doc/design_review.rst the review findings and doc/failures.rst the design failures met. Every row of the limits file that is not in this table stands in signoff/pending with its reason; the model, the logic bench, the reset test and the logic flow are not built yet.
+A run of 127 bits shows that the lane carries data at a corner, not that its error rate is low. The eye at the CTLE output at the slow corner is in doc/img/eye_ss.png (ss 105 C) and doc/img/eye_ss_cold.png (ss -40 C), the eye of the typical-corner lane in doc/img/lane_eye_tt.png, and the channel loss in doc/img/channel_loss.png. The datasheet (doc/datasheet.rst) gives the block figures, the crossed corners and the CPU time of every bench, doc/design_review.rst the review findings and doc/failures.rst the design failures met. Every row of the limits file that is not in these tables stands in signoff/pending with its reason; the logic flow, the wire-load study and the adaptive CTLE boost are not built yet.
 
 ## Sign-off
 
@@ -47,6 +59,8 @@ The tools are ngspice 45, Verilator 5, Icarus Verilog 12 or newer, Python 3.11, 
 |---|---|
 | `make lane` | the main job: characterises the blocks at the typical corner, trains the logic on the model and runs the transistor lane with PRBS7, printing `errors` and `bits` (about half an hour of CPU) |
 | `make ring`, `make sampler`, `make eye`, `make deser` | one block bench at `CORNER` (default tt), as signoff runs it |
+| `make model`, `make logic`, `make reset` | the model bench at `CORNER`, the logic bench and the reset test, as signoff runs them |
+| `make budget` | the model bench at `CORNER`, then model/budget.py on its block measurements |
 | `make crossed` | each block bench once at the crossed corners, outside CI, with a table of the results |
 | `make check` | the tests and `signoff run signoff/rx.toml`, whole, then the pending list (the command that .ci/run calls) |
 | `make lane-eye RUN=build/lane_tt LABEL="..."` | redraws the eye of a lane run, with a label that names the run |
@@ -60,6 +74,7 @@ The tools are ngspice 45, Verilator 5, Icarus Verilog 12 or newer, Python 3.11, 
 | circuits/ | one block a file, hand-written SPICE on the ASAP7 kit |
 | benches/ | plain ngspice decks: lane, eye, ring, sampler, deser, channel and development benches |
 | rtl/ | the logic in SystemVerilog |
+| flow/ | a synthesis and timing script of the loop on the slow ASAP7 libraries |
 | model/ | the real-number model around the logic |
 | tb/ | logic testbenches |
 | scripts/ | block measurements, the lane bench and plots |

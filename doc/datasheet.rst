@@ -59,7 +59,7 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The figures are from the CI run of commit a26f8a2 on 2026-12-20 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst. Every one of them is the same as in the CI run of commit 6ef60d5, before the decks set minbreak (doc/failures.rst, Lane).
+The figures are from the CI run of commit 26dc0d8 on 2026-12-20 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst. Every one of them is the same as in the CI runs of commits a26f8a2 and 6ef60d5, since no circuit has changed.
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
@@ -137,19 +137,19 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band and trim levels with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
 
-The figures are from the CI run of commit a26f8a2, a clean clone run by `bash .ci/run` with an empty HOME on 8 cores on 2026-12-20. Every figure is schematic, and the codes come from the model with the logic.
+The figures are from the CI run of commit 26dc0d8, a clean clone run by `bash .ci/run` with an empty HOME on 8 cores on 2026-12-20. Every figure is schematic, and the codes come from the model with the logic. In that run the lane with every wire load doubled stopped in the comparison with the model after its transient (doc/failures.rst, Lane); its row was recomputed by hand from that run's saved sample words and supply charge with the bench's own functions.
 
 ====================  ======================  ============================================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a
 ====================  ======================  ============================================
-tt 25 C               band 3, fine 56.6875    0 in 127 bits, 0.2781 pJ/bit
+tt 25 C               band 3, fine 56.5625    0 in 127 bits, 0.2781 pJ/bit
 tt -40 C              band 3, fine 63.1250    0 in 127 bits, 0.2802 pJ/bit
 tt 105 C              band 3, fine 63.4375    0 in 127 bits, 0.2815 pJ/bit
-ss -40 C              band 7, fine 47.6875    0 in 127 bits, 0.2191 pJ/bit
-ss 105 C              band 7, fine 40.3750    0 in 127 bits, 0.2187 pJ/bit
+ss -40 C              band 7, fine 47.8750    0 in 127 bits, 0.2190 pJ/bit
+ss 105 C              band 7, fine 40.5625    0 in 127 bits, 0.2187 pJ/bit
 ff -40 C              band 0, fine 63.4375    0 in 127 bits, 0.3618 pJ/bit
 ff 105 C              band 0, fine 70.1250    0 in 127 bits, 0.3631 pJ/bit
-ss 105 C, wires x2    band 7, fine 24.8750    0 in 127 bits, 0.2245 pJ/bit
+ss 105 C, wires x2    band 7, fine 25.1875    0 in 127 bits, 0.2245 pJ/bit
 ====================  ======================  ============================================
 
 A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d.
@@ -161,7 +161,7 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from model bench runs made by hand on 2026-12-20: the blocks measured by `python3 scripts/rxbench.py model --corner C` on the circuits of this release, and the model runs repeated with `--blocks` on the logic of this release. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6.
+The figures below are from the model bench in the CI run of commit 26dc0d8 (the same figures, but 39.30 UI of latency at ff, came from runs by hand of the same code). The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
@@ -173,10 +173,10 @@ offset and data jitter measured             300.51 ppm, 2.018 ps  300.50 ppm, 2.
 ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
 bit errors at half rate                     0 in 110,384          0 in 113,456          0 in 107,024          0 in 10^5
 cold lock: band, average code, words        3, 56.56, 4,588       7, 40.56, 2,860       0, 63.44, 2,704
-block runs, model runs (CPU s)              398, 54               419, 53               382, 57               300, 300
+block runs, model runs (CPU s)              440, 49               453, 55               395, 55               300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
-The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. A run by hand gave 0 failures in 21 cases in 33 CPU s. The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits, 8 CPU s.
+The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 26dc0d8 gave 0 failures in 21 cases in 38 CPU s. The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits in the same CI run, 5 CPU s.
 
 model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), with both jitters and 300 ppm over 10^5 words. On the blocks of the runs above:
 
@@ -194,57 +194,64 @@ ring drift over 20 C                        0.06%                 0.33%         
 
 The timing margin is thin at every corner: the wander peak over 10^5 words is above the 34 ps that the architecture first interpolated. budget.py puts the peak at alpha 1/64 near 36 ps, but in a model bench run at tt by hand with alpha 1/64 the worst wake took 88.9 ns against 61 ns, so alpha stays at 1/32.
 
-The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read from the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. Lane runs made by hand on 2026-12-20 with the logic as it stood at commits ce7f20d and 5bca8b7 gave:
+The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 26dc0d8 gave:
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
                   transistors                 transistors and model
 ================  ==========================  ==========================  ==============
 tt 25 C           0.85%                       161.9, 162.6 mV (0.41%)     20%
-tt -40 C          0.61%                       178.0, 178.2 mV (0.08%)     20%
-tt 105 C          1.22%                       139.3, 144.9 mV (4.01%)     20%
+tt -40 C          0.60%                       183.8, 182.0 mV (0.98%)     20%
+tt 105 C          1.22%                       142.1, 146.1 mV (2.82%)     20%
 ss -40 C          0.13%                       180.7, 183.9 mV (1.74%)     20%
-ss 105 C          0.61%                       66.4, 76.1 mV (14.73%)      20%
+ss 105 C          0.61%                       144.1, 147.2 mV (2.11%)     20%
 ff -40 C          0.61%                       157.4, 155.0 mV (1.55%)     20%
-ff 105 C          0.69%                       126.6, 125.7 mV (0.74%)     20%
+ff 105 C          0.69%                       125.5, 124.5 mV (0.76%)     20%
 ================  ==========================  ==========================  ==============
+
+The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C, recomputed by hand from the saved waveforms of the CI run above) the eye widths agree within 0.63%, but the margins are 101.0 mV on transistors against 158.2 mV on the model (57%); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
 
 CPU time
 --------
 
-Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run named above, on 8 cores with every bench of the configuration running side by side, so they include the slowdown of a loaded machine.
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 26dc0d8, on 8 cores with every bench of the configuration running side by side, so they include the slowdown of a loaded machine.
 
-============================  ==========================================================  ============
-Bench and corner              Block runs before the lane (CPU s)                          CPU s
-============================  ==========================================================  ============
-lane, tt 25 C                 ring 211, pulse 20, sampler 124, model build 25             1016
-lane, tt -40 C                ring 211, pulse 18, sampler 127, model build 26             1047
-lane, tt 105 C                ring 203, pulse 16, sampler 121, model build 26             1019
-lane, ss -40 C                ring 259, pulse 16, sampler 125, model build 30             996
-lane, ss 105 C                ring 236, pulse 17, sampler 123, model build 29             965
-lane, ff -40 C                ring 176, pulse 17, sampler 121, model build 25             1067
-lane, ff 105 C                ring 165, pulse 17, sampler 121, model build 24             1010
-lane, ss 105 C, wires x2      ring 260, pulse 14, sampler 128, model build 26             802
-ring, ff -40                                                                              692.685
-ring, ff 105                                                                              617.132
-ring, ss -40                                                                              832.443
-ring, ss 105                                                                              764.328
-ring, tt -40                                                                              1103.04
-ring, tt 105                                                                              1100.41
-sampler, ff                                                                               514.5
-sampler, ss                                                                               469.5
-sampler, tt                                                                               470.1
-eye, ss -40                                                                               160.8
-eye, ss 105                                                                               153.3
-deser, ff                                                                                 55.0
-deser, ss                                                                                 53.7
-deser, tt                                                                                 53.4
-deser_fast, ff -40                                                                        49.3
-deser_fast, ff 105                                                                        45.9
-deser_fast, ss -40                                                                        47.1
-deser_fast, ss 105                                                                        50.5
-deser_fast, tt -40                                                                        50.6
-deser_fast, tt 105                                                                        48.3
-============================  ==========================================================  ============
+============================  =============================================================  ============
+Bench and corner              Block runs before the lane or the model runs (CPU s)           CPU s
+============================  =============================================================  ============
+lane, tt 25 C                 ring 247, pulse 16, sampler 130, settle 21                     931
+lane, tt -40 C                ring 235, pulse 16, sampler 120, settle 22                     976
+lane, tt 105 C                ring 233, pulse 17, sampler 113, settle 23                     906
+lane, ss -40 C                ring 258, pulse 21, sampler 120, settle 26                     932
+lane, ss 105 C                ring 297, pulse 16, sampler 139, settle 21                     860
+lane, ff -40 C                ring 254, pulse 16, sampler 148, settle 20                     935
+lane, ff 105 C                ring 253, pulse 15, sampler 148, settle 21                     897
+lane, ss 105 C, wires x2      ring 256, pulse 18, sampler 125, settle 21                     stopped
+model, tt                     ring 268, pulse 13, sampler 141, settle 18                     49
+model, ss                     ring 281, pulse 15, sampler 133, settle 23                     55
+model, ff                     ring 236, pulse 15, sampler 128, settle 16                     55
+ring, ff -40                                                                                 635
+ring, ff 105                                                                                 571
+ring, ss -40                                                                                 697
+ring, ss 105                                                                                 685
+ring, tt -40                                                                                 929
+ring, tt 105                                                                                 929
+sampler, ff                                                                                  463
+sampler, ss                                                                                  406
+sampler, tt                                                                                  409
+eye, ss -40                                                                                  176
+eye, ss 105                                                                                  163
+deser, ff                                                                                    61
+deser, ss                                                                                    63
+deser, tt                                                                                    59
+deser_fast, ff -40                                                                           58
+deser_fast, ff 105                                                                           50
+deser_fast, ss -40                                                                           51
+deser_fast, ss 105                                                                           52
+deser_fast, tt -40                                                                           57
+deser_fast, tt 105                                                                           61
+logic                                                                                        38
+reset                                                                                        5
+============================  =============================================================  ============
 
-The lane column gives the lane transient alone. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 802 to 1,067 s here) and by pytest (85.3 s of 5 minutes). They are missed by the block runs that the lane bench repeats at every corner (at most 300 CPU s; 303 to 400 s of ngspice here, plus 24 to 30 s to build the model), by the ring bench (617 to 1,103 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (470 to 515 s for four seeds). The ring characterisation before the lane now sweeps every band at one fine code before raising the code, so that no code change opens fine cells whose plates must settle; at tt 25 C and ss 105 C, run by hand beside three lane runs, it took 223 and 253 CPU s against 290 and 350 s in the band-by-band order of the CI run of commit 6ef60d5, with periods within 0.01% of that run's. The whole CI took 49 min 16 s of wall time and 19,667 CPU s of user time, within the 60 minutes aimed at. Nothing was shortened to meet a budget: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.
+The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane with every wire load doubled stopped after its transient in that run, so its transient time was not printed. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 860 to 976 s here), by the model runs (at most 300 CPU s, 49 to 55 s) and by pytest (132 s of 5 minutes). They are missed by the block runs that the lane and model benches repeat at every corner (at most 300 CPU s; 395 to 470 s here), by the ring bench (571 to 929 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (406 to 463 s for four seeds). The block runs now measure every band at fine 0 and 127 and seven codes at one band, where they measured three codes at every band, and add the ring at 20 C away and the CTLE settling; by hand on a quiet machine they took 292 CPU s at tt and 332 s at ss. The whole CI took 54 min 32 s of wall time and 21,383 CPU s of user time, within the 60 minutes aimed at. Nothing was shortened to meet a budget: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.

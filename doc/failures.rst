@@ -177,6 +177,9 @@ Move back over a band pair (open)
 Wake re-trim across a band (open)
    With WAKE_SETTLE at 2 words and a 3-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows, with no bit errors. The test stays in as a listed miss.
 
+Planted circuit slip not seen by the model bench
+   In the CI run of commit 26dc0d8 the planted swap of fine bits 5 and 6 made the model bench exit with an error at every corner, because one wake run failed its delimiter assertion. Sign-off takes the figures of a bench that exits with an error as missing, so the row ppm_errors did not go from pass to fail and the fault check failed. A failed model run (an assertion, fail from the logic, no lock) is a result of the design, not a broken bench. The bench now prints its figures and the count of failed runs and exits with an error only when a run gave no result at all. A failed run's bit errors are taken when there are some, and none of its other figures are, so it can only show a failure. On that run's faulted block measurements the bench then gives ppm_errors of 328,648 at tt, 513,806 at ss and 508,785 at ff.
+
 Edge buffer overflow with a free-running far end
    Once the far end ran on its own fixed preamble instead of following the receiver, old edges were folded into the settled level only while the CTLE was on, and the edge buffer overflowed in idle. Edges are folded every ring cycle.
 
@@ -210,3 +213,6 @@ Time step too small at the edge after the longest run
    Cause, read from ngspice's transient loop (dctran.c, the XSPICE build that ngspice 45 is): when a step would pass the next source corner, the step is cut to end on it, and a corner is dropped only if it lies within 100 ULPs of the present time or within minbreak, which defaults to ten times delmin, 2e-22 s at the 2 ps maximum step. The time points that the stopped ss 105 C run printed (eye.txt) step 0.2, 0.4, 0.8 and 1.6 ps after the corner at 21.420 ns and then 2 ps, the step limit governing, up to a last point printed as 22.275 ns: the grid reaches that corner only through 426 additions of 2 ps. Their rounding leaves the last point short of the corner by more than 100 ULPs (3.3e-22 s, or the corner would have counted as reached) and by less than the 5e-17 s that the print resolves, so ngspice takes a step of that size. At a step of 1e-21 s a 1 fF capacitor's companion conductance is 1e6 S, so rounding noise in the node voltages puts currents far above abstol through the ideal trim and code sources, Newton does not converge, and the step is cut by eight to delmin (2e-23 s) and once more to 2.5e-24 s, where the run stops. The grid follows the stimulus and the step limit, not the circuit, which is why the stop time was the same at every corner that stopped, and why more corners only moved it.
 
    Fix: every bench deck sets minbreak to 1 fs, so a corner less than 1 fs ahead is dropped and the next step passes it by less than 1 fs; no stimulus has two corners closer than 20 ps. ngspice 45 reads the option without a message either way, so a two-corner deck was run by hand to see it act: with it, a corner 0.1 fs after another left no time point of its own; without it, ngspice stepped from the first corner in steps from 1e-16 s upwards. The three stopped decks of that sign-off run, copied and changed in that option only, then ran to 26.9 ns with 0 errors in 127 bits each: tt -40 C 0.2801 pJ/bit (965 CPU s), ss -40 C 0.2191 (947 CPU s) and ss 105 C 0.2187 (910 CPU s), schematic, run by hand on this machine, 2026-12-20.
+
+Model comparison stopped the wire-doubled lane
+   In the CI run of commit 26dc0d8 the lane at ss 105 C with every wire load doubled gave 0 errors in 127 bits, and then stopped in the comparison with the model. The sample words agreed with the sign of the CTLE output at the vdd/2 crossings of the sampler clocks in only 94.1% of the clear samples, against the 97% that placing the words on the clock grid asks. With slow clock edges a StrongARM decides 5 to 30 ps after its clock's crossing, where the agreement is 98.5 to 100%. The words are now placed at the best of delays up to 30 ps after the crossings, and the margin is still read at the crossings. At the other seven corners the placement and every figure are unchanged.

@@ -20,6 +20,8 @@ SAMPLES_PER_BIT = 4
 WORD_SAMPLES = 64
 CLEAR_MV = 20.0
 MIN_AGREEMENT = 0.97
+DECISION_DELAY_PS = 30
+DELAY_STEP_PS = 5
 MIN_CLEAR_SAMPLES = 256
 
 
@@ -65,28 +67,32 @@ def align_words(words, instants, time_ps, diff_mv):
     """Sample index of the first grid instant that word 0's sample 0 was taken at.
 
     Every offset of whole ring cycles is tried; the one whose sample bits agree best with the
-    sign of the CTLE output at the instants, counting clear levels only, is kept.
+    sign of the CTLE output at the instants, counting clear levels only, is kept. A sampler
+    decides a few ps after its clock crosses vdd/2, later with slow clock edges (every wire
+    load doubled), so the agreement is taken at the best of delays up to DECISION_DELAY_PS;
+    the margin itself is still read at the crossings.
     """
     bits = np.array([[(word >> i) & 1 for i in range(WORD_SAMPLES)] for word in words]).ravel()
-    level = np.interp(instants, time_ps, diff_mv)
     scores = []
-    for shift in range(-bits.size + PHASES, instants.size, PHASES):
-        low, high = max(0, shift), min(instants.size, shift + bits.size)
-        if high <= low:
-            continue
-        sign = level[low:high] > 0
-        clear = np.abs(level[low:high]) > CLEAR_MV
-        count = int(clear.sum())
-        if count < MIN_CLEAR_SAMPLES:
-            continue
-        agree = np.count_nonzero(sign[clear] == bits[low - shift:high - shift][clear].astype(bool))
-        scores.append((agree / count, shift))
+    for delay in range(0, DECISION_DELAY_PS + 1, DELAY_STEP_PS):
+        level = np.interp(instants + delay, time_ps, diff_mv)
+        for shift in range(-bits.size + PHASES, instants.size, PHASES):
+            low, high = max(0, shift), min(instants.size, shift + bits.size)
+            if high <= low:
+                continue
+            sign = level[low:high] > 0
+            clear = np.abs(level[low:high]) > CLEAR_MV
+            count = int(clear.sum())
+            if count < MIN_CLEAR_SAMPLES:
+                continue
+            agree = np.count_nonzero(sign[clear] == bits[low - shift:high - shift][clear].astype(bool))
+            scores.append((agree / count, -delay, shift))
     if not scores:
         raise ValueError("too few clear samples to place the words on the sampler clocks")
     scores.sort(reverse=True)
     if scores[0][0] < MIN_AGREEMENT:
         raise ValueError(f"the sample words agree with the CTLE output at best {scores[0][0]:.3f}")
-    return scores[0][1]
+    return scores[0][2]
 
 
 def picked_samples(rows, words):

@@ -184,11 +184,19 @@ def model_runs(files, blocks, preamble_words=None, names=None):
 
 
 def model_figures(results, errors):
-    """The bench's figures from the model runs; a missing one is None."""
+    """The bench's figures from the model runs; a missing one is None.
+
+    A run that failed (an assertion, fail from the logic, no lock) can only show a failure:
+    its bit errors are taken when there are some, and none of its other figures are.
+    """
     def pick(names, key):
-        values = [results[name][key] for name in names
-                  if name not in errors and results.get(name) and results[name].get(key) is not None]
-        return values if len(values) == len(names) else None
+        values = []
+        for name in names:
+            value = (results.get(name) or {}).get(key)
+            if value is None or (name in errors and not (key == "errors" and value > 0)):
+                return None
+            values.append(value)
+        return values
 
     offset = ["ppm_plus", "ppm_minus"]
     full = ["cold"] + offset
@@ -409,9 +417,15 @@ def main():
             print(f"{name}_cpu_s = {seconds:.1f}")
         print(f"blocks_cpu_s = {blocks_cpu:.1f}")
         print(f"model_cpu_s = {model_cpu:.1f}")
+        print(f"failed_runs = {len(errors)}")
         missing = print_figures(model_figures(results, errors))
-        if errors or missing:
-            sys.exit(f"model bench failed: runs {sorted(errors)} failed, figures {missing} missing")
+        if missing:
+            print(f"* figures without a value: {', '.join(missing)}")
+
+        # a run that gave no result at all means the bench itself broke
+        if any(results.get(name) is None for name in errors):
+            sys.exit(f"model bench broke: runs {sorted(name for name in errors if results.get(name) is None)} "
+                     "gave no result")
         return
 
     training = train(files, blocks)

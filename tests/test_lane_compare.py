@@ -165,6 +165,8 @@ def test_words_are_placed_on_the_clocks_and_nonsense_fails():
     grid = lane_compare.model_instants(blocks, TRAINING, 1300.0, 40, 16 * UI).ravel()
     words = lane_compare.model_words(grid[128:128 + 64 * 6].reshape(-1, 16), model_time, wave)
     assert lane_compare.align_words(words, grid, model_time, wave) == 128
+    late = lane_compare.model_words(grid[128 + 16:128 + 16 + 64 * 6].reshape(-1, 16) + 12.0, model_time, wave)
+    assert lane_compare.align_words(late, grid, model_time, wave) == 144
     rng = np.random.default_rng(2)
     noise = [int(value) for value in rng.integers(0, 2 ** 63, 6)]
     with pytest.raises(ValueError):

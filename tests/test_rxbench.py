@@ -91,6 +91,13 @@ def test_a_failed_or_missing_run_leaves_its_figures_out():
     results = known_results()
     figures = rxbench.model_figures(results, {"ppm_minus": "model assertions failed"})
     assert figures["ppm_errors"] is None and figures["ppm_bits"] is None and figures["latency_ui"] is None
+
+    # a failed run's bit errors still show the failure, in either order of the two runs
+    figures = rxbench.model_figures(results, {"ppm_plus": "model assertions failed"})
+    assert figures["ppm_errors"] == 2 and figures["ppm_bits"] is None
+    results["ppm_plus"], results["ppm_minus"] = results["ppm_minus"], results["ppm_plus"]
+    assert rxbench.model_figures(results, {"ppm_minus": "model assertions failed"})["ppm_errors"] == 2
+    results["ppm_plus"], results["ppm_minus"] = results["ppm_minus"], results["ppm_plus"]
     results["wake_half_cool_3"]["wake_ns"] = None
     assert rxbench.model_figures(results, {})["wake_ns"] is None
     del results["half_rate"]

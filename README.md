@@ -12,7 +12,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rx.toml` in the CI run of commit a26f8a2 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores, 2026-12-20) and is a schematic figure unless the row says otherwise. The worst corner is given where a row holds at several.
+Every figure below comes from `signoff run signoff/rx.toml` in the CI run of commit 26dc0d8 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores, 2026-12-20) and is a schematic figure unless the row says otherwise. The worst corner is given where a row holds at several.
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
@@ -28,10 +28,10 @@ Every figure below comes from `signoff run signoff/rx.toml` in the CI run of com
 | PRBS7 bit errors at tt 25 C, pad to word | 0 in 127 bits | 0, at least 127 bits | schematic lane, picker RTL | lane, tt |
 | energy per bit on vdd_a at tt 25 C | 0.2781 pJ/bit | at most 1.2 pJ/bit | schematic lane | lane, tt |
 | PRBS7 at the other corner ends | 0 in 127 bits at each of tt, ss and ff at -40 and 105 C; 0.2187 to 0.3631 pJ/bit | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
-| PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2245 pJ/bit | 0 | schematic lane | lane, ss 105 C, wire_scale 2 |
-| codes found by the logic at tt 25 C | band 3, fine 56.6875 | | model with logic, blocks measured at the corner | lane, tt |
+| PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2245 pJ/bit | 0 | schematic lane; the bench stopped in its model comparison after the transient, and these figures were recomputed by hand from its saved waveforms | lane, ss 105 C, wire_scale 2 |
+| codes found by the logic at tt 25 C | band 3, fine 56.5625 | | model with logic, blocks measured at the corner | lane, tt |
 
-The rows of the model and the logic below come from runs made by hand on 2026-12-20 on this release (datasheet, Logic and model), not from the CI run above.
+The rows of the model and the logic below come from the same CI run (datasheet, Logic and model).
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The rows of the model and the logic below come from runs made by hand on 2026-12
 | bit errors at half rate (4 Gb/s) | 0 in at least 107,024 bits | 0 in at least 10^5 bits | model with logic | model, as above |
 | logic bench | 0 failures in 21 cases | 0 failures, at least 8 cases | rx_logic in the model, tt blocks | logic |
 | unknown output bits after reset | 0 of 144 | 0, at least 16 checked | rx_logic in Icarus | reset |
-| model against transistors, eye width and sampling margin | at most 1.22% and 14.73% (ss 105 C) | at most 20% each | lane runs by hand, logic of commits ce7f20d and 5bca8b7 | lane, every corner end |
+| model against transistors, eye width and sampling margin | at most 1.22% and 2.82% (tt 105 C) | at most 20% each | schematic lane and model | lane, every corner end |
 
 ![CTLE eye at ss 105 C](doc/img/eye_ss.png) ![CTLE eye at ss -40 C](doc/img/eye_ss_cold.png) ![CTLE eye of the lane at tt](doc/img/lane_eye_tt.png)
 

@@ -8,34 +8,34 @@
 * each phase tap sees one small inverter, so the sampler on the same tap keeps its edge.
 * The retime clocks pass four slow inverters more, which move the retime edge later, because
 * samplers 7 and 15 settle only a few ps ahead of phases 14 and 6 at 2.75 GHz.
-Nretime14delay1n retime14delay1 clk14 vss vss nmos_rvt l=20n nfin=1 ; delay stage, rvt and one fin
-Nretime14delay1p retime14delay1 clk14 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime14delay2n retime14delay2 retime14delay1 vss vss nmos_rvt l=20n nfin=1 ; as the first delay stage
-Nretime14delay2p retime14delay2 retime14delay1 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime14delay3n retime14delay3 retime14delay2 vss vss nmos_rvt l=20n nfin=1 ; as the first delay stage
-Nretime14delay3p retime14delay3 retime14delay2 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime14delay4n retime14delay4 retime14delay3 vss vss nmos_rvt l=20n nfin=1 ; as the first delay stage
-Nretime14delay4p retime14delay4 retime14delay3 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime14bn retime14b retime14delay4 vss vss nmos_lvt l=20n nfin=3 ; drives clkb of eight flops and the second inverter
-Nretime14bp retime14b retime14delay4 vdd_d vdd_d pmos_lvt l=20n nfin=3 ; matches the nmos
-Nretime14n retime14 retime14b vss vss nmos_lvt l=20n nfin=4 ; drives clk of eight flops
-Nretime14p retime14 retime14b vdd_d vdd_d pmos_lvt l=20n nfin=4 ; matches the nmos
-Nretime6delay1n retime6delay1 clk6 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
-Nretime6delay1p retime6delay1 clk6 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime6delay2n retime6delay2 retime6delay1 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
-Nretime6delay2p retime6delay2 retime6delay1 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime6delay3n retime6delay3 retime6delay2 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
-Nretime6delay3p retime6delay3 retime6delay2 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime6delay4n retime6delay4 retime6delay3 vss vss nmos_rvt l=20n nfin=1 ; as on phase 14
-Nretime6delay4p retime6delay4 retime6delay3 vdd_d vdd_d pmos_rvt l=20n nfin=1 ; matches the nmos
-Nretime6bn retime6b retime6delay4 vss vss nmos_lvt l=20n nfin=3 ; as on phase 14
-Nretime6bp retime6b retime6delay4 vdd_d vdd_d pmos_lvt l=20n nfin=3 ; matches the nmos
-Nretime6n retime6 retime6b vss vss nmos_lvt l=20n nfin=4 ; as on phase 14
-Nretime6p retime6 retime6b vdd_d vdd_d pmos_lvt l=20n nfin=4 ; matches the nmos
-Ncollect12bn collect12b clk12 vss vss nmos_lvt l=20n nfin=2 ; drives the second inverter only
-Ncollect12bp collect12b clk12 vdd_d vdd_d pmos_lvt l=20n nfin=2 ; matches the nmos
-Ncollect12n collect12 collect12b vss vss nmos_lvt l=20n nfin=4 ; drives the four clock gates
-Ncollect12p collect12 collect12b vdd_d vdd_d pmos_lvt l=20n nfin=4 ; matches the nmos
+Nretime14delay1n retime14delay1 clk14 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; delay stage, rvt and one fin
+Nretime14delay1p retime14delay1 clk14 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime14delay2n retime14delay2 retime14delay1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the first delay stage
+Nretime14delay2p retime14delay2 retime14delay1 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime14delay3n retime14delay3 retime14delay2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the first delay stage
+Nretime14delay3p retime14delay3 retime14delay2 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime14delay4n retime14delay4 retime14delay3 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the first delay stage
+Nretime14delay4p retime14delay4 retime14delay3 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime14bn retime14b retime14delay4 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; drives clkb of eight flops and the second inverter
+Nretime14bp retime14b retime14delay4 vdd_d vdd_d pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; matches the nmos
+Nretime14n retime14 retime14b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; drives clk of eight flops
+Nretime14p retime14 retime14b vdd_d vdd_d pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; matches the nmos
+Nretime6delay1n retime6delay1 clk6 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as on phase 14
+Nretime6delay1p retime6delay1 clk6 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime6delay2n retime6delay2 retime6delay1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as on phase 14
+Nretime6delay2p retime6delay2 retime6delay1 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime6delay3n retime6delay3 retime6delay2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as on phase 14
+Nretime6delay3p retime6delay3 retime6delay2 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime6delay4n retime6delay4 retime6delay3 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as on phase 14
+Nretime6delay4p retime6delay4 retime6delay3 vdd_d vdd_d pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; matches the nmos
+Nretime6bn retime6b retime6delay4 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; as on phase 14
+Nretime6bp retime6b retime6delay4 vdd_d vdd_d pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; matches the nmos
+Nretime6n retime6 retime6b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; as on phase 14
+Nretime6p retime6 retime6b vdd_d vdd_d pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; matches the nmos
+Ncollect12bn collect12b clk12 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; drives the second inverter only
+Ncollect12bp collect12b clk12 vdd_d vdd_d pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; matches the nmos
+Ncollect12n collect12 collect12b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; drives the four clock gates
+Ncollect12p collect12 collect12b vdd_d vdd_d pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; matches the nmos
 
 * retime, samplers 0-7 on phase 14
 xretime0 s0 retime14 retime14b r0 vdd_d vss retime_flop

@@ -12,52 +12,52 @@ Cwhead head vss {0.15f*wire_scale}
 Cwfoot foot vss {0.15f*wire_scale}
 
 * main inverters
-Nmainpp outp inp head vdd_a pmos_lvt l=20n nfin=25 ; band 0 still reaches 1.9 GHz at ff -40 C, band 7 2.1 GHz at ss 105 C
-Nmainpn outp inp foot vss nmos_lvt l=20n nfin=22
-Nmainnp outn inn head vdd_a pmos_lvt l=20n nfin=25
-Nmainnn outn inn foot vss nmos_lvt l=20n nfin=22
+Nmainpp outp inp head vdd_a pmos_lvt l=20n nfin=25 asej=2.295e-14 adej=2.295e-14 psej=7.43e-07 pdej=7.43e-07 ; band 0 still reaches 1.9 GHz at ff -40 C, band 7 2.1 GHz at ss 105 C
+Nmainpn outp inp foot vss nmos_lvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=6.62e-07 pdej=6.62e-07
+Nmainnp outn inn head vdd_a pmos_lvt l=20n nfin=25 asej=2.295e-14 adej=2.295e-14 psej=7.43e-07 pdej=7.43e-07
+Nmainnn outn inn foot vss nmos_lvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=6.62e-07 pdej=6.62e-07
 
 * cross-coupled keepers
-Nkeeppp outp outn head vdd_a pmos_lvt l=20n nfin=4 ; aligns the two sides, a sixth of the main device
-Nkeeppn outp outn foot vss nmos_lvt l=20n nfin=4
-Nkeepnp outn outp head vdd_a pmos_lvt l=20n nfin=4
-Nkeepnn outn outp foot vss nmos_lvt l=20n nfin=4
+Nkeeppp outp outn head vdd_a pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; aligns the two sides, a sixth of the main device
+Nkeeppn outp outn foot vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nkeepnp outn outp head vdd_a pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nkeepnn outn outp foot vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 
 * band legs
 * each band bit adds a pull-down and a pull-up leg to both inverters, so the band steps
 * the drive on both edges; legs of one bit share a switched tail and their own supply
 * resistor, scaled to the main devices' one, so that the drive grows in proportion to the
 * band code instead of saturating in one shared resistor
-Nleg0pn outp inp tailn0 vss nmos_lvt l=20n nfin=4 ; a fifth of the main device, 12% a band step at band 0
-Nleg0nn outn inn tailn0 vss nmos_lvt l=20n nfin=4
-Nleg0tn tailn0 band0 footn0 vss nmos_lvt l=20n nfin=8 ; twice the input so the switch costs little drive
-Nleg0pp outp inp tailp0 vdd_a pmos_lvt l=20n nfin=4
-Nleg0np outn inn tailp0 vdd_a pmos_lvt l=20n nfin=4
-Nleg0tp tailp0 bandb0 headp0 vdd_a pmos_lvt l=20n nfin=8
+Nleg0pn outp inp tailn0 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 ; a fifth of the main device, 12% a band step at band 0
+Nleg0nn outn inn tailn0 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nleg0tn tailn0 band0 footn0 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; twice the input so the switch costs little drive
+Nleg0pp outp inp tailp0 vdd_a pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nleg0np outn inn tailp0 vdd_a pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nleg0tp tailp0 bandb0 headp0 vdd_a pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Rlegn0 footn0 vss {1650*res_scale} ; the main resistor scaled to the leg
 Rlegp0 vdd_a headp0 {1875*res_scale}
 Cwfootn0 footn0 vss {0.15f*wire_scale}
 Cwheadp0 headp0 vss {0.15f*wire_scale}
 Cwtailn0 tailn0 vss {0.15f*wire_scale}
 Cwtailp0 tailp0 vss {0.15f*wire_scale}
-Nleg1pn outp inp tailn1 vss nmos_lvt l=20n nfin=8
-Nleg1nn outn inn tailn1 vss nmos_lvt l=20n nfin=8
-Nleg1tn tailn1 band1 footn1 vss nmos_lvt l=20n nfin=16
-Nleg1pp outp inp tailp1 vdd_a pmos_lvt l=20n nfin=8
-Nleg1np outn inn tailp1 vdd_a pmos_lvt l=20n nfin=8
-Nleg1tp tailp1 bandb1 headp1 vdd_a pmos_lvt l=20n nfin=16
+Nleg1pn outp inp tailn1 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nleg1nn outn inn tailn1 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nleg1tn tailn1 band1 footn1 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nleg1pp outp inp tailp1 vdd_a pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nleg1np outn inn tailp1 vdd_a pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nleg1tp tailp1 bandb1 headp1 vdd_a pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Rlegn1 footn1 vss {825*res_scale}
 Rlegp1 vdd_a headp1 {937.5*res_scale}
 Cwfootn1 footn1 vss {0.15f*wire_scale}
 Cwheadp1 headp1 vss {0.15f*wire_scale}
 Cwtailn1 tailn1 vss {0.15f*wire_scale}
 Cwtailp1 tailp1 vss {0.15f*wire_scale}
-Nleg2pn outp inp tailn2 vss nmos_lvt l=20n nfin=16
-Nleg2nn outn inn tailn2 vss nmos_lvt l=20n nfin=16
-Nleg2tn tailn2 band2 footn2 vss nmos_lvt l=20n nfin=32
-Nleg2pp outp inp tailp2 vdd_a pmos_lvt l=20n nfin=16
-Nleg2np outn inn tailp2 vdd_a pmos_lvt l=20n nfin=16
-Nleg2tp tailp2 bandb2 headp2 vdd_a pmos_lvt l=20n nfin=32
+Nleg2pn outp inp tailn2 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nleg2nn outn inn tailn2 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nleg2tn tailn2 band2 footn2 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nleg2pp outp inp tailp2 vdd_a pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nleg2np outn inn tailp2 vdd_a pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Nleg2tp tailp2 bandb2 headp2 vdd_a pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Rlegn2 footn2 vss {412.5*res_scale}
 Rlegp2 vdd_a headp2 {468.8*res_scale}
 Cwfootn2 footn2 vss {0.15f*wire_scale}
@@ -76,72 +76,72 @@ Cwtailp2 tailp2 vss {0.15f*wire_scale}
 * resistor holds it; an open plate that swung below vss made the switch leak
 Cfinep0 outp platep0 {268a*cap_scale} ; one cell, 0.16 to 0.18% of the period
 Cplatep0 platep0 vss {650a*cap_scale} ; four times the wire
-Nfinep0 platep0 fine0 vss vss nmos_rvt l=20n nfin=1 ; rvt for the least leakage of an open plate
+Nfinep0 platep0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; rvt for the least leakage of an open plate
 Rholdp0 platep0 vss {500k*res_scale} ; settles an opened plate in 0.5 ns and loads it little at 2 GHz
 Cwplatep0 platep0 vss {0.15f*wire_scale}
 Cfinep1 outp platep1 {536a*cap_scale}
 Cplatep1 platep1 vss {1300a*cap_scale}
-Nfinep1 platep1 fine1 vss vss nmos_rvt l=20n nfin=2
+Nfinep1 platep1 fine1 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Rholdp1 platep1 vss {250k*res_scale}
 Cwplatep1 platep1 vss {0.3f*wire_scale}
 Cfinep2 outp platep2 {1072a*cap_scale}
 Cplatep2 platep2 vss {2600a*cap_scale}
-Nfinep2 platep2 fine2 vss vss nmos_rvt l=20n nfin=4
+Nfinep2 platep2 fine2 vss vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Rholdp2 platep2 vss {125k*res_scale}
 Cwplatep2 platep2 vss {0.6f*wire_scale}
 Cfinep3 outp platep3 {2144a*cap_scale}
 Cplatep3 platep3 vss {5200a*cap_scale}
-Nfinep3 platep3 fine3 vss vss nmos_rvt l=20n nfin=8
+Nfinep3 platep3 fine3 vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Rholdp3 platep3 vss {62.5k*res_scale}
 Cwplatep3 platep3 vss {1.2f*wire_scale}
 Cfinep4 outp platep4 {4288a*cap_scale}
 Cplatep4 platep4 vss {10400a*cap_scale}
-Nfinep4 platep4 fine4 vss vss nmos_rvt l=20n nfin=16
+Nfinep4 platep4 fine4 vss vss nmos_rvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Rholdp4 platep4 vss {31.25k*res_scale}
 Cwplatep4 platep4 vss {2.4f*wire_scale}
 Cfinep5 outp platep5 {8576a*cap_scale}
 Cplatep5 platep5 vss {20800a*cap_scale}
-Nfinep5 platep5 fine5 vss vss nmos_rvt l=20n nfin=32
+Nfinep5 platep5 fine5 vss vss nmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Rholdp5 platep5 vss {15.625k*res_scale}
 Cwplatep5 platep5 vss {4.8f*wire_scale}
 Cfinep6 outp platep6 {17152a*cap_scale}
 Cplatep6 platep6 vss {41600a*cap_scale}
-Nfinep6 platep6 fine6 vss vss nmos_rvt l=20n nfin=64
+Nfinep6 platep6 fine6 vss vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 Rholdp6 platep6 vss {7.8125k*res_scale}
 Cwplatep6 platep6 vss {9.6f*wire_scale}
 Cfinen0 outn platen0 {268a*cap_scale}
 Cplaten0 platen0 vss {650a*cap_scale}
-Nfinen0 platen0 fine0 vss vss nmos_rvt l=20n nfin=1
+Nfinen0 platen0 fine0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Rholdn0 platen0 vss {500k*res_scale}
 Cwplaten0 platen0 vss {0.15f*wire_scale}
 Cfinen1 outn platen1 {536a*cap_scale}
 Cplaten1 platen1 vss {1300a*cap_scale}
-Nfinen1 platen1 fine1 vss vss nmos_rvt l=20n nfin=2
+Nfinen1 platen1 fine1 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Rholdn1 platen1 vss {250k*res_scale}
 Cwplaten1 platen1 vss {0.3f*wire_scale}
 Cfinen2 outn platen2 {1072a*cap_scale}
 Cplaten2 platen2 vss {2600a*cap_scale}
-Nfinen2 platen2 fine2 vss vss nmos_rvt l=20n nfin=4
+Nfinen2 platen2 fine2 vss vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Rholdn2 platen2 vss {125k*res_scale}
 Cwplaten2 platen2 vss {0.6f*wire_scale}
 Cfinen3 outn platen3 {2144a*cap_scale}
 Cplaten3 platen3 vss {5200a*cap_scale}
-Nfinen3 platen3 fine3 vss vss nmos_rvt l=20n nfin=8
+Nfinen3 platen3 fine3 vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Rholdn3 platen3 vss {62.5k*res_scale}
 Cwplaten3 platen3 vss {1.2f*wire_scale}
 Cfinen4 outn platen4 {4288a*cap_scale}
 Cplaten4 platen4 vss {10400a*cap_scale}
-Nfinen4 platen4 fine4 vss vss nmos_rvt l=20n nfin=16
+Nfinen4 platen4 fine4 vss vss nmos_rvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Rholdn4 platen4 vss {31.25k*res_scale}
 Cwplaten4 platen4 vss {2.4f*wire_scale}
 Cfinen5 outn platen5 {8576a*cap_scale}
 Cplaten5 platen5 vss {20800a*cap_scale}
-Nfinen5 platen5 fine5 vss vss nmos_rvt l=20n nfin=32
+Nfinen5 platen5 fine5 vss vss nmos_rvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Rholdn5 platen5 vss {15.625k*res_scale}
 Cwplaten5 platen5 vss {4.8f*wire_scale}
 Cfinen6 outn platen6 {17152a*cap_scale}
 Cplaten6 platen6 vss {41600a*cap_scale}
-Nfinen6 platen6 fine6 vss vss nmos_rvt l=20n nfin=64
+Nfinen6 platen6 fine6 vss vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 Rholdn6 platen6 vss {7.8125k*res_scale}
 Cwplaten6 platen6 vss {9.6f*wire_scale}
 .ends ring_stage

@@ -4,6 +4,8 @@ import tomllib
 
 import pytest
 
+from scripts import junctions
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "rx.toml"
 LEVELS = ["rx_ring", "rx_lane"]
@@ -45,6 +47,8 @@ def check_block(name, path, known):
             lengths = re.findall(r"\bl=(\S+)", line, re.I)
             assert lengths == ["20n"], f"{path.name}: {line.split()[0]} is not drawn at the kit's 20 nm gate"
     check_wire_estimates(path.name, heads[0], body)
+    faults = junctions.check(path)
+    assert not faults, f"{path.name}: junction areas off the rule: {'; '.join(faults[:4])}"
 
 
 def nets_of(line):
@@ -107,6 +111,7 @@ def test_a_gate_length_the_kit_cannot_draw_is_refused(tmp_path):
     drawn = tmp_path / "drawn.sp"
     drawn.write_text("* drawn\n.subckt drawn a b vdd_a vss\n"
                      "Ninv b a vss vss nmos_lvt l=20n nfin=2\n.ends\n")
+    junctions.annotate(drawn)
     check_block("drawn", drawn, set())
 
 
@@ -120,4 +125,40 @@ def test_a_net_without_its_wire_estimate_is_refused(tmp_path):
     loaded = tmp_path / "loaded.sp"
     loaded.write_text(bare.read_text().replace("bare", "loaded").replace(
         ".ends", "Cwplate plate vss {0.15f*wire_scale}\n.ends"))
+    junctions.annotate(loaded)
     check_block("loaded", loaded, set())
+
+
+def test_a_device_without_junction_areas_is_refused(tmp_path):
+    bare = tmp_path / "bare.sp"
+    bare.write_text("* bare\n.subckt bare a b vdd_a vss\n"
+                    "Ninv b a vss vss nmos_lvt l=20n nfin=2\n.ends\n")
+    with pytest.raises(AssertionError, match="junction"):
+        check_block("bare", bare, set())
+    junctions.annotate(bare)
+    check_block("bare", bare, set())
+    assert "adej=1.836e-15" in bare.read_text() and "pdej=1.22e-07" in bare.read_text()
+
+
+def test_junction_values_off_the_rule_are_refused(tmp_path):
+    doubled = tmp_path / "doubled.sp"
+    doubled.write_text("* doubled\n.subckt doubled a b vdd_a vss\n"
+                       "Ninv b a vss vss nmos_lvt l=20n nfin=2 asej=3.672e-15 adej=1.836e-15 "
+                       "psej=1.22e-07 pdej=1.22e-07\n.ends\n")
+    with pytest.raises(AssertionError, match="asej"):
+        check_block("doubled", doubled, set())
+
+
+def test_a_stack_diffusion_is_counted_once(tmp_path):
+    stack = tmp_path / "stack.sp"
+    stack.write_text("* stack\n.subckt stack a b y vdd_a vss\n"
+                     "Ntop y a mid vss nmos_lvt l=20n nfin=4\n"
+                     "Nbottom mid b vss vss nmos_lvt l=20n nfin=2\n"
+                     "Cwmid mid vss {0.15f*wire_scale}\n.ends\n")
+    rule = junctions.expected(stack.read_text())
+    assert rule["Ntop"]["asej"] == pytest.approx(4 * 27e-9 * 34e-9 / 2)
+    assert rule["Nbottom"]["adej"] == pytest.approx(4 * 27e-9 * 34e-9 / 2)
+    assert rule["Ntop"]["adej"] == pytest.approx(4 * 27e-9 * 34e-9)
+    assert rule["Nbottom"]["asej"] == pytest.approx(2 * 27e-9 * 34e-9)
+    assert rule["Nbottom"]["psej"] == pytest.approx(2 * 27e-9 + 68e-9)
+    assert rule["Ntop"]["psej"] == pytest.approx((4 * 27e-9 + 68e-9) / 2)

@@ -336,6 +336,7 @@ wrdata words.txt v(wclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v
 + v(d40) v(d41) v(d42) v(d43) v(d44) v(d45) v(d46) v(d47) v(d48) v(d49) v(d50) v(d51) v(d52) v(d53)
 + v(d54) v(d55) v(d56) v(d57) v(d58) v(d59) v(d60) v(d61) v(d62) v(d63)
 wrdata gates.txt v(clk12) v(xdeser.gclk0) v(xdeser.gclk1) v(xdeser.gclk2) v(xdeser.gclk3)
+wrdata hold.txt v(xdeser.retime14) v(xdeser.retime6) v(s0) v(s8) v(xdeser.r0) v(xdeser.r8)
 rusage all
 .endc
 .end

@@ -21,10 +21,11 @@ xpadrp rxp pad
 xpadrn rxn pad
 
 * front end with its sampler load
-xterm rxp rxn 0 vdd_t 0 rx_term
-xctle rxp rxn outp outn ctle_en vdd_a 0 rx_ctle
+xterm rxp rxn tap vdd_t 0 rx_term
+xctle rxp rxn tap outp outn ctle_en cal_short vdd_a 0 rx_ctle
 cwrxp rxp 0 {0.15f*wire_scale}
 cwrxn rxn 0 {0.15f*wire_scale}
+cwtap tap 0 {0.15f*wire_scale}
 cwoutp outp 0 {2f*wire_scale}
 cwoutn outn 0 {2f*wire_scale}
 xs0 outp outn 0 q0 qb0 0 0 0 0 0 0 vdd_s 0 sampler
@@ -44,35 +45,38 @@ xs13 outp outn 0 q13 qb13 0 0 0 0 0 0 vdd_s 0 sampler
 xs14 outp outn 0 q14 qb14 0 0 0 0 0 0 vdd_s 0 sampler
 xs15 outp outn 0 q15 qb15 0 0 0 0 0 0 vdd_s 0 sampler
 
-* termination alone, 1 mA differential test current, short open and closed
+* termination alone, 1 mA differential test current
 iopen zp zn dc 0 ac 1m
-xtermopen zp zn 0 vdd_t 0 rx_term
-ishort yp yn dc 0 ac 1m
-xtermshort yp yn vdd_t vdd_t 0 rx_term
+xtermopen zp zn ztap vdd_t 0 rx_term
 
 * ctle held off
 voff vdd_off 0 {vdd}
-xctleoff zp zn offp offn 0 vdd_off 0 rx_ctle
+xctleoff zp zn ztap offp offn 0 0 vdd_off 0 rx_ctle
+
+* ctle under cal_short on the same pads, outputs against the pad signal
+vcalsupply vdd_cal 0 {vdd}
+xctlecal zp zn ztap calp caln vdd_cal vdd_cal vdd_cal 0 rx_ctle
 
 .control
 op
-print v(rxp) v(outp) v(outn) v(xctle.sourcep) v(xctle.bias) v(xctle.feed) v(yp) v(yn)
+print v(rxp) v(outp) v(outn) v(xctle.sourcep) v(xctle.bias) v(xctle.feed) v(calp) v(caln)
 let ctle_mw = -1e3*v(vdd_a)*i(vdda)
-* three terminations share vdd_t
-let term_mw = -1e3*v(vdd_t)*i(vddt)/3
+* two terminations share vdd_t
+let term_mw = -1e3*v(vdd_t)*i(vddt)/2
 let off_uw = -1e6*v(vdd_off)*i(voff)
-print ctle_mw term_mw off_uw v(offp) v(offn)
+let cal_mw = -1e3*v(vdd_cal)*i(vcalsupply)
+print ctle_mw term_mw off_uw cal_mw v(offp) v(offn)
 
 ac dec 40 1e7 3e10
 let pads = db(v(rxp)-v(rxn))
 let ctle = db(v(outp)-v(outn)) - pads
 let zopen = mag(v(zp)-v(zn))/1m
-let zshort = mag(v(yp)-v(yn))/1m
+let isolation = db(v(calp)-v(caln)) - db(v(zp)-v(zn))
 meas ac ctle_dc find ctle at=1e7
 meas ac ctle_4g find ctle at=4e9
 meas ac ctle_peak max ctle
 meas ac zopen_dc find zopen at=1e7
 meas ac zopen_4g find zopen at=4e9
-meas ac zshort_dc find zshort at=1e7
+meas ac isolation_4g find isolation at=4e9
 .endc
 .end

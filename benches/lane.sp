@@ -51,7 +51,7 @@ xlane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1
 + v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26)
 + v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(d33) v(d34) v(d35) v(d36) v(d37) v(d38) v(d39) v(d40)
 + v(d41) v(d42) v(d43) v(d44) v(d45) v(d46) v(d47) v(d48) v(d49) v(d50) v(d51) v(d52) v(d53) v(d54)
-+ v(d55) v(d56) v(d57) v(d58) v(d59) v(d60) v(d61) v(d62) v(d63) v(xlane.outp) v(xlane.outn) i(vdda)
++ v(d55) v(d56) v(d57) v(d58) v(d59) v(d60) v(d61) v(d62) v(d63) v(xlane.outp) v(xlane.outn) i(vdda) i(vddd)
 + v(xlane.clk0) v(xlane.clk1) v(xlane.clk2) v(xlane.clk3) v(xlane.clk4) v(xlane.clk5) v(xlane.clk6)
 + v(xlane.clk7) v(xlane.clk8) v(xlane.clk9) v(xlane.clk10) v(xlane.clk11) v(xlane.clk12)
 + v(xlane.clk13) v(xlane.clk14) v(xlane.clk15)
@@ -67,8 +67,9 @@ xlane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1
 run
 rusage all
 
-* energy over the compared prbs7 bits
+* energy over the compared prbs7 bits, vdd_a and vdd_d
 meas tran charge_a integ i(vdda) from=7400p to=23275p
+meas tran charge_d integ i(vddd) from=7400p to=23275p
 
 wrdata eye.txt v(xlane.outp) v(xlane.outn)
 

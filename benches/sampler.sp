@@ -1,4 +1,4 @@
-* sampler offsets, sixteen samplers on stepped differential inputs with their own trims and mismatch
+* sampler offsets and decision times, sixteen samplers on stepped differential inputs with their own trims and mismatch
 .include header.spice
 .include cells.spice
 .include mismatch.spice
@@ -125,39 +125,159 @@ Rinn15 sourcen15 inn15 {rsource}
 Cinp15 inp15 0 {2f*wire_scale}
 Cinn15 inn15 0 {2f*wire_scale}
 
-* samplers, each q loaded by an estimate of the retime flop input (two 1-fin pass devices) and its wire
+* samplers
 X0 inp0 inn0 clock0 q0 qb0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 vdd_a 0 sampler dvtp={dvtp0} dvtn={dvtn0}
-Cload0 q0 0 {0.3f+0.15f*wire_scale}
 X1 inp1 inn1 clock1 q1 qb1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd_a 0 sampler dvtp={dvtp1} dvtn={dvtn1}
-Cload1 q1 0 {0.3f+0.15f*wire_scale}
 X2 inp2 inn2 clock2 q2 qb2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd_a 0 sampler dvtp={dvtp2} dvtn={dvtn2}
-Cload2 q2 0 {0.3f+0.15f*wire_scale}
 X3 inp3 inn3 clock3 q3 qb3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd_a 0 sampler dvtp={dvtp3} dvtn={dvtn3}
-Cload3 q3 0 {0.3f+0.15f*wire_scale}
 X4 inp4 inn4 clock4 q4 qb4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 vdd_a 0 sampler dvtp={dvtp4} dvtn={dvtn4}
-Cload4 q4 0 {0.3f+0.15f*wire_scale}
 X5 inp5 inn5 clock5 q5 qb5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 vdd_a 0 sampler dvtp={dvtp5} dvtn={dvtn5}
-Cload5 q5 0 {0.3f+0.15f*wire_scale}
 X6 inp6 inn6 clock6 q6 qb6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 vdd_a 0 sampler dvtp={dvtp6} dvtn={dvtn6}
-Cload6 q6 0 {0.3f+0.15f*wire_scale}
 X7 inp7 inn7 clock7 q7 qb7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd_a 0 sampler dvtp={dvtp7} dvtn={dvtn7}
-Cload7 q7 0 {0.3f+0.15f*wire_scale}
 X8 inp8 inn8 clock8 q8 qb8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 vdd_a 0 sampler dvtp={dvtp8} dvtn={dvtn8}
-Cload8 q8 0 {0.3f+0.15f*wire_scale}
 X9 inp9 inn9 clock9 q9 qb9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 vdd_a 0 sampler dvtp={dvtp9} dvtn={dvtn9}
-Cload9 q9 0 {0.3f+0.15f*wire_scale}
 X10 inp10 inn10 clock10 q10 qb10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 vdd_a 0 sampler dvtp={dvtp10} dvtn={dvtn10}
-Cload10 q10 0 {0.3f+0.15f*wire_scale}
 X11 inp11 inn11 clock11 q11 qb11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 vdd_a 0 sampler dvtp={dvtp11} dvtn={dvtn11}
-Cload11 q11 0 {0.3f+0.15f*wire_scale}
 X12 inp12 inn12 clock12 q12 qb12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 vdd_a 0 sampler dvtp={dvtp12} dvtn={dvtn12}
-Cload12 q12 0 {0.3f+0.15f*wire_scale}
 X13 inp13 inn13 clock13 q13 qb13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 vdd_a 0 sampler dvtp={dvtp13} dvtn={dvtn13}
-Cload13 q13 0 {0.3f+0.15f*wire_scale}
 X14 inp14 inn14 clock14 q14 qb14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd_a 0 sampler dvtp={dvtp14} dvtn={dvtn14}
-Cload14 q14 0 {0.3f+0.15f*wire_scale}
 X15 inp15 inn15 clock15 q15 qb15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd_a 0 sampler dvtp={dvtp15} dvtn={dvtn15}
-Cload15 q15 0 {0.3f+0.15f*wire_scale}
+
+* retime flop input on q and the lane's copy of its pass gate on qb
+* the retime clock is open at some samplers' decisions and closed at others, so even samplers
+* hold the pass gate on q open, with the master inverter behind it, and odd ones closed. The
+* copy on qb is always closed, as in the lane. A closed pass gate is drawn with its far side on
+* its own gate rail, because a floating far side stopped the operating point at ss -40 C.
+Npassqn0 masterq0 vdd_a q0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp0 masterq0 0 q0 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn0 masterq0b masterq0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp0 masterq0b masterq0 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn0 qb0 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp0 qb0 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn1 q1 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp1 q1 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn1 qb1 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp1 qb1 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn2 masterq2 vdd_a q2 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp2 masterq2 0 q2 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn2 masterq2b masterq2 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp2 masterq2b masterq2 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn2 qb2 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp2 qb2 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn3 q3 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp3 q3 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn3 qb3 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp3 qb3 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn4 masterq4 vdd_a q4 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp4 masterq4 0 q4 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn4 masterq4b masterq4 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp4 masterq4b masterq4 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn4 qb4 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp4 qb4 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn5 q5 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp5 q5 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn5 qb5 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp5 qb5 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn6 masterq6 vdd_a q6 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp6 masterq6 0 q6 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn6 masterq6b masterq6 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp6 masterq6b masterq6 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn6 qb6 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp6 qb6 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn7 q7 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp7 q7 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn7 qb7 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp7 qb7 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn8 masterq8 vdd_a q8 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp8 masterq8 0 q8 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn8 masterq8b masterq8 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp8 masterq8b masterq8 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn8 qb8 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp8 qb8 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn9 q9 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp9 q9 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn9 qb9 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp9 qb9 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn10 masterq10 vdd_a q10 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp10 masterq10 0 q10 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn10 masterq10b masterq10 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp10 masterq10b masterq10 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn10 qb10 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp10 qb10 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn11 q11 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp11 q11 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn11 qb11 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp11 qb11 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn12 masterq12 vdd_a q12 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp12 masterq12 0 q12 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn12 masterq12b masterq12 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp12 masterq12b masterq12 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn12 qb12 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp12 qb12 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn13 q13 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp13 q13 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn13 qb13 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp13 qb13 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn14 masterq14 vdd_a q14 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp14 masterq14 0 q14 vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqn14 masterq14b masterq14 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqp14 masterq14b masterq14 vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn14 qb14 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp14 qb14 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqn15 q15 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqp15 q15 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbn15 qb15 0 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbp15 qb15 vdd_a vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+
+* wire loads
+Cwq0 q0 0 {0.15f*wire_scale}
+Cwmasterq0 masterq0 0 {0.15f*wire_scale}
+Cwmasterbq0 masterq0b 0 {0.15f*wire_scale}
+Cwqb0 qb0 0 {0.15f*wire_scale}
+Cwq1 q1 0 {0.15f*wire_scale}
+Cwqb1 qb1 0 {0.15f*wire_scale}
+Cwq2 q2 0 {0.15f*wire_scale}
+Cwmasterq2 masterq2 0 {0.15f*wire_scale}
+Cwmasterbq2 masterq2b 0 {0.15f*wire_scale}
+Cwqb2 qb2 0 {0.15f*wire_scale}
+Cwq3 q3 0 {0.15f*wire_scale}
+Cwqb3 qb3 0 {0.15f*wire_scale}
+Cwq4 q4 0 {0.15f*wire_scale}
+Cwmasterq4 masterq4 0 {0.15f*wire_scale}
+Cwmasterbq4 masterq4b 0 {0.15f*wire_scale}
+Cwqb4 qb4 0 {0.15f*wire_scale}
+Cwq5 q5 0 {0.15f*wire_scale}
+Cwqb5 qb5 0 {0.15f*wire_scale}
+Cwq6 q6 0 {0.15f*wire_scale}
+Cwmasterq6 masterq6 0 {0.15f*wire_scale}
+Cwmasterbq6 masterq6b 0 {0.15f*wire_scale}
+Cwqb6 qb6 0 {0.15f*wire_scale}
+Cwq7 q7 0 {0.15f*wire_scale}
+Cwqb7 qb7 0 {0.15f*wire_scale}
+Cwq8 q8 0 {0.15f*wire_scale}
+Cwmasterq8 masterq8 0 {0.15f*wire_scale}
+Cwmasterbq8 masterq8b 0 {0.15f*wire_scale}
+Cwqb8 qb8 0 {0.15f*wire_scale}
+Cwq9 q9 0 {0.15f*wire_scale}
+Cwqb9 qb9 0 {0.15f*wire_scale}
+Cwq10 q10 0 {0.15f*wire_scale}
+Cwmasterq10 masterq10 0 {0.15f*wire_scale}
+Cwmasterbq10 masterq10b 0 {0.15f*wire_scale}
+Cwqb10 qb10 0 {0.15f*wire_scale}
+Cwq11 q11 0 {0.15f*wire_scale}
+Cwqb11 qb11 0 {0.15f*wire_scale}
+Cwq12 q12 0 {0.15f*wire_scale}
+Cwmasterq12 masterq12 0 {0.15f*wire_scale}
+Cwmasterbq12 masterq12b 0 {0.15f*wire_scale}
+Cwqb12 qb12 0 {0.15f*wire_scale}
+Cwq13 q13 0 {0.15f*wire_scale}
+Cwqb13 qb13 0 {0.15f*wire_scale}
+Cwq14 q14 0 {0.15f*wire_scale}
+Cwmasterq14 masterq14 0 {0.15f*wire_scale}
+Cwmasterbq14 masterq14b 0 {0.15f*wire_scale}
+Cwqb14 qb14 0 {0.15f*wire_scale}
+Cwq15 q15 0 {0.15f*wire_scale}
+Cwqb15 qb15 0 {0.15f*wire_scale}
 
 * the latches start held, because from their metastable point they regenerate at t=0
 * and at ff -40 C the first step collapsed
@@ -172,6 +292,7 @@ Cload15 q15 0 {0.3f+0.15f*wire_scale}
 
 .control
 run
+wrdata clocks.txt v(clock0) v(clock1) v(clock2) v(clock3) v(clock4) v(clock5) v(clock6) v(clock7) v(clock8) v(clock9) v(clock10) v(clock11) v(clock12) v(clock13) v(clock14) v(clock15)
 wrdata decisions.txt v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(q8) v(qb8) v(q9) v(qb9) v(q10) v(qb10) v(q11) v(qb11) v(q12) v(qb12) v(q13) v(qb13) v(q14) v(qb14) v(q15) v(qb15)
 rusage all
 .endc

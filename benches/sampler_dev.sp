@@ -4,7 +4,8 @@
 
 * vfull is the offset at code +31, set for each corner in dev.spice
 .include dev.spice
-.param vcm=0.5 vin=10m rsrc=200 rclk=100
+* vcm is the ctle output common mode, 0.51 to 0.53 V over the corners (benches/common_mode.sp)
+.param vcm=0.52 vin=10m rsrc=200 rclk=100
 .param period=476.19p fast=363.64p ring=500p step=31.25p
 
 Vdda vdd_a 0 {vdd}
@@ -23,7 +24,17 @@ Rnnominal snnominal innnominal {rsrc}
 Cpnominal inpnominal 0 {2f*wire_scale}
 Cnnominal innnominal 0 {2f*wire_scale}
 Xnominal inpnominal innnominal clknominal qnominal qbnominal zero zero zero zero zero zero vdd_a 0 sampler
-Xflopnominal 0 vdd_d zero qnominal qnnominal DFFHQNx1_ASAP7_75t_R
+* retime flop input on q with its pass gate open, the lane's closed copy on qb
+Npassqnnominal masterqnominal vdd_d qnominal 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqpnominal masterqnominal zero qnominal vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqnnominal masterqnominalb masterqnominal 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqpnominal masterqnominalb masterqnominal vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbnnominal qbnominal zero zero 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbpnominal qbnominal vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cwqnominal qnominal 0 {0.15f*wire_scale}
+Cwqbnominal qbnominal 0 {0.15f*wire_scale}
+Cwmasterqnominal masterqnominal 0 {0.15f*wire_scale}
+Cwmasterbqnominal masterqnominalb 0 {0.15f*wire_scale}
 
 * 10 mV at 2.75 GHz
 Vclkfast clksfast 0 pulse(0 {vdd} {fast/2-10p} 20p 20p {fast/2-20p} {fast})
@@ -36,7 +47,17 @@ Rnfast snfast innfast {rsrc}
 Cpfast inpfast 0 {2f*wire_scale}
 Cnfast innfast 0 {2f*wire_scale}
 Xfast inpfast innfast clkfast qfast qbfast zero zero zero zero zero zero vdd_a 0 sampler
-Xflopfast 0 vdd_d zero qfast qnfast DFFHQNx1_ASAP7_75t_R
+* retime flop input on q with its pass gate open, the lane's closed copy on qb
+Npassqnfast masterqfast vdd_d qfast 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqpfast masterqfast zero qfast vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqnfast masterqfastb masterqfast 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqpfast masterqfastb masterqfast vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbnfast qbfast zero zero 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbpfast qbfast vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cwqfast qfast 0 {0.15f*wire_scale}
+Cwqbfast qbfast 0 {0.15f*wire_scale}
+Cwmasterqfast masterqfast 0 {0.15f*wire_scale}
+Cwmasterbqfast masterqfastb 0 {0.15f*wire_scale}
 
 * 10 mV around the offset of code +31 at 2.1 GHz
 Vclktrimmed clkstrimmed 0 pulse(0 {vdd} {period/2-10p} 20p 20p {period/2-20p} {period})
@@ -49,7 +70,17 @@ Rntrimmed sntrimmed inntrimmed {rsrc}
 Cptrimmed inptrimmed 0 {2f*wire_scale}
 Cntrimmed inntrimmed 0 {2f*wire_scale}
 Xtrimmed inptrimmed inntrimmed clktrimmed qtrimmed qbtrimmed one one one one one zero vdd_a 0 sampler
-Xfloptrimmed 0 vdd_d zero qtrimmed qntrimmed DFFHQNx1_ASAP7_75t_R
+* retime flop input on q with its pass gate open, the lane's closed copy on qb
+Npassqntrimmed masterqtrimmed vdd_d qtrimmed 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqptrimmed masterqtrimmed zero qtrimmed vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqntrimmed masterqtrimmedb masterqtrimmed 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqptrimmed masterqtrimmedb masterqtrimmed vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbntrimmed qbtrimmed zero zero 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbptrimmed qbtrimmed vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cwqtrimmed qtrimmed 0 {0.15f*wire_scale}
+Cwqbtrimmed qbtrimmed 0 {0.15f*wire_scale}
+Cwmasterqtrimmed masterqtrimmed 0 {0.15f*wire_scale}
+Cwmasterbqtrimmed masterqtrimmedb 0 {0.15f*wire_scale}
 
 * 10 mV around the offset of code +31 at 2.75 GHz
 Vclktrimmedfast clkstrimmedfast 0 pulse(0 {vdd} {fast/2-10p} 20p 20p {fast/2-20p} {fast})
@@ -62,7 +93,17 @@ Rntrimmedfast sntrimmedfast inntrimmedfast {rsrc}
 Cptrimmedfast inptrimmedfast 0 {2f*wire_scale}
 Cntrimmedfast inntrimmedfast 0 {2f*wire_scale}
 Xtrimmedfast inptrimmedfast inntrimmedfast clktrimmedfast qtrimmedfast qbtrimmedfast one one one one one zero vdd_a 0 sampler
-Xfloptrimmedfast 0 vdd_d zero qtrimmedfast qntrimmedfast DFFHQNx1_ASAP7_75t_R
+* retime flop input on q with its pass gate open, the lane's closed copy on qb
+Npassqntrimmedfast masterqtrimmedfast vdd_d qtrimmedfast 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqptrimmedfast masterqtrimmedfast zero qtrimmedfast vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqntrimmedfast masterqtrimmedfastb masterqtrimmedfast 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvqptrimmedfast masterqtrimmedfastb masterqtrimmedfast vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbntrimmedfast qbtrimmedfast zero zero 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npassqbptrimmedfast qbtrimmedfast vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cwqtrimmedfast qtrimmedfast 0 {0.15f*wire_scale}
+Cwqbtrimmedfast qbtrimmedfast 0 {0.15f*wire_scale}
+Cwmasterqtrimmedfast masterqtrimmedfast 0 {0.15f*wire_scale}
+Cwmasterbqtrimmedfast masterqtrimmedfastb 0 {0.15f*wire_scale}
 
 * sixteen phases on one ctle output
 Vsixteen vdd_a vdd_k 0
@@ -137,7 +178,7 @@ Rclk15 clks15 clk15 {rclk}
 Cclk15 clk15 0 {2f*wire_scale}
 X15 kp kn clk15 q15 qb15 zero zero zero zero zero zero vdd_k 0 sampler
 
-* latches start in a known state, the kit flip-flop has no reliable operating point at ff -40 C
+* latches start in a known state, because from their metastable point they regenerate at t=0
 .ic v(qnominal)=0 v(qbnominal)={vdd} v(qfast)=0 v(qbfast)={vdd} v(qtrimmed)=0 v(qbtrimmed)={vdd} v(qtrimmedfast)=0 v(qbtrimmedfast)={vdd}
 .options method=gear maxord=2 klu
 .tran 1p 4n 0 1p uic

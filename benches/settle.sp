@@ -8,16 +8,19 @@ vdda vdd_a 0 {vdd}
 * far end and channel
 .include stimulus.spice
 
-* enable step through a driver's resistance
+* enable and calibration steps through a driver's resistance
 .include enable.spice
 ren enable_src ctle_en {200*res_scale}
 cwen ctle_en 0 {2f*wire_scale}
+rcal cal_src cal_short {200*res_scale}
+cwcal cal_short 0 {0.15f*wire_scale}
 
-* termination and ctle, calibration short open
-xterm rxp rxn 0 vdd_a 0 rx_term
-xctle rxp rxn outp outn ctle_en vdd_a 0 rx_ctle
+* termination and ctle
+xterm rxp rxn tap vdd_a 0 rx_term
+xctle rxp rxn tap outp outn ctle_en cal_short vdd_a 0 rx_ctle
 cwrxp rxp 0 {0.15f*wire_scale}
 cwrxn rxn 0 {0.15f*wire_scale}
+cwtap tap 0 {0.15f*wire_scale}
 cwoutp outp 0 {2f*wire_scale} ; line past all 16 samplers
 cwoutn outn 0 {2f*wire_scale}
 
@@ -71,18 +74,18 @@ cwqb14 qb14 0 {0.15f*wire_scale}
 cwq15 q15 0 {0.15f*wire_scale}
 cwqb15 qb15 0 {0.15f*wire_scale}
 
-.save v(outp) v(outn) v(ctle_en)
+.save v(outp) v(outn) v(ctle_en) v(cal_short)
 
-* the enable rises at 2 ns, once the channel carries the pattern, and the run holds
-* 2.5 ns after it so that the last 1 ns gives the settled swing
+* the enable rises at 2 ns, once the channel carries the pattern, and the swing has settled
+* over 3.5 to 4.5 ns; cal_short then rises at 4.5 ns and 5 to 6 ns give the line's leak
 * a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
 * about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
 .options minbreak=1f
-.tran 1p 4500p 0 2p
+.tran 1p 6000p 0 2p
 
 .control
 run
 rusage all
-wrdata settle.txt v(outp) v(outn) v(ctle_en)
+wrdata settle.txt v(outp) v(outn) v(ctle_en) v(cal_short)
 .endc
 .end

@@ -17,8 +17,8 @@
 + dvtn15=0
 
 * front end
-xterm rxp rxn cal_short vdd_a vss rx_term
-xctle rxp rxn outp outn ctle_en vdd_a vss rx_ctle
+xterm rxp rxn term_tap vdd_a vss rx_term
+xctle rxp rxn term_tap outp outn ctle_en cal_short vdd_a vss rx_ctle
 cwoutp outp vss {2f*wire_scale} ; line past all 16 samplers
 cwoutn outn vss {2f*wire_scale}
 
@@ -76,6 +76,43 @@ xs13 outp outn clk13 q13 qb13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim1
 xs14 outp outn clk14 q14 qb14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd_a vss sampler dvtp={dvtp14} dvtn={dvtn14}
 xs15 outp outn clk15 q15 qb15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd_a vss sampler dvtp={dvtp15} dvtn={dvtn15}
 
+* qb loads
+* each qb carries a copy of its retime flop's pass gate, held closed as the flop's is at most
+* samplers' decisions, so both latch outputs see the same load. The far side sits on the gate's
+* rail, as in the sampler benches, whose operating point failed at ss -40 C with it floating.
+Nqbpassn0 qb0 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp0 qb0 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn1 qb1 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp1 qb1 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn2 qb2 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp2 qb2 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn3 qb3 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp3 qb3 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn4 qb4 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp4 qb4 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn5 qb5 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp5 qb5 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn6 qb6 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp6 qb6 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn7 qb7 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp7 qb7 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn8 qb8 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp8 qb8 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn9 qb9 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp9 qb9 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn10 qb10 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp10 qb10 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn11 qb11 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp11 qb11 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn12 qb12 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp12 qb12 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn13 qb13 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp13 qb13 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn14 qb14 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp14 qb14 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nqbpassn15 qb15 vss vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as the flop's master pass gate
+Nqbpassp15 qb15 vdd_d vdd_d vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+
 * deserialiser and word clock
 xdeser q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap6 tap14 tap12 sel0 sel1 sel2 sel3 d0
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27
@@ -86,6 +123,7 @@ xdiv tap12 tap4 wclk sel0 sel1 sel2 sel3 vdd_d vss word_divider
 * local wire loads
 cw_rxp rxp vss {0.15f*wire_scale}
 cw_rxn rxn vss {0.15f*wire_scale}
+cw_term_tap term_tap vss {0.15f*wire_scale}
 cw_ph0 ph0 vss {0.15f*wire_scale}
 cw_ph1 ph1 vss {0.15f*wire_scale}
 cw_ph2 ph2 vss {0.15f*wire_scale}

@@ -3,7 +3,7 @@
 
 * strongarm
 Ntail tail clk vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; keeps the pair sources near vss during integration
-Ninp intp inp tail vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dvtp} ; slvt for overdrive at a 0.45 V common mode
+Ninp intp inp tail vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dvtp} ; slvt for overdrive at the ctle output common mode of 0.51 to 0.53 V
 Ninn intn inn tail vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dvtn} ; as ninp
 Nlatchp setb resetb intp vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; half the input pair, so the input sets the decision
 Nlatchn resetb setb intn vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; as nlatchp

@@ -59,7 +59,7 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The figures are from the CI run of commit 26dc0d8 on 2026-12-20 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst. Every one of them is the same as in the CI runs of commits a26f8a2 and 6ef60d5, since no circuit has changed.
+The figures are from the CI run of commit 0b564a2 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst. Its verdict was SIGNOFF OPEN: every row was met but the five rows of the logic flow, which stand in signoff/pending. The figures are the same, row by row, as in the CI run of commit 26dc0d8, which ended SIGNOFF FAIL because its fault check failed (Design failures, Planted circuit slip not seen by the model bench), and as in the CI runs of commits a26f8a2 and 6ef60d5, since no circuit changed between those commits.
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
@@ -137,7 +137,7 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band and trim levels with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
 
-The figures are from the CI run of commit 26dc0d8, a clean clone run by `bash .ci/run` with an empty HOME on 8 cores on 2026-12-20. Every figure is schematic, and the codes come from the model with the logic. In that run the lane with every wire load doubled stopped in the comparison with the model after its transient (doc/failures.rst, Lane); its row was recomputed by hand from that run's saved sample words and supply charge with the bench's own functions.
+The figures are from the CI run of commit 0b564a2 and are the same, row by row, as in the CI run of commit 26dc0d8. Every figure is schematic, and the codes come from the model with the logic. The row with every wire load doubled is from the CI run of commit 26dc0d8, in which that lane stopped in the comparison with the model after its transient (Design failures, Lane). Its figures were recomputed by hand from that run's saved sample words and supply charge with the bench's own functions.
 
 ====================  ======================  ============================================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a
@@ -152,7 +152,7 @@ ff 105 C              band 0, fine 70.1250    0 in 127 bits, 0.3631 pJ/bit
 ss 105 C, wires x2    band 7, fine 25.1875    0 in 127 bits, 0.2245 pJ/bit
 ====================  ======================  ============================================
 
-A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d.
+A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit. No CI run has printed it yet.
 
 Logic and model
 ---------------
@@ -161,7 +161,7 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from the model bench in the CI run of commit 26dc0d8 (the same figures, but 39.30 UI of latency at ff, came from runs by hand of the same code). The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6.
+The figures below are from the model bench in the CI run of commit 0b564a2 and are the same, row by row, as in the CI run of commit 26dc0d8 (runs by hand of the same code gave the same figures, but 39.30 UI of latency at ff). The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
@@ -176,7 +176,7 @@ cold lock: band, average code, words        3, 56.56, 4,588       7, 40.56, 2,86
 block runs, model runs (CPU s)              440, 49               453, 55               395, 55               300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
-The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 26dc0d8 gave 0 failures in 21 cases in 38 CPU s. The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits in the same CI run, 5 CPU s.
+The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 0b564a2 gave 0 failures in 21 cases, as did that of commit 26dc0d8 (38 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits in both CI runs (5 CPU s in that of commit 26dc0d8).
 
 model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), with both jitters and 300 ppm over 10^5 words. On the blocks of the runs above:
 
@@ -194,7 +194,7 @@ ring drift over 20 C                        0.06%                 0.33%         
 
 The timing margin is thin at every corner: the wander peak over 10^5 words is above the 34 ps that the architecture first interpolated. budget.py puts the peak at alpha 1/64 near 36 ps, but in a model bench run at tt by hand with alpha 1/64 the worst wake took 88.9 ns against 61 ns, so alpha stays at 1/32.
 
-The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 26dc0d8 gave:
+The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 0b564a2 gave the figures below, the same as that of commit 26dc0d8:
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
@@ -209,12 +209,12 @@ ff -40 C          0.61%                       157.4, 155.0 mV (1.55%)     20%
 ff 105 C          0.69%                       125.5, 124.5 mV (0.76%)     20%
 ================  ==========================  ==========================  ==============
 
-The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C, recomputed by hand from the saved waveforms of the CI run above) the eye widths agree within 0.63%, but the margins are 101.0 mV on transistors against 158.2 mV on the model (57%); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
+The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C, recomputed by hand from the saved waveforms of the CI run of commit 26dc0d8) the eye widths agree within 0.63%, but the margins are 101.0 mV on transistors against 158.2 mV on the model (57%); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
 
 CPU time
 --------
 
-Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 26dc0d8, on 8 cores with every bench of the configuration running side by side, so they include the slowdown of a loaded machine.
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 26dc0d8, which ran every bench of the configuration although it ended SIGNOFF FAIL on its fault check. They were taken on 8 cores with every bench running side by side, so they include the slowdown of a loaded machine. The totals of the CI run of commit 0b564a2 follow the table.
 
 ============================  =============================================================  ============
 Bench and corner              Block runs before the lane or the model runs (CPU s)           CPU s
@@ -254,4 +254,6 @@ logic                                                                           
 reset                                                                                        5
 ============================  =============================================================  ============
 
-The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane with every wire load doubled stopped after its transient in that run, so its transient time was not printed. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 860 to 976 s here), by the model runs (at most 300 CPU s, 49 to 55 s) and by pytest (132 s of 5 minutes). They are missed by the block runs that the lane and model benches repeat at every corner (at most 300 CPU s; 395 to 470 s here), by the ring bench (571 to 929 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (406 to 463 s for four seeds). The block runs now measure every band at fine 0 and 127 and seven codes at one band, where they measured three codes at every band, and add the ring at 20 C away and the CTLE settling; by hand on a quiet machine they took 292 CPU s at tt and 332 s at ss. The whole CI took 54 min 32 s of wall time and 21,383 CPU s of user time, within the 60 minutes aimed at. Nothing was shortened to meet a budget: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.
+The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane with every wire load doubled stopped after its transient in that run, so its transient time was not printed. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 860 to 976 s here), by the model runs (at most 300 CPU s, 49 to 55 s) and by pytest (132 s of 5 minutes). They are missed by the block runs that the lane and model benches repeat at every corner (at most 300 CPU s; 395 to 470 s here), by the ring bench (571 to 929 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (406 to 463 s for four seeds). The block runs now measure every band at fine 0 and 127 and seven codes at one band, where they measured three codes at every band, and add the ring at 20 C away and the CTLE settling; by hand on a quiet machine they took 292 CPU s at tt and 332 s at ss. Nothing was shortened to meet a budget: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.
+
+The whole CI run of commit 0b564a2 took 58 min 22 s of wall time and 22,615 CPU s of user time on 8 cores (54 min 32 s and 21,383 CPU s for commit 26dc0d8). That is within the architecture's budget of 60 minutes, but the specification aims at 30 minutes, and CI misses that aim by nearly a factor of two. Thirty minutes on 8 cores allow at most 14,400 CPU s with every core busy, about 8,200 s less than the last run used. The lane is the largest part. Each corner's lane waits for its own block runs and its training on the model before its transient, so at the architecture's budgets (300 CPU s of block runs, 300 s on the model and 1,500 s of transient) the eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, before the flow and the other benches, and those budgets cannot meet the aim. Reaching 30 minutes needs the block runs of each lane cut to what its training uses, because benches share no results, and the ring and sampler benches brought within their own budgets. The specification's aim is recorded here as missed.

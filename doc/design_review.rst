@@ -29,7 +29,7 @@ Findings of the first review
      - In the first deser, samplers 7 and 15 had 5 phase steps (156 ps, 125 ps at 2.5 GHz) to reach their retime flops, against a 150 ps decision at 10 mV plus latch delay and flop setup at the slow corner.
      - high
      - Samplers 0 to 7 are retimed on phase 14 and 8 to 15 on phase 6 of the next cycle. Each has 7 steps (219 ps, 175 ps at 2.5 GHz) and 62.5 ps of hold before the next decision.
-     - Deser bench with 150 ps decisions at ss 105 C and with the ring at 2.75 GHz (scripts/deser_bench.py). The lane row prbs_corners at ss is pending.
+     - Deser bench with 150 ps decisions at ss 105 C and with the ring at 2.75 GHz (scripts/deser_bench.py). Lane rows prbs_corners and prbs_corners_bits at ss -40 C and ss 105 C, met with 0 errors in 127 bits at each in the CI run of commit 0b564a2.
    * - R4
      - The two retime groups entered phase 0 one ring cycle apart, so samples 0 to 7 of every 16 were 4 UI newer than 8 to 15. The picker saw false transitions at every seam and the bits came out of order.
      - high
@@ -81,8 +81,8 @@ Cases of the second reading
    * - S2
      - Eight stages with one twist form a loop of 16 inverters, which has a stable latched state where both nodes of each stage are equal. With no start input the ring can stay there after power-up, so no word clock runs and no failure is ever reported. The case holds: started from that state, the ring with its buffer and sampler loads stayed latched for 4 ns at tt 25 C, ss 105 C and ff -40 C (ring development bench, start not yet built).
      - high
-     - A start input driven from the reset pin. A design was built and run: a 4-fin NMOS on each of the two stage outputs at the twist (ph8 and ph7), pulled low while start is high, with the same pair tied off on every other output so the loads stay equal. It started the ring from both latched states at the fastest and slowest settings at tt, ss and ff at -40 C and 105 C (ring start bench). It is not in the product: the lane deck with it stopped at 22.3 ns with a time step too small at tt, ss 105 C and ff 105 C (doc/failures.rst).
-     - Still open (review_S2). The lane bench starts the ring from a differential initial condition.
+     - A start input, ring_start, driven from the reset pin. It pulls ph7 (stage 0's true input) and ph8 (stage 0's complement output) low through 64-fin NMOS devices, which gives stage 1 a differential input, and the same device is held off on the other 14 phases so that the loads stay equal (V3, W1). A first version on the two outputs at the twist was kept out of the product while the lane deck with it stopped at 22.3 ns with a time step too small (Design failures, Lane).
+     - The project's row ring_start at tt, ss and ff at -40 and 105 C (ring bench, released from both latched states), met in the CI run of commit 0b564a2. Every lane run starts from rest under ring_start, and rows prbs_typical and prbs_corners were met at every corner end in the same run.
    * - S3
      - Idle turns the CTLE bias off, but the wake row is judged on the model, whose CTLE answers at once. A 50 ns settling at the slow corner would outlast the 48 ns preamble while the model still reports a fast wake.
      - high
@@ -142,7 +142,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - CI took 86 of its 120 minutes with four rows met. The lane cost 15 CPU s a bit, each of its eight runs repeated 2,200 CPU s of block runs, and pytest ran transistor benches for 27 minutes.
      - high
      - The budgets of the architecture, read from the CPU time that every bench prints.
-     - The CPU time that every bench prints in the CI log, tabulated in the datasheet. In the CI run of commit a26f8a2 the lane transient (802 to 1,067 CPU s), pytest (85 s) and the whole CI (49 min 16 s) meet their budgets; the block runs that the lane repeats (303 to 400 CPU s against 300) do not yet (datasheet, CPU time).
+     - The CPU time that every bench prints in the CI log, tabulated in the datasheet. In the CI run of commit a26f8a2 the lane transient (802 to 1,067 CPU s), pytest (85 s) and the whole CI (49 min 16 s) meet their budgets; the block runs that the lane repeats (303 to 400 CPU s against 300) do not yet (datasheet, CPU time). The specification's aim of 30 minutes is missed: the CI run of commit 0b564a2 took 58 min 22 s.
    * - V6
      - The trim spanned only -69 to +64 mV at ff -40 C against the +-75 mV that 5 sigma of 15 mV needs, and the precharge used its whole half period at 2.75 GHz.
      - medium

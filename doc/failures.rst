@@ -40,16 +40,16 @@ Ring and phase buffers
 ----------------------
 
 Corner spread of the ring
-   An ideal load capacitor on each ring node gave a 2.6 to 1 spread of frequency over corners. The phase buffer's long-channel input gate is now the main node load, which tracks the stage and keeps the spread near 1.16 to 1.
+   An ideal load capacitor on each ring node gave a 2.6 to 1 spread of frequency over corners. The phase buffer's long-channel input gate was made the main node load, which tracked the stage and kept the spread near 1.16 to 1. That gate was later replaced by a 20 nm inverter and a 20 nm gate load (Long-channel phase buffer input).
 
 Drift with temperature
-   Long-channel drivers drifted 0.22% per degree. The stages went back to 20 nm devices and gained 700 ohm supply resistors, which took the drift over 20 C from 2.4% to 1% or less.
+   Long-channel drivers drifted 0.22% per degree. The stages went back to 20 nm devices and gained 700 ohm supply resistors, which took the drift over 20 C from 2.4% to 1% or less. The supply resistors were later cut to 300 ohm when the band legs got resistors of their own (Band steps saturating in one supply resistor).
 
 Band legs limited by the pull-up
    Wider pull-down legs made band 7 slower. Main, keeper and leg sizes were rebalanced.
 
 Fine step too large
-   A 20 aF fine unit gave 0.19% steps at tt. The unit is 14 aF.
+   A 20 aF fine unit gave 0.19% steps at tt, and the unit was cut to 14 aF. That bank was replaced by cells of 268 aF with a plate capacitor and a hold resistor (Fine-bank plates without wire loads).
 
 Settling after a code change
    The first period after a fine code change was off by up to 1.6 ps. The characterisation drives the code through 200 ohm and waits 250 ps before it measures.
@@ -82,7 +82,7 @@ Trim on the integrating nodes
    1.55 fF on the integrating nodes moved the offset by less than 10 mV, and the effect reversed above about 2.4 fF, because those nodes fall by a threshold within a few picoseconds. The trim capacitors sit on the StrongARM output nodes instead of the integrating nodes that the architecture names.
 
 Trim bank cut out by its sign switches
-   One-fin sign switches isolated the bank during the decision, and large codes were not monotonic from incomplete precharge. The switches have four fins.
+   One-fin sign switches isolated the bank during the decision, and large codes were not monotonic from incomplete precharge. The switches were widened to four fins, and to five when the bank was enlarged (Trim range at the fast corner).
 
 Binary capacitors with wire loads
    The 0.15 fF plate wire load in series with each off capacitor squeezed the small bits and left a 6 LSB step between codes 15 and 16. The capacitor values are chosen so that the steps, not the capacitors, are binary.
@@ -100,7 +100,7 @@ Offset search missed its crossing
    At ff 105 C the fine offset ramp of one sampler held no 50% crossing, because the decision history moved the threshold by more than the 0.5 mV margin around the coarse bracket. The margin is 2 mV.
 
 Planted trim slip stopped the offset search
-   The first version of the planted slip trim_msb_weight resized only the bank's largest capacitor. The dummy then no longer matched the bank, code 0 moved out of the fine search window at ss, and the sampler bench stopped there, which sign-off counts as no catch (CI run of commit 6ef60d5). The slip now resizes the dummy's copy of that capacitor too, as a copied line would, so only the trim reach falls: in the fault runs of `signoff run signoff/rx.toml --only faults` on a clean clone of commit 65b4ea9 the faulted sampler bench reached 63.7 mV at ff (94.4 mV at tt, 131.9 mV at ss) and stopped nowhere. That sign-off run was stopped before its clean comparison, which reruns every bench, for lack of session time. In the CI run of commit a26f8a2 signoff's fault check passed, with the same faulted figures (63.67 mV at ff against the clean 81.81 mV).
+   The first version of the planted slip trim_msb_weight resized only the bank's largest capacitor. The dummy then no longer matched the bank, code 0 moved out of the fine search window at ss, and the sampler bench stopped there, which sign-off counts as no catch (CI run of commit 6ef60d5). The slip now resizes the dummy's copy of that capacitor too, as a copied line would, so only the trim reach falls: in the fault runs of `signoff run signoff/rx.toml --only faults` on a clean clone of commit 65b4ea9 the faulted sampler bench reached 63.7 mV at ff (94.4 mV at tt, 131.9 mV at ss) and stopped nowhere. That sign-off run was stopped before its clean comparison, which reruns every bench, so it gave no verdict. In the CI run of commit a26f8a2 signoff's fault check passed, with the same faulted figures (63.67 mV at ff against the clean 81.81 mV).
 
 Trim range at the fast corner
    At ff -40 C the trim spanned only -69 to +64 mV from code 0, against the 75 mV of the architecture. The bank and its dummy are 1.2 times larger, the sign switches have 5 fins and the precharge devices on the StrongARM outputs 3 fins. The trim now reaches -85.8 to +81.8 mV at ff -40 C and the outputs still precharge to the rail at 2.75 GHz at ff -40 C and ss 105 C (sampler development bench).
@@ -121,7 +121,7 @@ Deserialiser
 ------------
 
 No operating point
-   The operating point of the kit flip-flops does not converge, under gmin stepping or source stepping, with either solver. The lane, with the project's own flip-flops, still has none with ring_start high (gmin, source stepping and the transient operating point failed at tt), so it starts from rest with the supplies up and the coupling capacitors and the termination's centre tap at their operating values.
+   The operating point of the kit flip-flops, which the first deser used, did not converge under gmin stepping or source stepping with either solver. The lane, with the project's own flip-flops, still has none with ring_start high (gmin, source stepping and the transient operating point failed at tt), so it starts from rest with the supplies up and the coupling capacitors and the termination's centre tap at their operating values.
 
 Slow runs with extracted kit cells
    The kit's flip-flops carry about 800 parasitic elements each. In a 3 ns lane run at tt (band 2, code 47.625) they made the deck 41,848 equations, and the run took 374.9 CPU s, 72% of it device loading and 17% factoring; without the deser and divider it took 63.9 s with 2,896 equations and the same 1,639 time points. The deser and divider alone took 292.0 CPU s for 3.05 ns with the kit cells and 73.1 s with the project's own cells, run side by side. They now use retime_flop and clock_gate, 1,124 transistors and 497 wire capacitors against 2,116 transistors and 68,638 parasitic elements.
@@ -175,7 +175,7 @@ Move back over a band pair (open)
    A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. No bench ramps the temperature back over a move. Measuring the four return pairs would take about 3,700 more calibration words.
 
 Wake re-trim across a band (open)
-   With WAKE_SETTLE at 2 words and a 3-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows, with no bit errors. The test stays in as a listed miss.
+   With WAKE_SETTLE at 2 words and a 3-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows. The band moves up as it must and no bit is wrong. The band and bit-error checks of tests/test_cdr.py assert, and the re-trim figure stays in as a strict listed miss under wake_retrim_across_band in signoff/pending. In a run of that test on a copy of the tree with the planted edge sign inversion (tests/faults/edge_sign.patch), the same wake re-trims 2.02 codes from the ideal code but makes 114 bit errors, so the re-trim figure alone does not show a working loop.
 
 Planted circuit slip not seen by the model bench
    In the CI run of commit 26dc0d8 the planted swap of fine bits 5 and 6 made the model bench exit with an error at every corner, because one wake run failed its delimiter assertion. Sign-off takes the figures of a bench that exits with an error as missing, so the row ppm_errors did not go from pass to fail and the fault check failed. A failed model run (an assertion, fail from the logic, no lock) is a result of the design, not a broken bench. The bench now prints its figures and the count of failed runs and exits with an error only when a run gave no result at all. A failed run's bit errors are taken when there are some, and none of its other figures are, so it can only show a failure. On that run's faulted block measurements the bench then gives ppm_errors of 328,648 at tt, 513,806 at ss and 508,785 at ff.

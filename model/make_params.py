@@ -93,9 +93,19 @@ def ring_table(blocks):
             raise ValueError(f"ring.period_ps[{band}]: periods must be positive")
         table.append(row)
     phase = _numbers(_required(ring, "phase_error_ps", "ring"), PHASES, "ring.phase_error_ps")
-    drift = _number(_required(ring, "drift_per_c", "ring"), "ring.drift_per_c")
-    drift_temp = _number(_required(ring, "drift_temp", "ring"), "ring.drift_temp")
+    if "drift_per_c" not in ring or "drift_temp" not in ring:
+        raise ValueError("ring has no drift_per_c or drift_temp")
+
+    # a block run for a cold lock at one temperature leaves the drift unmeasured (None)
+    if ring["drift_per_c"] is None and ring["drift_temp"] is None:
+        return table, phase, None, None
+    drift = _number(ring["drift_per_c"], "ring.drift_per_c")
+    drift_temp = _number(ring["drift_temp"], "ring.drift_temp")
     return table, phase, drift, drift_temp
+
+
+def drift_measured(blocks):
+    return ring_table(blocks)[2] is not None
 
 
 def settle_table(blocks):
@@ -107,6 +117,16 @@ def settle_table(blocks):
     if time_ps < 0 or dt_ps <= 0 or not envelope:
         raise ValueError("settle.time_ps must be at least 0, envelope_dt_ps positive, envelope not empty")
     return time_ps, dt_ps, envelope
+
+
+def cal_leak_ratio(blocks):
+    """What the samplers see of the line under cal_short, as a fraction of the CTLE output's own
+    swing, both measured on 1010 data in the settling run."""
+    settle = _section(blocks, "settle")
+    ratio = _number(_required(settle, "leak_ratio", "settle"), "settle.leak_ratio")
+    if ratio < 0:
+        raise ValueError("settle.leak_ratio must not be negative")
+    return ratio
 
 
 def wake_settle_words(blocks, word_ps=2000.0):
@@ -204,6 +224,7 @@ def _nested(rows):
 def render(blocks):
     ring, phase, drift, drift_temp = ring_table(blocks)
     settle_ps, envelope_dt_ps, envelope = settle_table(blocks)
+    leak_ratio = cal_leak_ratio(blocks)
     ui_ps, dt_ps, ui_points, v_zero, pulse, ripple = pulse_table(blocks)
     offsets = sampler_table(blocks)
     corner = blocks.get("corner")
@@ -220,8 +241,9 @@ def render(blocks):
         f"localparam real UI_PS = {_real(ui_ps)};",
         "",
         "// ring",
-        f"// drift per C measured between {_real(temp)} C and {_real(drift_temp)} C",
-        f"localparam real RING_DRIFT_PER_C = {_real(drift)};",
+        (f"// drift per C measured between {_real(temp)} C and {_real(drift_temp)} C" if drift is not None
+         else "// drift not measured: runs that change the temperature are refused"),
+        f"localparam real RING_DRIFT_PER_C = {_real(drift if drift is not None else 0.0)};",
         f"real RING_PERIOD_PS [{BANDS}][{FINE_CODES}] = {_nested(ring)};",
         f"real PHASE_ERROR_PS [{PHASES}] = {_array(phase)};",
         "",
@@ -239,6 +261,9 @@ def render(blocks):
         f"localparam real ENVELOPE_DT_PS = {_real(envelope_dt_ps)};",
         f"localparam int ENVELOPE_POINTS = {len(envelope)};",
         f"real ENVELOPE [{len(envelope)}] = {_array(envelope)};",
+        "",
+        "// line leak at the sampler inputs under cal_short, of the ctle output's own swing",
+        f"localparam real CAL_LEAK_RATIO = {_real(leak_ratio)};",
         "",
         "// samplers, offset at trim codes -31..+31",
         f"real SAMPLER_OFFSET_MV [{SAMPLERS}][{len(TRIM_CODES)}] = {_nested(offsets)};",
@@ -259,9 +284,10 @@ SYNTHETIC_OFFSETS_MV = [-8.2, 7.1, -5.5, 4.4, -2.9, 2.3, -1.2, 0.6,
 
 def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_mv=300.0,
                      postcursor_mv=30.0, delay_ps=150.0, edge_sigma_ps=30.0, trim_lsb_mv=3.0,
-                     offsets_mv=None, drift_per_c=1.0e-4, settle_ps=600.0):
+                     offsets_mv=None, drift_per_c=1.0e-4, settle_ps=600.0, leak_ratio=0.003):
     """A binary bank with 2 GHz at band 3 fine 64, a smooth two-level pulse, linear trims,
-    and a CTLE whose swing rises linearly over settle_ps."""
+    a CTLE whose swing rises linearly over settle_ps, and leak_ratio of its swing reaching the
+    samplers under cal_short."""
     ui_ps = 125.0
     periods = [[period_scale * 500.0 * band_ratio ** (band - 3) * (1.0 + fine_step * (code - 64))
                 for code in range(FINE_CODES)] for band in range(BANDS)]
@@ -289,7 +315,8 @@ def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_
                  "phase_error_ps": [0.0] * PHASES, "drift_per_c": drift_per_c, "drift_temp": 45.0},
         "pulse": {"dt_ps": 1.0, "v_zero_mv": -(cursor_mv + postcursor_mv) / 2.0, "p_mv": pulse},
         "sampler": {"offset_mv": offsets, "trim_mv": {"lsb_mv": [trim_lsb_mv] * SAMPLERS}},
-        "settle": {"time_ps": settle_ps, "envelope_dt_ps": envelope_dt_ps, "envelope": envelope},
+        "settle": {"time_ps": settle_ps, "envelope_dt_ps": envelope_dt_ps, "envelope": envelope,
+                   "leak_ratio": leak_ratio},
     }
 
 

@@ -370,6 +370,12 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         raise TypeError(f"unknown scenario settings: {', '.join(unknown)}")
     if int(words) <= 0 or int(seed) < 0:
         raise ValueError("words must be positive and seed non-negative")
+    start_c = scenario.get("temp_start_c", blocks.get("temp"))
+    changes_temperature = (scenario.get("drift_c", 0.0) != 0.0
+                           or start_c != blocks.get("temp")
+                           or scenario.get("temp_end_c", start_c) != start_c)
+    if changes_temperature and "drift_per_c" not in scenario and not make_params.drift_measured(blocks):
+        raise ValueError("the ring drift was not measured, so a run that changes the temperature is refused")
     params_text = make_params.render(blocks)
     make_params.write_params(blocks, run_dir / PARAMS_NAME)
     sources = list(sources) if sources is not None else logic_sources()

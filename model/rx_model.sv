@@ -581,8 +581,8 @@ module rx_model;
       for (int k = 0; k < 16; k++) begin
         real input_mv;
         real noise_mv;
-        input_mv = (ctle_on && cal_short !== 1'b1) ?
-                   lane_mv(phase_ps[k]) * envelope_at(phase_ps[k] - ctle_rise_ps) : 0.0;
+        input_mv = ctle_on ? lane_mv(phase_ps[k]) * envelope_at(phase_ps[k] - ctle_rise_ps)
+                             * (cal_short === 1'b1 ? CAL_LEAK_RATIO : 1.0) : 0.0;
         if (margin_open && (input_mv < 0.0 ? -input_mv : input_mv) < margin_mv[k % 4]) begin
           margin_mv[k % 4] = input_mv < 0.0 ? -input_mv : input_mv;
           margin_at_ps[k % 4] = phase_ps[k];

@@ -67,10 +67,11 @@ def front_end_deck(header, netlist, bits, stop_ps, channel=CHANNEL, max_step_ps=
         *transmitter.far_end(points),
         "",
         "* termination and ctle",
-        "xterm rxp rxn 0 vdd_a 0 rx_term",
-        "xctle rxp rxn outp outn vdd_a vdd_a 0 rx_ctle",
+        "xterm rxp rxn tap vdd_a 0 rx_term",
+        "xctle rxp rxn tap outp outn vdd_a 0 vdd_a 0 rx_ctle",
         "cwrxp rxp 0 {0.15f*wire_scale}",
         "cwrxn rxn 0 {0.15f*wire_scale}",
+        "cwtap tap 0 {0.15f*wire_scale}",
         "cwoutp outp 0 {2f*wire_scale}",
         "cwoutn outn 0 {2f*wire_scale}",
         "",
@@ -228,26 +229,31 @@ SETTLE_DECK = ROOT / "benches" / "settle.sp"
 SETTLE_WAVE_FILE = "settle.txt"
 ENABLE_PS = 2000.0
 ENABLE_EDGE_PS = 20.0
-SETTLE_STOP_PS = 4500.0
+CAL_PS = 4500.0
+LEAK_START_PS = 5000.0
+SETTLE_STOP_PS = 6000.0
 SETTLED_SPAN_PS = 1000.0
 SWING_TOLERANCE = 0.05
 COMMON_MODE_TOLERANCE_MV = 10.0
 
 
 def settle_files(run_dir, header, netlist, channel=CHANNEL):
-    """The small files that benches/settle.sp includes: corner, cells, channel, 1010 data, enable."""
+    """The small files that benches/settle.sp includes: corner, cells, channel, 1010 data, and the
+    ctle_en and cal_short steps."""
     run_dir = pathlib.Path(run_dir)
     bits = [index % 2 for index in range(int(SETTLE_STOP_PS // UI_PS) + 1)]
     points = transmitter.pwl_points(bits, start_ps=100.0)
     vdd = spice_env.header_vdd(header)
     enable = [(0.0, 0.0), (ENABLE_PS, 0.0), (ENABLE_PS + ENABLE_EDGE_PS, vdd)]
+    short = [(0.0, 0.0), (CAL_PS, 0.0), (CAL_PS + ENABLE_EDGE_PS, vdd)]
     files = {
         "header.spice": [f".include {pathlib.Path(header).resolve()}"],
         "cells.spice": [f".include {pathlib.Path(netlist).resolve()}"],
         "channel_model.sp": [f".include {pathlib.Path(channel).resolve()}"],
         "stimulus.spice": ["* far end, 1010 at 8 Gb/s", *transmitter.far_end(points)],
-        "enable.spice": ["* ctle_en from 0 to vdd",
-                         f"venable enable_src 0 pwl({transmitter.pwl_text(enable)})"],
+        "enable.spice": ["* ctle_en from 0 to vdd, then cal_short",
+                         f"venable enable_src 0 pwl({transmitter.pwl_text(enable)})",
+                         f"vcal cal_src 0 pwl({transmitter.pwl_text(short)})"],
     }
     for name, lines in files.items():
         (run_dir / name).write_text("\n".join(lines) + "\n")
@@ -308,13 +314,59 @@ def measure_settle(run_dir, header, netlist, channel=CHANNEL):
     code, cpu_s = spice_env.run_counted(["ngspice", "-b", str(SETTLE_DECK)], run_dir, log)
     if code != 0 or FAILED_RUN.search(log.read_text(errors="replace")):
         raise RuntimeError(f"ngspice failed in {run_dir}: see {log}")
-    time, (outp, outn, _) = waves.read_wrdata(run_dir / SETTLE_WAVE_FILE, 3)
+    time, (outp, outn, _, _) = waves.read_wrdata(run_dir / SETTLE_WAVE_FILE, 4)
     time_ps = time * 1e12
     if time_ps[-1] < SETTLE_STOP_PS - 0.5 * DT_PS:
         raise RuntimeError(f"the settle run stopped at {time_ps[-1]:.1f} ps")
-    result = settle_time(time_ps, outp, outn, ENABLE_PS + ENABLE_EDGE_PS / 2)
+    enabled = time_ps <= CAL_PS
+    result = settle_time(time_ps[enabled], outp[enabled], outn[enabled],
+                         ENABLE_PS + ENABLE_EDGE_PS / 2)
+    result.update(leak_ratio(time_ps, outp, outn))
     result["cpu_s"] = cpu_s
     return result
+
+
+def cal_leak(time_ps, outp_v, outn_v, start_ps, stop_ps):
+    """Largest excursion of the differential sampler input from its own mean between start_ps
+    and stop_ps, with that mean (the static offset) and the common mode, in mV.
+
+    Under cal_short the excursion is the line's leak; the static offset is the CTLE's own,
+    which offset calibration has to see, so it does not count.
+    """
+    time_ps = np.asarray(time_ps, dtype=float)
+    outp = np.asarray(outp_v, dtype=float)
+    outn = np.asarray(outn_v, dtype=float)
+    if time_ps.ndim != 1 or outp.shape != time_ps.shape or outn.shape != time_ps.shape:
+        raise ValueError("time and both inputs must be equal-length vectors")
+    if not (np.all(np.isfinite(time_ps)) and np.all(np.isfinite(outp))
+            and np.all(np.isfinite(outn))):
+        raise ValueError("the waveform holds a non-finite value")
+    if np.any(np.diff(time_ps) < 0):
+        raise ValueError("time is not monotonic")
+    if not time_ps[0] <= start_ps < stop_ps <= time_ps[-1]:
+        raise ValueError(f"the window {start_ps:g} to {stop_ps:g} ps lies outside the record")
+    if stop_ps - start_ps < 2 * UI_PS:
+        raise ValueError("the window is shorter than one period of the preamble")
+
+    # a uniform grid, so that the simulator's steps do not weight the mean
+    grid = np.arange(start_ps, stop_ps, 0.5)
+    diff_mv = np.interp(grid, time_ps, outp - outn) * 1e3
+    common_mv = np.interp(grid, time_ps, outp + outn) * 0.5e3
+    offset = float(np.mean(diff_mv))
+    return {"leak_mv": float(np.max(np.abs(diff_mv - offset))), "offset_mv": offset,
+            "common_mode_mv": float(np.mean(common_mv))}
+
+
+def leak_ratio(time_ps, outp_v, outn_v):
+    """Leak under cal_short against the settled swing just before cal_short rose, both as the
+    largest excursion from their own mean on the same 1010 data."""
+    line = cal_leak(time_ps, outp_v, outn_v, CAL_PS - SETTLED_SPAN_PS, CAL_PS)
+    leak = cal_leak(time_ps, outp_v, outn_v, LEAK_START_PS, SETTLE_STOP_PS)
+    if line["leak_mv"] <= 0:
+        raise ValueError("the output carries no swing before cal_short")
+    return {"leak_mv": leak["leak_mv"], "leak_offset_mv": leak["offset_mv"],
+            "leak_common_mode_mv": leak["common_mode_mv"], "line_excursion_mv": line["leak_mv"],
+            "leak_ratio": leak["leak_mv"] / line["leak_mv"]}
 
 
 def main():

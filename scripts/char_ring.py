@@ -167,13 +167,14 @@ def _sweep_job(folder, header, netlist, vdd, points, slowest, state):
             slowest, state)
 
 
-def measure_ring(run_dir, header, netlist, bands=range(8)):
+def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
     """Period of every code, drift near the lock band and phase errors nearest 2 GHz.
 
     The band ends are split over two transients, each started from one of the two
     latched states. Then the bank is fitted at the band nearest 2 GHz while that band's
     ends are measured again 20 C away, and the spacing run adds the samplers and checks
-    the composed table at its code. At most two ngspice runs go at once.
+    the composed table at its code. At most two ngspice runs go at once. Without drift
+    the second temperature is skipped and the drift is left unmeasured (None).
     """
     run_dir = pathlib.Path(run_dir)
     vdd = spice_env.header_vdd(header)
@@ -203,12 +204,14 @@ def measure_ring(run_dir, header, netlist, bands=range(8)):
     drift_points = [(band, code) for code in END_CODES]
     predicted = ends[band, 0] + (ends[band, 1] - ends[band, 0]) * np.arange(FINE_TOP + 1) / FINE_TOP
     code = int(np.argmin(np.abs(predicted - TARGET_PS)))
-    jobs = [_sweep_job(run_dir / "bits", header, netlist, vdd, stair, slowest, "differential"),
-            _sweep_job(run_dir / "drift", other_header, netlist, vdd, drift_points, slowest,
-                       "differential")]
-    stair_run, drift_run = ring_bench.parallel(jobs)
+    jobs = [_sweep_job(run_dir / "bits", header, netlist, vdd, stair, slowest, "differential")]
+    if drift:
+        jobs.append(_sweep_job(run_dir / "drift", other_header, netlist, vdd, drift_points, slowest,
+                               "differential"))
+    runs = ring_bench.parallel(jobs)
+    stair_run, drift_run = runs[0], runs[1] if drift else None
     clocks = ring_bench.spacing(run_dir / "spacing", header, netlist, vdd, band, code, float(predicted[code]))
-    results += [stair_run, drift_run]
+    results += runs
     if not all(result["started"] for result in results):
         raise ValueError("the ring did not start from a latched state")
 
@@ -219,7 +222,7 @@ def measure_ring(run_dir, header, netlist, bands=range(8)):
     if abs(clocks["period_ps"] / table[band, code] - 1) > ring_bench.AGREEMENT:
         raise ValueError(f"spacing run period {clocks['period_ps']:.2f} ps at band {band} fine {code} "
                          f"against {table[band, code]:.2f} ps in the composed table")
-    drift = drift_per_c(ends[band], drift_run["periods_ps"], corner["temp"], other_c)
+    drift_value = drift_per_c(ends[band], drift_run["periods_ps"], corner["temp"], other_c) if drift else None
 
     cpu = sum(result["cpu_s"] for result in results) + clocks["cpu_s"]
     print(f"* ring characterisation, ngspice {cpu:.1f} CPU s", flush=True)
@@ -228,8 +231,8 @@ def measure_ring(run_dir, header, netlist, bands=range(8)):
             "bank_beta_per_ps": beta, "stair_periods_ps": {str(code): stair_ps[code] for code in sorted(stair_ps)},
             "phase_error_ps": clocks["errors_ps"], "spacing_code": [band, code],
             "spacing_period_ps": clocks["period_ps"],
-            "drift_per_c": drift, "drift_band": band, "drift_temp": other_c,
-            "drift_periods_ps": list(drift_run["periods_ps"]), "cpu_s": cpu}
+            "drift_per_c": drift_value, "drift_band": band, "drift_temp": other_c if drift else None,
+            "drift_periods_ps": list(drift_run["periods_ps"]) if drift else None, "cpu_s": cpu}
 
 
 def main():

@@ -11,13 +11,19 @@ from scripts import spice_env, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "sampler.sp"
+COMMON_MODE_DECK = ROOT / "benches" / "common_mode.sp"
+CELLS = ("rx_term", "rx_ctle", "sampler", "trim_dac")
 SAMPLERS = 16
 PERIOD_PS = 500.0
-VCM = 0.5
 MAX_STEP_PS = 2.0
 CODES = tuple(range(-31, 32))
 NOMINAL_LSB_MV = 3.5
 PAIR_SIGMA_MV = 15.0
+DECISION_GHZ = 2.1
+DECISION_SMALL_MV = 10.0
+DECISION_LARGE_MV = 200.0
+DECISION_CYCLES = 8
+DECISION_SKIP = 2
 
 # one trim code a sampler besides code 0; the carries 7-8 and 15-16 are taken on both sides
 CURVE_CODES = (31, -31, 24, -24, 16, -16, 15, -15, 8, -8, 7, -7, 4, -4, 2, -2)
@@ -197,9 +203,9 @@ def mismatch_pairs(seed, count=SAMPLERS, sigma_mv=PAIR_SIGMA_MV):
     return (rng.normal(0.0, sigma_mv / np.sqrt(2.0), size=(count, 2))).round(3).tolist()
 
 
-def staircase(levels):
+def staircase(levels, period_ps=PERIOD_PS):
     """Decision instants and PWL corners of a stepped waveform, one level per decision."""
-    period = PERIOD_PS * 1e-12
+    period = period_ps * 1e-12
     edges = period / 2 + period * np.arange(len(levels))
     times, points = [0.0], [levels[0]]
 
@@ -219,7 +225,7 @@ def pwl(times, points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, points)) + ")"
 
 
-def run_files(pairs, segments, warmup, count, vdd, max_step_ps=MAX_STEP_PS, common_mode_v=VCM):
+def run_files(pairs, segments, warmup, count, vdd, common_mode_v, max_step_ps=MAX_STEP_PS):
     """Text of mismatch.spice, stimulus.spice and trims.spice for the sampler deck.
 
     segments holds, per sampler, a list of (code, low_mv, high_mv); every sampler runs its
@@ -310,8 +316,8 @@ def coarse_window(code, center_mv=0.0):
     return center - half, center + half
 
 
-def ramp_run(run_dir, header, netlist, pairs, segments, warmup, count, vdd, max_step_ps):
-    files, instants, plan = run_files(pairs, segments, warmup, count, vdd, max_step_ps)
+def ramp_run(run_dir, header, netlist, pairs, segments, warmup, count, vdd, max_step_ps, common_mode_v):
+    files, instants, plan = run_files(pairs, segments, warmup, count, vdd, common_mode_v, max_step_ps)
     cpu = run_deck(run_dir, header, netlist, files)
     bits = read_decisions(pathlib.Path(run_dir) / "decisions.txt", len(pairs), instants, vdd)
     found = [[(inputs, decided[place * count:(place + 1) * count]) for place, inputs in enumerate(ramps)]
@@ -319,16 +325,17 @@ def ramp_run(run_dir, header, netlist, pairs, segments, warmup, count, vdd, max_
     return found, cpu
 
 
-def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=10, fine_count=10,
+def find_thresholds(run_dir, header, netlist, pairs, windows, common_mode_v, coarse_count=10, fine_count=10,
                     margin_mv=2.0, warmup=1, max_step_ps=MAX_STEP_PS):
     """Coarse stepped ramp over each window, then a fine one across the coarse bracket.
 
-    windows holds, per sampler, a list of (code, low_mv, high_mv); every sampler runs its codes in turn.
+    windows holds, per sampler, a list of (code, low_mv, high_mv); every sampler runs its codes in
+    turn. Both inputs sit on common_mode_v (volts), the CTLE output common mode of the corner.
     """
     run_dir = pathlib.Path(run_dir)
     vdd = spice_env.header_vdd(header)
     coarse, coarse_cpu = ramp_run(run_dir / "coarse", header, netlist, pairs, windows, warmup,
-                                  coarse_count, vdd, max_step_ps)
+                                  coarse_count, vdd, max_step_ps, common_mode_v)
     fine_windows = []
     for sampler, (runs, found) in enumerate(zip(windows, coarse)):
         row = []
@@ -341,7 +348,7 @@ def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=10, f
         fine_windows.append(row)
 
     fine, fine_cpu = ramp_run(run_dir / "fine", header, netlist, pairs, fine_windows, warmup,
-                              fine_count, vdd, max_step_ps)
+                              fine_count, vdd, max_step_ps, common_mode_v)
     thresholds = []
     for sampler, (runs, found) in enumerate(zip(fine_windows, fine)):
         row = []
@@ -355,7 +362,171 @@ def find_thresholds(run_dir, header, netlist, pairs, windows, coarse_count=10, f
     resolution = max((high - low) / (fine_count - 1) for row in fine_windows for _, low, high in row)
     slots = len(windows[0]) * (coarse_count + fine_count + 2 * warmup)
     return thresholds, {"cpu_s": round(coarse_cpu + fine_cpu, 1), "max_step_ps": max_step_ps,
-                        "resolution_mv": round(resolution, 3), "decisions": slots}
+                        "resolution_mv": round(resolution, 3), "decisions": slots,
+                        "common_mode_v": common_mode_v}
+
+
+COMMON_MODE_LINE = re.compile(r"^v\((outp|outn)\)\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_common_mode(text, vdd):
+    """Mean of v(outp) and v(outn) that the operating-point deck prints, in volts."""
+    bad = [line.strip() for line in text.splitlines() if FAILED_RUN.search(line)]
+    if bad:
+        raise RuntimeError("ngspice failed: " + "; ".join(bad[:5]))
+    found = {}
+    for name, value in COMMON_MODE_LINE.findall(text):
+        if name in found:
+            raise ValueError(f"v({name}) printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise ValueError(f"v({name}) = {value} is not a number") from error
+    if set(found) != {"outp", "outn"}:
+        raise ValueError("the log must hold v(outp) and v(outn)")
+    if not all(np.isfinite(value) and 0.0 < value < vdd for value in found.values()):
+        raise ValueError(f"ctle outputs {found} lie outside the supply")
+    return (found["outp"] + found["outn"]) / 2
+
+
+def measure_common_mode(run_dir, header, netlist):
+    """CTLE output common mode (volts) at the corner and the CPU seconds of its run."""
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / "header.spice").write_text(f'.include "{pathlib.Path(header).resolve()}"\n')
+    (run_dir / "cells.spice").write_text(f'.include "{pathlib.Path(netlist).resolve()}"\n')
+    spice_env.spiceinit(run_dir)
+    code, cpu = spice_env.run_counted(["ngspice", "-b", str(COMMON_MODE_DECK)], run_dir, run_dir / "common_mode.log")
+    if code != 0:
+        raise RuntimeError(f"ngspice exited with {code} in {run_dir}")
+    value = read_common_mode((run_dir / "common_mode.log").read_text(errors="replace"),
+                             spice_env.header_vdd(header))
+    (run_dir / "common_mode_v.txt").write_text(f"{value:.6f}\n")
+    print(f"ctle output common mode {value:.4f} V", flush=True)
+    return value, cpu
+
+
+def decision_plan(cycles=DECISION_CYCLES, small_mv=DECISION_SMALL_MV, large_mv=DECISION_LARGE_MV):
+    """Input amplitude and sign of every decision: cycles at the small input, then cycles at the large.
+
+    The sign alternates, so every decision flips the latch and shows its delay.
+    """
+    if cycles < DECISION_SKIP + 2:
+        raise ValueError(f"need at least {DECISION_SKIP + 2} decisions at each input")
+    amplitudes = np.array([small_mv] * cycles + [large_mv] * cycles, dtype=float)
+    signs = np.where(np.arange(2 * cycles) % 2 == 0, 1.0, -1.0)
+    return amplitudes, signs
+
+
+def decision_files(pairs, codes, centers_mv, amplitudes_mv, signs, vdd, common_mode_v,
+                   ghz=DECISION_GHZ, max_step_ps=MAX_STEP_PS):
+    """Text of mismatch.spice, stimulus.spice and trims.spice for a decision-time run.
+
+    Each sampler holds its trim code and sees its own threshold (centers_mv) plus or minus
+    the planned amplitude, one level a decision.
+    """
+    if not (len(pairs) == len(codes) == len(centers_mv) == SAMPLERS):
+        raise ValueError(f"the deck holds {SAMPLERS} samplers")
+    period_ps = 1e3 / ghz
+    mismatch = [f".param dvtp{index}={dvtp * 1e-3:.6g} dvtn{index}={dvtn * 1e-3:.6g}"
+                for index, (dvtp, dvtn) in enumerate(pairs)]
+    stimulus, trims = [], []
+    for index, (code, center) in enumerate(zip(codes, centers_mv)):
+        levels = (float(center) + np.asarray(signs) * np.asarray(amplitudes_mv)) * 1e-3
+        _, times, points, stop = staircase(list(levels), period_ps)
+        stimulus += [f"Vinp{index} sourcep{index} 0 {pwl(times, [common_mode_v + v / 2 for v in points])}",
+                     f"Vinn{index} sourcen{index} 0 {pwl(times, [common_mode_v - v / 2 for v in points])}"]
+        trims += [f"Vtrim{index}_{bit} trim{index}_{bit} 0 {vdd * level:g}"
+                  for bit, level in enumerate(trim_bits(code))]
+    stimulus.insert(0, f".param period={period_ps:.4f}p stop={stop:.6e} max_step={max_step_ps:g}p")
+    return {"mismatch.spice": "\n".join(mismatch) + "\n",
+            "stimulus.spice": "\n".join(stimulus) + "\n",
+            "trims.spice": "\n".join(trims) + "\n"}
+
+
+def decision_delays(time, clock, q, qb, signs, vdd):
+    """Delays (s) from each rising clock crossing of vdd/2 to the first vdd/2 crossing of q or qb,
+    and to the crossing of q alone, which is what the retime flop sees.
+
+    Every decision must flip the latch to the side of its input sign (q high for a positive
+    input) before the next clock edge.
+    """
+    time = np.asarray(time, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if not all(np.all(np.isfinite(np.asarray(wave, dtype=float))) for wave in (time, clock, q, qb)):
+        raise ValueError("waveforms hold non-finite values")
+    edges = waves.crossings(time, clock, vdd / 2, "rise")
+    if edges.size < signs.size:
+        raise ValueError(f"{edges.size} clock edges for {signs.size} decisions")
+    edges = edges[:signs.size]
+    ends = np.append(edges[1:], time[-1])
+    q_flips = waves.crossings(time, q, vdd / 2, "both")
+    flips = np.sort(np.concatenate([q_flips, waves.crossings(time, qb, vdd / 2, "both")]))
+    delays, q_delays = [], []
+    for index, (edge, end, sign) in enumerate(zip(edges, ends, signs)):
+        inside = flips[(flips > edge) & (flips < end)]
+        q_inside = q_flips[(q_flips > edge) & (q_flips < end)]
+        if inside.size == 0 or q_inside.size == 0:
+            raise ValueError(f"no decision after clock edge {index}")
+        settled = waves.sample_at(time, np.asarray(q) - np.asarray(qb), [end])[0]
+        if settled * sign <= 0:
+            raise ValueError(f"decision {index} went against its input: q and qb swapped or the input too small")
+        delays.append(inside[0] - edge)
+        q_delays.append(q_inside[0] - edge)
+    return np.array(delays), np.array(q_delays)
+
+
+def decision_extremes(delays_ps, amplitudes_mv, small_mv=DECISION_SMALL_MV, large_mv=DECISION_LARGE_MV,
+                      skip=DECISION_SKIP):
+    """Slowest decision at the small input and fastest at the large one over every sampler.
+
+    The first `skip` decisions at each input are left out, because they carry the history of
+    the run's start or of the other input.
+    """
+    delays = np.asarray(delays_ps, dtype=float)
+    amplitudes = np.asarray(amplitudes_mv, dtype=float)
+    if delays.ndim != 2 or delays.shape[1] != amplitudes.size or not np.all(np.isfinite(delays)):
+        raise ValueError("need one finite delay for every sampler and decision")
+    picked = {}
+    for name, amplitude in (("small", small_mv), ("large", large_mv)):
+        columns = np.flatnonzero(amplitudes == amplitude)[skip:]
+        if columns.size == 0:
+            raise ValueError(f"no decisions at {amplitude:g} mV after the first {skip}")
+        picked[name] = delays[:, columns]
+    return float(picked["small"].max()), float(picked["large"].min())
+
+
+def measure_decisions(run_dir, header, netlist, dvt_mv, codes, centers_mv, common_mode_v,
+                      cycles=DECISION_CYCLES, max_step_ps=MAX_STEP_PS):
+    """Decision delays at 2.1 GHz of 16 samplers at their trims, 10 mV and 200 mV about their thresholds."""
+    pairs = check_pairs(dvt_mv)
+    codes = [int(code) for code in codes]
+    amplitudes, signs = decision_plan(cycles)
+    vdd = spice_env.header_vdd(header)
+    files = decision_files(pairs, codes, centers_mv, amplitudes, signs, vdd, common_mode_v,
+                           max_step_ps=max_step_ps)
+    run_dir = pathlib.Path(run_dir)
+    cpu = run_deck(run_dir, header, netlist, files)
+    time, clocks = waves.read_wrdata(run_dir / "clocks.txt", SAMPLERS)
+    decided_time, outputs = waves.read_wrdata(run_dir / "decisions.txt", 2 * SAMPLERS)
+    if decided_time.shape != time.shape or not np.allclose(decided_time, time):
+        raise ValueError("clock and decision records do not share a time axis")
+    delays, q_delays = [], []
+    for index in range(SAMPLERS):
+        try:
+            either, q_only = decision_delays(time, clocks[index], outputs[2 * index], outputs[2 * index + 1],
+                                             signs, vdd)
+        except ValueError as error:
+            raise ValueError(f"sampler {index}: {error}") from error
+        delays.append(either * 1e12)
+        q_delays.append(q_only * 1e12)
+    slow, fast = decision_extremes(delays, amplitudes)
+    q_slow, q_fast = decision_extremes(q_delays, amplitudes)
+    return {"decision_slow_ps": slow, "decision_fast_ps": fast, "q_slow_ps": q_slow, "q_fast_ps": q_fast,
+            "decision_ps": [row.tolist() for row in delays], "q_ps": [row.tolist() for row in q_delays],
+            "decision_ghz": DECISION_GHZ, "amplitudes_mv": amplitudes.tolist(), "codes": codes,
+            "centers_mv": [float(value) for value in centers_mv], "common_mode_v": common_mode_v,
+            "cpu_s": round(cpu, 1)}
 
 
 def check_pairs(dvt_mv):
@@ -385,17 +556,24 @@ def search(run_dir, header, netlist, pairs, windows, wide_windows, options, wide
     return thresholds, {**run, "cpu_s": round(run["cpu_s"] + narrow_cpu, 1), "widened": True}
 
 
-def measure_offsets(run_dir, header, netlist, dvt_mv, curve_codes=CURVE_CODES, curve=None, **options):
+def measure_offsets(run_dir, header, netlist, dvt_mv, curve_codes=CURVE_CODES, curve=None, common_mode_v=None,
+                    **options):
     """Offset of each sampler at code 0 and the trim table the model reads.
 
     Each sampler runs code 0 and one code of curve_codes. The shifts from code 0 form one
     trim curve, scaled for each sampler by the common shift of its pair and added to its own
     offset. With curve, the trim curve and gain of an earlier result at the same corner, only
-    code 0 is run.
+    code 0 is run. Without common_mode_v the CTLE output common mode is measured first at
+    the same corner, so the netlist must hold rx_term and rx_ctle.
     """
     pairs = check_pairs(dvt_mv)
+    common_cpu = 0.0
     if curve is not None:
-        return offsets_on_curve(run_dir, header, netlist, pairs, curve, **options)
+        read_curve(curve)
+        if common_mode_v is None:
+            common_mode_v, common_cpu = measure_common_mode(pathlib.Path(run_dir) / "common_mode", header, netlist)
+        result = offsets_on_curve(run_dir, header, netlist, pairs, curve, common_mode_v=common_mode_v, **options)
+        return {**result, "cpu_s": round(result["cpu_s"] + common_cpu, 1)}
     codes = [int(code) for code in curve_codes]
     if len(codes) != SAMPLERS:
         raise ValueError(f"curve_codes must hold {SAMPLERS} codes")
@@ -403,8 +581,13 @@ def measure_offsets(run_dir, header, netlist, dvt_mv, curve_codes=CURVE_CODES, c
         trim_bits(code)
     if 31 not in codes or -31 not in codes or 0 in codes:
         raise ValueError("curve codes must hold -31 and +31 and leave out 0")
+    run_dir = pathlib.Path(run_dir)
+    if common_mode_v is None:
+        common_mode_v, common_cpu = measure_common_mode(run_dir / "common_mode", header, netlist)
     windows = [[(0, *coarse_window(0)), (code, *coarse_window(code))] for code in codes]
-    thresholds, run = find_thresholds(run_dir, header, netlist, pairs, windows, **options)
+    thresholds, run = find_thresholds(run_dir, header, netlist, pairs, windows, common_mode_v=common_mode_v,
+                                      **options)
+    run["cpu_s"] = round(run["cpu_s"] + common_cpu, 1)
     offsets = [row[0] for row in thresholds]
     reached = [row[1] for row in thresholds]
     common = [common_shift(pair) for pair in pairs]
@@ -423,16 +606,22 @@ def measure_offsets(run_dir, header, netlist, dvt_mv, curve_codes=CURVE_CODES, c
             **run}
 
 
-def offsets_on_curve(run_dir, header, netlist, pairs, curve, half_mv=20.0, **options):
+def read_curve(curve):
+    """Codes, shifts and gain of an earlier trim curve."""
     if any(key not in curve for key in ("trim_codes", "trim_curve_mv", "trim_gain_per_mv")):
         raise ValueError("a trim curve needs trim_codes, trim_curve_mv and trim_gain_per_mv")
     curve_at = [int(code) for code in curve["trim_codes"]]
     curve_mv = [float(value) for value in curve["trim_curve_mv"]]
-    gain = float(curve["trim_gain_per_mv"])
     if len(curve_at) != len(curve_mv) or 0 not in curve_at or curve_mv[curve_at.index(0)] != 0.0:
         raise ValueError("a trim curve needs codes and shifts, with 0 at code 0")
+    return curve_at, curve_mv, float(curve["trim_gain_per_mv"])
+
+
+def offsets_on_curve(run_dir, header, netlist, pairs, curve, common_mode_v, half_mv=20.0, **options):
+    curve_at, curve_mv, gain = read_curve(curve)
     windows = [[(0, predicted_offset(pair) - half_mv, predicted_offset(pair) + half_mv)] for pair in pairs]
     wide = [[(0, *coarse_window(0))] for _ in pairs]
+    options = {**options, "common_mode_v": common_mode_v}
     thresholds, run = search(run_dir, header, netlist, pairs, windows, wide,
                              {"coarse_count": 6, "fine_count": 8, **options}, options)
     offsets = [row[0] for row in thresholds]
@@ -453,8 +642,12 @@ def offset_result(pairs, offsets, curve_at, curve_mv, gain):
             "raw_sigma_mv": raw_sigma(offsets)}
 
 
-def measure_residual(run_dir, header, netlist, dvt_mv, trims, expected_mv=None, half_mv=12.0, **options):
-    """Input offset of each sampler at its signed trim code, searched around expected_mv."""
+def measure_residual(run_dir, header, netlist, dvt_mv, trims, expected_mv=None, half_mv=12.0, common_mode_v=None,
+                     **options):
+    """Input offset of each sampler at its signed trim code, searched around expected_mv.
+
+    Without common_mode_v the CTLE output common mode is measured first, as in measure_offsets.
+    """
     pairs = check_pairs(dvt_mv)
     trims = [int(code) for code in trims]
     if len(trims) != SAMPLERS:
@@ -464,13 +657,18 @@ def measure_residual(run_dir, header, netlist, dvt_mv, trims, expected_mv=None, 
     expected = [0.0] * SAMPLERS if expected_mv is None else [float(value) for value in expected_mv]
     if len(expected) != SAMPLERS:
         raise ValueError(f"expected_mv must hold {SAMPLERS} values")
+    common_cpu = 0.0
+    if common_mode_v is None:
+        common_mode_v, common_cpu = measure_common_mode(pathlib.Path(run_dir) / "common_mode", header, netlist)
     windows = [[(code, center - half_mv, center + half_mv)] for code, center in zip(trims, expected)]
     wide = [[(code, -4 * PAIR_SIGMA_MV, 4 * PAIR_SIGMA_MV)] for code in trims]
+    options = {**options, "common_mode_v": common_mode_v}
     thresholds, run = search(run_dir, header, netlist, pairs, windows, wide,
                              {"coarse_count": 7, "fine_count": 8, **options}, options)
     residuals = [row[0] for row in thresholds]
     return {"residual_mv": residuals, "residual_max_mv": worst_offset(residuals),
-            "trims": trims, "dvt_mv": [list(pair) for pair in pairs], **run}
+            "trims": trims, "dvt_mv": [list(pair) for pair in pairs], **run,
+            "cpu_s": round(run["cpu_s"] + common_cpu, 1)}
 
 
 def main():
@@ -486,7 +684,7 @@ def main():
     header = out / "header.spice"
     netlist = out / "cells.spice"
     header.write_text(spice_env.header(args.corner, args.temp))
-    netlist.write_text("".join(f'.include "{ROOT / "circuits" / name}.sp"\n' for name in ("sampler", "trim_dac")))
+    netlist.write_text("".join(f'.include "{ROOT / "circuits" / name}.sp"\n' for name in CELLS))
     pairs = mismatch_pairs(args.seed)
     if args.trims:
         result = measure_residual(out / "run", header, netlist, pairs, [int(c) for c in args.trims.split(",")])

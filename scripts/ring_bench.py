@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Ring bench: band coverage, every fine step near 2 GHz, start from both latched states
-and clock spacing at the sampler pins, on benches/ring.sp."""
+"""Ring bench: band coverage, every fine step near 2 GHz, the clearance of band move
+landings, start from both latched states and clock spacing at the sampler pins, on
+benches/ring.sp."""
 import argparse
 import concurrent.futures
 import os
@@ -87,7 +88,9 @@ def case_text(segments, vdd, state, samplers, stop_ps):
     lines += code_source("fine", FINE_BITS, segments, 2, vdd)
     lines.append(f"vstart startsource 0 {pwl([(0, vdd), (RELEASE_PS, vdd), (RELEASE_PS + CODE_EDGE_PS, 0)])}")
     lines.append(".ic " + " ".join(f"v(ph{k})={vdd * level:g}" for k, level in enumerate(levels)))
-    lines.append(f".tran {STEP_PS:g}p {stop_ps * 1e-12:.6e} 0 {STEP_PS:g}p")
+    # the run starts from these levels without an operating point, as the lane does: the
+    # band decoder's operating point failed at ss -40 C under gmin and source stepping
+    lines.append(f".tran {STEP_PS:g}p {stop_ps * 1e-12:.6e} 0 {STEP_PS:g}p uic")
     return "\n".join(lines) + "\n"
 
 
@@ -240,6 +243,83 @@ def window_codes(period_low, period_high, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ, ma
     return range(max(0, int(np.floor(first)) - margin), min(FINE_TOP, int(np.ceil(last)) + margin) + 1)
 
 
+# band moves
+
+MOVE_MARGIN = 16
+UP_CODE = MOVE_MARGIN
+DOWN_CODE = FINE_TOP - MOVE_MARGIN
+
+
+def band_periods(ends_ps, measured=None):
+    """Known periods of one band: its two ends and any codes the sweep measured."""
+    if len(ends_ps) != 2 or not all(np.isfinite(ends_ps)) or not 0 < ends_ps[0] < ends_ps[1]:
+        raise ValueError("a band needs finite periods at fine 0 and 127, slower at 127")
+    known = {0: float(ends_ps[0]), FINE_TOP: float(ends_ps[1])}
+    for code, period in (measured or {}).items():
+        if int(code) != code or not 0 <= code <= FINE_TOP:
+            raise ValueError(f"fine code {code} outside the bank")
+        if not (np.isfinite(period) and period > 0):
+            raise ValueError(f"fine code {code}: periods must be positive")
+        known[int(code)] = float(period)
+    return known
+
+
+def period_at(known, code):
+    """Period at a fine code, straight between the nearest known codes on either side."""
+    codes = sorted(known)
+    return float(np.interp(code, codes, [known[c] for c in codes]))
+
+
+def code_of(known, period):
+    """Fractional fine code of a band at which its period equals the given one.
+
+    The known codes are joined by straight lines and the first crossing from fine 0 up is
+    taken. A period beyond the band is carried on with the slope between fine 0 and 127,
+    so that a landing outside the bank gives a code below 0 or above 127.
+    """
+    codes = sorted(known)
+    values = [known[c] for c in codes]
+    slope = (known[FINE_TOP] - known[0]) / FINE_TOP
+    if period <= values[0]:
+        return (period - values[0]) / slope
+    for (a, pa), (b, pb) in zip(zip(codes, values), zip(codes[1:], values[1:])):
+        if pa <= period <= pb and pb > pa:
+            return a + (b - a) * (period - pa) / (pb - pa)
+    return FINE_TOP + (period - values[-1]) / slope
+
+
+def landing_clearances(table_ps, measured=None, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ):
+    """Clearance in codes of every band move between two bands that both reach the window.
+
+    table_ps holds (fine 0, fine 127) periods of each band and measured maps a band to the
+    periods of the codes its sweep measured; a code that was not measured is interpolated
+    straight between the nearest known codes of its band, ends included. A move up leaves
+    band b at fine 16 for the code of band b + 1 with the same period, and is clear by 111
+    less that code; a move down leaves band b + 1 at fine 111 for the code of band b with
+    the same period, and is clear by that code less 16. Returns (band, direction, landing
+    code, clearance) for each move.
+    """
+    measured = measured or {}
+    if len(table_ps) < 2:
+        raise ValueError("at least two bands are needed")
+    if any(band not in range(len(table_ps)) for band in measured):
+        raise ValueError("measured codes of a band that is not in the table")
+    known = [band_periods(ends, measured.get(band)) for band, ends in enumerate(table_ps)]
+    short, long_ = 1e3 / high_ghz, 1e3 / low_ghz
+    reaches = [ends[0] <= long_ and ends[1] >= short for ends in table_ps]
+    moves = []
+    for band in range(len(table_ps) - 1):
+        if not (reaches[band] and reaches[band + 1]):
+            continue
+        up = code_of(known[band + 1], period_at(known[band], UP_CODE))
+        down = code_of(known[band], period_at(known[band + 1], DOWN_CODE))
+        moves.append((band, "up", up, DOWN_CODE - up))
+        moves.append((band + 1, "down", down, down - UP_CODE))
+    if not moves:
+        raise ValueError("no two adjacent bands both reach the window")
+    return moves
+
+
 # runs
 
 def extension(periods, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ, width=16):
@@ -268,24 +348,32 @@ def cells_off(before, after):
 def plan(points, holds_ps, reset_ps):
     """Segments for a run: the reset code through the start, then each (band, fine) point.
 
-    Each point is held for its own hold time: a quarter of a period to settle, then a
-    window in which the first few phases rise twice. A plate opened by the code change
+    Each point is held for its own hold time: a quarter of the period bound to settle, then
+    a window in which the first few phases rise twice. A plate opened by the code change
     starts off its held level and pulls the period for about half a nanosecond, so a
-    point that opens cells settles longer, in proportion to their number.
+    point that opens cells settles longer, in proportion to their number. A band change
+    waits for the band decoder as well.
     """
     start = RELEASE_PS + CODE_EDGE_PS + reset_ps
     segments = [(0.0, RESET_BAND, RESET_FINE)]
     windows = []
     for (band, fine), hold in zip(points, holds_ps):
-        settle = 0.25 * hold / HOLD + SETTLE_PER_CELL_PS * cells_off(segments[-1][2], fine)
+        settle = SETTLE / HOLD * hold + SETTLE_PER_CELL_PS * cells_off(segments[-1][2], fine)
+        settle += BAND_SETTLE_PS if band != segments[-1][1] else 0.0
+        window = hold - SETTLE / HOLD * hold
         segments.append((start, band, fine))
-        windows.append((start + CODE_EDGE_PS + settle, start + CODE_EDGE_PS + settle + hold - 0.25 * hold / HOLD))
-        start += CODE_EDGE_PS + settle + hold - 0.25 * hold / HOLD
+        windows.append((start + CODE_EDGE_PS + settle, start + CODE_EDGE_PS + settle + window))
+        start += CODE_EDGE_PS + settle + window
     return segments, windows, start
 
 
-HOLD = 1.3
+# settling and measuring window of each point, in periods of its bound
+SETTLE = 0.25
+HOLD = SETTLE + 1.05
 SETTLE_PER_CELL_PS = 12.0
+# the band decoder's leg lines settle within 180 ps at ss 105 C; without this wait a slower
+# decoder left band ends up to 0.5% off
+BAND_SETTLE_PS = 200.0
 
 
 def sweep(folder, header, netlist, vdd, points, bounds_ps, reset_ps, state):
@@ -345,15 +433,15 @@ def measure(run_dir, header, netlist, vdd):
     slowest = probe["periods_ps"][0]
 
     # band ends, from the other latched state
-    points, bounds = [], []
-    for band in range(BANDS):
-        bound = band_bound(slowest, band)
-        points += [(band, 0), (band, FINE_TOP)]
-        bounds += [bound / FINE_RATIO, bound]
+    # every band at fine 0 comes before any at fine 127, so that no step but the first opens
+    # fine cells; band by band, each return to fine 0 opened 127 cells and settled 1.5 ns
+    points = [(band, 0) for band in range(BANDS)] + [(band, FINE_TOP) for band in range(BANDS)]
+    bounds = [band_bound(slowest, band) / FINE_RATIO for band in range(BANDS)]
+    bounds += [band_bound(slowest, band) for band in range(BANDS)]
     ends = sweep(run_dir / "ends", header, netlist, vdd, points, bounds, slowest, "differential")
     cpu.append(("ends", ends["cpu_s"]))
     started_all = probe["started"] and ends["started"]
-    table = np.array(ends["periods_ps"]).reshape(BANDS, 2)
+    table = np.array(ends["periods_ps"]).reshape(2, BANDS).T
     if np.any(table[:, 1] <= table[:, 0]):
         raise ValueError("a band does not slow down from fine 0 to fine 127")
 
@@ -370,7 +458,7 @@ def measure(run_dir, header, netlist, vdd):
         jobs = []
         for band, codes in pending.items():
             slope = (table[band, 1] - table[band, 0]) / FINE_TOP
-            bounds = [MARGIN * (table[band, 0] + slope * code) for code in codes]
+            bounds = [SWEEP_MARGIN * (table[band, 0] + slope * code) for code in codes]
             jobs.append((sweep, run_dir / f"band{band}_{runs}", header, netlist, vdd,
                          [(band, code) for code in codes], bounds, slowest, "differential"))
         results = parallel(jobs)
@@ -400,6 +488,7 @@ def measure(run_dir, header, netlist, vdd):
         raise ValueError(f"spacing run period {clocks['period_ps']:.2f} ps against {period:.2f} ps in the sweep")
 
     low, high = coverage([(1e3 / a, 1e3 / b) for a, b in table])
+    moves = landing_clearances(table.tolist(), bands)
     return {
         "table_ps": table.tolist(), "bands": bands, "nearest": nearest,
         "low_ghz": low, "high_ghz": high,
@@ -407,15 +496,20 @@ def measure(run_dir, header, netlist, vdd):
         "step_max_pct": max(steps), "step_min_pct": min(steps),
         "phase_error_ps": max(abs(e) for e in clocks["errors_ps"]),
         "start_ok": int(started_all),
+        "moves": moves, "landing_clearance_codes": min(move[3] for move in moves),
         "ring_mw": clocks["ring_mw"], "cpu_s": sum(seconds for _, seconds in cpu), "runs": cpu,
     }
 
 
 FIGURES = ["low_ghz", "high_ghz", "step_max_pct", "step_min_pct", "phase_error_ps", "start_ok",
-           "overlap_min_pct", "ring_mw", "cpu_s"]
+           "overlap_min_pct", "landing_clearance_codes", "ring_mw", "cpu_s"]
 # bound of the slowest point, band 0 at fine 127, over each process's corners and crossings
 PROBE_BOUND_PS = {"7nm_SS.pm": 1400.0, "7nm_TT.pm": 1000.0, "7nm_FF.pm": 800.0}
 MARGIN = 1.1
+# the period grows a little faster than linearly with the fine code, so between the band
+# ends it lies under the straight line that joins them; 0.02% above it was the most seen
+# (ss 105 C, band 7)
+SWEEP_MARGIN = 1.03
 FINE_RATIO = 1.15
 MAX_SWEEPS = 8
 
@@ -423,8 +517,9 @@ MAX_SWEEPS = 8
 def band_bound(slowest_ps, band):
     """Upper bound of the period at fine 127 of a band, from band 0's.
 
-    The drive grows in proportion to the band code, about 13% of band 0's a step; 11% is
-    taken, so the bound stays above the period at every corner.
+    Each band step adds 9 to 11% to the drive of the band below it. The bound takes 11% of
+    band 0's drive a step, which stays under the compounded growth, so it lies above the
+    period at every corner.
     """
     return MARGIN * slowest_ps / (1 + 0.11 * band)
 
@@ -459,6 +554,8 @@ def main():
         print(f"band {band}: {1e3 / short:.4f} GHz at fine 0, {1e3 / long_:.4f} GHz at fine 127")
     band, code, period = result["nearest"]
     print(f"spacing run at band {band} fine {code}, {1e3 / period:.4f} GHz")
+    for start, direction, landing, clearance in result["moves"]:
+        print(f"band {start} {direction}: lands on fine {landing:.2f}, {clearance:.2f} codes clear")
     print("ngspice cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in result["runs"]))
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")

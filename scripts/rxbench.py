@@ -68,13 +68,14 @@ def _measure(job):
     return name, result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def characterise(files, dvt_mv):
+def characterise(files, dvt_mv, drift=True):
     """Block runs at the corner, at most three ngspice runs at once.
 
     The ring takes two at a time and the samplers one; the pulse and the settling runs
-    start when the ring is done.
+    start when the ring is done. The lane trains by a cold lock at one temperature, so it
+    passes drift=False and skips the ring run 20 C away.
     """
-    jobs = {"ring": ("measure_ring", {}),
+    jobs = {"ring": ("measure_ring", {"drift": drift}),
             "sampler": ("measure_offsets", {"dvt_mv": dvt_mv}),
             "pulse": ("measure_pulse", {}),
             "settle": ("measure_settle", {})}
@@ -326,16 +327,43 @@ def write_lane_files(folder, files, training, dvt_mv, bits, codes):
     return deck
 
 
+SUPPLY_CHARGES = {"charge_a": "vdda", "charge_d": "vddd"}
+
+
 def check_deck_times(deck, stop_ps, window):
-    """The deck's stop time and energy window must be the ones this script compares bits over."""
+    """The deck's stop time and energy windows must be the ones this script compares bits over."""
     tran = re.search(r"^\.tran\s+\S+\s+([0-9.]+)p\b", deck, re.M)
-    meas = re.search(r"^meas tran charge_a integ i\(vdda\) from=([0-9.]+)p to=([0-9.]+)p", deck, re.M)
-    if not tran or not meas:
-        raise ValueError("the lane deck has no .tran stop or no energy window")
+    if not tran:
+        raise ValueError("the lane deck has no .tran stop")
     if float(tran.group(1)) < stop_ps:
         raise ValueError(f"the deck stops at {tran.group(1)} ps, before the bits end at {stop_ps} ps")
-    if (float(meas.group(1)), float(meas.group(2))) != tuple(window):
-        raise ValueError(f"the deck's energy window {meas.groups()} is not the compared bits {window}")
+    for label, source in SUPPLY_CHARGES.items():
+        meas = re.search(rf"^meas tran {label} integ i\({source}\) from=([0-9.]+)p to=([0-9.]+)p",
+                         deck, re.M)
+        if not meas:
+            raise ValueError(f"the lane deck has no energy window {label} on {source}")
+        if (float(meas.group(1)), float(meas.group(2))) != tuple(window):
+            raise ValueError(f"the deck's energy window {label} {meas.groups()} is not the compared bits {window}")
+
+
+def energy_pj(log_text, label, vdd, window_ps, ui_ps=UI_PS):
+    """Energy per bit in pJ from the supply charge that the log's measurement `label` integrated.
+
+    The window printed with the charge must be the one asked for, because ngspice cuts an
+    integral short at the end of a run without saying so.
+    """
+    found = re.findall(rf"^{label}\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$", log_text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"the log holds {len(found)} measurements {label}, not one")
+    charge, start, stop = (float(value) for value in found[0])
+    if not np.isfinite(charge):
+        raise ValueError(f"{label} is {charge}")
+    if abs(start * 1e12 - window_ps[0]) > 0.01 or abs(stop * 1e12 - window_ps[1]) > 0.01:
+        raise ValueError(f"{label} was integrated from {start:g} to {stop:g} s, not over {window_ps} ps")
+    bits = (window_ps[1] - window_ps[0]) / ui_ps
+    if bits <= 0:
+        raise ValueError(f"window {window_ps} ps holds no bits")
+    return -charge * vdd / bits * 1e12
 
 
 def prbs_window_ps():
@@ -364,9 +392,9 @@ def lane(files, blocks, training, dvt_mv):
     deck = write_lane_files(folder, files, training, dvt_mv, bits, codes)
     check_deck_times(deck, stop_ps, prbs_window_ps())
     log, cpu = run_ngspice(folder, "lane.sp")
-    charge = re.search(r"^charge_a\s*=\s*(\S+)", log, re.M)
-    if not charge:
-        raise RuntimeError("the supply charge of vdd_a was not measured")
+    window = prbs_window_ps()
+    energy = energy_pj(log, "charge_a", files["vdd"], window)
+    energy_vddd = energy_pj(log, "charge_d", files["vdd"], window)
 
     from scripts import deser_bench, picker_replay
     time_axis, vectors = waves.read_wrdata(folder / "words.txt", 65)
@@ -375,11 +403,8 @@ def lane(files, blocks, training, dvt_mv):
     received = np.array([(word >> bit) & 1 for word in data for bit in range(16)], dtype=np.int8)
     compared = prbs.compare(received, bits, PREAMBLE_BITS, COMPARED_BITS, len(received))
 
-    window = prbs_window_ps()
-    energy_j = -float(charge.group(1)) * files["vdd"]
-    energy_pj = energy_j / ((window[1] - window[0]) / UI_PS) * 1e12
     result = {"errors": compared["errors"], "bits": compared["bits"], "lag": compared["lag"],
-              "energy_pj": energy_pj, "words": len(sample_words), "cpu_s": cpu}
+              "energy_pj": energy, "energy_vddd_pj": energy_vddd, "words": len(sample_words), "cpu_s": cpu}
 
     from scripts import lane_compare
     result.update(lane_compare.compare_lane(folder, blocks, training, bits, files["vdd"], SETTLE_WORDS,
@@ -404,7 +429,7 @@ def main():
         blocks = json.loads(pathlib.Path(args.blocks).read_text())
         print(f"* blocks read from {args.blocks}, measured at {blocks['corner']} {blocks['temp']:g} C")
     else:
-        blocks = characterise(files, dvt_mv)
+        blocks = characterise(files, dvt_mv, drift=args.bench == "model")
     blocks_cpu = sum(blocks.get("cpu_s", {}).values())
 
     if args.bench == "model":
@@ -438,6 +463,7 @@ def main():
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"energy_pj = {result['energy_pj']:.4f}")
+    print(f"energy_vddd_pj = {result['energy_vddd_pj']:.4f}")
     print(f"margin_mv_transistor = {result['margin_mv_transistor']:.2f}")
     print(f"margin_mv_model = {result['margin_mv_model']:.2f}")
     print(f"eye_width_delta_pct = {result['eye_width_delta_pct']:.3f}")

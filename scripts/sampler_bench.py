@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Sampler offsets over fixed mismatch seeds, trims from offset calibration on the model, residuals."""
+"""Sampler offsets over fixed mismatch seeds, trims from offset calibration on the model, residuals and
+decision times."""
 import argparse
 import json
 import os
@@ -17,7 +18,7 @@ from scripts import char_sampler, spice_env  # noqa: E402
 
 SEEDS = (1, 2, 3, 4)
 MODEL_WORDS = 400
-CELLS = ("sampler", "trim_dac")
+CELLS = ("rx_term", "rx_ctle", "sampler", "trim_dac")
 
 
 def corner_files(args):
@@ -55,15 +56,22 @@ def model_trims(blocks, run_dir):
     return result["trim_codes"], result["residual_mv"], result["run_cpu_s"] + result["build_cpu_s"]
 
 
-def run_seed(run_dir, header, netlist, corner, temp, seed, curve=None):
+def run_seed(run_dir, header, netlist, corner, temp, seed, common_mode_v, curve=None):
     pairs = char_sampler.mismatch_pairs(seed)
-    offsets = char_sampler.measure_offsets(run_dir / "offsets", header, netlist, pairs, curve=curve)
+    offsets = char_sampler.measure_offsets(run_dir / "offsets", header, netlist, pairs, curve=curve,
+                                           common_mode_v=common_mode_v)
     codes, expected, model_cpu = model_trims(model_blocks(offsets, corner, temp), run_dir / "model")
     residual = char_sampler.measure_residual(run_dir / "residual", header, netlist, pairs, codes,
-                                             expected_mv=expected)
+                                             expected_mv=expected, common_mode_v=common_mode_v)
     return {"seed": seed, "offsets": offsets, "trim_codes": codes, "model_residual_mv": expected,
             "residual": residual, "model_cpu_s": model_cpu,
             "cpu_s": offsets["cpu_s"] + residual["cpu_s"]}
+
+
+def seed_decisions(run_dir, header, netlist, seed, common_mode_v):
+    """Decision times of a seed's samplers at their trims, about the thresholds measured there."""
+    return char_sampler.measure_decisions(run_dir, header, netlist, seed["offsets"]["dvt_mv"], seed["trim_codes"],
+                                          seed["residual"]["residual_mv"], common_mode_v)
 
 
 def figures(seeds):
@@ -96,10 +104,13 @@ def main():
     run_dir, header, netlist, corner = corner_files(args)
     found = spice_env.check_corner(header)
 
+    common_mode_v, common_cpu = char_sampler.measure_common_mode(run_dir / "common_mode", header, netlist)
+
     # the first seed runs the trim curve; the others reuse it and run code 0 alone
     seeds, curve = [], None
     for seed in SEEDS[:args.seeds]:
-        seeds.append(run_seed(run_dir / f"seed{seed}", header, netlist, corner, found["temp"], seed, curve))
+        seeds.append(run_seed(run_dir / f"seed{seed}", header, netlist, corner, found["temp"], seed,
+                              common_mode_v, curve))
         result = seeds[-1]
         if curve is None:
             curve = {key: result["offsets"][key] for key in ("trim_codes", "trim_curve_mv", "trim_gain_per_mv")}
@@ -118,8 +129,14 @@ def main():
         print(f"seed {seed} ngspice cpu {result['cpu_s']:.1f} s, model cpu {result['model_cpu_s']:.1f} s",
               flush=True)
 
+    decisions = seed_decisions(run_dir / "decisions", header, netlist, seeds[0], common_mode_v)
+    print(f"decision time at {char_sampler.DECISION_GHZ:g} GHz, ngspice cpu {decisions['cpu_s']:.1f} s", flush=True)
+
     values = figures(seeds)
-    (run_dir / "sampler.json").write_text(json.dumps({"figures": values, "seeds": seeds}, indent=1))
+    values.update({key: decisions[key] for key in ("decision_slow_ps", "decision_fast_ps", "q_slow_ps", "q_fast_ps")})
+    values.update({"common_mode_v": common_mode_v, "cpu_s": values["cpu_s"] + decisions["cpu_s"] + common_cpu})
+    (run_dir / "sampler.json").write_text(json.dumps({"figures": values, "seeds": seeds, "decisions": decisions},
+                                                     indent=1))
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -186,14 +186,22 @@ def test_wake(bench, half):
     assert result["slow_a_average_code"] > result["average_code"] + 14 * 16
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: with WAKE_SETTLE 2 and a 3-word wake acquisition the "
-                                        "re-trim across the band misses by 3.09 codes (0.41 with WAKE_SETTLE 8), "
-                                        "with no bit errors")
-def test_wake_from_code_9(bench):
-    result = run(bench, scenario="code9")
-    assert result["start_average_code"] == 9 * 16
-    # 2% slower needs about code -8, so the re-trim moves one band up
-    assert result["code9_band"] == 4
-    # the code offset is carried over one to one, so the re-trim misses by about a tenth of it
-    assert abs(result["code9_retrim_error_codes"]) <= 3
-    assert result["code9_bit_errors"] == 0
+@pytest.fixture(scope="module")
+def code9(bench):
+    """A wake 2% slower from code 9, which needs about code -8, so the re-trim moves one band up."""
+    return run(bench, scenario="code9")
+
+
+def test_wake_from_code_9_moves_the_band_without_errors(code9):
+    assert code9["start_average_code"] == 9 * 16
+    assert code9["code9_band"] == 4
+    assert code9["code9_bit_errors"] == 0
+    assert code9["code9_checked_bits"] >= 300 * 16 - 16
+
+
+# the code offset is carried over one to one, so the re-trim should miss by about a tenth of it
+@pytest.mark.xfail(strict=True, reason="listed miss wake_retrim_across_band: with WAKE_SETTLE 2 and a 3-word "
+                                       "wake acquisition the re-trim across the band misses by 3.09 codes "
+                                       "(0.41 with WAKE_SETTLE 8)")
+def test_wake_from_code_9_retrims_within_3_codes(code9):
+    assert abs(code9["code9_retrim_error_codes"]) <= 3

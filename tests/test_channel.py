@@ -167,9 +167,9 @@ def test_error_in_the_log_raises():
         channel.check_log("doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ,
-                    reason="needs ngspice and the PDK")
 def test_channel_deck_runs(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(spice_env.header("tt"))

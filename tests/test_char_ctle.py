@@ -235,3 +235,44 @@ def test_settle_files_hold_the_enable_step_and_1010(tmp_path):
     assert f".tran 1p {char_ctle.SETTLE_STOP_PS:g}p" in deck
     for name in ("header.spice", "cells.spice", "channel_model.sp", "stimulus.spice", "enable.spice"):
         assert f".include {name}" in deck
+
+
+# leak under cal_short after the settled swing
+
+def calibrated_output(line_mv=150.0, leak_mv=0.6, stop_ps=char_ctle.SETTLE_STOP_PS):
+    """1010 at the CTLE output in V against ps, line_mv from its mean until cal_short rises
+    and leak_mv from 100 ps after it."""
+    time = np.arange(0.0, stop_ps + 1.0, 1.0)
+    sign = np.where((time // UI) % 2 == 0, 1.0, -1.0)
+    amplitude = np.where(time <= char_ctle.CAL_PS, line_mv,
+                         np.where(time < char_ctle.CAL_PS + 100.0, 50.0, leak_mv))
+    diff = 1e-3 * sign * amplitude
+    return time, 0.5 + diff / 2, 0.5 - diff / 2
+
+
+@pytest.mark.parametrize("line, leak", [(150.0, 0.6), (150.0, 1.2), (300.0, 0.6)])
+def test_leak_ratio_against_the_settled_swing(line, leak):
+    result = char_ctle.leak_ratio(*calibrated_output(line, leak))
+    assert result["leak_mv"] == pytest.approx(leak, rel=1e-3)
+    assert result["line_excursion_mv"] == pytest.approx(line, rel=1e-3)
+    assert result["leak_ratio"] == pytest.approx(leak / line, rel=1e-3)
+    assert result["leak_common_mode_mv"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_leak_ratio_needs_the_calibration_window():
+    with pytest.raises(ValueError):
+        char_ctle.leak_ratio(*calibrated_output(stop_ps=char_ctle.LEAK_START_PS + 200.0))
+    with pytest.raises(ValueError):
+        char_ctle.leak_ratio(*calibrated_output(line_mv=0.0))
+
+
+def test_settle_files_raise_cal_short_after_the_settled_span(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    char_ctle.settle_files(tmp_path, header, tmp_path / "cells.spice")
+    enable = (tmp_path / "enable.spice").read_text()
+    assert "vcal cal_src 0 pwl(0.000p 0.0000 4500.000p 0.0000 4520.000p 0.7000)" in enable
+    assert char_ctle.CAL_PS - char_ctle.SETTLED_SPAN_PS >= char_ctle.ENABLE_PS + char_ctle.SETTLED_SPAN_PS
+    deck = char_ctle.SETTLE_DECK.read_text()
+    assert "rcal cal_src cal_short" in deck
+    assert "ctle_en cal_short vdd_a 0 rx_ctle" in deck

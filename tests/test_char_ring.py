@@ -174,3 +174,23 @@ def test_measure_ring_composes_fits_and_drifts(tmp_path, monkeypatch):
     assert result["drift_per_c"] == pytest.approx(0.004 / 20)
     assert result["drift_temp"] == 45.0
     assert result["cpu_s"] == pytest.approx(5.0)
+
+
+def test_measure_ring_without_drift_skips_the_second_temperature(tmp_path, monkeypatch):
+    swept = []
+
+    def fake_parallel(jobs):
+        swept.extend(str(job[1]) for job in jobs)
+        return [{"periods_ps": [period(code, base=0.0) + 640.0 - 40 * band for band, code in job[5]],
+                 "started": True, "cpu_s": 1.0} for job in jobs]
+
+    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps):
+        return {"period_ps": period(fine, base=0.0) + 640.0 - 40 * band, "errors_ps": [0.0] * 16, "cpu_s": 1.0}
+
+    monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
+    monkeypatch.setattr(ring_bench, "spacing", fake_spacing)
+    result = char_ring.measure_ring(tmp_path / "run", header(tmp_path), tmp_path / "cells.spice", drift=False)
+    assert not any("drift" in folder for folder in swept)
+    assert result["drift_per_c"] is None and result["drift_temp"] is None
+    assert result["cpu_s"] == pytest.approx(4.0)
+    assert np.array(result["period_ps"]).shape == (8, 128)

@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -174,7 +175,7 @@ def test_run_files_hold_input_trim_and_mismatch_at_each_decision():
     pairs = [(1.0, -2.0)] + [(0.0, 0.0)] * 15
     segments = segments_of_two(-5, 7)
     segments[3] = [(0, -6.0, 6.0), (31, 60.0, 120.0)]
-    files, instants, plan = char_sampler.run_files(pairs, segments, warmup=1, count=4, vdd=0.7)
+    files, instants, plan = char_sampler.run_files(pairs, segments, warmup=1, count=4, vdd=0.7, common_mode_v=0.52)
     assert instants.size == 8
     edges = instants - 0.75 * char_sampler.PERIOD_PS * 1e-12
 
@@ -188,6 +189,8 @@ def test_run_files_hold_input_trim_and_mismatch_at_each_decision():
         times_n, volts_n = source(f"Vinn{index}", files["stimulus.spice"])
         held = (np.interp(edges, times_p, volts_p) - np.interp(edges, times_n, volts_n)) * 1e3
         assert np.allclose(held, np.concatenate(plan[index]))
+        common = (np.interp(edges, times_p, volts_p) + np.interp(edges, times_n, volts_n)) / 2
+        assert np.allclose(common, 0.52)
         for place, (code, _, _) in enumerate(segments[index]):
             for bit, level in enumerate(char_sampler.trim_bits(code)):
                 times, volts = source(f"Vtrim{index}_{bit}", files["trims.spice"])
@@ -199,11 +202,11 @@ def test_run_files_hold_input_trim_and_mismatch_at_each_decision():
 
 def test_run_files_need_sixteen_equal_samplers():
     with pytest.raises(ValueError):
-        char_sampler.run_files([(0.0, 0.0)] * 15, segments_of_two(1, 2)[:15], 1, 4, 0.7)
+        char_sampler.run_files([(0.0, 0.0)] * 15, segments_of_two(1, 2)[:15], 1, 4, 0.7, 0.5)
     segments = segments_of_two(1, 2)
     segments[5] = segments[5][:1]
     with pytest.raises(ValueError):
-        char_sampler.run_files([(0.0, 0.0)] * 16, segments, 1, 4, 0.7)
+        char_sampler.run_files([(0.0, 0.0)] * 16, segments, 1, 4, 0.7, 0.5)
 
 
 def test_deck_reads_every_generated_file():
@@ -353,3 +356,167 @@ def test_table_scales_the_curve_by_each_common_shift():
     assert result["trim_mv"][1][0] == pytest.approx(-3.0 - 124.0 * np.exp(-0.1))
     assert result["trim_mv"][2][31] == 0.0
     assert result["lsb_mv"][0] > result["lsb_mv"][2] > result["lsb_mv"][1]
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_common_mode_of_a_real_log():
+    text = (CASES / "common_mode_log.txt").read_text()
+    assert char_sampler.read_common_mode(text, 0.7) == pytest.approx(0.516821, abs=1e-6)
+
+
+def test_common_mode_is_the_mean_in_both_orders():
+    for text in ("v(outp) = 5.30e-01\nv(outn) = 5.00e-01\n", "v(outn) = 5.00e-01\nv(outp) = 5.30e-01\n"):
+        assert char_sampler.read_common_mode(text, 0.7) == pytest.approx(0.515)
+
+
+@pytest.mark.parametrize("text", ["v(outp) = 5.2e-01\n", "", "v(outp) = 5.2e-01\nv(outn) = nan\n",
+                                  "v(outp) = 5.2e-01\nv(outn) = 8.1e-01\n",
+                                  "v(outp) = 5.2e-01\nv(outn) = 5.1e-01\nv(outn) = 5.1e-01\n",
+                                  "v(outp) = 5.2e-01\nv(outn) = 5.1e-01x\n"])
+def test_common_mode_refuses_a_missing_or_garbled_output(text):
+    with pytest.raises(ValueError):
+        char_sampler.read_common_mode(text, 0.7)
+
+
+def test_common_mode_refuses_a_failed_run():
+    text = "doAnalyses: op failed\nv(outp) = 5.2e-01\nv(outn) = 5.1e-01\n"
+    with pytest.raises(RuntimeError):
+        char_sampler.read_common_mode(text, 0.7)
+
+
+def subckt_ports(name):
+    text = (char_sampler.ROOT / "circuits" / f"{name}.sp").read_text().replace("\n+", " ")
+    return re.search(rf"^\.subckt {name} (.*?)(?: params:.*)?$", text, re.M).group(1).split()
+
+
+def test_common_mode_deck_is_plain_and_wires_every_port():
+    text = char_sampler.COMMON_MODE_DECK.read_text()
+    first = text.splitlines()[0]
+    assert first and not first.startswith(("*", "."))
+    for name in ("header.spice", "cells.spice"):
+        assert f".include {name}" in text
+    assert "print v(outp) v(outn)" in text
+    instances = re.findall(r"^(x\w+) (.*)$", text.replace("\n+", " "), re.M)
+    assert len([name for name, _ in instances if name.startswith("xs")]) == 16
+    for name, line in instances:
+        words = line.split()
+        assert len(words) - 1 == len(subckt_ports(words[-1])), name
+    assert {line.split()[-1] for _, line in instances} == {"rx_term", "rx_ctle", "sampler"}
+
+
+def test_offsets_run_at_the_measured_common_mode(tmp_path, monkeypatch):
+    seen = []
+
+    def find(run_dir, header, netlist, pairs, windows, **options):
+        seen.append(options["common_mode_v"])
+        return [[0.0, 100.0 if windows[index][1][0] > 0 else -100.0] for index in range(16)], {"cpu_s": 10.0}
+
+    monkeypatch.setattr(char_sampler, "find_thresholds", find)
+    monkeypatch.setattr(char_sampler, "measure_common_mode", lambda *args: (0.531, 2.0))
+    pairs = char_sampler.mismatch_pairs(1)
+    result = char_sampler.measure_offsets(tmp_path / "a", "h", "n", pairs)
+    assert seen == [0.531] and result["cpu_s"] == 12.0
+    char_sampler.measure_offsets(tmp_path / "b", "h", "n", pairs, common_mode_v=0.49)
+    assert seen == [0.531, 0.49]
+
+
+def clock_and_latch(delays, period=476e-12, skew=0.0, vdd=0.7, resolution=0.2e-12):
+    """Clock with rising crossings at period/2 + k period and a latch that flips after each by delays[k].
+
+    q rises at the delay for a positive decision (even k) and falls `skew` after qb rises otherwise.
+    """
+    count = len(delays)
+    time = np.arange(0.0, (count + 0.9) * period, resolution)
+    clock = np.where(np.mod(time - period / 2, period) < period / 2, vdd, 0.0)
+    clock[time < period / 2] = 0.0
+    ramp = 4e-12
+    q = np.zeros(time.size)
+    qb = np.full(time.size, vdd)
+    for index, delay in enumerate(delays):
+        edge = period / 2 + index * period
+        high = index % 2 == 0
+        q_cross = edge + delay + (0.0 if high else skew)
+        qb_cross = edge + delay + (skew if high else 0.0)
+        after_q = np.clip((time - q_cross) / ramp + 0.5, 0.0, 1.0)
+        after_qb = np.clip((time - qb_cross) / ramp + 0.5, 0.0, 1.0)
+        inside = time >= edge
+        q[inside] = (vdd * after_q if high else vdd * (1 - after_q))[inside]
+        qb[inside] = (vdd * (1 - after_qb) if high else vdd * after_qb)[inside]
+    return time, clock, q, qb
+
+
+def test_decision_delays_known_answer():
+    amplitudes, signs = char_sampler.decision_plan(4)
+    delays = [60e-12, 55e-12, 52e-12, 50e-12, 30e-12, 31e-12, 29e-12, 30e-12]
+    time, clock, q, qb = clock_and_latch(delays, skew=6e-12)
+    either, q_only = char_sampler.decision_delays(time, clock, q, qb, signs, 0.7)
+    assert either == pytest.approx(delays, abs=0.2e-12)
+    assert q_only == pytest.approx([d + (0 if k % 2 == 0 else 6e-12) for k, d in enumerate(delays)], abs=0.2e-12)
+
+
+def test_decision_delays_refuse_swapped_outputs_and_a_missing_decision():
+    _, signs = char_sampler.decision_plan(4)
+    time, clock, q, qb = clock_and_latch([40e-12] * 8)
+    with pytest.raises(ValueError, match="against its input"):
+        char_sampler.decision_delays(time, clock, qb, q, signs, 0.7)
+    stuck = q.copy()
+    stuck[time > 2.2 * 476e-12] = stuck[np.searchsorted(time, 2.2 * 476e-12)]
+    with pytest.raises(ValueError):
+        char_sampler.decision_delays(time, clock, stuck, qb, signs, 0.7)
+    broken = q.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        char_sampler.decision_delays(time, clock, broken, qb, signs, 0.7)
+
+
+def test_decision_extremes_skip_the_start_and_pick_in_both_orders():
+    amplitudes, _ = char_sampler.decision_plan(4)
+    first = [90.0, 80.0, 50.0, 52.0, 20.0, 21.0, 30.0, 31.0]
+    second = [99.0, 70.0, 56.0, 51.0, 25.0, 26.0, 28.0, 27.0]
+    for rows in ([first, second], [second, first]):
+        assert char_sampler.decision_extremes(rows, amplitudes) == (56.0, 27.0)
+    with pytest.raises(ValueError):
+        char_sampler.decision_extremes([first[:-1]], amplitudes)
+    with pytest.raises(ValueError):
+        char_sampler.decision_extremes([first], amplitudes, skip=4)
+
+
+def test_decision_files_hold_each_input_about_its_threshold():
+    amplitudes, signs = char_sampler.decision_plan(4)
+    pairs = [(0.0, 0.0)] * 16
+    centers = [float(index) for index in range(16)]
+    codes = [-31] + [0] * 14 + [5]
+    files = char_sampler.decision_files(pairs, codes, centers, amplitudes, signs, 0.7, 0.52)
+    period = 1e-9 / char_sampler.DECISION_GHZ
+    assert f"period={period * 1e12:.4f}p" in files["stimulus.spice"]
+    edges = period / 2 + period * np.arange(amplitudes.size) + 0.25 * period
+
+    def source(name):
+        line = next(row for row in files["stimulus.spice"].splitlines() if row.startswith(name + " "))
+        values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+        return np.interp(edges, values[0::2], values[1::2])
+
+    for index in (0, 15):
+        p, n = source(f"Vinp{index}"), source(f"Vinn{index}")
+        assert np.allclose((p - n) * 1e3, centers[index] + signs * amplitudes)
+        assert np.allclose((p + n) / 2, 0.52)
+    assert "Vtrim0_5 trim0_5 0 0.7" in files["trims.spice"]
+    assert "Vtrim15_0 trim15_0 0 0.7" in files["trims.spice"]
+    assert "Vtrim15_1 trim15_1 0 0" in files["trims.spice"]
+
+
+def test_deck_records_every_clock_and_loads_both_outputs():
+    deck = char_sampler.DECK.read_text()
+    clocks = re.search(r"^wrdata clocks.txt (.*)$", deck, re.M).group(1).split()
+    assert clocks == [f"v(clock{index})" for index in range(16)]
+    for index in range(16):
+        if index % 2 == 0:
+            assert re.search(rf"^Npassqn{index} masterq{index} vdd_a q{index} 0 ", deck, re.M)
+            assert re.search(rf"^Ninvqn{index} masterq{index}b masterq{index} 0 0 ", deck, re.M)
+        else:
+            assert re.search(rf"^Npassqn{index} q{index} 0 0 0 ", deck, re.M)
+        assert re.search(rf"^Npassqbn{index} qb{index} 0 0 0 ", deck, re.M)
+        assert re.search(rf"^Npassqbp{index} qb{index} vdd_a vdd_a vdd_a ", deck, re.M)
+    assert "Cload" not in deck

@@ -142,12 +142,24 @@ def test_clock_edges_land_on_their_phase():
 def test_latch_output_follows_its_decision():
     pattern = bench.sample_pattern(8)
     sampler = 9
-    points = np.array(bench.latch_pwl(sampler, pattern, PERIOD, VDD))
-    instants = bench.FIRST_EDGE + sampler * STEP + bench.DECISION + np.arange(8) * PERIOD
+    decisions = bench.decision_schedule(8, 30e-12, 90e-12)
+    points = np.array(bench.latch_pwl(sampler, pattern, PERIOD, VDD, decisions))
+    instants = bench.FIRST_EDGE + sampler * STEP + decisions + np.arange(8) * PERIOD
+    crossings = waves.crossings(points[:, 0], points[:, 1], VDD / 2, "both")
+    changed = np.flatnonzero(np.diff(np.concatenate([[0], pattern[:, sampler]])))
+    assert crossings == pytest.approx(instants[changed], abs=0.1e-12)
     levels = np.interp(instants + 15e-12, points[:, 0], points[:, 1])
     assert np.array_equal(levels > VDD / 2, pattern[:, sampler] == 1)
     early = np.interp(instants - 15e-12, points[:, 0], points[:, 1])
     assert np.array_equal(early[1:] > VDD / 2, pattern[:-1, sampler] == 1)
+
+
+def test_decision_schedule_alternates_fast_and_slow():
+    assert list(bench.decision_schedule(5, 20e-12, 60e-12)) == [20e-12, 60e-12, 20e-12, 60e-12, 20e-12]
+    with pytest.raises(ValueError):
+        bench.decision_schedule(5, 60e-12, 20e-12)
+    with pytest.raises(ValueError):
+        bench.decision_schedule(5, 0.0, 20e-12)
 
 
 def test_pattern_differs_every_cycle():

@@ -55,8 +55,7 @@ def word_file(path, words, first_ps):
 @pytest.fixture
 def lane_folder(tmp_path):
     """A lane folder whose transistors behave exactly as the model does."""
-    if shutil.which("iverilog") is None:
-        pytest.skip("iverilog is not installed")
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
     blocks, bits = trapezoid_blocks(), sent_bits()
     model_time, wave = lane_compare.model_wave(blocks, bits, TX_START, UI)
     grid = lane_compare.model_instants(blocks, TRAINING, 300.0, 4 * 12, 16 * UI)
@@ -88,9 +87,13 @@ def test_a_weaker_model_pulse_shows_in_both_figures(lane_folder):
     folder, blocks, bits = lane_folder
     weaker = trapezoid_blocks(amplitude=100.0, rise=80.0)
     figures = compare(folder, weaker, bits)
-    assert figures["margin_delta_pct"] > 20.0
-    assert figures["eye_width_delta_pct"] < 5.0
-    assert figures["eye_width_20mv_ui_model"] < figures["eye_width_20mv_ui_transistor"] - 0.05
+    # half the amplitude halves the margin (100 mV against 50 mV), and the slower edges leave
+    # the zero crossings and so the eye width alone
+    assert figures["margin_mv_model"] == pytest.approx(50.0, abs=0.5)
+    assert figures["margin_delta_pct"] == pytest.approx(50.0, abs=0.5)
+    assert figures["eye_width_delta_pct"] == pytest.approx(0.0, abs=0.5)
+    assert figures["eye_width_20mv_ui_model"] == pytest.approx(0.744, abs=0.01)
+    assert figures["eye_width_20mv_ui_transistor"] == pytest.approx(0.936, abs=0.01)
 
 
 def test_missing_or_garbled_files_fail(lane_folder):

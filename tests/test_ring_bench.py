@@ -139,6 +139,7 @@ def test_case_sets_codes_start_and_state():
     assert "vfine2 finesource2 0 pwl(0.000000e+00 0 2.000000e-09 0 2.020000e-09 0.7)" in text
     assert "vstart startsource 0 pwl(0.000000e+00 0.7 1.000000e-10 0.7 1.200000e-10 0)" in text
     assert ".ic v(ph0)=0 v(ph1)=0.7 v(ph2)=0" in text
+    assert ".tran 2p 3.000000e-09 0 2p uic" in text
     other = ring_bench.case_text(segments[:1], 0.7, "differential", True, 500.0)
     assert ".param samplers=1" in other
     assert "v(ph7)=0.7 v(ph8)=0 " in other
@@ -183,7 +184,17 @@ def test_plan_settles_longer_after_a_carry():
     # 64 to 65 opens nothing and 65 to 66 one cell; 64 to 63 opens 64 cells and 63 to 64 63
     assert after[0] - settle[0] == pytest.approx(64 * ring_bench.SETTLE_PER_CELL_PS)
     assert after[1] - settle[1] == pytest.approx(62 * ring_bench.SETTLE_PER_CELL_PS)
-    assert all(end - begin == pytest.approx(700.0 * (1 - 0.25 / ring_bench.HOLD)) for begin, end in plain)
+    assert all(end - begin == pytest.approx(700.0 * (1 - ring_bench.SETTLE / ring_bench.HOLD)) for begin, end in plain)
+
+
+def test_plan_waits_for_the_band_decoder():
+    holds = [700.0] * 3
+    _, same, _ = ring_bench.plan([(2, 64), (2, 65), (2, 66)], holds, 800.0)
+    _, moved, _ = ring_bench.plan([(2, 64), (3, 65), (3, 66)], holds, 800.0)
+    # the first point leaves the reset band 0 in both, the second changes band only in moved
+    assert moved[0][0] - same[0][0] == pytest.approx(0.0)
+    assert (moved[1][0] - moved[0][1]) - (same[1][0] - same[0][1]) == pytest.approx(ring_bench.BAND_SETTLE_PS)
+    assert (moved[2][0] - moved[1][1]) == pytest.approx(same[2][0] - same[1][1])
 
 
 def test_extension_runs_on_while_the_edge_is_inside_the_window():
@@ -195,3 +206,97 @@ def test_extension_runs_on_while_the_edge_is_inside_the_window():
     assert ring_bench.extension({118: 470.0, 120: 500.0}) == list(range(121, 128))
     with pytest.raises(ValueError):
         ring_bench.extension({})
+
+
+
+def linear_bands(fastest, ratios, span):
+    """(fine 0, fine 127) periods, slowest band first, each band spanning span of its period.
+
+    ratios are the steps from each band to the next faster one.
+    """
+    periods = [fastest]
+    for ratio in reversed(ratios):
+        periods.insert(0, periods[0] * ratio)
+    return [(period, period * (1 + span)) for period in periods]
+
+
+def moves_by_start(moves):
+    return {(band, direction): (landing, clearance) for band, direction, landing, clearance in moves}
+
+
+def test_landing_clearance_of_linear_bands():
+    # three bands 10% apart and 20% wide, from 1.64 to 2.38 GHz
+    moves = moves_by_start(ring_bench.landing_clearances(linear_bands(420.0, [1.1, 1.1], 0.2)))
+    assert set(moves) == {(0, "up"), (1, "down"), (1, "up"), (2, "down")}
+    # up: 1.1 (1 + 0.2 * 16 / 127) = 1 + 0.2 c / 127 at c = 81.10
+    # down: (1 + 0.2 * 111 / 127) / 1.1 = 1 + 0.2 c / 127 at c = 43.18
+    for key in ((0, "up"), (1, "up")):
+        assert moves[key][0] == pytest.approx(81.10, abs=0.01)
+        assert moves[key][1] == pytest.approx(29.90, abs=0.01)
+    for key in ((1, "down"), (2, "down")):
+        assert moves[key][0] == pytest.approx(43.18, abs=0.01)
+        assert moves[key][1] == pytest.approx(27.18, abs=0.01)
+
+
+def test_landing_clearance_picks_the_worst_move_in_both_orders():
+    # a 14% step leaves 3.39 codes after the move down, a 5% step far more
+    wide_first = ring_bench.landing_clearances(linear_bands(430.0, [1.14, 1.05], 0.2))
+    wide_last = ring_bench.landing_clearances(linear_bands(430.0, [1.05, 1.14], 0.2))
+    for moves, band in ((wide_first, 1), (wide_last, 2)):
+        worst = min(moves, key=lambda move: move[3])
+        assert worst[:2] == (band, "down")
+        assert worst[3] == pytest.approx(3.39, abs=0.01)
+        assert moves_by_start(moves)[(band - 1, "up")][1] == pytest.approx(3.86, abs=0.01)
+
+
+def test_landing_clearance_leaves_out_bands_outside_the_window():
+    # a band from 1.0 to 1.2 GHz joins no move
+    table = [(1e3 / 1.2, 1e3 / 1.0)] + linear_bands(420.0, [1.1, 1.1], 0.2)
+    assert {move[0] for move in ring_bench.landing_clearances(table)} == {1, 2, 3}
+
+
+def test_landing_clearance_uses_measured_codes():
+    table = linear_bands(420.0, [1.1, 1.1], 0.2)
+    slow = table[1][0]
+    # band 1 measured 1% slow at code 16: the move up lands further up band 2
+    moves = moves_by_start(ring_bench.landing_clearances(table, {1: {16: slow * (1 + 0.2 * 16 / 127) * 1.01}}))
+    assert moves[(1, "up")][0] == pytest.approx(127 / 0.2 * (1.1 * 1.01 * (1 + 0.2 * 16 / 127) - 1), abs=0.01)
+    # and the move up from band 0 meets band 1's raised line below its straight one
+    assert moves[(0, "up")][0] < 81.0
+    # band 1 measured 0.5% slow at codes 40 and 50: the move down from band 2 lands between
+    # fine 0 and the measured code 40, on the straight line joining them
+    shifted = slow * (1 + 0.2 * 40 / 127) * 1.005
+    target = slow / 1.1 * (1 + 0.2 * 111 / 127)
+    measured = {1: {40: shifted, 50: slow * (1 + 0.2 * 50 / 127) * 1.005}}
+    moves = moves_by_start(ring_bench.landing_clearances(table, measured))
+    assert moves[(2, "down")][0] == pytest.approx(40 * (target - slow) / (shifted - slow), abs=0.01)
+    assert moves[(2, "down")][0] == pytest.approx(39.82, abs=0.01)
+
+
+def test_landing_outside_the_bank_runs_past_its_ends():
+    # bands 30% apart: the move up from band 0 lands beyond fine 127 of band 1
+    moves = moves_by_start(ring_bench.landing_clearances([(650.0, 780.0), (500.0, 600.0)], low_ghz=1.5))
+    assert moves[(0, "up")][0] == pytest.approx(127 / 0.2 * (1.3 * (1 + 0.2 * 16 / 127) - 1), abs=0.01)
+    assert moves[(0, "up")][0] > 127 and moves[(0, "up")][1] < 0
+    assert moves[(1, "down")][0] < 0
+
+
+def test_landing_clearance_refuses_bad_input():
+    table = linear_bands(420.0, [1.1, 1.1], 0.2)
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances(table[:1])
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances([table[0], (462.0, float("nan")), table[2]])
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances([table[0], (554.0, 462.0), table[2]])
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances([table[0], (462.0,), table[2]])
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances(table, {1: {128: 500.0}})
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances(table, {1: {40: -500.0}})
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances(table, {5: {40: 500.0}})
+    # no two neighbouring bands reach the window
+    with pytest.raises(ValueError):
+        ring_bench.landing_clearances([(800.0, 960.0), (520.0, 624.0), (300.0, 360.0)])

@@ -38,12 +38,54 @@ def test_the_committed_deck_matches_the_compared_bits():
 
 @pytest.mark.parametrize("old, new", [(".tran 5p 26900p", ".tran 5p 20000p"),
                                       ("from=7400p", "from=7500p"),
-                                      ("meas tran charge_a", "meas tran charge_b")])
+                                      ("meas tran charge_a", "meas tran charge_b"),
+                                      ("meas tran charge_d", "meas tran charge_e"),
+                                      ("i(vddd) from=7400p to=23275p", "i(vddd) from=7400p to=23150p")])
 def test_a_deck_that_disagrees_is_refused(old, new):
     deck = (ROOT / "benches" / "lane.sp").read_text().replace(old, new)
     stop = rxbench.TX_START_PS + len(rxbench.sent_bits()) * rxbench.UI_PS + rxbench.FLUSH_PS
     with pytest.raises(ValueError):
         rxbench.check_deck_times(deck, stop, rxbench.prbs_window_ps())
+
+
+# supply charge to energy per bit
+
+CHARGES = (ROOT / "tests" / "cases" / "lane_log_charges.txt").read_text()
+WINDOW = (7400.0, 23275.0)
+
+
+def test_energy_of_a_known_charge():
+    # 127 bits: 40 pC x 0.7 V / 127 = 0.22047 pJ, 12.7 pC x 0.7 V / 127 = 0.07 pJ
+    assert rxbench.energy_pj(CHARGES, "charge_a", 0.7, WINDOW) == pytest.approx(0.28 / 1.27, rel=1e-6)
+    assert rxbench.energy_pj(CHARGES, "charge_d", 0.7, WINDOW) == pytest.approx(0.07, rel=1e-6)
+    assert rxbench.energy_pj(CHARGES, "charge_a", 0.7, WINDOW, ui_ps=250.0) == pytest.approx(0.56 / 1.27,
+                                                                                           rel=1e-6)
+
+
+def test_energy_follows_the_sign_of_the_charge():
+    absorbed = CHARGES.replace("-4.00000e-11", "4.00000e-11")
+    assert rxbench.energy_pj(absorbed, "charge_a", 0.7, WINDOW) == pytest.approx(-0.28 / 1.27, rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("charge_a            =  -4.00000e-11", ""),
+    ("-4.00000e-11", "-4.0000Xe-11"),
+    ("-4.00000e-11", "nan"),
+    ("-4.00000e-11 from=  7.40000e-09 to=  2.32750e-08", "-4.00000e-11"),
+    ("to=  2.32750e-08\ncharge_d", "to=  2.00000e-08\ncharge_d"),
+    ("from=  7.40000e-09 to=  2.32750e-08\ncharge_d", "from=  7.50000e-09 to=  2.32750e-08\ncharge_d"),
+    ("charge_d ", "charge_a "),
+])
+def test_a_missing_garbled_or_cut_charge_fails(old, new):
+    text = CHARGES.replace(old, new, 1)
+    assert text != CHARGES
+    with pytest.raises(ValueError):
+        rxbench.energy_pj(text, "charge_a", 0.7, WINDOW)
+
+
+def test_an_empty_window_fails():
+    with pytest.raises(ValueError):
+        rxbench.energy_pj(CHARGES.replace("2.32750e-08", "7.40000e-09"), "charge_a", 0.7, (7400.0, 7400.0))
 
 
 # model bench figures
@@ -112,11 +154,15 @@ def test_figure_lines(capsys):
 
 def test_model_cases_cover_both_offsets_half_rate_and_every_wake():
     cases = {name: (words, scenario) for name, words, scenario in rxbench.model_cases(12288)}
-    assert cases["ppm_plus"][1]["ppm"] >= 300.0 and cases["ppm_minus"][1]["ppm"] <= -300.0
-    assert cases["ppm_plus"][1]["data_jitter_ps"] >= 2.0 and cases["ppm_plus"][1]["ring_jitter_ps"] >= 1.0
-    assert (cases["ppm_plus"][0] - 12288 - rxbench.SETTLED_WORDS) * 16 >= 1_000_000
+    assert cases["ppm_plus"][1]["ppm"] == rxbench.PPM and cases["ppm_minus"][1]["ppm"] == -rxbench.PPM
+    assert cases["ppm_plus"][1]["prbs31"] == 0 and cases["ppm_minus"][1]["prbs31"] == 1
+    for name in ("ppm_plus", "ppm_minus", "half_rate"):
+        assert cases[name][1]["data_jitter_ps"] == rxbench.DATA_JITTER_PS, name
+        assert cases[name][1]["ring_jitter_ps"] == rxbench.RING_JITTER_PS, name
+    # the compared words follow the cold preamble and the settled words, 64 words to spare
+    assert cases["ppm_plus"][0] - 12288 - rxbench.SETTLED_WORDS == -(-rxbench.OFFSET_BITS // 16) + 64
     assert cases["half_rate"][1]["bit_ps"] == 250.0
-    assert (cases["half_rate"][0] - 12288 - rxbench.SETTLED_WORDS) * 8 >= 100_000
+    assert cases["half_rate"][0] - 12288 - rxbench.SETTLED_WORDS == 2 * -(-rxbench.HALF_RATE_BITS // 16) + 64
     wake = [scenario for name, (_, scenario) in cases.items() if name.startswith("wake_")]
     assert len(wake) == 16
     assert {scenario["drift_c"] for scenario in wake} == {20.0, -20.0}

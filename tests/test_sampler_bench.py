@@ -62,3 +62,19 @@ def test_range_comes_from_the_seeds_that_ran_the_curve():
     assert (values["trim_min_mv"], values["trim_max_mv"]) == (-84.0, 81.0)
     with pytest.raises(ValueError):
         sampler_bench.figures([second])
+
+
+def test_decisions_run_at_the_seed_trims_about_its_residual_thresholds(monkeypatch):
+    first = seed([1.0, -1.0] * 8, [float(k) / 4 for k in range(16)])
+    first["offsets"]["dvt_mv"] = [[0.5, -0.5]] * 16
+    first["trim_codes"] = list(range(-8, 8))
+    seen = {}
+
+    def measure(run_dir, header, netlist, dvt_mv, codes, centers_mv, common_mode_v):
+        seen.update(dvt_mv=dvt_mv, codes=codes, centers=centers_mv, common=common_mode_v)
+        return {"decision_slow_ps": 60.0}
+
+    monkeypatch.setattr(char_sampler, "measure_decisions", measure)
+    assert sampler_bench.seed_decisions("d", "h", "n", first, 0.512) == {"decision_slow_ps": 60.0}
+    assert seen == {"dvt_mv": [[0.5, -0.5]] * 16, "codes": list(range(-8, 8)),
+                    "centers": [float(k) / 4 for k in range(16)], "common": 0.512}

@@ -12,7 +12,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rx.toml` in the CI run of commit 26dc0d8 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores, 2026-12-20) and is a schematic figure unless the row says otherwise. The worst corner is given where a row holds at several.
+Every figure below comes from `signoff run signoff/rx.toml` in the CI run of commit 0b564a2 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores) and is a schematic figure unless the row says otherwise. The verdict of that run was SIGNOFF OPEN: every row was met but the five rows of the logic flow, which stand in signoff/pending. The figures are the same, row by row, as in the CI run of commit 26dc0d8, which ended SIGNOFF FAIL because its fault check failed. The worst corner is given where a row holds at several.
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure below comes from `signoff run signoff/rx.toml` in the CI run of com
 | PRBS7 bit errors at tt 25 C, pad to word | 0 in 127 bits | 0, at least 127 bits | schematic lane, picker RTL | lane, tt |
 | energy per bit on vdd_a at tt 25 C | 0.2781 pJ/bit | at most 1.2 pJ/bit | schematic lane | lane, tt |
 | PRBS7 at the other corner ends | 0 in 127 bits at each of tt, ss and ff at -40 and 105 C; 0.2187 to 0.3631 pJ/bit | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
-| PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2245 pJ/bit | 0 | schematic lane; the bench stopped in its model comparison after the transient, and these figures were recomputed by hand from its saved waveforms | lane, ss 105 C, wire_scale 2 |
+| PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2245 pJ/bit | 0 | schematic lane, recomputed by hand from the saved waveforms of the CI run of commit 26dc0d8, in which the bench stopped in its model comparison after the transient | lane, ss 105 C, wire_scale 2 |
 | codes found by the logic at tt 25 C | band 3, fine 56.5625 | | model with logic, blocks measured at the corner | lane, tt |
 
 The rows of the model and the logic below come from the same CI run (datasheet, Logic and model).
@@ -51,9 +51,23 @@ A run of 127 bits shows that the lane carries data at a corner, not that its err
 
 The project is judged by `signoff`, a tool that it needs on the machine but does not contain. `signoff run signoff/rx.toml` runs every check of the configuration, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault that is not built or not met yet, with its reason. The limits in signoff/rx.limits.toml are an equal copy of the locked limits.
 
+The CI run of commit 0b564a2 took 58 min 22 s of wall time on 8 cores (22,615 CPU s of user time). That meets the architecture's budget of 60 minutes but not the specification's aim of 30 minutes, which is recorded as missed. The datasheet (CPU time) gives the cost of every bench and what 30 minutes would take.
+
+## Junction areas and wire loads
+
+The ASAP7 model cards leave the junction section empty, so BSIM-CMG's default junction capacitances apply (5e-4 F/m^2 of area and 5e-10 F/m of perimeter), and a device written without areas has no junction capacitance at all. Every transistor in circuits/ therefore carries ASEJ, ADEJ, PSEJ and PDEJ from one rule, taken from the kit's geometry (fin pitch 27 nm, contacted gate pitch 54 nm, gate length 20 nm):
+
+| Quantity | Rule |
+|---|---|
+| diffusion area, each side | nfin x 27 nm x 34 nm (the gate pitch less the gate) |
+| diffusion perimeter, each side | nfin x 27 nm + 2 x 34 nm (the gate edge left out) |
+| diffusion between two devices of a stack, touched by no other device or instance | counted once, half of the wider device's on each |
+
+scripts/junctions.py computes the rule (`--write` rewrites the values of a netlist) and tests/test_blocks_are_transistors.py refuses a device of a listed block without the four values or off the rule. Every net inside a block carries a wire estimate of 0.15 fF, each phase line and each side of the CTLE output 2 fF, all scaled by wire_scale.
+
 ## Use
 
-The tools are ngspice 45, Verilator 5, Icarus Verilog 12 or newer, Python 3.11, the ASAP7 kit under `$PDK_ROOT/asap7` and `signoff`. The Python packages are in requirements.txt and are installed by both commands below.
+The tools are ngspice 45, Verilator 5.046 or newer, Icarus Verilog 13.0 or newer, GNU make, Python 3.11, the ASAP7 kit under `$PDK_ROOT/asap7` and `signoff`. The model is built with Verilator's `--no-sched-zero-delay`, which came with Verilator 5.046, and uses `break` statements, which Icarus Verilog 12 does not support. The Debian 13 packages (Verilator 5.032, Icarus Verilog 12.0) run the logic unit tests and the reset test but not the model. .ci/run installs make, iverilog and verilator with apt-get and then refuses a verilator or iverilog first on PATH that is older than the versions above. The Python packages are pinned in requirements.txt to the versions that CI runs with, so that a new release cannot move a figure between two runs, and are installed by both commands below.
 
 | command | what it does |
 |---|---|

@@ -36,6 +36,13 @@ xs14 outp outn 0 q14 qb14 0 0 0 0 0 0 vdd_a 0 sampler
 xs15 outp outn 0 q15 qb15 0 0 0 0 0 0 vdd_a 0 sampler
 
 .options klu
+
+* the sr latches are bistable, so each starts from a set state; without it the operating
+* point failed at ss -40 C after 38,000 iterations
+.nodeset v(q0)={vdd} v(qb0)=0 v(q1)={vdd} v(qb1)=0 v(q2)={vdd} v(qb2)=0 v(q3)={vdd} v(qb3)=0
+.nodeset v(q4)={vdd} v(qb4)=0 v(q5)={vdd} v(qb5)=0 v(q6)={vdd} v(qb6)=0 v(q7)={vdd} v(qb7)=0
+.nodeset v(q8)={vdd} v(qb8)=0 v(q9)={vdd} v(qb9)=0 v(q10)={vdd} v(qb10)=0 v(q11)={vdd} v(qb11)=0
+.nodeset v(q12)={vdd} v(qb12)=0 v(q13)={vdd} v(qb13)=0 v(q14)={vdd} v(qb14)=0 v(q15)={vdd} v(qb15)=0
 .control
 op
 print v(outp) v(outn)

@@ -14,7 +14,8 @@ Port               Dir     Width   Meaning
 rxp, rxn           in      1       line pads, 150 fF of pad and ESD capacitance each
 ctle_en            in      1       CTLE bias enable
 samp_en            in      1       sampler clock enable
-cal_short          in      1       shorts the CTLE inputs for offset calibration
+cal_short          in      1       moves the CTLE tail to a replica pair on the centre tap and shorts the
+                                   CTLE outputs, for offset calibration
 ring_start         in      1       high with reset, holds ph7 and ph8 low so the ring starts
 band               in      3       ring band, a higher band is faster
 fine               in      7       ring fine code, a set bit adds capacitance
@@ -32,12 +33,14 @@ Blocks
 ================  ========  ===========================================================================
 Block             Devices   Design
 ================  ========  ===========================================================================
-rx_term           3         2 x 50 ohm to a centre tap at 0.75 vdd_a, held by a 1.2k/3.6k divider with 2 pF
-rx_ctle           9         NMOS pair with split tails, 200 ohm parallel 500 fF degeneration, 200 ohm loads
-ring_stage        40        main inverters with 300 ohm supply resistors, 4-fin keepers, three band bits
-                            of pull-down and pull-up legs with their own resistors, 7-bit fine bank
-rx_ring           22        eight ring_stages, band complements, 64-fin start pull-downs on ph7 and ph8
-                            and the same device held off on the other 14 phases
+rx_term           0         2 x 50 ohm to a centre tap at 0.75 vdd_a, held by a 1.2k/3.6k divider with 2 pF
+rx_ctle           24        NMOS pair with split tails, 200 ohm parallel 500 fF degeneration, 200 ohm loads;
+                            under cal_short the tail current moves to a replica pair on the centre tap and
+                            a 32-fin PMOS shorts the outputs
+ring_stage        64        main inverters with 250 ohm supply resistors, 4-fin keepers, seven thermometer
+                            band legs of 3 to 6 fins with their own resistors, 7-bit fine bank
+rx_ring           62        eight ring_stages, a static band decoder to the seven leg lines, 64-fin start
+                            pull-downs on ph7 and ph8 and the same device held off on the other 14 phases
 phase_buffer      12        20 nm input inverter and 20 nm gate load, ungated tap, gated clock driver
 sampler           19        StrongARM and NAND SR latch, input pair with its own threshold mismatch
 trim_dac          16        sign switches and five capacitors on the StrongARM outputs, with a dummy bank
@@ -48,7 +51,7 @@ deser             28        16 retime and 64 bank retime_flops, 4 clock_gates, r
 word_divider      28        Johnson counter on phase 12, one-hot bank selects, word clock retimed on phase 4
 ================  ========  ===========================================================================
 
-Devices counts the transistors written in the block itself. Every transistor is drawn at the kit's 20 nm gate, and every net inside a block, capacitor plates included, carries its wire estimate (tests/test_blocks_are_transistors.py).
+Devices counts the transistors written in the block itself. Every transistor is drawn at the kit's 20 nm gate and carries its source and drain junction areas from the rule in the README, and every net inside a block, capacitor plates included, carries its wire estimate (tests/test_blocks_are_transistors.py). rx_lane adds a closed copy of the retime flop's input pass gate on each sampler's qb, so that both latch outputs carry the same load.
 
 The fine bank of each stage side is built from identical cells: 268 aF from the output to a plate, 650 aF from the plate to ground, the plate's 0.15 fF wire estimate, a one-fin rvt switch and a 500 kohm resistor that holds an open plate near ground. Bit k is 2^k cells, so the steps are binary at every corner, and an open plate swings only about 0.09 V around ground.
 
@@ -59,41 +62,52 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The figures are from the CI run of commit 0b564a2 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst. Its verdict was SIGNOFF OPEN: every row was met but the five rows of the logic flow, which stand in signoff/pending. The figures are the same, row by row, as in the CI run of commit 26dc0d8, which ended SIGNOFF FAIL because its fault check failed (Design failures, Planted circuit slip not seen by the model bench), and as in the CI runs of commits a26f8a2 and 6ef60d5, since no circuit changed between those commits.
+The eye, ring, front-end and deser figures are from the CI run of commit a5ca601 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst, and every device carries its junction areas. The deser_fast bench at ss -40 C stopped in that run on its common-mode operating point, and its figures are from a run by hand with the starting state that the deck has now. The sampler figures are from runs by hand of the present circuits (doc/failures.rst, Samplers): a5ca601 had a trim bank 1.35 times larger, which gave a threshold that depended on the decisions before it at ss 105 C.
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
 =======================================  ===================================  ===============================
-CTLE eye, PRBS7 through the channel      334 mV, 0.964 UI (0.901 UI at        eye, ss 105 C, 127 bits
+CTLE eye, PRBS7 through the channel      331 mV, 0.964 UI (0.900 UI at        eye, ss 105 C, 127 bits
 with all 16 samplers clocked             +-20 mV)
-                                         398 mV, 0.957 UI (0.908 UI at        eye, ss -40 C, 127 bits
+                                         397 mV, 0.957 UI (0.908 UI at        eye, ss -40 C, 127 bits
                                          +-20 mV)
-ring range without a gap from 2 GHz      1.852 to 4.171 GHz (ff 105 C),       ring, every corner end
-                                         0.902 to 2.138 GHz (ss 105 C)
-largest fine step between 1.9 and        0.185% (ss -40 C), 0.154% at best    ring, every corner end
+leak at the sampler inputs under         0.455 to 0.732 mV (ss 105 C)         frontend, every corner end
+cal_short, 1010 preamble running
+CTLE output common mode                  508.0 mV (ss -40 C) to 526.2 mV      frontend, every corner end
+                                         (ff 105 C)
+ring range without a gap from 2 GHz      1.860 to 4.189 GHz (ff 105 C),       ring, every corner end
+                                         0.907 to 2.155 GHz (ss 105 C)
+largest fine step between 1.9 and        0.193% (ss -40 C), 0.160% at best    ring, every corner end
 2.1 GHz                                  (ff 105 C)
-smallest fine step there                 0.120% (ff 105 C)                    ring, every corner end
-smallest band overlap                    31.0% (ff -40 C)                     ring, every corner end
-phase spacing error at the sampler       0.27 ps (ss 105 C)                   ring, every corner end
+smallest fine step there                 0.105% (ff 105 C)                    ring, every corner end
+smallest band overlap                    35.6% (ff -40 C)                     ring, every corner end
+band-move landing clearance              20.8 codes (ff -40 C) to 29.4        ring, every corner end
+                                         codes (tt 105 C)
+phase spacing error at the sampler       0.36 ps (ss -40 C)                   ring, every corner end
 clock pins
 ring start from both latched states      starts at every corner end           ring, every corner end
-ring power at 2 GHz                      0.62 to 0.73 mW                      ring, every corner end
-sampler offset sigma, untrimmed          16.69 to 16.73 mV (64 offsets,       sampler, tt, ss, ff
+ring power at 2 GHz                      0.62 to 0.78 mW                      ring, every corner end
+sampler offset sigma, untrimmed          16.70 to 16.75 mV (64 offsets,       sampler, tt, ss, ff, by hand
                                          seeds 1 to 4)
-worst residual offset after trim         7.17 mV (ss), 5.99 mV (tt),          sampler, tt, ss, ff
-                                         3.64 mV (ff)
-trim range from code 0, first seed       -85.8 to +81.8 mV (ff), -124.8 to    sampler, tt, ss, ff
-                                         +120.9 mV (tt), -166.7 to +165.6 mV
-                                         (ss)
-deser at 2.0 GHz                         0 errors, 217.7 ps of setup and      deser, tt, ss, ff
-                                         266.7 ps of hold at wclk at worst
-deser at 2.75 GHz                        0 errors, 150.1 ps of setup and      deser_fast, every corner end
-                                         198.2 ps of hold at wclk at worst
+worst residual offset after trim         5.34 mV (ss), 4.87 mV (tt),          sampler, tt, ss, ff, by hand
+                                         3.41 mV (ff)
+trim reach from code 0, first seed       62.1 mV (ff, below the 75 mV of      sampler, tt, ss, ff, by hand
+                                         the project's row), 87.4 mV (tt),
+                                         114.2 mV (ss)
+sampler decision at 2.1 GHz, trimmed,    81.8 ps at 10 mV and 47.0 ps at      sampler, ss, by hand
+clock edge to the first of q and qb      200 mV (ss), 59.1 and 34.3 ps (tt),
+                                         42.9 and 25.3 ps (ff)
+deser at 2.0 GHz                         0 errors, 216.5 ps of setup and      deser, tt, ss, ff
+                                         267.7 ps of hold at wclk at worst
+deser at 2.75 GHz                        0 errors, 147.9 ps of setup and      deser_fast, every corner end
+                                         199.7 ps of hold at wclk at worst
+deser hold of samples 0 and 8 at         34.9 ps (ss -40 C, by hand) to       deser_fast, ss and ff at -40
+2.75 GHz, fastest decision               44.9 ps (ff 105 C)                   and 105 C
 =======================================  ===================================  ===============================
 
-The sampler bench measures the raw offsets of 16 samplers over four fixed seeds of delvtrand on the input pair, with 15 mV sigma across the pair. The trims are the ones that the logic's offset calibration finds on the model with the measured trim table, and the residual is then measured on transistors. The ring and pulse parameters of that model run are synthetic, because offset calibration runs with the CTLE inputs shorted and takes only the sampler table. The sampler outputs in that bench carry a 0.3 fF load in place of the retime flip-flop's input, to save time.
+The sampler bench measures the CTLE output common mode at the corner with an operating-point deck of the termination, the CTLE and 16 sampler inputs (benches/common_mode.sp), and characterises and trims the samplers there. It measures the raw offsets of 16 samplers over four fixed seeds of delvtrand on the input pair, with 15 mV sigma across the pair. The trims are the ones that the logic's offset calibration finds on the model with the measured trim table, and the residual is then measured on transistors. Each q carries the retime flop's input pass gate and inverter and each qb a closed copy of the pass gate, as in the lane. The decision times come from the trimmed samplers of the first seed, 10 and 200 mV about their measured thresholds.
 
-The sampler decides a 10 mV input within 49 to 57 ps at ss 105 C and 26 to 31 ps at ff -40 C at 2.1 GHz, and at 2.75 GHz its outputs and trim bank are precharged to the rail at the evaluation edge at both corners (sampler development bench, benches/sampler_dev.sp). Its kickback on a 10 mV input is under 0.2 mV.
+The deser benches measure the fastest and slowest decision times of untrimmed samplers at the corner and drive the sampler outputs with them in alternate ring cycles. The hold of samples 0 and 8 is the least time from the retime clock edge (phase 14 for samples 0 to 7, phase 6 for 8 to 15) to the next change of the sampler output, less the retime flop's hold requirement, which the same bench finds by sweeping that change across the edge.
 
 Earlier block figures that no bench of this release repeats: termination 100.0 ohm, CTLE DC gain +0.5 dB and +4.6 dB at 4 GHz, CTLE power 1.35 mW, pulse peak 367 mV at the CTLE output (frontend development bench and pulse characterisation, tt 25 C).
 
@@ -137,22 +151,22 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band and trim levels with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 2 ps maximum step and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1).
 
-The figures are from the CI run of commit 0b564a2 and are the same, row by row, as in the CI run of commit 26dc0d8. Every figure is schematic, and the codes come from the model with the logic. The row with every wire load doubled is from the CI run of commit 26dc0d8, in which that lane stopped in the comparison with the model after its transient (Design failures, Lane). Its figures were recomputed by hand from that run's saved sample words and supply charge with the bench's own functions.
+The figures are from the CI run of commit a5ca601, whose trim bank was 1.35 times the present one, except the lane at ss -40 C, which stopped there on the common-mode operating point of its sampler run and is a run by hand of the present circuits. Every figure is schematic, and the codes come from the model with the logic.
 
 ====================  ======================  ============================================
-Corner                Codes on the model      PRBS7 errors, energy on vdd_a
+Corner                Codes on the model      PRBS7 errors, energy on vdd_a and on vdd_d
 ====================  ======================  ============================================
-tt 25 C               band 3, fine 56.5625    0 in 127 bits, 0.2781 pJ/bit
-tt -40 C              band 3, fine 63.1250    0 in 127 bits, 0.2802 pJ/bit
-tt 105 C              band 3, fine 63.4375    0 in 127 bits, 0.2815 pJ/bit
-ss -40 C              band 7, fine 47.8750    0 in 127 bits, 0.2190 pJ/bit
-ss 105 C              band 7, fine 40.5625    0 in 127 bits, 0.2187 pJ/bit
-ff -40 C              band 0, fine 63.4375    0 in 127 bits, 0.3618 pJ/bit
-ff 105 C              band 0, fine 70.1250    0 in 127 bits, 0.3631 pJ/bit
-ss 105 C, wires x2    band 7, fine 25.1875    0 in 127 bits, 0.2245 pJ/bit
+tt 25 C               band 4, fine 86.5625    0 in 127 bits, 0.2931 and 0.0068 pJ/bit
+tt -40 C              band 4, fine 97.6875    0 in 127 bits, 0.2953 and 0.0067 pJ/bit
+tt 105 C              band 4, fine 89.6875    0 in 127 bits, 0.2964 and 0.0073 pJ/bit
+ss -40 C              band 7, fine 66.5000    0 in 127 bits, 0.2306 and 0.0056 pJ/bit
+ss 105 C              band 7, fine 50.3125    0 in 127 bits, 0.2303 and 0.0060 pJ/bit
+ff -40 C              band 0, fine 69.0000    0 in 127 bits, 0.3755 and 0.0080 pJ/bit
+ff 105 C              band 0, fine 69.1250    0 in 127 bits, 0.3775 and 0.0088 pJ/bit
+ss 105 C, wires x2    band 7, fine 37.1875    0 in 127 bits, 0.2361 and 0.0078 pJ/bit
 ====================  ======================  ============================================
 
-A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit. No CI run has printed it yet.
+A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit.
 
 Logic and model
 ---------------
@@ -161,24 +175,24 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from the model bench in the CI run of commit 0b564a2 and are the same, row by row, as in the CI run of commit 26dc0d8 (runs by hand of the same code gave the same figures, but 39.30 UI of latency at ff). The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6.
+The figures below are from the model bench in the CI run of commit a5ca601. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
 ==========================================  ====================  ====================  ====================  ===============
-pad-to-word latency, worst bit              39.39 UI              39.35 UI              39.30 UI              64 UI (48)
-wake to error-free data, worst of 16        61.05 ns              61.14 ns              61.19 ns              100 ns
-bit errors at +300 and -300 ppm             0 in 1,020,784        0 in 1,026,928        0 in 1,013,872        0 in 10^6
-offset and data jitter measured             300.51 ppm, 2.018 ps  300.50 ppm, 2.018 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
+pad-to-word latency, worst bit              39.18 UI              39.43 UI              39.31 UI              64 UI (48)
+wake to error-free data, worst of 16        61.06 ns              61.10 ns              61.21 ns              100 ns
+bit errors at +300 and -300 ppm             0 in 1,017,824        0 in 1,026,800        0 in 1,014,464        0 in 10^6
+offset and data jitter measured             300.49 ppm, 2.019 ps  300.50 ppm, 2.019 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
 ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
-bit errors at half rate                     0 in 110,384          0 in 113,456          0 in 107,024          0 in 10^5
-cold lock: band, average code, words        3, 56.56, 4,588       7, 40.56, 2,860       0, 63.44, 2,704
-block runs, model runs (CPU s)              440, 49               453, 55               395, 55               300, 300
+bit errors at half rate                     0 in 108,912          0 in 113,392          0 in 107,232          0 in 10^5
+cold lock: band, average code               4, 86.56              7, 50.31              0, 69.00
+block runs, model runs (CPU s)              838, 76               919, 80               832, 81               300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
-The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 0b564a2 gave 0 failures in 21 cases, as did that of commit 26dc0d8 (38 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits in both CI runs (5 CPU s in that of commit 26dc0d8).
+The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit a5ca601 gave 0 failures in 21 cases (58 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits of 144 in the same run (7 CPU s).
 
-model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), with both jitters and 300 ppm over 10^5 words. On the blocks of the runs above:
+model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), with both jitters and 300 ppm over 10^5 words. The table below is from the blocks of the CI run of commit 0b564a2, before the junction areas; it was not run on the present blocks:
 
 ==========================================  ====================  ====================  ====================
 Budget (model/budget.py)                    tt 25 C               ss 105 C              ff -40 C
@@ -194,66 +208,51 @@ ring drift over 20 C                        0.06%                 0.33%         
 
 The timing margin is thin at every corner: the wander peak over 10^5 words is above the 34 ps that the architecture first interpolated. budget.py puts the peak at alpha 1/64 near 36 ps, but in a model bench run at tt by hand with alpha 1/64 the worst wake took 88.9 ns against 61 ns, so alpha stays at 1/32.
 
-The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 0b564a2 gave the figures below, the same as that of commit 26dc0d8:
+The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit a5ca601 gave the figures below:
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
                   transistors                 transistors and model
 ================  ==========================  ==========================  ==============
-tt 25 C           0.85%                       161.9, 162.6 mV (0.41%)     20%
-tt -40 C          0.60%                       183.8, 182.0 mV (0.98%)     20%
-tt 105 C          1.22%                       142.1, 146.1 mV (2.82%)     20%
-ss -40 C          0.13%                       180.7, 183.9 mV (1.74%)     20%
-ss 105 C          0.61%                       144.1, 147.2 mV (2.11%)     20%
-ff -40 C          0.61%                       157.4, 155.0 mV (1.55%)     20%
-ff 105 C          0.69%                       125.5, 124.5 mV (0.76%)     20%
+tt 25 C           0.81%                       165.1, 164.0 mV (0.69%)     20%
+tt -40 C          0.58%                       184.4, 183.1 mV (0.72%)     20%
+tt 105 C          1.12%                       146.5, 145.1 mV (1.00%)     20%
+ss -40 C          0.15% (by hand)             187.5, 185.6 mV (1.03%)     20%
+ss 105 C          0.51%                       147.7, 147.3 mV (0.29%)     20%
+ff -40 C          0.61%                       158.2, 156.1 mV (1.32%)     20%
+ff 105 C          0.69%                       122.9, 121.6 mV (1.00%)     20%
 ================  ==========================  ==========================  ==============
 
-The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C, recomputed by hand from the saved waveforms of the CI run of commit 26dc0d8) the eye widths agree within 0.63%, but the margins are 101.0 mV on transistors against 158.2 mV on the model (57%); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
+The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C, CI run of commit a5ca601) the eye widths agree within 0.54%, but the margins are 111.9 mV on transistors against 159.6 mV on the model (42.7%); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
 
 CPU time
 --------
 
-Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 26dc0d8, which ran every bench of the configuration although it ended SIGNOFF FAIL on its fault check. They were taken on 8 cores with every bench running side by side, so they include the slowdown of a loaded machine. The totals of the CI run of commit 0b564a2 follow the table.
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit a5ca601 on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine: a ring deck that took 33 CPU s alone took 62 CPU s with the machine full.
 
 ============================  =============================================================  ============
 Bench and corner              Block runs before the lane or the model runs (CPU s)           CPU s
 ============================  =============================================================  ============
-lane, tt 25 C                 ring 247, pulse 16, sampler 130, settle 21                     931
-lane, tt -40 C                ring 235, pulse 16, sampler 120, settle 22                     976
-lane, tt 105 C                ring 233, pulse 17, sampler 113, settle 23                     906
-lane, ss -40 C                ring 258, pulse 21, sampler 120, settle 26                     932
-lane, ss 105 C                ring 297, pulse 16, sampler 139, settle 21                     860
-lane, ff -40 C                ring 254, pulse 16, sampler 148, settle 20                     935
-lane, ff 105 C                ring 253, pulse 15, sampler 148, settle 21                     897
-lane, ss 105 C, wires x2      ring 256, pulse 18, sampler 125, settle 21                     stopped
-model, tt                     ring 268, pulse 13, sampler 141, settle 18                     49
-model, ss                     ring 281, pulse 15, sampler 133, settle 23                     55
-model, ff                     ring 236, pulse 15, sampler 128, settle 16                     55
-ring, ff -40                                                                                 635
-ring, ff 105                                                                                 571
-ring, ss -40                                                                                 697
-ring, ss 105                                                                                 685
-ring, tt -40                                                                                 929
-ring, tt 105                                                                                 929
-sampler, ff                                                                                  463
-sampler, ss                                                                                  406
-sampler, tt                                                                                  409
-eye, ss -40                                                                                  176
-eye, ss 105                                                                                  163
-deser, ff                                                                                    61
-deser, ss                                                                                    63
-deser, tt                                                                                    59
-deser_fast, ff -40                                                                           58
-deser_fast, ff 105                                                                           50
-deser_fast, ss -40                                                                           51
-deser_fast, ss 105                                                                           52
-deser_fast, tt -40                                                                           57
-deser_fast, tt 105                                                                           61
-logic                                                                                        38
-reset                                                                                        5
+lane, tt 25 C                 ring 476, sampler 227, pulse 28, settle 53                     1,506
+lane, tt -40 C                ring 474, sampler 226, pulse 28, settle 48                     1,543
+lane, tt 105 C                ring 469, sampler 220, pulse 25, settle 48                     1,501
+lane, ss 105 C                ring 499, sampler 201, pulse 27, settle 52                     1,455
+lane, ff -40 C                ring 434, sampler 206, pulse 24, settle 46                     1,608
+lane, ff 105 C                ring 395, sampler 199, pulse 30, settle 54                     1,563
+lane, ss 105 C, wires x2      ring 479, sampler 194, pulse 31, settle 53                     1,368
+model, tt                     838 in all                                                     76
+model, ss                     919 in all                                                     80
+model, ff                     832 in all                                                     81
+ring, tt -40 and 105                                                                         2,192 and 2,075
+ring, ss -40 and 105                                                                         1,852 and 1,657
+ring, ff -40 and 105                                                                         1,797 and 1,754
+sampler, tt and ff                                                                           988 and 950
+eye, ss -40 and 105                                                                          361 and 330
+frontend, every corner end                                                                   51 to 78
+deser, tt, ss, ff                                                                            251 to 263
+deser_fast, every corner end                                                                 202 to 216
 ============================  =============================================================  ============
 
-The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane with every wire load doubled stopped after its transient in that run, so its transient time was not printed. The budgets of the architecture are met by the lane transient (at most 1,500 CPU s, 860 to 976 s here), by the model runs (at most 300 CPU s, 49 to 55 s) and by pytest (132 s of 5 minutes). They are missed by the block runs that the lane and model benches repeat at every corner (at most 300 CPU s; 395 to 470 s here), by the ring bench (571 to 929 s for each corner end, whose sweep of every code between 1.9 and 2.1 GHz takes about three quarters) and by the sampler bench (406 to 463 s for four seeds). The block runs now measure every band at fine 0 and 127 and seven codes at one band, where they measured three codes at every band, and add the ring at 20 C away and the CTLE settling; by hand on a quiet machine they took 292 CPU s at tt and 332 s at ss. Nothing was shortened to meet a budget: the lane keeps its 127 compared bits, the ring bench every code between 1.9 and 2.1 GHz, and the sampler bench its four seeds.
+The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane at ss -40 C, the sampler bench at ss and the deser_fast bench at ss -40 C stopped early in that run (doc/failures.rst). The lane's block runs skip the ring run 20 C away, which its cold lock does not use.
 
-The whole CI run of commit 0b564a2 took 58 min 22 s of wall time and 22,615 CPU s of user time on 8 cores (54 min 32 s and 21,383 CPU s for commit 26dc0d8). That is within the architecture's budget of 60 minutes, but the specification aims at 30 minutes, and CI misses that aim by nearly a factor of two. Thirty minutes on 8 cores allow at most 14,400 CPU s with every core busy, about 8,200 s less than the last run used. The lane is the largest part. Each corner's lane waits for its own block runs and its training on the model before its transient, so at the architecture's budgets (300 CPU s of block runs, 300 s on the model and 1,500 s of transient) the eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, before the flow and the other benches, and those budgets cannot meet the aim. Reaching 30 minutes needs the block runs of each lane cut to what its training uses, because benches share no results, and the ring and sampler benches brought within their own budgets. The specification's aim is recorded here as missed.
+The specification aims at 30 minutes for CI and the architecture budgets 60 minutes on 8 cores. Both are missed: the spec checks of that run took 87.5 minutes of wall time, and the ring bench (1,657 to 2,192 CPU s a corner end against 571 to 929 before the re-centred ring), the lane's block runs (about 750 CPU s against a budget of 300) and the transients (1,368 to 1,608 CPU s) cost most of it. The ring's thermometer legs added 43% to its transistors and the band overlap puts two or three bands between 1.9 and 2.1 GHz, each swept code by code. Thirty minutes would need the ring sweep and the lane transient each cut by about half, for example a sweep that measures only the codes near each band's carries; neither is built. The planted slips are aimed at copies of their rows at one corner, so that each reruns one bench.

@@ -208,3 +208,64 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - high
      - The deser and divider use the project's own flip-flop and clock gate with wire estimates.
      - The project's deser rows at 2.0 and 2.75 GHz (deser and deser_fast benches) and the lane's CPU time in the CI log.
+
+Review of the corner, logic and model landing
+---------------------------------------------
+
+The landing that met every transistor row at every corner end and built the logic and the model was read as a design review: netlists, benches, RTL, model, records and CI notes, with short runs made for the review alone. The rows below are those answered in the circuits, benches and records. The rows on the logic and the model (X5 to X9, X13, Y1, Y3 and Y4) are answered with the logic's restructure and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - No transistor carried a junction area, and the model card leaves the junction capacitances at BSIM-CMG's defaults, so every junction was zero. With a per-fin estimate the lock point at tt fell to 1.886 GHz, and band 7 at fine 0 at ss 105 C fell from 2.142 to 2.005 GHz, below ring_high.
+     - high
+     - One rule from the kit's geometry on every device (README, Junction areas and wire loads), with a diffusion shared by two devices of a stack counted once. The ring was re-centred with thermometer band legs and 250 ohm supply resistors, and every transistor row rerun. The trim reach at ff fell to 62.1 mV and stands in signoff/pending.
+     - tests/test_blocks_are_transistors.py refuses a device without the four values or off the rule (scripts/junctions.py). Ring rows, eye, sampler, deser, front-end and lane rows at every corner end they name.
+   * - X2
+     - cal_short was a 64-fin PMOS of about 130 ohm across the pads, so the CTLE output kept +-138 mV of its +-184 mV with the preamble running, and at ff -40 C the trim search could settle on the 4 GHz tone. The model set the sampler input to 0 under cal_short.
+     - high
+     - Under cal_short the CTLE tail current moves to a replica pair whose gates sit on the termination's centre tap, and a 32-fin PMOS shorts the outputs. The settle run measures the leak at the corner and the model scales the lane waveform by that ratio under cal_short.
+     - Project row cal_leak (front-end bench, at most 2 mV at every corner end). tests/test_model.py trains the model with a 30% leak at a tone-locked ring and sees the trims land on the tone.
+   * - X3
+     - The samplers were characterised and trimmed at a fixed 0.5 V input common mode, while the CTLE drives them at about 0.517 V at tt, which moves the trim gain by about 9.5%.
+     - medium
+     - The sampler runs measure the CTLE output common mode at the corner with an operating-point deck (benches/common_mode.sp) and characterise and trim there.
+     - Rows sampler_offset, sampler_mismatch and sampler_trim_reach at tt, ss and ff (sampler bench, which prints the common mode it used).
+   * - X4
+     - The sampler bench loaded q with a bare 0.3 fF and qb with nothing, and the deser bench placed every decision 150 ps after an ideal tap, so the hold of samples 0 and 8 after a fast decision was never exercised. The datasheet's decision time came from a deck with a kit flip-flop.
+     - medium
+     - Every sampler bench loads q with the retime flop's pass gate and inverter and qb with a closed copy, as the lane now does. The sampler bench prints the decision times of the sampler as built. The deser benches measure the fastest and slowest decisions at the corner, drive the deser with them, and sweep the retime flop's hold requirement.
+     - Project row deser_hold (deser_fast bench at ss and ff, both temperature ends, at least 0 ps). Rows deser_errors and deser_fast_errors.
+   * - X10
+     - The records cited a run that ended SIGNOFF FAIL, called the ring start absent (S2) and prbs_corners at ss pending (R3), described removed circuits in the present tense, called the CI time within its aim, and named a session in a note.
+     - medium
+     - Figures name the passing run that made them, S2 and R3 give what is built and met, failure notes on removed circuits are in the past tense with what replaced them, and the CI time is stated against the 30 minutes of the specification.
+     - Reading at the next review.
+   * - X11
+     - test_wake_from_code_9 was a non-strict expected failure that bundled the 3.09-code re-trim miss with the band and bit-error checks, so none of them could fail.
+     - medium
+     - The band and bit-error checks assert in their own test. The re-trim figure alone is a strict listed miss, with the pending row wake_retrim_across_band.
+     - tests/test_cdr.py. With the planted edge_sign slip applied to a copy, the asserting test fails with 114 bit errors.
+   * - X12
+     - The charge-to-energy conversion had no known-answer test, two tests skipped when a tool was missing, and two tests restated locked limits.
+     - medium
+     - scripts/rxbench.py energy_pj with a known-charge test that catches a factor of 2 and refuses a missing, garbled or shifted charge line. Missing tools fail. The restated limits are replaced by known answers of the code under test. The lane also prints its energy on vdd_d.
+     - tests/test_rxbench.py, tests/test_channel.py, tests/test_lane_compare.py, tests/test_model.py.
+   * - Y2
+     - With a 25% band overlap, code 16 of one band lands near code 111 of the next, so a move up is followed by a move down and a cold lock in that window alternates between bands.
+     - high
+     - Band legs decoded to seven thermometer legs of near 10% each, so every landing code is at least 16 codes clear of the opposite threshold at every corner end.
+     - Project row ring_landing_clearance (ring bench, at least 16 codes at every corner end). tests/test_ring_bench.py checks the landing figure.
+   * - Y5
+     - Each corner's lane waits for its own block runs and training before its transient, so eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, and the 30-minute aim cannot be met with the plan's budgets.
+     - low
+     - Recorded as missed against 30 minutes, with the CPU of every bench. The lane trains by a cold lock at one temperature, so its own block runs skip the ring run 20 C away, and the model refuses a run that changes the temperature on a table without a measured drift.
+     - The CPU figures of the CI log (datasheet, CPU time). tests/test_model.py and tests/test_char_ring.py.
+

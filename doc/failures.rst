@@ -36,6 +36,18 @@ Eye run simulated twice
 Time step in the eye bench
    A 4 ps maximum step saved a third of the time points and moved the ss eye by under 1 mV, but stopped with a time step too small at 861.55 ps on a board node of the channel at ff with slow passives. The eye deck keeps 2 ps.
 
+Calibration short across the pads
+   The first offset calibration shorted the pads with a 64-fin PMOS of about 130 ohm beside the 100 ohm termination. With the preamble running at tt the CTLE output still swung +-138 mV against +-184 mV without it, and at ff -40 C, where the ring runs within 0.1% of 2 GHz during calibration, each sampler saw a nearly fixed point of the tone and the trim search settled on the signal. The short was removed. Under cal_short the CTLE tail current moves to a replica pair whose gates sit on the termination's centre tap, and a 32-fin PMOS shorts the outputs. The leak at the sampler inputs is 0.46 to 0.73 mV at the six corner ends (front-end bench, run by hand).
+
+Replica and output short slowed the CTLE
+   The replica pair and the output short added about 5 fF to each CTLE output, which moved the peak from 5.98 to 5.65 GHz and cost 0.07 dB at 4 GHz at tt. The band-limiting capacitors went from 60 to 55 fF, which restores the earlier response.
+
+Settling read from a record that ends in calibration
+   The settle run measures the settled swing at the end of its record. With the leak measured in the same run after cal_short rises, the settling figure would have taken the leak as its settled swing. The record is cut at cal_short's rise for the settling figure, and the leak is judged from 0.5 ns after it.
+
+Front-end bench operating point with flop loads
+   With the retime flop's pass-gate loads on q, the front-end bench's operating point failed at tt -40 C and ss -40 C and converged to a wrong common mode at tt 105 C. The cause is not known. The front-end bench keeps gate loads on q, which do not change the leak it measures.
+
 Ring and phase buffers
 ----------------------
 
@@ -71,6 +83,21 @@ Long-channel phase buffer input
 
 Ring bench loads and references
    The first ring bench put 2 fF on the ring nodes, where the lane has 0.15 fF (the 2 fF lines are the sampler clocks), and its phase-error reference gave 500 ps. Both were corrected before any figure was kept. A 4 ps maximum step stopped with a time step too small at the start release at ff -40 C, so the ring bench keeps 2 ps.
+
+Junction areas slowed the ring
+   Until junction areas were written on every device, the model card's empty junction section left every junction capacitance at zero. With the areas, band 7 at fine 0 fell from 2.14 to 2.0015 GHz at ss 105 C (ring bench, run by hand), below the 2.1 GHz that ring_high needs. Band legs that grow with the band and supply resistors cut from 300 to 250 ohm brought it to 2.155 GHz.
+
+Band move landings too close to the opposite threshold
+   Binary band legs stepped 13% at band 0 and 7% at band 7. At ff, with an 18.6% fine range, a move up from band 0 at code 16 landed on code 110 to 112 of band 1, 0 to -1.5 codes clear of the move back. The band code is decoded into seven thermometer legs of 3, 3, 4, 4, 5, 5 and 6 fins, which step 8.7 to 11.1% each, and the landing clearance became 20.8 to 28.1 codes (ring bench, run by hand).
+
+Start devices cannot shrink
+   Start pull-downs of 24 and 40 fins left the ring latched from the equal-node state at ss 105 C. They stay at 64 fins.
+
+Operating point of the band decoder
+   With the band decoder the ring bench's operating point failed at ss -40 C (gmin and source stepping, trouble with node band0), also with pull-ups on every stack node. The decoder alone failed at some codes and converged when any one gate was removed, so the failure is numerical. The ring bench starts from rest (uic), as the lane does; both starts gave the same periods within 0.003 ps.
+
+Slow decoder read as a frequency step
+   With 2-fin decoder gates the leg lines took 310 ps to settle at ss 105 C. With a short settle and no wait after a band change, band ends read up to 0.5% off and the first code after a band change about 0.1% fast, which gave a false 0.238% step. The decoder gates have 6 fins (180 ps), and the bench settles a quarter of the period bound and waits 200 ps after a band change.
 
 Samplers
 --------
@@ -116,6 +143,18 @@ Cost of the trim table
 
 Shared trim curve without a gain term
    Without the per-sampler gain the residuals predicted on the model and measured on transistors differed by up to 4.9 mV at tt and 3.1 mV at ff, because a sampler whose pair is slow on both devices moves further for the same code. With the gain term fitted from the same runs (0.48 to 0.87% per mV) they differ by at most 2.0 mV at tt and 0.86 mV at ff over 64 samplers.
+
+Trim reach lost to the junction areas (open)
+   With junction areas on the StrongARM outputs the trim bank reaches only 62.1 mV at ff (sampler bench, run by hand), against the 75 mV of the project's row sampler_trim_reach. Neither the new output loads nor the measured common mode explain it (54.7 mV at 0.50 V and +60.9 / -67.1 mV at 0.5217 V on untrimmed samplers at ff -40 C). A bank, dummy and sign switches grown by 1.35 reached 96.9 mV at ff, but see the next entries. The bank stays at 1.2 times the first one, and the row stands in signoff/pending.
+
+Operating point of the common-mode deck at ss -40 C
+   The deck that measures the CTLE output common mode for the sampler runs holds 16 samplers with their SR latches, which are bistable. At ss -40 C its operating point failed after about 38,000 iterations and 357 CPU s, which stopped the lane at that corner in the CI run of commit a5ca601. Each latch output is given a starting state with .nodeset, and the operating point converges in 354 iterations (0.508 V at ss -40 C).
+
+Hysteresis after the trim bank grew (open)
+   With the trim bank grown by 1.35 (1.62 times the first one), the sampler bench at ss 105 C stopped in its residual search in the CI run of commit a5ca601: the fine ramp of sampler 0 at code 0 found every decision at 1 across the bracket that the coarse ramp had found, so the threshold depended on the decisions before it. Precharge devices grown from 3 to 4 fins did not remove it (the same stop at code -1, sampler bench at ss run by hand). The cause is not found. The bank went back to 1.2 times the first one, with which the bench passes at ss (residual 5.34 mV, run by hand).
+
+Floating far side of a pass-gate load
+   The closed pass-gate copies that load qb left their far side floating behind off devices, and the sampler deck's operating point failed at ss -40 C. Each closed copy places its far side on its gate rail, in the benches and in rx_lane.
 
 Deserialiser
 ------------
@@ -216,3 +255,9 @@ Time step too small at the edge after the longest run
 
 Model comparison stopped the wire-doubled lane
    In the CI run of commit 26dc0d8 the lane at ss 105 C with every wire load doubled gave 0 errors in 127 bits, and then stopped in the comparison with the model. The sample words agreed with the sign of the CTLE output at the vdd/2 crossings of the sampler clocks in only 94.1% of the clear samples, against the 97% that placing the words on the clock grid asks. With slow clock edges a StrongARM decides 5 to 30 ps after its clock's crossing, where the agreement is 98.5 to 100%. The words are now placed at the best of delays up to 30 ps after the crossings, and the margin is still read at the crossings. At the other seven corners the placement and every figure are unchanged.
+
+Planted slips
+-------------
+
+Planted slips that no longer applied
+   The patches of the planted slips trim_msb_weight and fine_bits_swapped carry the device lines around their change as context. Writing junction areas on every device changed those lines, so neither patch applied any more. Both were made again from the present netlists.

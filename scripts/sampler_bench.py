@@ -6,6 +6,7 @@ import json
 import os
 import pathlib
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -17,6 +18,7 @@ from model import make_params, run_model  # noqa: E402
 from scripts import char_sampler, spice_env  # noqa: E402
 
 SEEDS = (1, 2, 3, 4)
+WORKERS = 3
 MODEL_WORDS = 400
 CELLS = ("rx_term", "rx_ctle", "sampler", "trim_dac")
 
@@ -106,15 +108,19 @@ def main():
 
     common_mode_v, common_cpu = char_sampler.measure_common_mode(run_dir / "common_mode", header, netlist)
 
-    # the first seed runs the trim curve; the others reuse it and run code 0 alone
-    seeds, curve = [], None
-    for seed in SEEDS[:args.seeds]:
-        seeds.append(run_seed(run_dir / f"seed{seed}", header, netlist, corner, found["temp"], seed,
-                              common_mode_v, curve))
-        result = seeds[-1]
-        if curve is None:
-            curve = {key: result["offsets"][key] for key in ("trim_codes", "trim_curve_mv", "trim_gain_per_mv")}
-            curve["run"] = f"seed {seed}"
+    # the first seed runs the trim curve; the others reuse it and run code 0 alone, side by
+    # side with the decision run on the first seed's samplers
+    first = run_seed(run_dir / f"seed{SEEDS[0]}", header, netlist, corner, found["temp"], SEEDS[0], common_mode_v)
+    curve = {key: first["offsets"][key] for key in ("trim_codes", "trim_curve_mv", "trim_gain_per_mv")}
+    curve["run"] = f"seed {SEEDS[0]}"
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        later = [pool.submit(run_seed, run_dir / f"seed{seed}", header, netlist, corner, found["temp"], seed,
+                             common_mode_v, curve) for seed in SEEDS[1:args.seeds]]
+        timing = pool.submit(seed_decisions, run_dir / "decisions", header, netlist, first, common_mode_v)
+        seeds = [first] + [future.result() for future in later]
+        decisions = timing.result()
+    for result in seeds:
+        seed = result["seed"]
         for index in range(char_sampler.SAMPLERS):
             print(f"seed {seed} sampler {index:2d}: dvt {result['offsets']['dvt_mv'][index][0]:7.3f} "
                   f"{result['offsets']['dvt_mv'][index][1]:7.3f} mV, offset "
@@ -128,8 +134,6 @@ def main():
                   f"{100 * result['offsets']['trim_gain_per_mv']:.2f}% per mV of common threshold shift", flush=True)
         print(f"seed {seed} ngspice cpu {result['cpu_s']:.1f} s, model cpu {result['model_cpu_s']:.1f} s",
               flush=True)
-
-    decisions = seed_decisions(run_dir / "decisions", header, netlist, seeds[0], common_mode_v)
     print(f"decision time at {char_sampler.DECISION_GHZ:g} GHz, ngspice cpu {decisions['cpu_s']:.1f} s", flush=True)
 
     values = figures(seeds)

@@ -20,12 +20,7 @@ def listed_cells():
     return own, kit
 
 
-def statements(text):
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        line = re.split(r"\s;|\s\$", line)[0].strip()
-        if line and not line.startswith("*"):
-            yield line
+statements = junctions.statements
 
 
 def check_block(name, path, known):

@@ -50,7 +50,7 @@ def check_log(text):
 
 def corner_files(args):
     temp = "" if args.temp is None else f"_{args.temp:g}c".replace("-", "m")
-    out = args.out or ROOT / "build" / "frontend_dev" / f"{args.corner}{temp}"
+    out = args.out or ROOT / "build" / "frontend" / f"{args.corner}{temp}"
     run_dir, header, netlist = spice_env.bench_files(args.corner, args.temp, out, BLOCKS)
     for name, path in (("header.spice", header), ("cells.spice", netlist)):
         if path != run_dir / name:

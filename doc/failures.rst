@@ -82,7 +82,7 @@ Long-channel phase buffer input
    The phase buffer's input devices were 400 nm long, a length the kit cannot draw. The input is a 20 nm inverter and the node load a 20 nm gate of 8 fins a side, and the ring was re-centred and measured again at every corner end.
 
 Ring bench loads and references
-   The first ring bench put 2 fF on the ring nodes, where the lane has 0.15 fF (the 2 fF lines are the sampler clocks), and its phase-error reference gave 500 ps. Both were corrected before any figure was kept. A 4 ps maximum step stopped with a time step too small at the start release at ff -40 C, so the ring bench keeps 2 ps.
+   The first ring bench put 2 fF on the ring nodes, where the lane has 0.15 fF (the 2 fF lines are the sampler clocks), and its phase-error reference gave 500 ps. Both were corrected before any figure was kept. A 4 ps maximum step stopped with a time step too small at the start release at ff -40 C while the ring still started from an operating point. Since the ring starts from rest and every deck sets minbreak, a 4 ps step starts it at ff -40 C (lane bench, ring table, run by hand).
 
 Junction areas slowed the ring
    Until junction areas were written on every device, the model card's empty junction section left every junction capacitance at zero. With the areas, band 7 at fine 0 fell from 2.14 to 2.0015 GHz at ss 105 C (ring bench, run by hand), below the 2.1 GHz that ring_high needs. Band legs that grow with the band and supply resistors cut from 300 to 250 ohm brought it to 2.155 GHz.
@@ -136,7 +136,7 @@ Sign step from the dummy
    With the larger bank, ff 105 C gave -10.1 mV at code -2 against +4.4 mV at +2. An off bit switch conducts once its plate is pushed below ground, which the dummy's fixed capacitors with 1 Gohm did not copy. The dummy's plates sit on off switches like the bank's, which gave -4.96 and +5.04 mV at -2 and +2 at ff -40 C.
 
 Time step in the offset runs
-   A 4 ps maximum step moved the thresholds at codes -31 and +31 by about 4 mV against 2 ps, and 6 to 20 ps stopped at the first clock edge with a time step too small. The offset decks keep the lane's 2 ps.
+   A 4 ps maximum step moved the thresholds at codes -31 and +31 by about 4 mV against 2 ps, and 6 to 20 ps stopped at the first clock edge with a time step too small. The sampler bench keeps 2 ps. The lane's own sampler runs use the lane deck's 4 ps, so that the trims are found on samplers that decide as they do in the lane.
 
 Cost of the trim table
    Seven codes of 25 decisions for every sampler took more than 230 CPU s for the coarse pass alone at tt, because the cost follows the number of decisions at the 2 ps step. The first seed measures code 0 and one curve code for each sampler, which gives one shared trim curve scaled for each sampler by the common threshold shift of its pair. The other seeds measure code 0 only.
@@ -252,6 +252,9 @@ Time step too small at the edge after the longest run
    Cause, read from ngspice's transient loop (dctran.c, the XSPICE build that ngspice 45 is): when a step would pass the next source corner, the step is cut to end on it, and a corner is dropped only if it lies within 100 ULPs of the present time or within minbreak, which defaults to ten times delmin, 2e-22 s at the 2 ps maximum step. The time points that the stopped ss 105 C run printed (eye.txt) step 0.2, 0.4, 0.8 and 1.6 ps after the corner at 21.420 ns and then 2 ps, the step limit governing, up to a last point printed as 22.275 ns: the grid reaches that corner only through 426 additions of 2 ps. Their rounding leaves the last point short of the corner by more than 100 ULPs (3.3e-22 s, or the corner would have counted as reached) and by less than the 5e-17 s that the print resolves, so ngspice takes a step of that size. At a step of 1e-21 s a 1 fF capacitor's companion conductance is 1e6 S, so rounding noise in the node voltages puts currents far above abstol through the ideal trim and code sources, Newton does not converge, and the step is cut by eight to delmin (2e-23 s) and once more to 2.5e-24 s, where the run stops. The grid follows the stimulus and the step limit, not the circuit, which is why the stop time was the same at every corner that stopped, and why more corners only moved it.
 
    Fix: every bench deck sets minbreak to 1 fs, so a corner less than 1 fs ahead is dropped and the next step passes it by less than 1 fs; no stimulus has two corners closer than 20 ps. ngspice 45 reads the option without a message either way, so a two-corner deck was run by hand to see it act: with it, a corner 0.1 fs after another left no time point of its own; without it, ngspice stepped from the first corner in steps from 1e-16 s upwards. The three stopped decks of that sign-off run, copied and changed in that option only, then ran to 26.9 ns with 0 errors in 127 bits each: tt -40 C 0.2801 pJ/bit (965 CPU s), ss -40 C 0.2191 (947 CPU s) and ss 105 C 0.2187 (910 CPU s), schematic, run by hand on this machine, 2026-12-20.
+
+Lane and ring decks over their CPU budget
+   With junction areas and the re-centred ring, CI took 120 minutes in the run of commit a5ca601 and 102 minutes in the run of commit 3648a2b, against a budget of 60. The lane transient used 1,368 to 1,608 CPU s and the ring bench 1,657 to 2,192 CPU s a corner end in the first of them. ngspice's own accounting of the tt lane gave 1,888 of 2,083 s in loading the device models, over 14,308 time points for 26.9 ns, so the 2 ps step limit set almost every point. The lane and its ring table now run at 4 ps: the lane at tt gave 0 errors in 127 bits, 0.2923 pJ/bit against 0.2931 at 2 ps, and a sampling margin of 158.5 mV against the model's 164.3 mV (165.1 against 163.9 at 2 ps in the CI run of commit a5ca601, whose trim bank was larger), with 925 CPU s for the transient. At ff -40 C the lane took 7,600 time points and 37,637 iterations against 14,308 and 55,667, with 0 errors in 127 bits. A band sweep at tt read every period 0.15% longer at 3 ps and 0.34% longer at 4 ps than at 2 ps, with every fine step within 0.003 points at 3 ps and 0.009 points at 4 ps. The ring bench runs at 3 ps, because ring_step at ss -40 C is 0.193% against a limit of 0.2%; at ss -40 C it gave 0.1931% against 0.1928% at 2 ps in 1,337 CPU s. All runs by hand on this machine, schematic, with other runs beside them.
 
 Model comparison stopped the wire-doubled lane
    In the CI run of commit 26dc0d8 the lane at ss 105 C with every wire load doubled gave 0 errors in 127 bits, and then stopped in the comparison with the model. The sample words agreed with the sign of the CTLE output at the vdd/2 crossings of the sampler clocks in only 94.1% of the clear samples, against the 97% that placing the words on the clock grid asks. With slow clock edges a StrongARM decides 5 to 30 ps after its clock's crossing, where the agreement is 98.5 to 100%. The words are now placed at the best of delays up to 30 ps after the crossings, and the margin is still read at the crossings. At the other seven corners the placement and every figure are unchanged.

@@ -26,6 +26,9 @@ MSB_CODE = 2 ** (FINE_BITS - 1)
 TARGET_PS = 500.0
 DRIFT_C = 20.0
 HOT_END_C = 105.0
+# the lane deck's maximum step, so that a trained code gives the lane the frequency of the
+# table; a 4 ps step reads the period about 0.3% longer than 2 ps
+STEP_PS = 4.0
 
 # band 0 at fine 127 is the slowest point; its period at each process with some margin,
 # at both ends of the temperature range
@@ -164,7 +167,7 @@ def lock_band(ends_ps):
 
 def _sweep_job(folder, header, netlist, vdd, points, slowest, state):
     return (ring_bench.sweep, folder, header, netlist, vdd, points, bounds(slowest, points),
-            slowest, state)
+            slowest, state, STEP_PS)
 
 
 def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
@@ -210,7 +213,8 @@ def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
                                "differential"))
     runs = ring_bench.parallel(jobs)
     stair_run, drift_run = runs[0], runs[1] if drift else None
-    clocks = ring_bench.spacing(run_dir / "spacing", header, netlist, vdd, band, code, float(predicted[code]))
+    clocks = ring_bench.spacing(run_dir / "spacing", header, netlist, vdd, band, code, float(predicted[code]),
+                                STEP_PS)
     results += runs
     if not all(result["started"] for result in results):
         raise ValueError("the ring did not start from a latched state")

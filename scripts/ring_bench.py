@@ -25,8 +25,9 @@ BAND_BITS = 3
 FINE_BITS = 7
 FINE_TOP = 2 ** FINE_BITS - 1
 COLUMNS = 2 * PHASES + 1
-# the lane's step; 4 ps stopped the start at ff -40 C with a time step too small
-STEP_PS = 2.0
+# a 3 ps step read every period 0.15% longer than 2 ps and every fine step within 0.003
+# points, for a quarter less CPU; 4 ps scattered the steps by 0.009 points (doc/failures.rst)
+STEP_PS = 3.0
 CODE_EDGE_PS = 20.0
 RELEASE_PS = 100.0
 RESET_BAND = 0
@@ -73,7 +74,7 @@ def code_source(name, width, segments, index, vdd):
     return lines
 
 
-def case_text(segments, vdd, state, samplers, stop_ps):
+def case_text(segments, vdd, state, samplers, stop_ps, step_ps=STEP_PS):
     """Sources, initial state and transient of one run of the ring deck."""
     if not segments or segments[0][0] != 0:
         raise ValueError("the first segment must start at 0")
@@ -90,7 +91,7 @@ def case_text(segments, vdd, state, samplers, stop_ps):
     lines.append(".ic " + " ".join(f"v(ph{k})={vdd * level:g}" for k, level in enumerate(levels)))
     # the run starts from these levels without an operating point, as the lane does: the
     # band decoder's operating point failed at ss -40 C under gmin and source stepping
-    lines.append(f".tran {STEP_PS:g}p {stop_ps * 1e-12:.6e} 0 {STEP_PS:g}p uic")
+    lines.append(f".tran {step_ps:g}p {stop_ps * 1e-12:.6e} 0 {step_ps:g}p uic")
     return "\n".join(lines) + "\n"
 
 
@@ -376,7 +377,7 @@ SETTLE_PER_CELL_PS = 12.0
 BAND_SETTLE_PS = 200.0
 
 
-def sweep(folder, header, netlist, vdd, points, bounds_ps, reset_ps, state):
+def sweep(folder, header, netlist, vdd, points, bounds_ps, reset_ps, state, step_ps=STEP_PS):
     """Period of every (band, fine) point in one transient, and whether the ring started.
 
     bounds_ps bounds the period of each point; the reset code is held reset_ps after the
@@ -384,7 +385,7 @@ def sweep(folder, header, netlist, vdd, points, bounds_ps, reset_ps, state):
     """
     holds = [HOLD * bound for bound in bounds_ps]
     segments, windows, stop = plan(points, holds, reset_ps)
-    text = case_text(segments, vdd, state, False, stop)
+    text = case_text(segments, vdd, state, False, stop, step_ps)
     time_s, values, cpu = run_case(folder, header, netlist, text)
     if time_s[-1] < 0.999 * stop * 1e-12:
         raise ValueError(f"{folder}: the transient stopped at {time_s[-1]:.4g} s")
@@ -395,11 +396,11 @@ def sweep(folder, header, netlist, vdd, points, bounds_ps, reset_ps, state):
     return {"periods_ps": periods, "started": ok, "cpu_s": cpu}
 
 
-def spacing(folder, header, netlist, vdd, band, fine, period_ps):
+def spacing(folder, header, netlist, vdd, band, fine, period_ps, step_ps=STEP_PS):
     """Clock edges at the sampler pins with every sampler in place, at one code."""
     settle = RELEASE_PS + CODE_EDGE_PS + 2.0 * period_ps
     stop = settle + 2.2 * period_ps
-    text = case_text([(0.0, band, fine)], vdd, "differential", True, stop)
+    text = case_text([(0.0, band, fine)], vdd, "differential", True, stop, step_ps)
     time_s, values, cpu = run_case(folder, header, netlist, text)
     if time_s[-1] < 0.999 * stop * 1e-12:
         raise ValueError(f"{folder}: the transient stopped at {time_s[-1]:.4g} s")

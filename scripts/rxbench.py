@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 
 import numpy as np  # noqa: E402
 
-from scripts import prbs, sigma_delta, spice_env, transmitter, waves  # noqa: E402
+from scripts import char_ring, prbs, sigma_delta, spice_env, transmitter, waves  # noqa: E402
 
 UI_PS = 125.0
 WORD_PS = 16 * UI_PS
@@ -68,15 +68,19 @@ def _measure(job):
     return name, result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def characterise(files, dvt_mv, drift=True):
+def characterise(files, dvt_mv, drift=True, sampler_step_ps=None):
     """Block runs at the corner, at most three ngspice runs at once.
 
     The ring takes two at a time and the samplers one; the pulse and the settling runs
     start when the ring is done. The lane trains by a cold lock at one temperature, so it
-    passes drift=False and skips the ring run 20 C away.
+    passes drift=False and skips the ring run 20 C away. It also runs its samplers at its
+    own maximum step, because a 4 ps step moves the thresholds by a few mV against 2 ps.
     """
+    sampler = {"dvt_mv": dvt_mv}
+    if sampler_step_ps is not None:
+        sampler["max_step_ps"] = sampler_step_ps
     jobs = {"ring": ("measure_ring", {"drift": drift}),
-            "sampler": ("measure_offsets", {"dvt_mv": dvt_mv}),
+            "sampler": ("measure_offsets", sampler),
             "pulse": ("measure_pulse", {}),
             "settle": ("measure_settle", {})}
     blocks = {"corner": files["corner"], "temp": files["temp"], "vdd": files["vdd"], "ui_ps": UI_PS}
@@ -429,7 +433,9 @@ def main():
         blocks = json.loads(pathlib.Path(args.blocks).read_text())
         print(f"* blocks read from {args.blocks}, measured at {blocks['corner']} {blocks['temp']:g} C")
     else:
-        blocks = characterise(files, dvt_mv, drift=args.bench == "model")
+        lane_bench = args.bench == "lane"
+        blocks = characterise(files, dvt_mv, drift=not lane_bench,
+                              sampler_step_ps=char_ring.STEP_PS if lane_bench else None)
     blocks_cpu = sum(blocks.get("cpu_s", {}).values())
 
     if args.bench == "model":

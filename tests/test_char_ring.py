@@ -1,7 +1,12 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
 from scripts import char_ring, ring_bench
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def header(tmp_path, model="7nm_TT.pm"):
@@ -158,7 +163,7 @@ def test_measure_ring_composes_fits_and_drifts(tmp_path, monkeypatch):
                             "started": True, "cpu_s": 1.0})
         return results
 
-    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps):
+    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps, step_ps):
         return {"period_ps": band_period(band, fine), "errors_ps": [0.0] * 16, "cpu_s": 1.0}
 
     monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
@@ -184,7 +189,7 @@ def test_measure_ring_without_drift_skips_the_second_temperature(tmp_path, monke
         return [{"periods_ps": [period(code, base=0.0) + 640.0 - 40 * band for band, code in job[5]],
                  "started": True, "cpu_s": 1.0} for job in jobs]
 
-    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps):
+    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps, step_ps):
         return {"period_ps": period(fine, base=0.0) + 640.0 - 40 * band, "errors_ps": [0.0] * 16, "cpu_s": 1.0}
 
     monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
@@ -194,3 +199,10 @@ def test_measure_ring_without_drift_skips_the_second_temperature(tmp_path, monke
     assert result["drift_per_c"] is None and result["drift_temp"] is None
     assert result["cpu_s"] == pytest.approx(4.0)
     assert np.array(result["period_ps"]).shape == (8, 128)
+
+
+def test_ring_table_runs_at_the_lane_step():
+    deck = (ROOT / "benches" / "lane.sp").read_text()
+    found = re.search(r"^\.tran\s+\S+\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)p\b", deck, re.M)
+    assert found, "the lane deck has no .tran with a maximum step"
+    assert float(found.group(1)) == char_ring.STEP_PS

@@ -139,9 +139,10 @@ def test_case_sets_codes_start_and_state():
     assert "vfine2 finesource2 0 pwl(0.000000e+00 0 2.000000e-09 0 2.020000e-09 0.7)" in text
     assert "vstart startsource 0 pwl(0.000000e+00 0.7 1.000000e-10 0.7 1.200000e-10 0)" in text
     assert ".ic v(ph0)=0 v(ph1)=0.7 v(ph2)=0" in text
-    assert ".tran 2p 3.000000e-09 0 2p uic" in text
-    other = ring_bench.case_text(segments[:1], 0.7, "differential", True, 500.0)
+    assert ".tran 3p 3.000000e-09 0 3p uic" in text
+    other = ring_bench.case_text(segments[:1], 0.7, "differential", True, 500.0, step_ps=4.0)
     assert ".param samplers=1" in other
+    assert ".tran 4p 5.000000e-10 0 4p uic" in other
     assert "v(ph7)=0.7 v(ph8)=0 " in other
 
 

@@ -153,6 +153,10 @@ Operating point of the common-mode deck at ss -40 C
 Hysteresis after the trim bank grew (open)
    With the trim bank grown by 1.35 (1.62 times the first one), the sampler bench at ss 105 C stopped in its residual search in the CI run of commit a5ca601: the fine ramp of sampler 0 at code 0 found every decision at 1 across the bracket that the coarse ramp had found, so the threshold depended on the decisions before it. Precharge devices grown from 3 to 4 fins did not remove it (the same stop at code -1, sampler bench at ss run by hand). The cause is not found. The bank went back to 1.2 times the first one, with which the bench passes at ss (residual 5.34 mV, run by hand).
 
+   Cause, found with a deck of nine samplers at ss 105 C that alternates blocks of eight decisions at +30 and -30 mV with test decisions and prints the plate levels before every clock edge: the plate of an off capacitor sits on an off NMOS switch to vss. When its output falls, the plate is pushed below ground by more than a threshold, the off switch conducts and clamps it, and the precharge then lifts it to about +0.3 V, from which it leaks back slowly. Each plate's level, and so the load that its output sees in the next decision, follows the decisions before. With the bank grown by 1.35 the largest plate climbed from 0 to 0.235 V after one decision and 0.372 V later, and the threshold moved from -3.0 to -4.5 mV after start-up to -0.75 mV. Every ramp deck starts from an operating point with the plates at 0 V, so its first decisions saw another threshold than the later ones.
+
+   A third attempt, two banks of the present capacitor sizes, one on each StrongARM output, with PMOS plate switches to vdd_a (an off plate floats near vdd_a and its switch never conducts) and a three-device select for each plate in place of the sign switches and the dummy, reached -85.8 / +90.1 mV at ff -40 C with a worst residual of 4.28 mV, 4.78 mV at tt and 5.95 mV at ss 105 C, and decided 7 to 17 ps faster (sampler bench at ss, tt and ff, run by hand, schematic). Its plate switches are slvt, because with lvt switches the residual run's operating point failed at ff -40 C; with slvt a memory of +-0.75 mV remains at ss 105 C. The trim DAC grows from 16 to 42 devices and the sampler bench from about 930 to 2,124 CPU s at ff. With the planted MSB slip the reach at tt is still 91.3 mV, so that slip would have to be judged at ff. It is not in the product yet: the lane, deser, front-end and eye benches have not run with it, and the bank stays at 1.2 times the first one until they have.
+
 Floating far side of a pass-gate load
    The closed pass-gate copies that load qb left their far side floating behind off devices, and the sampler deck's operating point failed at ss -40 C. Each closed copy places its far side on its gate rail, in the benches and in rx_lane.
 

@@ -266,6 +266,6 @@ The landing that met every transistor row at every corner end and built the logi
    * - Y5
      - Each corner's lane waits for its own block runs and training before its transient, so eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, and the 30-minute aim cannot be met with the plan's budgets.
      - low
-     - Recorded as missed against 30 minutes, with the CPU of every bench. The lane trains by a cold lock at one temperature, so its own block runs skip the ring run 20 C away, and the model refuses a run that changes the temperature on a table without a measured drift.
-     - The CPU figures of the CI log (datasheet, CPU time). tests/test_model.py and tests/test_char_ring.py.
+     - Recorded as missed against 30 minutes, with the CPU of every bench. The lane trains by a cold lock at one temperature, so its own block runs skip the ring run 20 C away, and the model refuses a run that changes the temperature on a table without a measured drift. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, which took CI from 120 to 78 minutes; 60 minutes is still missed (signoff/pending, ci_time).
+     - The CPU figures of the CI log (datasheet, CPU time) of the runs of commits a5ca601 and 09c60cb. tests/test_model.py and tests/test_char_ring.py, which also holds the lane deck's step equal to the ring table's.
 

@@ -185,11 +185,13 @@ def test_measure_ring_without_drift_skips_the_second_temperature(tmp_path, monke
     swept = []
 
     def fake_parallel(jobs):
+        assert all(job[-1] == char_ring.STEP_PS for job in jobs)
         swept.extend(str(job[1]) for job in jobs)
         return [{"periods_ps": [period(code, base=0.0) + 640.0 - 40 * band for band, code in job[5]],
                  "started": True, "cpu_s": 1.0} for job in jobs]
 
     def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps, step_ps):
+        assert step_ps == char_ring.STEP_PS
         return {"period_ps": period(fine, base=0.0) + 640.0 - 40 * band, "errors_ps": [0.0] * 16, "cpu_s": 1.0}
 
     monkeypatch.setattr(ring_bench, "parallel", fake_parallel)

@@ -168,3 +168,41 @@ def test_model_cases_cover_both_offsets_half_rate_and_every_wake():
     assert {scenario["drift_c"] for scenario in wake} == {20.0, -20.0}
     assert {scenario["half_rate"] for scenario in wake} == {0, 1}
     assert len({(s["half_rate"], s["source_phase_ps"]) for s in wake}) == 8
+
+
+class InlinePool:
+    """Runs each job at once, in this process, in place of a process pool."""
+
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *arguments):
+        from concurrent.futures import Future
+        future = Future()
+        future.set_result(function(*arguments))
+        return future
+
+
+@pytest.mark.parametrize("step, expected", [(None, {}), (4.0, {"max_step_ps": 4.0})])
+def test_characterise_passes_the_sampler_step_only_when_given(tmp_path, monkeypatch, step, expected):
+    calls = {}
+
+    def fake_measure(job):
+        name, function, run_dir, header, netlist, options = job
+        calls[name] = dict(options)
+        return name, {}, 1.0
+
+    monkeypatch.setattr(rxbench, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(rxbench, "_measure", fake_measure)
+    files = {"corner": "tt", "temp": 25.0, "vdd": 0.7, "run_dir": tmp_path, "header": tmp_path / "h",
+             "netlist": tmp_path / "n"}
+    rxbench.characterise(files, [[0.0, 0.0]] * 16, drift=False, sampler_step_ps=step)
+    sampler = {key: value for key, value in calls["sampler"].items() if key != "dvt_mv"}
+    assert sampler == expected
+    assert calls["ring"] == {"drift": False}

@@ -18,22 +18,22 @@ cwoutp outp 0 {2f*wire_scale} ; line past all 16 samplers
 cwoutn outn 0 {2f*wire_scale}
 
 * samplers with clocks low and trims at zero
-xs0 outp outn 0 q0 qb0 0 0 0 0 0 0 vdd_a 0 sampler
-xs1 outp outn 0 q1 qb1 0 0 0 0 0 0 vdd_a 0 sampler
-xs2 outp outn 0 q2 qb2 0 0 0 0 0 0 vdd_a 0 sampler
-xs3 outp outn 0 q3 qb3 0 0 0 0 0 0 vdd_a 0 sampler
-xs4 outp outn 0 q4 qb4 0 0 0 0 0 0 vdd_a 0 sampler
-xs5 outp outn 0 q5 qb5 0 0 0 0 0 0 vdd_a 0 sampler
-xs6 outp outn 0 q6 qb6 0 0 0 0 0 0 vdd_a 0 sampler
-xs7 outp outn 0 q7 qb7 0 0 0 0 0 0 vdd_a 0 sampler
-xs8 outp outn 0 q8 qb8 0 0 0 0 0 0 vdd_a 0 sampler
-xs9 outp outn 0 q9 qb9 0 0 0 0 0 0 vdd_a 0 sampler
-xs10 outp outn 0 q10 qb10 0 0 0 0 0 0 vdd_a 0 sampler
-xs11 outp outn 0 q11 qb11 0 0 0 0 0 0 vdd_a 0 sampler
-xs12 outp outn 0 q12 qb12 0 0 0 0 0 0 vdd_a 0 sampler
-xs13 outp outn 0 q13 qb13 0 0 0 0 0 0 vdd_a 0 sampler
-xs14 outp outn 0 q14 qb14 0 0 0 0 0 0 vdd_a 0 sampler
-xs15 outp outn 0 q15 qb15 0 0 0 0 0 0 vdd_a 0 sampler
+xs0 outp outn 0 q0 qb0 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs1 outp outn 0 q1 qb1 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs2 outp outn 0 q2 qb2 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs3 outp outn 0 q3 qb3 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs4 outp outn 0 q4 qb4 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs5 outp outn 0 q5 qb5 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs6 outp outn 0 q6 qb6 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs7 outp outn 0 q7 qb7 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs8 outp outn 0 q8 qb8 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs9 outp outn 0 q9 qb9 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs10 outp outn 0 q10 qb10 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs11 outp outn 0 q11 qb11 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs12 outp outn 0 q12 qb12 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs13 outp outn 0 q13 qb13 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs14 outp outn 0 q14 qb14 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs15 outp outn 0 q15 qb15 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
 
 .options klu
 

@@ -37,22 +37,22 @@ cwclk14 clk14 0 {2f*wire_scale}
 cwclk15 clk15 0 {2f*wire_scale}
 
 * samplers, trims at zero
-xs0 outp outn clk0 q0 qb0 0 0 0 0 0 0 vdd_a 0 sampler
-xs1 outp outn clk1 q1 qb1 0 0 0 0 0 0 vdd_a 0 sampler
-xs2 outp outn clk2 q2 qb2 0 0 0 0 0 0 vdd_a 0 sampler
-xs3 outp outn clk3 q3 qb3 0 0 0 0 0 0 vdd_a 0 sampler
-xs4 outp outn clk4 q4 qb4 0 0 0 0 0 0 vdd_a 0 sampler
-xs5 outp outn clk5 q5 qb5 0 0 0 0 0 0 vdd_a 0 sampler
-xs6 outp outn clk6 q6 qb6 0 0 0 0 0 0 vdd_a 0 sampler
-xs7 outp outn clk7 q7 qb7 0 0 0 0 0 0 vdd_a 0 sampler
-xs8 outp outn clk8 q8 qb8 0 0 0 0 0 0 vdd_a 0 sampler
-xs9 outp outn clk9 q9 qb9 0 0 0 0 0 0 vdd_a 0 sampler
-xs10 outp outn clk10 q10 qb10 0 0 0 0 0 0 vdd_a 0 sampler
-xs11 outp outn clk11 q11 qb11 0 0 0 0 0 0 vdd_a 0 sampler
-xs12 outp outn clk12 q12 qb12 0 0 0 0 0 0 vdd_a 0 sampler
-xs13 outp outn clk13 q13 qb13 0 0 0 0 0 0 vdd_a 0 sampler
-xs14 outp outn clk14 q14 qb14 0 0 0 0 0 0 vdd_a 0 sampler
-xs15 outp outn clk15 q15 qb15 0 0 0 0 0 0 vdd_a 0 sampler
+xs0 outp outn clk0 q0 qb0 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs1 outp outn clk1 q1 qb1 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs2 outp outn clk2 q2 qb2 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs3 outp outn clk3 q3 qb3 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs4 outp outn clk4 q4 qb4 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs5 outp outn clk5 q5 qb5 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs6 outp outn clk6 q6 qb6 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs7 outp outn clk7 q7 qb7 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs8 outp outn clk8 q8 qb8 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs9 outp outn clk9 q9 qb9 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs10 outp outn clk10 q10 qb10 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs11 outp outn clk11 q11 qb11 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs12 outp outn clk12 q12 qb12 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs13 outp outn clk13 q13 qb13 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs14 outp outn clk14 q14 qb14 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xs15 outp outn clk15 q15 qb15 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
 
 * retime flop inputs on q as gate loads
 Nflopn0 0 q0 0 0 nmos_rvt l=20n nfin=1

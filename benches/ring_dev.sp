@@ -64,22 +64,22 @@ xbuffer12 ph12 clk12 tap12 samp_en vdd_a 0 phase_buffer
 xbuffer13 ph13 clk13 tap13 samp_en vdd_a 0 phase_buffer
 xbuffer14 ph14 clk14 tap14 samp_en vdd_a 0 phase_buffer
 xbuffer15 ph15 clk15 tap15 samp_en vdd_a 0 phase_buffer
-xsampler0 inp inn clk0 q0 qb0 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler1 inp inn clk1 q1 qb1 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler2 inp inn clk2 q2 qb2 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler3 inp inn clk3 q3 qb3 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler4 inp inn clk4 q4 qb4 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler5 inp inn clk5 q5 qb5 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler6 inp inn clk6 q6 qb6 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler7 inp inn clk7 q7 qb7 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler8 inp inn clk8 q8 qb8 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler9 inp inn clk9 q9 qb9 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler10 inp inn clk10 q10 qb10 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler11 inp inn clk11 q11 qb11 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler12 inp inn clk12 q12 qb12 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler13 inp inn clk13 q13 qb13 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler14 inp inn clk14 q14 qb14 0 0 0 0 0 0 vdd_a 0 sampler
-xsampler15 inp inn clk15 q15 qb15 0 0 0 0 0 0 vdd_a 0 sampler
+xsampler0 inp inn clk0 q0 qb0 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler1 inp inn clk1 q1 qb1 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler2 inp inn clk2 q2 qb2 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler3 inp inn clk3 q3 qb3 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler4 inp inn clk4 q4 qb4 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler5 inp inn clk5 q5 qb5 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler6 inp inn clk6 q6 qb6 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler7 inp inn clk7 q7 qb7 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler8 inp inn clk8 q8 qb8 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler9 inp inn clk9 q9 qb9 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler10 inp inn clk10 q10 qb10 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler11 inp inn clk11 q11 qb11 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler12 inp inn clk12 q12 qb12 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler13 inp inn clk13 q13 qb13 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler14 inp inn clk14 q14 qb14 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
+xsampler15 inp inn clk15 q15 qb15 vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
 
 * wire loads
 cwstart start 0 {2f*wire_scale}

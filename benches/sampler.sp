@@ -126,22 +126,38 @@ Cinp15 inp15 0 {2f*wire_scale}
 Cinn15 inn15 0 {2f*wire_scale}
 
 * samplers
-X0 inp0 inn0 clock0 q0 qb0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 vdd_a 0 sampler dvtp={dvtp0} dvtn={dvtn0}
-X1 inp1 inn1 clock1 q1 qb1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd_a 0 sampler dvtp={dvtp1} dvtn={dvtn1}
-X2 inp2 inn2 clock2 q2 qb2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd_a 0 sampler dvtp={dvtp2} dvtn={dvtn2}
-X3 inp3 inn3 clock3 q3 qb3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd_a 0 sampler dvtp={dvtp3} dvtn={dvtn3}
-X4 inp4 inn4 clock4 q4 qb4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 vdd_a 0 sampler dvtp={dvtp4} dvtn={dvtn4}
-X5 inp5 inn5 clock5 q5 qb5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 vdd_a 0 sampler dvtp={dvtp5} dvtn={dvtn5}
-X6 inp6 inn6 clock6 q6 qb6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 vdd_a 0 sampler dvtp={dvtp6} dvtn={dvtn6}
-X7 inp7 inn7 clock7 q7 qb7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd_a 0 sampler dvtp={dvtp7} dvtn={dvtn7}
-X8 inp8 inn8 clock8 q8 qb8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 vdd_a 0 sampler dvtp={dvtp8} dvtn={dvtn8}
-X9 inp9 inn9 clock9 q9 qb9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 vdd_a 0 sampler dvtp={dvtp9} dvtn={dvtn9}
-X10 inp10 inn10 clock10 q10 qb10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 vdd_a 0 sampler dvtp={dvtp10} dvtn={dvtn10}
-X11 inp11 inn11 clock11 q11 qb11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 vdd_a 0 sampler dvtp={dvtp11} dvtn={dvtn11}
-X12 inp12 inn12 clock12 q12 qb12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 vdd_a 0 sampler dvtp={dvtp12} dvtn={dvtn12}
-X13 inp13 inn13 clock13 q13 qb13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 vdd_a 0 sampler dvtp={dvtp13} dvtn={dvtn13}
-X14 inp14 inn14 clock14 q14 qb14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd_a 0 sampler dvtp={dvtp14} dvtn={dvtn14}
-X15 inp15 inn15 clock15 q15 qb15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd_a 0 sampler dvtp={dvtp15} dvtn={dvtn15}
+X0 inp0 inn0 clock0 q0 qb0 select0_setb0 select0_setb1 select0_setb2 select0_setb3 select0_setb4
++ select0_resetb0 select0_resetb1 select0_resetb2 select0_resetb3 select0_resetb4 vdd_a 0 sampler dvtp={dvtp0} dvtn={dvtn0}
+X1 inp1 inn1 clock1 q1 qb1 select1_setb0 select1_setb1 select1_setb2 select1_setb3 select1_setb4
++ select1_resetb0 select1_resetb1 select1_resetb2 select1_resetb3 select1_resetb4 vdd_a 0 sampler dvtp={dvtp1} dvtn={dvtn1}
+X2 inp2 inn2 clock2 q2 qb2 select2_setb0 select2_setb1 select2_setb2 select2_setb3 select2_setb4
++ select2_resetb0 select2_resetb1 select2_resetb2 select2_resetb3 select2_resetb4 vdd_a 0 sampler dvtp={dvtp2} dvtn={dvtn2}
+X3 inp3 inn3 clock3 q3 qb3 select3_setb0 select3_setb1 select3_setb2 select3_setb3 select3_setb4
++ select3_resetb0 select3_resetb1 select3_resetb2 select3_resetb3 select3_resetb4 vdd_a 0 sampler dvtp={dvtp3} dvtn={dvtn3}
+X4 inp4 inn4 clock4 q4 qb4 select4_setb0 select4_setb1 select4_setb2 select4_setb3 select4_setb4
++ select4_resetb0 select4_resetb1 select4_resetb2 select4_resetb3 select4_resetb4 vdd_a 0 sampler dvtp={dvtp4} dvtn={dvtn4}
+X5 inp5 inn5 clock5 q5 qb5 select5_setb0 select5_setb1 select5_setb2 select5_setb3 select5_setb4
++ select5_resetb0 select5_resetb1 select5_resetb2 select5_resetb3 select5_resetb4 vdd_a 0 sampler dvtp={dvtp5} dvtn={dvtn5}
+X6 inp6 inn6 clock6 q6 qb6 select6_setb0 select6_setb1 select6_setb2 select6_setb3 select6_setb4
++ select6_resetb0 select6_resetb1 select6_resetb2 select6_resetb3 select6_resetb4 vdd_a 0 sampler dvtp={dvtp6} dvtn={dvtn6}
+X7 inp7 inn7 clock7 q7 qb7 select7_setb0 select7_setb1 select7_setb2 select7_setb3 select7_setb4
++ select7_resetb0 select7_resetb1 select7_resetb2 select7_resetb3 select7_resetb4 vdd_a 0 sampler dvtp={dvtp7} dvtn={dvtn7}
+X8 inp8 inn8 clock8 q8 qb8 select8_setb0 select8_setb1 select8_setb2 select8_setb3 select8_setb4
++ select8_resetb0 select8_resetb1 select8_resetb2 select8_resetb3 select8_resetb4 vdd_a 0 sampler dvtp={dvtp8} dvtn={dvtn8}
+X9 inp9 inn9 clock9 q9 qb9 select9_setb0 select9_setb1 select9_setb2 select9_setb3 select9_setb4
++ select9_resetb0 select9_resetb1 select9_resetb2 select9_resetb3 select9_resetb4 vdd_a 0 sampler dvtp={dvtp9} dvtn={dvtn9}
+X10 inp10 inn10 clock10 q10 qb10 select10_setb0 select10_setb1 select10_setb2 select10_setb3 select10_setb4
++ select10_resetb0 select10_resetb1 select10_resetb2 select10_resetb3 select10_resetb4 vdd_a 0 sampler dvtp={dvtp10} dvtn={dvtn10}
+X11 inp11 inn11 clock11 q11 qb11 select11_setb0 select11_setb1 select11_setb2 select11_setb3 select11_setb4
++ select11_resetb0 select11_resetb1 select11_resetb2 select11_resetb3 select11_resetb4 vdd_a 0 sampler dvtp={dvtp11} dvtn={dvtn11}
+X12 inp12 inn12 clock12 q12 qb12 select12_setb0 select12_setb1 select12_setb2 select12_setb3 select12_setb4
++ select12_resetb0 select12_resetb1 select12_resetb2 select12_resetb3 select12_resetb4 vdd_a 0 sampler dvtp={dvtp12} dvtn={dvtn12}
+X13 inp13 inn13 clock13 q13 qb13 select13_setb0 select13_setb1 select13_setb2 select13_setb3 select13_setb4
++ select13_resetb0 select13_resetb1 select13_resetb2 select13_resetb3 select13_resetb4 vdd_a 0 sampler dvtp={dvtp13} dvtn={dvtn13}
+X14 inp14 inn14 clock14 q14 qb14 select14_setb0 select14_setb1 select14_setb2 select14_setb3 select14_setb4
++ select14_resetb0 select14_resetb1 select14_resetb2 select14_resetb3 select14_resetb4 vdd_a 0 sampler dvtp={dvtp14} dvtn={dvtn14}
+X15 inp15 inn15 clock15 q15 qb15 select15_setb0 select15_setb1 select15_setb2 select15_setb3 select15_setb4
++ select15_resetb0 select15_resetb1 select15_resetb2 select15_resetb3 select15_resetb4 vdd_a 0 sampler dvtp={dvtp15} dvtn={dvtn15}
 
 * retime flop input on q and the lane's copy of its pass gate on qb
 * the retime clock is open at some samplers' decisions and closed at others, so even samplers

@@ -23,7 +23,7 @@ Rpnominal spnominal inpnominal {rsrc}
 Rnnominal snnominal innnominal {rsrc}
 Cpnominal inpnominal 0 {2f*wire_scale}
 Cnnominal innnominal 0 {2f*wire_scale}
-Xnominal inpnominal innnominal clknominal qnominal qbnominal zero zero zero zero zero zero vdd_a 0 sampler
+Xnominal inpnominal innnominal clknominal qnominal qbnominal vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
 * retime flop input on q with its pass gate open, the lane's closed copy on qb
 Npassqnnominal masterqnominal vdd_d qnominal 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Npassqpnominal masterqnominal zero qnominal vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -46,7 +46,7 @@ Rpfast spfast inpfast {rsrc}
 Rnfast snfast innfast {rsrc}
 Cpfast inpfast 0 {2f*wire_scale}
 Cnfast innfast 0 {2f*wire_scale}
-Xfast inpfast innfast clkfast qfast qbfast zero zero zero zero zero zero vdd_a 0 sampler
+Xfast inpfast innfast clkfast qfast qbfast vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a vdd_a 0 sampler
 * retime flop input on q with its pass gate open, the lane's closed copy on qb
 Npassqnfast masterqfast vdd_d qfast 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Npassqpfast masterqfast zero qfast vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -69,7 +69,7 @@ Rptrimmed sptrimmed inptrimmed {rsrc}
 Rntrimmed sntrimmed inntrimmed {rsrc}
 Cptrimmed inptrimmed 0 {2f*wire_scale}
 Cntrimmed inntrimmed 0 {2f*wire_scale}
-Xtrimmed inptrimmed inntrimmed clktrimmed qtrimmed qbtrimmed one one one one one zero vdd_a 0 sampler
+Xtrimmed inptrimmed inntrimmed clktrimmed qtrimmed qbtrimmed zero zero zero zero zero one one one one one vdd_a 0 sampler
 * retime flop input on q with its pass gate open, the lane's closed copy on qb
 Npassqntrimmed masterqtrimmed vdd_d qtrimmed 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Npassqptrimmed masterqtrimmed zero qtrimmed vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -92,7 +92,7 @@ Rptrimmedfast sptrimmedfast inptrimmedfast {rsrc}
 Rntrimmedfast sntrimmedfast inntrimmedfast {rsrc}
 Cptrimmedfast inptrimmedfast 0 {2f*wire_scale}
 Cntrimmedfast inntrimmedfast 0 {2f*wire_scale}
-Xtrimmedfast inptrimmedfast inntrimmedfast clktrimmedfast qtrimmedfast qbtrimmedfast one one one one one zero vdd_a 0 sampler
+Xtrimmedfast inptrimmedfast inntrimmedfast clktrimmedfast qtrimmedfast qbtrimmedfast zero zero zero zero zero one one one one one vdd_a 0 sampler
 * retime flop input on q with its pass gate open, the lane's closed copy on qb
 Npassqntrimmedfast masterqtrimmedfast vdd_d qtrimmedfast 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Npassqptrimmedfast masterqtrimmedfast zero qtrimmedfast vdd_d pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -116,67 +116,67 @@ Cnk kn 0 {2f*wire_scale}
 Vclk0 clks0 0 pulse(0 {vdd} {ring/2+0*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk0 clks0 clk0 {rclk}
 Cclk0 clk0 0 {2f*wire_scale}
-X0 kp kn clk0 q0 qb0 zero zero zero zero zero zero vdd_k 0 sampler
+X0 kp kn clk0 q0 qb0 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk1 clks1 0 pulse(0 {vdd} {ring/2+1*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk1 clks1 clk1 {rclk}
 Cclk1 clk1 0 {2f*wire_scale}
-X1 kp kn clk1 q1 qb1 zero zero zero zero zero zero vdd_k 0 sampler
+X1 kp kn clk1 q1 qb1 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk2 clks2 0 pulse(0 {vdd} {ring/2+2*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk2 clks2 clk2 {rclk}
 Cclk2 clk2 0 {2f*wire_scale}
-X2 kp kn clk2 q2 qb2 zero zero zero zero zero zero vdd_k 0 sampler
+X2 kp kn clk2 q2 qb2 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk3 clks3 0 pulse(0 {vdd} {ring/2+3*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk3 clks3 clk3 {rclk}
 Cclk3 clk3 0 {2f*wire_scale}
-X3 kp kn clk3 q3 qb3 zero zero zero zero zero zero vdd_k 0 sampler
+X3 kp kn clk3 q3 qb3 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk4 clks4 0 pulse(0 {vdd} {ring/2+4*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk4 clks4 clk4 {rclk}
 Cclk4 clk4 0 {2f*wire_scale}
-X4 kp kn clk4 q4 qb4 zero zero zero zero zero zero vdd_k 0 sampler
+X4 kp kn clk4 q4 qb4 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk5 clks5 0 pulse(0 {vdd} {ring/2+5*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk5 clks5 clk5 {rclk}
 Cclk5 clk5 0 {2f*wire_scale}
-X5 kp kn clk5 q5 qb5 zero zero zero zero zero zero vdd_k 0 sampler
+X5 kp kn clk5 q5 qb5 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk6 clks6 0 pulse(0 {vdd} {ring/2+6*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk6 clks6 clk6 {rclk}
 Cclk6 clk6 0 {2f*wire_scale}
-X6 kp kn clk6 q6 qb6 zero zero zero zero zero zero vdd_k 0 sampler
+X6 kp kn clk6 q6 qb6 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk7 clks7 0 pulse(0 {vdd} {ring/2+7*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk7 clks7 clk7 {rclk}
 Cclk7 clk7 0 {2f*wire_scale}
-X7 kp kn clk7 q7 qb7 zero zero zero zero zero zero vdd_k 0 sampler
+X7 kp kn clk7 q7 qb7 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk8 clks8 0 pulse(0 {vdd} {ring/2+8*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk8 clks8 clk8 {rclk}
 Cclk8 clk8 0 {2f*wire_scale}
-X8 kp kn clk8 q8 qb8 zero zero zero zero zero zero vdd_k 0 sampler
+X8 kp kn clk8 q8 qb8 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk9 clks9 0 pulse(0 {vdd} {ring/2+9*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk9 clks9 clk9 {rclk}
 Cclk9 clk9 0 {2f*wire_scale}
-X9 kp kn clk9 q9 qb9 zero zero zero zero zero zero vdd_k 0 sampler
+X9 kp kn clk9 q9 qb9 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk10 clks10 0 pulse(0 {vdd} {ring/2+10*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk10 clks10 clk10 {rclk}
 Cclk10 clk10 0 {2f*wire_scale}
-X10 kp kn clk10 q10 qb10 zero zero zero zero zero zero vdd_k 0 sampler
+X10 kp kn clk10 q10 qb10 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk11 clks11 0 pulse(0 {vdd} {ring/2+11*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk11 clks11 clk11 {rclk}
 Cclk11 clk11 0 {2f*wire_scale}
-X11 kp kn clk11 q11 qb11 zero zero zero zero zero zero vdd_k 0 sampler
+X11 kp kn clk11 q11 qb11 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk12 clks12 0 pulse(0 {vdd} {ring/2+12*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk12 clks12 clk12 {rclk}
 Cclk12 clk12 0 {2f*wire_scale}
-X12 kp kn clk12 q12 qb12 zero zero zero zero zero zero vdd_k 0 sampler
+X12 kp kn clk12 q12 qb12 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk13 clks13 0 pulse(0 {vdd} {ring/2+13*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk13 clks13 clk13 {rclk}
 Cclk13 clk13 0 {2f*wire_scale}
-X13 kp kn clk13 q13 qb13 zero zero zero zero zero zero vdd_k 0 sampler
+X13 kp kn clk13 q13 qb13 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk14 clks14 0 pulse(0 {vdd} {ring/2+14*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk14 clks14 clk14 {rclk}
 Cclk14 clk14 0 {2f*wire_scale}
-X14 kp kn clk14 q14 qb14 zero zero zero zero zero zero vdd_k 0 sampler
+X14 kp kn clk14 q14 qb14 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 Vclk15 clks15 0 pulse(0 {vdd} {ring/2+15*step-10p} 20p 20p {ring/2-20p} {ring})
 Rclk15 clks15 clk15 {rclk}
 Cclk15 clk15 0 {2f*wire_scale}
-X15 kp kn clk15 q15 qb15 zero zero zero zero zero zero vdd_k 0 sampler
+X15 kp kn clk15 q15 qb15 vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k vdd_k 0 sampler
 
 * latches start in a known state, because from their metastable point they regenerate at t=0
 .ic v(qnominal)=0 v(qbnominal)={vdd} v(qfast)=0 v(qbfast)={vdd} v(qtrimmed)=0 v(qbtrimmed)={vdd} v(qtrimmedfast)=0 v(qbtrimmedfast)={vdd}
@@ -212,9 +212,9 @@ meas tran presetb8 find v(xtrimmedfast.setb) when v(clktrimmedfast)=$&half rise=
 meas tran preresetb6 find v(xtrimmedfast.resetb) when v(clktrimmedfast)=$&half rise=6
 meas tran preresetb7 find v(xtrimmedfast.resetb) when v(clktrimmedfast)=$&half rise=7
 meas tran preresetb8 find v(xtrimmedfast.resetb) when v(clktrimmedfast)=$&half rise=8
-meas tran prebank6 find v(xtrimmedfast.xtrim.bank) when v(clktrimmedfast)=$&half rise=6
-meas tran prebank7 find v(xtrimmedfast.xtrim.bank) when v(clktrimmedfast)=$&half rise=7
-meas tran prebank8 find v(xtrimmedfast.xtrim.bank) when v(clktrimmedfast)=$&half rise=8
+meas tran preplate6 find v(xtrimmedfast.xtrim.platep4) when v(clktrimmedfast)=$&half rise=6
+meas tran preplate7 find v(xtrimmedfast.xtrim.platep4) when v(clktrimmedfast)=$&half rise=7
+meas tran preplate8 find v(xtrimmedfast.xtrim.platep4) when v(clktrimmedfast)=$&half rise=8
 meas tran lowsetb min v(xtrimmedfast.setb) from=2n to=4n
 meas tran lowresetb min v(xtrimmedfast.resetb) from=2n to=4n
 

@@ -1,14 +1,33 @@
 * rimless-cdr-rx receive lane, pads to samples
 .subckt rx_lane rxp rxn ctle_en samp_en cal_short ring_start band0 band1 band2 fine0 fine1 fine2 fine3 fine4
-+ fine5 fine6 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3
-+ trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3
-+ trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1 trim5_2 trim5_3
-+ trim5_4 trim5_5 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim7_0 trim7_1 trim7_2 trim7_3
-+ trim7_4 trim7_5 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 trim9_0 trim9_1 trim9_2 trim9_3
-+ trim9_4 trim9_5 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 trim11_0 trim11_1 trim11_2
-+ trim11_3 trim11_4 trim11_5 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 trim13_0 trim13_1
-+ trim13_2 trim13_3 trim13_4 trim13_5 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 trim15_0
-+ trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ fine5 fine6 select0_setb0 select0_setb1 select0_setb2 select0_setb3 select0_setb4
++ select0_resetb0 select0_resetb1 select0_resetb2 select0_resetb3 select0_resetb4 select1_setb0
++ select1_setb1 select1_setb2 select1_setb3 select1_setb4 select1_resetb0 select1_resetb1
++ select1_resetb2 select1_resetb3 select1_resetb4 select2_setb0 select2_setb1 select2_setb2
++ select2_setb3 select2_setb4 select2_resetb0 select2_resetb1 select2_resetb2 select2_resetb3
++ select2_resetb4 select3_setb0 select3_setb1 select3_setb2 select3_setb3 select3_setb4
++ select3_resetb0 select3_resetb1 select3_resetb2 select3_resetb3 select3_resetb4 select4_setb0
++ select4_setb1 select4_setb2 select4_setb3 select4_setb4 select4_resetb0 select4_resetb1
++ select4_resetb2 select4_resetb3 select4_resetb4 select5_setb0 select5_setb1 select5_setb2
++ select5_setb3 select5_setb4 select5_resetb0 select5_resetb1 select5_resetb2 select5_resetb3
++ select5_resetb4 select6_setb0 select6_setb1 select6_setb2 select6_setb3 select6_setb4
++ select6_resetb0 select6_resetb1 select6_resetb2 select6_resetb3 select6_resetb4 select7_setb0
++ select7_setb1 select7_setb2 select7_setb3 select7_setb4 select7_resetb0 select7_resetb1
++ select7_resetb2 select7_resetb3 select7_resetb4 select8_setb0 select8_setb1 select8_setb2
++ select8_setb3 select8_setb4 select8_resetb0 select8_resetb1 select8_resetb2 select8_resetb3
++ select8_resetb4 select9_setb0 select9_setb1 select9_setb2 select9_setb3 select9_setb4
++ select9_resetb0 select9_resetb1 select9_resetb2 select9_resetb3 select9_resetb4 select10_setb0
++ select10_setb1 select10_setb2 select10_setb3 select10_setb4 select10_resetb0 select10_resetb1
++ select10_resetb2 select10_resetb3 select10_resetb4 select11_setb0 select11_setb1 select11_setb2
++ select11_setb3 select11_setb4 select11_resetb0 select11_resetb1 select11_resetb2 select11_resetb3
++ select11_resetb4 select12_setb0 select12_setb1 select12_setb2 select12_setb3 select12_setb4
++ select12_resetb0 select12_resetb1 select12_resetb2 select12_resetb3 select12_resetb4
++ select13_setb0 select13_setb1 select13_setb2 select13_setb3 select13_setb4 select13_resetb0
++ select13_resetb1 select13_resetb2 select13_resetb3 select13_resetb4 select14_setb0 select14_setb1
++ select14_setb2 select14_setb3 select14_setb4 select14_resetb0 select14_resetb1 select14_resetb2
++ select14_resetb3 select14_resetb4 select15_setb0 select15_setb1 select15_setb2 select15_setb3
++ select15_setb4 select15_resetb0 select15_resetb1 select15_resetb2 select15_resetb3
++ select15_resetb4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
 + d40 d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63
 + wclk vdd_a vdd_d vss params: dvtp0=0 dvtn0=0 dvtp1=0 dvtn1=0 dvtp2=0 dvtn2=0 dvtp3=0 dvtn3=0
@@ -59,22 +78,54 @@ cwclk14 clk14 vss {2f*wire_scale}
 cwclk15 clk15 vss {2f*wire_scale}
 
 * samplers
-xs0 outp outn clk0 q0 qb0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 vdd_a vss sampler dvtp={dvtp0} dvtn={dvtn0}
-xs1 outp outn clk1 q1 qb1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd_a vss sampler dvtp={dvtp1} dvtn={dvtn1}
-xs2 outp outn clk2 q2 qb2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd_a vss sampler dvtp={dvtp2} dvtn={dvtn2}
-xs3 outp outn clk3 q3 qb3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd_a vss sampler dvtp={dvtp3} dvtn={dvtn3}
-xs4 outp outn clk4 q4 qb4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 vdd_a vss sampler dvtp={dvtp4} dvtn={dvtn4}
-xs5 outp outn clk5 q5 qb5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 vdd_a vss sampler dvtp={dvtp5} dvtn={dvtn5}
-xs6 outp outn clk6 q6 qb6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 vdd_a vss sampler dvtp={dvtp6} dvtn={dvtn6}
-xs7 outp outn clk7 q7 qb7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd_a vss sampler dvtp={dvtp7} dvtn={dvtn7}
-xs8 outp outn clk8 q8 qb8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 vdd_a vss sampler dvtp={dvtp8} dvtn={dvtn8}
-xs9 outp outn clk9 q9 qb9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 vdd_a vss sampler dvtp={dvtp9} dvtn={dvtn9}
-xs10 outp outn clk10 q10 qb10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 vdd_a vss sampler dvtp={dvtp10} dvtn={dvtn10}
-xs11 outp outn clk11 q11 qb11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 vdd_a vss sampler dvtp={dvtp11} dvtn={dvtn11}
-xs12 outp outn clk12 q12 qb12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 vdd_a vss sampler dvtp={dvtp12} dvtn={dvtn12}
-xs13 outp outn clk13 q13 qb13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 vdd_a vss sampler dvtp={dvtp13} dvtn={dvtn13}
-xs14 outp outn clk14 q14 qb14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd_a vss sampler dvtp={dvtp14} dvtn={dvtn14}
-xs15 outp outn clk15 q15 qb15 trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd_a vss sampler dvtp={dvtp15} dvtn={dvtn15}
+xs0 outp outn clk0 q0 qb0 select0_setb0 select0_setb1 select0_setb2 select0_setb3 select0_setb4
++ select0_resetb0 select0_resetb1 select0_resetb2 select0_resetb3 select0_resetb4 vdd_a vss sampler
++ dvtp={dvtp0} dvtn={dvtn0}
+xs1 outp outn clk1 q1 qb1 select1_setb0 select1_setb1 select1_setb2 select1_setb3 select1_setb4
++ select1_resetb0 select1_resetb1 select1_resetb2 select1_resetb3 select1_resetb4 vdd_a vss sampler
++ dvtp={dvtp1} dvtn={dvtn1}
+xs2 outp outn clk2 q2 qb2 select2_setb0 select2_setb1 select2_setb2 select2_setb3 select2_setb4
++ select2_resetb0 select2_resetb1 select2_resetb2 select2_resetb3 select2_resetb4 vdd_a vss sampler
++ dvtp={dvtp2} dvtn={dvtn2}
+xs3 outp outn clk3 q3 qb3 select3_setb0 select3_setb1 select3_setb2 select3_setb3 select3_setb4
++ select3_resetb0 select3_resetb1 select3_resetb2 select3_resetb3 select3_resetb4 vdd_a vss sampler
++ dvtp={dvtp3} dvtn={dvtn3}
+xs4 outp outn clk4 q4 qb4 select4_setb0 select4_setb1 select4_setb2 select4_setb3 select4_setb4
++ select4_resetb0 select4_resetb1 select4_resetb2 select4_resetb3 select4_resetb4 vdd_a vss sampler
++ dvtp={dvtp4} dvtn={dvtn4}
+xs5 outp outn clk5 q5 qb5 select5_setb0 select5_setb1 select5_setb2 select5_setb3 select5_setb4
++ select5_resetb0 select5_resetb1 select5_resetb2 select5_resetb3 select5_resetb4 vdd_a vss sampler
++ dvtp={dvtp5} dvtn={dvtn5}
+xs6 outp outn clk6 q6 qb6 select6_setb0 select6_setb1 select6_setb2 select6_setb3 select6_setb4
++ select6_resetb0 select6_resetb1 select6_resetb2 select6_resetb3 select6_resetb4 vdd_a vss sampler
++ dvtp={dvtp6} dvtn={dvtn6}
+xs7 outp outn clk7 q7 qb7 select7_setb0 select7_setb1 select7_setb2 select7_setb3 select7_setb4
++ select7_resetb0 select7_resetb1 select7_resetb2 select7_resetb3 select7_resetb4 vdd_a vss sampler
++ dvtp={dvtp7} dvtn={dvtn7}
+xs8 outp outn clk8 q8 qb8 select8_setb0 select8_setb1 select8_setb2 select8_setb3 select8_setb4
++ select8_resetb0 select8_resetb1 select8_resetb2 select8_resetb3 select8_resetb4 vdd_a vss sampler
++ dvtp={dvtp8} dvtn={dvtn8}
+xs9 outp outn clk9 q9 qb9 select9_setb0 select9_setb1 select9_setb2 select9_setb3 select9_setb4
++ select9_resetb0 select9_resetb1 select9_resetb2 select9_resetb3 select9_resetb4 vdd_a vss sampler
++ dvtp={dvtp9} dvtn={dvtn9}
+xs10 outp outn clk10 q10 qb10 select10_setb0 select10_setb1 select10_setb2 select10_setb3
++ select10_setb4 select10_resetb0 select10_resetb1 select10_resetb2 select10_resetb3
++ select10_resetb4 vdd_a vss sampler dvtp={dvtp10} dvtn={dvtn10}
+xs11 outp outn clk11 q11 qb11 select11_setb0 select11_setb1 select11_setb2 select11_setb3
++ select11_setb4 select11_resetb0 select11_resetb1 select11_resetb2 select11_resetb3
++ select11_resetb4 vdd_a vss sampler dvtp={dvtp11} dvtn={dvtn11}
+xs12 outp outn clk12 q12 qb12 select12_setb0 select12_setb1 select12_setb2 select12_setb3
++ select12_setb4 select12_resetb0 select12_resetb1 select12_resetb2 select12_resetb3
++ select12_resetb4 vdd_a vss sampler dvtp={dvtp12} dvtn={dvtn12}
+xs13 outp outn clk13 q13 qb13 select13_setb0 select13_setb1 select13_setb2 select13_setb3
++ select13_setb4 select13_resetb0 select13_resetb1 select13_resetb2 select13_resetb3
++ select13_resetb4 vdd_a vss sampler dvtp={dvtp13} dvtn={dvtn13}
+xs14 outp outn clk14 q14 qb14 select14_setb0 select14_setb1 select14_setb2 select14_setb3
++ select14_setb4 select14_resetb0 select14_resetb1 select14_resetb2 select14_resetb3
++ select14_resetb4 vdd_a vss sampler dvtp={dvtp14} dvtn={dvtn14}
+xs15 outp outn clk15 q15 qb15 select15_setb0 select15_setb1 select15_setb2 select15_setb3
++ select15_setb4 select15_resetb0 select15_resetb1 select15_resetb2 select15_resetb3
++ select15_resetb4 vdd_a vss sampler dvtp={dvtp15} dvtn={dvtn15}
 
 * qb loads
 * each qb carries a copy of its retime flop's pass gate, held closed as the flop's is at most
@@ -275,100 +326,164 @@ cw_samp_en samp_en vss {2f*wire_scale}
 cw_ctle_en ctle_en vss {0.15f*wire_scale}
 cw_cal_short cal_short vss {0.15f*wire_scale}
 cw_ring_start ring_start vss {0.15f*wire_scale}
-cw_trim0_0 trim0_0 vss {0.15f*wire_scale}
-cw_trim0_1 trim0_1 vss {0.15f*wire_scale}
-cw_trim0_2 trim0_2 vss {0.15f*wire_scale}
-cw_trim0_3 trim0_3 vss {0.15f*wire_scale}
-cw_trim0_4 trim0_4 vss {0.15f*wire_scale}
-cw_trim0_5 trim0_5 vss {0.15f*wire_scale}
-cw_trim1_0 trim1_0 vss {0.15f*wire_scale}
-cw_trim1_1 trim1_1 vss {0.15f*wire_scale}
-cw_trim1_2 trim1_2 vss {0.15f*wire_scale}
-cw_trim1_3 trim1_3 vss {0.15f*wire_scale}
-cw_trim1_4 trim1_4 vss {0.15f*wire_scale}
-cw_trim1_5 trim1_5 vss {0.15f*wire_scale}
-cw_trim2_0 trim2_0 vss {0.15f*wire_scale}
-cw_trim2_1 trim2_1 vss {0.15f*wire_scale}
-cw_trim2_2 trim2_2 vss {0.15f*wire_scale}
-cw_trim2_3 trim2_3 vss {0.15f*wire_scale}
-cw_trim2_4 trim2_4 vss {0.15f*wire_scale}
-cw_trim2_5 trim2_5 vss {0.15f*wire_scale}
-cw_trim3_0 trim3_0 vss {0.15f*wire_scale}
-cw_trim3_1 trim3_1 vss {0.15f*wire_scale}
-cw_trim3_2 trim3_2 vss {0.15f*wire_scale}
-cw_trim3_3 trim3_3 vss {0.15f*wire_scale}
-cw_trim3_4 trim3_4 vss {0.15f*wire_scale}
-cw_trim3_5 trim3_5 vss {0.15f*wire_scale}
-cw_trim4_0 trim4_0 vss {0.15f*wire_scale}
-cw_trim4_1 trim4_1 vss {0.15f*wire_scale}
-cw_trim4_2 trim4_2 vss {0.15f*wire_scale}
-cw_trim4_3 trim4_3 vss {0.15f*wire_scale}
-cw_trim4_4 trim4_4 vss {0.15f*wire_scale}
-cw_trim4_5 trim4_5 vss {0.15f*wire_scale}
-cw_trim5_0 trim5_0 vss {0.15f*wire_scale}
-cw_trim5_1 trim5_1 vss {0.15f*wire_scale}
-cw_trim5_2 trim5_2 vss {0.15f*wire_scale}
-cw_trim5_3 trim5_3 vss {0.15f*wire_scale}
-cw_trim5_4 trim5_4 vss {0.15f*wire_scale}
-cw_trim5_5 trim5_5 vss {0.15f*wire_scale}
-cw_trim6_0 trim6_0 vss {0.15f*wire_scale}
-cw_trim6_1 trim6_1 vss {0.15f*wire_scale}
-cw_trim6_2 trim6_2 vss {0.15f*wire_scale}
-cw_trim6_3 trim6_3 vss {0.15f*wire_scale}
-cw_trim6_4 trim6_4 vss {0.15f*wire_scale}
-cw_trim6_5 trim6_5 vss {0.15f*wire_scale}
-cw_trim7_0 trim7_0 vss {0.15f*wire_scale}
-cw_trim7_1 trim7_1 vss {0.15f*wire_scale}
-cw_trim7_2 trim7_2 vss {0.15f*wire_scale}
-cw_trim7_3 trim7_3 vss {0.15f*wire_scale}
-cw_trim7_4 trim7_4 vss {0.15f*wire_scale}
-cw_trim7_5 trim7_5 vss {0.15f*wire_scale}
-cw_trim8_0 trim8_0 vss {0.15f*wire_scale}
-cw_trim8_1 trim8_1 vss {0.15f*wire_scale}
-cw_trim8_2 trim8_2 vss {0.15f*wire_scale}
-cw_trim8_3 trim8_3 vss {0.15f*wire_scale}
-cw_trim8_4 trim8_4 vss {0.15f*wire_scale}
-cw_trim8_5 trim8_5 vss {0.15f*wire_scale}
-cw_trim9_0 trim9_0 vss {0.15f*wire_scale}
-cw_trim9_1 trim9_1 vss {0.15f*wire_scale}
-cw_trim9_2 trim9_2 vss {0.15f*wire_scale}
-cw_trim9_3 trim9_3 vss {0.15f*wire_scale}
-cw_trim9_4 trim9_4 vss {0.15f*wire_scale}
-cw_trim9_5 trim9_5 vss {0.15f*wire_scale}
-cw_trim10_0 trim10_0 vss {0.15f*wire_scale}
-cw_trim10_1 trim10_1 vss {0.15f*wire_scale}
-cw_trim10_2 trim10_2 vss {0.15f*wire_scale}
-cw_trim10_3 trim10_3 vss {0.15f*wire_scale}
-cw_trim10_4 trim10_4 vss {0.15f*wire_scale}
-cw_trim10_5 trim10_5 vss {0.15f*wire_scale}
-cw_trim11_0 trim11_0 vss {0.15f*wire_scale}
-cw_trim11_1 trim11_1 vss {0.15f*wire_scale}
-cw_trim11_2 trim11_2 vss {0.15f*wire_scale}
-cw_trim11_3 trim11_3 vss {0.15f*wire_scale}
-cw_trim11_4 trim11_4 vss {0.15f*wire_scale}
-cw_trim11_5 trim11_5 vss {0.15f*wire_scale}
-cw_trim12_0 trim12_0 vss {0.15f*wire_scale}
-cw_trim12_1 trim12_1 vss {0.15f*wire_scale}
-cw_trim12_2 trim12_2 vss {0.15f*wire_scale}
-cw_trim12_3 trim12_3 vss {0.15f*wire_scale}
-cw_trim12_4 trim12_4 vss {0.15f*wire_scale}
-cw_trim12_5 trim12_5 vss {0.15f*wire_scale}
-cw_trim13_0 trim13_0 vss {0.15f*wire_scale}
-cw_trim13_1 trim13_1 vss {0.15f*wire_scale}
-cw_trim13_2 trim13_2 vss {0.15f*wire_scale}
-cw_trim13_3 trim13_3 vss {0.15f*wire_scale}
-cw_trim13_4 trim13_4 vss {0.15f*wire_scale}
-cw_trim13_5 trim13_5 vss {0.15f*wire_scale}
-cw_trim14_0 trim14_0 vss {0.15f*wire_scale}
-cw_trim14_1 trim14_1 vss {0.15f*wire_scale}
-cw_trim14_2 trim14_2 vss {0.15f*wire_scale}
-cw_trim14_3 trim14_3 vss {0.15f*wire_scale}
-cw_trim14_4 trim14_4 vss {0.15f*wire_scale}
-cw_trim14_5 trim14_5 vss {0.15f*wire_scale}
-cw_trim15_0 trim15_0 vss {0.15f*wire_scale}
-cw_trim15_1 trim15_1 vss {0.15f*wire_scale}
-cw_trim15_2 trim15_2 vss {0.15f*wire_scale}
-cw_trim15_3 trim15_3 vss {0.15f*wire_scale}
-cw_trim15_4 trim15_4 vss {0.15f*wire_scale}
-cw_trim15_5 trim15_5 vss {0.15f*wire_scale}
+cw_select0_setb0 select0_setb0 vss {0.15f*wire_scale}
+cw_select0_setb1 select0_setb1 vss {0.15f*wire_scale}
+cw_select0_setb2 select0_setb2 vss {0.15f*wire_scale}
+cw_select0_setb3 select0_setb3 vss {0.15f*wire_scale}
+cw_select0_setb4 select0_setb4 vss {0.15f*wire_scale}
+cw_select0_resetb0 select0_resetb0 vss {0.15f*wire_scale}
+cw_select0_resetb1 select0_resetb1 vss {0.15f*wire_scale}
+cw_select0_resetb2 select0_resetb2 vss {0.15f*wire_scale}
+cw_select0_resetb3 select0_resetb3 vss {0.15f*wire_scale}
+cw_select0_resetb4 select0_resetb4 vss {0.15f*wire_scale}
+cw_select1_setb0 select1_setb0 vss {0.15f*wire_scale}
+cw_select1_setb1 select1_setb1 vss {0.15f*wire_scale}
+cw_select1_setb2 select1_setb2 vss {0.15f*wire_scale}
+cw_select1_setb3 select1_setb3 vss {0.15f*wire_scale}
+cw_select1_setb4 select1_setb4 vss {0.15f*wire_scale}
+cw_select1_resetb0 select1_resetb0 vss {0.15f*wire_scale}
+cw_select1_resetb1 select1_resetb1 vss {0.15f*wire_scale}
+cw_select1_resetb2 select1_resetb2 vss {0.15f*wire_scale}
+cw_select1_resetb3 select1_resetb3 vss {0.15f*wire_scale}
+cw_select1_resetb4 select1_resetb4 vss {0.15f*wire_scale}
+cw_select2_setb0 select2_setb0 vss {0.15f*wire_scale}
+cw_select2_setb1 select2_setb1 vss {0.15f*wire_scale}
+cw_select2_setb2 select2_setb2 vss {0.15f*wire_scale}
+cw_select2_setb3 select2_setb3 vss {0.15f*wire_scale}
+cw_select2_setb4 select2_setb4 vss {0.15f*wire_scale}
+cw_select2_resetb0 select2_resetb0 vss {0.15f*wire_scale}
+cw_select2_resetb1 select2_resetb1 vss {0.15f*wire_scale}
+cw_select2_resetb2 select2_resetb2 vss {0.15f*wire_scale}
+cw_select2_resetb3 select2_resetb3 vss {0.15f*wire_scale}
+cw_select2_resetb4 select2_resetb4 vss {0.15f*wire_scale}
+cw_select3_setb0 select3_setb0 vss {0.15f*wire_scale}
+cw_select3_setb1 select3_setb1 vss {0.15f*wire_scale}
+cw_select3_setb2 select3_setb2 vss {0.15f*wire_scale}
+cw_select3_setb3 select3_setb3 vss {0.15f*wire_scale}
+cw_select3_setb4 select3_setb4 vss {0.15f*wire_scale}
+cw_select3_resetb0 select3_resetb0 vss {0.15f*wire_scale}
+cw_select3_resetb1 select3_resetb1 vss {0.15f*wire_scale}
+cw_select3_resetb2 select3_resetb2 vss {0.15f*wire_scale}
+cw_select3_resetb3 select3_resetb3 vss {0.15f*wire_scale}
+cw_select3_resetb4 select3_resetb4 vss {0.15f*wire_scale}
+cw_select4_setb0 select4_setb0 vss {0.15f*wire_scale}
+cw_select4_setb1 select4_setb1 vss {0.15f*wire_scale}
+cw_select4_setb2 select4_setb2 vss {0.15f*wire_scale}
+cw_select4_setb3 select4_setb3 vss {0.15f*wire_scale}
+cw_select4_setb4 select4_setb4 vss {0.15f*wire_scale}
+cw_select4_resetb0 select4_resetb0 vss {0.15f*wire_scale}
+cw_select4_resetb1 select4_resetb1 vss {0.15f*wire_scale}
+cw_select4_resetb2 select4_resetb2 vss {0.15f*wire_scale}
+cw_select4_resetb3 select4_resetb3 vss {0.15f*wire_scale}
+cw_select4_resetb4 select4_resetb4 vss {0.15f*wire_scale}
+cw_select5_setb0 select5_setb0 vss {0.15f*wire_scale}
+cw_select5_setb1 select5_setb1 vss {0.15f*wire_scale}
+cw_select5_setb2 select5_setb2 vss {0.15f*wire_scale}
+cw_select5_setb3 select5_setb3 vss {0.15f*wire_scale}
+cw_select5_setb4 select5_setb4 vss {0.15f*wire_scale}
+cw_select5_resetb0 select5_resetb0 vss {0.15f*wire_scale}
+cw_select5_resetb1 select5_resetb1 vss {0.15f*wire_scale}
+cw_select5_resetb2 select5_resetb2 vss {0.15f*wire_scale}
+cw_select5_resetb3 select5_resetb3 vss {0.15f*wire_scale}
+cw_select5_resetb4 select5_resetb4 vss {0.15f*wire_scale}
+cw_select6_setb0 select6_setb0 vss {0.15f*wire_scale}
+cw_select6_setb1 select6_setb1 vss {0.15f*wire_scale}
+cw_select6_setb2 select6_setb2 vss {0.15f*wire_scale}
+cw_select6_setb3 select6_setb3 vss {0.15f*wire_scale}
+cw_select6_setb4 select6_setb4 vss {0.15f*wire_scale}
+cw_select6_resetb0 select6_resetb0 vss {0.15f*wire_scale}
+cw_select6_resetb1 select6_resetb1 vss {0.15f*wire_scale}
+cw_select6_resetb2 select6_resetb2 vss {0.15f*wire_scale}
+cw_select6_resetb3 select6_resetb3 vss {0.15f*wire_scale}
+cw_select6_resetb4 select6_resetb4 vss {0.15f*wire_scale}
+cw_select7_setb0 select7_setb0 vss {0.15f*wire_scale}
+cw_select7_setb1 select7_setb1 vss {0.15f*wire_scale}
+cw_select7_setb2 select7_setb2 vss {0.15f*wire_scale}
+cw_select7_setb3 select7_setb3 vss {0.15f*wire_scale}
+cw_select7_setb4 select7_setb4 vss {0.15f*wire_scale}
+cw_select7_resetb0 select7_resetb0 vss {0.15f*wire_scale}
+cw_select7_resetb1 select7_resetb1 vss {0.15f*wire_scale}
+cw_select7_resetb2 select7_resetb2 vss {0.15f*wire_scale}
+cw_select7_resetb3 select7_resetb3 vss {0.15f*wire_scale}
+cw_select7_resetb4 select7_resetb4 vss {0.15f*wire_scale}
+cw_select8_setb0 select8_setb0 vss {0.15f*wire_scale}
+cw_select8_setb1 select8_setb1 vss {0.15f*wire_scale}
+cw_select8_setb2 select8_setb2 vss {0.15f*wire_scale}
+cw_select8_setb3 select8_setb3 vss {0.15f*wire_scale}
+cw_select8_setb4 select8_setb4 vss {0.15f*wire_scale}
+cw_select8_resetb0 select8_resetb0 vss {0.15f*wire_scale}
+cw_select8_resetb1 select8_resetb1 vss {0.15f*wire_scale}
+cw_select8_resetb2 select8_resetb2 vss {0.15f*wire_scale}
+cw_select8_resetb3 select8_resetb3 vss {0.15f*wire_scale}
+cw_select8_resetb4 select8_resetb4 vss {0.15f*wire_scale}
+cw_select9_setb0 select9_setb0 vss {0.15f*wire_scale}
+cw_select9_setb1 select9_setb1 vss {0.15f*wire_scale}
+cw_select9_setb2 select9_setb2 vss {0.15f*wire_scale}
+cw_select9_setb3 select9_setb3 vss {0.15f*wire_scale}
+cw_select9_setb4 select9_setb4 vss {0.15f*wire_scale}
+cw_select9_resetb0 select9_resetb0 vss {0.15f*wire_scale}
+cw_select9_resetb1 select9_resetb1 vss {0.15f*wire_scale}
+cw_select9_resetb2 select9_resetb2 vss {0.15f*wire_scale}
+cw_select9_resetb3 select9_resetb3 vss {0.15f*wire_scale}
+cw_select9_resetb4 select9_resetb4 vss {0.15f*wire_scale}
+cw_select10_setb0 select10_setb0 vss {0.15f*wire_scale}
+cw_select10_setb1 select10_setb1 vss {0.15f*wire_scale}
+cw_select10_setb2 select10_setb2 vss {0.15f*wire_scale}
+cw_select10_setb3 select10_setb3 vss {0.15f*wire_scale}
+cw_select10_setb4 select10_setb4 vss {0.15f*wire_scale}
+cw_select10_resetb0 select10_resetb0 vss {0.15f*wire_scale}
+cw_select10_resetb1 select10_resetb1 vss {0.15f*wire_scale}
+cw_select10_resetb2 select10_resetb2 vss {0.15f*wire_scale}
+cw_select10_resetb3 select10_resetb3 vss {0.15f*wire_scale}
+cw_select10_resetb4 select10_resetb4 vss {0.15f*wire_scale}
+cw_select11_setb0 select11_setb0 vss {0.15f*wire_scale}
+cw_select11_setb1 select11_setb1 vss {0.15f*wire_scale}
+cw_select11_setb2 select11_setb2 vss {0.15f*wire_scale}
+cw_select11_setb3 select11_setb3 vss {0.15f*wire_scale}
+cw_select11_setb4 select11_setb4 vss {0.15f*wire_scale}
+cw_select11_resetb0 select11_resetb0 vss {0.15f*wire_scale}
+cw_select11_resetb1 select11_resetb1 vss {0.15f*wire_scale}
+cw_select11_resetb2 select11_resetb2 vss {0.15f*wire_scale}
+cw_select11_resetb3 select11_resetb3 vss {0.15f*wire_scale}
+cw_select11_resetb4 select11_resetb4 vss {0.15f*wire_scale}
+cw_select12_setb0 select12_setb0 vss {0.15f*wire_scale}
+cw_select12_setb1 select12_setb1 vss {0.15f*wire_scale}
+cw_select12_setb2 select12_setb2 vss {0.15f*wire_scale}
+cw_select12_setb3 select12_setb3 vss {0.15f*wire_scale}
+cw_select12_setb4 select12_setb4 vss {0.15f*wire_scale}
+cw_select12_resetb0 select12_resetb0 vss {0.15f*wire_scale}
+cw_select12_resetb1 select12_resetb1 vss {0.15f*wire_scale}
+cw_select12_resetb2 select12_resetb2 vss {0.15f*wire_scale}
+cw_select12_resetb3 select12_resetb3 vss {0.15f*wire_scale}
+cw_select12_resetb4 select12_resetb4 vss {0.15f*wire_scale}
+cw_select13_setb0 select13_setb0 vss {0.15f*wire_scale}
+cw_select13_setb1 select13_setb1 vss {0.15f*wire_scale}
+cw_select13_setb2 select13_setb2 vss {0.15f*wire_scale}
+cw_select13_setb3 select13_setb3 vss {0.15f*wire_scale}
+cw_select13_setb4 select13_setb4 vss {0.15f*wire_scale}
+cw_select13_resetb0 select13_resetb0 vss {0.15f*wire_scale}
+cw_select13_resetb1 select13_resetb1 vss {0.15f*wire_scale}
+cw_select13_resetb2 select13_resetb2 vss {0.15f*wire_scale}
+cw_select13_resetb3 select13_resetb3 vss {0.15f*wire_scale}
+cw_select13_resetb4 select13_resetb4 vss {0.15f*wire_scale}
+cw_select14_setb0 select14_setb0 vss {0.15f*wire_scale}
+cw_select14_setb1 select14_setb1 vss {0.15f*wire_scale}
+cw_select14_setb2 select14_setb2 vss {0.15f*wire_scale}
+cw_select14_setb3 select14_setb3 vss {0.15f*wire_scale}
+cw_select14_setb4 select14_setb4 vss {0.15f*wire_scale}
+cw_select14_resetb0 select14_resetb0 vss {0.15f*wire_scale}
+cw_select14_resetb1 select14_resetb1 vss {0.15f*wire_scale}
+cw_select14_resetb2 select14_resetb2 vss {0.15f*wire_scale}
+cw_select14_resetb3 select14_resetb3 vss {0.15f*wire_scale}
+cw_select14_resetb4 select14_resetb4 vss {0.15f*wire_scale}
+cw_select15_setb0 select15_setb0 vss {0.15f*wire_scale}
+cw_select15_setb1 select15_setb1 vss {0.15f*wire_scale}
+cw_select15_setb2 select15_setb2 vss {0.15f*wire_scale}
+cw_select15_setb3 select15_setb3 vss {0.15f*wire_scale}
+cw_select15_setb4 select15_setb4 vss {0.15f*wire_scale}
+cw_select15_resetb0 select15_resetb0 vss {0.15f*wire_scale}
+cw_select15_resetb1 select15_resetb1 vss {0.15f*wire_scale}
+cw_select15_resetb2 select15_resetb2 vss {0.15f*wire_scale}
+cw_select15_resetb3 select15_resetb3 vss {0.15f*wire_scale}
+cw_select15_resetb4 select15_resetb4 vss {0.15f*wire_scale}
 .ends rx_lane

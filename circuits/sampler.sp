@@ -1,5 +1,6 @@
 * strongarm sampler with sr latch and offset trim
-.subckt sampler inp inn clk q qb trim0 trim1 trim2 trim3 trim4 trim5 vdd_a vss params: dvtp=0 dvtn=0
+.subckt sampler inp inn clk q qb select_setb0 select_setb1 select_setb2 select_setb3
++ select_setb4 select_resetb0 select_resetb1 select_resetb2 select_resetb3 select_resetb4 vdd_a vss params: dvtp=0 dvtn=0
 
 * strongarm
 Ntail tail clk vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 ; keeps the pair sources near vss during integration
@@ -11,14 +12,15 @@ Nloadp setb resetb vdd_a vdd_a pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-
 Nloadn resetb setb vdd_a vdd_a pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 ; as nloadp
 
 * precharge
-Nprep setb clk vdd_a vdd_a pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; restores setb and the full 1.2x trim bank within the half period at 2.75 GHz
+Nprep setb clk vdd_a vdd_a pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; restores setb and its whole trim bank within the half period at 2.75 GHz
 Npren resetb clk vdd_a vdd_a pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 ; as nprep
 Nprip intp clk vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; minimum, the node holds only the pair and latch diffusions
 Nprin intn clk vdd_a vdd_a pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 ; as nprip
 
 * the trim sits on the outputs. On intp and intn it moved the offset by under 10 mV and
 * changed sign above 2 fF, because those nodes fall by a threshold within a few ps.
-Xtrim setb resetb trim0 trim1 trim2 trim3 trim4 trim5 vdd_a vss trim_dac
+Xtrim setb resetb select_setb0 select_setb1 select_setb2 select_setb3 select_setb4 select_resetb0
++ select_resetb1 select_resetb2 select_resetb3 select_resetb4 vdd_a vss trim_dac
 
 * nand sr latch
 * the strongarm outputs drive the foot of each stack, so that their load does not

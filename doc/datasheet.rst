@@ -19,7 +19,8 @@ cal_short          in      1       moves the CTLE tail to a replica pair on the 
 ring_start         in      1       high with reset, holds ph7 and ph8 low so the ring starts
 band               in      3       ring band, a higher band is faster
 fine               in      7       ring fine code, a set bit adds capacitance
-trim               in      16 x 6  per sampler, bit 5 the sign and bits 4 to 0 the magnitude
+trim select        in      16 x 10 per sampler, active low, bits 0 to 4 of the bank on setb then of
+                                   the bank on resetb, decoded in rx_logic from the 6-bit trim code
 samples            out     64      sample i from phase i mod 16 in ring cycle i div 16
 wclk               out     1       word clock, 500 MHz
 vdd_a, vdd_d, vss  supply          analog and clock buffers, deserialiser and divider, ground
@@ -43,7 +44,8 @@ rx_ring           62        eight ring_stages, a static band decoder to the seve
                             pull-downs on ph7 and ph8 and the same device held off on the other 14 phases
 phase_buffer      12        20 nm input inverter and 20 nm gate load, ungated tap, gated clock driver
 sampler           19        StrongARM and NAND SR latch, input pair with its own threshold mismatch
-trim_dac          16        sign switches and five capacitors on the StrongARM outputs, with a dummy bank
+trim_dac          10        a bank of five binary capacitors on each StrongARM output, with slvt PMOS plate
+                            switches to vdd_a driven by the decoded selects
 retime_flop       12        transmission-gate master-slave flip-flop, clocked keeper on the slave only
 clock_gate        18        enable latch open while the clock is low, NAND and output inverter
 deser             28        16 retime and 64 bank retime_flops, 4 clock_gates, retime clocks delayed by

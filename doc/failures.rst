@@ -144,18 +144,26 @@ Cost of the trim table
 Shared trim curve without a gain term
    Without the per-sampler gain the residuals predicted on the model and measured on transistors differed by up to 4.9 mV at tt and 3.1 mV at ff, because a sampler whose pair is slow on both devices moves further for the same code. With the gain term fitted from the same runs (0.48 to 0.87% per mV) they differ by at most 2.0 mV at tt and 0.86 mV at ff over 64 samplers.
 
-Trim reach lost to the junction areas (open)
-   With junction areas on the StrongARM outputs the trim bank reaches only 62.1 mV at ff (sampler bench, run by hand), against the 75 mV of the project's row sampler_trim_reach. Neither the new output loads nor the measured common mode explain it (54.7 mV at 0.50 V and +60.9 / -67.1 mV at 0.5217 V on untrimmed samplers at ff -40 C). A bank, dummy and sign switches grown by 1.35 reached 96.9 mV at ff, but see the next entries. The bank stays at 1.2 times the first one, and the row stands in signoff/pending.
+Trim reach lost to the junction areas
+   With junction areas on the StrongARM outputs the trim bank reaches only 62.1 mV at ff (sampler bench, run by hand), against the 75 mV of the project's row sampler_trim_reach. Neither the new output loads nor the measured common mode explain it (54.7 mV at 0.50 V and +60.9 / -67.1 mV at 0.5217 V on untrimmed samplers at ff -40 C). A bank, dummy and sign switches grown by 1.35 reached 96.9 mV at ff, but see the next entries. The bank stayed at 1.2 times the first one until the two banks of the entry below replaced it.
 
 Operating point of the common-mode deck at ss -40 C
    The deck that measures the CTLE output common mode for the sampler runs holds 16 samplers with their SR latches, which are bistable. At ss -40 C its operating point failed after about 38,000 iterations and 357 CPU s, which stopped the lane at that corner in the CI run of commit a5ca601. Each latch output is given a starting state with .nodeset, and the operating point converges in 354 iterations (0.508 V at ss -40 C).
 
-Hysteresis after the trim bank grew (open)
-   With the trim bank grown by 1.35 (1.62 times the first one), the sampler bench at ss 105 C stopped in its residual search in the CI run of commit a5ca601: the fine ramp of sampler 0 at code 0 found every decision at 1 across the bracket that the coarse ramp had found, so the threshold depended on the decisions before it. Precharge devices grown from 3 to 4 fins did not remove it (the same stop at code -1, sampler bench at ss run by hand). The cause is not found. The bank went back to 1.2 times the first one, with which the bench passes at ss (residual 5.34 mV, run by hand).
+Hysteresis after the trim bank grew
+   With the trim bank grown by 1.35 (1.62 times the first one), the sampler bench at ss 105 C stopped in its residual search in the CI run of commit a5ca601: the fine ramp of sampler 0 at code 0 found every decision at 1 across the bracket that the coarse ramp had found, so the threshold depended on the decisions before it. Precharge devices grown from 3 to 4 fins did not remove it (the same stop at code -1, sampler bench at ss run by hand). The bank went back to 1.2 times the first one, with which the bench passes at ss (residual 5.34 mV, run by hand).
 
    Cause, found with a deck of nine samplers at ss 105 C that alternates blocks of eight decisions at +30 and -30 mV with test decisions and prints the plate levels before every clock edge: the plate of an off capacitor sits on an off NMOS switch to vss. When its output falls, the plate is pushed below ground by more than a threshold, the off switch conducts and clamps it, and the precharge then lifts it to about +0.3 V, from which it leaks back slowly. Each plate's level, and so the load that its output sees in the next decision, follows the decisions before. With the bank grown by 1.35 the largest plate climbed from 0 to 0.235 V after one decision and 0.372 V later, and the threshold moved from -3.0 to -4.5 mV after start-up to -0.75 mV. Every ramp deck starts from an operating point with the plates at 0 V, so its first decisions saw another threshold than the later ones.
 
-   A third attempt, two banks of the present capacitor sizes, one on each StrongARM output, with PMOS plate switches to vdd_a (an off plate floats near vdd_a and its switch never conducts) and a three-device select for each plate in place of the sign switches and the dummy, reached -85.8 / +90.1 mV at ff -40 C with a worst residual of 4.28 mV, 4.78 mV at tt and 5.95 mV at ss 105 C, and decided 7 to 17 ps faster (sampler bench at ss, tt and ff, run by hand, schematic). Its plate switches are slvt, because with lvt switches the residual run's operating point failed at ff -40 C; with slvt a memory of +-0.75 mV remains at ss 105 C. The trim DAC grows from 16 to 42 devices and the sampler bench from about 930 to 2,124 CPU s at ff. With the planted MSB slip the reach at tt is still 91.3 mV, so that slip would have to be judged at ff. It is not in the product yet: the lane, deser, front-end and eye benches have not run with it, and the bank stays at 1.2 times the first one until they have.
+   A third attempt, two banks of the present capacitor sizes, one on each StrongARM output, with PMOS plate switches to vdd_a (an off plate floats near vdd_a and its switch never conducts) and a three-device select for each plate in place of the sign switches and the dummy, reached -85.8 / +90.1 mV at ff -40 C with a worst residual of 4.28 mV, 4.78 mV at tt and 5.95 mV at ss 105 C, and decided 7 to 17 ps faster (sampler bench at ss, tt and ff, run by hand, schematic). Its plate switches are slvt, because with lvt switches the residual run's operating point failed at ff -40 C; with slvt a memory of +-0.75 mV remains at ss 105 C. The trim DAC grows from 16 to 42 devices and the sampler bench from about 930 to 2,124 CPU s at ff. With the planted MSB slip the reach at tt is still 91.3 mV, so that slip would have to be judged at ff.
+
+   Fix: the same two banks with no decode in the cell. The logic decodes each 6-bit trim into ten active-low selects (rtl/trim_decode.sv, port trim_select_n of rx_logic), one per plate switch, so the trim DAC holds 10 devices instead of 16 and the sampler bench costs no more than before (1,057 CPU s at ff, 916 at tt and 881 at ss, run by hand beside other runs). The trim reaches -85.8 / +90.1 mV at ff -40 C, -120.5 / +126.4 mV at tt and -154 / +165.5 mV at ss 105 C, with worst residuals of 4.28, 5.05 and 5.95 mV and decisions 5 to 17 ps faster than with the single bank. The lane at tt and at ff -40 C gave 0 errors in 127 bits each (0.2908 and 0.3729 pJ/bit), the eye at ss -40 C 397.5 mV and 0.957 UI as before, the front end at ff -40 C a leak of 0.446 mV, and deser_fast at ff -40 C 0 errors with 36.9 ps of hold. All schematic, run by hand on this machine. The planted slip trim_msb_weight gives the largest capacitor of the bank on setb the unit value, which the row at tt catches (61.9 mV).
+
+Pulse run left on the old trim pins
+   After the trim ports became ten selects, the lane's pulse block run stopped with too few parameters for subcircuit sampler, because scripts/char_ctle.py writes its own front-end deck and still tied six trim pins a sampler. That deck ties the ten selects high now, and tests/test_trim_lines.py counts the nodes of every sampler instance in the decks, the lane netlist and the generated deck.
+
+Constant selects in the trim decode
+   A first trim_decode with part-select assignments in always_comb made Icarus print that constant selects in always_* processes are not fully supported, once for every instance. The decode is two continuous assignments.
 
 Floating far side of a pass-gate load
    The closed pass-gate copies that load qb left their far side floating behind off devices, and the sampler deck's operating point failed at ss -40 C. Each closed copy places its far side on its gate rail, in the benches and in rx_lane.

@@ -166,6 +166,14 @@ trim 0 and searches the five magnitude bits from the top, 64 decisions
 count is equal at +31 and -31, or whose magnitude ends at 31, sets its bit in
 OFFSET_FAIL_MASK.
 
+The lane takes each trim as ten active-low bank selects on trim_select_n,
+bits 10k to 10k+9 for sampler k. A positive value pulls down the selects of
+its set magnitude bits on the bank on setb (bits 10k to 10k+4), a negative
+value those on the bank on resetb, and a magnitude of 0 selects nothing
+with either sign. The selects are decoded from the trim registers without
+a clock, so they can glitch only while the calibration changes a trim,
+within its settling time.
+
 Data and edge error
 -------------------
 

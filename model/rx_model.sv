@@ -96,6 +96,7 @@ module rx_model;
   logic [2:0] band;
   logic [6:0] fine;
   logic [95:0] trim;
+  logic [159:0] trim_select_n;
   logic ctle_en;
   logic samp_en;
   logic cal_short;
@@ -110,7 +111,7 @@ module rx_model;
 
   rx_logic logic_core (
     .wclk(wclk), .rst_n(rst_n), .samples(samples), .idle(idle),
-    .band(band), .fine(fine), .trim(trim),
+    .band(band), .fine(fine), .trim(trim), .trim_select_n(trim_select_n),
     .ctle_en(ctle_en), .samp_en(samp_en), .cal_short(cal_short),
     .data(data), .data_valid(data_valid),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),

@@ -6,6 +6,7 @@ module rx_logic (
   output logic [2:0]  band,
   output logic [6:0]  fine,
   output logic [95:0] trim,
+  output logic [159:0] trim_select_n,
   output logic        ctle_en,
   output logic        samp_en,
   output logic        cal_short,
@@ -228,6 +229,14 @@ module rx_logic (
     .fail_mask (offset_fail_mask),
     .at_end    ()
   );
+
+  // bank selects of each sampler's trim, active low
+  for (genvar k = 0; k < 16; k++) begin : trim_banks
+    trim_decode decode (
+      .code     (trim[6*k +: 6]),
+      .select_n (trim_select_n[10*k +: 10])
+    );
+  end
 
   cdr cdr (
     .wclk           (wclk),

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from scripts import prbs, spice_env, transmitter, waves  # noqa: E402
+from scripts import prbs, spice_env, transmitter, trim_lines, waves  # noqa: E402
 
 UI_PS = transmitter.UI_PS
 CHANNEL = ROOT / "benches" / "channel_model.sp"
@@ -53,8 +53,9 @@ def line_points(bits):
 
 def front_end_deck(header, netlist, bits, stop_ps, channel=CHANNEL, max_step_ps=MAX_STEP_PS):
     points = line_points(bits)
-    samplers = [f"xs{k} outp outn 0 q{k} qb{k} 0 0 0 0 0 0 vdd_a 0 sampler"
-                for k in range(SAMPLERS)]
+    # trims at zero, every select high
+    selects = " ".join(["vdd_a"] * trim_lines.LINES)
+    samplers = [f"xs{k} outp outn 0 q{k} qb{k} {selects} vdd_a 0 sampler" for k in range(SAMPLERS)]
     lines = [
         "* front end from the far-end transmitter to the sampler inputs",
         f".include {header}",

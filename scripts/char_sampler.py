@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from scripts import spice_env, waves
+from scripts import spice_env, trim_lines, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "sampler.sp"
@@ -188,13 +188,9 @@ def trim_gain(codes, shifts_mv, common_mv):
     return float(solution[2])
 
 
-def trim_bits(code):
-    """Six trim levels (trim0..trim5) of a signed code, 1 for high."""
-    code = int(code)
-    if not -31 <= code <= 31:
-        raise ValueError(f"trim code {code} outside -31..31")
-    magnitude = abs(code)
-    return [(magnitude >> bit) & 1 for bit in range(5)] + [int(code < 0)]
+def select_levels(code):
+    """Ten select line levels of a signed code, 1 for high (off)."""
+    return trim_lines.levels(trim_lines.field(code))
 
 
 def mismatch_pairs(seed, count=SAMPLERS, sigma_mv=PAIR_SIGMA_MV):
@@ -243,17 +239,17 @@ def run_files(pairs, segments, warmup, count, vdd, common_mode_v, max_step_ps=MA
         for code, low, high in runs:
             values = np.linspace(low, high, count)
             levels += [values[0]] * warmup + list(values)
-            bits += [trim_bits(code)] * (warmup + count)
+            bits += [select_levels(code)] * (warmup + count)
             keep += [False] * warmup + [True] * count
             inputs.append(values)
         levels = np.array(levels) * 1e-3
         edges, times, points, stop = staircase(list(levels))
         stimulus += [f"Vinp{index} sourcep{index} 0 {pwl(times, [common_mode_v + v / 2 for v in points])}",
                      f"Vinn{index} sourcen{index} 0 {pwl(times, [common_mode_v - v / 2 for v in points])}"]
-        for bit in range(6):
-            column = [vdd * row[bit] for row in bits]
-            _, bit_times, bit_points, _ = staircase(column)
-            trims.append(f"Vtrim{index}_{bit} trim{index}_{bit} 0 {pwl(bit_times, bit_points)}")
+        for line, name in enumerate(trim_lines.names(index)):
+            column = [vdd * row[line] for row in bits]
+            _, line_times, line_points, _ = staircase(column)
+            trims.append(f"V{name} {name} 0 {pwl(line_times, line_points)}")
         plan.append(inputs)
     instants = (edges + 0.75 * PERIOD_PS * 1e-12)[np.array(keep)]
     stimulus.insert(0, f".param period={PERIOD_PS:g}p stop={stop:.6e} max_step={max_step_ps:g}p")
@@ -436,8 +432,7 @@ def decision_files(pairs, codes, centers_mv, amplitudes_mv, signs, vdd, common_m
         _, times, points, stop = staircase(list(levels), period_ps)
         stimulus += [f"Vinp{index} sourcep{index} 0 {pwl(times, [common_mode_v + v / 2 for v in points])}",
                      f"Vinn{index} sourcen{index} 0 {pwl(times, [common_mode_v - v / 2 for v in points])}"]
-        trims += [f"Vtrim{index}_{bit} trim{index}_{bit} 0 {vdd * level:g}"
-                  for bit, level in enumerate(trim_bits(code))]
+        trims += trim_lines.sources(index, trim_lines.field(code), vdd)
     stimulus.insert(0, f".param period={period_ps:.4f}p stop={stop:.6e} max_step={max_step_ps:g}p")
     return {"mismatch.spice": "\n".join(mismatch) + "\n",
             "stimulus.spice": "\n".join(stimulus) + "\n",
@@ -578,7 +573,7 @@ def measure_offsets(run_dir, header, netlist, dvt_mv, curve_codes=CURVE_CODES, c
     if len(codes) != SAMPLERS:
         raise ValueError(f"curve_codes must hold {SAMPLERS} codes")
     for code in codes:
-        trim_bits(code)
+        trim_lines.field(code)
     if 31 not in codes or -31 not in codes or 0 in codes:
         raise ValueError("curve codes must hold -31 and +31 and leave out 0")
     run_dir = pathlib.Path(run_dir)
@@ -653,7 +648,7 @@ def measure_residual(run_dir, header, netlist, dvt_mv, trims, expected_mv=None, 
     if len(trims) != SAMPLERS:
         raise ValueError(f"trims must hold {SAMPLERS} signed codes")
     for code in trims:
-        trim_bits(code)
+        trim_lines.field(code)
     expected = [0.0] * SAMPLERS if expected_mv is None else [float(value) for value in expected_mv]
     if len(expected) != SAMPLERS:
         raise ValueError(f"expected_mv must hold {SAMPLERS} values")

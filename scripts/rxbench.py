@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 
 import numpy as np  # noqa: E402
 
-from scripts import char_ring, prbs, sigma_delta, spice_env, transmitter, waves  # noqa: E402
+from scripts import char_ring, prbs, sigma_delta, spice_env, transmitter, trim_lines, waves  # noqa: E402
 
 UI_PS = 125.0
 WORD_PS = 16 * UI_PS
@@ -280,12 +280,11 @@ def fine_sources(codes, vdd):
 
 
 def code_sources(training, codes, vdd):
-    """Band and trim levels and the fine bank's sigma-delta sequence, as the deck's code file."""
+    """Band levels, trim selects and the fine bank's sigma-delta sequence, as the deck's code file."""
     band = training["band"]
     lines = [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
-    for sampler, code in enumerate(training["trims"]):
-        lines += [f"vtrim{sampler}_{bit} trim{sampler}_{bit} 0 {vdd * ((code >> bit) & 1)}"
-                  for bit in range(6)]
+    for sampler, field in enumerate(training["trims"]):
+        lines += trim_lines.sources(sampler, field, vdd, prefix="v")
     return lines + fine_sources(codes, vdd)
 
 

@@ -12,6 +12,7 @@ module logic_unit;
   logic [2:0]  band;
   logic [6:0]  fine;
   logic [95:0] trim;
+  logic [159:0] trim_select_n;
   logic        ctle_en;
   logic        samp_en;
   logic        cal_short;
@@ -47,6 +48,7 @@ module logic_unit;
     .band       (band),
     .fine       (fine),
     .trim       (trim),
+    .trim_select_n (trim_select_n),
     .ctle_en    (ctle_en),
     .samp_en    (samp_en),
     .cal_short  (cal_short),
@@ -296,6 +298,8 @@ module logic_unit;
 
     $display("RESULT locked=%0d fail=%0d lock_word=%0d band=%0d fine=%0d period_ps=%f",
              locked, fail, lock_word, band, fine, period_ps(band, fine));
+    for (int k = 0; k < 16; k++)
+      $display("SELECT %0d %0d %b", k, trim[6*k +: 6], trim_select_n[10*k +: 10]);
     read_registers();
   endtask
 

@@ -2,7 +2,7 @@
 
 module reset_test;
 
-  localparam int OUTPUT_BITS = 3 + 7 + 96 + 3 + 16 + 1 + 16 + 2;
+  localparam int OUTPUT_BITS = 3 + 7 + 96 + 160 + 3 + 16 + 1 + 16 + 2;
 
   // a 1010 preamble, four samples a bit
   localparam logic [63:0] PREAMBLE = 64'h0F0F_0F0F_0F0F_0F0F;
@@ -16,6 +16,7 @@ module reset_test;
   logic [2:0]  band;
   logic [6:0]  fine;
   logic [95:0] trim;
+  logic [159:0] trim_select_n;
   logic        ctle_en;
   logic        samp_en;
   logic        cal_short;
@@ -39,6 +40,7 @@ module reset_test;
     .band       (band),
     .fine       (fine),
     .trim       (trim),
+    .trim_select_n (trim_select_n),
     .ctle_en    (ctle_en),
     .samp_en    (samp_en),
     .cal_short  (cal_short),
@@ -52,7 +54,7 @@ module reset_test;
     .fail       (fail)
   );
 
-  assign outputs = {band, fine, trim, ctle_en, samp_en, cal_short, data, data_valid, reg_rdata, locked, fail};
+  assign outputs = {band, fine, trim, trim_select_n, ctle_en, samp_en, cal_short, data, data_valid, reg_rdata, locked, fail};
 
   always begin
     #1;
@@ -91,6 +93,8 @@ module reset_test;
     index -= 7;
     if (index < 96) return $sformatf("trim[%0d]", 95 - index);
     index -= 96;
+    if (index < 160) return $sformatf("trim_select_n[%0d]", 159 - index);
+    index -= 160;
     if (index == 0) return "ctle_en";
     if (index == 1) return "samp_en";
     if (index == 2) return "cal_short";

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from scripts import char_sampler
+from scripts import char_sampler, trim_lines
 
 
 def ramp(threshold_mv, low=-20.0, high=20.0, count=81):
@@ -105,13 +105,13 @@ def test_expand_trim_extrapolates_beyond_end_codes():
     assert full[-1] == pytest.approx(93.0)
 
 
-def test_trim_bits_are_sign_and_magnitude():
-    assert char_sampler.trim_bits(0) == [0, 0, 0, 0, 0, 0]
-    assert char_sampler.trim_bits(5) == [1, 0, 1, 0, 0, 0]
-    assert char_sampler.trim_bits(-5) == [1, 0, 1, 0, 0, 1]
-    assert char_sampler.trim_bits(-31) == [1, 1, 1, 1, 1, 1]
+def test_select_levels_pull_down_the_set_bits_of_one_bank():
+    assert char_sampler.select_levels(0) == [1] * 10
+    assert char_sampler.select_levels(5) == [0, 1, 0, 1, 1, 1, 1, 1, 1, 1]
+    assert char_sampler.select_levels(-5) == [1, 1, 1, 1, 1, 0, 1, 0, 1, 1]
+    assert char_sampler.select_levels(-31) == [1] * 5 + [0] * 5
     with pytest.raises(ValueError):
-        char_sampler.trim_bits(32)
+        char_sampler.select_levels(32)
 
 
 def test_raw_sigma():
@@ -192,8 +192,8 @@ def test_run_files_hold_input_trim_and_mismatch_at_each_decision():
         common = (np.interp(edges, times_p, volts_p) + np.interp(edges, times_n, volts_n)) / 2
         assert np.allclose(common, 0.52)
         for place, (code, _, _) in enumerate(segments[index]):
-            for bit, level in enumerate(char_sampler.trim_bits(code)):
-                times, volts = source(f"Vtrim{index}_{bit}", files["trims.spice"])
+            for name, level in zip(trim_lines.names(index), char_sampler.select_levels(code)):
+                times, volts = source(f"V{name}", files["trims.spice"])
                 at = np.interp(edges[place * 4:(place + 1) * 4], times, volts)
                 assert np.allclose(at, 0.7 * level)
     assert ".param dvtp0=0.001 dvtn0=-0.002" in files["mismatch.spice"]
@@ -502,9 +502,11 @@ def test_decision_files_hold_each_input_about_its_threshold():
         p, n = source(f"Vinp{index}"), source(f"Vinn{index}")
         assert np.allclose((p - n) * 1e3, centers[index] + signs * amplitudes)
         assert np.allclose((p + n) / 2, 0.52)
-    assert "Vtrim0_5 trim0_5 0 0.7" in files["trims.spice"]
-    assert "Vtrim15_0 trim15_0 0 0.7" in files["trims.spice"]
-    assert "Vtrim15_1 trim15_1 0 0" in files["trims.spice"]
+    assert "Vselect0_setb4 select0_setb4 0 0.7" in files["trims.spice"]
+    assert "Vselect0_resetb4 select0_resetb4 0 0\n" in files["trims.spice"]
+    assert "Vselect15_setb0 select15_setb0 0 0\n" in files["trims.spice"]
+    assert "Vselect15_setb1 select15_setb1 0 0.7" in files["trims.spice"]
+    assert "Vselect15_resetb0 select15_resetb0 0 0.7" in files["trims.spice"]
 
 
 def test_deck_records_every_clock_and_loads_both_outputs():

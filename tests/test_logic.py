@@ -3,6 +3,7 @@ import subprocess
 
 import pytest
 
+from scripts import trim_lines
 from scripts.sigma_delta import sigma_delta
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -123,6 +124,8 @@ def parse(text):
         elif fields[0] == "UNIT":
             row = {key: int(value) for key, value in (item.split("=") for item in fields[2:])}
             result["unit"].append(row)
+        elif fields[0] == "SELECT":
+            result.setdefault("selects", {})[int(fields[1])] = (int(fields[2]), [int(bit) for bit in reversed(fields[3])])
         elif fields[0] == "RESULT":
             result.update({key: float(value) for key, value in (item.split("=") for item in fields[1:])})
     return result
@@ -152,6 +155,13 @@ def test_offset_search_reaches_one_lsb(bench, polarity):
         trim = signed_trim(registers[TRIM_BASE + k])
         residual = offset - polarity * 3.0 * trim
         assert abs(residual) <= 3.0 + 1.0, (k, offset, trim)
+
+    # every sampler's bank selects follow its own trim field, bit 0 of the setb bank first
+    assert sorted(result["selects"]) == list(range(16))
+    assert len({field for field, _ in result["selects"].values()}) > 4
+    for k, (field, lines) in result["selects"].items():
+        assert field == registers[TRIM_BASE + k]
+        assert lines == trim_lines.levels(field), (k, field)
 
 
 def test_offset_out_of_range_fails(bench):

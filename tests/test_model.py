@@ -12,13 +12,14 @@ DELIMITER = 0xF0B4
 HOLDING_LOGIC = """
 module rx_logic (
   input logic wclk, rst_n, input logic [63:0] samples, input logic idle,
-  output logic [2:0] band, output logic [6:0] fine, output logic [95:0] trim,
+  output logic [2:0] band, output logic [6:0] fine, output logic [95:0] trim, output logic [159:0] trim_select_n,
   output logic ctle_en, samp_en, cal_short, output logic [15:0] data, output logic data_valid,
   input logic [5:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we,
   output logic [15:0] reg_rdata, output logic locked, fail);
   assign band = 3'd3;
   assign fine = 7'd64;
   assign trim = '0;
+  assign trim_select_n = '1;
   assign {ctle_en, samp_en, cal_short, data_valid, locked, fail} = 6'b110000;
   assign data = '0;
   assign reg_rdata = 16'd8;

@@ -7,13 +7,18 @@ from scripts import rxbench
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def test_code_file_sets_band_and_trim_bits():
-    training = {"band": 5, "trims": [0b100011] + [0] * 15}
+def test_code_file_sets_band_and_trim_selects():
+    training = {"band": 5, "trims": [0b100011, 0b000100] + [0] * 14}
     lines = rxbench.code_sources(training, [64, 64], 0.7)
     assert "vband0 band0 0 0.7" in lines and "vband1 band1 0 0.0" in lines
     assert "vband2 band2 0 0.7" in lines
-    assert "vtrim0_0 trim0_0 0 0.7" in lines and "vtrim0_2 trim0_2 0 0.0" in lines
-    assert "vtrim0_5 trim0_5 0 0.7" in lines and "vtrim1_5 trim1_5 0 0.0" in lines
+
+    # code -3 on sampler 0 pulls down bits 0 and 1 on resetb, code +4 on sampler 1 bit 2 on setb
+    low = {line.split()[1] for line in lines if line.startswith("vselect") and line.endswith(" 0")}
+    assert low == {"select0_resetb0", "select0_resetb1", "select1_setb2"}
+    assert "vselect0_setb0 select0_setb0 0 0.7" in lines
+    assert "vselect15_resetb4 select15_resetb4 0 0.7" in lines
+    assert sum(line.startswith("vselect") for line in lines) == 160
 
 
 def test_fine_sources_step_between_words():

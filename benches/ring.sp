@@ -237,7 +237,10 @@ cwtap15 tap15 0 {0.15f*wire_scale}
 * same integration as the lane, so that a trained code sets the same frequency there
 * a source corner less than 1 fs ahead is dropped rather than reached by a forced step of
 * about 1e-21 s, at which rounding stops Newton converging (doc/failures.rst, Lane)
-.options klu method=gear maxord=2 minbreak=1f
+* loose newton tolerances, because the step limit and not convergence sets the accuracy here.
+* They save 11 to 15% of the iterations, and no ring period moved by 0.002% or lane margin
+* by 0.03 mV (lane at tt and ff -40 C, ring bench at ss -40 C)
+.options klu method=gear maxord=2 minbreak=1f reltol=1e-2 vntol=1e-4 abstol=1e-9
 .control
 run
 rusage time

@@ -19,8 +19,8 @@ cal_short          in      1       moves the CTLE tail to a replica pair on the 
 ring_start         in      1       high with reset, holds ph7 and ph8 low so the ring starts
 band               in      3       ring band, a higher band is faster
 fine               in      7       ring fine code, a set bit adds capacitance
-trim select        in      16 x 10 per sampler, active low, bits 0 to 4 of the bank on setb then of
-                                   the bank on resetb, decoded in rx_logic from the 6-bit trim code
+trim select        in      160     ten per sampler, active low, bits 0 to 4 of the bank on setb and then
+                                   of the bank on resetb, decoded in rx_logic from the 6-bit trim code
 samples            out     64      sample i from phase i mod 16 in ring cycle i div 16
 wclk               out     1       word clock, 500 MHz
 vdd_a, vdd_d, vss  supply          analog and clock buffers, deserialiser and divider, ground
@@ -64,7 +64,7 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The figures are from the CI run of commit 09c60cb (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst, and every device carries its junction areas. The ring bench ran at a 3 ps maximum step in that run and at 2 ps before, which reads every period about 0.15% longer (doc/failures.rst, Lane).
+The figures are from the CI run of commit 9a00320 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst, and every device carries its junction areas. The ring bench ran at a 3 ps maximum step in that run and at 2 ps before, which reads every period about 0.15% longer (doc/failures.rst, Lane).
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
@@ -73,7 +73,7 @@ CTLE eye, PRBS7 through the channel      331 mV, 0.964 UI (0.900 UI at        ey
 with all 16 samplers clocked             +-20 mV)
                                          397 mV, 0.957 UI (0.908 UI at        eye, ss -40 C, 127 bits
                                          +-20 mV)
-leak at the sampler inputs under         0.455 to 0.732 mV (ss 105 C)         frontend, every corner end
+leak at the sampler inputs under         0.446 to 0.708 mV (ss 105 C)         frontend, every corner end
 cal_short, 1010 preamble running
 CTLE output common mode                  508.0 mV (ss -40 C) to 526.2 mV      frontend, every corner end
                                          (ff 105 C)
@@ -81,7 +81,7 @@ ring range without a gap from 2 GHz      1.858 to 4.166 GHz (ff 105 C),       ri
                                          0.907 to 2.152 GHz (ss 105 C)
 largest fine step between 1.9 and        0.193% (ss -40 C), 0.172% at best    ring, every corner end
 2.1 GHz                                  (ff 105 C)
-smallest fine step there                 0.107% (ff 105 C)                    ring, every corner end
+smallest fine step there                 0.108% (ff 105 C)                    ring, every corner end
 smallest band overlap                    35.4% (ff -40 C)                     ring, every corner end
 band-move landing clearance              20.8 codes (ff -40 C) to 29.4        ring, every corner end
                                          codes (tt 105 C)
@@ -89,22 +89,21 @@ phase spacing error at the sampler       0.23 ps (ss 105 C)                   ri
 clock pins
 ring start from both latched states      starts at every corner end           ring, every corner end
 ring power at 2 GHz                      0.68 to 0.78 mW                      ring, every corner end
-sampler offset sigma, untrimmed          16.70 to 16.75 mV (64 offsets,       sampler, tt, ss, ff
+sampler offset sigma, untrimmed          16.71 to 16.72 mV (64 offsets,       sampler, tt, ss, ff
                                          seeds 1 to 4)
-worst residual offset after trim         5.34 mV (ss), 4.87 mV (tt),          sampler, tt, ss, ff
-                                         3.41 mV (ff)
-trim reach from code 0, first seed       62.1 mV (ff, below the 75 mV of      sampler, tt, ss, ff
-                                         the project's row), 87.4 mV (tt),
-                                         114.2 mV (ss)
-sampler decision at 2.1 GHz, trimmed,    81.8 ps at 10 mV and 47.0 ps at      sampler, tt, ss, ff
-clock edge to the first of q and qb      200 mV (ss), 59.1 and 34.3 ps (tt),
-                                         42.9 and 25.3 ps (ff)
-deser at 2.0 GHz                         0 errors, 216.6 ps of setup and      deser, tt, ss, ff
-                                         267.6 ps of hold at wclk at worst
+worst residual offset after trim         5.95 mV (ss), 5.05 mV (tt),          sampler, tt, ss, ff
+                                         4.28 mV (ff)
+trim reach from code 0, first seed       85.8 mV (ff), 120.5 mV (tt),         sampler, tt, ss, ff
+                                         154.0 mV (ss)
+sampler decision at 2.1 GHz, trimmed,    64.4 ps at 10 mV and 38.3 ps at      sampler, tt, ss, ff
+clock edge to the first of q and qb      200 mV (ss), 45.6 and 27.9 ps (tt),
+                                         32.4 and 20.4 ps (ff)
+deser at 2.0 GHz                         0 errors, 216.3 ps of setup and      deser, tt, ss, ff
+                                         268.3 ps of hold at wclk at worst
 deser at 2.75 GHz                        0 errors, 148.0 ps of setup and      deser_fast, every corner end
-                                         199.8 ps of hold at wclk at worst
-deser hold of samples 0 and 8 at         34.9 ps (ss -40 C and ff -40 C)      deser_fast, ss and ff at -40
-2.75 GHz, fastest decision               to 41.8 ps (ff 105 C)                and 105 C
+                                         199.9 ps of hold at wclk at worst
+deser hold of samples 0 and 8 at         26.3 ps (ss 105 C) to 36.9 ps        deser_fast, ss and ff at -40
+2.75 GHz, fastest decision               (ff -40 C)                           and 105 C
 =======================================  ===================================  ===============================
 
 The sampler bench measures the CTLE output common mode at the corner with an operating-point deck of the termination, the CTLE and 16 sampler inputs (benches/common_mode.sp), and characterises and trims the samplers there. It measures the raw offsets of 16 samplers over four fixed seeds of delvtrand on the input pair, with 15 mV sigma across the pair. The trims are the ones that the logic's offset calibration finds on the model with the measured trim table, and the residual is then measured on transistors. Each q carries the retime flop's input pass gate and inverter and each qb a closed copy of the pass gate, as in the lane. The decision times come from the trimmed samplers of the first seed, 10 and 200 mV about their measured thresholds.
@@ -119,7 +118,7 @@ Crossed corners
 
 Each block bench was also run once outside CI at the crossings that the specification's ranges allow (`make crossed`): slow and cold (ss, -40 C, 0.665 V), fast and hot at the low supply (ff, 105 C, 0.665 V, passives 0.85), and passives against transistors (ss with res_scale and cap_scale 0.85 at 105 C, ff with 1.15 at -40 C). Slow and cold is the corner ss at -40 C of the locked rows.
 
-The eye, sampler and deser figures of this table are from runs of `scripts/eye_bench.py`, `scripts/sampler_bench.py --seeds 1` and `scripts/deser_bench.py` with `--corner` set to each crossing, made on 2026-12-20 on the circuits of this release, with the decks as they were before they set minbreak. The ring figures are from `scripts/ring_bench.py` runs of the same day; slow and cold is the ring bench's ss -40 C run.
+The eye, sampler and deser figures of this table are from runs of `scripts/eye_bench.py`, `scripts/sampler_bench.py --seeds 1` and `scripts/deser_bench.py` with `--corner` set to each crossing, made on 2026-12-20 with the decks as they were before they set minbreak. The sampler and deser columns were run on the single trim bank that the two banks replaced, and have not been run again at the crossings; the ring and eye columns are from the circuits of this release. The ring figures are from `scripts/ring_bench.py` runs of the same day; slow and cold is the ring bench's ss -40 C run.
 
 ======================  ==============================================  ==============================================
 Crossing                Ring (low, high, largest and smallest step,     Eye at the CTLE output (height, width, width
@@ -151,25 +150,25 @@ No block stopped working and no row of the specification was missed at a crossin
 Lane figures
 ------------
 
-The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band and trim levels with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 4 ps maximum step, as do the lane's ring table and sampler runs, and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1). The ring bench runs at 3 ps and the sampler bench at 2 ps.
+The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band levels and trim selects with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 4 ps maximum step, as do the lane's ring table and sampler runs, and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1). The ring bench runs at 3 ps and the sampler bench at 2 ps.
 
-The figures are from the CI run of commit 09c60cb, with the lane and its block runs at a 4 ps step. Every figure is schematic, and the codes come from the model with the logic.
+The figures are from the CI run of commit 9a00320, with the lane and its block runs at a 4 ps step. Every figure is schematic, and the codes come from the model with the logic.
 
 ====================  ======================  ============================================  ======================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a and on vdd_d    Sampling margin,
                                                                                             lane and model
 ====================  ======================  ============================================  ======================
-tt 25 C               band 4, fine 84.1875    0 in 127 bits, 0.2923 and 0.0069 pJ/bit       161.2 and 164.6 mV
-tt -40 C              band 4, fine 95.1875    0 in 127 bits, 0.2947 and 0.0067 pJ/bit       175.1 and 179.5 mV
-tt 105 C              band 4, fine 87.3125    0 in 127 bits, 0.2955 and 0.0073 pJ/bit       139.0 and 143.4 mV
-ss -40 C              band 7, fine 64.1250    0 in 127 bits, 0.2305 and 0.0056 pJ/bit       171.0 and 182.4 mV
-ss 105 C              band 7, fine 48.1250    0 in 127 bits, 0.2296 and 0.0061 pJ/bit       142.4 and 150.7 mV
-ff -40 C              band 0, fine 66.2500    0 in 127 bits, 0.3746 and 0.0081 pJ/bit       152.9 and 155.4 mV
-ff 105 C              band 0, fine 67.1875    0 in 127 bits, 0.3766 and 0.0089 pJ/bit       122.2 and 121.9 mV
-ss 105 C, wires x2    band 7, fine 34.3750    0 in 127 bits, 0.2354 and 0.0077 pJ/bit       83.6 and 159.4 mV
-====================  ======================  ============================================
+tt 25 C               band 4, fine 84.1875    0 in 127 bits, 0.2908 and 0.0069 pJ/bit       161.2 and 164.6 mV
+tt -40 C              band 4, fine 95.1875    0 in 127 bits, 0.2934 and 0.0067 pJ/bit       175.3 and 179.5 mV
+tt 105 C              band 4, fine 87.3125    0 in 127 bits, 0.2937 and 0.0073 pJ/bit       139.0 and 143.3 mV
+ss -40 C              band 7, fine 64.1250    0 in 127 bits, 0.2295 and 0.0056 pJ/bit       171.1 and 182.7 mV
+ss 105 C              band 7, fine 48.1875    0 in 127 bits, 0.2282 and 0.0061 pJ/bit       144.8 and 150.7 mV
+ff -40 C              band 0, fine 66.1875    0 in 127 bits, 0.3729 and 0.0081 pJ/bit       159.6 and 154.4 mV
+ff 105 C              band 0, fine 67.1875    0 in 127 bits, 0.3743 and 0.0089 pJ/bit       122.2 and 122.0 mV
+ss 105 C, wires x2    band 7, fine 34.4375    0 in 127 bits, 0.2338 and 0.0077 pJ/bit       86.7 and 160.2 mV
+====================  ======================  ============================================  ======================
 
-A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. With every wire load doubled the lane picks the sample slot before the model's, because its clocks and decisions come later, so its margin is read on the side of the eye. That margin fell from 111.8 mV at a 2 ps step (CI run of commit a5ca601) to 83.6 mV at 4 ps; the doubled-wire lane has no comparison row, and its errors stay at 0. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit.
+A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. With every wire load doubled the lane picks the sample slot before the model's, because its clocks and decisions come later, so its margin is read on the side of the eye. That margin fell from 111.8 mV at a 2 ps step (CI run of commit a5ca601) to 83.6 mV at 4 ps (CI run of commit 09c60cb) and reads 86.7 mV with the two trim banks; the doubled-wire lane has no comparison row, and its errors stay at 0. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit.
 
 Logic and model
 ---------------
@@ -178,19 +177,19 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from the model bench in the CI run of commit 09c60cb, whose ring table ran at a 4 ps step. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
+The figures below are from the model bench in the CI run of commit 9a00320, whose ring table ran at a 4 ps step. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
 ==========================================  ====================  ====================  ====================  ===============
-pad-to-word latency, worst bit              39.42 UI              39.23 UI              39.28 UI              64 UI (48)
-wake to error-free data, worst of 16        61.09 ns              61.10 ns              61.19 ns              100 ns
+pad-to-word latency, worst bit              39.35 UI              39.25 UI              39.09 UI              64 UI (48)
+wake to error-free data, worst of 16        61.09 ns              61.13 ns              61.17 ns              100 ns
 bit errors at +300 and -300 ppm             0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
-offset and data jitter measured             300.47 ppm, 2.019 ps  300.48 ppm, 2.019 ps  300.47 ppm, 2.019 ps  300 ppm, 2 ps
+offset and data jitter measured             300.47 ppm, 2.019 ps  300.51 ppm, 2.019 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
 ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
 bit errors at half rate                     0 in 109,024          0 in 113,456          0 in 107,312          0 in 10^5
-cold lock: band, average code               4, 84.13              7, 48.19              0, 66.31
-block runs, model runs (CPU s)              775, 106              837, 110              756, 106              300, 300
+cold lock: band, average code               4, 84.06              7, 48.19              0, 66.25
+block runs, model runs (CPU s)              642, 114              680, 100              677, 104              300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
 The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 09c60cb gave 0 failures in 21 cases (80 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits of 144 in the same run (13 CPU s).
@@ -211,53 +210,53 @@ ring drift over 20 C                        0.06%                 0.33%         
 
 The timing margin is thin at every corner: the wander peak over 10^5 words is above the 34 ps that the architecture first interpolated. budget.py puts the peak at alpha 1/64 near 36 ps, but in a model bench run at tt by hand with alpha 1/64 the worst wake took 88.9 ns against 61 ns, so alpha stays at 1/32.
 
-The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 09c60cb, with the lane at a 4 ps step, gave the figures below. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane reads its margin up to 6.7% below the model's, whose pulse response comes from a run at 2 ps.
+The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 9a00320, with the lane at a 4 ps step, gave the figures below. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane reads its margin up to 6.8% below the model's, whose pulse response comes from a run at 2 ps.
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
                   transistors                 transistors and model
 ================  ==========================  ==========================  ==============
-tt 25 C           0.82%                       161.2, 164.6 mV (2.09%)     20%
-tt -40 C          0.58%                       175.1, 179.5 mV (2.47%)     20%
-tt 105 C          1.13%                       139.0, 143.4 mV (3.14%)     20%
-ss -40 C          0.14%                       171.0, 182.4 mV (6.69%)     20%
-ss 105 C          0.53%                       142.4, 150.7 mV (5.82%)     20%
-ff -40 C          0.72%                       152.9, 155.4 mV (1.66%)     20%
-ff 105 C          0.78%                       122.2, 121.9 mV (0.23%)     20%
+tt 25 C           0.81%                       161.2, 164.6 mV (2.16%)     20%
+tt -40 C          0.59%                       175.3, 179.5 mV (2.38%)     20%
+tt 105 C          1.13%                       139.0, 143.3 mV (3.05%)     20%
+ss -40 C          0.14%                       171.1, 182.7 mV (6.82%)     20%
+ss 105 C          0.53%                       144.8, 150.7 mV (4.05%)     20%
+ff -40 C          0.66%                       159.6, 154.4 mV (3.27%)     20%
+ff 105 C          0.78%                       122.2, 122.0 mV (0.18%)     20%
 ================  ==========================  ==========================  ==============
 
-The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C) the eye widths agree within 0.56%, but the margins are 83.6 mV on transistors against 159.4 mV on the model (90.5%, and 42.7% at 2 ps in the CI run of commit a5ca601); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
+The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C) the eye widths agree within 0.56%, but the margins are 86.7 mV on transistors against 160.2 mV on the model (84.7%, and 42.7% at 2 ps in the CI run of commit a5ca601); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
 
 CPU time
 --------
 
-Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 09c60cb on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine: a ring deck that took 33 CPU s alone took 62 CPU s with the machine full. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps.
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 9a00320 on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine: a ring deck that took 33 CPU s alone took 62 CPU s with the machine full, and the eye bench, whose deck did not change, took 27% more CPU in this run than in the run of commit 09c60cb. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances.
 
 ============================  =============================================================  ============
 Bench and corner              Block runs before the lane or the model runs (CPU s)           CPU s
 ============================  =============================================================  ============
-lane, tt 25 C                 ring 357, sampler 164, pulse 34, settle 55                     1,133
-lane, tt -40 C                ring 368, sampler 161, pulse 33, settle 58                     1,108
-lane, tt 105 C                ring 353, sampler 158, pulse 30, settle 58                     1,087
-lane, ss -40 C                ring 426, sampler 165, pulse 35, settle 63                     1,108
-lane, ss 105 C                ring 395, sampler 156, pulse 35, settle 64                     1,048
-lane, ff -40 C                ring 346, sampler 162, pulse 36, settle 64                     1,230
-lane, ff 105 C                ring 321, sampler 158, pulse 35, settle 68                     1,119
-lane, ss 105 C, wires x2      ring 417, sampler 162, pulse 36, settle 64                     936
-model, tt                     775 in all                                                     106
-model, ss                     837 in all                                                     110
-model, ff                     756 in all                                                     106
-ring, tt -40 and 105                                                                         1,397 and 1,373
-ring, ss -40 and 105                                                                         1,224 and 1,050
-ring, ff -40 and 105                                                                         1,193 and 1,140
-sampler, tt, ss and ff                                                                       875, 841 and 1,113
-eye, ss -40 and 105                                                                          272 and 250
-frontend, every corner end                                                                   76 to 81
-deser, tt, ss, ff                                                                            289 to 303
-deser_fast, every corner end                                                                 224 to 270
-logic and reset                                                                              80 and 13
+lane, tt 25 C                 ring 297, sampler 120, pulse 27, settle 49                     979
+lane, tt -40 C                ring 310, sampler 136, pulse 28, settle 51                     1,047
+lane, tt 105 C                ring 283, sampler 120, pulse 27, settle 53                     961
+lane, ss -40 C                ring 346, sampler 135, pulse 29, settle 49                     980
+lane, ss 105 C                ring 344, sampler 119, pulse 29, settle 55                     940
+lane, ff -40 C                ring 310, sampler 149, pulse 30, settle 55                     1,139
+lane, ff 105 C                ring 283, sampler 123, pulse 29, settle 56                     1,010
+lane, ss 105 C, wires x2      ring 364, sampler 134, pulse 31, settle 57                     843
+model, tt                     642 in all                                                     114
+model, ss                     680 in all                                                     100
+model, ff                     677 in all                                                     104
+ring, tt -40 and 105                                                                         1,428 and 1,474
+ring, ss -40 and 105                                                                         1,303 and 1,146
+ring, ff -40 and 105                                                                         1,185 and 1,150
+sampler, tt, ss and ff                                                                       897, 844 and 1,055
+eye, ss -40 and 105                                                                          335 and 323
+frontend, every corner end                                                                   70 to 76
+deser, tt, ss, ff                                                                            290 to 303
+deser_fast, every corner end                                                                 235 to 279
+logic and reset                                                                              81 and 25
 ============================  =============================================================  ============
 
 The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane's block runs skip the ring run 20 C away, which its cold lock does not use.
 
-The specification aims at 30 minutes for CI and the architecture budgets 60 minutes on 8 cores. Both are missed: the CI run of commit 09c60cb took 78 minutes 8 seconds of wall time and 32,424 CPU s, of which the spec checks took 67.4 minutes and the planted slips 10.0 minutes, against 120 minutes (spec checks 87.5) in the run of commit a5ca601 at a 2 ps step. The eight lane runs (about 1,700 CPU s each with their block runs) and the ring bench (1,050 to 1,397 CPU s a corner end) still cost most of it, and the lane's block runs (580 to 690 CPU s) are twice the budget of 300. The eight lanes cannot start before the ring benches free their slots, because sign-off takes the benches in the order of the limits file. Sixty minutes would need about a quarter less CPU again: block runs within their budget, for example a ring table from fewer and shorter points, and a ring sweep that settles each code in less than a quarter period. Thirty minutes would also need the lane transient and the ring sweep each cut by about half; none of these is built.
+The specification aims at 30 minutes for CI and the architecture budgets 60 minutes on 8 cores. Both are missed: the CI run of commit 9a00320 took 75 minutes 28 seconds of wall time and 31,140 CPU s, of which the spec checks took 64.2 minutes and the planted slips 11.1 minutes, against 78 minutes in the run of commit 09c60cb and 120 minutes in the run of commit a5ca601 at a 2 ps step. The lane transients took 6 to 14% less CPU than in the run of commit 09c60cb and the lane's block runs 11 to 19% less, while the ring and eye benches took 4 to 27% more on decks that ran fewer or the same iterations, so the machine was slower in this run. The eight lane runs (about 1,500 CPU s each with their block runs) and the ring bench (1,146 to 1,474 CPU s a corner end) still cost most of it, and the lane's block runs (483 to 586 CPU s) are above the budget of 300. The eight lanes cannot start before the ring benches free their slots, because sign-off takes the benches in the order of the limits file. Sixty minutes would need about a fifth less CPU again: block runs within their budget, for example a ring table from fewer and shorter points, fewer transistors in the lane (the band decoder moved into the logic, as the trim decode was), and a ring sweep that settles each code in less than a quarter period. Thirty minutes would also need the lane transient and the ring sweep each cut by about half; none of these is built (doc/failures.rst, CI over its time budget).

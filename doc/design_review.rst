@@ -226,7 +226,7 @@ The landing that met every transistor row at every corner end and built the logi
    * - X1
      - No transistor carried a junction area, and the model card leaves the junction capacitances at BSIM-CMG's defaults, so every junction was zero. With a per-fin estimate the lock point at tt fell to 1.886 GHz, and band 7 at fine 0 at ss 105 C fell from 2.142 to 2.005 GHz, below ring_high.
      - high
-     - One rule from the kit's geometry on every device (README, Junction areas and wire loads), with a diffusion shared by two devices of a stack counted once. The ring was re-centred with thermometer band legs and 250 ohm supply resistors, and every transistor row rerun. The trim reach at ff fell to 62.1 mV and stands in signoff/pending.
+     - One rule from the kit's geometry on every device (README, Junction areas and wire loads), with a diffusion shared by two devices of a stack counted once. The ring was re-centred with thermometer band legs and 250 ohm supply resistors, and every transistor row rerun. The trim reach at ff fell to 62.1 mV, and was met again by two trim banks, one on each StrongARM output, on PMOS plate switches to vdd_a with their selects decoded in the logic (85.8 mV at ff in the CI run of commit 9a00320).
      - tests/test_blocks_are_transistors.py refuses a device without the four values or off the rule (scripts/junctions.py). Ring rows, eye, sampler, deser, front-end and lane rows at every corner end they name.
    * - X2
      - cal_short was a 64-fin PMOS of about 130 ohm across the pads, so the CTLE output kept +-138 mV of its +-184 mV with the preamble running, and at ff -40 C the trim search could settle on the 4 GHz tone. The model set the sampler input to 0 under cal_short.
@@ -266,6 +266,6 @@ The landing that met every transistor row at every corner end and built the logi
    * - Y5
      - Each corner's lane waits for its own block runs and training before its transient, so eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, and the 30-minute aim cannot be met with the plan's budgets.
      - low
-     - Recorded as missed against 30 minutes, with the CPU of every bench. The lane trains by a cold lock at one temperature, so its own block runs skip the ring run 20 C away, and the model refuses a run that changes the temperature on a table without a measured drift. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, which took CI from 120 to 78 minutes; 60 minutes is still missed (signoff/pending, ci_time).
-     - The CPU figures of the CI log (datasheet, CPU time) of the runs of commits a5ca601 and 09c60cb. tests/test_model.py and tests/test_char_ring.py, which also holds the lane deck's step equal to the ring table's.
+     - Recorded as missed against 30 minutes, with the CPU of every bench. The lane trains by a cold lock at one temperature, so its own block runs skip the ring run 20 C away, and the model refuses a run that changes the temperature on a table without a measured drift. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, which took CI from 120 to 78 minutes. The trim DAC lost six transistors to a decode in the logic, and the lane and ring decks converge with loosened Newton tolerances (11 to 15% fewer iterations, no figure moved beyond its noise); CI then took 75 minutes on a slower machine. 60 minutes is still missed after three recorded attempts (signoff/pending, ci_time; doc/failures.rst, CI over its time budget).
+     - The CPU figures of the CI log (datasheet, CPU time) of the runs of commits a5ca601, 09c60cb and 9a00320. tests/test_model.py and tests/test_char_ring.py, which also holds the lane deck's step equal to the ring table's.
 

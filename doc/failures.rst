@@ -268,6 +268,17 @@ Time step too small at the edge after the longest run
 Lane and ring decks over their CPU budget
    With junction areas and the re-centred ring, CI took 120 minutes in the run of commit a5ca601 and 102 minutes in the run of commit 3648a2b, against a budget of 60. The lane transient used 1,368 to 1,608 CPU s and the ring bench 1,657 to 2,192 CPU s a corner end in the first of them. ngspice's own accounting of the tt lane gave 1,888 of 2,083 s in loading the device models, over 14,308 time points for 26.9 ns, so the 2 ps step limit set almost every point. The lane and its ring table now run at 4 ps: the lane at tt gave 0 errors in 127 bits, 0.2923 pJ/bit against 0.2931 at 2 ps, and a sampling margin of 158.5 mV against the model's 164.3 mV (165.1 against 163.9 at 2 ps in the CI run of commit a5ca601, whose trim bank was larger), with 925 CPU s for the transient. At ff -40 C the lane took 7,600 time points and 37,637 iterations against 14,308 and 55,667, with 0 errors in 127 bits. A band sweep at tt read every period 0.15% longer at 3 ps and 0.34% longer at 4 ps than at 2 ps, with every fine step within 0.003 points at 3 ps and 0.009 points at 4 ps. The ring bench runs at 3 ps, because ring_step at ss -40 C is 0.193% against a limit of 0.2%; at ss -40 C it gave 0.1931% against 0.1928% at 2 ps in 1,337 CPU s. All runs by hand on this machine, schematic, with other runs beside them.
 
+CI over its time budget (open)
+   CI must finish within 60 minutes of wall time on 8 cores, and the specification aims at 30. It is bound by CPU: with eight benches side by side and up to three ngspice runs in each, the machine is full for the whole of the spec checks, so the wall time follows the sum of the CPU. Three attempts are recorded.
+
+   First, in commit 2adb598: the sampler bench runs its seeds 2 to 4 and its decision run side by side, and the planted circuit slips are aimed at copies of their rows at tt, so that each reruns one bench. The lane's block runs already skipped the ring run 20 C away, which its cold lock does not use. CI went from 120 minutes (run of commit a5ca601) to 102 minutes (run of commit 3648a2b).
+
+   Second, in commit 87de734: the lane, its ring table and its own sampler runs at a 4 ps step and the ring bench at 3 ps (previous entry). CI took 78 minutes (run of commit 09c60cb).
+
+   Third, in commits b70c4b3 and 9a00320: the trim DAC holds 10 transistors instead of 16, because its selects are decoded in the logic (Samplers, Hysteresis after the trim bank grew), which takes 96 of the lane's 2,506 transistors away, and the lane and ring decks converge with reltol 1e-2, vntol 0.1 mV and abstol 1 nA. With those tolerances the lane at tt took 29,773 Newton iterations against 34,074 (7,562 and 7,573 time points), the lane at ff -40 C 33,348 against 37,628, and the ring bench at ss -40 C 125,669 against 147,387. No lane margin moved by more than 0.03 mV, energy by more than 0.002% or ring period by more than 0.0019%, and ring_step at ss -40 C read 0.19319% against 0.19313%. Looser still (reltol 2e-2) moved the slowest ring period by 0.042%, and the bypass option did nothing, because the kit's models are loaded through OSDI, which does not read it. Writing the far end's waveform as behavioural sources without corners saved 10.5% of the lane's time points but moved its ring period by 0.044% and its margin by 7.2 mV, so it was not kept. All runs by hand on this machine beside other runs, schematic. CI then took 75 minutes 28 seconds (run of commit 9a00320, 31,140 CPU s): the lane transients took 6 to 14% less CPU and the lane's block runs 11 to 19% less than in the run of commit 09c60cb, but the eye bench, whose deck did not change, took 27% more, so that run's machine was slower and the saving shows only in part.
+
+   ngspice spends 98% of the lane's time loading the devices, at least two Newton iterations a time point, and the 4 ps step sets almost every point, so the cost follows the transistor count and the simulated time. What remains is the plan's own: eight lane ends of 26.9 ns with 2,410 transistors each, six ring ends that sweep about 140 codes at 1.3 periods a code, and block runs that every lane and model bench repeats at its own corner. Sixty minutes would need about a fifth less CPU again, for example the band decoder moved into the logic as the trim decode was, and a ring table that the lane composes from fewer points.
+
 Model comparison stopped the wire-doubled lane
    In the CI run of commit 26dc0d8 the lane at ss 105 C with every wire load doubled gave 0 errors in 127 bits, and then stopped in the comparison with the model. The sample words agreed with the sign of the CTLE output at the vdd/2 crossings of the sampler clocks in only 94.1% of the clear samples, against the 97% that placing the words on the clock grid asks. With slow clock edges a StrongARM decides 5 to 30 ps after its clock's crossing, where the agreement is 98.5 to 100%. The words are now placed at the best of delays up to 30 ps after the crossings, and the margin is still read at the crossings. At the other seven corners the placement and every figure are unchanged.
 

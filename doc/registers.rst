@@ -81,7 +81,7 @@ address    name               access  reset   bits    content
                                               2       prbs31 (0 selects PRBS7)
                                               3       idle_request, ORed with the idle pin
                                               4       retrain, write 1 to restart from the offset calibration; reads 0
-0x01       LOOP               RW      5       2:0     alpha_shift, alpha = 2^-alpha_shift (3 to 7 are used)
+0x01       LOOP               RW      6       2:0     alpha_shift, alpha = 2^-alpha_shift (3 to 7 are used)
 0x02       WAKE_SETTLE        RW      2       7:0     words of samples ignored after wake
 0x03       TIMEOUT_OFFSET     RW      512     15:0    words allowed in OFFSET
 0x04       TIMEOUT_BAND       RW      256     15:0    words allowed in BAND
@@ -198,6 +198,15 @@ the sum of 2K. The code holds 4 fraction bits, stays within 8 codes of its
 running average, restarts from the average when the error changes sign, and
 drives the fine bank through a first-order sigma-delta.
 
+LOOP resets to 6 (alpha 1/64, GAIN about 0.2 codes). Iterating the tracking
+law at the built latency on the block measurements of tt, ss and ff, 1/64
+gave the least phase wander at every corner: 7.6 to 7.8 ps rms against 10.1
+to 10.6 ps at 1/32, whose integrating law overshoots, and 16.8 to 17.5 ps at
+1/128, which no longer follows a 300 ppm offset with 1 ps of ring period
+jitter. The figures of each setting are in the datasheet (Loop operating
+point). GAIN is computed with the alpha in LOOP when the gain calibration
+runs.
+
 The samples are registered on the wclk edge at which the deserialiser
 presents them (edge n). The picker registers the sum of 2K and the
 transition count on edge n + 1, with the table lookup beside it, and the
@@ -217,3 +226,22 @@ running average comes within 16 codes of either end of the bank, the band
 moves one step and the code and average move by the measured difference of
 the pair crossed. A move back over the same pair uses the inverse of that
 difference, which is not measured on its own.
+
+Wake re-trim
+------------
+
+After WAKE_SETTLE words the cdr takes the last bit edge of the first word
+that holds one as its reference. Over the next 8 words it unwraps the last
+edge of each word against the one before, counting 4 samples a bit (8 at half
+rate), and sums the unwrapped positions of words 1 to 4 and of words 5 to 8.
+The difference of the two sums is 16 times the phase slope in samples a
+word, which GAIN scaled back by alpha turns into codes. The reference word is
+left out of both sums, so an offset of the reference (an edge still from the
+data sent before the preamble, or one taken while the CTLE settles) cancels.
+The new code moves the band as tracking does where it leaves the move codes.
+The samples seen by the cdr trail the wake by the picker's two registers. In
+the lane the samplers are gated in idle, so the first edges after a wake come
+from the preamble and WAKE_SETTLE needs to cover only the settling time. Where
+the samplers keep running through idle and the far end's data runs up to the
+first preamble bit, WAKE_SETTLE must be 2 or more: with 1 the loop's own bench
+re-trims 3.3 codes off.

@@ -37,7 +37,6 @@ BITS_PER_WORD = 16
 RETIME_COLLECT_PHASE = 12
 WCLK_PHASE = 4
 REGISTERS_AFTER_WORD = 2
-ALPHA_SHIFT = 5
 AVERAGE_SHIFT = 6
 CODE_SPAN_X16 = 8 * 16
 FINE_MAX = 127
@@ -49,6 +48,21 @@ SETTLE_WORDS = 2000
 SEED = 1
 MOVE_WORDS = 4000
 EYE_PERIODS = 3
+
+# alpha study
+STUDY_SHIFTS = (4, 5, 6, 7)
+STUDY_RING_JITTER_PS = (1.0, 1.5, 2.0)
+
+REGS = ROOT / "rtl" / "regs.sv"
+RESET_ALPHA = re.compile(r"^\s*alpha_shift\s*<=\s*3'd([0-7])\s*;", re.M)
+
+
+def logic_alpha_shift(path=REGS):
+    """alpha_shift that the register block resets to, so the budget runs at the logic's own alpha."""
+    found = RESET_ALPHA.findall(pathlib.Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path} holds {len(found)} reset values of alpha_shift, not one")
+    return int(found[0])
 
 
 class MissingKey(KeyError):
@@ -254,7 +268,8 @@ def track(row, gain, latency, words, ppm=0.0, data_jitter_ps=0.0, ring_jitter_ps
     return codes, phases
 
 
-def wander(row, gain, latency, words=WORDS, settle=SETTLE_WORDS, seed=SEED, ui_ps=125.0):
+def wander(row, gain, latency, words=WORDS, settle=SETTLE_WORDS, seed=SEED, ui_ps=125.0,
+           ring_jitter_ps=RING_JITTER_PS):
     """rms and peak phase (ps) over words after settle, the worse of +PPM and -PPM, and the
     bit slips.
 
@@ -263,7 +278,7 @@ def wander(row, gain, latency, words=WORDS, settle=SETTLE_WORDS, seed=SEED, ui_p
     """
     results = []
     for ppm in (PPM, -PPM):
-        _, phases = track(row, gain, latency, words + settle, ppm, DATA_JITTER_PS, RING_JITTER_PS,
+        _, phases = track(row, gain, latency, words + settle, ppm, DATA_JITTER_PS, ring_jitter_ps,
                           ui_ps, seed)
         kept = np.mod(phases[settle:].ravel() + ui_ps / 2, ui_ps) - ui_ps / 2
         slips = int(np.count_nonzero(np.abs(np.diff(kept)) > ui_ps / 2))
@@ -317,7 +332,59 @@ def latency_terms():
 
 # all figures
 
-def budgets(blocks, lane_log=None, words=WORDS):
+def timing(blocks, eye=None, gain=None, alpha_shift=None, words=WORDS,
+           ring_jitter_ps=RING_JITTER_PS):
+    """Loop wander and the timing sum against the eye width at +-BAND_MV, in print order.
+
+    gain is GAIN x128 as the logic latched it; without it the gain is computed from the
+    lock band's periods at alpha_shift, which defaults to the register block's reset value.
+    Each term of the sum takes its share from either side of the eye centre.
+    """
+    ui_ps = float(need(blocks, "ui_ps"))
+    eye = prbs_eye(blocks) if eye is None else eye
+    band, row, lock_code = lock_point(blocks)
+    latency = latency_words()
+    if gain is None:
+        alpha_shift = logic_alpha_shift() if alpha_shift is None else alpha_shift
+        gain = gain_x128(row, alpha_shift, ui_ps)
+    figures = {"lock_band": band, "lock_code": lock_code, "gain_x128": int(gain),
+               "loop_latency_words": latency}
+    rms, peak, slips = wander(row, gain, latency, words, ui_ps=ui_ps, ring_jitter_ps=ring_jitter_ps)
+    figures.update(wander_rms_ps=rms, wander_peak_ps=peak, wander_slips=slips)
+
+    phase_error = np.array(need(blocks, "ring.phase_error_ps"), dtype=float)
+    spacing = float(np.abs(phase_error - phase_error.mean()).max())
+    hit = band_move_hit(row, gain, latency, ui_ps)
+    jitter = Q * DATA_JITTER_PS
+    total = jitter + peak + spacing + hit
+    width_ps = eye["width_band_ui"] * ui_ps
+    figures.update(data_jitter_ps=jitter, phase_spacing_ps=spacing, band_move_hit_ps=hit,
+                   timing_sum_ps=total, eye_width_0mv_ps=eye["width_ui"] * ui_ps,
+                   eye_width_20mv_ps=width_ps, timing_margin_ps=width_ps / 2 - total)
+    return figures
+
+
+def short_margins(figures):
+    """Messages for every margin below zero; the budget refuses such a lane."""
+    return [f"{name} = {figures[name]:.4g} is below 0"
+            for name in ("voltage_margin_mv", "timing_margin_ps")
+            if name in figures and figures[name] < 0]
+
+
+def study(blocks, shifts=STUDY_SHIFTS, jitters=STUDY_RING_JITTER_PS, words=WORDS):
+    """Wander and timing margin at each alpha and ring period jitter, for choosing LOOP."""
+    eye = prbs_eye(blocks)
+    _, row, _ = lock_point(blocks)
+    for shift in shifts:
+        gain = gain_x128(row, shift, float(need(blocks, "ui_ps")))
+        for jitter in jitters:
+            figures = timing(blocks, eye, gain, words=words, ring_jitter_ps=jitter)
+            yield {"alpha": f"1/{2 ** shift}", "gain_x128": gain, "ring_jitter_ps": jitter,
+                   **{key: figures[key] for key in ("wander_rms_ps", "wander_peak_ps", "wander_slips",
+                                                    "timing_margin_ps")}}
+
+
+def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None, neighbours=True):
     """(name, value) pairs in print order; the drift comes last, so that a blocks.json without
     it still shows every other figure before the script fails."""
     yield "corner", blocks.get("corner", "?")
@@ -333,40 +400,16 @@ def budgets(blocks, lane_log=None, words=WORDS):
     yield "sensitivity_allowance_mv", SENSITIVITY_MV
     yield "voltage_margin_mv", eye["height_mv"] / 2 - residual - KICKBACK_MV - SENSITIVITY_MV
 
-    # loop
-    band, row, lock_code = lock_point(blocks)
-    latency = latency_words()
-    gain = gain_x128(row, ALPHA_SHIFT, ui_ps)
-    yield "lock_band", band
-    yield "lock_code", lock_code
-    yield "gain_x128", gain
-    yield "loop_latency_words", latency
-    rms, peak, slips = wander(row, gain, latency, words, ui_ps=ui_ps)
-    yield "wander_rms_ps", rms
-    yield "wander_peak_ps", peak
-    yield "wander_slips", slips
-    for shift in (ALPHA_SHIFT - 1, ALPHA_SHIFT + 1):
-        _, other, other_slips = wander(row, gain_x128(row, shift, ui_ps), latency, words,
-                                       ui_ps=ui_ps)
-        yield f"wander_peak_alpha_1_{2 ** shift}_ps", other
-        yield f"wander_slips_alpha_1_{2 ** shift}", other_slips
-
-    # timing
-    phase_error = np.array(need(blocks, "ring.phase_error_ps"), dtype=float)
-    spacing = float(np.abs(phase_error - phase_error.mean()).max())
-    hit = band_move_hit(row, gain, latency, ui_ps)
-    jitter = Q * DATA_JITTER_PS
-    total = jitter + peak + spacing + hit
-    width_ps = eye["width_band_ui"] * ui_ps
-    yield "data_jitter_ps", jitter
-    yield "phase_spacing_ps", spacing
-    yield "band_move_hit_ps", hit
-    yield "timing_sum_ps", total
-    yield "eye_width_0mv_ps", eye["width_ui"] * ui_ps
-    yield "eye_width_20mv_ps", width_ps
-
-    # each term takes its share from either side of the eye centre
-    yield "timing_margin_ps", width_ps / 2 - total
+    # loop and timing
+    alpha_shift = logic_alpha_shift() if alpha_shift is None else alpha_shift
+    yield from timing(blocks, eye, gain, alpha_shift, words).items()
+    if neighbours:
+        _, row, _ = lock_point(blocks)
+        for shift in (alpha_shift - 1, alpha_shift + 1):
+            _, other, other_slips = wander(row, gain_x128(row, shift, ui_ps), latency_words(), words,
+                                           ui_ps=ui_ps)
+            yield f"wander_peak_alpha_1_{2 ** shift}_ps", other
+            yield f"wander_slips_alpha_1_{2 ** shift}", other_slips
 
     # energy
     if lane_log:
@@ -393,14 +436,27 @@ def main():
     parser.add_argument("blocks", type=pathlib.Path, help="blocks.json of one corner")
     parser.add_argument("--lane-log", type=pathlib.Path, help="lane bench log with energy_pj")
     parser.add_argument("--words", type=int, default=WORDS)
+    parser.add_argument("--gain-x128", type=int, help="GAIN x128 as the logic latched it")
+    parser.add_argument("--study", action="store_true",
+                        help="wander and timing margin at each alpha and ring jitter instead")
     args = parser.parse_args()
     blocks = json.loads(args.blocks.read_text())
+    figures = {}
     try:
-        for name, value in budgets(blocks, args.lane_log, args.words):
+        if args.study:
+            for row in study(blocks, words=args.words):
+                print("  ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                                for key, value in row.items()), flush=True)
+            return
+        for name, value in budgets(blocks, args.lane_log, args.words, gain=args.gain_x128):
+            figures[name] = value
             shown = f"{value:.4g}" if isinstance(value, float) else value
             print(f"{name} = {shown}", flush=True)
     except MissingKey as missing:
         sys.exit(f"budget: {missing}")
+    short = short_margins(figures)
+    if short:
+        sys.exit("budget: " + "; ".join(short))
 
 
 if __name__ == "__main__":

@@ -780,7 +780,9 @@ module cdr #(
             end
           end
 
-          // the first word gives the reference edge and counts as zero in the first half sum
+          // The first word with an edge gives the reference and is left out of both half sums.
+          // That edge can still come from the data sent before the preamble, and the offset
+          // it leaves on every later word then cancels in the difference of the halves.
           WAKE_RETRIM: begin
             if (retrim_word == 0) begin
               previous_edge <= last_edge;
@@ -795,11 +797,11 @@ module cdr #(
               end else begin
                 elapsed <= elapsed + 10'd64;
               end
-              if (retrim_word < 4'(RETRIM_WORDS / 2))
+              if (retrim_word <= 4'(RETRIM_WORDS / 2))
                 first_half <= first_half + 15'(edge_seen ? unwrapped_next : unwrapped);
               else
                 second_half <= second_half + 15'(edge_seen ? unwrapped_next : unwrapped);
-              if (retrim_word == 4'(RETRIM_WORDS - 1)) begin
+              if (retrim_word == 4'(RETRIM_WORDS)) begin
                 state <= WAKE_APPLY;
                 apply_step <= '0;
               end

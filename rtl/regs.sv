@@ -60,7 +60,7 @@ module regs (
     if (!reset_n) begin
       control <= '0;
       retrain <= 1'b0;
-      alpha_shift <= 3'd5;
+      alpha_shift <= 3'd6;
       wake_settle <= 8'd2;
       timeout_offset <= 16'd512;
       timeout_band <= 16'd256;

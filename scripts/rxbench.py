@@ -115,6 +115,8 @@ HALF_RATE_BITS = 100_000
 PPM = 300.5
 DATA_JITTER_PS = 2.02
 RING_JITTER_PS = 1.01
+# jitter tolerance: the offset runs again on PRBS31 with the ring jitter raised
+TOLERANCE_RING_JITTER_PS = {"jtol": 1.51, "jtol2": 2.01}
 DRIFT_C = 20.0
 WAKE_PHASES = 4
 DATA_WORDS_BEFORE_IDLE = 1000
@@ -136,6 +138,11 @@ def model_cases(preamble_words):
     offset_words = cold + -(-OFFSET_BITS // 16) + 64
     cases.append(("ppm_plus", offset_words, {"ppm": PPM, "prbs31": 0, **jitter}))
     cases.append(("ppm_minus", offset_words, {"ppm": -PPM, "prbs31": 1, **jitter}))
+    for prefix, ring_jitter in TOLERANCE_RING_JITTER_PS.items():
+        for name, ppm in (("plus", PPM), ("minus", -PPM)):
+            cases.append((f"{prefix}_{name}", offset_words,
+                          {"ppm": ppm, "prbs31": 1, "data_jitter_ps": DATA_JITTER_PS,
+                           "ring_jitter_ps": ring_jitter}))
     cases.append(("half_rate", cold + 2 * -(-HALF_RATE_BITS // 16) + 64,
                   {"half_rate": 1, "bit_ps": 2 * UI_PS, **jitter}))
     idle_word = cold + DATA_WORDS_BEFORE_IDLE
@@ -203,6 +210,17 @@ def model_figures(results, errors):
             values.append(value)
         return values
 
+    def offset_figures(names):
+        errors_found, slips, bits, ppm = (pick(names, key) for key in ("errors", "slips", "bits",
+                                                                        "ppm_measured"))
+        data_jitter, ring_jitter = (pick(names, key) for key in ("data_jitter_ps", "ring_jitter_ps"))
+        return {"errors": max(errors_found) if errors_found else None,
+                "slips": max(slips) if slips else None,
+                "bits": min(bits) if bits else None,
+                "ppm_abs": min(abs(value) for value in ppm) if ppm else None,
+                "data_jitter_ps": min(data_jitter) if data_jitter else None,
+                "ring_jitter_ps": min(ring_jitter) if ring_jitter else None}
+
     offset = ["ppm_plus", "ppm_minus"]
     full = ["cold"] + offset
     wake = [name for name in results if name.startswith("wake_")]
@@ -213,17 +231,11 @@ def model_figures(results, errors):
     figures["wake_ns"] = max(wake_ns) if wake_ns else None
     drift = pick(wake, "drift_applied_c") if wake else None
     figures["drift_c"] = min(abs(value) for value in drift) if drift else None
-    errors_found = pick(offset, "errors")
-    figures["ppm_errors"] = max(errors_found) if errors_found else None
-    slips = pick(offset, "slips")
-    figures["ppm_slips"] = max(slips) if slips else None
-    bits = pick(offset, "bits")
-    figures["ppm_bits"] = min(bits) if bits else None
-    ppm = pick(offset, "ppm_measured")
-    figures["ppm_abs"] = min(abs(value) for value in ppm) if ppm else None
-    for key in ("data_jitter_ps", "ring_jitter_ps"):
-        values = pick(offset, key)
-        figures[key] = min(values) if values else None
+    spec_offset = offset_figures(offset)
+    for key in ("errors", "slips", "bits"):
+        figures[f"ppm_{key}"] = spec_offset[key]
+    for key in ("ppm_abs", "data_jitter_ps", "ring_jitter_ps"):
+        figures[key] = spec_offset[key]
     checker = pick(offset, "prbs_checker_errors")
     checker_locked = pick(offset, "prbs_checker_locked")
     figures["ppm_checker_errors"] = max(checker) if checker else None
@@ -232,7 +244,24 @@ def model_figures(results, errors):
     figures["halfrate_errors"] = half[0] if half else None
     half_bits = pick(["half_rate"], "bits")
     figures["halfrate_bits"] = half_bits[0] if half_bits else None
+    for prefix in TOLERANCE_RING_JITTER_PS:
+        found = offset_figures([f"{prefix}_plus", f"{prefix}_minus"])
+        figures.update({f"{prefix}_{key}": value for key, value in found.items()})
     return figures
+
+
+def timing_figures(blocks, results):
+    """Timing margin from the budget at the GAIN that the logic latched on the cold lock."""
+    from model import budget
+    gain = (results.get("cold") or {}).get("gain")
+    if not gain:
+        return {name: None for name in TIMING_FIGURES}
+    figures = budget.timing(blocks, gain=round(gain * 128))
+    return {name: figures[name] for name in TIMING_FIGURES}
+
+
+TIMING_FIGURES = ("gain_x128", "wander_rms_ps", "wander_peak_ps", "wander_slips", "timing_sum_ps",
+                  "eye_width_20mv_ps", "timing_margin_ps")
 
 
 def print_figures(figures):
@@ -448,7 +477,11 @@ def main():
         print(f"blocks_cpu_s = {blocks_cpu:.1f}")
         print(f"model_cpu_s = {model_cpu:.1f}")
         print(f"failed_runs = {len(errors)}")
-        missing = print_figures(model_figures(results, errors))
+        before = resource.getrusage(resource.RUSAGE_SELF)
+        timing = timing_figures(blocks, results)
+        after = resource.getrusage(resource.RUSAGE_SELF)
+        print(f"budget_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+        missing = print_figures({**model_figures(results, errors), **timing})
         if missing:
             print(f"* figures without a value: {', '.join(missing)}")
 

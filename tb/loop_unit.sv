@@ -11,7 +11,7 @@ module loop_unit;
   logic        hold = 1'b0;
   logic        abort = 1'b0;
   logic        half_rate = 1'b0;
-  logic [2:0]  alpha_shift = 3'd5;
+  logic [2:0]  alpha_shift = 3'd6;
   logic [7:0]  wake_settle = 8'd2;
 
   logic [15:0] data;
@@ -497,7 +497,7 @@ module loop_unit;
     int alpha;
     int settle;
     half = 0;
-    alpha = 5;
+    alpha = 6;
     settle = 2;
     void'($value$plusargs("scenario=%s", scenario));
     void'($value$plusargs("half=%d", half));

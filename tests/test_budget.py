@@ -119,3 +119,68 @@ def test_lane_energy_is_read_and_a_log_without_it_fails(tmp_path):
     log.write_text("errors = 0\n")
     with pytest.raises(ValueError):
         budget.lane_energy(log)
+
+
+# timing margin
+
+def fixed_wander(peak):
+    def wander(row, gain, latency, words, ui_ps=125.0, ring_jitter_ps=1.0, **options):
+        return 5.0, peak, 0
+    return wander
+
+
+def test_timing_margin_of_a_known_sum(monkeypatch):
+    blocks = trapezoid_blocks()
+    blocks["ring"]["phase_error_ps"] = [0.0] * 15 + [1.6]
+    monkeypatch.setattr(budget, "wander", fixed_wander(30.0))
+    monkeypatch.setattr(budget, "band_move_hit", lambda *args, **options: 6.0)
+    figures = budget.timing(blocks, gain=26)
+    spacing = 1.6 - 1.6 / 16
+    assert figures["timing_sum_ps"] == pytest.approx(5.6 * 2.0 + 30.0 + spacing + 6.0)
+    half_width = (UI - 2 * 40.0 * 20.0 / 200.0) / 2
+    assert figures["timing_margin_ps"] == pytest.approx(half_width - figures["timing_sum_ps"], abs=0.6)
+    assert figures["timing_margin_ps"] == pytest.approx(9.8, abs=0.3)
+    assert figures["gain_x128"] == 26
+
+
+def run_main(monkeypatch, tmp_path, blocks):
+    import json
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(blocks))
+    monkeypatch.setattr("sys.argv", ["budget.py", str(path), "--words", "200"])
+    budget.main()
+
+
+def test_a_negative_timing_margin_fails_with_its_name(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(budget, "band_move_hit", lambda *args, **options: 6.0)
+    monkeypatch.setattr(budget, "wander", fixed_wander(30.0))
+    run_main(monkeypatch, tmp_path, trapezoid_blocks())
+    assert "timing_margin_ps = " in capsys.readouterr().out
+
+    # 10 ps more wander than the eye holds
+    monkeypatch.setattr(budget, "wander", fixed_wander(48.0))
+    with pytest.raises(SystemExit) as stop:
+        run_main(monkeypatch, tmp_path, trapezoid_blocks())
+    assert "timing_margin_ps" in str(stop.value) and "below 0" in str(stop.value)
+
+
+def test_short_margins_name_each_negative_margin():
+    assert budget.short_margins({"timing_margin_ps": 0.5, "voltage_margin_mv": 20.0}) == []
+    both = budget.short_margins({"timing_margin_ps": -0.5, "voltage_margin_mv": -2.0})
+    assert len(both) == 2 and any("timing_margin_ps" in text for text in both)
+    assert any("voltage_margin_mv" in text for text in both)
+
+
+def test_alpha_is_read_from_the_register_reset(tmp_path):
+    assert budget.logic_alpha_shift() in range(3, 8)
+    regs = tmp_path / "regs.sv"
+    regs.write_text("always_ff @(posedge wclk) begin\n  alpha_shift <= 3'd6;\nend\n")
+    assert budget.logic_alpha_shift(regs) == 6
+    regs.write_text("  alpha_shift <= 3'd6;\n  alpha_shift <= 3'd5;\n")
+    with pytest.raises(ValueError):
+        budget.logic_alpha_shift(regs)
+    regs.write_text("  alpha_shift <= wdata[2:0];\n")
+    with pytest.raises(ValueError):
+        budget.logic_alpha_shift(regs)
+    with pytest.raises(FileNotFoundError):
+        budget.logic_alpha_shift(tmp_path / "missing.sv")

@@ -69,10 +69,10 @@ def test_cold_lock(bench, half):
     assert abs(result["search_result"] - ideal_code(3)) <= 2
     # GAIN x128 = b 2^(15 - alpha_shift) / (COUNT_MID - COUNT_MAX), b = 4 or 2 bits a ring period
     bits_per_period = 2 if half else 4
-    expected = bits_per_period * 2 ** 10 / (result["count_mid"] - result["count_max"])
+    expected = bits_per_period * 2 ** 9 / (result["count_mid"] - result["count_max"])
     assert abs(result["gain"] - expected) <= 1
-    # about alpha (s / Delta) / 4 = 1/32 x 52 / 4 = 0.41 codes at either rate
-    assert 45 <= result["gain"] <= 62
+    # about alpha (s / Delta) / 4 = 1/64 x 52 / 4 = 0.20 codes at either rate
+    assert 22 <= result["gain"] <= 31
     # matching codes of the move codes 16 and 111 of band 3
     match_up = (RATIO * (1 + STEP * 16) - 1) / STEP
     match_down = ((1 + STEP * 111) / RATIO - 1) / STEP
@@ -199,9 +199,5 @@ def test_wake_from_code_9_moves_the_band_without_errors(code9):
     assert code9["code9_checked_bits"] >= 300 * 16 - 16
 
 
-# the code offset is carried over one to one, so the re-trim should miss by about a tenth of it
-@pytest.mark.xfail(strict=True, reason="listed miss wake_retrim_across_band: with WAKE_SETTLE 2 and a 3-word "
-                                       "wake acquisition the re-trim across the band misses by 3.09 codes "
-                                       "(0.41 with WAKE_SETTLE 8)")
 def test_wake_from_code_9_retrims_within_3_codes(code9):
     assert abs(code9["code9_retrim_error_codes"]) <= 3

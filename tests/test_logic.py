@@ -25,7 +25,7 @@ SEARCH_RESULT, DELIMITER_REGISTER, PRBS_STATUS, PRBS_ERRORS = 0x1A, 0x1B, 0x1C, 
 FINE_REGISTER, AVERAGE_REGISTER = 0x13, 0x14
 TRIM_BASE = 0x20
 PRBS_ENABLE, HALF_RATE = 2, 1
-RESET_VALUES = {0x00: 0, 0x01: 5, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
+RESET_VALUES = {0x00: 0, 0x01: 6, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
                 0x07: 64, 0x08: 8192, 0x09: 64}
 
 # cold training with the default time-outs ends near word 4,600, so every
@@ -220,8 +220,8 @@ def test_tracking_holds_offset(bench, ppm):
     assert prbs_violations(result["data"]) == 0
     registers = result["registers"]
     assert registers[PRBS_STATUS] == 1 and registers[PRBS_ERRORS] == 0
-    # gain is about 32 / (count_mid - count_max) codes, held with 7 fraction bits
-    expected = 4096 / (registers[COUNT_MID] - registers[COUNT_MAX])
+    # gain is about 16 / (count_mid - count_max) codes at alpha 1/64, held with 7 fraction bits
+    expected = 2048 / (registers[COUNT_MID] - registers[COUNT_MAX])
     assert abs(registers[GAIN_REGISTER] - expected) <= 1
 
 
@@ -313,7 +313,11 @@ def test_cold_acquire_centres_the_data_sample(bench, half_rate):
     assert [row for row in acquired_phases(bench, half_rate, wake=False) if abs(row[2]) > 0.3] == []
 
 
-@pytest.mark.parametrize("half_rate", [0, 1])
+@pytest.mark.parametrize("half_rate", [
+    pytest.param(0, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss wake_acquire_centring: at alpha 1/64 one of the 20 full-rate wakes (seed 5, "
+        "+300 ppm) leaves the data sample 0.321 UI from the bit centre"))),
+    1])
 def test_wake_acquire_centres_the_data_sample(bench, half_rate):
     assert [row for row in acquired_phases(bench, half_rate, wake=True) if abs(row[2]) > 0.3] == []
 

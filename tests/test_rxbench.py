@@ -111,6 +111,10 @@ def known_results():
         "ppm_minus": _run(latency_ui=39.0, errors=0, bits=1_000_200, ppm_measured=-300.2,
                           data_jitter_ps=1.98, ring_jitter_ps=1.02),
         "half_rate": _run(errors=1, bits=100_016, latency_ui=None),
+        "jtol_plus": _run(errors=0, bits=1_000_300, ppm_measured=300.1, ring_jitter_ps=1.49),
+        "jtol_minus": _run(errors=5, slips=2, bits=1_000_100, ppm_measured=-299.8, ring_jitter_ps=1.52),
+        "jtol2_plus": _run(errors=7, bits=1_000_050, ring_jitter_ps=2.03),
+        "jtol2_minus": _run(errors=0, bits=1_000_500, ring_jitter_ps=1.99),
         "wake_full_warm_0": _run(wake_ns=61.5, drift_applied_c=20.0),
         "wake_half_cool_3": _run(wake_ns=88.25, drift_applied_c=-20.0),
     }
@@ -122,7 +126,29 @@ def test_model_figures_take_the_worst_of_each_kind():
         "latency_ui": 41.0, "wake_ns": 88.25, "drift_c": 20.0, "ppm_errors": 2, "ppm_slips": 1,
         "ppm_bits": 1_000_200, "ppm_abs": pytest.approx(299.9), "data_jitter_ps": 1.98,
         "ring_jitter_ps": 0.99, "ppm_checker_errors": 3, "ppm_checker_locked": 1,
-        "halfrate_errors": 1, "halfrate_bits": 100_016}
+        "halfrate_errors": 1, "halfrate_bits": 100_016,
+        "jtol_errors": 5, "jtol_slips": 2, "jtol_bits": 1_000_100, "jtol_ppm_abs": pytest.approx(299.8),
+        "jtol_data_jitter_ps": 2.0, "jtol_ring_jitter_ps": 1.49,
+        "jtol2_errors": 7, "jtol2_slips": 0, "jtol2_bits": 1_000_050, "jtol2_ppm_abs": 300.0,
+        "jtol2_data_jitter_ps": 2.0, "jtol2_ring_jitter_ps": 1.99}
+
+
+def test_jitter_tolerance_figures_in_the_other_order():
+    results = known_results()
+    for prefix in ("jtol", "jtol2"):
+        results[f"{prefix}_plus"], results[f"{prefix}_minus"] = (results[f"{prefix}_minus"],
+                                                                 results[f"{prefix}_plus"])
+    figures = rxbench.model_figures(results, {})
+    assert figures["jtol_errors"] == 5 and figures["jtol_bits"] == 1_000_100
+    assert figures["jtol_ring_jitter_ps"] == 1.49 and figures["jtol2_ring_jitter_ps"] == 1.99
+    assert figures["jtol2_errors"] == 7
+
+
+def test_a_failed_jitter_run_shows_its_errors_and_nothing_else():
+    results = known_results()
+    figures = rxbench.model_figures(results, {"jtol_minus": "no lock within 70000 words"})
+    assert figures["jtol_errors"] == 5 and figures["jtol_bits"] is None
+    assert figures["jtol_ring_jitter_ps"] is None and figures["ppm_errors"] == 2
 
 
 def test_model_figures_in_the_other_order():
@@ -151,6 +177,21 @@ def test_a_failed_or_missing_run_leaves_its_figures_out():
     assert rxbench.model_figures(results, {})["halfrate_bits"] is None
 
 
+def test_timing_figures_need_the_cold_lock_gain(monkeypatch):
+    from model import budget
+    seen = {}
+
+    def fake_timing(blocks, gain=None, **options):
+        seen["gain"] = gain
+        return {name: 1.0 for name in rxbench.TIMING_FIGURES}
+
+    monkeypatch.setattr(budget, "timing", fake_timing)
+    assert rxbench.timing_figures({}, {"cold": {"gain": 0.203125}})["timing_margin_ps"] == 1.0
+    assert seen["gain"] == 26
+    assert rxbench.timing_figures({}, {"cold": None})["timing_margin_ps"] is None
+    assert rxbench.timing_figures({}, {})["wander_peak_ps"] is None
+
+
 def test_figure_lines(capsys):
     missing = rxbench.print_figures({"latency_ui": 41.0, "ppm_errors": 2, "wake_ns": None})
     assert capsys.readouterr().out == "latency_ui = 41.0000\nppm_errors = 2\n"
@@ -168,6 +209,13 @@ def test_model_cases_cover_both_offsets_half_rate_and_every_wake():
     assert cases["ppm_plus"][0] - 12288 - rxbench.SETTLED_WORDS == -(-rxbench.OFFSET_BITS // 16) + 64
     assert cases["half_rate"][1]["bit_ps"] == 250.0
     assert cases["half_rate"][0] - 12288 - rxbench.SETTLED_WORDS == 2 * -(-rxbench.HALF_RATE_BITS // 16) + 64
+    for prefix, ring_jitter in (("jtol", 1.51), ("jtol2", 2.01)):
+        plus, minus = cases[f"{prefix}_plus"], cases[f"{prefix}_minus"]
+        assert plus[1]["ppm"] == rxbench.PPM and minus[1]["ppm"] == -rxbench.PPM
+        assert plus[0] == minus[0] == cases["ppm_plus"][0]
+        for words, scenario in (plus, minus):
+            assert scenario["prbs31"] == 1 and scenario["ring_jitter_ps"] == ring_jitter
+            assert scenario["data_jitter_ps"] == rxbench.DATA_JITTER_PS
     wake = [scenario for name, (_, scenario) in cases.items() if name.startswith("wake_")]
     assert len(wake) == 16
     assert {scenario["drift_c"] for scenario in wake} == {20.0, -20.0}

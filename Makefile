@@ -6,7 +6,7 @@ BENCHES := ring sampler eye deser
 CROSSED := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSED_RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSED),build/crossed/$(bench)_$(corner).log))
 
-.PHONY: setup lane model logic reset budget check test signoff lane-eye channel-plot clean crossed $(BENCHES)
+.PHONY: setup lane model logic reset budget check test signoff lane-eye channel-plot clean crossed jitter $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -39,6 +39,10 @@ build/crossed/%.log: | setup
 	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
 	$(PYTHON) scripts/$${bench}_bench.py --corner $$corner --out build/crossed/$* > $@ 2>&1; \
 	echo "exit = $$?" >> $@
+
+# ring period jitter from device noise, outside CI, at the codes that make model trained at tt, ss and ff
+jitter: setup
+	$(PYTHON) scripts/jitter_bench.py --codes 'build/model_{corner}' --out build/jitter
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -118,7 +118,7 @@ Crossed corners
 
 Each block bench was also run once outside CI at the crossings that the specification's ranges allow (`make crossed`): slow and cold (ss, -40 C, 0.665 V), fast and hot at the low supply (ff, 105 C, 0.665 V, passives 0.85), and passives against transistors (ss with res_scale and cap_scale 0.85 at 105 C, ff with 1.15 at -40 C). Slow and cold is the corner ss at -40 C of the locked rows.
 
-The eye, sampler and deser figures of this table are from runs of `scripts/eye_bench.py`, `scripts/sampler_bench.py --seeds 1` and `scripts/deser_bench.py` with `--corner` set to each crossing, made on 2026-12-20 with the decks as they were before they set minbreak. The sampler and deser columns were run on the single trim bank that the two banks replaced, and have not been run again at the crossings; the ring and eye columns are from the circuits of this release. The ring figures are from `scripts/ring_bench.py` runs of the same day; slow and cold is the ring bench's ss -40 C run.
+The ring and eye figures of this table are from runs of `scripts/ring_bench.py` and `scripts/eye_bench.py` with `--corner` set to each crossing, made on 2026-12-20 with the decks as they were before they set minbreak; slow and cold is the ring bench's ss -40 C run. The sampler and deser figures are from runs of `scripts/sampler_bench.py --seeds 1` and of `scripts/deser_bench.py --rate 2.0` and `--rate 2.75` at each crossing, made on 2026-12-21 with the two trim banks. Every figure is schematic. The deser bench drives the retime flops with the fastest and slowest decision times of untrimmed samplers, so the trim banks enter its figures only as the samplers' load.
 
 ======================  ==============================================  ==============================================
 Crossing                Ring (low, high, largest and smallest step,     Eye at the CTLE output (height, width, width
@@ -135,16 +135,16 @@ ff, slow passives       1.273, 3.088 GHz, 0.187%, 0.142%, 0.34 ps,      422 mV, 
 ======================  ==============================================  ==============================================
 
 ======================  ==============================================  ==============================================
-Crossing                Sampler, first seed (worst residual, trim       Deser at 2.0 and 2.75 GHz
-                        range from code 0)
+Crossing                Sampler, first seed (worst residual, trim       Deser at 2.0 and 2.75 GHz (errors, hold of
+                        range from code 0)                              samples 0 and 8 at 2.75 GHz)
 ======================  ==============================================  ==============================================
-slow and cold           4.71 mV, -143.0 to +144.5 mV                    0 errors at both rates
-fast, hot, low supply   3.86 mV, -117.8 to +115.5 mV                    0 errors at both rates
-ss, fast passives       3.29 mV, -120.5 to +120.9 mV                    0 errors at both rates
-ff, slow passives       4.71 mV, -120.5 to +118.1 mV                    0 errors at both rates
+slow and cold           3.13 mV, -127.6 to +136.2 mV                    0 at both rates, 28.8 ps
+fast, hot, low supply   3.66 mV, -99.6 to +105.5 mV                     0 at both rates, 33.1 ps
+ss, fast passives       4.71 mV, -124.8 to +133.5 mV                    0 at both rates, 25.7 ps
+ff, slow passives       3.07 mV, -103.9 to +111.0 mV                    0 at both rates, 37.3 ps
 ======================  ==============================================  ==============================================
 
-No block stopped working and no row of the specification was missed at a crossing. The eye at ss with fast passives is 0.858 UI wide at +-20 mV, just under the 0.86 UI that the timing budget of the architecture asks of the slow-corner eye; that target is not a limit of the specification, and the CTLE was left as it is.
+No block stopped working and no row of the specification was missed at a crossing. The smallest trim reach, 99.6 mV with fast devices, hot and at the low supply, is above the 75 mV of the project's row. The sampler runs took 123 to 151 CPU s and the deser runs 89 to 115 CPU s each, 1,346 CPU s for the twelve. The eye at ss with fast passives is 0.858 UI wide at +-20 mV, just under the 0.86 UI that the timing budget of the architecture asks of the slow-corner eye; that target is not a limit of the specification, and the CTLE was left as it is.
 
 
 Lane figures
@@ -175,40 +175,81 @@ Logic and model
 
 rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-word power-up wait it calibrates the sampler offsets with the CTLE inputs shorted, searches the band and the fine code on the far end's 1010 preamble, calibrates the loop gain from the edge counts at fine 64 and fine 0, measures the matching codes of two neighbouring bands each way, acquires the edge slot and tracks. data_valid rises only after the 16-bit delimiter is found at one of the 16 bit offsets. Every step has a time-out in words and the fail cause tells a time-out, a trim at the end of its range, no band, R_max <= R_mid and no signal apart. Half rate (4 Gb/s) keeps the ring at 2 GHz with eight samples a bit. In idle the CTLE and the sampler clocks are off and the ring holds its code. At wake the logic ignores the measured settling time, re-trims the frequency on a 24-word preamble from transition-to-transition phase steps, moves the band if the new code leaves the bank, acquires the edge slot again and finds the delimiter. registers.rst gives the register map, the training order and the loop.
 
-The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
+The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from the model bench in the CI run of commit 9a00320, whose ring table ran at a 4 ps step. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
+The figures below are from model bench runs by hand on commit c7de9e1 with blocks measured by hand on this machine on 2026-12-21 (schematic blocks, model with logic), at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
 ==========================================  ====================  ====================  ====================  ===============
-pad-to-word latency, worst bit              39.35 UI              39.25 UI              39.09 UI              64 UI (48)
-wake to error-free data, worst of 16        61.09 ns              61.13 ns              61.17 ns              100 ns
+pad-to-word latency, worst bit              39.25 UI              39.11 UI              38.95 UI              64 UI (48)
+wake to error-free data, worst of 16        61.03 ns              61.08 ns              61.13 ns              100 ns
 bit errors at +300 and -300 ppm             0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
 offset and data jitter measured             300.47 ppm, 2.019 ps  300.51 ppm, 2.019 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
 ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
 bit errors at half rate                     0 in 109,024          0 in 113,456          0 in 107,312          0 in 10^5
-cold lock: band, average code               4, 84.06              7, 48.19              0, 66.25
-block runs, model runs (CPU s)              642, 114              680, 100              677, 104              300, 300
+cold lock: band, average code, GAIN x128    4, 84.06, 23          7, 48.19, 22          0, 66.25, 24
+block runs, model runs (CPU s)              249, 55               255, 54               261, 61               300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
 The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 09c60cb gave 0 failures in 21 cases (80 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits of 144 in the same run (13 CPU s).
 
-model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), with both jitters and 300 ppm over 10^5 words. The table below is from the blocks of the CI run of commit 0b564a2, before the junction areas; it was not run on the present blocks:
+Loop operating point
+--------------------
 
-==========================================  ====================  ====================  ====================
-Budget (model/budget.py)                    tt 25 C               ss 105 C              ff -40 C
-==========================================  ====================  ====================  ====================
-loop wander, rms and peak                   11.2 ps, 44.7 ps      11.4 ps, 39.5 ps      10.8 ps, 37.1 ps
-band-move phase hit                         0.07 ps               0.71 ps               1.53 ps
-timing sum at Q 5.6                         56.0 ps               51.6 ps               49.9 ps
+model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json and exits with an error that names any negative margin. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), for 10^5 words at +300 and at -300 ppm with 2 ps rms data jitter, and takes the worse of the two. The timing sum is the data jitter at Q 5.6, the wander peak, the phase spacing and the phase hit of a band move to a match 0.05% off, and the margin is half the eye width at +-20 mV less that sum. Without a GAIN from the logic it uses the LOOP reset value of rtl/regs.sv.
+
+`budget.py --study` repeats the iteration for each alpha and ring period jitter. The table gives the wander rms and peak and the timing margin, in ps, on the blocks that the model bench measured by hand at each corner on this machine on 2026-12-21 (schematic blocks, loop from budget.py). Where a run slipped bits, the count of slips over the 2 x 10^5 words is given instead.
+
+=================  ========================  ========================  ========================
+alpha, ring jitter tt 25 C                   ss 105 C                  ff -40 C
+=================  ========================  ========================  ========================
+1/16, 1 ps         95,302 slips              188,077 slips             128,013 slips
+1/32, 1 ps         10.2, 36.3, 7.7           10.6, 36.8, 5.5           10.1, 44.2, -1.5
+1/32, 1.5 ps       4 slips                   2 slips                   6 slips
+1/64, 1 ps         7.6, 35.8, 6.9            7.8, 36.6, 7.1            7.5, 32.9, 10.5
+1/64, 1.5 ps       10.9, 46.3, -3.6          11.1, 47.4, -3.7          10.9, 46.5, -3.1
+1/64, 2 ps         14.5, 59.3, -16.7         6 slips                   14.4, 60.7, -17.3
+1/128, 1 ps        17.5, 52.8, -12.8         17.2, 52.0, -10.2         16.8, 54.3, -12.3
+=================  ========================  ========================  ========================
+
+At 1/32 the integrating law overshoots, and at 1/128 it no longer follows the ring, so 1/64 gives the least wander at every corner and ring jitter, and LOOP resets to 6. The smallest margin over the three corners rises from -1.5 ps to 6.9 ps. At tt the margin at 1/64 is 0.8 ps below that at 1/32 although the wander is lower, because the slower loop takes a band move's phase hit for longer (2.6 against 1.3 ps). At 1.5 ps of ring jitter the wander peak of 10^5 words leaves the budget's margin negative, although the model makes no error in 10^6 bits each way at that jitter, and at 2 ps the model errs.
+
+The jitter figures below are estimates from the model with the logic, over about 10^6 bits each way, PRBS31, +-300 ppm and 2 ps rms data jitter, with the offset and jitters measured from the generated edges and periods.
+
+==========================================  ====================  ====================  ====================  ===============
+Figure                                      tt 25 C               ss 105 C              ff -40 C              Row
+==========================================  ====================  ====================  ====================  ===============
+loop wander at 1 ps ring jitter, rms, peak  7.6, 35.8 ps          7.8, 36.6 ps          7.5, 32.9 ps
+timing sum at Q 5.6                         49.6 ps               48.8 ps               45.8 ps
 eye width at +-20 mV from the pulse         113.0 ps              111.8 ps              112.8 ps
-timing margin (half eye less the sum)       0.5 ps                4.3 ps                6.5 ps
-voltage margin                              163.5 mV              155.7 mV              154.5 mV
-ring drift over 20 C                        0.06%                 0.33%                 0.37%
+timing margin                               6.9 ps                7.1 ps                10.5 ps               0 ps (12.5)
+bit errors at 1.5 ps ring jitter            0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
+offset, data and ring jitter measured       300.50 ppm, 2.021,    300.51 ppm, 2.021,    300.47 ppm, 2.021,    300 ppm, 2 ps,
+                                            1.510 ps              1.510 ps              1.510 ps              1.5 ps
+bit errors at 2 ps ring jitter (stretch)    184,825, 1 slip       14                    6                     0
+==========================================  ====================  ====================  ====================  ===============
+
+Temperature ramps over the whole range at the new alpha were run by hand on the same blocks (model with logic, PRBS31, 2 ps data and 1 ps ring jitter, 50,000-word ramps, the ring drift scaled to 0.4 and 0.8% per 10 C so that tracking moves the band): at each of tt, ss and ff one ramp from -40 to 105 C and one from 105 to -40 C moved the band once, each with 0 errors in 973,024 to 985,920 bits and no slip. A ramp out and back over the same band pair is not run yet (signoff/pending, band_move_return).
+
+The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner and slips a bit at tt. A run of `signoff sim signoff/rx.toml model --corner tt` on blocks measured by that run gave a timing margin of 8.05 ps and 9 errors at 2 ps.
+
+Ring period jitter
+------------------
+
+`make jitter` (scripts/jitter_bench.py) measures the ring's period jitter from its devices' own noise at the lock code of tt, ss and ff. benches/ring_noise.sp runs .noise on one ring stage with its phase-buffer loads, each input tied to its own output so that both sides sit at the trip point, and reads the input-referred noise current at a ring node at 2 GHz. The density stays within 7% of that value from 0.1 to 10 GHz. benches/ring_jitter.sp then runs the ring with its phase buffers and the 16 samplers on their clock pins, as in the ring bench's spacing run, with a seeded gaussian current source of that density on every ring node, held for 4 ps a value (trrandom, sigma = sqrt(S / 2 TS)), at a 2 ps maximum step and seed 1. The periods of each phase's rising crossings over 100 periods after 10 to settle give the rms deviation, pooled over the 16 phases, and the same deck with the sources at zero gives the floor of the integration.
+
+==========================================  ====================  ====================  ====================
+Ring period jitter (schematic)              tt 25 C               ss 105 C              ff -40 C
+==========================================  ====================  ====================  ====================
+lock code, band and fine                    4, 84                 7, 48                 0, 66
+noise current density at a ring node        3.40e-23 A^2/Hz       4.19e-23 A^2/Hz       2.68e-23 A^2/Hz
+period jitter, rms over 16 x 100 periods    0.126 +- 0.005 ps     0.144 +- 0.005 ps     0.120 +- 0.003 ps
+floor with the sources at zero              0.002 ps              0.002 ps              0.003 ps
+CPU s, noisy and floor runs                 1,421 and 1,429       1,383 and 1,267       1,364 and 1,339
 ==========================================  ====================  ====================  ====================
 
-The timing margin is thin at every corner: the wander peak over 10^5 words is above the 34 ps that the architecture first interpolated. budget.py puts the peak at alpha 1/64 near 36 ps, but in a model bench run at tt by hand with alpha 1/64 the worst wake took 88.9 ns against 61 ns, so alpha stays at 1/32.
+The figures are from runs by hand on this machine on 2026-12-21, at the lock codes that the model bench found on blocks measured the same day. The device noise alone gives about an eighth of the 1 ps rms that the offset rows assume and a twelfth of the 1.5 ps of the jitter tolerance row. The figure leaves out the phase buffers' own noise, supply noise, flicker noise and the correlation of the two sides of a stage through their shared supply resistors, and the density is taken at the trip point and held over the whole cycle; holding the node at the trip point and reading the short-circuit noise current gave a density 2% higher at tt, and 6% higher with the input at the rail. The 4 ps noise step was compared with 2 and 1 ps only in runs of 10 and 30 periods.
 
 The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 9a00320, with the lane at a 4 ps step, gave the figures below. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane reads its margin up to 6.8% below the model's, whose pulse response comes from a run at 2 ps.
 

@@ -251,7 +251,7 @@ The landing that met every transistor row at every corner end and built the logi
    * - X11
      - test_wake_from_code_9 was a non-strict expected failure that bundled the 3.09-code re-trim miss with the band and bit-error checks, so none of them could fail.
      - medium
-     - The band and bit-error checks assert in their own test. The re-trim figure alone is a strict listed miss, with the pending row wake_retrim_across_band.
+     - The band and bit-error checks assert in their own test. The re-trim figure was a strict listed miss until the re-trim left its reference word out of both half sums (Z1), and is now an asserting test: 0.23 codes off at alpha 1/64.
      - tests/test_cdr.py. With the planted edge_sign slip applied to a copy, the asserting test fails with 114 bit errors.
    * - X12
      - The charge-to-energy conversion had no known-answer test, two tests skipped when a tool was missing, and two tests restated locked limits.
@@ -269,3 +269,82 @@ The landing that met every transistor row at every corner end and built the logi
      - Recorded as missed against 30 minutes, with the CPU of every bench. The lane trains by a cold lock at one temperature, so its own block runs skip the ring run 20 C away, and the model refuses a run that changes the temperature on a table without a measured drift. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, which took CI from 120 to 78 minutes. The trim DAC lost six transistors to a decode in the logic, and the lane and ring decks converge with loosened Newton tolerances (11 to 15% fewer iterations, no figure moved beyond its noise); CI then took 75 minutes on a slower machine. 60 minutes is still missed after three recorded attempts (signoff/pending, ci_time; doc/failures.rst, CI over its time budget).
      - The CPU figures of the CI log (datasheet, CPU time) of the runs of commits a5ca601, 09c60cb and 9a00320. tests/test_model.py and tests/test_char_ring.py, which also holds the lane deck's step equal to the ring table's.
 
+Review of the junction and calibration landing
+----------------------------------------------
+
+The landing that put junction areas on every device, moved the offset calibration to a replica pair and met every transistor row again was read as a design review: the netlists, the lane deck and its waveforms at tt from a clean-clone CI run of commit b83922a, the ngspice statistics of that lane, budget.py on the blocks of that run, and model runs made for the review alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The timing budget was negative at ss and the loop had almost no jitter margin. budget.py on the blocks of the CI run of commit b83922a gave 8.4 ps at tt, -4.2 ps at ss and 7.1 ps at ff (wander peak 35.6 to 46.4 ps at alpha 1/32). The model at tt with 1.25 ps of ring period jitter made 15 errors in 286,160 bits at 0 ppm, and at 1.5 ps it slipped at -300 ppm.
+     - high
+     - LOOP resets to 6 (alpha 1/64), the least wander at tt, ss and ff found by budget.py --study over alpha 1/16 to 1/128 and ring jitter of 1, 1.5 and 2 ps (datasheet, Loop operating point). Confirmed on the model with every model row, the logic bench, the 16 wake cases at each corner and temperature ramps with a band move each way. Confirming it found the wake re-trim's reference word counted in one half sum only, which the slower loop no longer absorbed after a wake across a band; the reference is now left out of both sums (doc/failures.rst, Wake re-trim across a band).
+     - Project rows timing_margin (at least 0 ps) and jitter_tolerance with its bits, offset and jitter rows (0 errors at +-300 ppm over 10^6 bits each, PRBS31, 1.5 ps ring jitter), model bench at tt, ss and ff, and stretch rows at 12.5 ps and at 2 ps of ring jitter, both printed as missed. tests/test_cdr.py wake from code 9. The full-rate wake-acquire centring test is a strict listed miss (signoff/pending, wake_acquire_centring).
+   * - Z2
+     - budget.py printed a negative timing margin and exited with 0, and no bench ran it.
+     - medium
+     - budget.py exits with an error that names every negative margin, at the logic's own latency and LOOP reset value. The model bench computes the timing margin with the budget at the GAIN the logic latched in its cold lock and prints it with the wander figures.
+     - tests/test_budget.py: a known sum (9.8 ps of margin), a case 10 ps short that must exit naming timing_margin_ps, and the alpha read from the register block. Row timing_margin.
+   * - Z3
+     - The 1 ps rms ring period jitter that the offset rows assume had no transistor figure behind it, and the loop failed between 1.25 and 1.5 ps.
+     - medium
+     - `make jitter` measures the ring's period jitter from its devices' own noise at the lock code of tt, ss and ff (datasheet, Ring period jitter).
+     - make jitter, runs by hand on 2026-12-21: 0.126 ps at tt, 0.144 ps at ss and 0.120 ps at ff (schematic, 100 periods of each phase, floor under 0.003 ps), an eighth of the 1 ps assumed, with the noise left out listed in the datasheet (Ring period jitter). tests/test_jitter_bench.py holds the estimator to a synthetic clock with a known period jitter and to one with none.
+   * - Z4
+     - The crossed-corner sampler and deser columns of the datasheet came from the single trim bank.
+     - low
+     - The sampler and deser benches were run again at the four crossings with the two-bank trim.
+     - Runs by hand of scripts/sampler_bench.py --seeds 1 and scripts/deser_bench.py at 2.0 and 2.75 GHz at each crossing on commit b83922a's circuits (datasheet, Crossed corners): every run passed.
+   * - Z5
+     - CI cost 31,140 CPU s in the run of commit 9a00320 (75 minutes on 8 cores), so a 2-core machine would need over 4 hours, and the flow is still to come.
+     - medium
+     - None yet. ci_time stays pending after its three recorded attempts until the specification is built; the levers in order of yield are fewer lane devices (the 64 bank flops are 1,024 of 2,410 transistors), a shorter lane lead-in and ring windows read from all 16 phases in half a period.
+     - signoff/pending, ci_time, with the figure of the latest CI run.
+
+Review of the plan revised for a phase path
+-------------------------------------------
+
+A data slot that follows the edges (a phase path in the picker) was proposed for Z1 and reviewed against the requirements and the plan alone. The cases below withdrew it. It is left for a mode beyond the specification, so none of these rows has a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - K takes only bin centres, so E reads +1/2 for any edge 0 to 31.25 ps after sample e and the slot moves only when edges reach a boundary. The picked sample can sit about 25 ps from the centre, and the slot from word n selects word n + 2, which leaves about 2.8 ps rms of ring jitter unfollowed. The timing sum falls from about 54 to 53 ps only.
+     - high
+     - Withdrawn; alpha was chosen again instead (Z1). A later phase path would add a sub-step estimate from the code's offset from its running average.
+     - No test: beyond the specification. The loop is covered by the rows of Z1.
+   * - P2
+     - A step from e + 3 to e + 4 needs E beyond 3/2, which K never reaches, so a counted bit slip never happens, and at +2.1 steps K wraps, E flips sign and a bit is lost without a count.
+     - high
+     - A later phase path measures its own K against its slot and feeds the ring with k plus the mean K.
+     - No test: beyond the specification.
+   * - P3
+     - Bits are samples 4b to 4b + 3, so the word seam is a bit boundary, and with e = 2 a one-step move folds d from 4 to 0, so a bit is taken by neither word.
+     - high
+     - Keep the previous word's last samples beside the word register and fold e + 2 into -1 to 2.
+     - No test: beyond the specification.
+   * - P4
+     - A slip makes a word of 15 or 17 bits on a fixed 16-bit port, so the delimiter offset goes stale.
+     - medium
+     - A 2-bit elastic store behind the picker, primed when data_valid rises.
+     - No test: beyond the specification.
+   * - P5
+     - The noiseless transistor lane puts every preamble edge on one boundary, so the model and the lane can pick slots a step apart and differ by 22 to 38% in sampling margin.
+     - medium
+     - The lane's picker replays the model's edge slot and slot sequence.
+     - No test: beyond the specification.

@@ -190,7 +190,7 @@ Logic and model
 ---------------
 
 Three-word loop latency
-   A pipeline that changed the fine code three words after the samples let the phase overshoot past the edge of the quantiser at +300 ppm, and the average code ran off to 52. Counted from the word whose samples are judged to the first sample taken with the new code, the loop latency as built is 3.3 words (the code register fires 53 UI after the start of that word), and GAIN at alpha 1/32 is set for it.
+   A pipeline that changed the fine code three words after the samples let the phase overshoot past the edge of the quantiser at +300 ppm, and the average code ran off to 52. Counted from the word whose samples are judged to the first sample taken with the new code, the loop latency as built is 3.3 words (the code register fires 53 UI after the start of that word), and GAIN is set for it (alpha 1/32 then, 1/64 now, Loop gain that overshoots).
 
 Fine code applied a cycle late in the model
    Applying a new fine code at the next word boundary instead of the next ring cycle added enough delay that 0.5 to 1 ps of ring jitter made the code run off. The model first applied the code at the start of the next ring cycle, 3 UI later than the bank sees it. It now runs the stages from phase 5 of the cycle in which wclk rises at the new code, as the fine lines switch within a stage delay of that edge.
@@ -205,7 +205,7 @@ Band move slipped the phase
    The first band move in tracking slipped 45 to 65 ps and made 9 bit errors in a warming ramp. The moved code reached the fine bank a word after the band, the move cleared the last error sign so the restart from the average was lost, and the match code came from edge counts quantised to one edge (about 0.4 code). The moved code now enters the sigma-delta on the band's edge, the sign is kept, and the match is interpolated to 1/16 code from windows that also count the drift of the last bit edge. The mean phase step at a move is 3.4 to 5.4 ps on the loop's bench.
 
 Wake re-trim too short
-   A re-trim over 4 preamble words missed by up to 4.4 codes. It runs over 8 words, the reference word counted as the first. A faster running average after wake (1/8 for 64 words) made it worse, up to 136 bit errors, and was dropped.
+   A re-trim over 4 preamble words missed by up to 4.4 codes. It runs over 8 words after the reference word (Wake re-trim across a band). A faster running average after wake (1/8 for 64 words) made it worse, up to 136 bit errors, and was dropped.
 
 Serial acquisition search
    The serial search for the busiest slot boundary took 1.63 ns. It is pipelined.
@@ -225,8 +225,17 @@ Wake sensitive to the acquisition window
 Move back over a band pair (open)
    A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. No bench ramps the temperature back over a move. Measuring the four return pairs would take about 3,700 more calibration words.
 
-Wake re-trim across a band (open)
-   With WAKE_SETTLE at 2 words and a 3-word wake acquisition, the loop bench's wake from code 9 after 2% of drift re-trims across the band 3.09 codes from the ideal code (0.41 codes with WAKE_SETTLE at 8), against the 3 codes the test allows. The band moves up as it must and no bit is wrong. The band and bit-error checks of tests/test_cdr.py assert, and the re-trim figure stays in as a strict listed miss under wake_retrim_across_band in signoff/pending. In a run of that test on a copy of the tree with the planted edge sign inversion (tests/faults/edge_sign.patch), the same wake re-trims 2.02 codes from the ideal code but makes 114 bit errors, so the re-trim figure alone does not show a working loop.
+Wake re-trim across a band
+   With WAKE_SETTLE at 2 words the loop bench's wake from code 9 after 2% of drift re-trimmed across the band 3.09 codes from the ideal code at alpha 1/32, with no bit wrong, and 3.27 codes at alpha 1/64, where the slower loop then made 128 bit errors. The bench's far end sends PRBS up to the first preamble bit into samplers that keep running, and the picker's registers hold two words of it after the wake, so the re-trim took a PRBS edge as its reference. The reference word counted as zero in the first half sum while the seven later words carried its offset, three in the first half and four in the second, and an offset of one bit (4 samples) read as 4/16 of a step a word, about 3.2 codes. The reference word is now left out of both sums (words 1 to 4 against 5 to 8), so any offset of the reference cancels, at the cost of one word of wake. The same wake now re-trims 0.23 codes off at alpha 1/64 (0.41 at 1/32) with no bit errors for WAKE_SETTLE of 2 to 8. With WAKE_SETTLE at 1 it still misses by 3.27 codes, because the PRBS then reaches the summed words too. The lane's samplers are gated in idle, and the model's wake cases, whose far end is quiet in idle and whose WAKE_SETTLE is 1 at every corner, are unchanged (61.0 to 61.1 ns). The loop bench, tests/test_cdr.py, runs by hand on commit c7de9e1.
+
+Wake acquisition centring at alpha 1/64 (open)
+   Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stays in as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums).
+
+Loop gain that overshoots
+   At alpha 1/32 the integrating tracking law overshoots. budget.py on the blocks of the CI run of commit b83922a gave a timing margin of 8.4 ps at tt, -4.2 ps at ss and 7.1 ps at ff, and on blocks measured again on this machine 7.67 ps at tt, 5.46 ps at ss and -1.47 ps at ff (wander peak 36.3, 36.8 and 44.2 ps), while it exited with 0. With the ring period jitter at 1.5 ps the law slipped bits at every corner. Iterating the law at alpha 1/16, 1/32, 1/64 and 1/128 and at 1, 1.5 and 2 ps of ring jitter (budget.py --study), 1/64 gave the least wander at every corner and jitter, no slip at 1.5 ps, and margins of 6.87, 7.09 and 10.54 ps at 1 ps. LOOP now resets to 6, and budget.py exits with an error that names every negative margin. At 1.5 ps the budget's margin is still negative (-3.1 to -3.7 ps at the wander peak of 10^5 words) although the model makes no error in 10^6 bits each way. Runs by hand on this machine, blocks schematic, loop from budget.py and the model.
+
+Ring period jitter of 2 ps
+   The stretch row at 2 ps rms of ring period jitter is missed: at +-300 ppm on PRBS31 the model made 184,825 errors with one slip at tt, 14 at ss and 6 at ff in 10^6 bits each way (blocks measured by hand on this machine), and 9 at tt in a run of signoff sim on blocks measured by that run. budget.py gives a wander peak of 59 to 62 ps at 2 ps, against about 60 ps of half eye at +-20 mV. A phase path in the picker (design review, P1 to P5) or a shorter loop latency would be needed.
 
 Planted circuit slip not seen by the model bench
    In the CI run of commit 26dc0d8 the planted swap of fine bits 5 and 6 made the model bench exit with an error at every corner, because one wake run failed its delimiter assertion. Sign-off takes the figures of a bench that exits with an error as missing, so the row ppm_errors did not go from pass to fail and the fault check failed. A failed model run (an assertion, fail from the logic, no lock) is a result of the design, not a broken bench. The bench now prints its figures and the count of failed runs and exits with an error only when a run gave no result at all. A failed run's bit errors are taken when there are some, and none of its other figures are, so it can only show a failure. On that run's faulted block measurements the bench then gives ppm_errors of 328,648 at tt, 513,806 at ss and 508,785 at ff.

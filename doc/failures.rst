@@ -296,3 +296,6 @@ Planted slips
 
 Planted slips that no longer applied
    The patches of the planted slips trim_msb_weight and fine_bits_swapped carry the device lines around their change as context. Writing junction areas on every device changed those lines, so neither patch applied any more. Both were made again from the present netlists.
+
+Fine-bit swap no longer seen by the offset row
+   In the CI run of commit 6a2f57d the planted swap of fine bits 5 and 6 left ppm_errors at tt at 0, so the fault check failed. The swap makes gain calibration set about twice the GAIN (43 against 23 x128), which at alpha 1/64 runs the faulted loop much as 1/32 ran the sound one, and that still tracks 300 ppm with 1 ps of ring jitter. The same faulted model bench made 45,601 errors with a slip at 1.5 ps of ring jitter and failed two of its wake runs. The slip is now aimed at a copy of the jitter tolerance row at tt.

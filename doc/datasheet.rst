@@ -64,7 +64,7 @@ Block figures
 
 Each block has its own bench, a plain ngspice deck under benches/ driven by a script under scripts/ (`make ring`, `make sampler`, `make eye`, `make deser`). Every figure is a schematic figure.
 
-The figures are from the CI run of commit 9a00320 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), with the corner where each is worst, and every device carries its junction areas. The ring bench ran at a 3 ps maximum step in that run and at 2 ps before, which reads every period about 0.15% longer (doc/failures.rst, Lane).
+The figures are from the CI run of commit 72f431c (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), which repeated every block figure of the CI run of commit 9a00320, with the corner where each is worst, and every device carries its junction areas. The ring bench ran at a 3 ps maximum step in that run and at 2 ps before, which reads every period about 0.15% longer (doc/failures.rst, Lane).
 
 =======================================  ===================================  ===============================
 Figure                                   Value                                Bench and corner
@@ -152,19 +152,19 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band levels and trim selects with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 4 ps maximum step, as do the lane's ring table and sampler runs, and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1). The ring bench runs at 3 ps and the sampler bench at 2 ps.
 
-The figures are from the CI run of commit 9a00320, with the lane and its block runs at a 4 ps step. Every figure is schematic, and the codes come from the model with the logic.
+The figures are from the CI run of commit 72f431c, with the lane and its block runs at a 4 ps step and the loop at alpha 1/64. Every figure is schematic, and the codes come from the model with the logic.
 
 ====================  ======================  ============================================  ======================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a and on vdd_d    Sampling margin,
                                                                                             lane and model
 ====================  ======================  ============================================  ======================
-tt 25 C               band 4, fine 84.1875    0 in 127 bits, 0.2908 and 0.0069 pJ/bit       161.2 and 164.6 mV
+tt 25 C               band 4, fine 84.0625    0 in 127 bits, 0.2908 and 0.0069 pJ/bit       158.5 and 164.4 mV
 tt -40 C              band 4, fine 95.1875    0 in 127 bits, 0.2934 and 0.0067 pJ/bit       175.3 and 179.5 mV
-tt 105 C              band 4, fine 87.3125    0 in 127 bits, 0.2937 and 0.0073 pJ/bit       139.0 and 143.3 mV
+tt 105 C              band 4, fine 87.3750    0 in 127 bits, 0.2937 and 0.0073 pJ/bit       140.6 and 144.3 mV
 ss -40 C              band 7, fine 64.1250    0 in 127 bits, 0.2295 and 0.0056 pJ/bit       171.1 and 182.7 mV
-ss 105 C              band 7, fine 48.1875    0 in 127 bits, 0.2282 and 0.0061 pJ/bit       144.8 and 150.7 mV
+ss 105 C              band 7, fine 48.0625    0 in 127 bits, 0.2281 and 0.0061 pJ/bit       139.7 and 150.6 mV
 ff -40 C              band 0, fine 66.1875    0 in 127 bits, 0.3729 and 0.0081 pJ/bit       159.6 and 154.4 mV
-ff 105 C              band 0, fine 67.1875    0 in 127 bits, 0.3743 and 0.0089 pJ/bit       122.2 and 122.0 mV
+ff 105 C              band 0, fine 67.1250    0 in 127 bits, 0.3743 and 0.0089 pJ/bit       121.8 and 122.0 mV
 ss 105 C, wires x2    band 7, fine 34.4375    0 in 127 bits, 0.2338 and 0.0077 pJ/bit       86.7 and 160.2 mV
 ====================  ======================  ============================================  ======================
 
@@ -177,22 +177,22 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from model bench runs by hand on commit c7de9e1 with blocks measured by hand on this machine on 2026-12-21 (schematic blocks, model with logic), at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
+The figures below are from the model bench in the CI run of commit 72f431c, at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
 ==========================================  ====================  ====================  ====================  ===============
-pad-to-word latency, worst bit              39.25 UI              39.11 UI              38.95 UI              64 UI (48)
-wake to error-free data, worst of 16        61.03 ns              61.08 ns              61.13 ns              100 ns
+pad-to-word latency, worst bit              39.26 UI              39.11 UI              38.95 UI              64 UI (48)
+wake to error-free data, worst of 16        61.05 ns              61.05 ns              61.13 ns              100 ns
 bit errors at +300 and -300 ppm             0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
-offset and data jitter measured             300.47 ppm, 2.019 ps  300.51 ppm, 2.019 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
+offset and data jitter measured             300.47 ppm, 2.019 ps  300.48 ppm, 2.019 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
 ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
 bit errors at half rate                     0 in 109,024          0 in 113,456          0 in 107,312          0 in 10^5
-cold lock: band, average code, GAIN x128    4, 84.06, 23          7, 48.19, 22          0, 66.25, 24
-block runs, model runs (CPU s)              249, 55               255, 54               261, 61               300, 300
+cold lock: band, average code, GAIN x128    4, 84.13, 23          7, 48.13, 22          0, 66.25, 24
+block runs, model runs, budget (CPU s)      351, 75, 14           378, 63, 13           369, 58, 14           300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
-The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 09c60cb gave 0 failures in 21 cases (80 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 144 output bits of rx_logic for unknown values from the falling edge on: 0 unknown bits of 144 in the same run (13 CPU s).
+The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 72f431c gave 0 failures in 21 cases (32 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 304 output bits of rx_logic (trim_select_n among them) for unknown values from the falling edge on: 0 unknown bits of 304 in the same run (8 CPU s).
 
 Loop operating point
 --------------------
@@ -201,17 +201,17 @@ model/budget.py (`make budget`) computes the architecture's budgets from a bench
 
 `budget.py --study` repeats the iteration for each alpha and ring period jitter. The table gives the wander rms and peak and the timing margin, in ps, on the blocks that the model bench measured by hand at each corner on this machine on 2026-12-21 (schematic blocks, loop from budget.py). Where a run slipped bits, the count of slips over the 2 x 10^5 words is given instead.
 
-=================  ========================  ========================  ========================
-alpha, ring jitter tt 25 C                   ss 105 C                  ff -40 C
-=================  ========================  ========================  ========================
-1/16, 1 ps         95,302 slips              188,077 slips             128,013 slips
-1/32, 1 ps         10.2, 36.3, 7.7           10.6, 36.8, 5.5           10.1, 44.2, -1.5
-1/32, 1.5 ps       4 slips                   2 slips                   6 slips
-1/64, 1 ps         7.6, 35.8, 6.9            7.8, 36.6, 7.1            7.5, 32.9, 10.5
-1/64, 1.5 ps       10.9, 46.3, -3.6          11.1, 47.4, -3.7          10.9, 46.5, -3.1
-1/64, 2 ps         14.5, 59.3, -16.7         6 slips                   14.4, 60.7, -17.3
-1/128, 1 ps        17.5, 52.8, -12.8         17.2, 52.0, -10.2         16.8, 54.3, -12.3
-=================  ========================  ========================  ========================
+====================  ========================  ========================  ========================
+Alpha, ring jitter    tt 25 C                   ss 105 C                  ff -40 C
+====================  ========================  ========================  ========================
+1/16, 1 ps            95,302 slips              188,077 slips             128,013 slips
+1/32, 1 ps            10.2, 36.3, 7.7           10.6, 36.8, 5.5           10.1, 44.2, -1.5
+1/32, 1.5 ps          4 slips                   2 slips                   6 slips
+1/64, 1 ps            7.6, 35.8, 6.9            7.8, 36.6, 7.1            7.5, 32.9, 10.5
+1/64, 1.5 ps          10.9, 46.3, -3.6          11.1, 47.4, -3.7          10.9, 46.5, -3.1
+1/64, 2 ps            14.5, 59.3, -16.7         6 slips                   14.4, 60.7, -17.3
+1/128, 1 ps           17.5, 52.8, -12.8         17.2, 52.0, -10.2         16.8, 54.3, -12.3
+====================  ========================  ========================  ========================
 
 At 1/32 the integrating law overshoots, and at 1/128 it no longer follows the ring, so 1/64 gives the least wander at every corner and ring jitter, and LOOP resets to 6. The smallest margin over the three corners rises from -1.5 ps to 6.9 ps. At tt the margin at 1/64 is 0.8 ps below that at 1/32 although the wander is lower, because the slower loop takes a band move's phase hit for longer (2.6 against 1.3 ps). At 1.5 ps of ring jitter the wander peak of 10^5 words leaves the budget's margin negative, although the model makes no error in 10^6 bits each way at that jitter, and at 2 ps the model errs.
 
@@ -220,19 +220,17 @@ The jitter figures below are estimates from the model with the logic, over about
 ==========================================  ====================  ====================  ====================  ===============
 Figure                                      tt 25 C               ss 105 C              ff -40 C              Row
 ==========================================  ====================  ====================  ====================  ===============
-loop wander at 1 ps ring jitter, rms, peak  7.6, 35.8 ps          7.8, 36.6 ps          7.5, 32.9 ps
-timing sum at Q 5.6                         49.6 ps               48.8 ps               45.8 ps
+loop wander at 1 ps ring jitter, rms, peak  7.6, 34.6 ps          7.8, 34.8 ps          7.5, 32.8 ps
+timing sum at Q 5.6                         48.4 ps               47.0 ps               45.7 ps
 eye width at +-20 mV from the pulse         113.0 ps              111.8 ps              112.8 ps
-timing margin                               6.9 ps                7.1 ps                10.5 ps               0 ps (12.5)
+timing margin                               8.0 ps                8.9 ps                10.6 ps               0 ps (12.5)
 bit errors at 1.5 ps ring jitter            0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
-offset, data and ring jitter measured       300.50 ppm, 2.021,    300.51 ppm, 2.021,    300.47 ppm, 2.021,    300 ppm, 2 ps,
+offset, data and ring jitter measured       300.50 ppm, 2.021,    300.52 ppm, 2.021,    300.47 ppm, 2.021,    300 ppm, 2 ps,
                                             1.510 ps              1.510 ps              1.510 ps              1.5 ps
-bit errors at 2 ps ring jitter (stretch)    184,825, 1 slip       14                    6                     0
+bit errors at 2 ps ring jitter (stretch)    9                     17                    3                     0
 ==========================================  ====================  ====================  ====================  ===============
 
-Temperature ramps over the whole range at the new alpha were run by hand on the same blocks (model with logic, PRBS31, 2 ps data and 1 ps ring jitter, 50,000-word ramps, the ring drift scaled to 0.4 and 0.8% per 10 C so that tracking moves the band): at each of tt, ss and ff one ramp from -40 to 105 C and one from 105 to -40 C moved the band once, each with 0 errors in 973,024 to 985,920 bits and no slip. A ramp out and back over the same band pair is not run yet (signoff/pending, band_move_return).
-
-The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner and slips a bit at tt. A run of `signoff sim signoff/rx.toml model --corner tt` on blocks measured by that run gave a timing margin of 8.05 ps and 9 errors at 2 ps.
+These figures are from the model bench in the CI run of commit 72f431c, whose GAIN came from the logic's own cold lock at each corner. The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner. The errors at 2 ps turn on the blocks: on the blocks that the model bench measured by hand on this machine the same runs gave 184,825 errors with a slipped bit at tt, 14 at ss and 6 at ff.
 
 Ring period jitter
 ------------------
@@ -251,19 +249,19 @@ CPU s, noisy and floor runs                 1,421 and 1,429       1,383 and 1,26
 
 The figures are from runs by hand on this machine on 2026-12-21, at the lock codes that the model bench found on blocks measured the same day. The device noise alone gives about an eighth of the 1 ps rms that the offset rows assume and a twelfth of the 1.5 ps of the jitter tolerance row. The figure leaves out the phase buffers' own noise, supply noise, flicker noise and the correlation of the two sides of a stage through their shared supply resistors, and the density is taken at the trip point and held over the whole cycle; holding the node at the trip point and reading the short-circuit noise current gave a density 2% higher at tt, and 6% higher with the input at the rail. The 4 ps noise step was compared with 2 and 1 ps only in runs of 10 and 30 periods.
 
-The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 9a00320, with the lane at a 4 ps step, gave the figures below. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane reads its margin up to 6.8% below the model's, whose pulse response comes from a run at 2 ps.
+The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 72f431c, with the lane at a 4 ps step, gave the figures below. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane reads its margin up to 6.8% below the model's, whose pulse response comes from a run at 2 ps.
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
                   transistors                 transistors and model
 ================  ==========================  ==========================  ==============
-tt 25 C           0.81%                       161.2, 164.6 mV (2.16%)     20%
+tt 25 C           0.81%                       158.5, 164.4 mV (3.72%)     20%
 tt -40 C          0.59%                       175.3, 179.5 mV (2.38%)     20%
-tt 105 C          1.13%                       139.0, 143.3 mV (3.05%)     20%
+tt 105 C          1.13%                       140.6, 144.3 mV (2.62%)     20%
 ss -40 C          0.14%                       171.1, 182.7 mV (6.82%)     20%
-ss 105 C          0.53%                       144.8, 150.7 mV (4.05%)     20%
+ss 105 C          0.53%                       139.7, 150.6 mV (7.86%)     20%
 ff -40 C          0.66%                       159.6, 154.4 mV (3.27%)     20%
-ff 105 C          0.78%                       122.2, 122.0 mV (0.18%)     20%
+ff 105 C          0.78%                       121.8, 122.0 mV (0.10%)     20%
 ================  ==========================  ==========================  ==============
 
 The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C) the eye widths agree within 0.56%, but the margins are 86.7 mV on transistors against 160.2 mV on the model (84.7%, and 42.7% at 2 ps in the CI run of commit a5ca601); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
@@ -271,33 +269,33 @@ The margin is sensitive to the trained code: runs by hand at ss 105 C on the log
 CPU time
 --------
 
-Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 9a00320 on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine: a ring deck that took 33 CPU s alone took 62 CPU s with the machine full, and the eye bench, whose deck did not change, took 27% more CPU in this run than in the run of commit 09c60cb. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances.
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 72f431c on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine. The same commit's first CI run (commit 6a2f57d, which differs only in the row its planted fine-bit swap was aimed at) took 10 to 25% less CPU per bench on the same machine. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances.
 
 ============================  =============================================================  ============
 Bench and corner              Block runs before the lane or the model runs (CPU s)           CPU s
 ============================  =============================================================  ============
-lane, tt 25 C                 ring 297, sampler 120, pulse 27, settle 49                     979
-lane, tt -40 C                ring 310, sampler 136, pulse 28, settle 51                     1,047
-lane, tt 105 C                ring 283, sampler 120, pulse 27, settle 53                     961
-lane, ss -40 C                ring 346, sampler 135, pulse 29, settle 49                     980
-lane, ss 105 C                ring 344, sampler 119, pulse 29, settle 55                     940
-lane, ff -40 C                ring 310, sampler 149, pulse 30, settle 55                     1,139
-lane, ff 105 C                ring 283, sampler 123, pulse 29, settle 56                     1,010
-lane, ss 105 C, wires x2      ring 364, sampler 134, pulse 31, settle 57                     843
-model, tt                     642 in all                                                     114
-model, ss                     680 in all                                                     100
-model, ff                     677 in all                                                     104
-ring, tt -40 and 105                                                                         1,428 and 1,474
-ring, ss -40 and 105                                                                         1,303 and 1,146
-ring, ff -40 and 105                                                                         1,185 and 1,150
-sampler, tt, ss and ff                                                                       897, 844 and 1,055
-eye, ss -40 and 105                                                                          335 and 323
-frontend, every corner end                                                                   70 to 76
-deser, tt, ss, ff                                                                            290 to 303
-deser_fast, every corner end                                                                 235 to 279
-logic and reset                                                                              81 and 25
+lane, tt 25 C                 ring 163, sampler 68, pulse 14, settle 24                      465
+lane, tt -40 C                ring 171, sampler 72, pulse 12, settle 22                      483
+lane, tt 105 C                ring 155, sampler 63, pulse 12, settle 21                      472
+lane, ss -40 C                ring 184, sampler 69, pulse 14, settle 25                      470
+lane, ss 105 C                ring 164, sampler 54, pulse 13, settle 21                      444
+lane, ff -40 C                ring 145, sampler 64, pulse 12, settle 21                      536
+lane, ff 105 C                ring 138, sampler 57, pulse 11, settle 21                      481
+lane, ss 105 C, wires x2      ring 143, sampler 48, pulse 15, settle 24                      418
+model, tt                     351 in all                                                     75 and 14
+model, ss                     378 in all                                                     63 and 13
+model, ff                     369 in all                                                     58 and 14
+ring, tt -40 and 105                                                                         726 and 734
+ring, ss -40 and 105                                                                         637 and 587
+ring, ff -40 and 105                                                                         582 and 582
+sampler, tt, ss and ff                                                                       459, 450 and 499
+eye, ss -40 and 105                                                                          147 and 143
+frontend, every corner end                                                                   25 to 33
+deser, tt, ss, ff                                                                            134 to 138
+deser_fast, every corner end                                                                 114 to 138
+logic and reset                                                                              32 and 8
 ============================  =============================================================  ============
 
-The last column gives the lane transient alone, the model runs of the model bench with their Verilator build, and the whole run of the other benches. The lane's block runs skip the ring run 20 C away, which its cold lock does not use.
+The last column gives the lane transient alone, the model runs of the model bench with their Verilator build and then the budget's loop iteration, and the whole run of the other benches. The lane's block runs skip the ring run 20 C away, which its cold lock does not use, and take 227 to 292 CPU s, within their budget of 300. The model's jitter tolerance runs and the budget added about 30 CPU s a corner.
 
-The specification aims at 30 minutes for CI and the architecture budgets 60 minutes on 8 cores. Both are missed: the CI run of commit 9a00320 took 75 minutes 28 seconds of wall time and 31,140 CPU s, of which the spec checks took 64.2 minutes and the planted slips 11.1 minutes, against 78 minutes in the run of commit 09c60cb and 120 minutes in the run of commit a5ca601 at a 2 ps step. The lane transients took 6 to 14% less CPU than in the run of commit 09c60cb and the lane's block runs 11 to 19% less, while the ring and eye benches took 4 to 27% more on decks that ran fewer or the same iterations, so the machine was slower in this run. The eight lane runs (about 1,500 CPU s each with their block runs) and the ring bench (1,146 to 1,474 CPU s a corner end) still cost most of it, and the lane's block runs (483 to 586 CPU s) are above the budget of 300. The eight lanes cannot start before the ring benches free their slots, because sign-off takes the benches in the order of the limits file. Sixty minutes would need about a fifth less CPU again: block runs within their budget, for example a ring table from fewer and shorter points, fewer transistors in the lane (the band decoder moved into the logic, as the trim decode was), and a ring sweep that settles each code in less than a quarter period. Thirty minutes would also need the lane transient and the ring sweep each cut by about half; none of these is built (doc/failures.rst, CI over its time budget).
+The CI run of commit 72f431c took 35 minutes 0 seconds of wall time and 15,039 CPU s (user), of which the spec checks took 31.0 minutes and the planted slips 3.9 minutes, and pytest 2 minutes 40 seconds beside them. The first CI run of the same work, commit 6a2f57d, took 29 minutes 14 seconds and 12,352 CPU s. Both meet the architecture's 60 minutes on 8 cores on this machine, and the first meets the specification's aim of 30 minutes. Earlier runs of the same benches took 75 minutes 28 seconds and 31,140 CPU s (commit 9a00320) and 62 minutes (commit b83922a) on other machines, so the wall time turns on the machine: on 2 cores the CPU of this run alone needs over two hours. The eight lane runs (about 700 CPU s each with their block runs) and the ring bench (582 to 734 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).

@@ -18,7 +18,7 @@ Findings of the first review
    * - R1
      - The first tracking law (alpha 1/4) integrates the edge error, so the ring frequency ramps between polarity changes. With a 0.12% step the gain was 3.3 codes and a word-level iteration with a two-word loop latency swung the phase by 58 ps (110 ps with both jitters). A three-word latency slipped bits. Rounding the code alone left 5 to 12 ps of dither.
      - high
-     - Alpha 1/32 at the loop latency as built (V7, W2). The code is held within 8 codes of its running average and carries 4 fraction bits into a first-order sigma-delta on the fine bank.
+     - Alpha 1/32 at the loop latency as built (V7, W2), and 1/64 since Z1. The code is held within 8 codes of its running average and carries 4 fraction bits into a first-order sigma-delta on the fine bank.
      - Model rows ppm_errors, ppm_bits, data_jitter and ring_jitter: 0 errors in about 10^6 bits at +300 and -300 ppm with 2 ps rms data jitter and 1 ps rms ring jitter at tt, ss and ff (model bench). model/budget.py iterates the law at the built latency. tests/test_cdr.py runs the loop at +-300 ppm, tests/test_sigma_delta.py checks the sequence mean.
    * - R2
      - An open-loop transistor lane at a rounded code is off by half a step (600 to 1000 ppm), so the sample walks 22 to 75 ps over 300 bits. It leaves the slow-corner eye or wraps the data slot, after which every bit compares wrong.
@@ -307,7 +307,7 @@ The landing that put junction areas on every device, moved the offset calibratio
      - CI cost 31,140 CPU s in the run of commit 9a00320 (75 minutes on 8 cores), so a 2-core machine would need over 4 hours, and the flow is still to come.
      - medium
      - None yet. ci_time stays pending after its three recorded attempts until the specification is built; the levers in order of yield are fewer lane devices (the 64 bank flops are 1,024 of 2,410 transistors), a shorter lane lead-in and ring windows read from all 16 phases in half a period.
-     - signoff/pending, ci_time, with the figure of the latest CI run.
+     - signoff/pending, ci_time: the CI run of commit 72f431c took 35 minutes and 15,039 CPU s on an 8-core machine, against 62 and 75 minutes for the same benches on other machines.
 
 Review of the plan revised for a phase path
 -------------------------------------------

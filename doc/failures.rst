@@ -286,6 +286,8 @@ CI over its time budget (open)
 
    Third, in commits b70c4b3 and 9a00320: the trim DAC holds 10 transistors instead of 16, because its selects are decoded in the logic (Samplers, Hysteresis after the trim bank grew), which takes 96 of the lane's 2,506 transistors away, and the lane and ring decks converge with reltol 1e-2, vntol 0.1 mV and abstol 1 nA. With those tolerances the lane at tt took 29,773 Newton iterations against 34,074 (7,562 and 7,573 time points), the lane at ff -40 C 33,348 against 37,628, and the ring bench at ss -40 C 125,669 against 147,387. No lane margin moved by more than 0.03 mV, energy by more than 0.002% or ring period by more than 0.0019%, and ring_step at ss -40 C read 0.19319% against 0.19313%. Looser still (reltol 2e-2) moved the slowest ring period by 0.042%, and the bypass option did nothing, because the kit's models are loaded through OSDI, which does not read it. Writing the far end's waveform as behavioural sources without corners saved 10.5% of the lane's time points but moved its ring period by 0.044% and its margin by 7.2 mV, so it was not kept. All runs by hand on this machine beside other runs, schematic. CI then took 75 minutes 28 seconds (run of commit 9a00320, 31,140 CPU s): the lane transients took 6 to 14% less CPU and the lane's block runs 11 to 19% less than in the run of commit 09c60cb, but the eye bench, whose deck did not change, took 27% more, so that run's machine was slower and the saving shows only in part.
 
+   The CI run of commit 72f431c, with the jitter tolerance runs and the budget added to the model bench, took 35 minutes 0 seconds and 15,039 CPU s on an 8-core machine, and the first run of the same work (commit 6a2f57d) 29 minutes 14 seconds and 12,352 CPU s. The benches' CPU was 40 to 55% of that of the run of commit 9a00320 for the same decks, so that machine was about twice as slow per CPU second, and the time stays open until it holds on any machine that CI lands on.
+
    ngspice spends 98% of the lane's time loading the devices, at least two Newton iterations a time point, and the 4 ps step sets almost every point, so the cost follows the transistor count and the simulated time. What remains is the plan's own: eight lane ends of 26.9 ns with 2,410 transistors each, six ring ends that sweep about 140 codes at 1.3 periods a code, and block runs that every lane and model bench repeats at its own corner. Sixty minutes would need about a fifth less CPU again, for example the band decoder moved into the logic as the trim decode was, and a ring table that the lane composes from fewer points.
 
 Model comparison stopped the wire-doubled lane

@@ -12,7 +12,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` in the CI run of commit 9a00320 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), and are schematic figures unless the row says otherwise. Every device carries its junction areas. The worst corner is given where a row holds at several. The lane, its block runs and the model's ring table ran at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances (doc/failures.rst, Lane).
+The figures below come from `signoff run signoff/rx.toml` in the CI run of commit 72f431c (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), and are schematic figures unless the row says otherwise. Every device carries its junction areas. The worst corner is given where a row holds at several. The lane, its block runs and the model's ring table ran at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances (doc/failures.rst, Lane).
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
@@ -31,21 +31,25 @@ The figures below come from `signoff run signoff/rx.toml` in the CI run of commi
 | deser hold of samples 0 and 8 at 2.75 GHz | 26.3 ps at worst (ss 105 C) | at least 0 ps (project row) | schematic, sampler outputs at the measured fastest decision | deser_fast, ss and ff at -40 and 105 C |
 | PRBS7 bit errors at tt 25 C, pad to word | 0 in 127 bits | 0, at least 127 bits | schematic lane, picker RTL | lane, tt |
 | energy per bit on vdd_a at tt 25 C | 0.2908 pJ/bit (0.0069 pJ/bit more on vdd_d) | at most 1.2 pJ/bit | schematic lane | lane, tt |
-| PRBS7 at the other corner ends | 0 in 127 bits at each of tt, ss and ff at -40 and 105 C; 0.2282 to 0.3743 pJ/bit | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
+| PRBS7 at the other corner ends | 0 in 127 bits at each of tt, ss and ff at -40 and 105 C; 0.2281 to 0.3743 pJ/bit | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
 | PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2338 pJ/bit | 0 | schematic lane | lane, ss 105 C, wire_scale 2 |
-| codes found by the logic at tt 25 C | band 4, fine 84.1875 | | model with logic, blocks measured at the corner | lane, tt |
+| codes found by the logic at tt 25 C | band 4, fine 84.0625 | | model with logic, blocks measured at the corner | lane, tt |
 
 The rows of the model and the logic below come from the same CI run (datasheet, Logic and model).
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
-| pad-to-word latency, worst bit | 39.35 UI at worst (tt) | at most 64 UI (stretch 48) | model with logic | model, tt, ss and ff |
-| wake to error-free data after 20 C of drift, worst of 16 cases | 61.17 ns at worst (ff) | at most 100 ns | model with logic | model, as above |
+| pad-to-word latency, worst bit | 39.26 UI at worst (tt) | at most 64 UI (stretch 48) | model with logic | model, tt, ss and ff |
+| wake to error-free data after 20 C of drift, worst of 16 cases | 61.13 ns at worst (ff) | at most 100 ns | model with logic | model, as above |
 | bit errors at +300 and -300 ppm, 2 ps data and 1 ps ring jitter | 0 in at least 1,014,624 bits each | 0 in at least 10^6 bits | model with logic, an estimate | model, as above |
 | bit errors at half rate (4 Gb/s) | 0 in at least 107,312 bits | 0 in at least 10^5 bits | model with logic | model, as above |
+| timing margin at +-20 mV and Q 5.6, loop at alpha 1/64 | 8.05 ps at worst (tt) | at least 0 ps (project row; stretch 12.5 ps, missed) | budget.py on the blocks, GAIN from the logic | model, as above |
+| bit errors at +300 and -300 ppm with 1.5 ps ring jitter, PRBS31 | 0 in at least 1,014,624 bits each | 0 in at least 10^6 bits (project row) | model with logic, an estimate | model, as above |
+| the same with 2 ps ring jitter (stretch) | 3 to 17 errors | 0 | model with logic, an estimate | model, as above |
+| ring period jitter from the devices' own noise | 0.120 to 0.144 ps rms (tt, ss, ff) | 1 ps assumed by the offset rows | schematic ring with its loads, seeded noise sources sized from .noise, run by hand | make jitter, outside CI |
 | logic bench | 0 failures in 21 cases | 0 failures, at least 8 cases | rx_logic in the model, tt blocks | logic |
 | unknown output bits after reset | 0 of 304 | 0, at least 16 checked | rx_logic in Icarus | reset |
-| model against transistors, eye width and sampling margin | at most 1.13% (tt 105 C) and 6.82% (ss -40 C) | at most 20% each | schematic lane and model | lane, every corner end |
+| model against transistors, eye width and sampling margin | at most 1.13% (tt 105 C) and 7.86% (ss 105 C) | at most 20% each | schematic lane and model | lane, every corner end |
 
 ![CTLE eye at ss 105 C](doc/img/eye_ss.png) ![CTLE eye at ss -40 C](doc/img/eye_ss_cold.png) ![CTLE eye of the lane at tt](doc/img/lane_eye_tt.png)
 
@@ -55,7 +59,7 @@ A run of 127 bits shows that the lane carries data at a corner, not that its err
 
 The project is judged by `signoff`, a tool that it needs on the machine but does not contain. `signoff run signoff/rx.toml` runs every check of the configuration, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault that is not built or not met yet, with its reason. The limits in signoff/rx.limits.toml are an equal copy of the locked limits.
 
-CI misses its time. The specification aims at 30 minutes and the architecture budgets 60 minutes on 8 cores; the whole CI run of commit 9a00320 took 75 minutes, against 78 minutes for the run of commit 09c60cb and 120 minutes for the run of commit a5ca601 before the lane and the ring benches ran at larger time steps. The datasheet (CPU time) gives the cost of every bench and what the aim would take.
+CI time turns on the machine. The specification aims at 30 minutes and the architecture budgets 60 minutes on 8 cores. The CI run of commit 72f431c took 35 minutes and 15,039 CPU s on this 8-core machine, and the first run of the same work (commit 6a2f57d) 29 minutes, while the same benches took 62 and 75 minutes on other machines (commits b83922a and 9a00320), and on 2 cores this run's CPU alone needs over two hours. ci_time stays in signoff/pending. The datasheet (CPU time) gives the cost of every bench.
 
 ## Junction areas and wire loads
 

@@ -374,17 +374,15 @@ def short_margins(figures):
 def study(blocks, shifts=STUDY_SHIFTS, jitters=STUDY_RING_JITTER_PS, words=WORDS):
     """Wander and timing margin at each alpha and ring period jitter, for choosing LOOP."""
     eye = prbs_eye(blocks)
-    _, row, _ = lock_point(blocks)
     for shift in shifts:
-        gain = gain_x128(row, shift, float(need(blocks, "ui_ps")))
         for jitter in jitters:
-            figures = timing(blocks, eye, gain, words=words, ring_jitter_ps=jitter)
-            yield {"alpha": f"1/{2 ** shift}", "gain_x128": gain, "ring_jitter_ps": jitter,
-                   **{key: figures[key] for key in ("wander_rms_ps", "wander_peak_ps", "wander_slips",
-                                                    "timing_margin_ps")}}
+            figures = timing(blocks, eye, alpha_shift=shift, words=words, ring_jitter_ps=jitter)
+            yield {"alpha": f"1/{2 ** shift}", "ring_jitter_ps": jitter,
+                   **{key: figures[key] for key in ("gain_x128", "wander_rms_ps", "wander_peak_ps",
+                                                    "wander_slips", "timing_margin_ps")}}
 
 
-def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None, neighbours=True):
+def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None):
     """(name, value) pairs in print order; the drift comes last, so that a blocks.json without
     it still shows every other figure before the script fails."""
     yield "corner", blocks.get("corner", "?")
@@ -400,16 +398,8 @@ def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None, nei
     yield "sensitivity_allowance_mv", SENSITIVITY_MV
     yield "voltage_margin_mv", eye["height_mv"] / 2 - residual - KICKBACK_MV - SENSITIVITY_MV
 
-    # loop and timing
-    alpha_shift = logic_alpha_shift() if alpha_shift is None else alpha_shift
+    # loop and timing, other alphas with --study
     yield from timing(blocks, eye, gain, alpha_shift, words).items()
-    if neighbours:
-        _, row, _ = lock_point(blocks)
-        for shift in (alpha_shift - 1, alpha_shift + 1):
-            _, other, other_slips = wander(row, gain_x128(row, shift, ui_ps), latency_words(), words,
-                                           ui_ps=ui_ps)
-            yield f"wander_peak_alpha_1_{2 ** shift}_ps", other
-            yield f"wander_slips_alpha_1_{2 ** shift}", other_slips
 
     # energy
     if lane_log:

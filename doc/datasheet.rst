@@ -298,4 +298,4 @@ logic and reset                                                                 
 
 The last column gives the lane transient alone, the model runs of the model bench with their Verilator build and then the budget's loop iteration, and the whole run of the other benches. The lane's block runs skip the ring run 20 C away, which its cold lock does not use, and take 227 to 292 CPU s, within their budget of 300. The model's jitter tolerance runs and the budget added about 30 CPU s a corner.
 
-The CI run of commit 72f431c took 35 minutes 0 seconds of wall time and 15,039 CPU s (user), of which the spec checks took 31.0 minutes and the planted slips 3.9 minutes, and pytest 2 minutes 40 seconds beside them. The first CI run of the same work, commit 6a2f57d, took 29 minutes 14 seconds and 12,352 CPU s. Both meet the architecture's 60 minutes on 8 cores on this machine, and the first meets the specification's aim of 30 minutes. Earlier runs of the same benches took 75 minutes 28 seconds and 31,140 CPU s (commit 9a00320) and 62 minutes (commit b83922a) on other machines, so the wall time turns on the machine: on 2 cores the CPU of this run alone needs over two hours. The eight lane runs (about 700 CPU s each with their block runs) and the ring bench (582 to 734 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).
+The CI run of commit 72f431c took 35 minutes 0 seconds of wall time and 15,039 CPU s (user), of which the spec checks took 31.0 minutes and the planted slips 3.9 minutes, and pytest 2 minutes 40 seconds beside them. The first CI run of the same work, commit 6a2f57d, took 29 minutes 14 seconds and 12,352 CPU s, and the run of commit bb3a3e3, whose ring bench takes its netlist from benches/ring_loads.sp, repeated every figure in 33 minutes 10 seconds and 14,071 CPU s. Both meet the architecture's 60 minutes on 8 cores on this machine, and the first meets the specification's aim of 30 minutes. Earlier runs of the same benches took 75 minutes 28 seconds and 31,140 CPU s (commit 9a00320) and 62 minutes (commit b83922a) on other machines, so the wall time turns on the machine: on 2 cores the CPU of this run alone needs over two hours. The eight lane runs (about 700 CPU s each with their block runs) and the ring bench (582 to 734 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).

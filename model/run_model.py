@@ -48,6 +48,7 @@ SCENARIO = {
     "temp_end_c": float,
     "ramp_word": int,
     "ramp_words": int,
+    "return_word": int,
     "reset_pulse_word": int,
     "reset_pulse_words": int,
     "wake_ring_error": float,
@@ -451,6 +452,8 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "ring_error": values.get("ring_error"),
         "ring_scale": values.get("ring_scale"),
         "band_moves": values.get("band_moves"),
+        "band_moves_up": values.get("band_moves_up"),
+        "band_moves_down": values.get("band_moves_down"),
         "idle_band": values.get("idle_band"),
         "idle_average_code": (values["idle_average_x16"] / 16.0
                               if values.get("idle_average_x16", -1) >= 0 else None),

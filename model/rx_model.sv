@@ -80,6 +80,7 @@ module rx_model;
   real temp_end_c;
   int ramp_word;
   int ramp_words;
+  int return_word;
   int reset_pulse_word;
   int reset_pulse_words;
   real wake_ring_error;
@@ -443,6 +444,8 @@ module rx_model;
   int state_words [16];
   int average_x16 = -1;
   int band_moves = 0;
+  int band_moves_up = 0;
+  int band_moves_down = 0;
   int idle_band = -1;
   int idle_average_x16 = -1;
   int resets = 0;
@@ -484,6 +487,7 @@ module rx_model;
     if (!$value$plusargs("temp_end_c=%f", temp_end_c)) temp_end_c = temp_start_c;
     if (!$value$plusargs("ramp_word=%d", ramp_word)) ramp_word = -1;
     if (!$value$plusargs("ramp_words=%d", ramp_words)) ramp_words = 1;
+    if (!$value$plusargs("return_word=%d", return_word)) return_word = -1;
     if (!$value$plusargs("reset_pulse_word=%d", reset_pulse_word)) reset_pulse_word = -1;
     if (!$value$plusargs("reset_pulse_words=%d", reset_pulse_words)) reset_pulse_words = 4;
     if (!$value$plusargs("wake_ring_error=%f", wake_ring_error)) wake_ring_error = 0.0;
@@ -495,6 +499,8 @@ module rx_model;
     if (preamble_words < 1 || wake_preamble_words < 1) $fatal(1, "model: preambles must be positive");
     if (idle_word >= 0 && wake_word <= idle_word) $fatal(1, "model: wake_word must follow idle_word");
     if (ring_scale <= 0.0 || ramp_words < 1 || reset_pulse_words < 1) $fatal(1, "model: bad ring or reset setting");
+    if (return_word >= 0 && (ramp_word < 0 || return_word < ramp_word + ramp_words))
+      $fatal(1, "model: the way back starts before the ramp out ends");
   endtask
 
   // lane
@@ -624,6 +630,11 @@ module rx_model;
     if (ramp_word >= 0 && word_count >= ramp_word)
       temp_now_c = word_count >= ramp_word + ramp_words ? temp_end_c
                    : temp_start_c + (temp_end_c - temp_start_c) * (word_count - ramp_word) / real'(ramp_words);
+
+    // the way back, at the same rate
+    if (return_word >= 0 && word_count >= return_word)
+      temp_now_c = word_count >= return_word + ramp_words ? temp_start_c
+                   : temp_end_c + (temp_start_c - temp_end_c) * (word_count - return_word) / real'(ramp_words);
     source_idle = idle_word >= 0 && word_count >= idle_word && word_count < wake_word;
     if (idle && !source_idle && idle_release_ps < 0.0) idle_release_ps = $realtime;
     idle <= source_idle;
@@ -695,7 +706,11 @@ module rx_model;
         model_assert(trim == held_trim, "trim changed with cal_short low");
       if (band != band_before) begin
         band_move_word = word_count;
-        if (state_now == STATE_DATA || state_now == STATE_DELIMITER || state_now == STATE_WAKE) band_moves++;
+        if (state_now == STATE_DATA || state_now == STATE_DELIMITER || state_now == STATE_WAKE) begin
+          band_moves++;
+          if (band > band_before) band_moves_up++;
+          else band_moves_down++;
+        end
       end
       if (locked && state_now == STATE_DATA && average_x16 >= 0 && !reading_registers &&
           word_count > band_move_word + BAND_MOVE_WORDS)
@@ -829,6 +844,8 @@ module rx_model;
     $fwrite(result_file, "ring_error %.6f\n", ring_error_now);
     $fwrite(result_file, "ring_scale %.9f\n", ring_scale);
     $fwrite(result_file, "band_moves %0d\n", band_moves);
+    $fwrite(result_file, "band_moves_up %0d\n", band_moves_up);
+    $fwrite(result_file, "band_moves_down %0d\n", band_moves_down);
     $fwrite(result_file, "idle_band %0d\n", idle_band);
     $fwrite(result_file, "idle_average_x16 %0d\n", idle_average_x16);
     $fwrite(result_file, "resets %0d\n", resets);

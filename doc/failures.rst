@@ -222,14 +222,23 @@ Second band move off its match
 Wake sensitive to the acquisition window
    With the slot pipeline fixed, the 16 wake cases of the model bench were run with three seeds each on the blocks measured at ss 105 C, for wake acquisition windows of 2, 3 and 4 words. With 2 words one run in 48 found a false delimiter, and with 4 words one run in 48 made 6 bit errors about 500 ns after wake. With 3 words none of 208 runs (tt, ss and ff, three seeds, and four more seeds at ss) made an error, and the worst wake took 61.2 ns. The window is 3 words. The outcome turning on one word shows that the wake path is close to its limit, and the cause of the two failing runs is not known yet.
 
-Move back over a band pair (open)
-   A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. No bench ramps the temperature back over a move. Measuring the four return pairs would take about 3,700 more calibration words.
+Move back over a band pair
+   A move back over a pair used the inverse of the forward difference, which on the curved fine bank lands 0.39 to 0.51% (about 3 codes) from the matching code of the tt period table. On the lane model at tt (cold lock at -40 C, 2% per 20 C, out to 105 C over 20,000 words and back from 21,000 words later) the three band moves (one up, two down) left 347,618 errors in 690,480 bits with locked still high, on commit 96da284. The calibration now matches every pair that tracking can cross in both directions (eight matches, the way back against code 111 of the upper band or code 16 of the lower one), and each move uses the match of its own direction. The same run gives 0 errors in 689,632 bits (logic bench case ramp_return). GAIN grows from about 3,700 to 8,712 words, TIMEOUT_GAIN from 4,096 to 10,240 and the far end's cold preamble from 6,656 to 12,800 words.
+
+Match resolution of a count
+   The matches were interpolated to 1/16 code between two 92-word counts, but a count of the drift of the last bit edge resolves one sample in about 5,900 (0.017%, a tenth of a code) and takes ring jitter as a random walk over the window. Long windows everywhere would have cost about 19,000 calibration words for eight matches. The search now decides its bits on 32-word windows, and the reference and the two codes next to the search result are counted on 256-word windows, with the match interpolated or extrapolated (up to two codes) from them, because the short search can end a code off. On the lane model at tt the worst of the eight matches was 0.0087% of the period without jitter and 0.0105% (0.07 code) with 1 ps of ring and 2 ps of data jitter, against 0.0105% and 0.038% with 128-word long windows (runs by hand, model with logic, tt blocks of model/params/tt_blocks.json).
+
+Landing clearance at the slow end of the tt ring (open)
+   With every landing now checked against the opposite move code, the logic bench case bank_ends (ring scaled so that the lane locks at code 94 of band 0) fails in GAIN with FAIL_CAUSE bit 7: code 16 of band 0 matches code 95.56 of band 1, 0.56 code above the 95 that a move up must land on or below. From the tt period table the move up from band 0 lands on code 95.6 and the move back on code 29.8, and every other pair of the tt ring is clear (86.3 and 38.4 for bands 1 and 2, closer to the middle above them). The band overlap between bands 0 and 1 has to grow at every corner end, which is a change to the ring's band legs.
+
+Unit bench rings without landing clearance
+   The behavioural rings of the loop and logic unit benches stepped 10% a band with 0.12% a code, so code 16 of a band landed on code 101 of the next, and the synthetic blocks of the model (bands 10% apart) on code 103. Once the calibration refused such landings every cold lock of those benches failed. The benches now step 8% a band (landings on codes 84 and 41) and the synthetic blocks 7.5% (codes 80 and 45), and the former 25% overlap case is kept as the case in which the calibration must fail.
 
 Wake re-trim across a band
    With WAKE_SETTLE at 2 words the loop bench's wake from code 9 after 2% of drift re-trimmed across the band 3.09 codes from the ideal code at alpha 1/32, with no bit wrong, and 3.27 codes at alpha 1/64, where the slower loop then made 128 bit errors. The bench's far end sends PRBS up to the first preamble bit into samplers that keep running, and the picker's registers hold two words of it after the wake, so the re-trim took a PRBS edge as its reference. The reference word counted as zero in the first half sum while the seven later words carried its offset, three in the first half and four in the second, and an offset of one bit (4 samples) read as 4/16 of a step a word, about 3.2 codes. The reference word is now left out of both sums (words 1 to 4 against 5 to 8), so any offset of the reference cancels, at the cost of one word of wake. The same wake now re-trims 0.23 codes off at alpha 1/64 (0.41 at 1/32) with no bit errors for WAKE_SETTLE of 2 to 8. With WAKE_SETTLE at 1 it still misses by 3.27 codes, because the PRBS then reaches the summed words too. The lane's samplers are gated in idle, and the model's wake cases, whose far end is quiet in idle and whose WAKE_SETTLE is 1 at every corner, are unchanged (61.0 to 61.1 ns). The loop bench, tests/test_cdr.py, runs by hand on commit c7de9e1.
 
 Wake acquisition centring at alpha 1/64 (open)
-   Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stays in as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums).
+   Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stood as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums). With the longer band-match calibration the wake of that test comes at word 10,200 instead of 5,200, the seeded draws fall differently, and the worst of the 20 is 0.213 UI (0.144 UI rms), so the test passes and is no longer marked; the spread and its cause are unchanged, so the entry stays open.
 
 Loop gain that overshoots
    At alpha 1/32 the integrating tracking law overshoots. budget.py on the blocks of the CI run of commit b83922a gave a timing margin of 8.4 ps at tt, -4.2 ps at ss and 7.1 ps at ff, and on blocks measured again on this machine 7.67 ps at tt, 5.46 ps at ss and -1.47 ps at ff (wander peak 36.3, 36.8 and 44.2 ps), while it exited with 0. With the ring period jitter at 1.5 ps the law slipped bits at every corner. Iterating the law at alpha 1/16, 1/32, 1/64 and 1/128 and at 1, 1.5 and 2 ps of ring jitter (budget.py --study), 1/64 gave the least wander at every corner and jitter, no slip at 1.5 ps, and margins of 6.87, 7.09 and 10.54 ps at 1 ps. LOOP now resets to 6, and budget.py exits with an error that names every negative margin. At 1.5 ps the budget's margin is still negative (-3.1 to -3.7 ps at the wander peak of 10^5 words) although the model makes no error in 10^6 bits each way. Runs by hand on this machine, blocks schematic, loop from budget.py and the model.

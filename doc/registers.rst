@@ -59,7 +59,7 @@ cdr step    name            meaning
 1           BAND_SEARCH     edges counted over 16-word windows, band stepped up
 2           FINE_SEARCH     binary search of the fine code over 64-word windows
 3           GAIN            counts at fine 64 and fine 0
-4           MATCH           matching codes of the neighbouring bands
+4           MATCH           matching codes of the neighbouring bands, both ways
 5           ACQUIRE         edge slot taken from the busiest pair of boundaries
 6           TRACK           tracking
 7           WAKE_SETTLE     samples ignored for WAKE_SETTLE words
@@ -86,7 +86,7 @@ address    name               access  reset   bits    content
 0x03       TIMEOUT_OFFSET     RW      512     15:0    words allowed in OFFSET
 0x04       TIMEOUT_BAND       RW      256     15:0    words allowed in BAND
 0x05       TIMEOUT_FINE       RW      1536    15:0    words allowed in FINE
-0x06       TIMEOUT_GAIN       RW      4096    15:0    words allowed in GAIN, the gain counts and the band match
+0x06       TIMEOUT_GAIN       RW      10240   15:0    words allowed in GAIN, the gain counts and the band matches
 0x07       TIMEOUT_ACQUIRE    RW      64      15:0    words allowed in ACQUIRE
 0x08       TIMEOUT_DELIMITER  RW      8192    15:0    words allowed in DELIMITER
 0x09       TIMEOUT_WAKE       RW      64      15:0    words allowed in WAKE (settle, re-trim, acquire)
@@ -103,6 +103,7 @@ address    name               access  reset   bits    content
                                               2       no band and fine code reach the data rate
                                               3       R_max <= R_mid in the gain calibration
                                               4       no signal: under half the target edges in a band window
+                                              7       band-move landing not clear: a match lands within 16 codes of the opposite move code
                                               11:8    state in which training failed
 0x12       BAND               R       0       2:0     band driven now
 0x13       FINE               R       64      6:0     fine code driven now
@@ -117,16 +118,25 @@ address    name               access  reset   bits    content
                                               4       delimiter found
 0x1C       PRBS_STATUS        R       0       0       pattern checker locked
 0x1D       PRBS_ERRORS        R       0       15:0    bit errors since the checker locked, saturating
-0x1E       MATCH_UP           R       0       6:0     fine code of band + 1 that matches code 16 of the lock band
-                                              7       MATCH_UP valid
-0x1F       MATCH_DOWN         R       0       6:0     fine code of band - 1 that matches code 111 of the lock band
-                                              7       MATCH_DOWN valid
+0x1E       MATCH_UP           R       0       6:0     code of band + 1 that matches code 16 of the lock band, rounded
+                                              7       MATCH_UP valid (the move up is used)
+0x1F       MATCH_DOWN         R       0       6:0     code of band - 1 that matches code 111 of the lock band, rounded
+                                              7       MATCH_DOWN valid (the move down is used)
 0x20-0x2F  TRIM0-TRIM15       R       0       5:0     trim of sampler k (bit 5 sign, bits 4-0 magnitude)
-0x30-0x3F                     R       0               read 0
+0x30       RETURN_UP          R       0       6:0     code of the lock band that matches code 111 of band + 1, rounded
+                                              7       RETURN_UP valid (the move back from band + 1 is used)
+0x31       RETURN_DOWN        R       0       6:0     code of the lock band that matches code 16 of band - 1, rounded
+                                              7       RETURN_DOWN valid (the move back from band - 1 is used)
+0x32-0x3F                     R       0               read 0
 =========  =================  ======  ======  ======  ==========================================================
 
 Time-outs count the words spent in one sequencer state, starting at zero when
 the state is entered, and fire when the count reaches the register value.
+GAIN lasts 8,712 words at tt on the lane model (two 70-word gain windows and
+eight band matches of about 1,070 words each), and fewer where the lock band
+is within two bands of either end of the bank. The far end's cold preamble
+must cover the sum of the training time-outs and the power-up wait, 12,624
+words with the reset values.
 
 Delimiter
 ---------
@@ -217,15 +227,37 @@ latency is 53 UI, or 3.3 words.
 Band moves
 ----------
 
-After the gain calibration the cdr searches, over 92-word windows, the code
-of band b + 1 that gives the ring frequency of code 16 of the lock band b,
-then the code of band b + 2 that matches code 16 of band b + 1, and in the
-same way bands b - 1 and b - 2 against code 111. A pair is searched only
-where its band exists and the inner match was found. In tracking, when the
-running average comes within 16 codes of either end of the bank, the band
-moves one step and the code and average move by the measured difference of
-the pair crossed. A move back over the same pair uses the inverse of that
-difference, which is not measured on its own.
+After the gain calibration the cdr matches every pair of bands that tracking
+can cross, which are the pairs within two bands of the lock band b. For each
+move it counts the ring against the data over a 256-word window at the move
+code that the move leaves (code 16 for a move up, code 111 for a move down)
+and searches the band it lands in for the code with the same count. The
+search decides its seven bits on 32-word windows, which can leave it a code
+off, so the two codes next to its result are counted again on 256-word
+windows and the match is interpolated between them, or extrapolated by up to
+two codes, to a sixteenth of a code. The sigma-delta averages the fraction in
+the same linear way. Each pair is matched in both directions, because on the
+curved fine bank the inverse of one direction lands about 3 codes off. The
+order is b to b + 1 and back, b + 1 to b + 2 and back, then the same
+downwards. An outer pair is matched only where its band exists and the inner
+move up or down was found.
+
+In tracking, when the running average comes within 16 codes of either end of
+the bank, the band moves one step, and the code and average move by the
+difference between the match and the move code of that move.
+
+A match within 4 codes of the move code of its own direction would move on at
+once, so it is not used and tracking does not cross that pair. A match less
+than 16 codes clear of the opposite move code (above code 95 after a move up,
+below code 32 after a move down) would move straight back, and tracking
+would toggle between the two bands, so the calibration fails with FAIL_CAUSE
+bit 7 in GAIN. The band overlap of the ring must keep every landing of the
+matched pairs clear at every corner end.
+
+On the lane model at tt with 1 ps of ring and 2 ps of data jitter, the eight
+matches were within 0.011% of the period of the ring table (0.07 code). With
+128-word windows the worst was 0.038%, which is why the windows are 256
+words.
 
 Wake re-trim
 ------------

@@ -40,7 +40,13 @@ REGISTERS_AFTER_WORD = 2
 AVERAGE_SHIFT = 6
 CODE_SPAN_X16 = 8 * 16
 FINE_MAX = 127
-MATCH_ERROR = 0.0005
+
+# band pairs as the cdr matches them: band and code left, relative to the lock band, and
+# the band landed on
+MATCH_PAIRS = {"up_inner": (0, 16, 1), "up_inner_back": (1, 111, 0),
+               "up_outer": (1, 16, 2), "up_outer_back": (2, 111, 1),
+               "down_inner": (0, 111, -1), "down_inner_back": (-1, 16, 0),
+               "down_outer": (-1, 111, -2), "down_outer_back": (-2, 16, -1)}
 
 # iteration
 WORDS = 100_000
@@ -131,6 +137,50 @@ def lock_point(blocks):
         raise ValueError(f"no fine code of band {band} gives a {target:.1f} ps period")
     code = float(np.interp(target, row, np.arange(row.size)))
     return band, row, code
+
+
+def period_at(row, code):
+    """Ring period (ps) at a code with a fraction, linear between codes as the sigma-delta averages."""
+    if not 0.0 <= code <= len(row) - 1:
+        raise ValueError(f"code {code} is outside the fine bank")
+    return float(np.interp(code, np.arange(len(row)), row))
+
+
+def match_errors_pct(blocks, lock_band, codes):
+    """Period error (%) of the move over each matched pair, from the ring table at the corner.
+
+    codes maps a pair of MATCH_PAIRS to the code x16 / 16 the logic found, or None where it
+    refused or skipped the pair. A positive error leaves the ring slower after the move.
+    """
+    if lock_band is None or not codes:
+        raise ValueError("the run reports no lock band or match codes")
+    errors = {}
+    for name, code in codes.items():
+        if name not in MATCH_PAIRS:
+            raise ValueError(f"unknown band pair {name}")
+        if code is None:
+            continue
+        left, left_code, landed = MATCH_PAIRS[name]
+        before = period_at(ring_row(blocks, int(lock_band) + left), left_code)
+        after = period_at(ring_row(blocks, int(lock_band) + landed), float(code))
+        errors[name] = 100.0 * (after / before - 1.0)
+    return errors
+
+
+def worst_match_errors(blocks, runs):
+    """Largest match error (%) by magnitude, with its sign, of the up moves and of the down
+    moves over the runs given (each with lock_band and match_codes)."""
+    worst = {}
+    for run in runs:
+        for name, error in match_errors_pct(blocks, run.get("lock_band"), run.get("match_codes")).items():
+            left, _, landed = MATCH_PAIRS[name]
+            direction = "up" if landed > left else "down"
+            if direction not in worst or abs(error) > abs(worst[direction]):
+                worst[direction] = error
+    for direction in ("up", "down"):
+        if direction not in worst:
+            raise ValueError(f"no {direction} move was matched")
+    return worst
 
 
 def ring_figures(blocks):
@@ -287,19 +337,31 @@ def wander(row, gain, latency, words=WORDS, settle=SETTLE_WORDS, seed=SEED, ui_p
     return rms, peak, slips
 
 
-def band_move_hit(row, gain, latency, ui_ps=125.0):
-    """Phase hit (ps) of a move to a matching code that is off by MATCH_ERROR, either way.
+def checked_match_errors(match_errors):
+    """The measured match error (%) of a move up and down; either one missing fails."""
+    for direction in ("up", "down"):
+        error = (match_errors or {}).get(direction)
+        if not isinstance(error, (int, float)) or not math.isfinite(error):
+            raise ValueError(f"no measured match error for a move {direction}")
+    return match_errors
+
+
+def band_move_hit(row, gain, latency, match_errors, ui_ps=125.0):
+    """Phase hit (ps) of a move up and of a move down, each to a code off by its own
+    measured match error (match_errors: {"up": %, "down": %}).
 
     Jitter and ppm are left out so that the hit stands apart from the wander; the hit is the
     peak phase after the move less the peak of the same run before it.
     """
-    hits = []
-    for sign in (1.0, -1.0):
+    checked_match_errors(match_errors)
+    hits = {}
+    for direction in ("up", "down"):
+        error = match_errors[direction]
         _, phases = track(row, gain, latency, 2 * MOVE_WORDS, ui_ps=ui_ps, move_word=MOVE_WORDS,
-                          move=sign * MATCH_ERROR)
+                          move=error / 100.0)
         before = np.abs(phases[MOVE_WORDS // 2:MOVE_WORDS]).max()
-        hits.append(float(np.abs(phases[MOVE_WORDS:]).max() - before))
-    return max(hits)
+        hits[direction] = float(np.abs(phases[MOVE_WORDS:]).max() - before)
+    return hits
 
 
 # residual offset, energy, latency
@@ -333,13 +395,15 @@ def latency_terms():
 # all figures
 
 def timing(blocks, eye=None, gain=None, alpha_shift=None, words=WORDS,
-           ring_jitter_ps=RING_JITTER_PS):
+           ring_jitter_ps=RING_JITTER_PS, match_errors=None):
     """Loop wander and the timing sum against the eye width at +-BAND_MV, in print order.
 
     gain is GAIN x128 as the logic latched it; without it the gain is computed from the
     lock band's periods at alpha_shift, which defaults to the register block's reset value.
-    Each term of the sum takes its share from either side of the eye centre.
+    match_errors is the measured match error (%) of a move up and down. Each term of the
+    sum takes its share from either side of the eye centre.
     """
+    checked_match_errors(match_errors)
     ui_ps = float(need(blocks, "ui_ps"))
     eye = prbs_eye(blocks) if eye is None else eye
     band, row, lock_code = lock_point(blocks)
@@ -354,10 +418,13 @@ def timing(blocks, eye=None, gain=None, alpha_shift=None, words=WORDS,
 
     phase_error = np.array(need(blocks, "ring.phase_error_ps"), dtype=float)
     spacing = float(np.abs(phase_error - phase_error.mean()).max())
-    hit = band_move_hit(row, gain, latency, ui_ps)
+    hits = band_move_hit(row, gain, latency, match_errors, ui_ps)
+    hit = max(hits.values())
     jitter = Q * DATA_JITTER_PS
     total = jitter + peak + spacing + hit
     width_ps = eye["width_band_ui"] * ui_ps
+    figures.update(match_error_up_pct=match_errors["up"], match_error_down_pct=match_errors["down"],
+                   band_move_hit_up_ps=hits["up"], band_move_hit_down_ps=hits["down"])
     figures.update(data_jitter_ps=jitter, phase_spacing_ps=spacing, band_move_hit_ps=hit,
                    timing_sum_ps=total, eye_width_0mv_ps=eye["width_ui"] * ui_ps,
                    eye_width_20mv_ps=width_ps, timing_margin_ps=width_ps / 2 - total)
@@ -371,18 +438,19 @@ def short_margins(figures):
             if name in figures and figures[name] < 0]
 
 
-def study(blocks, shifts=STUDY_SHIFTS, jitters=STUDY_RING_JITTER_PS, words=WORDS):
+def study(blocks, match_errors, shifts=STUDY_SHIFTS, jitters=STUDY_RING_JITTER_PS, words=WORDS):
     """Wander and timing margin at each alpha and ring period jitter, for choosing LOOP."""
     eye = prbs_eye(blocks)
     for shift in shifts:
         for jitter in jitters:
-            figures = timing(blocks, eye, alpha_shift=shift, words=words, ring_jitter_ps=jitter)
+            figures = timing(blocks, eye, alpha_shift=shift, words=words, ring_jitter_ps=jitter,
+                             match_errors=match_errors)
             yield {"alpha": f"1/{2 ** shift}", "ring_jitter_ps": jitter,
                    **{key: figures[key] for key in ("gain_x128", "wander_rms_ps", "wander_peak_ps",
                                                     "wander_slips", "timing_margin_ps")}}
 
 
-def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None):
+def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None, match_errors=None):
     """(name, value) pairs in print order; the drift comes last, so that a blocks.json without
     it still shows every other figure before the script fails."""
     yield "corner", blocks.get("corner", "?")
@@ -399,7 +467,7 @@ def budgets(blocks, lane_log=None, words=WORDS, gain=None, alpha_shift=None):
     yield "voltage_margin_mv", eye["height_mv"] / 2 - residual - KICKBACK_MV - SENSITIVITY_MV
 
     # loop and timing, other alphas with --study
-    yield from timing(blocks, eye, gain, alpha_shift, words).items()
+    yield from timing(blocks, eye, gain, alpha_shift, words, match_errors=match_errors).items()
 
     # energy
     if lane_log:
@@ -427,23 +495,30 @@ def main():
     parser.add_argument("--lane-log", type=pathlib.Path, help="lane bench log with energy_pj")
     parser.add_argument("--words", type=int, default=WORDS)
     parser.add_argument("--gain-x128", type=int, help="GAIN x128 as the logic latched it")
+    parser.add_argument("--runs", type=pathlib.Path, required=True,
+                        help="runs.json of the model bench at the corner, for the match errors")
     parser.add_argument("--study", action="store_true",
                         help="wander and timing margin at each alpha and ring jitter instead")
     args = parser.parse_args()
     blocks = json.loads(args.blocks.read_text())
     figures = {}
     try:
+        runs = json.loads(args.runs.read_text()).get("results") or {}
+        match_errors = worst_match_errors(blocks, [run for run in runs.values() if run])
         if args.study:
-            for row in study(blocks, words=args.words):
+            for row in study(blocks, match_errors, words=args.words):
                 print("  ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                                 for key, value in row.items()), flush=True)
             return
-        for name, value in budgets(blocks, args.lane_log, args.words, gain=args.gain_x128):
+        for name, value in budgets(blocks, args.lane_log, args.words, gain=args.gain_x128,
+                                   match_errors=match_errors):
             figures[name] = value
             shown = f"{value:.4g}" if isinstance(value, float) else value
             print(f"{name} = {shown}", flush=True)
     except MissingKey as missing:
         sys.exit(f"budget: {missing}")
+    except ValueError as error:
+        sys.exit(f"budget: {error}")
     short = short_margins(figures)
     if short:
         sys.exit("budget: " + "; ".join(short))

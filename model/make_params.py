@@ -282,7 +282,7 @@ SYNTHETIC_OFFSETS_MV = [-8.2, 7.1, -5.5, 4.4, -2.9, 2.3, -1.2, 0.6,
                         1.4, -3.3, 5.2, -6.6, 8.8, -7.7, 3.9, -4.8]
 
 
-def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_mv=300.0,
+def synthetic_blocks(band_ratio=0.925, fine_step=0.0012, period_scale=1.0, cursor_mv=300.0,
                      postcursor_mv=30.0, delay_ps=150.0, edge_sigma_ps=30.0, trim_lsb_mv=3.0,
                      offsets_mv=None, drift_per_c=1.0e-4, settle_ps=600.0, leak_ratio=0.003):
     """A binary bank with 2 GHz at band 3 fine 64, a smooth two-level pulse, linear trims,

@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import json
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -55,8 +56,8 @@ SCENARIO = {
 }
 
 # far end's fixed cold preamble: the sum of the default time-outs of the training steps
-# (offset 512, band 256, fine 1536, gain 4096, acquire 64) and the power-up wait, rounded up
-PREAMBLE_WORDS = 6656
+# (offset 512, band 256, fine 1536, gain 10240, acquire 64) and the power-up wait, rounded up
+PREAMBLE_WORDS = 12800
 
 # writable registers
 REG_CTRL = 0x00
@@ -69,13 +70,19 @@ CTRL_PRBS_ENABLE = 1 << 1
 CTRL_PRBS31 = 1 << 2
 
 FAIL_CAUSES = {0: "time-out", 1: "trim at end of range", 2: "no band", 3: "R_max <= R_mid",
-               4: "no signal"}
+               4: "no signal", 7: "band-move landing not clear"}
+
+# band pairs that the cdr matches, in its order; the match codes of pairs it left out or
+# refused are None
+MATCH_PAIRS = ("up_inner", "up_inner_back", "up_outer", "up_outer_back",
+               "down_inner", "down_inner_back", "down_outer", "down_outer_back")
 STATES = {0: "RESET", 1: "POWER_UP", 2: "OFFSET", 3: "BAND", 4: "FINE", 5: "GAIN", 6: "ACQUIRE",
           7: "DELIMITER", 8: "DATA", 9: "IDLE", 10: "WAKE", 15: "FAILED"}
 
 # source spans as the model writes them
 SPAN_IDLE, SPAN_PREAMBLE, SPAN_DELIMITER, SPAN_PRBS = 0, 1, 2, 3
 PRBS_TAPS = {False: (7, 6), True: (31, 28)}
+CDR_MODULE = re.compile(r"^module cdr\b", re.M)
 LATENCY_SEARCH_BITS = 256
 ALIGN_BITS = 512
 SLIP_CHUNK_WORDS = 256
@@ -125,6 +132,10 @@ def build(run_dir, params_text, sources, simulator="verilator"):
         runner = ["vvp", "-n", str(binary)]
     if binary.is_file():
         return runner, 0.0
+
+    # the match codes are read from inside the cdr, which a stand-in for the logic may lack
+    if any(CDR_MODULE.search(path.read_text()) for path in sources):
+        command.append("-DLOGIC_HAS_CDR")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / PARAMS_NAME).write_text(params_text)
     command += [str(path) for path in MODEL_SOURCES + list(sources)]
@@ -169,6 +180,7 @@ def parse_result(path):
     margins = {}
     spans = []
     state_words = {}
+    matches = {}
     for line in lines[:-1]:
         fields = line.split()
         if fields[0] == "trim":
@@ -180,6 +192,9 @@ def parse_result(path):
             spans.append(tuple(int(field) for field in fields[1:5]))
         elif fields[0] == "state_words":
             state_words[int(fields[1])] = int(fields[2])
+        elif fields[0] == "match":
+            pair, code, valid = (int(field) for field in fields[1:4])
+            matches[MATCH_PAIRS[pair]] = code / 16.0 if valid else None
         elif fields[0] == "stop":
             values["stop"] = fields[1]
         else:
@@ -198,6 +213,7 @@ def parse_result(path):
     values["slot_margin_mv"] = [margins[j][0] if margins[j][0] < 1e8 else None for j in range(4)]
     values["slot_margin_at_ps"] = [margins[j][1] for j in range(4)]
     values["spans"] = spans
+    values["match_codes"] = matches if len(matches) == len(MATCH_PAIRS) else None
     values["state_words"] = state_words
     values["trims"] = [trims[k][0] for k in range(16)]
     values["trim_codes"] = [trims[k][1] for k in range(16)]
@@ -458,6 +474,8 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "idle_average_code": (values["idle_average_x16"] / 16.0
                               if values.get("idle_average_x16", -1) >= 0 else None),
         "resets": values.get("resets"),
+        "lock_band": values.get("lock_band"),
+        "match_codes": values["match_codes"],
         "pulse_ripple_mv": values.get("pulse_ripple_mv"),
         "data_jitter_ps": values.get("data_jitter_ps"),
         "ring_jitter_ps": values.get("ring_jitter_ps"),

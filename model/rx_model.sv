@@ -161,7 +161,7 @@ module rx_model;
     register_value[3] = 16'd512;
     register_value[4] = 16'd256;
     register_value[5] = 16'd1536;
-    register_value[6] = 16'd4096;
+    register_value[6] = 16'd10240;
     register_value[7] = 16'd64;
     register_value[8] = 16'd8192;
     register_value[9] = 16'd64;
@@ -462,7 +462,7 @@ module rx_model;
     if (!$value$plusargs("words=%d", words)) words = 2000;
     if (!$value$plusargs("lock_limit=%d", lock_limit)) lock_limit = 16384;
     if (!$value$plusargs("reset_words=%d", reset_words)) reset_words = 4;
-    if (!$value$plusargs("preamble_words=%d", preamble_words)) preamble_words = 6656;
+    if (!$value$plusargs("preamble_words=%d", preamble_words)) preamble_words = 12800;
     if (!$value$plusargs("wake_preamble_words=%d", wake_preamble_words)) wake_preamble_words = 24;
     if (!$value$plusargs("idle_word=%d", idle_word)) idle_word = -1;
     if (!$value$plusargs("wake_word=%d", wake_word)) wake_word = -1;
@@ -849,6 +849,11 @@ module rx_model;
     $fwrite(result_file, "idle_band %0d\n", idle_band);
     $fwrite(result_file, "idle_average_x16 %0d\n", idle_average_x16);
     $fwrite(result_file, "resets %0d\n", resets);
+`ifdef LOGIC_HAS_CDR
+    $fwrite(result_file, "lock_band %0d\n", logic_core.cdr.lock_band);
+    for (int j = 0; j < 8; j++)
+      $fwrite(result_file, "match %0d %0d %0d\n", j, logic_core.cdr.matched[j], logic_core.cdr.matched_valid[j]);
+`endif
     for (int span = 0; span < spans; span++)
       $fwrite(result_file, "span %0d %0d %0d %0d\n", span_kind[span], span_first[span],
               span_end[span], span_start_value[span]);

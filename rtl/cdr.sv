@@ -35,19 +35,26 @@ module cdr #(
   output logic               fail_no_band,
   output logic               fail_gain,
   output logic               fail_no_signal,
+  output logic               fail_landing,
   output logic [10:0]        average_code,
   output logic [8:0]         gain,
   output logic [12:0]        count_mid,
   output logic [12:0]        count_max,
   output logic [6:0]         search_result,
   output logic [7:0]         match_up,
-  output logic [7:0]         match_down
+  output logic [7:0]         match_down,
+  output logic [7:0]         return_up,
+  output logic [7:0]         return_down
 );
 
   localparam int BAND_WINDOW = 16;
   localparam int FINE_WINDOW = 64;
-  // four matches of nine windows each stay 350 words inside TIMEOUT_GAIN
-  localparam int MATCH_WINDOW = 92;
+  // the search decides on short windows, the reference and the two nearest codes are counted
+  // on long ones, and eight matches of about 1,070 words stay inside TIMEOUT_GAIN
+  localparam int MATCH_WINDOW = 256;
+  localparam int MATCH_SHORT_SHIFT = 3;
+  localparam int MATCH_SHORT_WINDOW = MATCH_WINDOW >> MATCH_SHORT_SHIFT;
+  localparam logic [6:0] CLEARANCE = 7'd16;
   localparam logic [6:0] EDGE_MARGIN = 7'd16;
   localparam logic [6:0] LOW_MOVE = EDGE_MARGIN;
   localparam logic [6:0] HIGH_MOVE = 7'd127 - EDGE_MARGIN;
@@ -86,7 +93,7 @@ module cdr #(
 
   // window counter
   logic [7:0]  settle_left;
-  logic [7:0]  words_left;
+  logic [8:0]  words_left;
   logic [13:0] window_count;
   logic        measuring;
   logic        counting;
@@ -109,18 +116,21 @@ module cdr #(
   logic [6:0]  kept_fine;
   logic [2:0]  kept_band;
   logic [2:0]  lock_band;
-  logic        matching_up;
-  logic        matching_outer;
-  logic [15:0] kept_count;
+  logic [2:0]  pair;
+  logic [15:0] lower_count;
+  logic        nearest_upper;
   logic [15:0] phase_count;
   logic [5:0]  window_edge;
   logic [15:0] measure;
   logic        matching;
-  logic [3:0]  fraction;
-  logic [15:0] fraction_remainder;
-  logic [15:0] fraction_span;
+  logic [5:0]  fraction;
+  logic        fraction_negative;
+  logic [21:0] fraction_remainder;
+  logic [21:0] fraction_divisor;
   logic [2:0]  fraction_left;
   logic        finishing;
+  logic [5:0]  rounded_fraction;
+  logic signed [12:0] fraction_code;
 
   // the table's GAIN is capped where the largest error of a word would step more than 63/16 codes
   function automatic logic [8:0] table_gain(input logic [8:0] value);
@@ -133,8 +143,10 @@ module cdr #(
     return value < 7'd64 ? value : 7'd127 - value;
   endfunction
 
-  // a set fine bit slows the ring, so a bit is kept while the ring is not slow
-  assign trial_result = measure <= target ? search_code : partial;
+  // A set fine bit slows the ring, so a bit is kept while the ring is not slow. The search
+  // windows are an eighth of the reference window.
+  assign trial_result = (state == MATCH_SEARCH ? measure << MATCH_SHORT_SHIFT : measure) <= target
+                        ? search_code : partial;
 
   // the matching windows add the drift of the last bit edge to the count, in
   // samples, which resolves a quarter (half rate an eighth) of an edge
@@ -212,15 +224,20 @@ module cdr #(
   logic        wake_down;
   logic [1:0]  apply_step;
 
-  // band moves keep the phase by carrying code and average over by one delta
-  logic [10:0] match_up_code;
-  logic [10:0] match_down_code;
-  logic        match_up_valid;
-  logic        match_down_valid;
-  logic [10:0] outer_up_code;
-  logic [10:0] outer_down_code;
-  logic        outer_up_valid;
-  logic        outer_down_valid;
+  // Band moves keep the phase by carrying code and average over by one delta. Each pair
+  // of bands within two of the lock band is matched both ways, because the inverse of one
+  // direction lands about 3 codes off on a curved bank. Pair index bits: down, outer, back.
+  localparam logic [2:0] UP_INNER = 3'd0;
+  localparam logic [2:0] UP_INNER_BACK = 3'd1;
+  localparam logic [2:0] UP_OUTER = 3'd2;
+  localparam logic [2:0] UP_OUTER_BACK = 3'd3;
+  localparam logic [2:0] DOWN_INNER = 3'd4;
+  localparam logic [2:0] DOWN_INNER_BACK = 3'd5;
+  localparam logic [2:0] DOWN_OUTER = 3'd6;
+  localparam logic [2:0] DOWN_OUTER_BACK = 3'd7;
+
+  logic [10:0] matched [8];
+  logic [7:0]  matched_valid;
   logic [2:0]  band_offset;
   logic        up_known;
   logic        down_known;
@@ -230,20 +247,24 @@ module cdr #(
   logic        move_down;
   logic signed [11:0] move_delta;
 
-  assign match_up = {match_up_valid, match_up_code[10:4] + 7'(match_up_code[3] && match_up_code[10:4] != 7'd127)};
-  assign match_down = {match_down_valid,
-                       match_down_code[10:4] + 7'(match_down_code[3] && match_down_code[10:4] != 7'd127)};
-
-  // Each band pair within two of the lock band has its own match, and the way back
-  // over a pair is the inverse of its move out. The deltas are registered from the
-  // band a word late, which is safe because a move lands more than 4 codes inside
-  // the move codes and so cannot move again on the next word.
-  function automatic logic signed [11:0] delta_up(input logic [10:0] matched);
-    return $signed({1'b0, matched}) - $signed({1'b0, LOW_MOVE, 4'b0});
+  function automatic logic [7:0] match_register(input logic [2:0] index);
+    return {matched_valid[index],
+            matched[index][10:4] + 7'(matched[index][3] && matched[index][10:4] != 7'd127)};
   endfunction
 
-  function automatic logic signed [11:0] delta_down(input logic [10:0] matched);
-    return $signed({1'b0, matched}) - $signed({1'b0, HIGH_MOVE, 4'b0});
+  assign match_up = match_register(UP_INNER);
+  assign match_down = match_register(DOWN_INNER);
+  assign return_up = match_register(UP_INNER_BACK);
+  assign return_down = match_register(DOWN_INNER_BACK);
+
+  // The deltas are registered from the band a word late, which is safe because a move
+  // lands more than 4 codes inside the move codes and so cannot move again on the next word.
+  function automatic logic signed [11:0] delta_up(input logic [10:0] code_x16);
+    return $signed({1'b0, code_x16}) - $signed({1'b0, LOW_MOVE, 4'b0});
+  endfunction
+
+  function automatic logic signed [11:0] delta_down(input logic [10:0] code_x16);
+    return $signed({1'b0, code_x16}) - $signed({1'b0, HIGH_MOVE, 4'b0});
   endfunction
 
   assign band_offset = band - lock_band;
@@ -318,50 +339,81 @@ module cdr #(
   assign wake_code = wake_up ? wake_sum + 14'(up_delta) : wake_down ? wake_sum + 14'(down_delta) : wake_sum;
   assign wake_clamped = wake_code < 0 ? 11'd0 : wake_code > 14'sd2047 ? 11'd2047 : 11'(wake_code);
 
-  // A match too near either end of its bank would move straight back, so it is refused.
-  // The pairs are measured outwards: lock band to band + 1, band + 1 to band + 2, then
-  // the same downwards. The outer pair's reference is the move code of the inner band.
+  // Pairs are measured outwards, each forward and then back: the lock band to band + 1
+  // and back, band + 1 to band + 2 and back, then the same downwards. A pair is searched
+  // where both bands exist and, for an outer pair, where the inner move was found.
+  function automatic logic pair_wanted(input logic [2:0] index);
+    if (!index[2])
+      return lock_band != 3'd7 && (!index[1] || (lock_band < 3'd6 && matched_valid[UP_INNER]));
+    return lock_band != 3'd0 && (!index[1] || (lock_band > 3'd1 && matched_valid[DOWN_INNER]));
+  endfunction
+
+  // an up move lands on a match found against code 16, a down move on one against code 111
+  function automatic logic lands_up(input logic [2:0] index);
+    return index[2] == index[0];
+  endfunction
+
+  function automatic logic [2:0] pair_band(input logic [2:0] index, input logic searched);
+    logic [2:0] offset;
+    offset = 3'(index[1]) + 3'(index[0] != searched);
+    return index[2] ? lock_band - offset : lock_band + offset;
+  endfunction
+
+  // A match within 4 codes of the move code of its own direction would move on at once, so
+  // it is refused and tracking does not cross that pair. One less than CLEARANCE codes clear
+  // of the opposite move code would move straight back, so it fails the calibration.
   function automatic logic usable(input logic [10:0] result);
     return result[10:4] > LOW_MOVE + 7'd4 && result[10:4] < HIGH_MOVE - 7'd4;
   endfunction
 
+  function automatic logic clear(input logic [10:0] result, input logic up);
+    return up ? result <= {HIGH_MOVE - CLEARANCE, 4'b0} : result >= {LOW_MOVE + CLEARANCE, 4'b0};
+  endfunction
+
+  // the fraction in 1/32 code is rounded to 1/16, with 2 codes at most either way
+  assign rounded_fraction = 6'((7'(fraction) + 7'd1) >> 1);
+  assign fraction_code = $signed({2'b0, partial, 4'b0})
+                         + (fraction_negative ? -$signed({7'b0, rounded_fraction}) : $signed({7'b0, rounded_fraction}));
+
+  task automatic begin_pair(input logic [2:0] index);
+    pair <= index;
+    band <= pair_band(index, 1'b0);
+    search_code <= lands_up(index) ? LOW_MOVE : HIGH_MOVE;
+    state <= MATCH_REFERENCE;
+    begin_window(9'(MATCH_WINDOW));
+  endtask
+
   task automatic finish_match(input logic [10:0] result);
-    case ({matching_up, matching_outer})
-      2'b10: begin match_up_code <= result; match_up_valid <= usable(result); end
-      2'b11: begin outer_up_code <= result; outer_up_valid <= usable(result); end
-      2'b00: begin match_down_code <= result; match_down_valid <= usable(result); end
-      default: begin outer_down_code <= result; outer_down_valid <= usable(result); end
-    endcase
-    if (matching_up && !matching_outer && usable(result) && lock_band < 3'd6) begin
-      matching_outer <= 1'b1;
-      band <= lock_band + 3'd1;
-      state <= MATCH_REFERENCE;
-      search_code <= LOW_MOVE;
-      begin_window(8'(MATCH_WINDOW));
-    end else if (matching_up && lock_band != 3'd0) begin
-      matching_up <= 1'b0;
-      matching_outer <= 1'b0;
+    logic [2:0] next;
+    logic       found;
+    matched[pair] <= result;
+    matched_valid[pair] <= usable(result);
+    found = 1'b0;
+    next = pair;
+    for (int j = 7; j > 0; j--) begin
+      if (3'(j) > pair && pair_wanted(3'(j))) begin
+        next = 3'(j);
+        found = 1'b1;
+      end
+    end
+    if (!clear(result, lands_up(pair))) begin
       band <= lock_band;
-      state <= MATCH_REFERENCE;
-      search_code <= HIGH_MOVE;
-      begin_window(8'(MATCH_WINDOW));
-    end else if (!matching_up && !matching_outer && usable(result) && lock_band > 3'd1) begin
-      matching_outer <= 1'b1;
-      band <= lock_band - 3'd1;
-      state <= MATCH_REFERENCE;
-      search_code <= HIGH_MOVE;
-      begin_window(8'(MATCH_WINDOW));
+      state <= FAIL;
+      failed <= 1'b1;
+      fail_landing <= 1'b1;
+    end else if (found) begin
+      begin_pair(next);
     end else begin
       band <= lock_band;
       state <= ACQUIRE;
       search_code <= search_result;
       code <= {search_result, 4'b0};
       average <= AVERAGE_BITS'({search_result, 4'b0}) << AVERAGE_SHIFT;
-      begin_window(8'(ACQUIRE_WORDS));
+      begin_window(9'(ACQUIRE_WORDS));
     end
   endtask
 
-  task automatic begin_window(input logic [7:0] words);
+  task automatic begin_window(input logic [8:0] words);
     measuring <= 1'b1;
     settle_left <= 8'(SETTLE_WORDS);
     words_left <= words;
@@ -394,12 +446,13 @@ module cdr #(
       saved_band <= '0;
       saved_fine <= '0;
       lock_band <= '0;
-      matching_up <= 1'b0;
-      matching_outer <= 1'b0;
-      kept_count <= '0;
+      pair <= '0;
+      lower_count <= '0;
+      nearest_upper <= 1'b0;
       fraction <= '0;
+      fraction_negative <= 1'b0;
       fraction_remainder <= '0;
-      fraction_span <= '0;
+      fraction_divisor <= '0;
       fraction_left <= '0;
       finishing <= 1'b0;
       phase_count <= '0;
@@ -427,14 +480,9 @@ module cdr #(
       last_negative <= 1'b0;
       code_live <= 1'b0;
       calibrated <= 1'b0;
-      match_up_code <= '0;
-      match_down_code <= '0;
-      match_up_valid <= 1'b0;
-      match_down_valid <= 1'b0;
-      outer_up_code <= '0;
-      outer_down_code <= '0;
-      outer_up_valid <= 1'b0;
-      outer_down_valid <= 1'b0;
+      for (int j = 0; j < 8; j++)
+        matched[j] <= '0;
+      matched_valid <= '0;
       up_known <= 1'b0;
       down_known <= 1'b0;
       up_delta <= '0;
@@ -444,6 +492,7 @@ module cdr #(
       fail_no_band <= 1'b0;
       fail_gain <= 1'b0;
       fail_no_signal <= 1'b0;
+      fail_landing <= 1'b0;
       unwrapped <= '0;
       previous_edge <= '0;
       elapsed <= '0;
@@ -463,30 +512,30 @@ module cdr #(
       down_delta <= '0;
       case (band_offset)
         3'd0: begin
-          up_known <= match_up_valid;
-          up_delta <= delta_up(match_up_code);
-          down_known <= match_down_valid;
-          down_delta <= delta_down(match_down_code);
+          up_known <= matched_valid[UP_INNER];
+          up_delta <= delta_up(matched[UP_INNER]);
+          down_known <= matched_valid[DOWN_INNER];
+          down_delta <= delta_down(matched[DOWN_INNER]);
         end
         3'd1: begin
-          up_known <= outer_up_valid;
-          up_delta <= delta_up(outer_up_code);
-          down_known <= match_up_valid;
-          down_delta <= -delta_up(match_up_code);
+          up_known <= matched_valid[UP_OUTER];
+          up_delta <= delta_up(matched[UP_OUTER]);
+          down_known <= matched_valid[UP_INNER_BACK];
+          down_delta <= delta_down(matched[UP_INNER_BACK]);
         end
         3'd2: begin
-          down_known <= outer_up_valid;
-          down_delta <= -delta_up(outer_up_code);
+          down_known <= matched_valid[UP_OUTER_BACK];
+          down_delta <= delta_down(matched[UP_OUTER_BACK]);
         end
         3'd7: begin
-          up_known <= match_down_valid;
-          up_delta <= -delta_down(match_down_code);
-          down_known <= outer_down_valid;
-          down_delta <= delta_down(outer_down_code);
+          up_known <= matched_valid[DOWN_INNER_BACK];
+          up_delta <= delta_up(matched[DOWN_INNER_BACK]);
+          down_known <= matched_valid[DOWN_OUTER];
+          down_delta <= delta_down(matched[DOWN_OUTER]);
         end
         3'd6: begin
-          up_known <= outer_down_valid;
-          up_delta <= -delta_down(outer_down_code);
+          up_known <= matched_valid[DOWN_OUTER_BACK];
+          up_delta <= delta_up(matched[DOWN_OUTER_BACK]);
         end
         default: ;
       endcase
@@ -559,16 +608,14 @@ module cdr #(
         gain_ready <= 1'b0;
         table_ready <= 1'b0;
         dividing <= 1'b0;
-        match_up_valid <= 1'b0;
-        match_down_valid <= 1'b0;
-        outer_up_valid <= 1'b0;
-        outer_down_valid <= 1'b0;
+        matched_valid <= '0;
         tracking <= 1'b0;
         failed <= 1'b0;
         fail_no_band <= 1'b0;
         fail_gain <= 1'b0;
         fail_no_signal <= 1'b0;
-        begin_window(8'(BAND_WINDOW));
+        fail_landing <= 1'b0;
+        begin_window(9'(BAND_WINDOW));
       end else if (wake && calibrated) begin
         state <= WAKE_SETTLE;
         measuring <= 1'b0;
@@ -586,7 +633,7 @@ module cdr #(
               end else if (window_count > band_target && band != 3'd7) begin
                 previous_count <= window_count;
                 band <= band + 3'd1;
-                begin_window(8'(BAND_WINDOW));
+                begin_window(9'(BAND_WINDOW));
               end else begin
                 // band 7 is kept when still slow, and the fine search then decides whether it reaches
                 if (band != 0 && window_count <= band_target
@@ -594,7 +641,7 @@ module cdr #(
                   band <= band - 3'd1;
                 state <= FINE_SEARCH;
                 begin_search(fine_target);
-                begin_window(8'(FINE_WINDOW));
+                begin_window(9'(FINE_WINDOW));
               end
             end
           end
@@ -606,21 +653,21 @@ module cdr #(
                 partial <= trial_result;
                 search_code <= trial_result | (7'd1 << (bit_index - 3'd1));
                 bit_index <= bit_index - 3'd1;
-                begin_window(8'(FINE_WINDOW));
+                begin_window(9'(FINE_WINDOW));
               end else if (!band_moved && trial_result < EDGE_MARGIN && band != 3'd7) begin
                 band_moved <= 1'b1;
                 saved_band <= band;
                 saved_fine <= trial_result;
                 band <= band + 3'd1;
                 begin_search(fine_target);
-                begin_window(8'(FINE_WINDOW));
+                begin_window(9'(FINE_WINDOW));
               end else if (!band_moved && trial_result > 7'd127 - EDGE_MARGIN && band != 3'd0) begin
                 band_moved <= 1'b1;
                 saved_band <= band;
                 saved_fine <= trial_result;
                 band <= band - 3'd1;
                 begin_search(fine_target);
-                begin_window(8'(FINE_WINDOW));
+                begin_window(9'(FINE_WINDOW));
               end else begin
                 band <= kept_band;
                 lock_band <= kept_band;
@@ -632,7 +679,7 @@ module cdr #(
                 end else begin
                   state <= GAIN_MID;
                   search_code <= 7'd64;
-                  begin_window(8'(FINE_WINDOW));
+                  begin_window(9'(FINE_WINDOW));
                 end
               end
             end
@@ -643,7 +690,7 @@ module cdr #(
               count_mid <= 13'(window_count);
               state <= GAIN_MAX;
               search_code <= 7'd0;
-              begin_window(8'(FINE_WINDOW));
+              begin_window(9'(FINE_WINDOW));
             end
           end
 
@@ -671,76 +718,76 @@ module cdr #(
 
           // the step table fills while the neighbouring bands are searched
           GAIN_DIVIDE: begin
-            if (gain_ready) begin
-              matching_up <= lock_band != 3'd7;
-              matching_outer <= 1'b0;
-              state <= MATCH_REFERENCE;
-              search_code <= lock_band != 3'd7 ? LOW_MOVE : HIGH_MOVE;
-              begin_window(8'(MATCH_WINDOW));
-            end
+            if (gain_ready)
+              begin_pair(lock_band != 3'd7 ? UP_INNER : DOWN_INNER);
           end
 
-          // count at the move code of the lock band, then search the neighbour for it
+          // count at the reference code, then search the other band for it
           MATCH_REFERENCE: begin
             if (window_ready) begin
               state <= MATCH_SEARCH;
-              band <= matching_up ? band + 3'd1 : band - 3'd1;
+              band <= pair_band(pair, 1'b1);
               begin_search(measure);
-              begin_window(8'(MATCH_WINDOW));
+              begin_window(9'(MATCH_SHORT_WINDOW));
             end
           end
 
           MATCH_SEARCH: begin
             if (window_ready) begin
-              if (measure <= target)
-                kept_count <= measure;
               if (bit_index != 0) begin
                 partial <= trial_result;
                 search_code <= trial_result | (7'd1 << (bit_index - 3'd1));
                 bit_index <= bit_index - 3'd1;
-                begin_window(8'(MATCH_WINDOW));
-              end else if (trial_result != 7'd127) begin
-                state <= MATCH_NEAREST;
-                partial <= trial_result;
-                search_code <= trial_result + 7'd1;
-                begin_window(8'(MATCH_WINDOW));
+                begin_window(9'(MATCH_SHORT_WINDOW));
               end else begin
-                finish_match({trial_result, 4'b0});
+                state <= MATCH_NEAREST;
+                nearest_upper <= 1'b0;
+                partial <= trial_result == 7'd127 ? 7'd126 : trial_result;
+                search_code <= trial_result == 7'd127 ? 7'd126 : trial_result;
+                begin_window(9'(MATCH_WINDOW));
               end
             end
           end
 
-          // the search keeps the last code that is not slow; the fraction towards the next is interpolated
+          // The short windows can leave the search a code off, so the two codes next to it are
+          // counted on long windows and the match is interpolated, or extrapolated by up to
+          // two codes, from the lower one. The sigma-delta averages a fraction the same way.
           MATCH_NEAREST: begin
-            if (window_ready) begin
-              if (measure > target) begin
-                fraction_remainder <= target - kept_count;
-                fraction_span <= measure - kept_count;
-                fraction <= '0;
-                fraction_left <= 3'd4;
+            if (window_ready && !nearest_upper) begin
+              lower_count <= measure;
+              nearest_upper <= 1'b1;
+              search_code <= partial + 7'd1;
+              begin_window(9'(MATCH_WINDOW));
+            end else if (window_ready) begin
+              if (measure <= lower_count) begin
+                finish_match({partial, 4'b0});
               end else begin
-                finish_match({partial, 4'd15});
+                fraction_negative <= target < lower_count;
+                fraction_remainder <= 22'(target < lower_count ? lower_count - target : target - lower_count) << 5;
+                fraction_divisor <= 22'(measure - lower_count) << 5;
+                fraction <= '0;
+                fraction_left <= 3'd6;
               end
             end else if (fraction_left != 0) begin
-              if ({fraction_remainder, 1'b0} >= {1'b0, fraction_span}) begin
-                fraction_remainder <= 16'({fraction_remainder, 1'b0} - {1'b0, fraction_span});
-                fraction <= {fraction[2:0], 1'b1};
+              if (fraction_remainder >= fraction_divisor) begin
+                fraction_remainder <= fraction_remainder - fraction_divisor;
+                fraction <= {fraction[4:0], 1'b1};
               end else begin
-                fraction_remainder <= {fraction_remainder[14:0], 1'b0};
-                fraction <= {fraction[2:0], 1'b0};
+                fraction <= {fraction[4:0], 1'b0};
               end
+              fraction_divisor <= fraction_divisor >> 1;
               fraction_left <= fraction_left - 3'd1;
               if (fraction_left == 3'd1)
                 finishing <= 1'b1;
             end else if (finishing) begin
               finishing <= 1'b0;
-              finish_match({partial, fraction});
+              finish_match(fraction_code < 0 ? 11'd0 : fraction_code > 13'sd2047 ? 11'd2047 : 11'(fraction_code));
             end
           end
 
           ACQUIRE: begin
             if (window_ready && !table_ready) begin
-              begin_window(8'(ACQUIRE_WORDS));
+              begin_window(9'(ACQUIRE_WORDS));
             end else if (window_ready) begin
               state <= TRACK;
               tracking <= 1'b1;
@@ -826,7 +873,7 @@ module cdr #(
               state <= WAKE_ACQUIRE;
               measuring <= 1'b1;
               settle_left <= 8'(CODE_SETTLE_WORDS);
-              words_left <= 8'(WAKE_ACQUIRE_WORDS);
+              words_left <= 9'(WAKE_ACQUIRE_WORDS);
               window_count <= '0;
             end
           end

@@ -44,6 +44,8 @@ module regs (
   input  logic [15:0] prbs_errors,
   input  logic [7:0]  match_up,
   input  logic [7:0]  match_down,
+  input  logic [7:0]  return_up,
+  input  logic [7:0]  return_down,
   input  logic [95:0] trim
 );
 
@@ -65,7 +67,7 @@ module regs (
       timeout_offset <= 16'd512;
       timeout_band <= 16'd256;
       timeout_fine <= 16'd1536;
-      timeout_gain <= 16'd4096;
+      timeout_gain <= 16'd10240;
       timeout_acquire <= 16'd64;
       timeout_delimiter <= 16'd8192;
       timeout_wake <= 16'd64;
@@ -118,6 +120,8 @@ module regs (
       6'h1D: value = prbs_errors;
       6'h1E: value = {8'b0, match_up};
       6'h1F: value = {8'b0, match_down};
+      6'h30: value = {8'b0, return_up};
+      6'h31: value = {8'b0, return_down};
       default: value = addr[5:4] == 2'b10 ? {10'b0, 6'(trim >> (6 * addr[3:0]))} : 16'h0000;
     endcase
   end

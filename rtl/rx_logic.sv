@@ -78,6 +78,7 @@ module rx_logic (
   logic        cdr_fail_no_band;
   logic        cdr_fail_gain;
   logic        cdr_fail_no_signal;
+  logic        cdr_fail_landing;
   logic [10:0] average_code;
   logic [8:0]  gain;
   logic [12:0] count_mid;
@@ -85,6 +86,8 @@ module rx_logic (
   logic [6:0]  search_result;
   logic [7:0]  match_up;
   logic [7:0]  match_down;
+  logic [7:0]  return_up;
+  logic [7:0]  return_down;
 
   // delimiter and pattern checker
   logic        delimiter_match;
@@ -156,6 +159,8 @@ module rx_logic (
     .prbs_errors       (prbs_errors),
     .match_up          (match_up),
     .match_down        (match_down),
+    .return_up         (return_up),
+    .return_down       (return_down),
     .trim              (trim)
   );
 
@@ -182,6 +187,7 @@ module rx_logic (
     .cdr_fail_no_band   (cdr_fail_no_band),
     .cdr_fail_gain      (cdr_fail_gain),
     .cdr_fail_no_signal (cdr_fail_no_signal),
+    .cdr_fail_landing   (cdr_fail_landing),
     .delimiter_match    (delimiter_match),
     .state              (state),
     .offset_start       (offset_start),
@@ -265,13 +271,16 @@ module rx_logic (
     .fail_no_band   (cdr_fail_no_band),
     .fail_gain      (cdr_fail_gain),
     .fail_no_signal (cdr_fail_no_signal),
+    .fail_landing   (cdr_fail_landing),
     .average_code   (average_code),
     .gain           (gain),
     .count_mid      (count_mid),
     .count_max      (count_max),
     .search_result  (search_result),
     .match_up       (match_up),
-    .match_down     (match_down)
+    .match_down     (match_down),
+    .return_up      (return_up),
+    .return_down    (return_down)
   );
 
   delimiter delimiter (

@@ -21,6 +21,7 @@ module sequencer #(
   input  logic        cdr_fail_no_band,
   input  logic        cdr_fail_gain,
   input  logic        cdr_fail_no_signal,
+  input  logic        cdr_fail_landing,
   input  logic        delimiter_match,
   output logic [3:0]  state,
   output logic        offset_start,
@@ -63,6 +64,7 @@ module sequencer #(
   localparam int CAUSE_NO_BAND = 2;
   localparam int CAUSE_GAIN = 3;
   localparam int CAUSE_NO_SIGNAL = 4;
+  localparam int CAUSE_LANDING = 7;
 
   logic [15:0] words;
   logic [15:0] limit;
@@ -191,6 +193,7 @@ module sequencer #(
       cause_next[CAUSE_NO_BAND] = cdr_fail_no_band;
       cause_next[CAUSE_GAIN] = cdr_fail_gain;
       cause_next[CAUSE_NO_SIGNAL] = cdr_fail_no_signal;
+      cause_next[CAUSE_LANDING] = cdr_fail_landing;
       cause_next[11:8] = state;
     end
 

@@ -41,7 +41,7 @@ COOL_TO_C = -35.0
 COOL_WORDS = 10_000
 COOL_IDLE_WORD = COLD + COOL_WORDS + 500
 
-CAUSE_BITS = {"time-out": 0, "trim": 1, "no band": 2, "gain": 3, "no signal": 4}
+CAUSE_BITS = {"time-out": 0, "trim": 1, "no band": 2, "gain": 3, "no signal": 4, "landing": 7}
 STATE_CODES = {name: code for code, name in run_model.STATES.items()}
 
 
@@ -109,7 +109,7 @@ def fail_reasons(run, causes, state):
     cause = int(need(result, "fail_cause"))
     wanted = sum(1 << CAUSE_BITS[name] for name in causes)
     reasons = []
-    if cause & 0x1F != wanted:
+    if cause & sum(1 << bit for bit in CAUSE_BITS.values()) != wanted:
         found = [name for name, bit in CAUSE_BITS.items() if cause >> bit & 1]
         reasons.append(f"cause {', '.join(found) or 'none'} instead of {', '.join(causes)}")
     if cause >> 8 & 15 != STATE_CODES[state]:
@@ -211,6 +211,10 @@ def cases(blocks):
         ("ramp_steep", "S1 W3", [("steep", COLD + RAMP_WORDS + 1000,
                                   ramp_scenario(drift_per_c=STEEP_DRIFT_PER_C), {})],
          lambda runs: data_reasons(runs[0], min_bits=16 * RAMP_WORDS) + ramp_reasons(runs[0], 1)),
+        ("ramp_return", "X5 Y3", [("return", COLD + 2 * RAMP_WORDS + 2000,
+                                    ramp_scenario(drift_per_c=STEEP_DRIFT_PER_C,
+                                                  return_word=COLD + RAMP_WORDS + 1000), {})],
+         lambda runs: data_reasons(runs[0], min_bits=16 * 2 * RAMP_WORDS) + return_reasons(runs[0])),
         ("prbs31", "V9", [("prbs31", COLD + 1000, {"prbs31": 1}, {})],
          lambda runs: data_reasons(runs[0])),
         ("reset_in_training", "V9", [("reset", COLD + 1000, {"reset_pulse_word": 1500}, {})],
@@ -271,6 +275,20 @@ def ramp_reasons(run, min_moves):
         reasons.append(f"ramp ended at {result['temp_c']} C")
     if need(result, "band_moves") < min_moves:
         reasons.append(f"{result['band_moves']} band moves")
+    return reasons
+
+
+def return_reasons(run):
+    """Back at the starting temperature after at least one band move each way."""
+    result = run["result"]
+    if result is None:
+        return []
+    reasons = []
+    if abs(need(result, "temp_c") - RAMP_FROM_C) > 1e-6:
+        reasons.append(f"ramp ended at {result['temp_c']} C")
+    for direction in ("up", "down"):
+        if need(result, f"band_moves_{direction}") < 1:
+            reasons.append(f"no band move {direction}")
     return reasons
 
 

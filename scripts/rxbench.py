@@ -251,17 +251,21 @@ def model_figures(results, errors):
 
 
 def timing_figures(blocks, results):
-    """Timing margin from the budget at the GAIN that the logic latched on the cold lock."""
+    """Timing margin from the budget at the GAIN that the logic latched on the cold lock, with
+    the band-move hit from the worst match error each way of the runs that trained."""
     from model import budget
     gain = (results.get("cold") or {}).get("gain")
-    if not gain:
+    trained = [result for result in results.values() if result and result.get("match_codes")]
+    if not gain or not trained:
         return {name: None for name in TIMING_FIGURES}
-    figures = budget.timing(blocks, gain=round(gain * 128))
+    errors = budget.worst_match_errors(blocks, trained)
+    figures = budget.timing(blocks, gain=round(gain * 128), match_errors=errors)
     return {name: figures[name] for name in TIMING_FIGURES}
 
 
-TIMING_FIGURES = ("gain_x128", "wander_rms_ps", "wander_peak_ps", "wander_slips", "timing_sum_ps",
-                  "eye_width_20mv_ps", "timing_margin_ps")
+TIMING_FIGURES = ("gain_x128", "wander_rms_ps", "wander_peak_ps", "wander_slips", "match_error_up_pct",
+                  "match_error_down_pct", "band_move_hit_ps", "timing_sum_ps", "eye_width_20mv_ps",
+                  "timing_margin_ps")
 
 
 def print_figures(figures):

@@ -94,8 +94,8 @@ module logic_unit;
   always #1 wclk = ~wclk;
 
   // behavioural lane: ring table, far end, samplers
-  real    p0_ps = 618.0;
-  real    band_ratio = 1.10;
+  real    p0_ps = 585.0;
+  real    band_ratio = 1.08;
   real    fine_step = 0.0012;
   real    ui_ps = 125.0;
   real    ppm = 0.0;

@@ -34,6 +34,7 @@ module loop_unit;
   logic        fail_no_band;
   logic        fail_gain;
   logic        fail_no_signal;
+  logic        fail_landing;
   logic [10:0] average_code;
   logic [8:0]  gain;
   logic [12:0] count_mid;
@@ -41,6 +42,8 @@ module loop_unit;
   logic [6:0]  search_result;
   logic [7:0]  match_up;
   logic [7:0]  match_down;
+  logic [7:0]  return_up;
+  logic [7:0]  return_down;
 
   always_ff @(posedge wclk or negedge reset_n) begin
     if (!reset_n)
@@ -95,18 +98,24 @@ module loop_unit;
     .fail_no_band   (fail_no_band),
     .fail_gain      (fail_gain),
     .fail_no_signal (fail_no_signal),
+    .fail_landing   (fail_landing),
     .average_code   (average_code),
     .gain           (gain),
     .count_mid      (count_mid),
     .count_max      (count_max),
     .search_result  (search_result),
     .match_up       (match_up),
-    .match_down     (match_down)
+    .match_down     (match_down),
+    .return_up      (return_up),
+    .return_down    (return_down)
   );
 
+  localparam string PAIRS [8] = '{"up_inner", "up_inner_back", "up_outer", "up_outer_back",
+                                  "down_inner", "down_inner_back", "down_outer", "down_outer_back"};
+
   // ring: linear period table with temperature drift and seeded jitter
-  real    p0_ps = 618.0;
-  real    band_ratio = 1.10;
+  real    p0_ps = 585.0;
+  real    band_ratio = 1.08;
   real    ratio_bend = 0.0;
   real    fine_step = 0.0012;
   real    drift_per_c = 0.0007;
@@ -320,7 +329,7 @@ module loop_unit;
   endfunction
 
   int     lock_word = -1;
-  int     words = 8000;
+  int     words = 16000;
   int     track_words = 2000;
   int     check_delay = 12;
   real    ramp_from = 25.0;
@@ -348,6 +357,7 @@ module loop_unit;
     $display("fail_no_band = %0d", fail_no_band);
     $display("fail_gain = %0d", fail_gain);
     $display("fail_no_signal = %0d", fail_no_signal);
+    $display("fail_landing = %0d", fail_landing);
     $display("band = %0d", band);
     $display("search_result = %0d", search_result);
     $display("gain = %0d", gain);
@@ -355,10 +365,10 @@ module loop_unit;
     $display("count_max = %0d", count_max);
     $display("match_up = %0d", match_up);
     $display("match_down = %0d", match_down);
-    $display("match_up_x16 = %0d", cdr.match_up_valid ? int'(cdr.match_up_code) : -1);
-    $display("match_down_x16 = %0d", cdr.match_down_valid ? int'(cdr.match_down_code) : -1);
-    $display("outer_up_x16 = %0d", cdr.outer_up_valid ? int'(cdr.outer_up_code) : -1);
-    $display("outer_down_x16 = %0d", cdr.outer_down_valid ? int'(cdr.outer_down_code) : -1);
+    $display("return_up = %0d", return_up);
+    $display("return_down = %0d", return_down);
+    for (int j = 0; j < 8; j++)
+      $display("%s_x16 = %0d", PAIRS[j], cdr.matched_valid[j] ? int'(cdr.matched[j]) : -1);
     $display("edge_slot = %0d", edge_slot);
   endtask
 

@@ -8,6 +8,7 @@ from model import budget, make_params
 UI = 125.0
 FLAT = np.full(128, 4 * UI)
 LINEAR = 4 * UI * (1.0 + 0.0012 * (np.arange(128) - 64))
+MATCH = {"up": 0.01, "down": -0.01}
 
 
 def trapezoid_blocks(amplitude=200.0, rise=40.0):
@@ -96,7 +97,7 @@ def test_missing_drift_fails_after_the_other_figures():
     del blocks["ring"]["drift_per_c"]
     seen = {}
     with pytest.raises(budget.MissingKey, match="ring.drift_per_c"):
-        for name, value in budget.budgets(blocks, words=200):
+        for name, value in budget.budgets(blocks, words=200, match_errors=MATCH):
             seen[name] = value
     assert "timing_margin_ps" in seen and "latency_ui" in seen
 
@@ -108,7 +109,7 @@ def test_missing_keys_fail_with_their_name(path):
     section, _, key = path.rpartition(".")
     del (blocks[section] if section else blocks)[key]
     with pytest.raises(budget.MissingKey, match=path.replace(".", r"\.")):
-        for _ in budget.budgets(blocks, words=200):
+        for _ in budget.budgets(blocks, words=200, match_errors=MATCH):
             pass
 
 
@@ -133,8 +134,8 @@ def test_timing_margin_of_a_known_sum(monkeypatch):
     blocks = trapezoid_blocks()
     blocks["ring"]["phase_error_ps"] = [0.0] * 15 + [1.6]
     monkeypatch.setattr(budget, "wander", fixed_wander(30.0))
-    monkeypatch.setattr(budget, "band_move_hit", lambda *args, **options: 6.0)
-    figures = budget.timing(blocks, gain=26)
+    monkeypatch.setattr(budget, "band_move_hit", lambda *args, **options: {"up": 6.0, "down": 2.0})
+    figures = budget.timing(blocks, gain=26, match_errors=MATCH)
     spacing = 1.6 - 1.6 / 16
     assert figures["timing_sum_ps"] == pytest.approx(5.6 * 2.0 + 30.0 + spacing + 6.0)
     half_width = (UI - 2 * 40.0 * 20.0 / 200.0) / 2
@@ -143,16 +144,20 @@ def test_timing_margin_of_a_known_sum(monkeypatch):
     assert figures["gain_x128"] == 26
 
 
-def run_main(monkeypatch, tmp_path, blocks):
+def run_main(monkeypatch, tmp_path, blocks, runs=None):
     import json
     path = tmp_path / "blocks.json"
     path.write_text(json.dumps(blocks))
-    monkeypatch.setattr("sys.argv", ["budget.py", str(path), "--words", "200"])
+    runs_path = tmp_path / "runs.json"
+    cold = {"lock_band": 3, "match_codes": {"up_inner": 103.0, "down_inner_back": 103.0,
+                                            "down_inner": 25.0, "up_inner_back": 25.0}}
+    runs_path.write_text(json.dumps({"results": {"cold": cold} if runs is None else runs}))
+    monkeypatch.setattr("sys.argv", ["budget.py", str(path), "--words", "200", "--runs", str(runs_path)])
     budget.main()
 
 
 def test_a_negative_timing_margin_fails_with_its_name(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(budget, "band_move_hit", lambda *args, **options: 6.0)
+    monkeypatch.setattr(budget, "band_move_hit", lambda *args, **options: {"up": 6.0, "down": 6.0})
     monkeypatch.setattr(budget, "wander", fixed_wander(30.0))
     run_main(monkeypatch, tmp_path, trapezoid_blocks())
     assert "timing_margin_ps = " in capsys.readouterr().out
@@ -184,3 +189,84 @@ def test_alpha_is_read_from_the_register_reset(tmp_path):
         budget.logic_alpha_shift(regs)
     with pytest.raises(FileNotFoundError):
         budget.logic_alpha_shift(tmp_path / "missing.sv")
+
+
+def test_a_run_without_matches_fails_the_budget(monkeypatch, tmp_path):
+    monkeypatch.setattr(budget, "wander", fixed_wander(30.0))
+    with pytest.raises(SystemExit) as stop:
+        run_main(monkeypatch, tmp_path, trapezoid_blocks(), runs={"cold": {"lock_band": 3, "match_codes": None}})
+    assert "match codes" in str(stop.value)
+
+
+# band-move match errors
+
+STEP, RATIO = 0.0012, 0.925
+
+
+def exact_up_match():
+    """Code of band 4 of the synthetic ring (linear codes) matching code 16 of band 3."""
+    return 64 + ((1 - 48 * STEP) / RATIO - 1) / STEP
+
+
+def test_synthetic_ring_is_the_one_the_match_answers_assume():
+    periods = make_params.synthetic_blocks()["ring"]["period_ps"]
+    assert periods[3][64] == pytest.approx(500.0) and periods[3][65] == pytest.approx(500.0 * (1 + STEP))
+    assert periods[4][64] == pytest.approx(500.0 * RATIO)
+
+
+def test_match_error_of_a_known_offset_with_its_sign():
+    blocks = make_params.synthetic_blocks()
+    code = exact_up_match()
+    one_code = 100 * RATIO * STEP / (1 - 48 * STEP)
+    assert budget.match_errors_pct(blocks, 3, {"up_inner": code})["up_inner"] == pytest.approx(0, abs=1e-9)
+    errors = budget.match_errors_pct(blocks, 3, {"up_inner": code + 1, "down_inner_back": code - 2,
+                                                 "up_outer": None})
+    assert errors["up_inner"] == pytest.approx(one_code, rel=1e-6)
+    assert errors["down_inner_back"] == pytest.approx(-2 * one_code, rel=1e-6)
+    assert "up_outer" not in errors
+
+    # a sixteenth of a code, linear between codes as the sigma-delta averages
+    errors = budget.match_errors_pct(blocks, 3, {"up_inner": code + 1 / 16})
+    assert errors["up_inner"] == pytest.approx(one_code / 16, rel=1e-6)
+
+
+def test_match_errors_fail_on_missing_or_garbled_input():
+    blocks = make_params.synthetic_blocks()
+    for lock_band, codes in ((None, {"up_inner": 100.0}), (3, None), (3, {})):
+        with pytest.raises(ValueError):
+            budget.match_errors_pct(blocks, lock_band, codes)
+    with pytest.raises(ValueError):
+        budget.match_errors_pct(blocks, 3, {"sideways": 100.0})
+    with pytest.raises(ValueError):
+        budget.match_errors_pct(blocks, 3, {"up_inner": 130.0})
+    with pytest.raises(ValueError):
+        budget.match_errors_pct(blocks, 6, {"up_outer": 100.0})
+
+
+def test_worst_match_error_each_way_in_either_order():
+    blocks = make_params.synthetic_blocks()
+    code = exact_up_match()
+    small = {"lock_band": 3, "match_codes": {"up_inner": code + 0.5, "up_inner_back": 30.0}}
+    large = {"lock_band": 3, "match_codes": {"up_inner": code - 1, "down_inner_back": code + 0.25}}
+    for runs in ([small, large], [large, small]):
+        worst = budget.worst_match_errors(blocks, runs)
+        assert worst["up"] == pytest.approx(budget.match_errors_pct(blocks, 3, {"up_inner": code - 1})["up_inner"])
+        assert worst["up"] < 0
+        assert worst["down"] == pytest.approx(
+            budget.match_errors_pct(blocks, 3, {"up_inner_back": 30.0})["up_inner_back"])
+    with pytest.raises(ValueError, match="down"):
+        budget.worst_match_errors(blocks, [{"lock_band": 3, "match_codes": {"up_inner": code}}])
+
+
+def test_band_move_hit_follows_each_way_its_own_error():
+    hits = budget.band_move_hit(LINEAR, 26, budget.latency_words(), {"up": 0.02, "down": 0.0})
+    assert hits["down"] == pytest.approx(0.0, abs=0.05) and hits["up"] > 0.2
+    # twice the error more than doubles the hit, whose phase the sigma-delta quantises
+    double = budget.band_move_hit(LINEAR, 26, budget.latency_words(), {"up": 0.0, "down": -0.04})
+    assert double["up"] == pytest.approx(0.0, abs=0.05)
+    assert double["down"] > 2 * hits["up"]
+    for errors in ({"up": 0.02}, {"down": 0.02}, None, {"up": float("nan"), "down": 0.0}):
+        with pytest.raises(ValueError):
+            budget.band_move_hit(LINEAR, 26, budget.latency_words(), errors)
+    with pytest.raises(ValueError):
+        budget.timing(trapezoid_blocks(), gain=26)

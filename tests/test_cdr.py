@@ -10,7 +10,7 @@ SOURCES = [ROOT / "tb" / "loop_unit.sv", ROOT / "rtl" / "picker.sv", ROOT / "rtl
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+)$")
 
 # ring of tb/loop_unit.sv: period p0 / ratio^band * (1 + step * fine)
-P0_PS, RATIO, STEP = 618.0, 1.10, 0.0012
+P0_PS, RATIO, STEP = 585.0, 1.08, 0.0012
 
 
 def figures(text):
@@ -73,19 +73,24 @@ def test_cold_lock(bench, half):
     assert abs(result["gain"] - expected) <= 1
     # about alpha (s / Delta) / 4 = 1/64 x 52 / 4 = 0.20 codes at either rate
     assert 22 <= result["gain"] <= 31
-    # matching codes of the move codes 16 and 111 of band 3
-    match_up = (RATIO * (1 + STEP * 16) - 1) / STEP
-    match_down = ((1 + STEP * 111) / RATIO - 1) / STEP
-    assert result["match_up"] >= 128 and abs(result["match_up"] - 128 - match_up) <= 1
-    assert result["match_down"] >= 128 and abs(result["match_down"] - 128 - match_down) <= 1
+    # matching codes of the move codes 16 and 111 of band 3, and of the way back from band 4
+    # and band 2, each found to a sixteenth of a code and within 0.1 code with the bench's jitter
+    landing_up = (RATIO * (1 + STEP * 16) - 1) / STEP
+    landing_down = ((1 + STEP * 111) / RATIO - 1) / STEP
+    for name, code in (("match_up", landing_up), ("match_down", landing_down),
+                       ("return_up", landing_down), ("return_down", landing_up)):
+        assert result[name] >= 128 and abs(result[name] - 128 - code) <= 0.5 + 1 / 16, name
+    for name, code in (("up_inner", landing_up), ("up_inner_back", landing_down),
+                       ("down_inner", landing_down), ("down_inner_back", landing_up)):
+        assert abs(result[f"{name}_x16"] / 16 - code) <= 0.1, name
+    assert result["fail_landing"] == 0
     assert result["checked_bits"] >= 1000 * (8 if half else 16) - 16
     assert result["bit_errors"] == 0
 
 
 @pytest.mark.parametrize("case, p0, ratio, band", [
-    ("code 16 of a 25% overlap", 500 * 1.1229 ** 3 / 1.0192, 1.1229, None),
-    ("fast end of the bank", 500 * 1.1 ** 7 / 1.0096, 1.10, 7),
-    ("slow end of the bank", 500 / 1.138, 1.10, 0),
+    ("fast end of the bank", 500 * 1.08 ** 7 / 1.0096, 1.08, 7),
+    ("slow end of the bank", 500 / 1.138, 1.08, 0),
 ])
 def test_lock_near_the_ends(bench, case, p0, ratio, band):
     result = run(bench, scenario="cold", p0_ps=p0, band_ratio=ratio, track_words=500)
@@ -95,6 +100,16 @@ def test_lock_near_the_ends(bench, case, p0, ratio, band):
     period = p0 / ratio ** result["band"] * (1 + STEP * result["search_result"])
     assert abs(period - 500) <= 2 * 0.6, case
     assert result["bit_errors"] == 0, case
+
+
+# a 25% overlap: code 16 of band 3 lands near code 120 of band 4, which is not 16 codes
+# clear of code 111, so the calibration fails on its first match
+def test_landing_not_clear_fails(bench):
+    result = run(bench, scenario="cold", p0_ps=500 * 1.1229 ** 3 / 1.0768, band_ratio=1.1229)
+    assert result["failed"] == 1 and result["fail_landing"] == 1 and result["lock_words"] < 0
+    assert result["fail_no_band"] == 0 and result["fail_gain"] == 0 and result["fail_no_signal"] == 0
+    assert result["band"] == 3 and result["up_inner_x16"] == -1
+    assert result["match_up"] % 128 > 95
 
 
 def test_no_signal(bench):
@@ -125,7 +140,7 @@ def test_tracking_holds_offset(bench, ppm):
     assert result["phase_peak_ps"] < 40
 
 
-@pytest.mark.parametrize("start, end, p0, band", [(-40, 105, 647.5, 4), (105, -40, 585.0, 2)])
+@pytest.mark.parametrize("start, end, p0, band", [(-40, 105, 589.2, 4), (105, -40, 563.8, 2)])
 def test_band_move_in_temperature_ramp(bench, start, end, p0, band):
     result = run(bench, scenario="ramp", temperature=start, ramp_to=end, ramp_words=20000, p0_ps=p0)
     assert result["moves"] == 1 and result["final_band"] == band
@@ -143,15 +158,20 @@ def bent_period(band, fine, p0=700.0, ratio=1.10, bend=0.01, step=0.0017):
 
 
 def test_matches_of_two_pairs_each_way(bench):
-    result = run(bench, scenario="cold", p0_ps=700.0, ratio_bend=0.01, fine_step=0.0017, track_words=200)
+    result = run(bench, scenario="cold", p0_ps=700.0, band_ratio=1.10, ratio_bend=0.01, fine_step=0.0017,
+                 track_words=200)
     lock = int(result["band"])
     assert result["failed"] == 0 and 2 <= lock <= 5
-    pairs = {"match_up_x16": (lock, 16, lock + 1), "outer_up_x16": (lock + 1, 16, lock + 2),
-             "match_down_x16": (lock, 111, lock - 1), "outer_down_x16": (lock - 1, 111, lock - 2)}
-    for key, (reference_band, reference_code, band) in pairs.items():
-        assert result[key] >= 0, key
-        ratio = bent_period(band, result[key] / 16) / bent_period(reference_band, reference_code)
-        assert abs(ratio - 1) <= 5e-4, key
+    pairs = {"up_inner": (lock, 16, lock + 1), "up_inner_back": (lock + 1, 111, lock),
+             "up_outer": (lock + 1, 16, lock + 2), "up_outer_back": (lock + 2, 111, lock + 1),
+             "down_inner": (lock, 111, lock - 1), "down_inner_back": (lock - 1, 16, lock),
+             "down_outer": (lock - 1, 111, lock - 2), "down_outer_back": (lock - 2, 16, lock - 1)}
+    for name, (reference_band, reference_code, band) in pairs.items():
+        code = result[f"{name}_x16"]
+        assert code >= 0, name
+        ratio = bent_period(band, code / 16) / bent_period(reference_band, reference_code)
+        # a sixteenth of a code is 0.011% at a 0.17% step
+        assert abs(ratio - 1) <= 1.2e-4, name
 
 
 # Two moves at 1.5e-3 per C on a ring whose band steps narrow towards the fast bands
@@ -160,7 +180,7 @@ def test_matches_of_two_pairs_each_way(bench):
 @pytest.mark.parametrize("start, end, p0, band", [(-40, 105, 700.0, 5), (105, -40, 600.0, 2)])
 def test_two_band_moves_on_unequal_bands(bench, start, end, p0, band):
     result = run(bench, scenario="ramp", temperature=start, ramp_to=end, ramp_words=20000, p0_ps=p0,
-                 drift_per_c=0.0015, ratio_bend=0.01, fine_step=0.0017)
+                 drift_per_c=0.0015, band_ratio=1.10, ratio_bend=0.01, fine_step=0.0017)
     assert result["moves"] == 2 and result["final_band"] == band
     assert result["bit_errors"] == 0 and result["checked_bits"] >= 300000
     assert abs(result["move_1_step_ps"]) <= 6 and abs(result["move_2_step_ps"]) <= 6

@@ -16,21 +16,25 @@ DELIMITER_PATTERN = 0xF0B4
 OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA, IDLE, WAKE, FAILED = 2, 3, 4, 5, 6, 7, 8, 9, 10, 15
 
 # fail causes
-TIMEOUT, TRIM, NO_BAND, NO_SIGNAL = 1, 2, 4, 16
+TIMEOUT, TRIM, NO_BAND, NO_SIGNAL, LANDING = 1, 2, 4, 16, 128
 
 # registers
 STATUS, FAIL_CAUSE, BAND_REGISTER = 0x10, 0x11, 0x12
 GAIN_REGISTER, OFFSET_FAIL_MASK, COUNT_MID, COUNT_MAX = 0x15, 0x17, 0x18, 0x19
 SEARCH_RESULT, DELIMITER_REGISTER, PRBS_STATUS, PRBS_ERRORS = 0x1A, 0x1B, 0x1C, 0x1D
+MATCH_UP, MATCH_DOWN, RETURN_UP, RETURN_DOWN = 0x1E, 0x1F, 0x30, 0x31
 FINE_REGISTER, AVERAGE_REGISTER = 0x13, 0x14
 TRIM_BASE = 0x20
 PRBS_ENABLE, HALF_RATE = 2, 1
-RESET_VALUES = {0x00: 0, 0x01: 6, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
+RESET_VALUES = {0x00: 0, 0x01: 6, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 10240,
                 0x07: 64, 0x08: 8192, 0x09: 64}
 
-# cold training with the default time-outs ends near word 4,600, so every
+# cold training with the default time-outs ends near word 9,600, so every
 # lane case is in DATA by this word
-TRAINED = 5200
+TRAINED = 10200
+
+# ring of tb/logic_unit.sv: period p0 / ratio^band * (1 + FINE_STEP * fine)
+FINE_STEP = 0.0012
 
 
 def stream(words):
@@ -176,12 +180,11 @@ def period_ps(p0, ratio, step, band, fine):
 
 
 @pytest.mark.parametrize("case, p0, ratio, band, fine", [
-    ("middle of band 3", 618.0, 1.10, 3, 64),
-    ("overlap of bands 3 and 4", 500 * 1.1 ** 3 / 1.0236, 1.10, None, None),
-    ("code 16 of a 25% overlap", 500 * 1.1229 ** 3 / 1.0192, 1.1229, None, None),
-    ("fast end of the bank", 500 * 1.1 ** 7 / 1.0096, 1.10, 7, 8),
-    ("slow end of the bank", 500 / 1.138, 1.10, 0, 115),
-    ("band move", 500 * 1.14 ** 3 / 1.0036, 1.14, 4, 120),
+    ("middle of band 3", 585.0, 1.08, 3, 64),
+    ("overlap of bands 3 and 4", 500 * 1.08 ** 3 / 1.0236, 1.08, None, None),
+    ("fast end of the bank", 500 * 1.08 ** 7 / 1.0096, 1.08, 7, 8),
+    ("slow end of the bank", 500 / 1.138, 1.08, 0, 115),
+    ("band move", 500 * 1.08 ** 3 / 1.0036, 1.08, 4, 71),
 ])
 def test_band_and_fine_search(bench, case, p0, ratio, band, fine):
     result = run_bench(bench, words=TRAINED + 800, p0_ps=p0, band_ratio=ratio, jitter_ps=1, reg0=PRBS_ENABLE)
@@ -191,10 +194,23 @@ def test_band_and_fine_search(bench, case, p0, ratio, band, fine):
     if band is not None:
         assert found_band == band, case
         assert abs(found_fine - fine) <= 2, case
-    assert abs(period_ps(p0, ratio, 0.0012, found_band, found_fine) - 500) <= 2 * 0.6, case
+    assert abs(period_ps(p0, ratio, FINE_STEP, found_band, found_fine) - 500) <= 2 * 0.6, case
     assert len(result["data"]) > 500, case
     assert prbs_violations(result["data"]) == 0, case
     assert registers[PRBS_STATUS] == 1 and registers[PRBS_ERRORS] == 0, case
+
+
+# With bands 12.3% apart and a 0.12% fine step (a 25% overlap), code 16 of band b lands
+# near code 111 of band b + 1, so the first match fails the calibration in GAIN.
+def test_landing_not_clear_fails_in_gain(bench):
+    result = run_bench(bench, words=TRAINED, p0_ps=500 * 1.1229 ** 3 / 1.0768, band_ratio=1.1229,
+                       fine_step=0.0012)
+    assert result["fail"] == 1 and result["locked"] == 0
+    registers = result["registers"]
+    assert registers[FAIL_CAUSE] == cause(LANDING, GAIN)
+    assert registers[BAND_REGISTER] == 3
+    upper = period_ps(1.0, 1.1229, 0.0012, 4, registers[MATCH_UP] & 0x7F)
+    assert registers[MATCH_UP] & 0x7F > 95 and abs(upper / period_ps(1.0, 1.1229, 0.0012, 3, 16) - 1) < 1e-3
 
 
 @pytest.mark.parametrize("p0, band, fine", [(300.0, 0, 127), (1200.0, 7, 0)])
@@ -313,11 +329,10 @@ def test_cold_acquire_centres_the_data_sample(bench, half_rate):
     assert [row for row in acquired_phases(bench, half_rate, wake=False) if abs(row[2]) > 0.3] == []
 
 
-@pytest.mark.parametrize("half_rate", [
-    pytest.param(0, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss wake_acquire_centring: at alpha 1/64 one of the 20 full-rate wakes (seed 5, "
-        "+300 ppm) leaves the data sample 0.321 UI from the bit centre"))),
-    1])
+# The spread of the wake acquisition is about 0.15 UI rms, so the worst of these 20 wakes can
+# pass or miss 0.3 UI with the draw: it missed at 0.321 UI when the wake came at word 5,200 and
+# passes at 0.213 UI now that the longer calibration puts it at word 10,200.
+@pytest.mark.parametrize("half_rate", [0, 1])
 def test_wake_acquire_centres_the_data_sample(bench, half_rate):
     assert [row for row in acquired_phases(bench, half_rate, wake=True) if abs(row[2]) > 0.3] == []
 

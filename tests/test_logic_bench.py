@@ -122,6 +122,28 @@ def test_ramp_needs_its_band_moves_and_its_end_temperature(results):
     assert logic_bench.ramp_reasons(outcome, 0) == ["ramp ended at 25.0 C"]
 
 
+def test_return_needs_a_band_move_each_way_and_the_start_temperature(results):
+    outcome = run("cold", results)
+    outcome["result"].update(temp_c=-40.0, band_moves_up=1, band_moves_down=2)
+    assert logic_bench.return_reasons(outcome) == []
+    outcome["result"].update(band_moves_up=0)
+    assert logic_bench.return_reasons(outcome) == ["no band move up"]
+    outcome["result"].update(band_moves_up=2, band_moves_down=0, temp_c=105.0)
+    assert logic_bench.return_reasons(outcome) == ["ramp ended at 105.0 C", "no band move down"]
+    del outcome["result"]["band_moves_down"]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.return_reasons(outcome)
+
+
+def test_landing_cause_is_judged_with_the_others(results):
+    dead = run("dead", results)
+    dead["result"]["fail_cause"] = 0x80 | 5 << 8
+    assert logic_bench.fail_reasons(dead, ["landing"], "GAIN") == []
+    assert logic_bench.fail_reasons(dead, ["no signal"], "GAIN") == ["cause landing instead of no signal"]
+    dead["result"]["fail_cause"] = 0x90 | 5 << 8
+    assert logic_bench.fail_reasons(dead, ["landing"], "GAIN")
+
+
 def test_report_prints_one_line_a_case_and_the_figures(capsys):
     judged = {"cold_full": ("V9", [], []), "dead_far_end": ("V11", [], ["cause no band instead of no signal"])}
     assert logic_bench.report(judged, 12.34) == 1

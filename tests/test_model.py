@@ -114,7 +114,7 @@ def test_register_writes_carry_rate_prbs_and_settling():
 def test_offset_calibration_sees_the_measured_leak(tmp_path):
     # band 0 at fine 64 runs at exactly 2 GHz, so each sampler meets one point of the 4 GHz
     # preamble at every decision, and a 30% leak pulls the trims off the sampler offsets
-    blocks = make_params.synthetic_blocks(trim_lsb_mv=LSB_MV, period_scale=0.9 ** 3, leak_ratio=0.3)
+    blocks = make_params.synthetic_blocks(trim_lsb_mv=LSB_MV, period_scale=0.925 ** 3, leak_ratio=0.3)
     result = run_model.run_model(blocks, tmp_path, words=200, require_lock=False)
     assert max(abs(value) for value in result["residual_mv"]) > 10 * LSB_MV
 

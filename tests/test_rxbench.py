@@ -181,15 +181,23 @@ def test_timing_figures_need_the_cold_lock_gain(monkeypatch):
     from model import budget
     seen = {}
 
-    def fake_timing(blocks, gain=None, **options):
-        seen["gain"] = gain
+    def fake_timing(blocks, gain=None, match_errors=None, **options):
+        seen["gain"], seen["errors"] = gain, match_errors
         return {name: 1.0 for name in rxbench.TIMING_FIGURES}
 
+    def fake_worst(blocks, runs):
+        seen["runs"] = runs
+        return {"up": 0.01, "down": -0.02}
+
     monkeypatch.setattr(budget, "timing", fake_timing)
-    assert rxbench.timing_figures({}, {"cold": {"gain": 0.203125}})["timing_margin_ps"] == 1.0
-    assert seen["gain"] == 26
+    monkeypatch.setattr(budget, "worst_match_errors", fake_worst)
+    cold = {"gain": 0.203125, "lock_band": 3, "match_codes": {"up_inner": 73.5}}
+    assert rxbench.timing_figures({}, {"cold": cold, "dead": None})["timing_margin_ps"] == 1.0
+    assert seen["gain"] == 26 and seen["errors"] == {"up": 0.01, "down": -0.02}
+    assert seen["runs"] == [cold]
     assert rxbench.timing_figures({}, {"cold": None})["timing_margin_ps"] is None
     assert rxbench.timing_figures({}, {})["wander_peak_ps"] is None
+    assert rxbench.timing_figures({}, {"cold": {"gain": 0.2}})["match_error_up_pct"] is None
 
 
 def test_figure_lines(capsys):

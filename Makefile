@@ -24,7 +24,7 @@ reset: setup
 	$(PYTHON) scripts/reset_bench.py --out build/reset
 
 budget: model
-	$(PYTHON) model/budget.py build/model_$(CORNER)/blocks.json
+	$(PYTHON) model/budget.py build/model_$(CORNER)/blocks.json --runs build/model_$(CORNER)/model/runs.json
 
 $(BENCHES): setup
 	$(PYTHON) scripts/$@_bench.py --corner $(CORNER) --out build/$@_$(CORNER)

@@ -175,7 +175,7 @@ Logic and model
 
 rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-word power-up wait it calibrates the sampler offsets with the CTLE inputs shorted, searches the band and the fine code on the far end's 1010 preamble, calibrates the loop gain from the edge counts at fine 64 and fine 0, measures the matching codes of two neighbouring bands each way, acquires the edge slot and tracks. data_valid rises only after the 16-bit delimiter is found at one of the 16 bit offsets. Every step has a time-out in words and the fail cause tells a time-out, a trim at the end of its range, no band, R_max <= R_mid and no signal apart. Half rate (4 Gb/s) keeps the ring at 2 GHz with eight samples a bit. In idle the CTLE and the sampler clocks are off and the ring holds its code. At wake the logic ignores the measured settling time, re-trims the frequency on a 24-word preamble from transition-to-transition phase steps, moves the band if the new code leaves the bank, acquires the edge slot again and finds the delimiter. registers.rst gives the register map, the training order and the loop.
 
-The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 6,656 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
+The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at the corner's temperature and 20 C away, and the CTLE's settling after ctle_en rises in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 12,800 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, and 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end). The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
 The figures below are from the model bench in the CI run of commit 72f431c, at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
@@ -197,7 +197,7 @@ The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cas
 Loop operating point
 --------------------
 
-model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json and exits with an error that names any negative margin. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), for 10^5 words at +300 and at -300 ppm with 2 ps rms data jitter, and takes the worse of the two. The timing sum is the data jitter at Q 5.6, the wander peak, the phase spacing and the phase hit of a band move to a match 0.05% off, and the margin is half the eye width at +-20 mV less that sum. Without a GAIN from the logic it uses the LOOP reset value of rtl/regs.sv.
+model/budget.py (`make budget`) computes the architecture's budgets from a bench's blocks.json and exits with an error that names any negative margin. It iterates the tracking law word by word at the latency as built, 3.3 words (53 UI from the start of the judged word to the first sample at the new code), for 10^5 words at +300 and at -300 ppm with 2 ps rms data jitter, and takes the worse of the two. The timing sum is the data jitter at Q 5.6, the wander peak, the phase spacing and the phase hit of a band move to a match off by the worst match error of that direction in the model bench's runs (the match codes that the logic found, read against the ring table at the corner), and the margin is half the eye width at +-20 mV less that sum. Without a GAIN from the logic it uses the LOOP reset value of rtl/regs.sv.
 
 `budget.py --study` repeats the iteration for each alpha and ring period jitter. The table gives the wander rms and peak and the timing margin, in ps, on the blocks that the model bench measured by hand at each corner on this machine on 2026-12-21 (schematic blocks, loop from budget.py). Where a run slipped bits, the count of slips over the 2 x 10^5 words is given instead.
 

@@ -162,7 +162,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - data_valid rose when tracking started, with no delimiter search, and the model's far end ended its preamble on the receiver's lock.
      - high
      - Delimiter search at every bit offset, a fixed preamble in the model and a delimiter time-out.
-     - The delimiter is searched at every bit offset and data_valid rises only after a match. The model sends a fixed cold preamble of 6,656 words and asserts that data_valid never rises on a word that ends before the delimiter. Logic bench cases cold_full, timeout_delimiter and prbs31.
+     - The delimiter is searched at every bit offset and data_valid rises only after a match. The model sends a fixed cold preamble of 12,800 words and asserts that data_valid never rises on a word that ends before the delimiter. Logic bench cases cold_full, timeout_delimiter and prbs31.
    * - V10
      - The ring characterisation returned no drift and the model's reader took 0 for it.
      - high
@@ -196,7 +196,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
    * - W3
      - A band move sized from the band search's count slips the phase 7.8 ps a word until the loop answers, peaking near 44 ps.
      - high
-     - The matching code of each neighbouring band is found at calibration to 0.05%, and a 6 ps hit is in the timing sum.
+     - The matching code of every band pair within two of the lock band is found at calibration in both directions to about a sixteenth of a code, and the hit of the measured match error of each direction is in the timing sum.
      - Logic bench case ramp_steep (two band moves in one direction) and ramp_measured. model/budget.py prints the band-move phase hit.
    * - W4
      - Warming in tracking can leave the average at code 9, and 20 C more in idle puts the wake re-trim below code 0.

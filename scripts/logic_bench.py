@@ -184,7 +184,7 @@ def cases(blocks):
         timeout_case("BAND", 16, 2000),
         timeout_case("FINE", 64, 3000),
         timeout_case("GAIN", 256, 4000),
-        timeout_case("ACQUIRE", 4, 5000),
+        timeout_case("ACQUIRE", 4, PREAMBLE),
         timeout_case("DELIMITER", None, COLD + 8192 + 500, preamble_words=4 * PREAMBLE),
         timeout_case("WAKE", 8, wake_words(), **wake_scenario(0, 0.0, 0)),
         ("band_overlap", "S5", [(name, COLD + 1000, {"ring_scale": scales[name]}, {})

@@ -82,7 +82,7 @@ The tools are ngspice 45, Verilator 5.046 or newer, Icarus Verilog 13.0 or newer
 | `make lane` | the main job: characterises the blocks at the typical corner, trains the logic on the model and runs the transistor lane with PRBS7, printing `errors` and `bits` (about half an hour of CPU) |
 | `make ring`, `make sampler`, `make eye`, `make deser` | one block bench at `CORNER` (default tt), as signoff runs it |
 | `make model`, `make logic`, `make reset` | the model bench at `CORNER`, the logic bench and the reset test, as signoff runs them |
-| `make budget` | the model bench at `CORNER`, then model/budget.py on its block measurements; it exits with an error that names any negative margin, and `python3 model/budget.py BLOCKS --study` gives the wander and timing margin at each alpha and ring jitter |
+| `make budget` | the model bench at `CORNER`, then model/budget.py on its block measurements; it exits with an error that names any negative margin, and `python3 model/budget.py BLOCKS --runs RUNS --study` (RUNS is the model bench's model/runs.json, for the measured match errors) gives the wander and timing margin at each alpha and ring jitter |
 | `make crossed` | each block bench once at the crossed corners, outside CI, with a table of the results |
 | `make jitter` | the ring's period jitter from its devices' own noise at the lock codes of tt, ss and ff, outside CI (after `make model` at each corner) |
 | `make check` | the tests and `signoff run signoff/rx.toml`, whole, then the pending list (the command that .ci/run calls) |

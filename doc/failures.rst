@@ -226,7 +226,7 @@ Move back over a band pair
    A move back over a pair used the inverse of the forward difference, which on the curved fine bank lands 0.39 to 0.51% (about 3 codes) from the matching code of the tt period table. On the lane model at tt (cold lock at -40 C, 2% per 20 C, out to 105 C over 20,000 words and back from 21,000 words later) the three band moves (one up, two down) left 347,618 errors in 690,480 bits with locked still high, on commit 96da284. The calibration now matches every pair that tracking can cross in both directions (eight matches, the way back against code 111 of the upper band or code 16 of the lower one), and each move uses the match of its own direction. The same run gives 0 errors in 689,632 bits (logic bench case ramp_return). GAIN grows from about 3,700 to 8,712 words, TIMEOUT_GAIN from 4,096 to 10,240 and the far end's cold preamble from 6,656 to 12,800 words.
 
 Match resolution of a count
-   The matches were interpolated to 1/16 code between two 92-word counts, but a count of the drift of the last bit edge resolves one sample in about 5,900 (0.017%, a tenth of a code) and takes ring jitter as a random walk over the window. Long windows everywhere would have cost about 19,000 calibration words for eight matches. The search now decides its bits on 32-word windows, and the reference and the two codes next to the search result are counted on 256-word windows, with the match interpolated or extrapolated (up to two codes) from them, because the short search can end a code off. On the lane model at tt the worst of the eight matches was 0.0087% of the period without jitter and 0.0105% (0.07 code) with 1 ps of ring and 2 ps of data jitter, against 0.0105% and 0.038% with 128-word long windows (runs by hand, model with logic, tt blocks of model/params/tt_blocks.json).
+   The matches were interpolated to 1/16 code between two 92-word counts, but a count of the drift of the last bit edge resolves one sample in about 5,900 (0.017%, a tenth of a code), and ring jitter adds a random walk over the window. On the lane model at tt (commit 96da284, run by hand) the four forward matches were up to 0.0133% (0.09 code) off without jitter and 0.0243% (0.16 code) with 1 ps of ring and 2 ps of data jitter. Long windows throughout would have cost about 19,000 calibration words for eight matches. The search now decides its bits on 32-word windows, and the reference and the two codes next to its result are counted on 256-word windows, with the match interpolated or extrapolated (up to two codes) from them, because the short search can end a code off. In the model bench at tt (24 runs, 184 matches) the worst was 0.0144% (0.09 code) without jitter, 0.0163% (0.10 code, 0.036 code rms) at 1 ps and 0.0202% (0.13 code) at 1.5 and 2 ps of ring jitter, and the budget's band-move hit at the worst error each way is 0.01 ps. A sixteenth of a code at every match would need 512-word windows and about 6,100 more calibration words. With 128-word windows one run at 1 ps was 0.038% off.
 
 Landing clearance at the slow end of the tt ring (open)
    With every landing now checked against the opposite move code, the logic bench case bank_ends (ring scaled so that the lane locks at code 94 of band 0) fails in GAIN with FAIL_CAUSE bit 7: code 16 of band 0 matches code 95.56 of band 1, 0.56 code above the 95 that a move up must land on or below. From the tt period table the move up from band 0 lands on code 95.6 and the move back on code 29.8, and every other pair of the tt ring is clear (86.3 and 38.4 for bands 1 and 2, closer to the middle above them). The band overlap between bands 0 and 1 has to grow at every corner end, which is a change to the ring's band legs.

@@ -254,10 +254,12 @@ would toggle between the two bands, so the calibration fails with FAIL_CAUSE
 bit 7 in GAIN. The band overlap of the ring must keep every landing of the
 matched pairs clear at every corner end.
 
-On the lane model at tt with 1 ps of ring and 2 ps of data jitter, the eight
-matches were within 0.011% of the period of the ring table (0.07 code). With
-128-word windows the worst was 0.038%, which is why the windows are 256
-words.
+In the model bench at tt (24 runs, 184 matches, each read against the
+period table of the blocks) the matches were within 0.0144% of the period
+(0.09 code) without jitter and 0.0163% (0.10 code, 0.036 code rms) with 1 ps
+of ring and 2 ps of data jitter, and 0.0202% (0.13 code) at 1.5 and 2 ps.
+With 128-word windows one run at 1 ps was 0.038% off, and 512-word windows
+would add about 6,100 words to GAIN.
 
 Wake re-trim
 ------------

@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import json
+import math
 import pathlib
 import resource
 import subprocess
@@ -486,6 +487,126 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
     if result["early_valid"]:
         raise ModelError("data_valid rose on a word that ends before the delimiter", result)
     return result
+
+
+def replay_lines(bits, codes, trims):
+    """Input file of a replay: the far end's bits, the ring codes with the times they switch
+    (ps, band, fine) and the 16 trim fields."""
+    bits = [int(value) for value in bits]
+    if not bits or any(value not in (0, 1) for value in bits):
+        raise ValueError("the replay needs bits of 0 and 1")
+    codes = [(float(at), int(band), int(fine)) for at, band, fine in codes]
+    if not codes or codes[0][0] > 0.0:
+        raise ValueError("the first replay code must hold from time 0")
+    if any(b[0] <= a[0] for a, b in zip(codes, codes[1:])):
+        raise ValueError("replay codes must switch in time order")
+    if any(not (0 <= band <= 7 and 0 <= fine <= 127) for _, band, fine in codes):
+        raise ValueError("a replay code is out of range")
+    trims = [int(field) for field in trims]
+    if len(trims) != 16 or any(not 0 <= field <= 63 for field in trims):
+        raise ValueError("the replay needs 16 trim fields of 6 bits")
+    lines = [f"trim {sampler} {field}" for sampler, field in enumerate(trims)]
+    lines += [f"code {at:.4f} {band} {fine}" for at, band, fine in codes]
+    lines += [f"bit {value}" for value in bits]
+    return "\n".join(lines) + "\n"
+
+
+def read_replay(path):
+    """Sample instants, sampler inputs and decisions, sample words and the line waveform
+    that a replay wrote, checked for form and order."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"the model wrote no replay output {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[-1] != "end":
+        raise ModelError(f"replay output {path} is incomplete")
+    samples, words, wave = [], [], []
+    for number, line in enumerate(lines[:-1]):
+        fields = line.split()
+        try:
+            if fields[0] == "sample" and len(fields) == 5:
+                if int(fields[1]) != len(samples) or fields[4] not in ("0", "1"):
+                    raise ValueError
+                samples.append((float(fields[2]), float(fields[3]), int(fields[4])))
+            elif fields[0] == "word" and len(fields) == 3:
+                if int(fields[1]) != len(words):
+                    raise ValueError
+                words.append(int(fields[2], 16))
+            elif fields[0] == "wave" and len(fields) == 3:
+                wave.append((float(fields[1]), float(fields[2])))
+            else:
+                raise ValueError
+        except (ValueError, IndexError) as error:
+            raise ModelError(f"{path}:{number + 1}: garbled replay line {line!r}") from error
+    if not samples or not words or len(wave) < 2:
+        raise ModelError(f"replay output {path} holds no samples, words or waveform")
+    samples = np.array(samples)
+    wave = np.array(wave)
+    if np.any(np.diff(samples[:, 0]) <= 0) or np.any(np.diff(wave[:, 0]) <= 0):
+        raise ModelError(f"replay output {path} runs back in time")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(wave))):
+        raise ModelError(f"replay output {path} holds a non-finite value")
+    return {"instants_ps": samples[:, 0], "input_mv": samples[:, 1],
+            "decisions": samples[:, 2].astype(np.int8), "words": words,
+            "wave_ps": wave[:, 0], "wave_mv": wave[:, 1]}
+
+
+def replay(blocks, run_dir, bits, codes, trims, anchor_ps, source_phase_ps, words, cycles_before=0,
+           sources=None, simulator="verilator", build_dir=None):
+    """Run the model open loop on a transistor lane's own bits, codes, trims and ring phase.
+
+    Bit k leaves the far end at source_phase_ps + k UI. Each code holds from its time on,
+    at the first ring phase after it. The ring's cycle cycles_before starts at anchor_ps, the
+    earlier ones at the period of the code in force there, and word w is cycles 4w to 4w + 3.
+    The logic runs beside the replay but drives neither the ring, the trims nor the CTLE.
+
+    Cycles ahead of the anchor may start before time 0, which a simulator cannot reach, so
+    the whole replay then runs later by whole ns and its times are given back unshifted.
+    """
+    if int(words) <= 0 or int(cycles_before) < 0:
+        raise ValueError("words must be positive and cycles_before not negative")
+    longest = max(max(row) for row in make_params.ring_table(blocks)[0])
+    shift_ps = 1000.0 * math.ceil(int(cycles_before) * longest / 1000.0)
+    codes = [(at + shift_ps if index else at, band, fine) for index, (at, band, fine) in enumerate(codes)]
+    run_dir = pathlib.Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    params_text = make_params.render(blocks)
+    sources = [pathlib.Path(path).resolve() for path in (sources if sources is not None else logic_sources())]
+    build_dir = run_dir if build_dir is None else pathlib.Path(build_dir).resolve()
+    runner, build_cpu = build(build_dir, params_text, sources, simulator)
+
+    replay_path = run_dir / "replay.txt"
+    replay_path.write_text(replay_lines(bits, codes, trims))
+    result_path, data_path, out_path = (run_dir / name for name in ("result.txt", "data.txt", "replay_out.txt"))
+    for path in (result_path, data_path, out_path):
+        path.unlink(missing_ok=True)
+    command = runner + [f"+words={int(words)}", f"+result={result_path}", f"+data={data_path}",
+                        f"+replay={replay_path}", f"+replay_out={out_path}",
+                        f"+replay_anchor_ps={float(anchor_ps) + shift_ps:.6f}",
+                        f"+replay_cycles_before={int(cycles_before)}",
+                        f"+source_phase_ps={float(source_phase_ps) + shift_ps:.6f}"]
+    (run_dir / "command.txt").write_text(" ".join(command) + "\n")
+    start = _children_cpu()
+    with open(run_dir / "run.log", "w") as log:
+        status = subprocess.run(command, cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    run_cpu = _children_cpu() - start
+    log_text = (run_dir / "run.log").read_text()
+    if status.returncode != 0 or any(mark in log_text for mark in ("%Error", "%Fatal", "FATAL")):
+        raise ModelError(f"model replay failed (exit {status.returncode}):\n{log_text[-3000:]}")
+    values = parse_result(result_path)
+    if values["assertion_failures"] or values["stop"] != "words":
+        raise ModelError(f"model replay stopped ({values['stop']}) with "
+                         f"{values['assertion_failures']} failed assertions")
+    found = read_replay(out_path)
+    if len(found["words"]) < int(words):
+        raise ModelError(f"model replay wrote {len(found['words'])} words, not {int(words)}")
+    found["words"] = found["words"][:int(words)]
+    found["instants_ps"] = found["instants_ps"] - shift_ps
+    found["wave_ps"] = found["wave_ps"] - shift_ps
+    found["shift_ps"] = shift_ps
+    found["build_cpu_s"] = round(build_cpu, 2)
+    found["run_cpu_s"] = round(run_cpu, 2)
+    return found
 
 
 def main():

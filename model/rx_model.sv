@@ -144,6 +144,71 @@ module rx_model;
     return radius * $cos(6.283185307179586 * uniform(stream));
   endfunction
 
+  // replay of a transistor lane run: its bits, ring codes, trims and ring phase, open loop
+  localparam int SOURCE_REPLAY = 4;
+  localparam int REPLAY_BITS = 8192;
+  localparam int REPLAY_CODES = 1024;
+  logic replaying = 1'b0;
+  string replay_path;
+  string replay_out_path;
+  real replay_anchor_ps;
+  int replay_cycles_before;
+  logic replay_bit [REPLAY_BITS];
+  int replay_bits;
+  real replay_code_ps [REPLAY_CODES];
+  int replay_code_band [REPLAY_CODES];
+  int replay_code_fine [REPLAY_CODES];
+  int replay_codes;
+  int replay_next_code;
+  logic [95:0] replay_trim;
+  int replay_file;
+  real replay_wave_ps;
+
+  task automatic read_replay_file();
+    int file;
+    string tag;
+    int unsigned first;
+    int unsigned second;
+    real at_ps;
+    int samplers_set;
+    if (!$value$plusargs("replay_out=%s", replay_out_path)) replay_out_path = "replay_out.txt";
+    if (!$value$plusargs("replay_anchor_ps=%f", replay_anchor_ps)) replay_anchor_ps = 0.0;
+    if (!$value$plusargs("replay_cycles_before=%d", replay_cycles_before)) replay_cycles_before = 0;
+    replay_bits = 0;
+    replay_codes = 0;
+    replay_trim = '0;
+    samplers_set = 0;
+    file = $fopen(replay_path, "r");
+    if (file == 0) $fatal(1, "model: cannot open %s", replay_path);
+    while ($fscanf(file, "%s", tag) == 1) begin
+      if (tag == "bit") begin
+        if ($fscanf(file, "%d", first) != 1 || first > 1) $fatal(1, "model: garbled replay bit");
+        if (replay_bits == REPLAY_BITS) $fatal(1, "model: too many replay bits");
+        replay_bit[replay_bits] = first[0];
+        replay_bits++;
+      end else if (tag == "code") begin
+        if ($fscanf(file, "%f %d %d", at_ps, first, second) != 3 || first > 7 || second > 127)
+          $fatal(1, "model: garbled replay code");
+        if (replay_codes == REPLAY_CODES) $fatal(1, "model: too many replay codes");
+        if (replay_codes > 0 && at_ps <= replay_code_ps[replay_codes - 1])
+          $fatal(1, "model: replay codes out of time order");
+        replay_code_ps[replay_codes] = at_ps;
+        replay_code_band[replay_codes] = int'(first);
+        replay_code_fine[replay_codes] = int'(second);
+        replay_codes++;
+      end else if (tag == "trim") begin
+        if ($fscanf(file, "%d %d", first, second) != 2 || first > 15 || second > 63)
+          $fatal(1, "model: garbled replay trim");
+        replay_trim[6 * first +: 6] = 6'(second);
+        samplers_set = samplers_set | (1 << first);
+      end else $fatal(1, "model: unknown replay line %s", tag);
+    end
+    $fclose(file);
+    if (replay_bits == 0 || replay_codes == 0 || samplers_set != 16'hffff)
+      $fatal(1, "model: the replay needs bits, codes and all 16 trims");
+    if (replay_code_ps[0] > 0.0) $fatal(1, "model: the first replay code must hold from time 0");
+  endtask
+
   // registers the model writes, with their reset values
   logic [15:0] register_value [64];
   logic [5:0] write_address [64];
@@ -295,6 +360,10 @@ module rx_model;
 
   // the source follows the scenario only, never the receiver
   task automatic advance_source(real boundary_ps);
+    if (replaying) begin
+      if (source_mode != SOURCE_REPLAY) open_span(SOURCE_REPLAY, 0);
+      return;
+    end
     if (source_idle || dead_far_end != 0) begin
       if (source_mode != SOURCE_IDLE) open_span(SOURCE_IDLE, 0);
       return;
@@ -326,6 +395,7 @@ module rx_model;
         delimiter_sent++;
       end
       SOURCE_PRBS: value = prbs_bit();
+      SOURCE_REPLAY: value = bit_index < replay_bits ? replay_bit[bit_index] : last_bit;
       default: value = 1'b0;
     endcase
     return value;
@@ -380,9 +450,13 @@ module rx_model;
   // samplers
   logic [15:0] decision = '0;
 
+  function automatic logic [5:0] trim_field(int sampler);
+    return replaying ? replay_trim[6 * sampler +: 6] : trim[6 * sampler +: 6];
+  endfunction
+
   function automatic int trim_code(int sampler);
     logic [5:0] field;
-    field = trim[6 * sampler +: 6];
+    field = trim_field(sampler);
     return field[5] ? -int'(field[4:0]) : int'(field[4:0]);
   endfunction
 
@@ -412,6 +486,36 @@ module rx_model;
   function automatic real ring_period_ps(int band_code, int fine_code);
     return RING_PERIOD_PS[band_code][fine_code] * ring_scale
            * (1.0 + drift_per_c * (drift_now_c + temp_now_c - PARAMS_TEMP_C)) * (1.0 + ring_error_now);
+  endfunction
+
+  // a new code from the stage after phase after_phase on
+  task automatic switch_code(int after_phase, int band_code, int fine_code);
+    word_band = band_code;
+    word_fine = fine_code;
+    period_ps = ring_period_ps(word_band, word_fine) + period_jitter_ps;
+    for (int k = after_phase + 1; k < 16; k++)
+      phase_ps[k] = phase_ps[after_phase] - PHASE_ERROR_PS[after_phase] + (k - after_phase) * period_ps / 16.0
+                    + PHASE_ERROR_PS[k];
+    period_ps = phase_ps[15] - PHASE_ERROR_PS[15] + PHASE_ERROR_PS[0] + period_ps / 16.0
+                - cycle_start_ps;
+  endtask
+
+  // replay codes switch at the lane's own times, at the first phase after each
+  task automatic replay_code_switches();
+    int after_phase;
+    while (replay_next_code < replay_codes && replay_code_ps[replay_next_code] < phase_ps[15]) begin
+      after_phase = 0;
+      for (int k = 1; k < 16; k++)
+        if (phase_ps[k] <= replay_code_ps[replay_next_code]) after_phase = k;
+      switch_code(after_phase, replay_code_band[replay_next_code], replay_code_fine[replay_next_code]);
+      replay_next_code++;
+    end
+  endtask
+
+  function automatic real sampler_input_mv(real at_ps);
+    if (replaying) return lane_mv(at_ps) * envelope_at(at_ps - ctle_rise_ps);
+    return ctle_on ? lane_mv(at_ps) * envelope_at(at_ps - ctle_rise_ps)
+                     * (cal_short === 1'b1 ? CAL_LEAK_RATIO : 1.0) : 0.0;
   endfunction
 
   // smallest ctle output per sample slot once data flows
@@ -542,12 +646,41 @@ module rx_model;
 
     data_file = $fopen(data_path, "w");
     if (data_file == 0) $fatal(1, "model: cannot open %s", data_path);
+
+    // the lane's ctle is enabled from time 0, and its ring runs from the anchor on
+    replaying = $value$plusargs("replay=%s", replay_path) != 0;
+    if (replaying) begin
+      read_replay_file();
+      replay_file = $fopen(replay_out_path, "w");
+      if (replay_file == 0) $fatal(1, "model: cannot open %s", replay_out_path);
+      replay_wave_ps = 0.0;
+      ctle_on = 1'b1;
+      ctle_rise_ps = 0.0;
+      replay_next_code = 0;
+      while (replay_next_code < replay_codes && replay_code_ps[replay_next_code] <= replay_anchor_ps)
+        replay_next_code++;
+      word_band = replay_code_band[replay_next_code - 1];
+      word_fine = replay_code_fine[replay_next_code - 1];
+      cycle_start_ps = replay_anchor_ps - replay_cycles_before * ring_period_ps(word_band, word_fine);
+      if (cycle_start_ps < 0.0 || replay_cycles_before < 0) $fatal(1, "model: the replay ring starts before time 0");
+      replay_next_code = 0;
+      while (replay_next_code < replay_codes && replay_code_ps[replay_next_code] <= cycle_start_ps) begin
+        word_band = replay_code_band[replay_next_code];
+        word_fine = replay_code_fine[replay_next_code];
+        replay_next_code++;
+      end
+    end
     if (trace_path != "") begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0) $fatal(1, "model: cannot open %s", trace_path);
     end
 
     for (cycle = 0; !stop_request; cycle++) begin
+      while (replaying && replay_next_code < replay_codes && replay_code_ps[replay_next_code] <= cycle_start_ps) begin
+        word_band = replay_code_band[replay_next_code];
+        word_fine = replay_code_fine[replay_next_code];
+        replay_next_code++;
+      end
       nominal_period_ps = ring_period_ps(word_band, word_fine);
       period_jitter_ps = ring_jitter_ps * gauss(RING_STREAM);
       period_ps = nominal_period_ps + period_jitter_ps;
@@ -555,6 +688,7 @@ module rx_model;
       period_count++;
       for (int k = 0; k < 16; k++)
         phase_ps[k] = cycle_start_ps + k * period_ps / 16.0 + PHASE_ERROR_PS[k] - PHASE_ERROR_PS[0];
+      if (replaying) replay_code_switches();
 
       // word clock rises on phase 4, half a cycle after the last bank load
       #(phase_ps[4] - $realtime);
@@ -566,21 +700,17 @@ module rx_model;
 
       // the fine lines switch within a stage delay of the wclk edge, so stages from
       // phase 5 on run at the new code
-      if (cycle % 4 == 1 && reset_done) begin
+      if (cycle % 4 == 1 && reset_done && !replaying) begin
         #(CODE_SETTLE_PS);
-        word_band = int'(band);
-        word_fine = int'(fine);
         model_assert((^{band, fine}) !== 1'bx, "unknown ring code");
-        period_ps = ring_period_ps(word_band, word_fine) + period_jitter_ps;
-        for (int k = 5; k < 16; k++)
-          phase_ps[k] = phase_ps[4] - PHASE_ERROR_PS[4] + (k - 4) * period_ps / 16.0 + PHASE_ERROR_PS[k];
-        period_ps = phase_ps[15] - PHASE_ERROR_PS[15] + PHASE_ERROR_PS[0] + period_ps / 16.0
-                    - cycle_start_ps;
+        switch_code(4, int'(band), int'(fine));
       end
 
       // the ctle output grows as measured after its enable
-      if (ctle_en === 1'b1 && !ctle_on) ctle_rise_ps = phase_ps[0];
-      ctle_on = ctle_en === 1'b1;
+      if (!replaying) begin
+        if (ctle_en === 1'b1 && !ctle_on) ctle_rise_ps = phase_ps[0];
+        ctle_on = ctle_en === 1'b1;
+      end
 
       // sample the cycle
       launch_until(phase_ps[15]);
@@ -588,15 +718,20 @@ module rx_model;
       for (int k = 0; k < 16; k++) begin
         real input_mv;
         real noise_mv;
-        input_mv = ctle_on ? lane_mv(phase_ps[k]) * envelope_at(phase_ps[k] - ctle_rise_ps)
-                             * (cal_short === 1'b1 ? CAL_LEAK_RATIO : 1.0) : 0.0;
+        while (replaying && replay_wave_ps < phase_ps[k]) begin
+          $fwrite(replay_file, "wave %.3f %.4f\n", replay_wave_ps, sampler_input_mv(replay_wave_ps));
+          replay_wave_ps += PULSE_DT_PS;
+        end
+        input_mv = sampler_input_mv(phase_ps[k]);
         if (margin_open && (input_mv < 0.0 ? -input_mv : input_mv) < margin_mv[k % 4]) begin
           margin_mv[k % 4] = input_mv < 0.0 ? -input_mv : input_mv;
           margin_at_ps[k % 4] = phase_ps[k];
         end
         noise_mv = sampler_noise_mv * gauss(NOISE_STREAM);
-        if (samp_en === 1'b1 || !reset_done)
+        if (samp_en === 1'b1 || !reset_done || replaying)
           decision[k] = (input_mv - trim_offset_mv(k) + noise_mv) > 0.0;
+        if (replaying)
+          $fwrite(replay_file, "sample %0d %.4f %.4f %0d\n", 16 * cycle + k, phase_ps[k], input_mv, decision[k]);
       end
       cycle_samples[int'(cycle % 8)] = decision;
 
@@ -605,6 +740,7 @@ module rx_model;
       if (cycle % 4 == 0 && cycle >= 4) begin
         for (int k = 0; k < 4; k++)
           samples[16 * k +: 16] = cycle_samples[int'((cycle - 4 + longint'(k)) % 8)];
+        if (replaying) $fwrite(replay_file, "word %0d %016h\n", cycle / 4 - 1, samples);
       end
       if (cycle == 4 * reset_words) begin
         rst_n = 1'b1;
@@ -821,7 +957,7 @@ module rx_model;
     for (int state = 0; state < 16; state++)
       $fwrite(result_file, "state_words %0d %0d\n", state, state_words[state]);
     for (int k = 0; k < 16; k++) begin
-      $fwrite(result_file, "trim %0d %0d %0d %.4f\n", k, trim[6 * k +: 6], trim_code(k), trim_offset_mv(k));
+      $fwrite(result_file, "trim %0d %0d %0d %.4f\n", k, trim_field(k), trim_code(k), trim_offset_mv(k));
     end
     for (int j = 0; j < 4; j++)
       $fwrite(result_file, "margin_mv %0d %.4f %.4f\n", j, margin_mv[j], margin_at_ps[j]);
@@ -857,6 +993,10 @@ module rx_model;
     $fclose(result_file);
     $fclose(data_file);
     if (trace_path != "") $fclose(trace_file);
+    if (replaying) begin
+      $fwrite(replay_file, "end\n");
+      $fclose(replay_file);
+    end
     $finish;
   end
 

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Model against transistors in a finished lane run: eye width and sampling margin at the CTLE output."""
+"""Model against transistors in a finished lane run: eye width, sampling margin and sample words."""
 import argparse
 import json
-import math
 import pathlib
 import sys
 
@@ -12,8 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import budget  # noqa: E402
-from scripts import char_ctle, deser_bench, picker_replay, prbs, sigma_delta, transmitter, waves  # noqa: E402
+from model import run_model  # noqa: E402
+from scripts import char_ctle, deser_bench, lane_stimulus, picker_replay, prbs, transmitter, waves  # noqa: E402
 
 PHASES = 16
 SAMPLES_PER_BIT = 4
@@ -125,15 +124,6 @@ def picked_samples(rows, words):
     raise ValueError("the picked data match no slot of the sample words")
 
 
-def picked_margin(places, compared, offset, instants, time_ps, diff_mv):
-    """Smallest |CTLE output| (mV) at the instants of the compared picked bits, and those instants."""
-    index = np.array([offset + WORD_SAMPLES * places[j][0] + places[j][1] for j in compared])
-    if index.min() < 0 or index.max() >= instants.size:
-        raise ValueError("a compared bit was sampled outside the recorded sampler clocks")
-    at = instants[index]
-    return float(np.abs(waves.sample_at(time_ps, diff_mv, at)).min()), at
-
-
 def compared_bits(places, rows, bits, first, length):
     valid = [row for row in rows if row["valid"]]
     received = np.array([(row["data"] >> bit) & 1 for row in valid for bit in range(16)])
@@ -141,52 +131,26 @@ def compared_bits(places, rows, bits, first, length):
     return found, range(found["lag"], found["lag"] + length)
 
 
-# model side
-
-def model_wave(blocks, bits, tx_start_ps, ui_ps):
-    """CTLE output of the model for the lane's bits, by superposition of the measured pulse."""
-    time, wave = budget.superpose(budget.need(blocks, "pulse.p_mv"), budget.need(blocks, "pulse.dt_ps"),
-                                  budget.need(blocks, "pulse.v_zero_mv"), bits, ui_ps)
-    return time + tx_start_ps - pulse_lead_ps(), wave
+def picked_index(places, compared, offset):
+    """Sample index, on a record whose word 0 starts at offset, of each compared picked bit."""
+    return np.array([offset + WORD_SAMPLES * places[j][0] + places[j][1] for j in compared])
 
 
-def model_instants(blocks, training, anchor_ps, cycles, word_ps, cycles_before=0):
-    """Sampling instants of the model ring, one row of 16 a cycle, cycles_before of them ahead
-    of anchor_ps.
-
-    The lane drives the fine bank with the sigma-delta sequence of the trained code, a new
-    code every word_ps of absolute time; the model ring takes the period of its table at
-    the code in force when a cycle starts, and its measured phase errors. Cycles ahead of
-    the anchor take the period at the anchor.
-    """
-    row = budget.ring_row(blocks, int(training["band"]))
-    phase_error = np.array(budget.need(blocks, "ring.phase_error_ps"), dtype=float)
-    last_word = int(math.ceil((anchor_ps + cycles * max(row)) / word_ps)) + 1
-    codes = sigma_delta.sigma_delta(int(training["avg_code_x16"]), last_word + 1)
-    held = row[codes[max(0, int(anchor_ps // word_ps))]]
-    starts = list(anchor_ps - held * np.arange(cycles_before, 0, -1))
-    periods = [held] * cycles_before
-    start = anchor_ps
-    for _ in range(cycles - cycles_before):
-        period = row[codes[int(start // word_ps)]]
-        starts.append(start)
-        periods.append(period)
-        start += period
-    return np.array([begin + period * np.arange(PHASES) / PHASES + phase_error - phase_error[0]
-                     for begin, period in zip(starts, periods)])
+def picked_margin(levels_mv, sent):
+    """Smallest CTLE output (mV) at the compared picked bits, counted towards the bit that was
+    sent, so a level on the wrong side of zero gives a negative margin."""
+    levels_mv = np.asarray(levels_mv, dtype=float)
+    sent = np.asarray(sent)
+    if levels_mv.shape != sent.shape or levels_mv.size == 0:
+        raise ValueError("each compared bit needs one level")
+    if not np.all(np.isfinite(levels_mv)):
+        raise ValueError("a compared level is not finite")
+    return float(np.min(np.where(sent == 1, levels_mv, -levels_mv)))
 
 
-def model_words(instants, time_ps, wave):
-    """Sample words of the model; decisions at zero, as the trims leave a few mV at most.
+def sent_of(compared, found, bits, first):
+    return np.asarray(bits)[[first + j - found["lag"] for j in compared]]
 
-    Before the far end starts the model line holds its first level.
-    """
-    decided = np.interp(instants.ravel(), time_ps, wave) > 0
-    return [sum(1 << i for i in range(WORD_SAMPLES) if block[i]) for block in
-            decided.reshape(-1, WORD_SAMPLES)]
-
-
-# both
 
 def eye_width(time_ps, diff_mv, bits, first, length, tx_start_ps, ui_ps):
     """Eye width (UI) at 0 mV over sent bits first..first+length-1, and the +-20 mV width."""
@@ -203,13 +167,23 @@ def delta_pct(model, transistor):
     return abs(model - transistor) / transistor * 100.0
 
 
-def compare_lane(folder, blocks, training, bits, vdd, settle_words, acquire_words, first, length,
-                 tx_start_ps, ui_ps=transmitter.UI_PS):
+def sample_bits(words):
+    """Samples of 64-bit words in the order taken, sample 0 of word 0 first."""
+    return np.array([[(word >> i) & 1 for i in range(WORD_SAMPLES)] for word in words], dtype=np.int8).ravel()
+
+
+def compare_lane(folder, blocks, training, vdd, model_dir, build_dir=None, simulator="verilator"):
     """Figures of the model against the transistor lane in folder (eye.txt, clocks.txt,
-    words.txt and picker/picked.txt)."""
-    folder = pathlib.Path(folder)
-    bits = np.asarray(bits)
-    word_ps = 16 * ui_ps
+    words.txt and picker/picked.txt).
+
+    The model runs open loop on the lane's bits, ring codes and trims, from the ring phase
+    of the transistors' first sample of the words the picker saw (model/run_model.py replay),
+    and its own words pass through the same picker.
+    """
+    folder, model_dir = pathlib.Path(folder), pathlib.Path(model_dir)
+    stimulus = lane_stimulus
+    bits = stimulus.sent_bits()
+    first, length, ui_ps = stimulus.PREAMBLE_BITS, stimulus.COMPARED_BITS, stimulus.UI_PS
 
     # transistors
     time, (outp, outn) = waves.read_wrdata(folder / "eye.txt", 2)
@@ -219,32 +193,44 @@ def compare_lane(folder, blocks, training, bits, vdd, settle_words, acquire_word
     instants = grid.ravel()
     word_time, vectors = waves.read_wrdata(folder / "words.txt", 65)
     words = deser_bench.read_words(word_time, vectors[0], vectors[1:], vdd)
-    fed = words[settle_words:]
+    fed = words[stimulus.SETTLE_WORDS:]
     rows = picker_replay.read_picked(folder / "picker" / "picked.txt")
     if len(rows) != len(fed):
         raise ValueError(f"{len(rows)} picker rows for {len(fed)} sample words")
-    offset = align_words(words, instants, time_ps, diff_mv) + WORD_SAMPLES * settle_words
+    offset = align_words(words, instants, time_ps, diff_mv) + WORD_SAMPLES * stimulus.SETTLE_WORDS
     places = picked_samples(rows, fed)
     found, compared = compared_bits(places, rows, bits, first, length)
-    margin, picked_at = picked_margin(places, compared, offset, instants, time_ps, diff_mv)
-    eye = eye_width(time_ps, diff_mv, bits, first, length, tx_start_ps, ui_ps)
+    index = picked_index(places, compared, offset)
+    if index.min() < 0 or index.max() >= instants.size:
+        raise ValueError("a compared bit was sampled outside the recorded sampler clocks")
+    margin = picked_margin(waves.sample_at(time_ps, diff_mv, instants[index]),
+                           sent_of(compared, found, bits, first))
+    eye = eye_width(time_ps, diff_mv, bits, first, length, stimulus.TX_START_PS, ui_ps)
 
-    # model
-    # the model has no ring start, so its ring takes the phase of the transistors' first
-    # sample of the words the picker saw, or of their first whole ring cycle where those
-    # words start while the ring is still starting; from there on it runs its own period
-    # table, its own waveform and the real picker on its own samples, as the lane did
-    model_time, wave = model_wave(blocks, bits, tx_start_ps, ui_ps)
+    # model, from the transistors' ring phase at the first sample the picker saw, or from
+    # their first whole ring cycle with whole cycles ahead of it where the ring was still starting
     before = max(0, -offset) // PHASES
-    grid_model = model_instants(blocks, training, instants[max(0, offset)], 4 * len(fed), word_ps,
-                                before)
-    sampled = model_words(grid_model, model_time, wave)
-    model_rows = picker_replay.replay(sampled, acquire_words, folder / "model_picker")
+    replay = run_model.replay(blocks, model_dir, bits,
+                              stimulus.code_switches(training, stimulus.fine_codes(training)),
+                              training["trims"], instants[max(0, offset)],
+                              stimulus.TX_START_PS - pulse_lead_ps(), len(fed), before,
+                              build_dir=build_dir, simulator=simulator)
+    sampled = replay["words"]
+    model_rows = picker_replay.replay(sampled, stimulus.ACQUIRE_WORDS, model_dir / "picker")
     model_places = picked_samples(model_rows, sampled)
     model_found, model_compared = compared_bits(model_places, model_rows, bits, first, length)
-    model_margin, _ = picked_margin(model_places, model_compared, 0, grid_model.ravel(),
-                                    model_time, wave)
-    model_eye = eye_width(model_time, wave, bits, first, length, tx_start_ps, ui_ps)
+    model_index = picked_index(model_places, model_compared, 0)
+    if model_index.max() >= replay["input_mv"].size:
+        raise ValueError("a compared bit of the model lies past its replay")
+    model_margin = picked_margin(replay["input_mv"][model_index],
+                                 sent_of(model_compared, model_found, bits, first))
+    model_eye = eye_width(replay["wave_ps"], replay["wave_mv"], bits, first, length,
+                          stimulus.TX_START_PS, ui_ps)
+
+    # the same samples on both sides, where the transistors' ring runs whole cycles
+    lane_span = np.arange(max(0, offset), min(instants.size, offset + WORD_SAMPLES * len(fed)))
+    instant_delta = replay["instants_ps"][lane_span - offset] - instants[lane_span]
+    differing = sample_bits(fed)[lane_span - offset] != sample_bits(sampled)[lane_span - offset]
 
     return {
         "eye_width_ui_transistor": eye["width_ui"],
@@ -258,23 +244,27 @@ def compare_lane(folder, blocks, training, bits, vdd, settle_words, acquire_word
         "picked_slot_transistor": (rows[-1]["e"] + 2) % SAMPLES_PER_BIT,
         "picked_slot_model": (model_rows[-1]["e"] + 2) % SAMPLES_PER_BIT,
         "errors_model": model_found["errors"],
-        "ring_period_ps_transistor": float(np.mean(np.diff(grid[:, 0]))),
-        "ring_period_ps_model": float(np.mean(np.diff(grid_model[:, 0]))),
-        "picked_first_ps": float(picked_at[0]),
+        "sample_bits_differing": int(np.count_nonzero(differing)),
+        "sample_bits_compared": int(lane_span.size),
+        "instant_delta_ps_max": float(np.max(np.abs(instant_delta))),
+        "ring_period_ps_transistor": float(np.mean(np.diff(instants[lane_span][::PHASES]))),
+        "ring_period_ps_model": float(np.mean(np.diff(replay["instants_ps"][lane_span - offset][::PHASES]))),
+        "picked_first_ps": float(instants[index[0]]),
+        "replay_cpu_s": replay["build_cpu_s"] + replay["run_cpu_s"],
     }
 
 
 def main():
-    from scripts import rxbench
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=pathlib.Path, help="lane run folder with blocks.json, "
                         "training.json and lane/")
+    parser.add_argument("--model", type=pathlib.Path, help="replay folder, lane/model when omitted")
     args = parser.parse_args()
-    blocks = json.loads((args.run / "blocks.json").read_text())
+    # the blocks as the cold lock took them, so that the replay runs the training's own build
+    blocks = dict(json.loads((args.run / "blocks.json").read_text()), preamble_words=run_model.PREAMBLE_WORDS)
     training = json.loads((args.run / "training.json").read_text())
-    figures = compare_lane(args.run / "lane", blocks, training, rxbench.sent_bits(), blocks["vdd"],
-                           rxbench.SETTLE_WORDS, rxbench.ACQUIRE_WORDS, rxbench.PREAMBLE_BITS,
-                           rxbench.COMPARED_BITS, rxbench.TX_START_PS, rxbench.UI_PS)
+    figures = compare_lane(args.run / "lane", blocks, training, blocks["vdd"],
+                           args.model or args.run / "lane" / "model", build_dir=args.run / "model" / "build")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -15,22 +15,13 @@ if str(ROOT) not in sys.path:
 
 import numpy as np  # noqa: E402
 
-from scripts import char_ring, prbs, sigma_delta, spice_env, transmitter, trim_lines, waves  # noqa: E402
+from scripts import char_ring, lane_stimulus, prbs, spice_env, transmitter, trim_lines, waves  # noqa: E402
+from scripts.lane_stimulus import (ACQUIRE_WORDS, COMPARED_BITS, FINE_DRIVE_OHM, FINE_EDGE_PS,  # noqa: E402,F401
+                                   FLUSH_PS, PREAMBLE_BITS, SETTLE_WORDS, TX_START_PS, UI_PS, WORD_PS,
+                                   sent_bits)
 
-UI_PS = 125.0
-WORD_PS = 16 * UI_PS
 PAIR_SIGMA_MV = 15.0
 LANE_SEED = 1
-PREAMBLE_BITS = 48
-PRBS_BITS = 136
-TAIL_BITS = 24
-ACQUIRE_WORDS = 2
-SETTLE_WORDS = 1
-COMPARED_BITS = 127
-FINE_DRIVE_OHM = 1000
-FINE_EDGE_PS = 20.0
-TX_START_PS = 400.0
-FLUSH_PS = 500.0
 TERM_CM_FRACTION = 0.75
 
 
@@ -288,12 +279,6 @@ def train(files, blocks, results=None):
     return result
 
 
-def sent_bits():
-    preamble = np.tile([1, 0], PREAMBLE_BITS // 2)
-    tail = np.tile([1, 0], TAIL_BITS // 2)
-    return np.concatenate([preamble, prbs.prbs7(PRBS_BITS), tail]).astype(np.int8)
-
-
 def fine_sources(codes, vdd):
     lines = []
     for bit in range(7):
@@ -419,8 +404,8 @@ def lane(files, blocks, training, dvt_mv):
     folder = files["run_dir"] / "lane"
     folder.mkdir(exist_ok=False)
     bits = sent_bits()
-    stop_ps = TX_START_PS + len(bits) * UI_PS + FLUSH_PS
-    codes = sigma_delta.sigma_delta(training["avg_code_x16"], int(np.ceil(stop_ps / WORD_PS)) + 1)
+    stop_ps = lane_stimulus.stop_ps()
+    codes = lane_stimulus.fine_codes(training)
     deck = write_lane_files(folder, files, training, dvt_mv, bits, codes)
     check_deck_times(deck, stop_ps, prbs_window_ps())
     log, cpu = run_ngspice(folder, "lane.sp")
@@ -438,9 +423,12 @@ def lane(files, blocks, training, dvt_mv):
     result = {"errors": compared["errors"], "bits": compared["bits"], "lag": compared["lag"],
               "energy_pj": energy, "energy_vddd_pj": energy_vddd, "words": len(sample_words), "cpu_s": cpu}
 
+    # the blocks as the cold lock took them, so that the replay runs the training's own build
+    from model import run_model
     from scripts import lane_compare
-    result.update(lane_compare.compare_lane(folder, blocks, training, bits, files["vdd"], SETTLE_WORDS,
-                                            ACQUIRE_WORDS, PREAMBLE_BITS, COMPARED_BITS, TX_START_PS, UI_PS))
+    model_blocks = dict(blocks, preamble_words=run_model.PREAMBLE_WORDS)
+    result.update(lane_compare.compare_lane(folder, model_blocks, training, files["vdd"], folder / "model",
+                                            build_dir=files["run_dir"] / "model" / "build"))
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
@@ -506,6 +494,10 @@ def main():
     print(f"margin_mv_model = {result['margin_mv_model']:.2f}")
     print(f"eye_width_delta_pct = {result['eye_width_delta_pct']:.3f}")
     print(f"margin_delta_pct = {result['margin_delta_pct']:.3f}")
+    print(f"sample_bits_differing = {result['sample_bits_differing']}")
+    print(f"sample_bits_compared = {result['sample_bits_compared']}")
+    print(f"errors_model = {result['errors_model']}")
+    print(f"replay_cpu_s = {result['replay_cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

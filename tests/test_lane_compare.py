@@ -3,19 +3,22 @@ import shutil
 import numpy as np
 import pytest
 
-from scripts import lane_compare, picker_replay, prbs
+from model import run_model
+from scripts import lane_compare, lane_stimulus, picker_replay
 from tests.test_budget import trapezoid_blocks
 
-UI = 125.0
+UI = lane_stimulus.UI_PS
 VDD = 0.7
-TX_START = 400.0
-PREAMBLE = 48
-TRAINING = {"band": 3, "avg_code_x16": 64 * 16}
+TX_START = lane_stimulus.TX_START_PS
+TRAINING = {"band": 3, "avg_code_x16": 64 * 16 + 8, "trims": [0] * 16}
 
 
-def sent_bits():
-    return np.concatenate([np.tile([1, 0], PREAMBLE // 2), prbs.prbs7(136),
-                           np.tile([1, 0], 12)]).astype(np.int8)
+def line_mv(bits, at_ps, amplitude=200.0, rise=40.0):
+    """CTLE output of the trapezoid pulse train, bit k's pulse 100 ps after the pulse record's start."""
+    at_ps = np.asarray(at_ps, dtype=float)
+    ramp = lambda start: np.clip((at_ps[:, None] - start) / rise, 0.0, 1.0)  # noqa: E731
+    starts = TX_START - lane_compare.pulse_lead_ps() + UI * np.arange(len(bits))[None, :] + 100.0
+    return -amplitude / 2 + amplitude * ((ramp(starts) - ramp(starts + UI)) * bits[None, :]).sum(axis=1)
 
 
 def square_clocks(grid, time):
@@ -52,41 +55,60 @@ def word_file(path, words, first_ps):
     write_wrdata(path, time, [np.array(wclk)] + list(np.array(levels).T))
 
 
-@pytest.fixture
-def lane_folder(tmp_path):
-    """A lane folder whose transistors behave exactly as the model does."""
+def replay(folder, blocks, anchor_ps, words, before=0):
+    bits = lane_stimulus.sent_bits()
+    codes = lane_stimulus.code_switches(TRAINING, lane_stimulus.fine_codes(TRAINING))
+    return run_model.replay(blocks, folder, bits, codes, TRAINING["trims"], anchor_ps,
+                            TX_START - lane_compare.pulse_lead_ps(), words, before, simulator="icarus")
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    """A lane folder whose transistors are the model itself, run from 300 ps."""
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    blocks, bits = trapezoid_blocks(), sent_bits()
-    model_time, wave = lane_compare.model_wave(blocks, bits, TX_START, UI)
-    grid = lane_compare.model_instants(blocks, TRAINING, 300.0, 4 * 12, 16 * UI)
+    folder = tmp_path_factory.mktemp("reference")
+    blocks = trapezoid_blocks()
+    found = replay(folder / "run", blocks, 300.0, 12)
     time = np.arange(0.0, 25000.0, 1.0)
-    diff = np.interp(time, model_time, wave)
-    write_wrdata(tmp_path / "eye.txt", time, [diff * 5e-4 + 0.45, -diff * 5e-4 + 0.45])
-    write_wrdata(tmp_path / "clocks.txt", time, square_clocks(grid, time))
-    words = lane_compare.model_words(grid, model_time, wave)
-    word_file(tmp_path / "words.txt", words, 500.0)
-    picker_replay.replay(words[1:], 2, tmp_path / "picker")
-    return tmp_path, blocks, bits
+    diff = np.interp(time, found["wave_ps"], found["wave_mv"])
+    write_wrdata(folder / "eye.txt", time, [diff * 5e-4 + 0.45, -diff * 5e-4 + 0.45])
+    write_wrdata(folder / "clocks.txt", time, square_clocks(found["instants_ps"][:48 * 16].reshape(-1, 16), time))
+    word_file(folder / "words.txt", found["words"], 500.0)
+    picker_replay.replay(found["words"][1:], lane_stimulus.ACQUIRE_WORDS, folder / "picker")
+    return folder, found
 
 
-def compare(folder, blocks, bits):
-    return lane_compare.compare_lane(folder, blocks, TRAINING, bits, VDD, 1, 2, PREAMBLE, 127,
-                                     TX_START, UI)
+@pytest.fixture
+def lane_folder(reference, tmp_path):
+    folder = tmp_path / "lane"
+    shutil.copytree(reference[0], folder, ignore=shutil.ignore_patterns("run"))
+    return folder
 
 
-def test_model_equal_to_transistors_gives_no_difference(lane_folder):
-    figures = compare(*lane_folder)
+def compare(folder, blocks=None):
+    return lane_compare.compare_lane(folder, blocks or trapezoid_blocks(), TRAINING, VDD, folder / "model",
+                                     simulator="icarus")
+
+
+def test_model_equal_to_transistors_gives_no_difference(lane_folder, reference):
+    figures = compare(lane_folder)
     assert figures["eye_width_delta_pct"] == pytest.approx(0.0, abs=0.5)
     assert figures["margin_delta_pct"] == pytest.approx(0.0, abs=0.5)
     assert figures["eye_width_ui_transistor"] == pytest.approx(1.0, abs=0.02)
+    assert figures["margin_mv_transistor"] == pytest.approx(100.0, abs=0.5)
     assert figures["errors_model"] == 0
-    assert figures["ring_period_ps_transistor"] == pytest.approx(500.0, abs=0.01)
+    assert figures["sample_bits_differing"] == 0 and figures["sample_bits_compared"] == 43 * 16
+    assert figures["instant_delta_ps_max"] < 0.02
+    assert figures["ring_period_ps_transistor"] == pytest.approx(500.3, abs=0.05)
+    assert figures["picked_slot_model"] == figures["picked_slot_transistor"]
+
+    # the model's first sample is the transistors' first sample of the words the picker saw
+    model = run_model.read_replay(lane_folder / "model" / "replay_out.txt")
+    assert model["instants_ps"][0] == pytest.approx(reference[1]["instants_ps"][64], abs=0.02)
 
 
 def test_a_weaker_model_pulse_shows_in_both_figures(lane_folder):
-    folder, blocks, bits = lane_folder
-    weaker = trapezoid_blocks(amplitude=100.0, rise=80.0)
-    figures = compare(folder, weaker, bits)
+    figures = compare(lane_folder, trapezoid_blocks(amplitude=100.0, rise=80.0))
     # half the amplitude halves the margin (100 mV against 50 mV), and the slower edges leave
     # the zero crossings and so the eye width alone
     assert figures["margin_mv_model"] == pytest.approx(50.0, abs=0.5)
@@ -96,16 +118,63 @@ def test_a_weaker_model_pulse_shows_in_both_figures(lane_folder):
     assert figures["eye_width_20mv_ui_transistor"] == pytest.approx(0.936, abs=0.01)
 
 
-def test_missing_or_garbled_files_fail(lane_folder):
-    folder, blocks, bits = lane_folder
-    (folder / "clocks.txt").rename(folder / "clocks.bak")
+def test_a_doubled_model_pulse_fails_the_margin_row(lane_folder):
+    figures = compare(lane_folder, trapezoid_blocks(amplitude=400.0))
+    assert figures["margin_mv_model"] == pytest.approx(200.0, abs=0.5)
+    assert figures["margin_delta_pct"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_a_model_with_swapped_edges_fails(lane_folder, tmp_path, monkeypatch):
+    text = run_model.MODEL_SOURCES[0].read_text()
+    swapped = tmp_path / "rx_model.sv"
+    swapped.write_text(text.replace("edge_sign[edge_tail] = value ? 1.0 : -1.0;",
+                                    "edge_sign[edge_tail] = value ? -1.0 : 1.0;"))
+    assert swapped.read_text() != text
+    monkeypatch.setattr(run_model, "MODEL_SOURCES", [swapped])
+    figures = compare(lane_folder)
+    assert figures["margin_mv_model"] == pytest.approx(-300.0, abs=0.5)
+    assert figures["margin_delta_pct"] > 20 and figures["eye_width_delta_pct"] > 20
+    assert figures["errors_model"] > 0
+
+
+def test_a_slower_model_ring_moves_its_instants(lane_folder):
+    blocks = trapezoid_blocks()
+    blocks["ring"]["period_ps"] = [[1.002 * period for period in row] for row in blocks["ring"]["period_ps"]]
+    figures = compare(lane_folder, blocks)
+    assert figures["ring_period_ps_model"] == pytest.approx(1.002 * 500.3, abs=0.05)
+    # 42 whole cycles and 15 phases after the anchor, 0.2% late
+    assert figures["instant_delta_ps_max"] == pytest.approx(0.002 * 500.3 * (42 + 15 / 16), abs=0.1)
+
+
+def test_missing_or_garbled_files_fail(lane_folder, tmp_path, monkeypatch):
+    (lane_folder / "clocks.txt").rename(lane_folder / "clocks.bak")
     with pytest.raises(FileNotFoundError):
-        compare(folder, blocks, bits)
-    (folder / "clocks.bak").rename(folder / "clocks.txt")
-    picked = folder / "picker" / "picked.txt"
-    picked.write_text(picked.read_text().replace(" 1 ", " x ", 1))
+        compare(lane_folder)
+    (lane_folder / "clocks.bak").rename(lane_folder / "clocks.txt")
+    picked = lane_folder / "picker" / "picked.txt"
+    kept = picked.read_text()
+    picked.write_text(kept.replace(" 1 ", " x ", 1))
     with pytest.raises(ValueError):
-        compare(folder, blocks, bits)
+        compare(lane_folder)
+    picked.write_text(kept)
+
+    # a model whose replay output is cut short
+    text = run_model.MODEL_SOURCES[0].read_text()
+    cut = tmp_path / "rx_model.sv"
+    cut.write_text(text.replace('$fwrite(replay_file, "end\\n");', ""))
+    assert cut.read_text() != text
+    monkeypatch.setattr(run_model, "MODEL_SOURCES", [cut])
+    with pytest.raises(run_model.ModelError, match="incomplete"):
+        compare(lane_folder)
+
+
+def test_model_line_puts_each_bit_where_the_lane_sends_it(tmp_path):
+    assert lane_compare.pulse_lead_ps() == pytest.approx(100.0)
+    found = replay(tmp_path, trapezoid_blocks(), 1000.0, 4)
+    bits = lane_stimulus.sent_bits()
+    rising = found["wave_ps"][np.flatnonzero((found["wave_mv"][:-1] <= 0) & (found["wave_mv"][1:] > 0))]
+    expected = TX_START + UI * np.flatnonzero(np.diff(bits) == 1) + UI + 20.0
+    assert rising[1:6] == pytest.approx(expected[:5], abs=1.0)
 
 
 def test_picked_rows_out_of_order_fail(tmp_path):
@@ -117,22 +186,20 @@ def test_picked_rows_out_of_order_fail(tmp_path):
         picker_replay.read_picked(tmp_path / "none.txt")
 
 
-def test_margin_at_known_instants_and_a_shifted_instant():
-    time = np.arange(0.0, 4000.0, 1.0)
-    diff = 100.0 * np.sin(2 * np.pi * time / 1000.0)
-    instants = np.array([250.0, 750.0, 1250.0, 1700.0])
-    places = [(0, 0), (0, 1), (0, 2), (0, 3)]
-    margin, at = lane_compare.picked_margin(places, range(4), 0, instants, time, diff)
-    assert margin == pytest.approx(100.0 * np.sin(2 * np.pi * 0.3), rel=1e-4)
-    assert list(at) == list(instants)
-    shifted, _ = lane_compare.picked_margin(places, range(4), 0, instants + 40.0, time, diff)
-    assert shifted == pytest.approx(100.0 * np.sin(2 * np.pi * 0.29), rel=1e-3)
-    later, _ = lane_compare.picked_margin(places, range(1, 4), 0, instants, time, diff)
-    swapped, _ = lane_compare.picked_margin(places[::-1], range(1, 4), 0, instants, time, diff)
-    assert later == pytest.approx(margin, rel=1e-6)
-    assert swapped == pytest.approx(100.0, rel=1e-4)
+def test_margin_counts_towards_the_sent_bit_in_either_order():
+    levels, sent = np.array([120.0, -80.0, 95.0, -150.0]), np.array([1, 0, 1, 0])
+    assert lane_compare.picked_margin(levels, sent) == pytest.approx(80.0)
+    assert lane_compare.picked_margin(levels[::-1], sent[::-1]) == pytest.approx(80.0)
+    assert lane_compare.picked_margin(levels, 1 - sent) == pytest.approx(-150.0)
     with pytest.raises(ValueError):
-        lane_compare.picked_margin(places, range(4), 1, instants, time, diff)
+        lane_compare.picked_margin(levels[:3], sent)
+    with pytest.raises(ValueError):
+        lane_compare.picked_margin([np.nan, 1.0, 1.0, 1.0], sent)
+
+
+def test_picked_index_places_words_after_the_offset():
+    places = [(0, 3), (0, 7), (1, 3), (2, 63)]
+    assert list(lane_compare.picked_index(places, range(1, 4), 32)) == [39, 99, 223]
 
 
 def test_picked_samples_follow_the_slot_and_refuse_a_wrong_one():
@@ -163,39 +230,27 @@ def test_sampling_grid_skips_the_start_and_keeps_order():
 
 
 def test_words_are_placed_on_the_clocks_and_nonsense_fails():
-    blocks, bits = trapezoid_blocks(), sent_bits()
-    model_time, wave = lane_compare.model_wave(blocks, bits, TX_START, UI)
-    grid = lane_compare.model_instants(blocks, TRAINING, 1300.0, 40, 16 * UI).ravel()
-    words = lane_compare.model_words(grid[128:128 + 64 * 6].reshape(-1, 16), model_time, wave)
-    assert lane_compare.align_words(words, grid, model_time, wave) == 128
-    late = lane_compare.model_words(grid[128 + 16:128 + 16 + 64 * 6].reshape(-1, 16) + 12.0, model_time, wave)
-    assert lane_compare.align_words(late, grid, model_time, wave) == 144
+    bits = lane_stimulus.sent_bits()
+    time = np.arange(0.0, 28000.0, 1.0)
+    wave = line_mv(bits, time)
+    grid = 1300.0 + 31.25 * np.arange(40 * 16)
+
+    def words_at(instants):
+        decided = np.interp(instants, time, wave) > 0
+        return [int(sum(int(bit) << i for i, bit in enumerate(block))) for block in decided.reshape(-1, 64)]
+
+    assert lane_compare.align_words(words_at(grid[128:128 + 64 * 6]), grid, time, wave) == 128
+    assert lane_compare.align_words(words_at(grid[144:144 + 64 * 6] + 12.0), grid, time, wave) == 144
     rng = np.random.default_rng(2)
     noise = [int(value) for value in rng.integers(0, 2 ** 63, 6)]
     with pytest.raises(ValueError):
-        lane_compare.align_words(noise, grid, model_time, wave)
+        lane_compare.align_words(noise, grid, time, wave)
 
 
-def test_model_wave_puts_each_bit_where_the_lane_sends_it():
-    blocks = trapezoid_blocks()
-    assert lane_compare.pulse_lead_ps() == pytest.approx(100.0)
-    bits = np.zeros(20, dtype=np.int8)
-    bits[7] = 1
-    time, wave = lane_compare.model_wave(blocks, bits, TX_START, UI)
-    rising = time[np.argmax(wave > 0)]
-    assert rising == pytest.approx(TX_START + 7 * UI + 20.0, abs=1.0)
-
-
-def test_model_ring_runs_at_its_table_period_on_both_sides_of_the_anchor():
-    blocks = trapezoid_blocks()
-    blocks["ring"]["phase_error_ps"] = [0.0, 1.0] + [0.0] * 14
-    grid = lane_compare.model_instants(blocks, TRAINING, 2000.0, 6, 16 * UI, cycles_before=2)
-    assert grid.shape == (6, 16)
-    assert grid[:, 0] == pytest.approx(1000.0 + 500.0 * np.arange(6))
-    assert grid[3, 1] == pytest.approx(2500.0 + 31.25 + 1.0)
-    slower = dict(TRAINING, avg_code_x16=96 * 16)
-    grid = lane_compare.model_instants(blocks, slower, 2000.0, 3, 16 * UI)
-    assert np.diff(grid[:, 0]) == pytest.approx(np.full(2, 500.0 * (1 + 0.0012 * 32)))
+def test_sample_bits_keep_the_order_taken():
+    bits = lane_compare.sample_bits([0b1011, 1 << 63])
+    assert bits.size == 128
+    assert list(np.flatnonzero(bits)) == [0, 1, 3, 127]
 
 
 def test_delta_needs_a_positive_base():

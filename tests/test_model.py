@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from model import make_params, run_model
+from scripts import prbs
+from tests.test_budget import trapezoid_blocks
 
 LSB_MV = 3.0
 DELIMITER = 0xF0B4
@@ -344,3 +346,141 @@ def test_trims_leave_less_than_one_lsb(trained):
     for offset, code, residual in zip(offsets, result["trim_codes"], result["residual_mv"]):
         assert abs(residual) <= LSB_MV
         assert residual == pytest.approx(offset + LSB_MV * code, abs=1e-3)
+
+
+# replay of a lane run, open loop, on a trapezoid pulse whose line level is known
+
+REPLAY_BITS = np.concatenate([np.tile([1, 0], 24), prbs.prbs7(100)]).astype(np.int8)
+SOURCE_PHASE_PS = 300.0
+
+
+def replay_line_mv(bits, at_ps, amplitude=200.0, rise=40.0):
+    """Level of the trapezoid pulse train: bit k's pulse starts 100 ps after its boundary."""
+    ramp = lambda start: np.clip((at_ps[:, None] - start) / rise, 0.0, 1.0)  # noqa: E731
+    starts = SOURCE_PHASE_PS + 125.0 * np.arange(len(bits))[None, :] + 100.0
+    return -amplitude / 2 + amplitude * ((ramp(starts) - ramp(starts + 125.0)) * bits[None, :]).sum(axis=1)
+
+
+def expected_words(decisions):
+    return [int(sum(int(bit) << i for i, bit in enumerate(word))) for word in decisions.reshape(-1, 64)]
+
+
+def run_replay(folder, blocks=None, codes=((0.0, 3, 64),), trims=(0,) * 16, anchor=1000.0, before=0):
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "rx_logic.sv"
+    source.write_text(HOLDING_LOGIC)
+    return run_model.replay(blocks or trapezoid_blocks(), folder, REPLAY_BITS, codes, trims, anchor,
+                            SOURCE_PHASE_PS, 8, before, sources=[source], simulator="icarus")
+
+
+@pytest.fixture(scope="module")
+def replayed(tmp_path_factory):
+    # sampler 0 trimmed to -31 (-101.2 mV) decides 1 and sampler 12 at +31 (+101.8 mV) decides 0
+    trims = [0] * 16
+    trims[0], trims[12] = 32 + 31, 31
+    return run_replay(tmp_path_factory.mktemp("replay"), trims=trims)
+
+
+def test_replay_samples_at_the_ring_table_period_from_the_anchor(replayed):
+    instants = replayed["instants_ps"][:512]
+    assert instants == pytest.approx(1000.0 + 31.25 * np.arange(512), abs=1e-3)
+    assert replayed["input_mv"][:512] == pytest.approx(replay_line_mv(REPLAY_BITS, instants), abs=1e-3)
+
+
+def test_replay_words_follow_the_line_and_the_trims(replayed):
+    offsets = np.array(make_params.SYNTHETIC_OFFSETS_MV) + LSB_MV * np.array([-31] + [0] * 11 + [31] + [0] * 3)
+    level = replay_line_mv(REPLAY_BITS, replayed["instants_ps"][:512])
+    decisions = level - np.tile(offsets, 32) > 0
+    assert replayed["words"] == expected_words(decisions)
+    assert all(word & 1 and not word >> 12 & 1 for word in replayed["words"])
+    assert len(replayed["wave_ps"]) > 20000
+    at = np.flatnonzero(replayed["wave_ps"] >= 1000.0)[:4000]
+    assert replayed["wave_mv"][at] == pytest.approx(replay_line_mv(REPLAY_BITS, replayed["wave_ps"][at]),
+                                                    abs=1e-3)
+
+
+def test_replay_of_a_doubled_ring_or_a_swapped_edge_misses_the_known_answer(tmp_path, monkeypatch):
+    slow = trapezoid_blocks()
+    slow["ring"]["period_ps"] = [[2 * period for period in row] for row in slow["ring"]["period_ps"]]
+    instants = run_replay(tmp_path / "slow", slow)["instants_ps"][:512]
+    assert instants[1] - instants[0] == pytest.approx(62.5, abs=1e-3)
+    assert not np.allclose(instants, 1000.0 + 31.25 * np.arange(512), atol=1.0)
+
+    # a copy of the model with the sign of every data edge swapped
+    text = run_model.MODEL_SOURCES[0].read_text()
+    swapped = tmp_path / "rx_model.sv"
+    swapped.write_text(text.replace("edge_sign[edge_tail] = value ? 1.0 : -1.0;",
+                                    "edge_sign[edge_tail] = value ? -1.0 : 1.0;"))
+    assert swapped.read_text() != text
+    monkeypatch.setattr(run_model, "MODEL_SOURCES", [swapped])
+    found = run_replay(tmp_path / "swapped")
+    level = replay_line_mv(REPLAY_BITS, found["instants_ps"][:512])
+    offsets = np.tile(make_params.SYNTHETIC_OFFSETS_MV, 32)
+    assert not np.allclose(found["input_mv"][:512], level, atol=1.0)
+    assert found["words"] != expected_words(level - offsets > 0)
+
+
+def test_replay_switches_code_at_the_first_phase_after_its_time(tmp_path):
+    found = run_replay(tmp_path, codes=[(0.0, 3, 64), (2100.0, 3, 96)])
+    instants = found["instants_ps"]
+    slow = 500.0 * (1.0 + 0.0012 * 32)
+    assert instants[32:36] == pytest.approx(2000.0 + 31.25 * np.arange(4), abs=1e-3)
+    assert instants[36:48] == pytest.approx(2093.75 + slow / 16 * np.arange(1, 13), abs=1e-3)
+    assert instants[48:64] == pytest.approx(2093.75 + slow / 16 * 13 + slow / 16 * np.arange(16), abs=1e-3)
+
+
+def test_replay_runs_whole_cycles_ahead_of_the_anchor(tmp_path):
+    found = run_replay(tmp_path, anchor=2000.0, before=2)
+    assert found["instants_ps"][0] == pytest.approx(1000.0, abs=1e-3)
+    assert found["instants_ps"][32] == pytest.approx(2000.0, abs=1e-3)
+
+
+def test_replay_input_is_refused_when_garbled():
+    with pytest.raises(ValueError):
+        run_model.replay_lines([1, 2], [(0.0, 3, 64)], [0] * 16)
+    with pytest.raises(ValueError):
+        run_model.replay_lines([1, 0], [(5.0, 3, 64)], [0] * 16)
+    with pytest.raises(ValueError):
+        run_model.replay_lines([1, 0], [(0.0, 3, 64), (0.0, 3, 65)], [0] * 16)
+    with pytest.raises(ValueError):
+        run_model.replay_lines([1, 0], [(0.0, 3, 64)], [0] * 15)
+
+
+GOOD_REPLAY = ("wave 0.000 -1.0\nwave 1.000 -2.0\nsample 0 10.0 -5.0 0\nsample 1 41.25 6.0 1\n"
+               "word 0 00000000000000ff\nend\n")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GOOD_REPLAY.replace("end\n", ""),
+    GOOD_REPLAY.replace("sample 1 ", "sample 2 "),
+    GOOD_REPLAY.replace("41.25", "5.0"),
+    GOOD_REPLAY.replace(" 6.0 1", " 6.0 x"),
+    GOOD_REPLAY.replace("word 0 00000000000000ff", "word 0 zz"),
+    GOOD_REPLAY.replace("6.0", "nan"),
+    GOOD_REPLAY.replace("wave 1.000 -2.0\n", "wave\n"),
+    GOOD_REPLAY.replace("word 0 00000000000000ff\n", ""),
+], ids=["empty", "cut", "skipped", "backwards", "decision", "word", "nan", "short", "no_words"])
+def test_garbled_replay_output_raises(tmp_path, text):
+    path = tmp_path / "replay_out.txt"
+    path.write_text(text)
+    with pytest.raises(run_model.ModelError):
+        run_model.read_replay(path)
+
+
+def test_good_and_missing_replay_output(tmp_path):
+    path = tmp_path / "replay_out.txt"
+    path.write_text(GOOD_REPLAY)
+    found = run_model.read_replay(path)
+    assert list(found["instants_ps"]) == [10.0, 41.25]
+    assert list(found["decisions"]) == [0, 1] and found["words"] == [0xFF]
+    with pytest.raises(run_model.ModelError):
+        run_model.read_replay(tmp_path / "none.txt")
+
+
+def test_replay_that_stops_early_fails(tmp_path):
+    source = tmp_path / "rx_logic.sv"
+    source.write_text(HOLDING_LOGIC.replace("6'b110000", "6'b110001"))
+    with pytest.raises(run_model.ModelError):
+        run_model.replay(trapezoid_blocks(), tmp_path, REPLAY_BITS, [(0.0, 3, 64)], [0] * 16, 1000.0,
+                         SOURCE_PHASE_PS, 8, sources=[source], simulator="icarus")

@@ -249,7 +249,9 @@ CPU s, noisy and floor runs                 1,421 and 1,429       1,383 and 1,26
 
 The figures are from runs by hand on this machine on 2026-12-21, at the lock codes that the model bench found on blocks measured the same day. The device noise alone gives about an eighth of the 1 ps rms that the offset rows assume and a twelfth of the 1.5 ps of the jitter tolerance row. The figure leaves out the phase buffers' own noise, supply noise, flicker noise and the correlation of the two sides of a stage through their shared supply resistors, and the density is taken at the trip point and held over the whole cycle; holding the node at the trip point and reading the short-circuit noise current gave a density 2% higher at tt, and 6% higher with the input at the rail. The 4 ps noise step was compared with 2 and 1 ps only in runs of 10 and 30 periods.
 
-The lane bench compares the model with the transistors at every corner end. The eye width is taken at the CTLE output over the 127 compared bits, from the lane's own waveform and from the model's pulse response with the same bits. The sampling margin is the smallest differential CTLE output at the instants the picked samples were taken, read at the vdd/2 crossings of the lane's 16 sampler clocks, and on the model from its own ring and picker started at the lane ring's first whole cycle. The CI run of commit 72f431c, with the lane at a 4 ps step, gave the figures below. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane reads its margin up to 6.8% below the model's, whose pulse response comes from a run at 2 ps.
+The lane bench compares the model with the transistors at every corner end. The model side is a replay of model/rx_model.sv, open loop, on the lane's own bits, band and trims, with the fine code of each word switched at the time the deck switches it (the middle of the fine lines' 20 ps edge). Its ring starts at the phase of the transistors' first sample of the words that the picker saw, with whole cycles ahead of it where the lane's ring was still starting. The model writes its sample instants, its sampler input at each of them, the words of its deserialiser and its CTLE output, and its words pass through the same picker RTL as the lane's. The eye width is taken at the CTLE output over the 127 compared bits, from each side's own waveform. The sampling margin is the smallest CTLE output at the compared picked bits, counted towards the bit that was sent, so that a sample on the wrong side of zero gives a negative margin. It is read at the vdd/2 crossings of the lane's 16 sampler clocks and at the model's own instants. The replay runs the Verilator build of the training's cold lock and takes under a second.
+
+The table below is from the CI run of commit 72f431c, which compared the lane with a Python superposition of the measured pulse sampled by a Python copy of the ring, not with rx_model.sv. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane read its margin up to 6.8% below the superposition's, whose pulse response comes from a run at 2 ps.
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
@@ -263,6 +265,8 @@ ss 105 C          0.53%                       139.7, 150.6 mV (7.86%)     20%
 ff -40 C          0.66%                       159.6, 154.4 mV (3.27%)     20%
 ff 105 C          0.78%                       121.8, 122.0 mV (0.10%)     20%
 ================  ==========================  ==========================  ==============
+
+A lane run by hand at tt 25 C on this machine on 2026-12-22 (schematic, 4 ps step, blocks measured in the same run, band 4 and fine 84.125) was compared both ways from its saved waveforms. The superposition gave 0.813% on the eye width and 164.4 mV against 158.5 mV on the margin (3.72%). The replay gave 0.813% and 162.3 mV (2.38%), picked the same sample slot, made no error in the 127 bits and differed from the lane in 2 of 816 samples. Its instants drifted 10.4 ps from the lane's over the 51 ring cycles recorded, because the lane's ring ran at 499.8 ps a cycle against the 500.0 ps of the ring table at that code, and near 499.5 ps in its first ten cycles after the start. The other corner ends have not been run with the replay.
 
 The margin is sensitive to the trained code: runs by hand at ss 105 C on the logic of commit ce7f20d (band 7, fine 40.625) gave 66.4 mV on transistors against 76.1 mV on the model (14.7%). With every wire load doubled (ss 105 C) the eye widths agree within 0.56%, but the margins are 86.7 mV on transistors against 160.2 mV on the model (84.7%, and 42.7% at 2 ps in the CI run of commit a5ca601); that case is not a row of the specification, and the model does not yet carry the later sampling that slow clock edges give.
 

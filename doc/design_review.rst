@@ -212,7 +212,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
 Review of the corner, logic and model landing
 ---------------------------------------------
 
-The landing that met every transistor row at every corner end and built the logic and the model was read as a design review: netlists, benches, RTL, model, records and CI notes, with short runs made for the review alone. The rows below are those answered in the circuits, benches and records. The rows on the logic and the model (X5 to X9, X13, Y1, Y3 and Y4) are answered with the logic's restructure and stand in signoff/pending until then.
+The landing that met every transistor row at every corner end and built the logic and the model was read as a design review: netlists, benches, RTL, model, records and CI notes, with short runs made for the review alone. The rows below are those answered in the circuits, benches and records. The rows on the logic and the model (X5 to X8, X13, Y1, Y3 and Y4) are answered with the logic's restructure and stand in signoff/pending until then. X9 is answered below and stays in signoff/pending until every corner end has run with the replay.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,11 @@ The landing that met every transistor row at every corner end and built the logi
      - medium
      - Every sampler bench loads q with the retime flop's pass gate and inverter and qb with a closed copy, as the lane now does. The sampler bench prints the decision times of the sampler as built. The deser benches measure the fastest and slowest decisions at the corner, drive the deser with them, and sweep the retime flop's hold requirement.
      - Project row deser_hold (deser_fast bench at ss and ff, both temperature ends, at least 0 ps). Rows deser_errors and deser_fast_errors.
+   * - X9
+     - model_eye and model_margin compared the transistor lane with a Python superposition of the pulse on a Python copy of the ring, so an error in rx_model.sv's waveform, code switch timing or margin could not fail them.
+     - high
+     - rx_model.sv replays the lane open loop on its bits, band, fine codes word by word, trims and ring phase, and writes its own instants, sampler inputs, words and CTLE output. Its words go through the lane's picker, and the margin is counted towards the sent bit. The lane bench and its comparison share their constants from one module.
+     - Rows model_eye and model_margin at every corner end, run by hand at tt 25 C only so far (0.81% and 2.38%). tests/test_model.py and tests/test_lane_compare.py, where a doubled ring period, a swapped edge, a doubled pulse and a cut replay output fail.
    * - X10
      - The records cited a run that ended SIGNOFF FAIL, called the ring start absent (S2) and prbs_corners at ss pending (R3), described removed circuits in the present tense, called the CI time within its aim, and named a session in a note.
      - medium

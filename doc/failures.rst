@@ -255,6 +255,15 @@ Checker lost lock at the end of a logic run
 Model against transistors at the ring's start
    The first comparison of model and transistor lane refused a real run, because the picker's first word was sampled while the ring was still starting (the first whole clock cycle came at 507 ps). The model ring is extended backwards by whole cycles and the model line holds its first level before the far end starts.
 
+Replay ring ahead of time zero
+   The first replay of a tt lane run stopped with a fatal error, because the words that the picker saw start five ring cycles before the lane's first whole cycle at 508 ps, so the model ring would have started near -2 ns. A replay whose ring starts before time zero now runs later by whole ns, and its instants and waveform are given back unshifted.
+
+Sampling margin blind to a swapped edge
+   The margin was the smallest absolute CTLE output at the picked samples. On the trapezoid test lane a copy of the model with the sign of every data edge swapped read 100 mV, exactly the transistors' margin, and only its eye width and bit errors showed the fault. The margin is now counted towards the bit that was sent, and that copy reads -300 mV (400%). With the bits right both ways the figure is unchanged (158.5 mV on the tt lane).
+
+Replay rebuilt the model
+   The parameter include carries a digest of the blocks, and the training adds the preamble length to them, so a replay on the plain blocks compiled Verilator again (46 CPU s at tt). The lane bench now hands the replay the blocks as the cold lock took them, and the replay runs the training's build in 0.5 CPU s.
+
 Truncated synthetic pulse
    A synthetic pulse that started mid-edge made the model's step response ripple by 6.3 mV. The parameter generator measures the ripple and refuses a pulse above 10% of its peak.
 

@@ -73,11 +73,17 @@ def _required(section, key, where):
     return section[key]
 
 
+COLD_END_C = -40.0
+HOT_END_C = 105.0
+
+
 def ring_table(blocks):
-    """Period of every band at every fine code, phase errors, and drift per C.
+    """Period of every band at every fine code, phase errors, and the ring's drift.
 
     The table must hold every fine code as measured or composed from the bank's bit
-    weights; a table at a few codes would hide the bank's carries.
+    weights; a table at a few codes would hide the bank's carries. The drift is None when
+    it was not measured, or (cold slope, hot slope, description): the relative period
+    change per C below and above the corner's temperature.
     """
     ring = _section(blocks, "ring")
     codes = _codes(_required(ring, "fine_codes", "ring"), 0, FINE_CODES - 1, "ring.fine_codes")
@@ -95,13 +101,58 @@ def ring_table(blocks):
     phase = _numbers(_required(ring, "phase_error_ps", "ring"), PHASES, "ring.phase_error_ps")
     if "drift_per_c" not in ring or "drift_temp" not in ring:
         raise ValueError("ring has no drift_per_c or drift_temp")
+    if "drift_ends" in ring:
+        if ring["drift_ends"] is None and (ring["drift_per_c"] is not None or ring["drift_temp"] is not None):
+            raise ValueError("ring.drift_per_c is given without the drift_ends it was taken from")
+        return table, phase, end_drift(ring["drift_ends"], _number(blocks.get("temp"), "temp"))
 
     # a block run for a cold lock at one temperature leaves the drift unmeasured (None)
     if ring["drift_per_c"] is None and ring["drift_temp"] is None:
-        return table, phase, None, None
+        return table, phase, None
+
+    # an older record holds one slope, measured 20 C from the corner
     drift = _number(ring["drift_per_c"], "ring.drift_per_c")
     drift_temp = _number(ring["drift_temp"], "ring.drift_temp")
-    return table, phase, drift, drift_temp
+    temp = _number(blocks.get("temp"), "temp")
+    return table, phase, (drift, drift, f"drift per C measured between {_real(temp)} C and {_real(drift_temp)} C")
+
+
+def end_drift(ends, temp_c):
+    """Slopes below and above the corner's temperature from the ring runs at -40 and 105 C.
+
+    The period is piecewise linear in temperature through 1 at the corner's own
+    temperature and the measured ratio at each end, and continues past an end at the
+    slope of its segment. Where the corner sits at an end, that end must be its own
+    table (ratio 1) and both sides take the slope of the one segment.
+    """
+    if ends is None:
+        return None
+    if not isinstance(ends, list) or len(ends) != 2 or not all(isinstance(end, dict) for end in ends):
+        raise ValueError(f"ring.drift_ends: expected the runs at {COLD_END_C:g} C and {HOT_END_C:g} C")
+    ratios = {}
+    for index, end in enumerate(ends):
+        end_c = _number(_required(end, "temp_c", f"ring.drift_ends[{index}]"), f"ring.drift_ends[{index}].temp_c")
+        ratio = _number(_required(end, "ratio", f"ring.drift_ends[{index}]"), f"ring.drift_ends[{index}].ratio")
+        if not 0.5 < ratio < 2.0:
+            raise ValueError(f"ring.drift_ends[{index}].ratio {ratio} is not a period ratio")
+        ratios[end_c] = ratio
+    if sorted(ratios) != [COLD_END_C, HOT_END_C]:
+        raise ValueError(f"ring.drift_ends: expected the runs at {COLD_END_C:g} C and {HOT_END_C:g} C, "
+                         f"got {sorted(ratios)}")
+    if not COLD_END_C <= temp_c <= HOT_END_C:
+        raise ValueError(f"the corner's {temp_c:g} C lies outside the drift runs")
+    slopes = {}
+    for end_c, ratio in ratios.items():
+        if end_c == temp_c:
+            if ratio != 1.0:
+                raise ValueError(f"ring.drift_ends: the end at the corner's {temp_c:g} C must be its table (ratio 1)")
+            continue
+        slopes[end_c] = (ratio - 1.0) / (end_c - temp_c)
+    cold = slopes.get(COLD_END_C, slopes.get(HOT_END_C))
+    hot = slopes.get(HOT_END_C, cold)
+    text = (f"drift from the ring runs at {_real(COLD_END_C)} C (period ratio {ratios[COLD_END_C]:.6f}) and "
+            f"{_real(HOT_END_C)} C ({ratios[HOT_END_C]:.6f}), piecewise linear through {_real(temp_c)} C")
+    return cold, hot, text
 
 
 def drift_measured(blocks):
@@ -222,7 +273,7 @@ def _nested(rows):
 
 
 def render(blocks):
-    ring, phase, drift, drift_temp = ring_table(blocks)
+    ring, phase, drift = ring_table(blocks)
     settle_ps, envelope_dt_ps, envelope = settle_table(blocks)
     leak_ratio = cal_leak_ratio(blocks)
     ui_ps, dt_ps, ui_points, v_zero, pulse, ripple = pulse_table(blocks)
@@ -241,9 +292,9 @@ def render(blocks):
         f"localparam real UI_PS = {_real(ui_ps)};",
         "",
         "// ring",
-        (f"// drift per C measured between {_real(temp)} C and {_real(drift_temp)} C" if drift is not None
-         else "// drift not measured: runs that change the temperature are refused"),
-        f"localparam real RING_DRIFT_PER_C = {_real(drift if drift is not None else 0.0)};",
+        f"// {drift[2]}" if drift is not None else "// drift not measured: runs that change the temperature are refused",
+        f"localparam real RING_DRIFT_COLD_PER_C = {_real(drift[0] if drift is not None else 0.0)};",
+        f"localparam real RING_DRIFT_HOT_PER_C = {_real(drift[1] if drift is not None else 0.0)};",
         f"real RING_PERIOD_PS [{BANDS}][{FINE_CODES}] = {_nested(ring)};",
         f"real PHASE_ERROR_PS [{PHASES}] = {_array(phase)};",
         "",
@@ -284,10 +335,12 @@ SYNTHETIC_OFFSETS_MV = [-8.2, 7.1, -5.5, 4.4, -2.9, 2.3, -1.2, 0.6,
 
 def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_mv=300.0,
                      postcursor_mv=30.0, delay_ps=150.0, edge_sigma_ps=30.0, trim_lsb_mv=3.0,
-                     offsets_mv=None, drift_per_c=1.0e-4, settle_ps=600.0, leak_ratio=0.003):
+                     offsets_mv=None, drift_per_c=1.0e-4, settle_ps=600.0, leak_ratio=0.003,
+                     end_ratios=None):
     """A binary bank with 2 GHz at band 3 fine 64, a smooth two-level pulse, linear trims,
     a CTLE whose swing rises linearly over settle_ps, and leak_ratio of its swing reaching the
-    samplers under cal_short."""
+    samplers under cal_short. The drift is one slope, or the period ratios at -40 and 105 C
+    when end_ratios gives them."""
     ui_ps = 125.0
     periods = [[period_scale * 500.0 * band_ratio ** (band - 3) * (1.0 + fine_step * (code - 64))
                 for code in range(FINE_CODES)] for band in range(BANDS)]
@@ -306,13 +359,18 @@ def synthetic_blocks(band_ratio=0.9, fine_step=0.0012, period_scale=1.0, cursor_
     points = max(1, math.ceil(settle_ps / envelope_dt_ps)) + 1
     envelope = [min(1.0, (index + 1) * envelope_dt_ps / settle_ps) if settle_ps > 0 else 1.0
                 for index in range(points)]
+    ring = {"fine_codes": list(range(FINE_CODES)), "period_ps": periods,
+            "phase_error_ps": [0.0] * PHASES, "drift_per_c": drift_per_c, "drift_temp": 45.0}
+    if end_ratios is not None:
+        ring["drift_ends"] = [{"temp_c": COLD_END_C, "ratio": end_ratios[0]},
+                              {"temp_c": HOT_END_C, "ratio": end_ratios[1]}]
+        ring["drift_temp"] = HOT_END_C
     return {
         "run": "synthetic",
         "corner": "tt",
         "temp": 25.0,
         "ui_ps": ui_ps,
-        "ring": {"fine_codes": list(range(FINE_CODES)), "period_ps": periods,
-                 "phase_error_ps": [0.0] * PHASES, "drift_per_c": drift_per_c, "drift_temp": 45.0},
+        "ring": ring,
         "pulse": {"dt_ps": 1.0, "v_zero_mv": -(cursor_mv + postcursor_mv) / 2.0, "p_mv": pulse},
         "sampler": {"offset_mv": offsets, "trim_mv": {"lsb_mv": [trim_lsb_mv] * SAMPLERS}},
         "settle": {"time_ps": settle_ps, "envelope_dt_ps": envelope_dt_ps, "envelope": envelope,

@@ -76,6 +76,8 @@ module rx_model;
   int dead_far_end;
   real ring_scale;
   real drift_per_c;
+  real drift_cold_per_c;
+  real drift_hot_per_c;
   real temp_start_c;
   real temp_end_c;
   int ramp_word;
@@ -400,6 +402,8 @@ module rx_model;
   real phase_ps [16];
   real drift_now_c;
   real temp_now_c;
+  real temp_low_c;
+  real temp_high_c;
   real ring_error_now;
   int word_band;
   int word_fine;
@@ -409,9 +413,12 @@ module rx_model;
   logic ctle_on;
   real ctle_rise_ps;
 
+  // the period is piecewise linear in temperature, with its own slope on each side of the
+  // corner's temperature
   function automatic real ring_period_ps(int band_code, int fine_code);
+    real offset_c = drift_now_c + temp_now_c - PARAMS_TEMP_C;
     return RING_PERIOD_PS[band_code][fine_code] * ring_scale
-           * (1.0 + drift_per_c * (drift_now_c + temp_now_c - PARAMS_TEMP_C)) * (1.0 + ring_error_now);
+           * (1.0 + (offset_c < 0.0 ? drift_cold_per_c : drift_hot_per_c) * offset_c) * (1.0 + ring_error_now);
   endfunction
 
   // smallest ctle output per sample slot once data flows
@@ -482,7 +489,13 @@ module rx_model;
     if (!$value$plusargs("offset_add_mv=%f", offset_add_mv)) offset_add_mv = 0.0;
     if (!$value$plusargs("dead_far_end=%d", dead_far_end)) dead_far_end = 0;
     if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
-    if (!$value$plusargs("drift_per_c=%f", drift_per_c)) drift_per_c = RING_DRIFT_PER_C;
+    if ($value$plusargs("drift_per_c=%f", drift_per_c)) begin
+      drift_cold_per_c = drift_per_c;
+      drift_hot_per_c = drift_per_c;
+    end else begin
+      drift_cold_per_c = RING_DRIFT_COLD_PER_C;
+      drift_hot_per_c = RING_DRIFT_HOT_PER_C;
+    end
     if (!$value$plusargs("temp_start_c=%f", temp_start_c)) temp_start_c = PARAMS_TEMP_C;
     if (!$value$plusargs("temp_end_c=%f", temp_end_c)) temp_end_c = temp_start_c;
     if (!$value$plusargs("ramp_word=%d", ramp_word)) ramp_word = -1;
@@ -533,6 +546,8 @@ module rx_model;
     period_square_sum = 0.0;
     drift_now_c = 0.0;
     temp_now_c = temp_start_c;
+    temp_low_c = temp_start_c;
+    temp_high_c = temp_start_c;
     ring_error_now = 0.0;
     cycle_start_ps = 0.0;
     word_band = 0;
@@ -635,6 +650,8 @@ module rx_model;
     if (return_word >= 0 && word_count >= return_word)
       temp_now_c = word_count >= return_word + ramp_words ? temp_start_c
                    : temp_end_c + (temp_start_c - temp_end_c) * (word_count - return_word) / real'(ramp_words);
+    temp_low_c = temp_now_c + drift_now_c < temp_low_c ? temp_now_c + drift_now_c : temp_low_c;
+    temp_high_c = temp_now_c + drift_now_c > temp_high_c ? temp_now_c + drift_now_c : temp_high_c;
     source_idle = idle_word >= 0 && word_count >= idle_word && word_count < wake_word;
     if (idle && !source_idle && idle_release_ps < 0.0) idle_release_ps = $realtime;
     idle <= source_idle;
@@ -841,6 +858,10 @@ module rx_model;
     $fwrite(result_file, "delimiter_done_bit %0d\n", delimiter_done_bit);
     $fwrite(result_file, "drift_applied_c %.4f\n", drift_now_c);
     $fwrite(result_file, "temp_c %.4f\n", temp_now_c);
+    $fwrite(result_file, "temp_low_c %.4f\n", temp_low_c);
+    $fwrite(result_file, "temp_high_c %.4f\n", temp_high_c);
+    $fwrite(result_file, "period_ratio %.9f\n", ring_period_ps(word_band, word_fine)
+                                                 / RING_PERIOD_PS[word_band][word_fine]);
     $fwrite(result_file, "ring_error %.6f\n", ring_error_now);
     $fwrite(result_file, "ring_scale %.9f\n", ring_scale);
     $fwrite(result_file, "band_moves %0d\n", band_moves);

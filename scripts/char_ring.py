@@ -24,8 +24,9 @@ END_CODES = (0, FINE_TOP)
 STAIR_CODES = tuple(2 ** bits - 1 for bits in range(1, FINE_BITS))
 MSB_CODE = 2 ** (FINE_BITS - 1)
 TARGET_PS = 500.0
-DRIFT_C = 20.0
+COLD_END_C = -40.0
 HOT_END_C = 105.0
+END_TEMPS_C = (COLD_END_C, HOT_END_C)
 # the lane deck's maximum step, so that a trained code gives the lane the frequency of the
 # table; a 4 ps step reads the period about 0.3% longer than 2 ps
 STEP_PS = 4.0
@@ -129,11 +130,6 @@ def compose_table(ends_ps, capacitances_ps, beta):
     return ends[:, :1] + (ends[:, 1:] - ends[:, :1]) * share[None, :]
 
 
-def drift_temperature(temp_c):
-    """The second temperature of the drift run, 20 C inside the range."""
-    return temp_c + DRIFT_C if temp_c + DRIFT_C <= HOT_END_C else temp_c - DRIFT_C
-
-
 def drift_per_c(first_ps, second_ps, first_c, second_c):
     """Mean relative period change per C between two runs at the same codes."""
     first = np.asarray(first_ps, dtype=float)
@@ -145,6 +141,33 @@ def drift_per_c(first_ps, second_ps, first_c, second_c):
     if second_c == first_c:
         raise ValueError("the two temperatures must differ")
     return float(np.mean(second / first - 1.0) / (second_c - first_c))
+
+
+def drift_ends(table_ps, temp_c, runs_ps):
+    """Period ratio at each end of the temperature range to the corner's own table.
+
+    runs_ps maps each end temperature to the periods measured there at the codes of
+    table_ps. The end at the corner's own temperature is the table itself, with ratio 1.
+    Also returns the steeper of the slopes from the corner's temperature to an end, with
+    that end, as the linear drift that older readers take.
+    """
+    table = np.asarray(table_ps, dtype=float)
+    if table.size == 0 or not np.all(table > 0):
+        raise ValueError("the corner's periods must be positive")
+    ends, slopes = [], []
+    for end_c in END_TEMPS_C:
+        if end_c == temp_c:
+            ends.append({"temp_c": end_c, "ratio": 1.0, "periods_ps": table.tolist(), "measured": False})
+            continue
+        if end_c not in runs_ps:
+            raise ValueError(f"no ring run at {end_c:g} C")
+        periods = np.asarray(runs_ps[end_c], dtype=float)
+        slope = drift_per_c(table, periods, temp_c, end_c)
+        ends.append({"temp_c": end_c, "ratio": 1.0 + slope * (end_c - temp_c),
+                     "periods_ps": periods.tolist(), "measured": True})
+        slopes.append((abs(slope), slope, end_c))
+    _, steepest, steepest_c = max(slopes)
+    return ends, steepest, steepest_c
 
 
 def header_at(header, temp_c, path):
@@ -175,9 +198,10 @@ def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
 
     The band ends are split over two transients, each started from one of the two
     latched states. Then the bank is fitted at the band nearest 2 GHz while that band's
-    ends are measured again 20 C away, and the spacing run adds the samplers and checks
-    the composed table at its code. At most two ngspice runs go at once. Without drift
-    the second temperature is skipped and the drift is left unmeasured (None).
+    ends are measured again at -40 and 105 C (the corner's own temperature is its table),
+    and the spacing run adds the samplers and checks the composed table at its code. At
+    most two ngspice runs go at once. Without drift the end runs are skipped and the
+    drift is left unmeasured (None).
     """
     run_dir = pathlib.Path(run_dir)
     vdd = spice_env.header_vdd(header)
@@ -200,21 +224,25 @@ def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
     ends = np.array([[measured[(band, code)] for code in END_CODES] for band in bands])
     band = lock_band(ends)
 
-    # bank fit, drift and spacing near the lock band
-    other_c = drift_temperature(corner["temp"])
-    other_header = header_at(header, other_c, run_dir / "drift_header" / "header.spice")
+    # bank fit, drift at both ends of the range and spacing near the lock band; the
+    # spacing run goes with the last pair so that at most two ngspice runs go at once
     stair = [(band, code) for code in STAIR_CODES + (MSB_CODE,)]
     drift_points = [(band, code) for code in END_CODES]
     predicted = ends[band, 0] + (ends[band, 1] - ends[band, 0]) * np.arange(FINE_TOP + 1) / FINE_TOP
     code = int(np.argmin(np.abs(predicted - TARGET_PS)))
+    other_temps = [end_c for end_c in END_TEMPS_C if end_c != corner["temp"]] if drift else []
     jobs = [_sweep_job(run_dir / "bits", header, netlist, vdd, stair, slowest, "differential")]
-    if drift:
-        jobs.append(_sweep_job(run_dir / "drift", other_header, netlist, vdd, drift_points, slowest,
+    for end_c in other_temps:
+        end_header = header_at(header, end_c, run_dir / f"drift_header_{end_c:g}" / "header.spice")
+        jobs.append(_sweep_job(run_dir / f"drift_{end_c:g}", end_header, netlist, vdd, drift_points, slowest,
                                "differential"))
-    runs = ring_bench.parallel(jobs)
-    stair_run, drift_run = runs[0], runs[1] if drift else None
-    clocks = ring_bench.spacing(run_dir / "spacing", header, netlist, vdd, band, code, float(predicted[code]),
-                                STEP_PS)
+    jobs.append((ring_bench.spacing, run_dir / "spacing", header, netlist, vdd, band, code, float(predicted[code]),
+                 STEP_PS))
+    runs = []
+    for first in range(0, len(jobs), 2):
+        runs += ring_bench.parallel(jobs[first:first + 2])
+    clocks = runs.pop()
+    stair_run, drift_runs = runs[0], runs[1:]
     results += runs
     if not all(result["started"] for result in results):
         raise ValueError("the ring did not start from a latched state")
@@ -226,7 +254,10 @@ def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
     if abs(clocks["period_ps"] / table[band, code] - 1) > ring_bench.AGREEMENT:
         raise ValueError(f"spacing run period {clocks['period_ps']:.2f} ps at band {band} fine {code} "
                          f"against {table[band, code]:.2f} ps in the composed table")
-    drift_value = drift_per_c(ends[band], drift_run["periods_ps"], corner["temp"], other_c) if drift else None
+    drift_record, drift_value, drift_c = None, None, None
+    if drift:
+        measured_ends = {end_c: run["periods_ps"] for end_c, run in zip(other_temps, drift_runs)}
+        drift_record, drift_value, drift_c = drift_ends(ends[band], corner["temp"], measured_ends)
 
     cpu = sum(result["cpu_s"] for result in results) + clocks["cpu_s"]
     print(f"* ring characterisation, ngspice {cpu:.1f} CPU s", flush=True)
@@ -235,8 +266,8 @@ def measure_ring(run_dir, header, netlist, bands=range(8), drift=True):
             "bank_beta_per_ps": beta, "stair_periods_ps": {str(code): stair_ps[code] for code in sorted(stair_ps)},
             "phase_error_ps": clocks["errors_ps"], "spacing_code": [band, code],
             "spacing_period_ps": clocks["period_ps"],
-            "drift_per_c": drift_value, "drift_band": band, "drift_temp": other_c if drift else None,
-            "drift_periods_ps": list(drift_run["periods_ps"]) if drift else None, "cpu_s": cpu}
+            "drift_ends": drift_record, "drift_per_c": drift_value, "drift_band": band, "drift_temp": drift_c,
+            "cpu_s": cpu}
 
 
 def main():

@@ -125,6 +125,21 @@ WORDS_AFTER_WAKE = 1500
 SETTLED_WORDS = 1024
 MODEL_WORKERS = 3
 
+# out and back over the whole range from a cold lock at the cold end. The measured drift
+# (1.6 to 2.4% over the range, 11 to 17 fine codes) cannot move the band both ways,
+# because a move back needs at least the landing clearance (20 codes or more), so the
+# same ramp runs again at the 2% per 20 C of the plan's budget. Its sign is that of the
+# measured drift below each corner: slower when hot. With the ring faster when hot, ss at
+# -40 C and ff at 105 C fall outside every band.
+RETURN_COLD_C = char_ring.COLD_END_C
+RETURN_HOT_C = char_ring.HOT_END_C
+RETURN_RAMP_WORDS = 30_000
+RETURN_HOLD_WORDS = 1_000
+RETURN_TAIL_WORDS = 2_000
+RETURN_BITS = 1_000_000
+STEEP_DRIFT_PER_C = 1.0e-3
+RETURN_CASES = {"return_measured": {}, "return_steep": {"drift_per_c": STEEP_DRIFT_PER_C}}
+
 
 def model_cases(preamble_words):
     """Every model run of the bench: name, words and scenario.
@@ -156,6 +171,14 @@ def model_cases(preamble_words):
                               {"half_rate": half_rate, "bit_ps": bit_ps, "idle_word": idle_word,
                                "wake_word": wake_word, "drift_c": sign * DRIFT_C,
                                "source_phase_ps": phase * bit_ps / WAKE_PHASES, **jitter}))
+    return_word = cold + RETURN_RAMP_WORDS + RETURN_HOLD_WORDS
+    back_word = return_word + RETURN_RAMP_WORDS
+    return_words = max(back_word + RETURN_TAIL_WORDS, cold + -(-RETURN_BITS // 16) + 64)
+    for name, extra in RETURN_CASES.items():
+        cases.append((name, return_words,
+                      {"temp_start_c": RETURN_COLD_C, "temp_end_c": RETURN_HOT_C, "ramp_word": cold,
+                       "ramp_words": RETURN_RAMP_WORDS, "return_word": return_word, "prbs31": 1,
+                       **jitter, **extra}))
     return cases
 
 
@@ -247,6 +270,50 @@ def model_figures(results, errors):
     for prefix in TOLERANCE_RING_JITTER_PS:
         found = offset_figures([f"{prefix}_plus", f"{prefix}_minus"])
         figures.update({f"{prefix}_{key}": value for key, value in found.items()})
+    return figures
+
+
+def return_figures(results, errors, blocks):
+    """Figures of the out-and-back runs and the ring's drift to each end of the range.
+
+    Errors, bits, temperatures and jitters are the worst of both runs, the band moves
+    those of the steep run, which alone must move the band both ways. A failed run gives
+    its bit errors when it has some, and nothing else, as in model_figures.
+    """
+    def pick(name, key):
+        value = (results.get(name) or {}).get(key)
+        if value is None or (name in errors and not (key == "errors" and value > 0)):
+            return None
+        return value
+
+    def worst(key, choose):
+        values = [pick(name, key) for name in RETURN_CASES]
+        if key == "errors" and any(value for value in values):
+            return max(value for value in values if value is not None)
+        return None if None in values else choose(values)
+
+    figures = {"return_errors": worst("errors", max), "return_bits": worst("bits", min),
+               "return_moves_up": pick("return_steep", "band_moves_up"),
+               "return_moves_down": pick("return_steep", "band_moves_down"),
+               "return_temp_low_c": worst("temp_low_c", max), "return_temp_high_c": worst("temp_high_c", min),
+               "return_data_jitter_ps": worst("data_jitter_ps", min),
+               "return_ring_jitter_ps": worst("ring_jitter_ps", min)}
+    for name in RETURN_CASES:
+        for key, label in (("errors", "errors"), ("bits", "bits"), ("slips", "slips"),
+                           ("band_moves_up", "moves_up"), ("band_moves_down", "moves_down")):
+            figures[f"{name}_{label}"] = pick(name, key)
+    figures.update(drift_figures(blocks))
+    return figures
+
+
+def drift_figures(blocks):
+    """Period change in % from the corner's table to each end of the range, None if unmeasured."""
+    ends = ((blocks.get("ring") or {}).get("drift_ends")) or []
+    ratios = {end.get("temp_c"): end.get("ratio") for end in ends if isinstance(end, dict)}
+    figures = {}
+    for label, end_c in (("cold", RETURN_COLD_C), ("hot", RETURN_HOT_C)):
+        ratio = ratios.get(end_c)
+        figures[f"ring_drift_{label}_pct"] = None if ratio is None else 100.0 * (ratio - 1.0)
     return figures
 
 
@@ -477,11 +544,15 @@ def main():
         print(f"blocks_cpu_s = {blocks_cpu:.1f}")
         print(f"model_cpu_s = {model_cpu:.1f}")
         print(f"failed_runs = {len(errors)}")
+        for name in RETURN_CASES:
+            if results.get(name):
+                print(f"{name}_cpu_s = {results[name]['run_cpu_s']:.1f}")
         before = resource.getrusage(resource.RUSAGE_SELF)
         timing = timing_figures(blocks, results)
         after = resource.getrusage(resource.RUSAGE_SELF)
         print(f"budget_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-        missing = print_figures({**model_figures(results, errors), **timing})
+        missing = print_figures({**model_figures(results, errors), **return_figures(results, errors, blocks),
+                                 **timing})
         if missing:
             print(f"* figures without a value: {', '.join(missing)}")
 

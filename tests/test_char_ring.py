@@ -9,9 +9,9 @@ from scripts import char_ring, ring_bench
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def header(tmp_path, model="7nm_TT.pm"):
+def header(tmp_path, model="7nm_TT.pm", temp=25):
     path = tmp_path / "header.spice"
-    path.write_text(f"* tt\n.include /kit/{model}\n.temp 25\n.param vdd=0.7\n.param res_scale=1\n"
+    path.write_text(f"* tt\n.include /kit/{model}\n.temp {temp}\n.param vdd=0.7\n.param res_scale=1\n"
                     ".param cap_scale=1\n.param wire_scale=1\n")
     return path
 
@@ -137,9 +137,36 @@ def test_drift_from_two_known_tables_in_both_orders():
         char_ring.drift_per_c(cold, warm[:1], 25.0, 45.0)
 
 
-@pytest.mark.parametrize("temp, other", [(25.0, 45.0), (-40.0, -20.0), (105.0, 85.0), (90.0, 70.0)])
-def test_drift_temperature_stays_inside_the_range(temp, other):
-    assert char_ring.drift_temperature(temp) == other
+def test_drift_ends_from_known_runs_at_both_ends():
+    # 0.26% slower at -40 C and 0.4% faster at 105 C than at 25 C; the hot slope is the steeper
+    table = [500.0, 600.0]
+    runs = {-40.0: [501.3, 601.56], 105.0: [498.0, 597.6]}
+    ends, slope, end_c = char_ring.drift_ends(table, 25.0, runs)
+    assert [end["temp_c"] for end in ends] == [-40.0, 105.0]
+    assert ends[0]["ratio"] == pytest.approx(1.0026) and ends[1]["ratio"] == pytest.approx(0.996)
+    assert ends[0]["measured"] and ends[1]["measured"]
+    assert slope == pytest.approx(-0.004 / 80) and end_c == 105.0
+
+    # the runs swapped between the ends give other ratios and the cold slope as the steeper
+    ends, slope, end_c = char_ring.drift_ends(table, 25.0, {-40.0: runs[105.0], 105.0: runs[-40.0]})
+    assert ends[0]["ratio"] == pytest.approx(0.996) and ends[1]["ratio"] == pytest.approx(1.0026)
+    assert slope == pytest.approx(0.004 / 65) and end_c == -40.0
+
+
+@pytest.mark.parametrize("temp, other", [(105.0, -40.0), (-40.0, 105.0)])
+def test_the_corner_at_an_end_is_its_own_table(temp, other):
+    table = [500.0, 600.0]
+    ends, slope, end_c = char_ring.drift_ends(table, temp, {other: [510.0, 612.0]})
+    own = next(end for end in ends if end["temp_c"] == temp)
+    assert own["ratio"] == 1.0 and not own["measured"] and own["periods_ps"] == table
+    assert slope == pytest.approx(0.02 / (other - temp)) and end_c == other
+
+
+def test_a_missing_end_run_fails():
+    with pytest.raises(ValueError, match="no ring run at 105"):
+        char_ring.drift_ends([500.0, 600.0], 25.0, {-40.0: [501.0, 601.0]})
+    with pytest.raises(ValueError):
+        char_ring.drift_ends([500.0, 600.0], 25.0, {-40.0: [501.0, 601.0], 105.0: [498.0]})
 
 
 def test_header_copy_moves_only_the_temperature(tmp_path):
@@ -149,25 +176,33 @@ def test_header_copy_moves_only_the_temperature(tmp_path):
     assert text.replace(".temp 45", ".temp 25") == header(tmp_path).read_text()
 
 
-def test_measure_ring_composes_fits_and_drifts(tmp_path, monkeypatch):
-    # band b at fine 0 is 640 - 40 b ps on top of the curved bank; 20 C later every period is
-    # 0.4% longer; band 5 has its mid code nearest 500 ps
-    def band_period(band, code, scale=1.0):
-        return scale * (period(code, base=0.0) + 640.0 - 40 * band)
+def band_period(band, code, scale=1.0):
+    return scale * (period(code, base=0.0) + 640.0 - 40 * band)
 
-    def fake_parallel(jobs):
-        results = []
-        for job in jobs:
-            scale = 1.004 if "drift" in str(job[1]) else 1.0
-            results.append({"periods_ps": [band_period(band, code, scale) for band, code in job[5]],
-                            "started": True, "cpu_s": 1.0})
-        return results
 
-    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps, step_ps):
-        return {"period_ps": band_period(band, fine), "errors_ps": [0.0] * 16, "cpu_s": 1.0}
+# periods at -40 C 0.26% longer, at 105 C 0.4% shorter than at the corner's own temperature
+END_SCALES = {"drift_-40": 1.0026, "drift_105": 0.996}
 
-    monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
-    monkeypatch.setattr(ring_bench, "spacing", fake_spacing)
+
+def fake_ring(jobs, batches):
+    batches.append(len(jobs))
+    results = []
+    for function, folder, *rest in jobs:
+        if function is ring_bench.spacing:
+            band, fine = rest[3], rest[4]
+            results.append({"period_ps": band_period(band, fine), "errors_ps": [0.0] * 16, "cpu_s": 1.0})
+            continue
+        scale = END_SCALES.get(pathlib.Path(folder).name, 1.0)
+        results.append({"periods_ps": [band_period(band, code, scale) for band, code in rest[3]],
+                        "started": True, "cpu_s": 1.0})
+    return results
+
+
+def test_measure_ring_composes_fits_and_drifts_to_both_ends(tmp_path, monkeypatch):
+    # band b at fine 0 is 640 - 40 b ps on top of the curved bank; band 5 has its mid code
+    # nearest 500 ps
+    batches = []
+    monkeypatch.setattr(ring_bench, "parallel", lambda jobs: fake_ring(jobs, batches))
     result = char_ring.measure_ring(tmp_path / "run", header(tmp_path), tmp_path / "cells.spice")
     table = np.array(result["period_ps"])
     assert table.shape == (8, 128)
@@ -176,8 +211,24 @@ def test_measure_ring_composes_fits_and_drifts(tmp_path, monkeypatch):
     assert result["weight_band"] == result["drift_band"] == 5
     assert result["bit_capacitance_ps"] == pytest.approx(CAPACITANCES)
     assert result["bank_beta_per_ps"] == pytest.approx(BETA)
-    assert result["drift_per_c"] == pytest.approx(0.004 / 20)
-    assert result["drift_temp"] == 45.0
+    cold, hot = result["drift_ends"]
+    assert (cold["temp_c"], hot["temp_c"]) == (-40.0, 105.0)
+    assert cold["ratio"] == pytest.approx(1.0026) and hot["ratio"] == pytest.approx(0.996)
+    assert cold["periods_ps"] == pytest.approx([band_period(5, 0, 1.0026), band_period(5, 127, 1.0026)])
+    assert result["drift_per_c"] == pytest.approx(-0.004 / 80) and result["drift_temp"] == 105.0
+    assert result["cpu_s"] == pytest.approx(6.0)
+    assert max(batches) == 2
+
+
+def test_measure_ring_at_the_hot_end_runs_only_the_cold_one(tmp_path, monkeypatch):
+    batches = []
+    monkeypatch.setattr(ring_bench, "parallel", lambda jobs: fake_ring(jobs, batches))
+    result = char_ring.measure_ring(tmp_path / "run", header(tmp_path, temp=105), tmp_path / "cells.spice")
+    cold, hot = result["drift_ends"]
+    assert cold["ratio"] == pytest.approx(1.0026) and cold["measured"]
+    assert hot["ratio"] == 1.0 and not hot["measured"]
+    assert result["drift_per_c"] == pytest.approx(0.0026 / -145) and result["drift_temp"] == -40.0
+    assert not (tmp_path / "run" / "drift_105").exists()
     assert result["cpu_s"] == pytest.approx(5.0)
 
 
@@ -187,18 +238,12 @@ def test_measure_ring_without_drift_skips_the_second_temperature(tmp_path, monke
     def fake_parallel(jobs):
         assert all(job[-1] == char_ring.STEP_PS for job in jobs)
         swept.extend(str(job[1]) for job in jobs)
-        return [{"periods_ps": [period(code, base=0.0) + 640.0 - 40 * band for band, code in job[5]],
-                 "started": True, "cpu_s": 1.0} for job in jobs]
-
-    def fake_spacing(folder, header, netlist, vdd, band, fine, period_ps, step_ps):
-        assert step_ps == char_ring.STEP_PS
-        return {"period_ps": period(fine, base=0.0) + 640.0 - 40 * band, "errors_ps": [0.0] * 16, "cpu_s": 1.0}
+        return fake_ring(jobs, [])
 
     monkeypatch.setattr(ring_bench, "parallel", fake_parallel)
-    monkeypatch.setattr(ring_bench, "spacing", fake_spacing)
     result = char_ring.measure_ring(tmp_path / "run", header(tmp_path), tmp_path / "cells.spice", drift=False)
     assert not any("drift" in folder for folder in swept)
-    assert result["drift_per_c"] is None and result["drift_temp"] is None
+    assert result["drift_per_c"] is None and result["drift_temp"] is None and result["drift_ends"] is None
     assert result["cpu_s"] == pytest.approx(4.0)
     assert np.array(result["period_ps"]).shape == (8, 128)
 

@@ -56,7 +56,8 @@ def test_each_missing_parameter_is_refused(path):
 
 def test_synthetic_blocks_render():
     text = make_params.render(make_params.synthetic_blocks())
-    assert "localparam real RING_DRIFT_PER_C = 0.0001;" in text
+    assert "localparam real RING_DRIFT_COLD_PER_C = 0.0001;" in text
+    assert "localparam real RING_DRIFT_HOT_PER_C = 0.0001;" in text
     assert "between 25.0 C and 45.0 C" in text
     assert "localparam int WAKE_SETTLE_WORDS = 1;" in text
     assert "localparam real CAL_LEAK_RATIO = 0.003;" in text
@@ -91,6 +92,104 @@ def test_garbled_blocks_raise(path, value):
     target[path[-1]] = value
     with pytest.raises(ValueError):
         make_params.render(blocks)
+
+
+# drift from the ring runs at both ends of the range
+
+def _ends(temp=25.0, cold=1.0026, hot=0.996):
+    blocks = make_params.synthetic_blocks(end_ratios=(cold, hot))
+    blocks["temp"] = temp
+    return blocks
+
+
+def test_end_drift_slopes_from_known_ratios():
+    # 0.26% slower 65 C below and 0.4% faster 80 C above the corner
+    cold, hot, text = make_params.ring_table(_ends())[2]
+    assert cold == pytest.approx(-0.0026 / 65) and hot == pytest.approx(-0.004 / 80)
+    assert "-40.0 C (period ratio 1.002600)" in text and "105.0 C (0.996000)" in text
+    rendered = make_params.render(_ends())
+    assert "localparam real RING_DRIFT_COLD_PER_C = -4e-05;" in rendered
+    assert "localparam real RING_DRIFT_HOT_PER_C = -5e-05;" in rendered
+
+    # the ends swapped in the list are found by temperature, swapped ratios give other slopes
+    blocks = _ends()
+    blocks["ring"]["drift_ends"].reverse()
+    assert make_params.ring_table(blocks)[2][:2] == (cold, hot)
+    cold_swapped, hot_swapped, _ = make_params.ring_table(_ends(cold=0.996, hot=1.0026))[2]
+    assert cold_swapped == pytest.approx(0.004 / 65) and hot_swapped == pytest.approx(0.0026 / 80)
+
+
+@pytest.mark.parametrize("temp, ratios, slope", [(105.0, (1.0029, 1.0), -0.0029 / 145),
+                                                 (-40.0, (1.0, 0.9942), -0.0058 / 145)])
+def test_a_corner_at_an_end_takes_its_one_slope_on_both_sides(temp, ratios, slope):
+    cold, hot, _ = make_params.ring_table(_ends(temp, *ratios))[2]
+    assert cold == pytest.approx(slope) and hot == pytest.approx(slope)
+
+
+def _garbled_ends(change):
+    blocks = _ends()
+    change(blocks["ring"])
+    return blocks
+
+
+@pytest.mark.parametrize("blocks", [
+    _garbled_ends(lambda ring: ring["drift_ends"].pop()),
+    _garbled_ends(lambda ring: ring["drift_ends"][1].update(temp_c=85.0)),
+    _garbled_ends(lambda ring: ring["drift_ends"][0].update(temp_c=105.0)),
+    _garbled_ends(lambda ring: ring["drift_ends"][0].pop("ratio")),
+    _garbled_ends(lambda ring: ring["drift_ends"][0].update(ratio=float("nan"))),
+    _garbled_ends(lambda ring: ring["drift_ends"][0].update(ratio=0.0)),
+    _garbled_ends(lambda ring: ring.update(drift_ends=None)),
+    _garbled_ends(lambda ring: ring.update(drift_ends=[])),
+    _ends(temp=105.0, hot=0.998),
+    _ends(temp=125.0),
+], ids=["missing end", "end at 85 C", "two hot ends", "no ratio", "nan ratio", "zero ratio",
+        "ends none with a slope", "no ends", "own end not its table", "corner outside the ends"])
+def test_garbled_or_missing_ends_are_refused(blocks):
+    with pytest.raises(ValueError):
+        make_params.render(blocks)
+
+
+@pytest.fixture(scope="module")
+def ring_at(tmp_path_factory):
+    """Period ratio of the ring to its table at a temperature, in the model with a holding logic."""
+    folder = tmp_path_factory.mktemp("ring_at")
+    source = folder / "rx_logic.sv"
+    source.write_text(HOLDING_LOGIC)
+
+    def ratio(blocks, name, **scenario):
+        result = run_model.run_model(blocks, folder / name, words=10, sources=[source], simulator="icarus",
+                                     require_lock=False, build_dir=folder, **scenario)
+        return result["period_ratio"]
+    return ratio
+
+
+def test_model_ring_follows_both_end_runs(ring_at):
+    blocks = _ends()
+    assert ring_at(blocks, "cold", temp_start_c=-40.0) == pytest.approx(1.0026, abs=1e-9)
+    assert ring_at(blocks, "hot", temp_start_c=105.0) == pytest.approx(0.996, abs=1e-9)
+    assert ring_at(blocks, "warm", temp_start_c=65.0) == pytest.approx(0.998, abs=1e-9)
+    assert ring_at(blocks, "cool", temp_start_c=-7.5) == pytest.approx(1.0013, abs=1e-9)
+    assert ring_at(blocks, "corner") == pytest.approx(1.0, abs=1e-9)
+
+    # a drift_per_c setting overrides both measured slopes
+    assert ring_at(blocks, "steep", temp_start_c=-40.0, drift_per_c=-1.0e-3) == pytest.approx(1.065, abs=1e-9)
+
+
+def test_model_ring_past_an_end_keeps_its_segment_slope(ring_at):
+    # at 105 C a warm wake's 20 C of idle drift goes on at the one measured slope
+    blocks = _ends(105.0, 1.0029, 1.0)
+    assert ring_at(blocks, "ss_cold", temp_start_c=-40.0) == pytest.approx(1.0029, abs=1e-9)
+    assert ring_at(blocks, "ss_hotter", temp_start_c=125.0) == pytest.approx(1.0 - 0.0029 * 20 / 145, abs=1e-9)
+
+
+def test_model_reports_the_temperatures_of_an_out_and_back_ramp(ring_at, tmp_path):
+    source = tmp_path / "rx_logic.sv"
+    source.write_text(HOLDING_LOGIC)
+    result = run_model.run_model(_ends(), tmp_path, words=40, sources=[source], simulator="icarus",
+                                 require_lock=False, temp_start_c=-40.0, temp_end_c=105.0, ramp_word=5,
+                                 ramp_words=10, return_word=20)
+    assert result["temp_low_c"] == -40.0 and result["temp_high_c"] == 105.0 and result["temp_c"] == -40.0
 
 
 def test_wake_settle_rounds_up_to_words():
@@ -291,7 +390,8 @@ def test_unmeasured_drift_renders_zero_and_refuses_temperature_runs(tmp_path):
     blocks = copy.deepcopy(make_params.synthetic_blocks())
     blocks["ring"].update(drift_per_c=None, drift_temp=None)
     text = make_params.render(blocks)
-    assert "localparam real RING_DRIFT_PER_C = 0.0;" in text
+    assert "localparam real RING_DRIFT_COLD_PER_C = 0.0;" in text
+    assert "localparam real RING_DRIFT_HOT_PER_C = 0.0;" in text
     assert "drift not measured" in text
     for scenario in ({"drift_c": 20.0}, {"temp_end_c": 105.0}, {"temp_start_c": -40.0}):
         with pytest.raises(ValueError, match="drift was not measured"):
@@ -301,6 +401,12 @@ def test_unmeasured_drift_renders_zero_and_refuses_temperature_runs(tmp_path):
     half["ring"]["drift_temp"] = 45.0
     with pytest.raises(ValueError):
         make_params.render(half)
+
+    # the lane's block run writes no ends and no slope
+    blocks["ring"]["drift_ends"] = None
+    assert "drift not measured" in make_params.render(blocks)
+    with pytest.raises(ValueError, match="drift was not measured"):
+        run_model.run_model(blocks, tmp_path, temp_start_c=-40.0)
 
 
 def test_run_model_rejects_garbled_blocks_before_building(tmp_path):

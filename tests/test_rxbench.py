@@ -223,6 +223,91 @@ def test_model_cases_cover_both_offsets_half_rate_and_every_wake():
     assert len({(s["half_rate"], s["source_phase_ps"]) for s in wake}) == 8
 
 
+def test_model_cases_hold_the_out_and_back_runs():
+    cold = 12288 + rxbench.SETTLED_WORDS
+    cases = {name: (words, scenario) for name, words, scenario in rxbench.model_cases(12288)}
+    measured, steep = cases["return_measured"], cases["return_steep"]
+    assert "drift_per_c" not in measured[1] and steep[1]["drift_per_c"] == 1.0e-3
+    assert {key: value for key, value in steep[1].items() if key != "drift_per_c"} == measured[1]
+    words, scenario = measured
+    assert words == steep[0]
+    assert (scenario["temp_start_c"], scenario["temp_end_c"]) == (-40.0, 105.0)
+    assert scenario["ramp_word"] == cold
+    assert scenario["return_word"] == cold + scenario["ramp_words"] + rxbench.RETURN_HOLD_WORDS
+    assert scenario["return_word"] + scenario["ramp_words"] + rxbench.RETURN_TAIL_WORDS <= words
+    assert words - cold >= -(-1_000_000 // 16) + 64
+    assert scenario["prbs31"] == 1
+    assert scenario["data_jitter_ps"] == rxbench.DATA_JITTER_PS and scenario["ring_jitter_ps"] == rxbench.RING_JITTER_PS
+
+
+def _return_run(**values):
+    base = {"errors": 0, "bits": 1_008_000, "slips": 0, "band_moves_up": 0, "band_moves_down": 0,
+            "temp_low_c": -40.0, "temp_high_c": 105.0, "data_jitter_ps": 2.02, "ring_jitter_ps": 1.01}
+    base.update(values)
+    return base
+
+
+def return_results():
+    return {"return_measured": _return_run(errors=0, bits=1_008_016, band_moves_up=1, temp_low_c=-39.5,
+                                           data_jitter_ps=2.01, ring_jitter_ps=1.02),
+            "return_steep": _return_run(errors=3, bits=1_007_984, slips=1, band_moves_up=2, band_moves_down=1,
+                                        temp_high_c=104.0, data_jitter_ps=2.03, ring_jitter_ps=0.99)}
+
+
+ENDS_BLOCKS = {"ring": {"drift_ends": [{"temp_c": -40.0, "ratio": 1.0026}, {"temp_c": 105.0, "ratio": 0.996}]}}
+
+
+def test_return_figures_take_the_worst_of_both_runs_and_the_moves_of_the_steep_one():
+    figures = rxbench.return_figures(return_results(), {}, ENDS_BLOCKS)
+    assert figures == {
+        "return_errors": 3, "return_bits": 1_007_984, "return_moves_up": 2, "return_moves_down": 1,
+        "return_temp_low_c": -39.5, "return_temp_high_c": 104.0, "return_data_jitter_ps": 2.01,
+        "return_ring_jitter_ps": 0.99,
+        "return_measured_errors": 0, "return_measured_bits": 1_008_016, "return_measured_slips": 0,
+        "return_measured_moves_up": 1, "return_measured_moves_down": 0,
+        "return_steep_errors": 3, "return_steep_bits": 1_007_984, "return_steep_slips": 1,
+        "return_steep_moves_up": 2, "return_steep_moves_down": 1,
+        "ring_drift_cold_pct": pytest.approx(0.26), "ring_drift_hot_pct": pytest.approx(-0.4)}
+
+
+def test_return_figures_in_the_other_order():
+    results = return_results()
+    measured, steep = results["return_measured"], results["return_steep"]
+    for key in ("errors", "bits", "temp_low_c", "temp_high_c", "data_jitter_ps", "ring_jitter_ps"):
+        measured[key], steep[key] = steep[key], measured[key]
+    figures = rxbench.return_figures(results, {}, ENDS_BLOCKS)
+    assert figures["return_errors"] == 3 and figures["return_bits"] == 1_007_984
+    assert figures["return_temp_low_c"] == -39.5 and figures["return_temp_high_c"] == 104.0
+    assert figures["return_data_jitter_ps"] == 2.01 and figures["return_ring_jitter_ps"] == 0.99
+    assert figures["return_moves_up"] == 2 and figures["return_moves_down"] == 1
+
+
+def test_a_failed_or_missing_return_run_leaves_its_figures_out():
+    results = return_results()
+    figures = rxbench.return_figures(results, {"return_steep": "model assertions failed"}, ENDS_BLOCKS)
+    assert figures["return_errors"] == 3 and figures["return_bits"] is None
+    assert figures["return_moves_up"] is None and figures["return_moves_down"] is None
+    assert figures["return_temp_high_c"] is None and figures["return_measured_bits"] == 1_008_016
+
+    # a failed run without bit errors shows nothing, not zero errors
+    results["return_steep"]["errors"] = 0
+    figures = rxbench.return_figures(results, {"return_steep": "no lock within 70680 words"}, ENDS_BLOCKS)
+    assert figures["return_errors"] is None and figures["return_steep_errors"] is None
+    del results["return_measured"]
+    figures = rxbench.return_figures(results, {}, ENDS_BLOCKS)
+    assert figures["return_errors"] is None and figures["return_bits"] is None
+    assert figures["return_moves_up"] == 2
+    assert rxbench.return_figures({}, {}, ENDS_BLOCKS)["return_moves_down"] is None
+
+
+def test_drift_figures_need_both_ends():
+    assert rxbench.drift_figures({"ring": {"drift_ends": None}}) == {"ring_drift_cold_pct": None,
+                                                                     "ring_drift_hot_pct": None}
+    one = {"ring": {"drift_ends": [{"temp_c": 105.0, "ratio": 0.996}]}}
+    assert rxbench.drift_figures(one) == {"ring_drift_cold_pct": None, "ring_drift_hot_pct": pytest.approx(-0.4)}
+    assert rxbench.drift_figures({})["ring_drift_hot_pct"] is None
+
+
 class InlinePool:
     """Runs each job at once, in this process, in place of a process pool."""
 

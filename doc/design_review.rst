@@ -167,7 +167,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
      - The ring characterisation returned no drift and the model's reader took 0 for it.
      - high
      - A missing parameter fails, and the ring is measured at the corner's temperature and 20 C away.
-     - model/make_params.py refuses every missing parameter (tests/test_model.py). The ring is measured at the corner temperature and 20 C away. Model rows wake and wake_drift.
+     - model/make_params.py refuses every missing parameter (tests/test_model.py). The ring was first measured at the corner temperature and 20 C away, and is now measured at -40 and 105 C for the model, which refuses a record that lacks an end. Model rows wake, wake_drift and temperature_return.
    * - V11
      - A dead far end was reported as a ring out of range after the whole search, and no step had a time-out.
      - medium

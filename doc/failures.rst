@@ -223,13 +223,19 @@ Wake sensitive to the acquisition window
    With the slot pipeline fixed, the 16 wake cases of the model bench were run with three seeds each on the blocks measured at ss 105 C, for wake acquisition windows of 2, 3 and 4 words. With 2 words one run in 48 found a false delimiter, and with 4 words one run in 48 made 6 bit errors about 500 ns after wake. With 3 words none of 208 runs (tt, ss and ff, three seeds, and four more seeds at ss) made an error, and the worst wake took 61.2 ns. The window is 3 words. The outcome turning on one word shows that the wake path is close to its limit, and the cause of the two failing runs is not known yet.
 
 Move back over a band pair (open)
-   A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. No bench ramps the temperature back over a move. Measuring the four return pairs would take about 3,700 more calibration words.
+   A move back over a pair uses the inverse of the forward difference. Read from the tt period table, it lands 0.39 to 0.51% (about 3 codes) from the matching code. Measuring the four return pairs would take about 3,700 more calibration words. The model bench's out-and-back run at +0.1% per C ramps over a move and back at each corner. In runs by hand on this machine (blocks schematic, about 10^6 bits each) the move back gave 4 bit errors at tt (band 4 to 3, landing at 47) and 430,222 errors with a slip at ff (band 1 to 0, landing at 39, errors from the move to the end of the run), with locked still high, and none at ss. The same ramp at -0.1% per C at tt gave 514,938 errors after the move back from band 3 to 4. The row temperature_return stays in signoff/pending until the return pairs are measured.
 
 Wake re-trim across a band
    With WAKE_SETTLE at 2 words the loop bench's wake from code 9 after 2% of drift re-trimmed across the band 3.09 codes from the ideal code at alpha 1/32, with no bit wrong, and 3.27 codes at alpha 1/64, where the slower loop then made 128 bit errors. The bench's far end sends PRBS up to the first preamble bit into samplers that keep running, and the picker's registers hold two words of it after the wake, so the re-trim took a PRBS edge as its reference. The reference word counted as zero in the first half sum while the seven later words carried its offset, three in the first half and four in the second, and an offset of one bit (4 samples) read as 4/16 of a step a word, about 3.2 codes. The reference word is now left out of both sums (words 1 to 4 against 5 to 8), so any offset of the reference cancels, at the cost of one word of wake. The same wake now re-trims 0.23 codes off at alpha 1/64 (0.41 at 1/32) with no bit errors for WAKE_SETTLE of 2 to 8. With WAKE_SETTLE at 1 it still misses by 3.27 codes, because the PRBS then reaches the summed words too. The lane's samplers are gated in idle, and the model's wake cases, whose far end is quiet in idle and whose WAKE_SETTLE is 1 at every corner, are unchanged (61.0 to 61.1 ns). The loop bench, tests/test_cdr.py, runs by hand on commit c7de9e1.
 
 Wake acquisition centring at alpha 1/64 (open)
    Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stays in as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums).
+
+Ring drift read 20 C from the corner
+   The model took the ring's drift as one slope, measured between the corner's temperature and 20 C away (-3.0e-5 per C at tt from 25 to 45 C), which put the ring at -40 C 0.2% slower than at 25 C. Runs at both ends of the range, at fine 0 and 127 of the lock band, show that at tt the period peaks near room temperature: it is 1.57% shorter at -40 C and 0.38% shorter at 105 C. At ss the ring at -40 C is 2.36% faster than at 105 C, and at ff the ring at 105 C is 0.09% faster than at -40 C. The ring is now run at -40 and 105 C (at ss and ff the corner's own temperature is one end), and the model takes the period as piecewise linear through both ends and the corner's table, continued past an end at the slope of its segment. Cooling by 20 C in idle at tt now moves the ring 0.48% instead of 0.06%, and the 16 wake cases stay error-free (worst wake 60.95 ns). The second end run costs about 38 CPU s at tt. Block runs by hand on this machine, schematic.
+
+Out-and-back ramp at the measured drift moves no band
+   The measured drift moves the ring by 0.1 to 2.4% (1 to 17 fine codes) over -40 to 105 C, while a move and the move back over the same pair are at least a landing clearance apart (20.8 codes at the least). A ramp out and back at the measured drift can therefore never move the band both ways, and by hand it made no band move and no bit error in about 10^6 bits at tt, ss and ff. The band moves of the row come from a second run at 2% per 20 C. With the ring faster when hot (-0.1% per C, as in the logic bench's steep ramp) the cold lock at ss -40 C failed with no band, and at ff the ring at 105 C ran past band 0 with no band move and 387,160 bit errors, because those rings sit at the slow and the fast end of the band range. The run uses +0.1% per C.
 
 Loop gain that overshoots
    At alpha 1/32 the integrating tracking law overshoots. budget.py on the blocks of the CI run of commit b83922a gave a timing margin of 8.4 ps at tt, -4.2 ps at ss and 7.1 ps at ff, and on blocks measured again on this machine 7.67 ps at tt, 5.46 ps at ss and -1.47 ps at ff (wander peak 36.3, 36.8 and 44.2 ps), while it exited with 0. With the ring period jitter at 1.5 ps the law slipped bits at every corner. Iterating the law at alpha 1/16, 1/32, 1/64 and 1/128 and at 1, 1.5 and 2 ps of ring jitter (budget.py --study), 1/64 gave the least wander at every corner and jitter, no slip at 1.5 ps, and margins of 6.87, 7.09 and 10.54 ps at 1 ps. LOOP now resets to 6, and budget.py exits with an error that names every negative margin. At 1.5 ps the budget's margin is still negative (-3.1 to -3.7 ps at the wander peak of 10^5 words) although the model makes no error in 10^6 bits each way. Runs by hand on this machine, blocks schematic, loop from budget.py and the model.

@@ -126,11 +126,11 @@ SETTLED_WORDS = 1024
 MODEL_WORKERS = 3
 
 # out and back over the whole range from a cold lock at the cold end. The measured drift
-# (1.6 to 2.4% over the range, 11 to 17 fine codes) cannot move the band both ways,
+# (0.1 to 2.4% over the range, 1 to 17 fine codes) cannot move the band both ways,
 # because a move back needs at least the landing clearance (20 codes or more), so the
-# same ramp runs again at the 2% per 20 C of the plan's budget. Its sign is that of the
-# measured drift below each corner: slower when hot. With the ring faster when hot, ss at
-# -40 C and ff at 105 C fall outside every band.
+# same ramp runs again at the 2% per 20 C of the plan's budget. The ring is made slower
+# when hot, because with the opposite sign ss at -40 C and ff at 105 C lie outside every
+# band.
 RETURN_COLD_C = char_ring.COLD_END_C
 RETURN_HOT_C = char_ring.HOT_END_C
 RETURN_RAMP_WORDS = 30_000

@@ -223,7 +223,7 @@ Wake sensitive to the acquisition window
    With the slot pipeline fixed, the 16 wake cases of the model bench were run with three seeds each on the blocks measured at ss 105 C, for wake acquisition windows of 2, 3 and 4 words. With 2 words one run in 48 found a false delimiter, and with 4 words one run in 48 made 6 bit errors about 500 ns after wake. With 3 words none of 208 runs (tt, ss and ff, three seeds, and four more seeds at ss) made an error, and the worst wake took 61.2 ns. The window is 3 words. The outcome turning on one word shows that the wake path is close to its limit, and the cause of the two failing runs is not known yet.
 
 Move back over a band pair
-   A move back over a pair used the inverse of the forward difference, which on the curved fine bank lands 0.39 to 0.51% (about 3 codes) from the matching code of the tt period table. On the lane model at tt (cold lock at -40 C, 2% per 20 C, out to 105 C over 20,000 words and back from 21,000 words later) the three band moves (one up, two down) left 347,618 errors in 690,480 bits with locked still high, on commit 96da284. The calibration now matches every pair that tracking can cross in both directions (eight matches, the way back against code 111 of the upper band or code 16 of the lower one), and each move uses the match of its own direction. The same run gives 0 errors in 689,632 bits (logic bench case ramp_return). GAIN grows from about 3,700 to 8,712 words, TIMEOUT_GAIN from 4,096 to 10,240 and the far end's cold preamble from 6,656 to 12,800 words.
+   A move back over a pair used the inverse of the forward difference, which on the curved fine bank lands 0.39 to 0.51% (about 3 codes) from the matching code of the tt period table. On the lane model at tt (cold lock at -40 C, 2% per 20 C, out to 105 C over 20,000 words and back from 21,000 words later) the three band moves (one up, two down) left 347,618 errors in 690,480 bits with locked still high, on commit 96da284. The calibration now matches every pair that tracking can cross in both directions (eight matches, the way back against code 111 of the upper band or code 16 of the lower one), and each move uses the match of its own direction. The same run gives 0 errors in 689,632 bits (logic bench case ramp_return). Before that fix, the model bench's out-and-back run at +0.1% per C (blocks measured by hand on this machine, schematic, about 10^6 bits each) gave 4 bit errors at tt after the move back from band 4 to 3, and 430,222 errors with a slip at ff after the move back from band 1 to 0, with locked still high, and none at ss. GAIN grows from about 3,700 to 8,712 words, TIMEOUT_GAIN from 4,096 to 10,240 and the far end's cold preamble from 6,656 to 12,800 words.
 
 Match resolution of a count
    The matches were interpolated to 1/16 code between two 92-word counts, but a count of the drift of the last bit edge resolves one sample in about 5,900 (0.017%, a tenth of a code), and ring jitter adds a random walk over the window. On the lane model at tt (commit 96da284, run by hand) the four forward matches were up to 0.0133% (0.09 code) off without jitter and 0.0243% (0.16 code) with 1 ps of ring and 2 ps of data jitter. Long windows throughout would have cost about 19,000 calibration words for eight matches. The search now decides its bits on 32-word windows, and the reference and the two codes next to its result are counted on 256-word windows, with the match interpolated or extrapolated (up to two codes) from them, because the short search can end a code off. In the model bench at tt (24 runs, 184 matches) the worst was 0.0144% (0.09 code) without jitter, 0.0163% (0.10 code, 0.036 code rms) at 1 ps and 0.0202% (0.13 code) at 1.5 and 2 ps of ring jitter, and the budget's band-move hit at the worst error each way is 0.01 ps. A sixteenth of a code at every match would need 512-word windows and about 6,100 more calibration words. With 128-word windows one run at 1 ps was 0.038% off.
@@ -239,6 +239,12 @@ Wake re-trim across a band
 
 Wake acquisition centring at alpha 1/64 (open)
    Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stood as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums). With the longer band-match calibration the wake of that test comes at word 10,200 instead of 5,200, the seeded draws fall differently, and the worst of the 20 is 0.213 UI (0.144 UI rms), so the test passes and is no longer marked; the spread and its cause are unchanged, so the entry stays open.
+
+Ring drift read 20 C from the corner
+   The model took the ring's drift as one slope, measured between the corner's temperature and 20 C away (-3.0e-5 per C at tt from 25 to 45 C), which put the ring at -40 C 0.2% slower than at 25 C. Runs at both ends of the range, at fine 0 and 127 of the lock band, show that at tt the period peaks near room temperature: it is 1.57% shorter at -40 C and 0.38% shorter at 105 C. At ss the ring at -40 C is 2.36% faster than at 105 C, and at ff the ring at 105 C is 0.09% faster than at -40 C. The ring is now run at -40 and 105 C (at ss and ff the corner's own temperature is one end), and the model takes the period as piecewise linear through both ends and the corner's table, continued past an end at the slope of its segment. Cooling by 20 C in idle at tt now moves the ring 0.48% instead of 0.06%, and the 16 wake cases stay error-free (worst wake 60.95 ns). The second end run costs about 38 CPU s at tt. Block runs by hand on this machine, schematic.
+
+Out-and-back ramp at the measured drift moves no band
+   The measured drift moves the ring by 0.1 to 2.4% (1 to 17 fine codes) over -40 to 105 C, while a move and the move back over the same pair are at least a landing clearance apart (20.8 codes at the least). A ramp out and back at the measured drift can therefore never move the band both ways, and by hand it made no band move and no bit error in about 10^6 bits at tt, ss and ff. The band moves of the row come from a second run at 2% per 20 C. With the ring faster when hot (-0.1% per C, as in the logic bench's steep ramp) the cold lock at ss -40 C failed with no band, and at ff the ring at 105 C ran past band 0 with no band move and 387,160 bit errors, because those rings sit at the slow and the fast end of the band range. The run uses +0.1% per C.
 
 Loop gain that overshoots
    At alpha 1/32 the integrating tracking law overshoots. budget.py on the blocks of the CI run of commit b83922a gave a timing margin of 8.4 ps at tt, -4.2 ps at ss and 7.1 ps at ff, and on blocks measured again on this machine 7.67 ps at tt, 5.46 ps at ss and -1.47 ps at ff (wander peak 36.3, 36.8 and 44.2 ps), while it exited with 0. With the ring period jitter at 1.5 ps the law slipped bits at every corner. Iterating the law at alpha 1/16, 1/32, 1/64 and 1/128 and at 1, 1.5 and 2 ps of ring jitter (budget.py --study), 1/64 gave the least wander at every corner and jitter, no slip at 1.5 ps, and margins of 6.87, 7.09 and 10.54 ps at 1 ps. LOOP now resets to 6, and budget.py exits with an error that names every negative margin. At 1.5 ps the budget's margin is still negative (-3.1 to -3.7 ps at the wander peak of 10^5 words) although the model makes no error in 10^6 bits each way. Runs by hand on this machine, blocks schematic, loop from budget.py and the model.

@@ -29,11 +29,15 @@ cause in FAIL_CAUSE. Writing 1 to CTRL.retrain restarts training from the
 offset calibration and clears FAIL_CAUSE, from any state after the power-up
 wait.
 
-An idle request (the idle pin or CTRL.idle_request) in DATA drops ctle_en
-and samp_en and holds the cdr, so band, fine, gain and trims are kept. When
-the request is released, the enables are restored and the cdr re-trims from
-its held code during WAKE (cdr steps 7 to 9), and the delimiter is searched
-again before DATA.
+An idle request (the idle pin or CTRL.idle_request) is honoured in every
+state after calibration: DELIMITER, DATA, LOST and WAKE. It drops ctle_en
+and samp_en and holds the cdr, so band, fine, gain, trims and wclk are kept.
+In DELIMITER, DATA and LOST the cdr holds its present code. In WAKE it goes
+back to the code, average and band it held before the wake, because the
+re-trim may be half done. When the request is released, the enables are
+restored and the cdr re-trims from its held code during WAKE (cdr steps 7 to
+9), and the delimiter is searched again before DATA. An idle request during
+training (OFFSET to ACQUIRE) waits until DELIMITER.
 
 ==========  ============  ==============================================================
 state       name          outputs and exit
@@ -46,9 +50,11 @@ state       name          outputs and exit
 5           GAIN          cdr steps 3 and 4; TIMEOUT_GAIN
 6           ACQUIRE       cdr step 5; TIMEOUT_ACQUIRE
 7           DELIMITER     cdr tracking, locked high, delimiter search; TIMEOUT_DELIMITER
-8           DATA          locked and data_valid; left on an idle request
+8           DATA          locked and data_valid; left on idle, loss of signal or loss of lock
 9           IDLE          ctle_en, samp_en low, cdr held; left when the request ends
 10          WAKE          cdr steps 7 to 9; TIMEOUT_WAKE
+11          LOST          loss of signal: enables on, locked low, ring at its average; left
+                          when edges return (to WAKE) or on idle
 15          FAILED        fail high; left only by reset or CTRL.retrain
 ==========  ============  ==============================================================
 
@@ -81,7 +87,7 @@ address    name               access  reset   bits    content
                                               2       prbs31 (0 selects PRBS7)
                                               3       idle_request, ORed with the idle pin
                                               4       retrain, write 1 to restart from the offset calibration; reads 0
-0x01       LOOP               RW      6       2:0     alpha_shift, alpha = 2^-alpha_shift (3 to 7 are used)
+0x01       LOOP               RW      6       2:0     alpha_shift, alpha = 2^-alpha_shift (3 to 7 are used), taken at gain calibration
 0x02       WAKE_SETTLE        RW      2       7:0     words of samples ignored after wake
 0x03       TIMEOUT_OFFSET     RW      512     15:0    words allowed in OFFSET
 0x04       TIMEOUT_BAND       RW      256     15:0    words allowed in BAND
@@ -90,6 +96,8 @@ address    name               access  reset   bits    content
 0x07       TIMEOUT_ACQUIRE    RW      64      15:0    words allowed in ACQUIRE
 0x08       TIMEOUT_DELIMITER  RW      8192    15:0    words allowed in DELIMITER
 0x09       TIMEOUT_WAKE       RW      64      15:0    words allowed in WAKE (settle, re-trim, acquire)
+0x0A       SIGNAL_WORDS       RW      8       15:0    words without a bit edge that flag loss of signal; 0 turns it off
+0x0B       LOCK_WORDS         RW      64      15:0    words of each loss-of-lock window and of a pinned average; 0 turns it off
 0x10       STATUS             R       0       3:0     sequencer state
                                               4       locked
                                               5       fail
@@ -103,7 +111,9 @@ address    name               access  reset   bits    content
                                               2       no band and fine code reach the data rate
                                               3       R_max <= R_mid in the gain calibration
                                               4       no signal: under half the target edges in a band window
-                                              11:8    state in which training failed
+                                              5       loss of signal in DELIMITER or DATA
+                                              6       loss of lock in DELIMITER or DATA, or a re-trim after a loss of signal timed out
+                                              11:8    state in which training failed or the signal or lock was lost
 0x12       BAND               R       0       2:0     band driven now
 0x13       FINE               R       64      6:0     fine code driven now
 0x14       AVERAGE            R       1024    10:0    running average code, 4 fraction bits
@@ -127,6 +137,43 @@ address    name               access  reset   bits    content
 
 Time-outs count the words spent in one sequencer state, starting at zero when
 the state is entered, and fire when the count reaches the register value.
+LOST has no time-out. FAIL_CAUSE bits hold until CTRL.retrain is written,
+so bits 5 and 6 stay set after the lane has recovered.
+
+Loss of signal and lock
+-----------------------
+
+Both monitors run in DELIMITER and DATA only. Loss of signal is flagged when
+SIGNAL_WORDS words in a row hold no bit edge (the picker's median-filtered
+edges). The default of 8 words is above the longest run of PRBS31, 31 bits,
+which spans at most 2 words at full rate and 4 at half rate. The sequencer
+sets FAIL_CAUSE bit 5 and enters LOST. locked and data_valid drop, but fail
+stays low, because the lane recovers by itself. ctle_en and samp_en stay high
+so that returning edges are seen, and the cdr drives its running average
+through the sigma-delta with band, GAIN, trims and band matches kept. Two
+words in a row with a bit edge end the wait, so that a lone glitch does not
+start a wake. The lane then runs the wake re-trim (WAKE, cdr steps 7 to 9)
+and the delimiter search, as after an idle request. The far end is expected
+to send its wake preamble and the delimiter when it resumes. The words
+between the last edge and the flag (SIGNAL_WORDS plus about 4 words of the
+lane and the picker) are still marked valid.
+
+Loss of lock is flagged in either of two ways. The picker counts every word's
+transitions that fall within a quarter UI of the data sample, at the two
+boundaries beside it at full rate (2K = +-3) and the four at half rate
+(2K = +-5, +-7). A locked edge sits half a UI from the data sample, so these
+boundaries stay nearly empty, while edges that drift through every slot fill
+half of them. Over each window of LOCK_WORDS words, loss of lock is flagged
+when at least 3/8 of the window's transitions fall there and the window held
+at least one transition a word. It is also flagged when the running average
+stays within 6 codes of either end of the bank (below code 6 or above code
+121) with no band move left that way for LOCK_WORDS words in a row, where the
+clamp stops the code. On loss of lock the sequencer sets FAIL_CAUSE bit 6,
+drops locked and data_valid and starts the cdr again from the band search,
+with the trims kept. The far end must then send its training preamble again.
+A WAKE entered from LOST that outlasts TIMEOUT_WAKE is taken as a loss of
+lock in the same way. A WAKE entered from IDLE that times out fails as
+before.
 
 Delimiter
 ---------
@@ -205,7 +252,10 @@ to 10.6 ps at 1/32, whose integrating law overshoots, and 16.8 to 17.5 ps at
 1/128, which no longer follows a 300 ppm offset with 1 ps of ring period
 jitter. The figures of each setting are in the datasheet (Loop operating
 point). GAIN is computed with the alpha in LOOP when the gain calibration
-runs.
+runs, and that alpha is latched with it for the wake re-trim. A write to
+LOOP therefore takes effect at the next calibration (after reset,
+CTRL.retrain or a loss of lock) and not before. A re-trim that scaled the old GAIN with a new alpha would
+be off by a factor of 2 for each step of LOOP.
 
 The samples are registered on the wclk edge at which the deserialiser
 presents them (edge n). The picker registers the sum of 2K and the
@@ -235,7 +285,7 @@ that holds one as its reference. Over the next 8 words it unwraps the last
 edge of each word against the one before, counting 4 samples a bit (8 at half
 rate), and sums the unwrapped positions of words 1 to 4 and of words 5 to 8.
 The difference of the two sums is 16 times the phase slope in samples a
-word, which GAIN scaled back by alpha turns into codes. The reference word is
+word, which GAIN scaled back by the alpha latched with it turns into codes. The reference word is
 left out of both sums, so an offset of the reference (an edge still from the
 data sent before the preamble, or one taken while the CTLE settles) cancels.
 The new code moves the band as tracking does where it leaves the move codes.

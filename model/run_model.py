@@ -52,6 +52,16 @@ SCENARIO = {
     "reset_pulse_word": int,
     "reset_pulse_words": int,
     "wake_ring_error": float,
+    "quiet_word": int,
+    "quiet_words": int,
+    "idle_again_word": int,
+    "idle_again_words": int,
+    "late_write_word": int,
+    "late_write_address": int,
+    "late_write_value": int,
+    "jump_word": int,
+    "jump_ring_error": float,
+    "poll_cause": int,
 }
 
 # far end's fixed cold preamble: the sum of the default time-outs of the training steps
@@ -69,13 +79,14 @@ CTRL_PRBS_ENABLE = 1 << 1
 CTRL_PRBS31 = 1 << 2
 
 FAIL_CAUSES = {0: "time-out", 1: "trim at end of range", 2: "no band", 3: "R_max <= R_mid",
-               4: "no signal"}
+               4: "no signal", 5: "loss of signal", 6: "loss of lock"}
 STATES = {0: "RESET", 1: "POWER_UP", 2: "OFFSET", 3: "BAND", 4: "FINE", 5: "GAIN", 6: "ACQUIRE",
-          7: "DELIMITER", 8: "DATA", 9: "IDLE", 10: "WAKE", 15: "FAILED"}
+          7: "DELIMITER", 8: "DATA", 9: "IDLE", 10: "WAKE", 11: "LOST", 15: "FAILED"}
 
 # source spans as the model writes them
 SPAN_IDLE, SPAN_PREAMBLE, SPAN_DELIMITER, SPAN_PRBS = 0, 1, 2, 3
 PRBS_TAPS = {False: (7, 6), True: (31, 28)}
+MAX_STATE_CHANGES = 256
 LATENCY_SEARCH_BITS = 256
 ALIGN_BITS = 512
 SLIP_CHUNK_WORDS = 256
@@ -169,6 +180,8 @@ def parse_result(path):
     margins = {}
     spans = []
     state_words = {}
+    state_changes = []
+    cause_words = {}
     for line in lines[:-1]:
         fields = line.split()
         if fields[0] == "trim":
@@ -180,6 +193,10 @@ def parse_result(path):
             spans.append(tuple(int(field) for field in fields[1:5]))
         elif fields[0] == "state_words":
             state_words[int(fields[1])] = int(fields[2])
+        elif fields[0] == "state_change":
+            state_changes.append((int(fields[1]), int(fields[2])))
+        elif fields[0] == "cause_word":
+            cause_words[int(fields[1])] = int(fields[2])
         elif fields[0] == "stop":
             values["stop"] = fields[1]
         else:
@@ -197,8 +214,14 @@ def parse_result(path):
         raise ModelError(f"result file {path} lacks the slot margins")
     values["slot_margin_mv"] = [margins[j][0] if margins[j][0] < 1e8 else None for j in range(4)]
     values["slot_margin_at_ps"] = [margins[j][1] for j in range(4)]
+    if "state_changes" in values and len(state_changes) != min(values["state_changes"], MAX_STATE_CHANGES):
+        raise ModelError(f"result file {path} lacks state changes")
+    if cause_words and sorted(cause_words) != list(range(16)):
+        raise ModelError(f"result file {path} lacks cause words")
     values["spans"] = spans
     values["state_words"] = state_words
+    values["state_change_list"] = state_changes
+    values["cause_words"] = cause_words
     values["trims"] = [trims[k][0] for k in range(16)]
     values["trim_codes"] = [trims[k][1] for k in range(16)]
     values["residual_mv"] = [trims[k][2] for k in range(16)]
@@ -457,6 +480,14 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "idle_band": values.get("idle_band"),
         "idle_average_code": (values["idle_average_x16"] / 16.0
                               if values.get("idle_average_x16", -1) >= 0 else None),
+        "idle_again_band": values.get("idle_again_band"),
+        "idle_again_average_code": (values["idle_again_average_x16"] / 16.0
+                                    if values.get("idle_again_average_x16", -1) >= 0 else None),
+        "quiet_release_ps": values.get("quiet_release_ps"),
+        "state_changes": [[word, STATES.get(state, str(state))] for word, state in values["state_change_list"]],
+        "cause_words": ({FAIL_CAUSES.get(bit, str(bit)): word
+                         for bit, word in values["cause_words"].items() if word >= 0 and bit < 8}
+                        if values["cause_words"] else None),
         "resets": values.get("resets"),
         "pulse_ripple_mv": values.get("pulse_ripple_mv"),
         "data_jitter_ps": values.get("data_jitter_ps"),
@@ -465,9 +496,13 @@ def run_model(blocks, run_dir, words=3000, seed=1, sources=None, simulator="veri
         "build_cpu_s": round(build_cpu, 2),
         "run_cpu_s": round(run_cpu, 2),
     }
+    # a run with a quiet far end times its wake from the return of the edges
+    release_ps = values["idle_release_ps"]
+    if scenario.get("quiet_word", -1) >= 0:
+        release_ps = values.get("quiet_release_ps", -1.0)
     result.update(check_data(read_words(data_path), values["spans"], values["tx_ui_ps"],
                              values["source_phase_ps"], values["bit_ps"], bool(values["prbs31"]),
-                             bool(values["half_rate"]), values["idle_release_ps"],
+                             bool(values["half_rate"]), release_ps,
                              int(scenario.get("delimiter_bits", 16))))
 
     if values["assertion_failures"]:

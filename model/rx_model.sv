@@ -11,6 +11,7 @@ module rx_model;
 
   localparam int EDGE_SLOTS = 4096;
   localparam int MAX_SPANS = 256;
+  localparam int MAX_STATE_CHANGES = 256;
   localparam int MARGIN_DELAY_WORDS = 8;
   localparam int FINE_SPREAD = 8;
   localparam int BAND_MOVE_WORDS = 8;
@@ -84,6 +85,16 @@ module rx_model;
   int reset_pulse_word;
   int reset_pulse_words;
   real wake_ring_error;
+  int quiet_word;
+  int quiet_words;
+  int idle_again_word;
+  int idle_again_words;
+  int late_write_word;
+  int late_write_address;
+  int late_write_value;
+  int jump_word;
+  real jump_ring_error;
+  int poll_cause;
   string result_path;
   string data_path;
   string trace_path;
@@ -245,6 +256,7 @@ module rx_model;
   int mode_bits_left;
   int delimiter_sent;
   logic source_idle;
+  logic far_quiet = 1'b0;
   logic wake_pending;
 
   // spans of what was sent: kind, first bit, end bit, and the value it starts from
@@ -295,7 +307,7 @@ module rx_model;
 
   // the source follows the scenario only, never the receiver
   task automatic advance_source(real boundary_ps);
-    if (source_idle || dead_far_end != 0) begin
+    if (source_idle || far_quiet || dead_far_end != 0) begin
       if (source_mode != SOURCE_IDLE) open_span(SOURCE_IDLE, 0);
       return;
     end
@@ -401,6 +413,7 @@ module rx_model;
   real drift_now_c;
   real temp_now_c;
   real ring_error_now;
+  real jump_now = 0.0;
   int word_band;
   int word_fine;
   longint period_count;
@@ -411,7 +424,8 @@ module rx_model;
 
   function automatic real ring_period_ps(int band_code, int fine_code);
     return RING_PERIOD_PS[band_code][fine_code] * ring_scale
-           * (1.0 + drift_per_c * (drift_now_c + temp_now_c - PARAMS_TEMP_C)) * (1.0 + ring_error_now);
+           * (1.0 + drift_per_c * (drift_now_c + temp_now_c - PARAMS_TEMP_C)) * (1.0 + ring_error_now)
+           * (1.0 + jump_now);
   endfunction
 
   // smallest ctle output per sample slot once data flows
@@ -437,6 +451,14 @@ module rx_model;
   int trace_file;
   real wclk_rise_ps;
   real idle_release_ps = -1.0;
+  real quiet_release_ps = -1.0;
+  int state_changes = 0;
+  int change_word [MAX_STATE_CHANGES];
+  int change_state [MAX_STATE_CHANGES];
+  int cause_word [16];
+  int polled_cause = 0;
+  int idle_again_band = -1;
+  int idle_again_average_x16 = -1;
   logic [5:0] polled_address = REG_STATUS;
   int state_now = -1;
   int state_entry_word = 0;
@@ -491,6 +513,16 @@ module rx_model;
     if (!$value$plusargs("reset_pulse_word=%d", reset_pulse_word)) reset_pulse_word = -1;
     if (!$value$plusargs("reset_pulse_words=%d", reset_pulse_words)) reset_pulse_words = 4;
     if (!$value$plusargs("wake_ring_error=%f", wake_ring_error)) wake_ring_error = 0.0;
+    if (!$value$plusargs("quiet_word=%d", quiet_word)) quiet_word = -1;
+    if (!$value$plusargs("quiet_words=%d", quiet_words)) quiet_words = 0;
+    if (!$value$plusargs("idle_again_word=%d", idle_again_word)) idle_again_word = -1;
+    if (!$value$plusargs("idle_again_words=%d", idle_again_words)) idle_again_words = 0;
+    if (!$value$plusargs("late_write_word=%d", late_write_word)) late_write_word = -1;
+    if (!$value$plusargs("late_write_address=%d", late_write_address)) late_write_address = 0;
+    if (!$value$plusargs("late_write_value=%d", late_write_value)) late_write_value = 0;
+    if (!$value$plusargs("jump_word=%d", jump_word)) jump_word = -1;
+    if (!$value$plusargs("jump_ring_error=%f", jump_ring_error)) jump_ring_error = 0.0;
+    if (!$value$plusargs("poll_cause=%d", poll_cause)) poll_cause = 0;
     if (!$value$plusargs("result=%s", result_path)) result_path = "result.txt";
     if (!$value$plusargs("data=%s", data_path)) data_path = "data.txt";
     if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
@@ -501,6 +533,12 @@ module rx_model;
     if (ring_scale <= 0.0 || ramp_words < 1 || reset_pulse_words < 1) $fatal(1, "model: bad ring or reset setting");
     if (return_word >= 0 && (ramp_word < 0 || return_word < ramp_word + ramp_words))
       $fatal(1, "model: the way back starts before the ramp out ends");
+    if (quiet_word >= 0 && quiet_words < 1) $fatal(1, "model: quiet_words must be positive");
+    if (idle_again_word >= 0 && (idle_again_words < 1 || idle_word < 0 || idle_again_word < wake_word))
+      $fatal(1, "model: the second idle must follow the first wake and last a word or more");
+    if (late_write_word >= 0 && (late_write_address < 0 || late_write_address > 15 || late_write_value < 0
+                                 || late_write_value > 65535))
+      $fatal(1, "model: the late write is not a writable register value");
   endtask
 
   // lane
@@ -509,6 +547,7 @@ module rx_model;
     read_registers_file();
     for (int stream = 0; stream < 3; stream++) random_state[stream] = seed * 3 + longint'(stream) + 1;
     for (int state = 0; state < 16; state++) state_words[state] = 0;
+    for (int cause_bit = 0; cause_bit < 16; cause_bit++) cause_word[cause_bit] = -1;
     build_step();
 
     tx_ui_ps = bit_ps / (1.0 + ppm * 1.0e-6);
@@ -635,28 +674,53 @@ module rx_model;
     if (return_word >= 0 && word_count >= return_word)
       temp_now_c = word_count >= return_word + ramp_words ? temp_start_c
                    : temp_end_c + (temp_start_c - temp_end_c) * (word_count - return_word) / real'(ramp_words);
-    source_idle = idle_word >= 0 && word_count >= idle_word && word_count < wake_word;
-    if (idle && !source_idle && idle_release_ps < 0.0) idle_release_ps = $realtime;
+    source_idle = idle_word >= 0 && word_count >= idle_word && word_count < wake_word
+                  || idle_again_word >= 0 && word_count >= idle_again_word
+                     && word_count < idle_again_word + idle_again_words;
+    if (idle && !source_idle) idle_release_ps = $realtime;
     idle <= source_idle;
   end
 
-  // register writes during the power-up wait, then STATUS and AVERAGE polled in turn
+  // a far end that stops sending without an idle request, and a step of the ring period
+  always @(negedge wclk) begin
+    if (far_quiet && word_count >= quiet_word + quiet_words) quiet_release_ps = $realtime;
+    far_quiet = quiet_word >= 0 && word_count >= quiet_word && word_count < quiet_word + quiet_words;
+    if (jump_word >= 0 && word_count >= jump_word) jump_now = jump_ring_error;
+  end
+
+  // register writes during the power-up wait, then STATUS and AVERAGE polled in turn,
+  // with FAIL_CAUSE in every other AVERAGE slot when poll_cause is set
   always @(negedge wclk) begin
     if (reset_done && !reading_registers) begin
       if (polled_address == REG_STATUS) check_state(int'(reg_rdata[3:0]));
       if (polled_address == REG_AVERAGE) average_x16 = int'(reg_rdata[10:0]);
+      if (polled_address == REG_FAIL_CAUSE) check_cause(reg_rdata);
       reg_we = 1'b0;
       if (word_count >= write_start_word && word_count - write_start_word < writes) begin
         reg_addr = write_address[word_count - write_start_word];
         reg_wdata = write_data[word_count - write_start_word];
         reg_we = 1'b1;
         polled_address = 6'h3f;
+      end else if (late_write_word >= 0 && word_count == late_write_word) begin
+        reg_addr = 6'(late_write_address);
+        reg_wdata = 16'(late_write_value);
+        reg_we = 1'b1;
+        polled_address = 6'h3f;
+      end else if (polled_address != REG_STATUS) begin
+        polled_address = REG_STATUS;
+        reg_addr = polled_address;
       end else begin
-        polled_address = polled_address == REG_STATUS ? REG_AVERAGE : REG_STATUS;
+        polled_address = poll_cause != 0 && polled_cause % 2 == 1 ? REG_FAIL_CAUSE : REG_AVERAGE;
+        polled_cause++;
         reg_addr = polled_address;
       end
     end
   end
+
+  task automatic check_cause(logic [15:0] cause);
+    for (int cause_bit = 0; cause_bit < 16; cause_bit++)
+      if (cause[cause_bit] && cause_word[cause_bit] < 0) cause_word[cause_bit] = word_count;
+  endtask
 
   // reset pulse in the middle of a run; the writes are repeated after its release
   always @(negedge wclk) begin
@@ -678,11 +742,20 @@ module rx_model;
       idle_band = int'(band);
       idle_average_x16 = average_x16;
     end
+    if (idle_again_word >= 0 && word_count == idle_again_word + 8) begin
+      idle_again_band = int'(band);
+      idle_again_average_x16 = average_x16;
+    end
   end
 
   task automatic check_state(int state);
     int limit;
     if (state != state_now) begin
+      if (state_changes < MAX_STATE_CHANGES) begin
+        change_word[state_changes] = word_count;
+        change_state[state_changes] = state;
+      end
+      state_changes++;
       state_now = state;
       state_entry_word = word_count;
       state_late = 1'b0;
@@ -838,6 +911,15 @@ module rx_model;
     $fwrite(result_file, "bit_ps %.9f\n", bit_ps);
     $fwrite(result_file, "source_phase_ps %.6f\n", source_phase_ps);
     $fwrite(result_file, "idle_release_ps %.3f\n", idle_release_ps);
+    $fwrite(result_file, "quiet_release_ps %.3f\n", quiet_release_ps);
+    $fwrite(result_file, "idle_again_band %0d\n", idle_again_band);
+    $fwrite(result_file, "idle_again_average_x16 %0d\n", idle_again_average_x16);
+    $fwrite(result_file, "state_changes %0d\n", state_changes);
+    for (int change = 0; change < state_changes && change < MAX_STATE_CHANGES; change++)
+      $fwrite(result_file, "state_change %0d %0d\n", change_word[change], change_state[change]);
+    if (poll_cause != 0)
+      for (int cause_bit = 0; cause_bit < 16; cause_bit++)
+        $fwrite(result_file, "cause_word %0d %0d\n", cause_bit, cause_word[cause_bit]);
     $fwrite(result_file, "delimiter_done_bit %0d\n", delimiter_done_bit);
     $fwrite(result_file, "drift_applied_c %.4f\n", drift_now_c);
     $fwrite(result_file, "temp_c %.4f\n", temp_now_c);

@@ -11,6 +11,7 @@ module cdr #(
   input  logic               start,
   input  logic               wake,
   input  logic               hold,
+  input  logic               coast,
   input  logic               abort,
   input  logic               half_rate,
   input  logic [2:0]         alpha_shift,
@@ -35,6 +36,7 @@ module cdr #(
   output logic               fail_no_band,
   output logic               fail_gain,
   output logic               fail_no_signal,
+  output logic               pinned,
   output logic [10:0]        average_code,
   output logic [8:0]         gain,
   output logic [12:0]        count_mid,
@@ -169,6 +171,9 @@ module cdr #(
   assign fits = shifted >= {1'b0, divisor};
   assign numerator = (half_rate ? 18'd65536 : 18'd131072) >> alpha_shift;
 
+  // the re-trim scales GAIN back by the alpha it was computed with
+  logic [2:0]  gain_alpha;
+
   // tracking
   logic [10:0] code;
   logic [AVERAGE_BITS-1:0] average;
@@ -211,6 +216,10 @@ module cdr #(
   logic        wake_up;
   logic        wake_down;
   logic [1:0]  apply_step;
+  logic [10:0] wake_from_code;
+  logic [AVERAGE_BITS-1:0] wake_from_average;
+  logic [2:0]  wake_from_band;
+  logic        waking;
 
   // band moves keep the phase by carrying code and average over by one delta
   logic [10:0] match_up_code;
@@ -248,6 +257,14 @@ module cdr #(
 
   assign band_offset = band - lock_band;
 
+  assign waking = state == WAKE_SETTLE || state == WAKE_RETRIM || state == WAKE_APPLY
+                  || state == WAKE_ACQUIRE;
+
+  // the clamp stops the code 4 codes from either end, so an average within 6 codes
+  // of an end with no band move left that way is pinned
+  assign pinned = state == TRACK && ((average_code < 11'd96 && !up_known)
+                                     || (average_code > 11'd1936 && !down_known));
+
   assign move_up = average_code < {LOW_MOVE, 4'b0} && up_known;
   assign move_down = average_code > {HIGH_MOVE, 4'b0} && down_known;
   assign move_delta = move_up ? up_delta : down_delta;
@@ -284,7 +301,9 @@ module cdr #(
 
   // the fine bank takes a moved code on the same edge as the band
   always_comb begin
-    if (state == TRACK && !hold)
+    if (state == TRACK && coast && !hold)
+      drive = average_code;
+    else if (state == TRACK && !hold)
       drive = move_up || move_down ? moved_code : code_next;
     else if (state == WAKE_APPLY && apply_step == 2'd2 && !hold)
       drive = wake_clamped;
@@ -310,7 +329,7 @@ module cdr #(
 
   // slope (B - A) / (RETRIM_WORDS / 2)^2 steps a word, times GAIN / alpha codes a step;
   // outside the move codes the band moves as in tracking
-  assign retrim_rounded = 14'(((retrim_product <<< alpha_shift) + (25'sd1 <<< (RETRIM_SHIFT - 1)))
+  assign retrim_rounded = 14'(((retrim_product <<< gain_alpha) + (25'sd1 <<< (RETRIM_SHIFT - 1)))
                               >>> RETRIM_SHIFT);
   assign wake_sum = $signed({3'b0, code}) + retrim_delta;
   assign wake_up = wake_sum < $signed({7'b0, LOW_MOVE, 4'b0}) && up_known;
@@ -453,6 +472,10 @@ module cdr #(
       retrim_delta <= '0;
       retrim_product <= '0;
       apply_step <= '0;
+      gain_alpha <= 3'd6;
+      wake_from_code <= '0;
+      wake_from_average <= '0;
+      wake_from_band <= '0;
     end else begin
       gain_per_edge <= step_table[table_address];
 
@@ -574,6 +597,17 @@ module cdr #(
         measuring <= 1'b0;
         tracking <= 1'b0;
         settle_left <= wake_settle;
+        wake_from_code <= code;
+        wake_from_average <= average;
+        wake_from_band <= band;
+      end else if (hold && waking) begin
+        // an idle request in the middle of a wake goes back to the code held before it
+        state <= TRACK;
+        measuring <= 1'b0;
+        tracking <= 1'b0;
+        code <= wake_from_code;
+        average <= wake_from_average;
+        band <= wake_from_band;
       end else if (!hold) begin
         case (state)
           // bands from the slowest up until the count says fast
@@ -657,6 +691,7 @@ module cdr #(
                 fail_gain <= 1'b1;
               end else begin
                 state <= GAIN_DIVIDE;
+                gain_alpha <= alpha_shift;
                 divisor <= 13'(14'(count_mid) - window_count);
                 dividend <= numerator + 18'((14'(count_mid) - window_count) >> 1);
                 remainder <= '0;
@@ -751,7 +786,9 @@ module cdr #(
           end
 
           TRACK: begin
-            if (move_up || move_down) begin
+            if (coast) begin
+              code <= average_code;
+            end else if (move_up || move_down) begin
               band <= move_up ? band + 3'd1 : band - 3'd1;
               code <= moved_code;
               average <= AVERAGE_BITS'($signed({1'b0, average}) + (AVERAGE_BITS'(move_delta) << AVERAGE_SHIFT));

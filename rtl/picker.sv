@@ -12,6 +12,7 @@ module picker (
   output logic [6:0]         edge_count_next,
   output logic [6:0]         edge_magnitude,
   output logic               edge_negative,
+  output logic [6:0]         edge_far,
   output logic [4:0]         bit_edges,
   output logic [5:0]         last_edge,
   output logic               edge_seen
@@ -94,6 +95,21 @@ module picker (
   assign magnitude_next = late_next >= early_next ? 7'(late_next - early_next) : 7'(early_next - late_next);
   assign negative_next = late_next < early_next;
 
+  // transitions within a quarter UI of the data sample, for the loss-of-lock monitor;
+  // off the loop path, so registered on their own
+  logic [6:0]  far_sum [12];
+  logic [6:0]  far_next;
+
+  always_comb begin
+    for (int e = 0; e < 4; e++)
+      far_sum[e] = slot_count[(e + 2) % 4] + slot_count[(e + 3) % 4];
+    for (int e = 0; e < 8; e++)
+      far_sum[4 + e] = slot_count[(e + 3) % 8] + slot_count[(e + 4) % 8]
+                       + slot_count[(e + 5) % 8] + slot_count[(e + 6) % 8];
+  end
+
+  assign far_next = far_sum[candidate];
+
   // bit edges for the wake re-trim and the matching windows
   // The samples pass a median of three first, so a lone noisy sample next to an
   // edge is not taken for two more edges. Edges come out one sample late.
@@ -122,6 +138,7 @@ module picker (
       edge_magnitude <= '0;
       edge_negative <= 1'b0;
       edge_count <= '0;
+      edge_far <= '0;
       bit_edges <= '0;
       last_edge <= '0;
       edge_seen <= 1'b0;
@@ -131,6 +148,7 @@ module picker (
       edge_magnitude <= magnitude_next;
       edge_negative <= negative_next;
       edge_count <= edge_count_next;
+      edge_far <= far_next;
       bit_edges <= bit_edges_next;
       last_edge <= last_edge_next;
       edge_seen <= edge_seen_next;

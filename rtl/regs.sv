@@ -20,6 +20,8 @@ module regs (
   output logic [15:0] timeout_acquire,
   output logic [15:0] timeout_delimiter,
   output logic [15:0] timeout_wake,
+  output logic [15:0] signal_words,
+  output logic [15:0] lock_words,
 
   input  logic [3:0]  state,
   input  logic        locked,
@@ -69,6 +71,8 @@ module regs (
       timeout_acquire <= 16'd64;
       timeout_delimiter <= 16'd8192;
       timeout_wake <= 16'd64;
+      signal_words <= 16'd8;
+      lock_words <= 16'd64;
     end else begin
       retrain <= we && addr == 6'h00 && wdata[4];
       if (we) begin
@@ -83,6 +87,8 @@ module regs (
           6'h07: timeout_acquire <= wdata;
           6'h08: timeout_delimiter <= wdata;
           6'h09: timeout_wake <= wdata;
+          6'h0A: signal_words <= wdata;
+          6'h0B: lock_words <= wdata;
           default: ;
         endcase
       end
@@ -102,6 +108,8 @@ module regs (
       6'h07: value = timeout_acquire;
       6'h08: value = timeout_delimiter;
       6'h09: value = timeout_wake;
+      6'h0A: value = signal_words;
+      6'h0B: value = lock_words;
       6'h10: value = {cdr_step, edge_slot, idle, half_rate, data_valid, fail, locked, state};
       6'h11: value = fail_cause;
       6'h12: value = {13'b0, band};

@@ -22,6 +22,7 @@ module rx_logic (
 
   localparam logic [3:0] DELIMITER_STATE = 4'd7;
   localparam logic [3:0] DATA_STATE = 4'd8;
+  localparam logic [3:0] LOST_STATE = 4'd11;
 
   logic [1:0]  reset_sync;
   logic        reset_n;
@@ -42,6 +43,8 @@ module rx_logic (
   logic [15:0] timeout_acquire;
   logic [15:0] timeout_delimiter;
   logic [15:0] timeout_wake;
+  logic [15:0] signal_words;
+  logic [15:0] lock_words;
 
   // sequencer
   logic [3:0]  state;
@@ -50,6 +53,7 @@ module rx_logic (
   logic        cdr_start;
   logic        cdr_wake;
   logic        cdr_hold;
+  logic        cdr_coast;
   logic        cdr_abort;
   logic        half_rate;
   logic [15:0] fail_cause;
@@ -63,6 +67,7 @@ module rx_logic (
   logic [6:0]  edge_count_next;
   logic [6:0]  edge_magnitude;
   logic        edge_negative;
+  logic [6:0]  edge_far;
   logic [4:0]  bit_edges;
   logic [5:0]  last_edge;
   logic        edge_seen;
@@ -78,6 +83,7 @@ module rx_logic (
   logic        cdr_fail_no_band;
   logic        cdr_fail_gain;
   logic        cdr_fail_no_signal;
+  logic        cdr_pinned;
   logic [10:0] average_code;
   logic [8:0]  gain;
   logic [12:0] count_mid;
@@ -85,6 +91,11 @@ module rx_logic (
   logic [6:0]  search_result;
   logic [7:0]  match_up;
   logic [7:0]  match_down;
+
+  // loss of signal and lock
+  logic        signal_lost;
+  logic        signal_back;
+  logic        lock_lost;
 
   // delimiter and pattern checker
   logic        delimiter_match;
@@ -133,6 +144,8 @@ module rx_logic (
     .timeout_acquire   (timeout_acquire),
     .timeout_delimiter (timeout_delimiter),
     .timeout_wake      (timeout_wake),
+    .signal_words      (signal_words),
+    .lock_words        (lock_words),
     .state             (state),
     .locked            (locked),
     .fail              (fail),
@@ -183,11 +196,15 @@ module rx_logic (
     .cdr_fail_gain      (cdr_fail_gain),
     .cdr_fail_no_signal (cdr_fail_no_signal),
     .delimiter_match    (delimiter_match),
+    .signal_lost        (signal_lost),
+    .signal_back        (signal_back),
+    .lock_lost          (lock_lost),
     .state              (state),
     .offset_start       (offset_start),
     .cdr_start          (cdr_start),
     .cdr_wake           (cdr_wake),
     .cdr_hold           (cdr_hold),
+    .cdr_coast          (cdr_coast),
     .cdr_abort          (cdr_abort),
     .half_rate          (half_rate),
     .ctle_en            (ctle_en),
@@ -212,6 +229,7 @@ module rx_logic (
     .edge_count_next (edge_count_next),
     .edge_magnitude  (edge_magnitude),
     .edge_negative   (edge_negative),
+    .edge_far    (edge_far),
     .bit_edges   (bit_edges),
     .last_edge   (last_edge),
     .edge_seen   (edge_seen)
@@ -244,6 +262,7 @@ module rx_logic (
     .start          (cdr_start),
     .wake           (cdr_wake),
     .hold           (cdr_hold),
+    .coast          (cdr_coast),
     .abort          (cdr_abort),
     .half_rate      (half_rate),
     .alpha_shift    (alpha_shift),
@@ -265,6 +284,7 @@ module rx_logic (
     .fail_no_band   (cdr_fail_no_band),
     .fail_gain      (cdr_fail_gain),
     .fail_no_signal (cdr_fail_no_signal),
+    .pinned         (cdr_pinned),
     .average_code   (average_code),
     .gain           (gain),
     .count_mid      (count_mid),
@@ -272,6 +292,22 @@ module rx_logic (
     .search_result  (search_result),
     .match_up       (match_up),
     .match_down     (match_down)
+  );
+
+  monitor monitor (
+    .wclk         (wclk),
+    .reset_n      (reset_n),
+    .active       (state == DELIMITER_STATE || state == DATA_STATE),
+    .waiting      (state == LOST_STATE),
+    .edge_seen    (edge_seen),
+    .edge_count   (edge_count),
+    .edge_far     (edge_far),
+    .pinned       (cdr_pinned),
+    .signal_words (signal_words),
+    .lock_words   (lock_words),
+    .signal_lost  (signal_lost),
+    .signal_back  (signal_back),
+    .lock_lost    (lock_lost)
   );
 
   delimiter delimiter (

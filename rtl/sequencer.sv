@@ -22,11 +22,15 @@ module sequencer #(
   input  logic        cdr_fail_gain,
   input  logic        cdr_fail_no_signal,
   input  logic        delimiter_match,
+  input  logic        signal_lost,
+  input  logic        signal_back,
+  input  logic        lock_lost,
   output logic [3:0]  state,
   output logic        offset_start,
   output logic        cdr_start,
   output logic        cdr_wake,
   output logic        cdr_hold,
+  output logic        cdr_coast,
   output logic        cdr_abort,
   output logic        half_rate,
   output logic        ctle_en,
@@ -48,6 +52,7 @@ module sequencer #(
   localparam logic [3:0] DATA = 4'd8;
   localparam logic [3:0] IDLE = 4'd9;
   localparam logic [3:0] WAKE = 4'd10;
+  localparam logic [3:0] LOST = 4'd11;
   localparam logic [3:0] FAILED = 4'd15;
 
   localparam logic [3:0] STEP_BAND_SEARCH = 4'd1;
@@ -63,6 +68,8 @@ module sequencer #(
   localparam int CAUSE_NO_BAND = 2;
   localparam int CAUSE_GAIN = 3;
   localparam int CAUSE_NO_SIGNAL = 4;
+  localparam int CAUSE_SIGNAL_LOST = 5;
+  localparam int CAUSE_LOCK_LOST = 6;
 
   logic [15:0] words;
   logic [15:0] limit;
@@ -72,6 +79,9 @@ module sequencer #(
   logic        running;
   logic        cdr_stopped;
   logic        cdr_failure;
+  logic        from_lost;
+  logic        from_lost_next;
+  logic        relock;
 
   logic [3:0]  state_next;
   logic [15:0] cause_next;
@@ -128,6 +138,8 @@ module sequencer #(
     half_rate_next = half_rate;
     restart_next = 1'b0;
     cdr_failure = 1'b0;
+    from_lost_next = from_lost;
+    relock = 1'b0;
 
     case (state)
       RESET:
@@ -162,22 +174,42 @@ module sequencer #(
           state_next = reached;
         end
 
-      DELIMITER:
-        if (delimiter_match)
-          state_next = DATA;
-
-      DATA:
-        if (idle_request)
+      // the monitors watch DELIMITER and DATA only
+      DELIMITER, DATA:
+        if (idle_request) begin
           state_next = IDLE;
+        end else if (lock_lost) begin
+          state_next = BAND;
+          relock = 1'b1;
+        end else if (signal_lost) begin
+          state_next = LOST;
+          cause_next[CAUSE_SIGNAL_LOST] = 1'b1;
+          cause_next[11:8] = state;
+        end else if (state == DELIMITER && delimiter_match) begin
+          state_next = DATA;
+        end
+
+      // the ring coasts at its average with the samplers on, and returning edges start the re-trim
+      LOST:
+        if (idle_request) begin
+          state_next = IDLE;
+        end else if (signal_back) begin
+          state_next = WAKE;
+          wake_next = 1'b1;
+          from_lost_next = 1'b1;
+        end
 
       IDLE:
         if (!idle_request) begin
           state_next = WAKE;
           wake_next = 1'b1;
+          from_lost_next = 1'b0;
         end
 
       WAKE:
-        if (cdr_stopped) begin
+        if (idle_request) begin
+          state_next = IDLE;
+        end else if (cdr_stopped) begin
           state_next = FAILED;
           cdr_failure = 1'b1;
         end else if (!cdr_wake && running) begin
@@ -194,11 +226,25 @@ module sequencer #(
       cause_next[11:8] = state;
     end
 
-    // a step that finishes on its last word is not failed
+    // a step that finishes on its last word is not failed;
+    // a re-trim that times out after a loss of signal is a loss of lock
     if (timed_out && state_next == state) begin
-      state_next = FAILED;
-      abort_next = 1'b1;
-      cause_next[CAUSE_TIMEOUT] = 1'b1;
+      if (state == WAKE && from_lost) begin
+        relock = 1'b1;
+      end else begin
+        state_next = FAILED;
+        abort_next = 1'b1;
+        cause_next[CAUSE_TIMEOUT] = 1'b1;
+        cause_next[11:8] = state;
+      end
+    end
+
+    // training again from the band search, with the trims kept
+    if (relock) begin
+      state_next = BAND;
+      start_next = 1'b1;
+      from_lost_next = 1'b0;
+      cause_next[CAUSE_LOCK_LOST] = 1'b1;
       cause_next[11:8] = state;
     end
 
@@ -211,6 +257,7 @@ module sequencer #(
       wake_next = 1'b0;
       abort_next = 1'b1;
       half_rate_next = half_rate_request;
+      from_lost_next = 1'b0;
     end
   end
 
@@ -224,6 +271,8 @@ module sequencer #(
       cdr_wake <= 1'b0;
       cdr_abort <= 1'b0;
       cdr_hold <= 1'b0;
+      cdr_coast <= 1'b0;
+      from_lost <= 1'b0;
       half_rate <= 1'b0;
       ctle_en <= 1'b0;
       samp_en <= 1'b0;
@@ -239,6 +288,8 @@ module sequencer #(
       cdr_wake <= wake_next;
       cdr_abort <= abort_next;
       cdr_hold <= state_next == IDLE;
+      cdr_coast <= state_next == LOST;
+      from_lost <= from_lost_next;
       half_rate <= half_rate_next;
       ctle_en <= state_next != RESET && state_next != IDLE;
       samp_en <= state_next != RESET && state_next != IDLE;

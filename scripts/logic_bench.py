@@ -41,7 +41,20 @@ COOL_TO_C = -35.0
 COOL_WORDS = 10_000
 COOL_IDLE_WORD = COLD + COOL_WORDS + 500
 
-CAUSE_BITS = {"time-out": 0, "trim": 1, "no band": 2, "gain": 3, "no signal": 4}
+# a far end that stops in DATA and in the cold delimiter search, a ring jump, LOOP written after lock
+QUIET_WORDS = 300
+COLD_DELIMITER_WORD = 5500
+# eight quiet words, the channel tail, the picker's registers and the poll of FAIL_CAUSE every fourth word
+LOST_DELAY_WORDS = 18
+JUMP_ERROR = 0.03
+JUMP_WORDS = 1000
+LATE_LOOP_WORD = COLD + 200
+LATE_LOOPS = (4, 7)
+ALARM_WORDS = 20_000
+TRAINING = ("OFFSET", "BAND", "FINE", "GAIN", "ACQUIRE")
+
+CAUSE_BITS = {"time-out": 0, "trim": 1, "no band": 2, "gain": 3, "no signal": 4,
+              "loss of signal": 5, "loss of lock": 6}
 STATE_CODES = {name: code for code, name in run_model.STATES.items()}
 
 
@@ -72,11 +85,11 @@ def error_reason(error):
 
 # checks on one run, each returning the reasons for a miss
 
-def data_reasons(run, min_bits=DATA_BITS, prbs=True):
+def data_reasons(run, min_bits=DATA_BITS, prbs=True, alarms=True):
     result, error = run["result"], run["error"]
     if error:
         return [error_reason(error)]
-    reasons = []
+    reasons = alarm_reasons(run) if alarms else []
     if not need(result, "locked"):
         reasons.append("not locked")
     if need(result, "fail"):
@@ -109,11 +122,53 @@ def fail_reasons(run, causes, state):
     cause = int(need(result, "fail_cause"))
     wanted = sum(1 << CAUSE_BITS[name] for name in causes)
     reasons = []
-    if cause & 0x1F != wanted:
+    if cause & 0x7F != wanted:
         found = [name for name, bit in CAUSE_BITS.items() if cause >> bit & 1]
         reasons.append(f"cause {', '.join(found) or 'none'} instead of {', '.join(causes)}")
     if cause >> 8 & 15 != STATE_CODES[state]:
         reasons.append(f"failed in {run_model.STATES.get(cause >> 8 & 15, cause >> 8 & 15)} instead of {state}")
+    return reasons
+
+
+def alarm_reasons(run):
+    """Loss of signal or lock flagged in FAIL_CAUSE."""
+    cause = int(need(run["result"], "fail_cause"))
+    return [f"{name} flagged" for name in ("loss of signal", "loss of lock") if cause >> CAUSE_BITS[name] & 1]
+
+
+def changes_after(run, word):
+    """States entered after a word, in order."""
+    return [state for entered, state in need(run["result"], "state_changes") if entered > word]
+
+
+def state_at(run, word):
+    """The state the lane was in at a word, from the polled state changes."""
+    states = [state for entered, state in need(run["result"], "state_changes") if entered <= word]
+    return states[-1] if states else None
+
+
+def sequence_reasons(run, word, expected):
+    """The states entered after a word must be exactly the expected ones."""
+    found = changes_after(run, word)
+    if found != list(expected):
+        return [f"states {' '.join(found) or 'none'} after word {word} instead of {' '.join(expected)}"]
+    return []
+
+
+def cause_reasons(run, name, after, within, forbidden=()):
+    """A cause bit that rose within a number of words after a word, and none of the forbidden ones."""
+    result = run["result"]
+    words = need(result, "cause_words")
+    cause = int(need(result, "fail_cause"))
+    reasons = []
+    if not cause >> CAUSE_BITS[name] & 1:
+        reasons.append(f"FAIL_CAUSE lacks {name} ({cause:#06x})")
+    rose = words.get(name)
+    if rose is None or not after < rose <= after + within:
+        reasons.append(f"{name} rose at word {rose}, not within {within} words of word {after}")
+    others = [other for other in forbidden if other in words]
+    if others:
+        reasons.append(f"also flagged {', '.join(others)}")
     return reasons
 
 
@@ -124,8 +179,8 @@ def code_reasons(run):
     return []
 
 
-def wake_reasons(run):
-    reasons = data_reasons(run, min_bits=0)
+def wake_reasons(run, alarms=True):
+    reasons = data_reasons(run, min_bits=0, alarms=alarms)
     if reasons:
         return reasons
     wake_ns = run["result"].get("wake_ns")
@@ -215,8 +270,134 @@ def cases(blocks):
          lambda runs: data_reasons(runs[0])),
         ("reset_in_training", "V9", [("reset", COLD + 1000, {"reset_pulse_word": 1500}, {})],
          lambda runs: data_reasons(runs[0]) + reset_reasons(runs[0], 1500)),
+        ("signal_lost_data", "X6 Y4", [(f"quiet_{rate}", quiet_words(), quiet_scenario(half_rate), {})
+                                       for rate, half_rate in (("full", 0), ("half", 1))],
+         each(lambda run: quiet_reasons(run, "DATA"))),
+        ("signal_lost_delimiter", "X6 Y4", [("quiet", COLD_DELIMITER_WORD + QUIET_WORDS + 2000,
+                                             quiet_scenario(0, COLD_DELIMITER_WORD), {})],
+         each(lambda run: quiet_reasons(run, "DELIMITER"))),
+        ("lock_lost", "X6", [(f"jump_{name}", COLD + 500 + JUMP_WORDS, jump_scenario(error), {})
+                             for name, error in (("slow", JUMP_ERROR), ("fast", -JUMP_ERROR))],
+         each(jump_reasons)),
+        ("idle_in_wake", "X7", [(name, wake_words() + 300, idle_again_scenario(delay), {})
+                                for name, delay in (("retrim", 6), ("acquire", 15))],
+         each(lambda run: idle_again_reasons(run, held=True))),
+        ("idle_in_delimiter", "X7",
+         [("cold", COLD + 1400, {"idle_word": COLD_DELIMITER_WORD, "wake_word": COLD_DELIMITER_WORD + IDLE_WORDS,
+                                 "poll_cause": 1}, {}),
+          ("after_wake", wake_words() + 300, idle_again_scenario(21), {})],
+         each(lambda run: idle_again_reasons(run, held=False))),
+        ("loop_write", "X8", [(f"loop_{value}", wake_words(), wake_scenario(0, WAKE_ERROR, 0, **late_loop(value)), {})
+                              for value in LATE_LOOPS],
+         each(wake_reasons)),
+        ("no_false_alarm", "X6 Y4", [(f"prbs31_{rate}", COLD + ALARM_WORDS, alarm_scenario(half_rate), {})
+                                     for rate, half_rate in (("full", 0), ("half", 1))],
+         each(alarm_free_reasons)),
     ]
     return table
+
+
+def quiet_scenario(half_rate, word=COLD + 500):
+    bit_ps = 125.0 * (2 if half_rate else 1)
+    return {"half_rate": half_rate, "bit_ps": bit_ps, "quiet_word": word, "quiet_words": QUIET_WORDS,
+            "poll_cause": 1}
+
+
+def quiet_words():
+    return COLD + 500 + QUIET_WORDS + 1400
+
+
+def quiet_reasons(run, state):
+    """A far end quiet in a state and back: loss of signal, the lost-signal wait, a wake with no
+    training, and clean data within the wake time from the return of the edges."""
+    result = run["result"]
+    if result is None:
+        return [error_reason(run["error"])]
+    word = need(result, "scenario")["quiet_word"]
+    reasons = []
+    if state_at(run, word) != state:
+        reasons.append(f"in {state_at(run, word)} and not {state} when the far end stopped")
+    reasons += wake_reasons(run, alarms=False)
+    reasons += cause_reasons(run, "loss of signal", word, LOST_DELAY_WORDS,
+                             forbidden=[other for other in CAUSE_BITS if other != "loss of signal"])
+    reasons += sequence_reasons(run, word, ["LOST", "WAKE", "DELIMITER", "DATA"])
+    return reasons
+
+
+def jump_scenario(error):
+    return {"jump_word": COLD + 500, "jump_ring_error": error, "poll_cause": 1}
+
+
+def jump_reasons(run):
+    """A ring jump that tracking cannot follow: loss of lock, locked dropped, training again."""
+    result = run["result"]
+    if result is None:
+        return [error_reason(run["error"])]
+    word = need(result, "scenario")["jump_word"]
+    reasons = []
+    if state_at(run, word) != "DATA":
+        reasons.append(f"in {state_at(run, word)} and not DATA at the jump")
+    reasons += cause_reasons(run, "loss of lock", word, JUMP_WORDS, forbidden=["loss of signal"])
+    after = changes_after(run, word)
+    if after[:1] != ["BAND"]:
+        reasons.append(f"states {' '.join(after) or 'none'} after the jump instead of training from BAND")
+    return reasons
+
+
+def idle_again_scenario(delay):
+    """A second idle request a number of words after a +2% wake."""
+    scenario = wake_scenario(0, WAKE_ERROR, 0, poll_cause=1)
+    scenario.update(idle_again_word=scenario["wake_word"] + delay, idle_again_words=IDLE_WORDS // 3)
+    return scenario
+
+
+def idle_again_reasons(run, held):
+    """Idle honoured in WAKE or DELIMITER: back to IDLE, a clean wake and data after it; held
+    asks for the band and average of before the first wake at the second idle."""
+    result = run["result"]
+    if result is None:
+        return [error_reason(run["error"])]
+    scenario = need(result, "scenario")
+    again = scenario.get("idle_again_word", -1)
+    word = again if again >= 0 else scenario["idle_word"]
+    state = state_at(run, word)
+    reasons = []
+    if state not in ("WAKE", "DELIMITER") or held != (state == "WAKE"):
+        reasons.append(f"in {state} when idle was requested")
+    reasons += wake_reasons(run)
+    reasons += sequence_reasons(run, word, ["IDLE", "WAKE", "DELIMITER", "DATA"])
+    if [state for state in changes_after(run, scenario["idle_word"]) if state in TRAINING]:
+        reasons.append("training entered after the first idle")
+    if held:
+        before = (need(result, "idle_band"), need(result, "idle_average_code"))
+        after = (need(result, "idle_again_band"), need(result, "idle_again_average_code"))
+        if before != after:
+            reasons.append(f"band and average {after} in the second idle instead of {before}")
+    return reasons
+
+
+def late_loop(value):
+    return {"late_write_word": LATE_LOOP_WORD, "late_write_address": run_model.REG_LOOP, "late_write_value": value}
+
+
+def alarm_scenario(half_rate):
+    bit_ps = 125.0 * (2 if half_rate else 1)
+    return {"half_rate": half_rate, "bit_ps": bit_ps, "prbs31": 1, "ppm": 300.0, "data_jitter_ps": 2.0,
+            "ring_jitter_ps": 1.0, "poll_cause": 1}
+
+
+def alarm_free_reasons(run):
+    """PRBS31 with jitter and 300 ppm: locked from the delimiter search on, and no cause bit."""
+    reasons = data_reasons(run)
+    if run["result"] is None:
+        return reasons
+    if need(run["result"], "cause_words"):
+        reasons.append(f"cause bits rose: {need(run['result'], 'cause_words')}")
+    lock = need(run["result"], "lock_words")
+    after = changes_after(run, lock - 4) if lock else []
+    if after != ["DELIMITER", "DATA"]:
+        reasons.append(f"states {' '.join(after) or 'none'} from lock on instead of DELIMITER DATA")
+    return reasons
 
 
 def ramp_scenario(**extra):

@@ -118,6 +118,10 @@ module logic_unit;
   int     idle_words = 40;
   int     wake_preamble_bits = 384;
   int     retrain_at = -1;
+  int     quiet_at = -1;
+  int     quiet_words = 40;
+  int     jump_at = -1;
+  real    jump_ratio = 1.0;
   int     half_rate = 0;
   string  mode = "lane";
   string  words_file = "";
@@ -125,6 +129,8 @@ module logic_unit;
   real    ring_ps = 0.0;
   real    data_start_ps = 0.0;
   longint delimiter_start = 64'h7fffffffffffffff;
+  longint quiet_from = 64'h7fffffffffffffff;
+  longint quiet_to = 64'h7fffffffffffffff;
   bit     prbs7_bits [127];
   bit     prbs31_bits [];
   int     lock_word = -1;
@@ -134,7 +140,7 @@ module logic_unit;
   bit     retrain_pending = 1'b0;
   bit     relocking = 1'b0;
   int     control = 0;
-  int     written [10];
+  int     written [12];
 
   function automatic real period_ps(input logic [2:0] code_band, input logic [6:0] code_fine);
     return p0_ps / (band_ratio ** code_band) * (1.0 + fine_step * code_fine);
@@ -151,7 +157,7 @@ module logic_unit;
   // far end: 1010 preamble, the delimiter bit 15 first, then PRBS7 or PRBS31
   function automatic bit line_bit(input longint n);
     longint payload;
-    if (dead)
+    if (dead || (n >= quiet_from && n < quiet_to))
       return 1'b0;
     if (n < delimiter_start)
       return n[0];
@@ -226,6 +232,21 @@ module logic_unit;
         idle = 1'b0;
         delimiter_start = send_delimiter ? now_bit + wake_preamble_bits : 64'h7fffffffffffffff;
       end
+      // a far end that stops without idle and comes back with a wake preamble
+      if (word_index == quiet_at)
+        quiet_from = now_bit;
+      if (quiet_at >= 0 && word_index == quiet_at + quiet_words) begin
+        quiet_to = now_bit;
+        delimiter_start = send_delimiter ? now_bit + wake_preamble_bits : 64'h7fffffffffffffff;
+      end
+
+      // a ring jump, after which the far end trains again as after a retrain
+      if (word_index == jump_at) begin
+        p0_ps = p0_ps * jump_ratio;
+        relocking = 1'b1;
+        delimiter_start = 64'h7fffffffffffffff;
+        lock_word = -1;
+      end
       if (word_index == retrain_at) begin
         retrain_pending = 1'b1;
         relocking = 1'b1;
@@ -249,7 +270,7 @@ module logic_unit;
 
   // one write a cycle, so that all of them land in the power-up wait
   task automatic write_plusarg_registers();
-    for (int address = 0; address < 10; address++) begin
+    for (int address = 0; address < 12; address++) begin
       if (written[address] >= 0) begin
         reg_addr = 6'(address);
         reg_wdata = 16'(written[address]);
@@ -376,9 +397,13 @@ module logic_unit;
     void'($value$plusargs("idle_words=%d", idle_words));
     void'($value$plusargs("wake_preamble_bits=%d", wake_preamble_bits));
     void'($value$plusargs("retrain_at=%d", retrain_at));
+    void'($value$plusargs("quiet_at=%d", quiet_at));
+    void'($value$plusargs("quiet_words=%d", quiet_words));
+    void'($value$plusargs("jump_at=%d", jump_at));
+    void'($value$plusargs("jump_ratio=%f", jump_ratio));
     void'($value$plusargs("words_file=%s", words_file));
     void'($value$plusargs("half_rate=%d", half_rate));
-    for (int address = 0; address < 10; address++) begin
+    for (int address = 0; address < 12; address++) begin
       int value;
       written[address] = -1;
       if ($value$plusargs($sformatf("reg%0d=%%d", address), value))

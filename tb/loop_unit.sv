@@ -74,6 +74,7 @@ module loop_unit;
     .start          (start),
     .wake           (wake),
     .hold           (hold),
+    .coast          (1'b0),
     .abort          (abort),
     .half_rate      (half_rate),
     .alpha_shift    (alpha_shift),

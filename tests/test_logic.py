@@ -13,10 +13,11 @@ BENCH = ROOT / "tb" / "logic_unit.sv"
 DELIMITER_PATTERN = 0xF0B4
 
 # sequencer states
-OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA, IDLE, WAKE, FAILED = 2, 3, 4, 5, 6, 7, 8, 9, 10, 15
+OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA, IDLE, WAKE, LOST, FAILED = 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 15
+TRAINING = (OFFSET, BAND, FINE, GAIN, ACQUIRE)
 
 # fail causes
-TIMEOUT, TRIM, NO_BAND, NO_SIGNAL = 1, 2, 4, 16
+TIMEOUT, TRIM, NO_BAND, NO_SIGNAL, SIGNAL_LOST, LOCK_LOST = 1, 2, 4, 16, 32, 64
 
 # registers
 STATUS, FAIL_CAUSE, BAND_REGISTER = 0x10, 0x11, 0x12
@@ -26,7 +27,7 @@ FINE_REGISTER, AVERAGE_REGISTER = 0x13, 0x14
 TRIM_BASE = 0x20
 PRBS_ENABLE, HALF_RATE = 2, 1
 RESET_VALUES = {0x00: 0, 0x01: 6, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 4096,
-                0x07: 64, 0x08: 8192, 0x09: 64}
+                0x07: 64, 0x08: 8192, 0x09: 64, 0x0A: 8, 0x0B: 64}
 
 # cold training with the default time-outs ends near word 4,600, so every
 # lane case is in DATA by this word
@@ -358,11 +359,96 @@ def test_wake_timeout(bench):
     assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, WAKE)
 
 
+# loss of signal and lock
+
+def entries(result, state):
+    return [word for word, entered, _ in result["states"] if entered == state]
+
+
+def data_after(result, word):
+    return [data for index, data in zip(result["data_words"], result["data"]) if index >= word]
+
+
+@pytest.mark.parametrize("half_rate, preamble_bits", [(0, 384), (1, 192)])
+def test_lost_signal_waits_and_wakes_without_training(bench, half_rate, preamble_bits):
+    result = run_bench(bench, words=TRAINED + 800, quiet_at=TRAINED, quiet_words=100, wake_preamble_bits=preamble_bits,
+                       half_rate=half_rate, reg0=PRBS_ENABLE | half_rate)
+    assert state_order(result)[-5:] == [DATA, LOST, WAKE, DELIMITER, DATA]
+    lost_flags = next(flags for _, state, flags in result["states"] if state == LOST)
+    assert lost_flags == {"ctle_en": 1, "samp_en": 1, "locked": 0}
+    assert result["fail"] == 0 and result["locked"] == 1
+    assert result["registers"][FAIL_CAUSE] == cause(SIGNAL_LOST, DATA)
+    lost_word, back_word = entries(result, LOST)[0], entries(result, DATA)[-1]
+    assert not [word for word in result["data_words"] if lost_word <= word < back_word]
+    after = data_after(result, back_word)
+    assert len(after) > (100 if half_rate else 200) and prbs_violations(after) == 0
+
+
+# the wait starts a set number of words after the last edge (plus 5 words of the lane, the
+# picker and the sequencer), so a count of 32 enters it 24 words after 8
+def test_signal_words_set_when_the_wait_starts(bench):
+    starts = {}
+    for count in (8, 32):
+        result = run_bench(bench, words=TRAINED + 300, quiet_at=TRAINED, quiet_words=100, reg0=PRBS_ENABLE, reg10=count)
+        starts[count] = entries(result, LOST)[0] - TRAINED
+    assert 8 <= starts[8] <= 14 and starts[32] - starts[8] == 24, starts
+
+
+def test_idle_in_the_lost_signal_wait(bench):
+    result = run_bench(bench, words=TRAINED + 600, quiet_at=TRAINED, quiet_words=100, idle_at=TRAINED + 50,
+                       idle_words=50, reg0=PRBS_ENABLE)
+    assert state_order(result)[-6:] == [DATA, LOST, IDLE, WAKE, DELIMITER, DATA]
+    idle_flags = next(flags for _, state, flags in result["states"] if state == IDLE)
+    assert idle_flags["ctle_en"] == 0 and idle_flags["samp_en"] == 0
+    assert result["registers"][FAIL_CAUSE] == cause(SIGNAL_LOST, DATA)
+    after = data_after(result, entries(result, DATA)[-1])
+    assert len(after) > 200 and prbs_violations(after) == 0
+
+
+# the far end comes back with a long preamble, so the training after the failed re-trim can lock
+def test_retrim_time_out_after_lost_signal_trains_again(bench):
+    result = run_bench(bench, words=TRAINED + 6000, quiet_at=TRAINED, quiet_words=100, wake_preamble_bits=16 * 5000,
+                       reg0=PRBS_ENABLE, reg9=3)
+    assert state_order(result)[-9:] == [DATA, LOST, WAKE, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
+    assert result["registers"][FAIL_CAUSE] == cause(SIGNAL_LOST | LOCK_LOST, WAKE)
+    assert result["fail"] == 0 and result["locked"] == 1
+
+
+def test_signal_words_zero_turns_the_monitor_off(bench):
+    result = run_bench(bench, words=TRAINED + 300, quiet_at=TRAINED, quiet_words=100, reg0=PRBS_ENABLE, reg10=0)
+    assert LOST not in state_order(result) and result["registers"][FAIL_CAUSE] == 0
+
+
+@pytest.mark.parametrize("ratio", [1.03, 0.97])
+def test_lost_lock_trains_again(bench, ratio):
+    result = run_bench(bench, words=2 * TRAINED, jump_at=TRAINED, jump_ratio=ratio, reg0=PRBS_ENABLE)
+    order = state_order(result)
+    assert order[:8] == [1, OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
+    assert order[8:] == [BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
+    retrain_word = entries(result, BAND)[-1]
+    assert TRAINED < retrain_word <= TRAINED + 2 * 64 + 8
+    assert result["registers"][FAIL_CAUSE] == cause(LOCK_LOST, DATA) and result["fail"] == 0
+    after = data_after(result, entries(result, DATA)[-1])
+    assert len(after) > 200 and prbs_violations(after) == 0
+
+
+def test_lock_words_zero_turns_the_monitor_off(bench):
+    result = run_bench(bench, words=TRAINED + 400, jump_at=TRAINED, jump_ratio=1.03, reg0=PRBS_ENABLE, reg11=0)
+    assert state_order(result)[-1] == DATA and result["registers"][FAIL_CAUSE] == 0
+
+
+def test_tracking_and_wakes_raise_no_alarm(bench):
+    result = run_bench(bench, words=TRAINED + 3000, idle_at=TRAINED, idle_words=50, reg0=PRBS_ENABLE | 4, prbs31=1,
+                       ppm=300, jitter_ps=2)
+    assert state_order(result)[-5:] == [DATA, IDLE, WAKE, DELIMITER, DATA]
+    assert result["registers"][FAIL_CAUSE] == 0
+
+
 # registers
 
 def test_register_reset_values_and_read_back(bench):
     written = {0x00: 0b1110 | 0x10, 0x01: 3, 0x02: 0x21, 0x03: 0x1234, 0x04: 0x0567, 0x05: 0x89AB,
-               0x06: 0x0CDE, 0x07: 0x00F1, 0x08: 0x2222, 0x09: 0x0333}
+               0x06: 0x0CDE, 0x07: 0x00F1, 0x08: 0x2222, 0x09: 0x0333, 0x0A: 0x0444, 0x0B: 0x5555}
     result = run_bench(bench, mode="registers", **{f"reg{address}": value for address, value in written.items()})
     registers = result["registers"]
     assert len(registers) == 64

@@ -259,7 +259,10 @@ Truncated synthetic pulse
    A synthetic pulse that started mid-edge made the model's step response ripple by 6.3 mV. The parameter generator measures the ripple and refuses a pulse above 10% of its peak.
 
 No loss-of-signal or loss-of-lock monitor
-   Nothing watched the line once the lane tracked. On the logic before the monitors, the logic bench's new cases showed it: with the far end quiet for 300 words from word 8,180 and idle never asserted, the lane stayed in DATA with no cause bit, and the run made 13,786 bit errors and a slip at full rate (6,887 and 2 slips at half rate). A ring jump of 3% in DATA left the lane locked in DATA with no flag. A loss-of-signal monitor that retrained would have turned the quiet line into a band search with no signal and lost band, GAIN, code and matches. Loss of signal (SIGNAL_WORDS words without a bit edge, 8 by default) now sets FAIL_CAUSE bit 5 and enters LOST, where the ring coasts at its average with everything kept and the samplers on, and two words with edges start the wake re-trim. Loss of lock (3/8 of a window's transitions within a quarter UI of the data sample, or the average pinned at a bank end with no move left, over LOCK_WORDS words) sets bit 6 and trains again from the band search. After the change the quiet far end came back to error-free data 57.0 ns (full rate) and 63.0 ns (half rate) after its edges returned, with no training state entered, and the jump was flagged 58 words after it. Over 20,000 words of PRBS31 at +300 ppm with 2 ps of data jitter and 1 ps of ring jitter at each rate, no bit rose, and at most 0.6% of a window's transitions fell beside the data sample against the 37.5% that flags loss of lock. Logic bench at tt (model with the logic, tt block parameters, schematic), run by hand on this machine.
+   Nothing watched the line once the lane tracked. On the logic before the monitors, the logic bench's new cases showed it: with the far end quiet for 300 words from word 8,180 and idle never asserted, the lane stayed in DATA with no cause bit, and the run made 13,786 bit errors and a slip at full rate (6,887 and 2 slips at half rate). A ring jump of 3% in DATA left the lane locked in DATA with no flag. A loss-of-signal monitor that retrained would have turned the quiet line into a band search with no signal and lost band, GAIN, code and matches. Loss of signal (SIGNAL_WORDS words without a bit edge, 8 by default) now sets FAIL_CAUSE bit 5 and enters LOST, where the ring coasts at its average with everything kept and the samplers on, and two words with edges start the wake re-trim. Loss of lock (3/8 of the transitions within a quarter UI of the data sample in two windows of LOCK_WORDS words in a row, or the average pinned at a bank end with no move left for LOCK_WORDS words) sets bit 6 and trains again from the band search. After the change the quiet far end came back to error-free data 57.0 ns (full rate) and 63.0 ns (half rate) after its edges returned, with no training state entered, and the jump was flagged 122 words after it, with half of the transitions beside the data sample. Over 20,000 words of PRBS31 at +300 ppm with 2 ps of data jitter and 1 ps of ring jitter at each rate, no bit rose. Logic bench at tt (model with the logic, tt block parameters, schematic), run by hand on this machine.
+
+Loss-of-lock window after a wake
+   The first loss-of-lock monitor flagged on a single window. Read from the sample traces of the logic bench, the 64-word window that starts with the delimiter search after a wake held up to 21.4% of its transitions beside the data sample (full-rate wake at -2%, phase 2), against the 37.5% that flags, because the edge slot and the code settle over the first words. After the first 64 words no window of any of the 39 locked runs held more than 0.63%. Two flagged windows in a row are now needed, which leaves the wake with a wide margin at the cost of one more window of detection time. Logic bench at tt, traces read by hand.
 
 Idle ignored in WAKE and DELIMITER
    The sequencer honoured idle only in DATA and IDLE. On the logic before the change, an idle request 6 words after a +2% wake gave 6,342 bit errors and an unlocked pattern checker, and one 15 words after the wake left the lane running with the re-trimmed average (42.94 against 56.69 before the wake). Idle is now honoured in DELIMITER, DATA, LOST and WAKE. In WAKE the cdr goes back to the code, average and band it held before the wake, because the re-trim may be half done. The same runs now go back to IDLE with the average of before the wake and give error-free data 55.6 ns after the second release. Logic bench at tt, run by hand.

@@ -163,9 +163,11 @@ transitions that fall within a quarter UI of the data sample, at the two
 boundaries beside it at full rate (2K = +-3) and the four at half rate
 (2K = +-5, +-7). A locked edge sits half a UI from the data sample, so these
 boundaries stay nearly empty, while edges that drift through every slot fill
-half of them. Over each window of LOCK_WORDS words, loss of lock is flagged
-when at least 3/8 of the window's transitions fall there and the window held
-at least one transition a word. It is also flagged when the running average
+half of them. Loss of lock is flagged when, in two windows of LOCK_WORDS
+words in a row, at least 3/8 of the window's transitions fall there and the
+window held at least one transition a word. The first window after a wake
+can still hold the edges of the re-acquisition, which is why one window is
+not enough. It is also flagged when the running average
 stays within 6 codes of either end of the bank (below code 6 or above code
 121) with no band move left that way for LOCK_WORDS words in a row, where the
 clamp stops the code. On loss of lock the sequencer sets FAIL_CAUSE bit 6,

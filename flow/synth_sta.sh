@@ -26,6 +26,7 @@ module loop_core (
   input  logic        start,
   input  logic        wake,
   input  logic        hold,
+  input  logic        coast,
   input  logic        abort,
   input  logic        half_rate,
   input  logic [2:0]  alpha_shift,
@@ -62,7 +63,7 @@ module loop_core (
                  .edge_sum, .edge_count, .edge_count_next, .edge_magnitude, .edge_negative, .bit_edges, .last_edge,
                  .edge_seen);
 
-  cdr cdr (.wclk, .reset_n, .start, .wake, .hold, .abort, .half_rate, .alpha_shift, .wake_settle,
+  cdr cdr (.wclk, .reset_n, .start, .wake, .hold, .coast, .abort, .half_rate, .alpha_shift, .wake_settle,
            .edge_sum, .edge_count, .edge_count_next, .edge_magnitude, .edge_negative, .bit_edges, .last_edge, .edge_seen, .acquire, .band, .fine, .step,
            .tracking, .failed, .fail_no_band(), .fail_gain(), .fail_no_signal(), .average_code, .gain,
            .count_mid(), .count_max(), .search_result(), .match_up, .match_down);

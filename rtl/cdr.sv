@@ -220,6 +220,7 @@ module cdr #(
   logic [AVERAGE_BITS-1:0] wake_from_average;
   logic [2:0]  wake_from_band;
   logic        waking;
+  logic        held;
 
   // band moves keep the phase by carrying code and average over by one delta
   logic [10:0] match_up_code;
@@ -256,6 +257,8 @@ module cdr #(
   endfunction
 
   assign band_offset = band - lock_band;
+
+  assign held = hold || coast;
 
   assign waking = state == WAKE_SETTLE || state == WAKE_RETRIM || state == WAKE_APPLY
                   || state == WAKE_ACQUIRE;
@@ -301,14 +304,12 @@ module cdr #(
 
   // the fine bank takes a moved code on the same edge as the band
   always_comb begin
-    if (state == TRACK && coast && !hold)
-      drive = average_code;
-    else if (state == TRACK && !hold)
+    if (state == TRACK && !held)
       drive = move_up || move_down ? moved_code : code_next;
     else if (state == WAKE_APPLY && apply_step == 2'd2 && !hold)
       drive = wake_clamped;
     else if (state == WAKE_RETRIM || state == WAKE_APPLY || state == WAKE_ACQUIRE
-             || (state == TRACK && hold))
+             || (state == TRACK && held))
       drive = hold ? code_rounded : code;
     else if (code_live)
       drive = code_rounded;
@@ -515,7 +516,7 @@ module cdr #(
       endcase
 
       // clamp window of the code, a step inside 8 codes of the average
-      if (!(state == TRACK && !hold && (move_up || move_down))) begin
+      if (!(state == TRACK && !held && (move_up || move_down))) begin
         low_bound <= average_code < 11'd129 ? 11'd64 : average_code - 11'd65;
         high_bound <= average_code > 11'd1918 ? 11'd1983 : average_code + 11'd65;
       end
@@ -608,7 +609,7 @@ module cdr #(
         code <= wake_from_code;
         average <= wake_from_average;
         band <= wake_from_band;
-      end else if (!hold) begin
+      end else if (!held) begin
         case (state)
           // bands from the slowest up until the count says fast
           BAND_SEARCH: begin
@@ -786,9 +787,7 @@ module cdr #(
           end
 
           TRACK: begin
-            if (coast) begin
-              code <= average_code;
-            end else if (move_up || move_down) begin
+            if (move_up || move_down) begin
               band <= move_up ? band + 3'd1 : band - 3'd1;
               code <= moved_code;
               average <= AVERAGE_BITS'($signed({1'b0, average}) + (AVERAGE_BITS'(move_delta) << AVERAGE_SHIFT));
@@ -879,7 +878,10 @@ module cdr #(
           default: ;
         endcase
       end else begin
+        // held in idle, or coasting at the average while the signal is lost
         tracking <= 1'b0;
+        if (coast && state == TRACK)
+          code <= average_code;
       end
     end
   end

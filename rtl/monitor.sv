@@ -23,6 +23,7 @@ module monitor (
   logic [22:0] far_total;
   logic        window_end;
   logic        spread;
+  logic        spread_before;
   logic        seen_before;
 
   assign edges_total = window_edges + 23'(edge_count);
@@ -32,10 +33,12 @@ module monitor (
   // Locked edges sit a half UI from the data sample, so a window in which 3/8 of the
   // transitions fall within a quarter UI of it has lost the phase. Evenly spread edges
   // give 1/2. A window with fewer transitions than words is left to the signal monitor.
+  // Two windows in a row are needed, because the first one after a wake still holds
+  // the edges of the re-acquisition (up to 21% in the logic bench).
   assign spread = window_end && edges_total >= 23'(lock_words) && {far_total, 3'b0} >= 26'(edges_total) * 3;
 
   assign signal_lost = active && signal_words != 0 && quiet_words >= signal_words;
-  assign lock_lost = active && (spread || (lock_words != 0 && pinned_words >= lock_words));
+  assign lock_lost = active && ((spread && spread_before) || (lock_words != 0 && pinned_words >= lock_words));
 
   // two words with an edge in a row end the wait, so a lone glitch does not start a wake
   assign signal_back = waiting && edge_seen && seen_before;
@@ -48,6 +51,7 @@ module monitor (
       window_edges <= '0;
       window_far <= '0;
       seen_before <= 1'b0;
+      spread_before <= 1'b0;
     end else begin
       seen_before <= waiting && edge_seen;
 
@@ -62,6 +66,11 @@ module monitor (
         pinned_words <= pinned_words + 16'd1;
 
       // loss-of-lock window
+      if (!active)
+        spread_before <= 1'b0;
+      else if (window_end)
+        spread_before <= spread;
+
       if (!active || window_end) begin
         window_words <= '0;
         window_edges <= '0;

@@ -426,7 +426,7 @@ def test_lost_lock_trains_again(bench, ratio):
     assert order[:8] == [1, OFFSET, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
     assert order[8:] == [BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
     retrain_word = entries(result, BAND)[-1]
-    assert TRAINED < retrain_word <= TRAINED + 2 * 64 + 8
+    assert TRAINED < retrain_word <= TRAINED + 3 * 64 + 8
     assert result["registers"][FAIL_CAUSE] == cause(LOCK_LOST, DATA) and result["fail"] == 0
     after = data_after(result, entries(result, DATA)[-1])
     assert len(after) > 200 and prbs_violations(after) == 0

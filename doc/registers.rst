@@ -158,24 +158,23 @@ to send its wake preamble and the delimiter when it resumes. The words
 between the last edge and the flag (SIGNAL_WORDS plus about 4 words of the
 lane and the picker) are still marked valid.
 
-Loss of lock is flagged in either of two ways. The picker counts every word's
-transitions that fall within a quarter UI of the data sample, at the two
+Loss of lock is flagged in two ways. The picker counts the transitions of
+every word that fall within a quarter UI of the data sample, at the two
 boundaries beside it at full rate (2K = +-3) and the four at half rate
 (2K = +-5, +-7). A locked edge sits half a UI from the data sample, so these
 boundaries stay nearly empty, while edges that drift through every slot fill
 half of them. Loss of lock is flagged when, in two windows of LOCK_WORDS
-words in a row, at least 3/8 of the window's transitions fall there and the
-window held at least one transition a word. The first window after a wake
-can still hold the edges of the re-acquisition, which is why one window is
-not enough. It is also flagged when the running average
-stays within 6 codes of either end of the bank (below code 6 or above code
-121) with no band move left that way for LOCK_WORDS words in a row, where the
-clamp stops the code. On loss of lock the sequencer sets FAIL_CAUSE bit 6,
-drops locked and data_valid and starts the cdr again from the band search,
-with the trims kept. The far end must then send its training preamble again.
-A WAKE entered from LOST that outlasts TIMEOUT_WAKE is taken as a loss of
-lock in the same way. A WAKE entered from IDLE that times out fails as
-before.
+words in a row, at least 3/8 of the transitions fall there and each window
+held at least one transition a word. Two windows are needed because the
+first window after a wake can still hold the edges of the re-acquisition.
+Loss of lock is also flagged when the running average stays within 6 codes
+of either end of the bank (below code 6 or above code 121), where the clamp
+stops the code, with no band move left that way, for LOCK_WORDS words in a
+row. On loss of lock the sequencer sets FAIL_CAUSE bit 6, drops locked and
+data_valid and starts the cdr again from the band search, with the trims
+kept. The far end must then send its training preamble again. A WAKE entered
+from LOST that outlasts TIMEOUT_WAKE is taken as a loss of lock in the same
+way, while a WAKE entered from IDLE that times out fails with a time-out.
 
 Delimiter
 ---------
@@ -256,8 +255,9 @@ jitter. The figures of each setting are in the datasheet (Loop operating
 point). GAIN is computed with the alpha in LOOP when the gain calibration
 runs, and that alpha is latched with it for the wake re-trim. A write to
 LOOP therefore takes effect at the next calibration (after reset,
-CTRL.retrain or a loss of lock) and not before. A re-trim that scaled the old GAIN with a new alpha would
-be off by a factor of 2 for each step of LOOP.
+CTRL.retrain or a loss of lock) and not before, because a re-trim that
+scaled the old GAIN by a new alpha would be off by a factor of 2 for each
+step of LOOP.
 
 The samples are registered on the wclk edge at which the deserialiser
 presents them (edge n). The picker registers the sum of 2K and the
@@ -287,10 +287,11 @@ that holds one as its reference. Over the next 8 words it unwraps the last
 edge of each word against the one before, counting 4 samples a bit (8 at half
 rate), and sums the unwrapped positions of words 1 to 4 and of words 5 to 8.
 The difference of the two sums is 16 times the phase slope in samples a
-word, which GAIN scaled back by the alpha latched with it turns into codes. The reference word is
-left out of both sums, so an offset of the reference (an edge still from the
-data sent before the preamble, or one taken while the CTLE settles) cancels.
-The new code moves the band as tracking does where it leaves the move codes.
+word, which GAIN scaled back by the alpha latched with it turns into codes.
+The reference word is left out of both sums, so an offset of the reference
+(an edge still from the data sent before the preamble, or one taken while the
+CTLE settles) cancels. The new code moves the band as tracking does where it
+leaves the move codes.
 The samples seen by the cdr trail the wake by the picker's two registers. In
 the lane the samplers are gated in idle, so the first edges after a wake come
 from the preamble and WAKE_SETTLE needs to cover only the settling time. Where

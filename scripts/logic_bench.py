@@ -43,7 +43,8 @@ COOL_IDLE_WORD = COLD + COOL_WORDS + 500
 
 # a far end that stops in DATA and in the cold delimiter search, a ring jump, LOOP written after lock
 QUIET_WORDS = 300
-COLD_DELIMITER_WORD = 5500
+# the cold delimiter search runs from the lock, about 9,600 words in, to the end of the preamble
+COLD_DELIMITER_WORD = PREAMBLE - 1200
 # eight quiet words, the channel tail, the picker's registers and the poll of FAIL_CAUSE every fourth word
 LOST_DELAY_WORDS = 18
 JUMP_ERROR = 0.03

@@ -422,8 +422,8 @@ def test_idle_in_the_lost_signal_wait(bench):
 
 # the far end comes back with a long preamble, so the training after the failed re-trim can lock
 def test_retrim_time_out_after_lost_signal_trains_again(bench):
-    result = run_bench(bench, words=TRAINED + 6000, quiet_at=TRAINED, quiet_words=100, wake_preamble_bits=16 * 5000,
-                       reg0=PRBS_ENABLE, reg9=3)
+    result = run_bench(bench, words=2 * TRAINED + 2000, quiet_at=TRAINED, quiet_words=100,
+                       wake_preamble_bits=16 * TRAINED, reg0=PRBS_ENABLE, reg9=3)
     assert state_order(result)[-9:] == [DATA, LOST, WAKE, BAND, FINE, GAIN, ACQUIRE, DELIMITER, DATA]
     assert result["registers"][FAIL_CAUSE] == cause(SIGNAL_LOST | LOCK_LOST, WAKE)
     assert result["fail"] == 0 and result["locked"] == 1

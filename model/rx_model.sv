@@ -596,7 +596,7 @@ module rx_model;
     if (!$value$plusargs("lock_limit=%d", lock_limit)) lock_limit = 16384;
     if (!$value$plusargs("reset_words=%d", reset_words)) reset_words = 4;
     if (!$value$plusargs("preamble_words=%d", preamble_words)) preamble_words = 12800;
-    if (!$value$plusargs("wake_preamble_words=%d", wake_preamble_words)) wake_preamble_words = 24;
+    if (!$value$plusargs("wake_preamble_words=%d", wake_preamble_words)) wake_preamble_words = 32;
     if (!$value$plusargs("idle_word=%d", idle_word)) idle_word = -1;
     if (!$value$plusargs("wake_word=%d", wake_word)) wake_word = -1;
     if (!$value$plusargs("delimiter_bits=%d", delimiter_bits)) delimiter_bits = 16;

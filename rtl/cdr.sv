@@ -4,7 +4,7 @@ module cdr #(
   parameter int WAKE_ACQUIRE_WORDS = 3,
   parameter int CODE_SETTLE_WORDS = 1,
   parameter int AVERAGE_SHIFT = 6,
-  parameter int RETRIM_WORDS = 8
+  parameter int RETRIM_WORDS = 16
 ) (
   input  logic               wclk,
   input  logic               reset_n,
@@ -216,7 +216,7 @@ module cdr #(
   logic signed [11:0] unwrapped_next;
   logic [5:0]  previous_edge;
   logic [9:0]  elapsed;
-  logic [3:0]  retrim_word;
+  logic [4:0]  retrim_word;
   logic signed [14:0] first_half;
   logic signed [14:0] second_half;
   logic signed [24:0] retrim_product;
@@ -871,7 +871,7 @@ module cdr #(
               previous_edge <= last_edge;
               elapsed <= 10'd64;
               if (edge_seen)
-                retrim_word <= 4'd1;
+                retrim_word <= 5'd1;
             end else begin
               if (edge_seen) begin
                 unwrapped <= unwrapped_next;
@@ -880,15 +880,15 @@ module cdr #(
               end else begin
                 elapsed <= elapsed + 10'd64;
               end
-              if (retrim_word <= 4'(RETRIM_WORDS / 2))
+              if (retrim_word <= 5'(RETRIM_WORDS / 2))
                 first_half <= first_half + 15'(edge_seen ? unwrapped_next : unwrapped);
               else
                 second_half <= second_half + 15'(edge_seen ? unwrapped_next : unwrapped);
-              if (retrim_word == 4'(RETRIM_WORDS)) begin
+              if (retrim_word == 5'(RETRIM_WORDS)) begin
                 state <= WAKE_APPLY;
                 apply_step <= '0;
               end
-              retrim_word <= retrim_word + 4'd1;
+              retrim_word <= retrim_word + 5'd1;
             end
           end
 

@@ -284,13 +284,14 @@ def cases(blocks):
         ("lock_lost", "X6", [(f"jump_{name}", COLD + 500 + JUMP_WORDS, jump_scenario(error), {})
                              for name, error in (("slow", JUMP_ERROR), ("fast", -JUMP_ERROR))],
          each(jump_reasons)),
+        # a full-rate wake re-trims to about word 19, acquires to word 28 and searches to word 36
         ("idle_in_wake", "X7", [(name, wake_words() + 300, idle_again_scenario(delay), {})
-                                for name, delay in (("retrim", 6), ("acquire", 15))],
+                                for name, delay in (("retrim", 6), ("acquire", 23))],
          each(lambda run: idle_again_reasons(run, held=True))),
         ("idle_in_delimiter", "X7",
          [("cold", COLD + 1400, {"idle_word": COLD_DELIMITER_WORD, "wake_word": COLD_DELIMITER_WORD + IDLE_WORDS,
                                  "poll_cause": 1}, {}),
-          ("after_wake", wake_words() + 300, idle_again_scenario(21), {})],
+          ("after_wake", wake_words() + 300, idle_again_scenario(29), {})],
          each(lambda run: idle_again_reasons(run, held=False))),
         ("loop_write", "X8", [(f"loop_{value}", wake_words(), wake_scenario(0, WAKE_ERROR, 0, **late_loop(value)), {})
                               for value in LATE_LOOPS],

@@ -116,7 +116,7 @@ module logic_unit;
   int     prbs31 = 0;
   int     idle_at = -1;
   int     idle_words = 40;
-  int     wake_preamble_bits = 384;
+  int     wake_preamble_bits = 512;
   int     retrain_at = -1;
   int     quiet_at = -1;
   int     quiet_words = 40;

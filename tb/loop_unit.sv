@@ -457,7 +457,7 @@ module loop_unit;
            / fine_step;
   endfunction
 
-  // idle, drift and phase step, then wake on a 24-word preamble
+  // idle, drift and phase step, then wake on a 32-word preamble
   task automatic idle_and_wake(input real drift, input real phase_ui, input string label);
     int bits_per_word;
     int tracking_word;
@@ -471,12 +471,12 @@ module loop_unit;
     run_words(4);
     preamble_from = bit_now();
     old_prbs_from = prbs_from;
-    prbs_from = preamble_from + 24 * bits_per_word;
+    prbs_from = preamble_from + 32 * bits_per_word;
     garbage_words = int'(wake_settle) / 2;
     strobe_wake();
     tracking_word = -1;
     retrim_error = 0.0;
-    while (word_index - wake_word < 30) begin
+    while (word_index - wake_word < 38) begin
       run_words(1);
       if (step == 4'd9 && retrim_error == 0.0)
         retrim_error = cdr.code / 16.0 - ideal_code(band);

@@ -196,8 +196,8 @@ WAKES = ["fast_a", "slow_b", "slow_a", "fast_b"]
 def test_wake(bench, half):
     result = run(bench, scenario="wake", half=half)
     for label in WAKES:
-        # tracking within the 24-word preamble, checked from word 30 (60 ns) on
-        assert result[f"{label}_tracking_words"] <= 24, label
+        # tracking within the 32-word preamble, checked from word 38 (76 ns) on
+        assert result[f"{label}_tracking_words"] <= 32, label
         assert abs(result[f"{label}_retrim_error_codes"]) <= 2, label
         assert result[f"{label}_bit_errors"] == 0, label
         assert result[f"{label}_checked_bits"] >= 300 * (8 if half else 16) - 16, label

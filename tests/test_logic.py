@@ -293,8 +293,8 @@ def test_delimiter_timeout(bench):
     assert result["data"] == []
 
 
-# the far end's wake preamble is 384 UI at full rate and 192 UI at half rate
-@pytest.mark.parametrize("half_rate, preamble_bits", [(0, 384), (1, 192)])
+# the far end's wake preamble is 512 UI at full rate and 256 UI at half rate
+@pytest.mark.parametrize("half_rate, preamble_bits", [(0, 512), (1, 256)])
 def test_idle_and_wake(bench, half_rate, preamble_bits):
     result = run_bench(bench, words=TRAINED + 600, idle_at=TRAINED, idle_words=50, wake_preamble_bits=preamble_bits,
                        half_rate=half_rate, reg0=PRBS_ENABLE | half_rate)
@@ -318,7 +318,7 @@ def acquired_phases(bench, half_rate, wake):
     for seed in range(1, 11):
         for ppm in (300, -300):
             result = run_bench(bench, words=TRAINED + 100, idle_at=TRAINED if wake else -1, idle_words=50,
-                               wake_preamble_bits=192 if half_rate else 384, half_rate=half_rate,
+                               wake_preamble_bits=256 if half_rate else 512, half_rate=half_rate,
                                reg0=PRBS_ENABLE | half_rate, ppm=ppm, jitter_ps=2, seed=seed)
             assert len(result.get("phases", [])) == (2 if wake else 1), (seed, ppm)
             phases.append((seed, ppm, result["phases"][-1][1]))
@@ -384,7 +384,7 @@ def data_after(result, word):
     return [data for index, data in zip(result["data_words"], result["data"]) if index >= word]
 
 
-@pytest.mark.parametrize("half_rate, preamble_bits", [(0, 384), (1, 192)])
+@pytest.mark.parametrize("half_rate, preamble_bits", [(0, 512), (1, 256)])
 def test_lost_signal_waits_and_wakes_without_training(bench, half_rate, preamble_bits):
     result = run_bench(bench, words=TRAINED + 800, quiet_at=TRAINED, quiet_words=100, wake_preamble_bits=preamble_bits,
                        half_rate=half_rate, reg0=PRBS_ENABLE | half_rate)

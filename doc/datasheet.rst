@@ -173,7 +173,7 @@ A run of 127 bits shows that the lane carries data at that corner, not that its 
 Logic and model
 ---------------
 
-rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-word power-up wait it calibrates the sampler offsets with the CTLE inputs shorted, searches the band and the fine code on the far end's 1010 preamble, calibrates the loop gain from the edge counts at fine 64 and fine 0, measures the matching codes of two neighbouring bands each way, acquires the edge slot and tracks. data_valid rises only after the 16-bit delimiter is found at one of the 16 bit offsets. Every step has a time-out in words and the fail cause tells a time-out, a trim at the end of its range, no band, R_max <= R_mid and no signal apart. Half rate (4 Gb/s) keeps the ring at 2 GHz with eight samples a bit. In idle the CTLE and the sampler clocks are off and the ring holds its code. At wake the logic ignores the measured settling time, re-trims the frequency on a 24-word preamble from transition-to-transition phase steps, moves the band if the new code leaves the bank, acquires the edge slot again and finds the delimiter. registers.rst gives the register map, the training order and the loop.
+rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-word power-up wait it calibrates the sampler offsets with the CTLE inputs shorted, searches the band and the fine code on the far end's 1010 preamble, calibrates the loop gain from the edge counts at fine 64 and fine 0, measures the matching codes of two neighbouring bands each way, acquires the edge slot and tracks. data_valid rises only after the 16-bit delimiter is found at one of the 16 bit offsets. Every step has a time-out in words and the fail cause tells a time-out, a trim at the end of its range, no band, R_max <= R_mid, no signal and a band-move landing that is not clear apart. In DELIMITER and DATA a loss of signal drops locked and data_valid and waits for the far end with the trained state kept, then wakes, and a loss of lock drops them and retrains. Half rate (4 Gb/s) keeps the ring at 2 GHz with eight samples a bit. In idle the CTLE and the sampler clocks are off and the ring holds its code. At wake the logic ignores the measured settling time, re-trims the frequency on a 32-word preamble from transition-to-transition phase steps, moves the band if the new code leaves the bank, acquires the edge slot again and finds the delimiter. registers.rst gives the register map, the training order and the loop.
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at fine 0 and 127 of that band at -40 and 105 C, where the corner's own temperature is one end at ss and ff, and the model takes the period as piecewise linear in temperature through the two ends and the corner's table. The CTLE's settling after ctle_en rises is measured in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 12,800 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end), and two out-and-back temperature runs. Each of these locks cold at -40 C, ramps to 105 C over 30,000 words, holds 1,000 words and ramps back over 30,000 words, on PRBS31 with 2 ps data jitter and 1 ps ring jitter, and compares at least 10^6 bits. The first runs at the measured drift, which moves the ring by 0.1 to 2.4% (1 to 17 fine codes) over the whole range, less than the landing clearance that a move back needs, so it cannot move the band both ways. The second runs at +0.1% per C through the corner's table, the 2% per 20 C of the plan's budget, which moves the band each way. The ring is made slower when hot, because with the opposite sign the ring at ss -40 C and at ff 105 C lies outside every band. The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 

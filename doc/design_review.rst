@@ -212,7 +212,7 @@ The first landed lane was read as a design review: netlists, benches, logic, mod
 Review of the corner, logic and model landing
 ---------------------------------------------
 
-The landing that met every transistor row at every corner end and built the logic and the model was read as a design review: netlists, benches, RTL, model, records and CI notes, with short runs made for the review alone. The rows below are those answered in the circuits, benches and records. The rows on the logic and the model (X5 to X8, X13, Y1, Y3 and Y4) are answered with the logic's restructure and stand in signoff/pending until then. X9 is answered below and stays in signoff/pending until every corner end has run with the replay.
+The landing that met every transistor row at every corner end and built the logic and the model was read as a design review: netlists, benches, RTL, model, records and CI notes, with short runs made for the review alone. The rows below are those answered in the circuits, benches and records. X5 to X9, Y3 and Y4 are answered below. X13 and Y1 come with the logic's restructure for the stock flow and stand in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,26 @@ The landing that met every transistor row at every corner end and built the logi
      - medium
      - Every sampler bench loads q with the retime flop's pass gate and inverter and qb with a closed copy, as the lane now does. The sampler bench prints the decision times of the sampler as built. The deser benches measure the fastest and slowest decisions at the corner, drive the deser with them, and sweep the retime flop's hold requirement.
      - Project row deser_hold (deser_fast bench at ss and ff, both temperature ends, at least 0 ps). Rows deser_errors and deser_fast_errors.
+   * - X5
+     - A band move back over a pair used the inverse of the forward match and landed about 3 codes (0.45%) off. A model run at tt from 25 to 120 C and back gave 0 errors in 246,816 bits before the return move and 30,149 errors in 60,320 bits after it, with locked still high. budget.py assumed a 0.05% match both ways.
+     - high
+     - Calibration matches every pair that tracking can cross in both directions (eight matches, the way back against code 111 of the upper band or code 16 of the lower one), and each move uses the match of its own direction. GAIN lasts 8,712 words at tt, TIMEOUT_GAIN resets to 10,240 and the cold preamble is 12,800 words. budget.py takes the worst measured match error each way from the model bench's runs for the band-move hit.
+     - Project row temperature_return at tt, ss and ff (model bench): a cold lock at -40 C, a ramp to 105 C and back over 30,000 words each way, PRBS31 with 2 ps data and 1 ps ring jitter, at least 10^6 bits, 0 errors and a band move each way. The ramp runs at 0.1% per C, because the measured drift moves the ring by 1 to 17 codes over the range, less than the landing clearance, so it can never move the band both ways; the run at the measured drift is printed beside it. Logic bench case ramp_return. tests/test_budget.py for the measured match errors.
+   * - X6
+     - Nothing detected loss of signal or loss of lock in DELIMITER or DATA. With the far end quiet from word 7,500 and idle never asserted, the status read DATA, locked and data_valid 1,500 words later, with fail low.
+     - high
+     - rtl/monitor.sv flags loss of signal after SIGNAL_WORDS words without a bit edge (default 8, above PRBS31's longest run at both rates) and loss of lock when 3/8 of the transitions fall within a quarter UI of the data sample in two LOCK_WORDS windows in a row, or when the average is pinned within 6 codes of a bank end with no move left. Each sets its FAIL_CAUSE bit (5 and 6) and drops locked and data_valid.
+     - Logic bench cases signal_lost_data (both rates), signal_lost_delimiter, lock_lost (a 3% ring jump, flagged 122 words later) and no_false_alarm (20,000 words of PRBS31 at each rate with jitter and +300 ppm). Every data case of the bench misses on either bit. tests/test_logic.py.
+   * - X7
+     - idle was honoured only in DATA and IDLE. Asserted again 15 words after a wake, it left the enables on and the lane failed with a DELIMITER time-out 9,000 words later.
+     - medium
+     - idle is honoured in DELIMITER, DATA, LOST and WAKE. In WAKE the cdr returns to the code, average and band it held before the wake.
+     - Logic bench cases idle_in_wake (during the re-trim and the acquisition) and idle_in_delimiter (the cold search and the search after a wake).
+   * - X8
+     - LOOP written after calibration scaled the wake re-trim by 2 to the power of the change. A wake at +2% after LOOP=4 never found the delimiter, and after LOOP=6 it found a false one with 4,776 bit errors.
+     - medium
+     - alpha is latched with GAIN at the gain calibration, and a LOOP write takes effect at the next calibration (registers.rst, Loop).
+     - Logic bench case loop_write (LOOP 4 and 7 written after lock, then a +2% wake).
    * - X9
      - model_eye and model_margin compared the transistor lane with a Python superposition of the pulse on a Python copy of the ring, so an error in rx_model.sv's waveform, code switch timing or margin could not fail them.
      - high
@@ -266,8 +286,18 @@ The landing that met every transistor row at every corner end and built the logi
    * - Y2
      - With a 25% band overlap, code 16 of one band lands near code 111 of the next, so a move up is followed by a move down and a cold lock in that window alternates between bands.
      - high
-     - Band legs decoded to seven thermometer legs of near 10% each, so every landing code is at least 16 codes clear of the opposite threshold at every corner end.
-     - Project row ring_landing_clearance (ring bench, at least 16 codes at every corner end). tests/test_ring_bench.py checks the landing figure.
+     - Band legs decoded to seven thermometer legs of near 10% each, so every landing code is at least 16 codes clear of the opposite threshold at every corner end. Calibration fails in GAIN with FAIL_CAUSE bit 7 where a measured landing, either way, is less than 16 codes clear.
+     - Project row ring_landing_clearance (ring bench, at least 16 codes at every corner end). tests/test_ring_bench.py checks the landing figure. tests/test_cdr.py and tests/test_logic.py train on a ring with a 25% overlap, which must fail with bit 7.
+   * - Y3
+     - A match found as a whole code is up to half a step off, plus a count in each window, so a move could leave 0.16% of frequency error, about 10 ps of phase before the loop answers.
+     - medium
+     - The search decides its bits on 32-word windows, the reference and the two codes next to the result are counted on 256-word windows, and the match is interpolated to 1/16 code. The model bench prints the worst match error each way, and budget.py takes it for the band-move hit.
+     - Model bench figures match_error_up_pct and match_error_down_pct at tt, ss and ff and the band-move hit in the timing margin. A sixteenth of a code at every match is not reached: the worst is 0.10 to 0.13 code with ring jitter (doc/failures.rst, Match resolution of a count).
+   * - Y4
+     - A loss-of-signal monitor that retrained would turn a far end that stops before idle into a band search on a quiet line, and the next wake would need a cold preamble.
+     - medium
+     - On loss of signal the sequencer waits in LOST with fail low, the cdr coasting at its running average with band, GAIN, trims and matches kept. Two words with edges start the wake re-trim, and only loss of lock or a re-trim that times out after a loss of signal retrains.
+     - Logic bench cases signal_lost_data and signal_lost_delimiter: data again 57.0 ns (full rate) and 63.0 ns (half rate) after the edges return, no training state entered.
    * - Y5
      - Each corner's lane waits for its own block runs and training before its transient, so eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, and the 30-minute aim cannot be met with the plan's budgets.
      - low

@@ -237,8 +237,11 @@ Unit bench rings without landing clearance
 Wake re-trim across a band
    With WAKE_SETTLE at 2 words the loop bench's wake from code 9 after 2% of drift re-trimmed across the band 3.09 codes from the ideal code at alpha 1/32, with no bit wrong, and 3.27 codes at alpha 1/64, where the slower loop then made 128 bit errors. The bench's far end sends PRBS up to the first preamble bit into samplers that keep running, and the picker's registers hold two words of it after the wake, so the re-trim took a PRBS edge as its reference. The reference word counted as zero in the first half sum while the seven later words carried its offset, three in the first half and four in the second, and an offset of one bit (4 samples) read as 4/16 of a step a word, about 3.2 codes. The reference word is now left out of both sums (words 1 to 4 against 5 to 8), so any offset of the reference cancels, at the cost of one word of wake. The same wake now re-trims 0.23 codes off at alpha 1/64 (0.41 at 1/32) with no bit errors for WAKE_SETTLE of 2 to 8. With WAKE_SETTLE at 1 it still misses by 3.27 codes, because the PRBS then reaches the summed words too. The lane's samplers are gated in idle, and the model's wake cases, whose far end is quiet in idle and whose WAKE_SETTLE is 1 at every corner, are unchanged (61.0 to 61.1 ns). The loop bench, tests/test_cdr.py, runs by hand on commit c7de9e1.
 
-Wake acquisition centring at alpha 1/64 (open)
-   Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stood as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums). With the longer band-match calibration the wake of that test comes at word 10,200 instead of 5,200, the seeded draws fall differently, and the worst of the 20 is 0.213 UI (0.144 UI rms), so the test passes and is no longer marked; the spread and its cause are unchanged, so the entry stays open.
+Wake acquisition centring at alpha 1/64
+   Of the 20 seeded full-rate wakes of tests/test_logic.py (+-300 ppm, 2 ps data jitter), one (seed 5, +300 ppm) leaves the data sample 0.321 UI from the bit centre when the delimiter search starts, against the 0.3 UI the test allows. At alpha 1/32 the worst of the 20 is 0.286 UI, and at 1/64 with the earlier re-trim reference it was 0.383 UI. The spread is about the same at both alphas (0.128 and 0.160 UI rms): the re-trim reads the last edge of each word, quantised to a phase step, which leaves about 0.66 codes rms of frequency error, and the slot choice adds up to 0.125 UI. No bit is wrong in any of these wakes, in the logic bench's wake cases or in the model's 16 wake cases at each corner. The test stood as a strict listed miss under wake_acquire_centring in signoff/pending. A re-trim that averages every edge of a word, or runs longer on the 24-word preamble, would narrow the spread. One attempt is recorded (the reference word left out of the sums). With the longer band-match calibration the wake of that test comes at word 10,200 instead of 5,200, the seeded draws fall differently, and the worst of the 20 is 0.213 UI (0.144 UI rms), so the test passed and lost its mark while the spread and its cause stood. The re-trim now runs over 16 words on a 32-word preamble (Wake lost at tt after the longer calibration, below), which makes the slope four times finer, and the test passes without a mark.
+
+Wake lost at tt after the longer calibration
+   With the band matches measured both ways, the model bench's wake case wake_full_warm_0 at tt (blocks measured by hand on this machine, schematic, seed 1) never locked again after the wake. Its transitions spread over all four sample boundaries for more than 1,400 words with the code creeping from 84 to 91, and with the loss-of-lock monitor in place the lane retrained. Seeds 2 to 6 of the same case woke in 57 ns. The 1010 preamble's edges sat on a sample boundary, so the last edge of each word dithered by one sample, and the slope of 8 words (words 1 to 4 against 5 to 8, divided by 16) read 2 samples of difference as 1/8 sample a word, about 2 codes of frequency error. The loop cannot pull in 2 codes while its phase rotates, because each change of polarity restarts the code from an average that moves by about a code per 200 words. The re-trim now sums 8 words against 8 (divided by 64) on a 32-word wake preamble, so one sample of difference is a quarter of a code. The 16 wake cases at tt gave no failure in 48 runs (seeds 1 to 3), with wakes of 72.7 to 77.0 ns instead of 57 to 61 ns. Runs by hand on this machine with the model and the blocks at tt.
 
 Ring drift read 20 C from the corner
    The model took the ring's drift as one slope, measured between the corner's temperature and 20 C away (-3.0e-5 per C at tt from 25 to 45 C), which put the ring at -40 C 0.2% slower than at 25 C. Runs at both ends of the range, at fine 0 and 127 of the lock band, show that at tt the period peaks near room temperature: it is 1.57% shorter at -40 C and 0.38% shorter at 105 C. At ss the ring at -40 C is 2.36% faster than at 105 C, and at ff the ring at 105 C is 0.09% faster than at -40 C. The ring is now run at -40 and 105 C (at ss and ff the corner's own temperature is one end), and the model takes the period as piecewise linear through both ends and the corner's table, continued past an end at the slope of its segment. Cooling by 20 C in idle at tt now moves the ring 0.48% instead of 0.06%, and the 16 wake cases stay error-free (worst wake 60.95 ns). The second end run costs about 38 CPU s at tt. Block runs by hand on this machine, schematic.

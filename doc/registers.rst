@@ -318,11 +318,15 @@ Wake re-trim
 ------------
 
 After WAKE_SETTLE words the cdr takes the last bit edge of the first word
-that holds one as its reference. Over the next 8 words it unwraps the last
+that holds one as its reference. Over the next 16 words it unwraps the last
 edge of each word against the one before, counting 4 samples a bit (8 at half
-rate), and sums the unwrapped positions of words 1 to 4 and of words 5 to 8.
-The difference of the two sums is 16 times the phase slope in samples a
+rate), and sums the unwrapped positions of words 1 to 8 and of words 9 to 16.
+The difference of the two sums is 64 times the phase slope in samples a
 word, which GAIN scaled back by the alpha latched with it turns into codes.
+One sample of difference is then about a quarter of a code. The far end's
+wake preamble is 32 words at both rates (512 UI at full rate, 256 UI at half
+rate), which holds the settling, the re-trim, its three words of arithmetic
+and the acquisition.
 The reference word is left out of both sums, so an offset of the reference
 (an edge still from the data sent before the preamble, or one taken while the
 CTLE settles) cancels. The new code moves the band as tracking does where it

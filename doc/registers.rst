@@ -94,7 +94,7 @@ address    name               access  reset   bits    content
 0x05       TIMEOUT_FINE       RW      1536    15:0    words allowed in FINE
 0x06       TIMEOUT_GAIN       RW      10240   15:0    words allowed in GAIN, the gain counts and the band matches
 0x07       TIMEOUT_ACQUIRE    RW      64      15:0    words allowed in ACQUIRE
-0x08       TIMEOUT_DELIMITER  RW      8192    15:0    words allowed in DELIMITER
+0x08       TIMEOUT_DELIMITER  RW      16384   15:0    words allowed in DELIMITER
 0x09       TIMEOUT_WAKE       RW      64      15:0    words allowed in WAKE (settle, re-trim, acquire)
 0x0A       SIGNAL_WORDS       RW      8       15:0    words without a bit edge that flag loss of signal; 0 turns it off
 0x0B       LOCK_WORDS         RW      64      15:0    words of each loss-of-lock window and of a pinned average; 0 turns it off
@@ -146,7 +146,11 @@ GAIN lasts 8,712 words at tt on the lane model (two 70-word gain windows and
 eight band matches of about 1,070 words each), and fewer where the lock band
 is within two bands of either end of the bank. The far end's cold preamble
 must cover the sum of the training time-outs and the power-up wait, 12,624
-words with the reset values.
+words with the reset values. TIMEOUT_DELIMITER must in turn cover the whole
+cold preamble, because the search starts at lock and a lane that locks early
+waits for the rest of it. Lock comes earliest at the slow end of the bank,
+where only the upward band matches are measured and the ring runs faster than
+the data during training.
 
 LOST has no time-out. FAIL_CAUSE bits hold until CTRL.retrain is written,
 so bits 5 and 6 stay set after the lane has recovered.

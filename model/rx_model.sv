@@ -241,7 +241,7 @@ module rx_model;
     register_value[5] = 16'd1536;
     register_value[6] = 16'd10240;
     register_value[7] = 16'd64;
-    register_value[8] = 16'd8192;
+    register_value[8] = 16'd16384;
     register_value[9] = 16'd64;
     writes = 0;
     if (registers_path == "") return;

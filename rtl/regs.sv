@@ -71,7 +71,7 @@ module regs (
       timeout_fine <= 16'd1536;
       timeout_gain <= 16'd10240;
       timeout_acquire <= 16'd64;
-      timeout_delimiter <= 16'd8192;
+      timeout_delimiter <= 16'd16384;
       timeout_wake <= 16'd64;
       signal_words <= 16'd8;
       lock_words <= 16'd64;

@@ -38,6 +38,7 @@ RAMP_FROM_C, RAMP_TO_C = -40.0, 105.0
 # 2% per 20 C as S1 assumes, about 33 times the measured drift, so that tracking moves the band
 STEEP_DRIFT_PER_C = -1.0e-3
 COOL_TO_C = -35.0
+COOL_CODE = 20
 COOL_WORDS = 10_000
 COOL_IDLE_WORD = COLD + COOL_WORDS + 500
 
@@ -241,7 +242,7 @@ def cases(blocks):
         timeout_case("FINE", 64, 3000),
         timeout_case("GAIN", 256, 4000),
         timeout_case("ACQUIRE", 4, PREAMBLE),
-        timeout_case("DELIMITER", None, COLD + 8192 + 500, preamble_words=4 * PREAMBLE),
+        timeout_case("DELIMITER", None, COLD + 16384 + 500, preamble_words=4 * PREAMBLE),
         timeout_case("WAKE", 8, wake_words(), **wake_scenario(0, 0.0, 0)),
         ("band_overlap", "S5", [(name, COLD + 1000, {"ring_scale": scales[name]}, {})
                                 for name in ("overlap_middle", "overlap_tie")],
@@ -258,7 +259,7 @@ def cases(blocks):
                 for error in (WAKE_ERROR, -WAKE_ERROR) for phase in range(WAKE_PHASES)]
         table.append((f"wake_{'half' if half_rate else 'full'}", "R6 S4", runs, each(wake_reasons)))
     table += [
-        ("wake_band_move", "W4", [("cooled", COOL_IDLE_WORD + IDLE_WORDS + WORDS_AFTER_WAKE, cooled_wake(), {})],
+        ("wake_band_move", "W4", [("cooled", COOL_IDLE_WORD + IDLE_WORDS + WORDS_AFTER_WAKE, cooled_wake(blocks), {})],
          lambda runs: wake_reasons(runs[0]) + band_up_reasons(runs[0])),
         ("wake_settle", "S3", [("settle", wake_words(), wake_scenario(1, 0.0, 1, drift_c=IDLE_DRIFT_C), {})],
          lambda runs: wake_reasons(runs[0]) + settle_reasons(runs[0], blocks)),
@@ -410,12 +411,26 @@ def ramp_scenario(**extra):
             "ramp_words": RAMP_WORDS, **extra}
 
 
-def cooled_wake():
+def cooled_wake(blocks):
     """Cooling in tracking at the steep drift leaves the code near 20, and the ring is 2% slower
-    at wake, so the re-trimmed code falls below 16 and the band must move up."""
-    return {"temp_end_c": COOL_TO_C, "ramp_word": COLD, "ramp_words": COOL_WORDS,
+    at wake, so the re-trimmed code falls below 16 and the band must move up.
+
+    The cooling alone cannot reach code 20 on the tt ring, which locks high in band 4, so the
+    ring is scaled to put code 20 of the lock band on the target at the end of the cooling."""
+    return {"ring_scale": cool_scale(blocks), "temp_end_c": COOL_TO_C, "ramp_word": COLD,
+            "ramp_words": COOL_WORDS,
             "drift_per_c": STEEP_DRIFT_PER_C, "idle_word": COOL_IDLE_WORD,
             "wake_word": COOL_IDLE_WORD + IDLE_WORDS, "wake_ring_error": WAKE_ERROR}
+
+
+def cool_scale(blocks):
+    """Ring scale at which code COOL_CODE of the lock band meets the target at COOL_TO_C, the lock
+    band being the one whose fine-64 period is nearest the target, as the band search finds it."""
+    periods = blocks["ring"]["period_ps"]
+    target = RING_BITS * blocks["ui_ps"]
+    band = min(range(len(periods)), key=lambda index: abs(periods[index][64] - target))
+    cooled = 1.0 + STEEP_DRIFT_PER_C * (COOL_TO_C - blocks["temp"])
+    return target / (periods[band][COOL_CODE] * cooled)
 
 
 def end_band_reasons(run):

@@ -28,7 +28,7 @@ FINE_REGISTER, AVERAGE_REGISTER = 0x13, 0x14
 TRIM_BASE = 0x20
 PRBS_ENABLE, HALF_RATE = 2, 1
 RESET_VALUES = {0x00: 0, 0x01: 6, 0x02: 2, 0x03: 512, 0x04: 256, 0x05: 1536, 0x06: 10240,
-                0x07: 64, 0x08: 8192, 0x09: 64, 0x0A: 8, 0x0B: 64}
+                0x07: 64, 0x08: 16384, 0x09: 64, 0x0A: 8, 0x0B: 64}
 
 # cold training with the default time-outs ends near word 9,600, so every
 # lane case is in DATA by this word
@@ -291,6 +291,21 @@ def test_delimiter_timeout(bench):
     assert result["fail"] == 1 and result["locked"] == 0
     assert result["registers"][FAIL_CAUSE] == cause(TIMEOUT, DELIMITER)
     assert result["data"] == []
+
+
+# a lane that locks at once still waits out the far end's whole cold preamble of 12,800 words,
+# which the reset value of TIMEOUT_DELIMITER must cover
+COLD_PREAMBLE = 12800
+
+
+def test_delimiter_search_outlasts_the_cold_preamble(bench):
+    result = run_bench(bench, words=TRAINED + COLD_PREAMBLE + 200, delimiter_after=16 * COLD_PREAMBLE)
+    assert result["fail"] == 0 and result["locked"] == 1
+    assert result["registers"][FAIL_CAUSE] == 0
+    assert result["registers"][DELIMITER_REGISTER] & 0x10
+    delimiter_word = next(word for word, state, _ in result["states"] if state == DELIMITER)
+    data_word = next(word for word, state, _ in result["states"] if state == DATA)
+    assert COLD_PREAMBLE <= data_word - delimiter_word <= COLD_PREAMBLE + 8
 
 
 # the far end's wake preamble is 384 UI at full rate and 192 UI at half rate

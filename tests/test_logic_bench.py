@@ -283,6 +283,20 @@ def test_ring_scales_put_the_target_where_named():
     assert periods[4][127] > middle > periods[3][0]
 
 
+def test_cool_scale_leaves_code_20_of_the_lock_band_on_the_target_when_cold():
+    blocks = logic_bench.load_blocks()
+    periods = blocks["ring"]["period_ps"]
+    scale = logic_bench.cool_scale(blocks)
+    cold = 1.0 + 1e-3 * (25.0 + 35.0)
+    assert periods[4][20] * scale * cold == pytest.approx(500.0)
+    assert min(range(8), key=lambda band: abs(periods[band][64] * scale - 500.0)) == 4
+    # 2% slower at wake asks for a code below 16
+    assert periods[4][15] * scale * cold * 1.02 > 500.0
+
+    periods[3] = [period * 500.0 / periods[3][64] for period in periods[3]]
+    assert periods[3][20] * logic_bench.cool_scale(blocks) * cold == pytest.approx(500.0)
+
+
 def test_parameter_file_names_its_origin_and_renders():
     first = logic_bench.PARAMS.read_text().splitlines()[0]
     assert first.startswith('{"generated_by": ')

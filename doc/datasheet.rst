@@ -192,7 +192,7 @@ cold lock: band, average code, GAIN x128    4, 84.13, 23          7, 48.13, 22  
 block runs, model runs, budget (CPU s)      351, 75, 14           378, 63, 13           369, 58, 14           300, 300
 ==========================================  ====================  ====================  ====================  ===============
 
-The logic bench (scripts/logic_bench.py, `make logic`) runs 21 self-checking cases of rx_logic in the model with the block parameters measured at tt 25 C (model/params/tt_blocks.json): cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves), and a reset in the middle of training. The CI run of commit 72f431c gave 0 failures in 21 cases (32 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 304 output bits of rx_logic (trim_select_n among them) for unknown values from the falling edge on: 0 unknown bits of 304 in the same run (8 CPU s).
+The logic bench (scripts/logic_bench.py, `make logic`) runs 29 self-checking cases of rx_logic in the model on a fixed parameter set (model/params/tt_blocks.json). The set holds the blocks of today's ring at tt 25 C, measured by hand on this machine by the model bench (scripts/rxbench.py model --corner tt, schematic), with the ring also run at -40 and 105 C. The cases are cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves) and out and back again, a reset in the middle of training, a far end that stops in DATA and in the delimiter search, a ring jump that loses lock, idle requested again in WAKE and in DELIMITER, LOOP written after lock, and PRBS31 with jitter and 300 ppm that raises no alarm. The ring scales of the band-overlap, bank-end and band-move cases are computed from the set. On commit 2c3e7f7 it gave 0 failures in 29 cases (run by hand with two workers, 125 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 304 output bits of rx_logic (trim_select_n among them) for unknown values from the falling edge on: 0 unknown bits of 304 in the CI run of commit 72f431c (8 CPU s).
 
 Loop operating point
 --------------------

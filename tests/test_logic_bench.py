@@ -383,7 +383,7 @@ def test_quiet_far_end_sends_nothing_and_then_a_wake_preamble(hook_run):
                      run_model.SPAN_PREAMBLE, run_model.SPAN_DELIMITER, run_model.SPAN_PRBS]
     quiet, preamble = result["spans"][3:5]
     assert quiet[2] - quiet[1] == pytest.approx(10 * 16, abs=16)
-    assert preamble[2] - preamble[1] == 24 * 16
+    assert preamble[2] - preamble[1] == 32 * 16
     assert result["quiet_release_ps"] > 0 and result["idle_release_ps"] < 0
 
 

@@ -229,10 +229,16 @@ Match resolution of a count
    The matches were interpolated to 1/16 code between two 92-word counts, but a count of the drift of the last bit edge resolves one sample in about 5,900 (0.017%, a tenth of a code), and ring jitter adds a random walk over the window. On the lane model at tt (commit 96da284, run by hand) the four forward matches were up to 0.0133% (0.09 code) off without jitter and 0.0243% (0.16 code) with 1 ps of ring and 2 ps of data jitter. Long windows throughout would have cost about 19,000 calibration words for eight matches. The search now decides its bits on 32-word windows, and the reference and the two codes next to its result are counted on 256-word windows, with the match interpolated or extrapolated (up to two codes) from them, because the short search can end a code off. In the model bench at tt (24 runs, 184 matches) the worst was 0.0144% (0.09 code) without jitter, 0.0163% (0.10 code, 0.036 code rms) at 1 ps and 0.0202% (0.13 code) at 1.5 and 2 ps of ring jitter, and the budget's band-move hit at the worst error each way is 0.01 ps. A sixteenth of a code at every match would need 512-word windows and about 6,100 more calibration words. With 128-word windows one run at 1 ps was 0.038% off.
 
 Landing clearance at the slow end of the tt ring
-   With every landing now checked against the opposite move code, the logic bench case bank_ends (ring scaled so that the lane locks at code 94 of band 0) fails in GAIN with FAIL_CAUSE bit 7: code 16 of band 0 matches code 95.56 of band 1, 0.56 code above the 95 that a move up must land on or below. From the tt period table the move up from band 0 lands on code 95.6 and the move back on code 29.8, and every other pair of the tt ring is clear (86.3 and 38.4 for bands 1 and 2, closer to the middle above them). The band overlap between bands 0 and 1 had to grow at every corner end. That table turned out to be the logic bench's stale one, and the re-centred ring is clear (Logic bench on a stale ring table).
+   With every landing now checked against the opposite move code, the logic bench case bank_ends (ring scaled so that the lane locks at code 94 of band 0) failed in GAIN with FAIL_CAUSE bit 7: code 16 of band 0 matches code 95.56 of band 1, 0.56 code above the 95 that a move up must land on or below. From that period table the move up from band 0 landed on code 95.6 and the move back on code 29.8, and every other pair was clear (86.3 and 38.4 for bands 1 and 2, closer to the middle above them). The band overlap between bands 0 and 1 would have had to grow, but that table turned out to be the logic bench's stale one, and the re-centred ring is clear (Logic bench on a stale ring table).
 
 Logic bench on a stale ring table
    The logic bench ran on a fixed parameter set that still held the tt ring table from before the ring was re-centred with thermometer band legs. Its band periods differ from today's ring by up to 7% (band 3 fine 0 at 455.9 ps against 485.0 ps), so the move up from band 0 landed on code 95.56 and bank_ends failed in GAIN (previous entry), while on today's tt ring that move lands on code 79.75. The parameter set is now the blocks of today's ring at tt 25 C, measured by hand on this machine by the model bench (schematic, with the ring also run at -40 and 105 C).
+
+RETURN_UP unknown after reset in Icarus
+   The CI run of commit 9e80e08 failed reset_unknowns with 8 unknown bits: reg_rdata[7:0] stayed unknown while the reset test read address 0x30 (RETURN_UP). The four match read-outs were continuous assigns of a function that reads the cdr's array of matches, and Icarus Verilog 13 did not evaluate RETURN_UP's again when the array was reset, although MATCH_UP, built the same way, read 0. The read-outs are now assigned in an always_comb block, and the reset test gives 0 unknown bits of 304 with wclk running and stopped (scripts/reset_bench.py, run by hand).
+
+Landing not clear at ss with every wire load doubled
+   In the CI run of commit 9e80e08 the stretch lane at ss 105 C with wire_scale 2 did not train: the cold lock on the model failed in GAIN with FAIL_CAUSE bit 7. On the ring table of that run's block runs, code 111 of band 7 lands on code 31.04 of band 6, 0.96 code short of the 32 that a move down must clear, and code 16 of band 6 lands on 94.99 of band 7. The doubled wire loads slow every band by about the same capacitance, which narrows the overlap of the fastest pair, and the lane locks in band 7 at ss. The calibration does what Y2 asks, so the stretch row prbs_wire_doubled gave no figure in that run. Widening the overlap of bands 6 and 7 is a change to the ring's band legs and is left to the wire-load study.
 
    Two cases then missed. At the slow end of the bank (bank_ends, ring scaled so that the lane locks at code 94 of band 0) the lane locked at word 5,188 and timed out in DELIMITER 8,192 words later, two words before the far end's delimiter reached the picker. Lock comes early there because band 0 has no lower neighbour, so only the four upward matches are measured and GAIN lasts 4,436 words instead of 8,712. The ring also runs about 13% faster than the data during training at that end, so the lane's 5,188 words were about 4,600 words of the far end, and the delimiter came 8,198 words after the search began. The reset value of TIMEOUT_DELIMITER dated from the 6,656-word cold preamble and was not raised when the preamble grew to 12,800 words with the band matches (Move back over a band pair). It now resets to 16,384 words, so that the search covers the whole cold preamble from any lock. The slow end then enters DATA at word 13,387 with no bit wrong in 23,472 bits, and the logic unit bench of tests/test_logic.py finds a delimiter sent 12,800 words after lock with the reset values, where a copy with the old value times out in DELIMITER (run by hand).
 

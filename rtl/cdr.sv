@@ -262,10 +262,14 @@ module cdr #(
             matched[index][10:4] + 7'(matched[index][3] && matched[index][10:4] != 7'd127)};
   endfunction
 
-  assign match_up = match_register(UP_INNER);
-  assign match_down = match_register(DOWN_INNER);
-  assign return_up = match_register(UP_INNER_BACK);
-  assign return_down = match_register(DOWN_INNER_BACK);
+  // Icarus left RETURN_UP unknown after reset when these were continuous assigns of a
+  // function that reads the array, so the read-outs sit in a process
+  always_comb begin
+    match_up = match_register(UP_INNER);
+    match_down = match_register(DOWN_INNER);
+    return_up = match_register(UP_INNER_BACK);
+    return_down = match_register(DOWN_INNER_BACK);
+  end
 
   // The deltas are registered from the band a word late, which is safe because a move
   // lands more than 4 codes inside the move codes and so cannot move again on the next word.

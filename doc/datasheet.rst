@@ -152,23 +152,23 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band levels and trim selects with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 4 ps maximum step, as do the lane's ring table and sampler runs, and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1). The ring bench runs at 3 ps and the sampler bench at 2 ps.
 
-The figures are from the CI run of commit 72f431c, with the lane and its block runs at a 4 ps step and the loop at alpha 1/64. Every figure is schematic, and the codes come from the model with the logic.
+The figures are from the CI run of commit CIRUN, with the lane and its block runs at a 4 ps step and the loop at alpha 1/64. Every figure is schematic, and the codes come from the model with the logic. The model's sampling margin is that of rx_model.sv replayed open loop on the lane's own bits, codes, trims and ring phase, with its words passed through the same picker RTL and the margin counted towards the bit that was sent.
 
 ====================  ======================  ============================================  ======================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a and on vdd_d    Sampling margin,
                                                                                             lane and model
 ====================  ======================  ============================================  ======================
-tt 25 C               band 4, fine 84.0625    0 in 127 bits, 0.2908 and 0.0069 pJ/bit       158.5 and 164.4 mV
-tt -40 C              band 4, fine 95.1875    0 in 127 bits, 0.2934 and 0.0067 pJ/bit       175.3 and 179.5 mV
-tt 105 C              band 4, fine 87.3750    0 in 127 bits, 0.2937 and 0.0073 pJ/bit       140.6 and 144.3 mV
-ss -40 C              band 7, fine 64.1250    0 in 127 bits, 0.2295 and 0.0056 pJ/bit       171.1 and 182.7 mV
-ss 105 C              band 7, fine 48.0625    0 in 127 bits, 0.2281 and 0.0061 pJ/bit       139.7 and 150.6 mV
-ff -40 C              band 0, fine 66.1875    0 in 127 bits, 0.3729 and 0.0081 pJ/bit       159.6 and 154.4 mV
-ff 105 C              band 0, fine 67.1250    0 in 127 bits, 0.3743 and 0.0089 pJ/bit       121.8 and 122.0 mV
-ss 105 C, wires x2    band 7, fine 34.4375    0 in 127 bits, 0.2338 and 0.0077 pJ/bit       86.7 and 160.2 mV
+tt 25 C               band 4, fine 84.1250    0 in 127 bits, 0.2908 and 0.0069 pJ/bit       158.5 and 162.3 mV
+tt -40 C              band 4, fine 95.1875    0 in 127 bits, 0.2934 and 0.0067 pJ/bit       175.3 and 179.2 mV
+tt 105 C              band 4, fine 87.3750    0 in 127 bits, 0.2937 and 0.0073 pJ/bit       140.6 and 142.4 mV
+ss -40 C              band 7, fine 64.1875    0 in 127 bits, 0.2294 and 0.0056 pJ/bit       173.7 and 183.5 mV
+ss 105 C              band 7, fine 48.1250    0 in 127 bits, 0.2281 and 0.0061 pJ/bit       142.4 and 149.6 mV
+ff -40 C              band 0, fine 66.2500    0 in 127 bits, 0.3729 and 0.0081 pJ/bit       158.1 and 151.9 mV
+ff 105 C              band 0, fine 67.1875    0 in 127 bits, 0.3743 and 0.0089 pJ/bit       122.2 and 118.4 mV
+ss 105 C, wires x2    no lock                 not run                                       
 ====================  ======================  ============================================  ======================
 
-A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. With every wire load doubled the lane picks the sample slot before the model's, because its clocks and decisions come later, so its margin is read on the side of the eye. That margin fell from 111.8 mV at a 2 ps step (CI run of commit a5ca601) to 83.6 mV at 4 ps (CI run of commit 09c60cb) and reads 86.7 mV with the two trim banks; the doubled-wire lane has no comparison row, and its errors stay at 0. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit.
+A run of 127 bits shows that the lane carries data at that corner, not that its error rate is low. With every wire load doubled at ss 105 C the calibration on the model fails in GAIN with FAIL_CAUSE bit 7, because code 111 of band 7 lands on code 31.04 of band 6, under the 32 that the landing check requires, so the stretch row prbs_wire_doubled has no figure (doc/failures.rst, Landing not clear at ss with every wire load doubled). In the CI run of commit 72f431c the same lane, trained before the landing check, made 0 errors in 127 bits with a margin of 86.7 mV. The energy is the charge drawn from vdd_a over the 127 compared bits, so it covers the analog blocks and the clock buffers and leaves out the deserialiser and divider on vdd_d. The lane bench also prints the energy per bit drawn from vdd_d over the same bits (energy_vddd_pj), which has no limit.
 
 Logic and model
 ---------------
@@ -177,20 +177,28 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at fine 0 and 127 of that band at -40 and 105 C, where the corner's own temperature is one end at ss and ff, and the model takes the period as piecewise linear in temperature through the two ends and the corner's table. The CTLE's settling after ctle_en rises is measured in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 12,800 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end), and two out-and-back temperature runs. Each of these locks cold at -40 C, ramps to 105 C over 30,000 words, holds 1,000 words and ramps back over 30,000 words, on PRBS31 with 2 ps data jitter and 1 ps ring jitter, and compares at least 10^6 bits. The first runs at the measured drift, which moves the ring by 0.1 to 2.4% (1 to 17 fine codes) over the whole range, less than the landing clearance that a move back needs, so it cannot move the band both ways. The second runs at +0.1% per C through the corner's table, the 2% per 20 C of the plan's budget, which moves the band each way. The ring is made slower when hot, because with the opposite sign the ring at ss -40 C and at ff 105 C lies outside every band. The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from the model bench in the CI run of commit 72f431c, at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
+The figures below are from the model bench in the CI run of commit CIRUN, at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
 ==========================================  ====================  ====================  ====================  ===============
-pad-to-word latency, worst bit              39.26 UI              39.11 UI              38.95 UI              64 UI (48)
-wake to error-free data, worst of 16        61.05 ns              61.05 ns              61.13 ns              100 ns
-bit errors at +300 and -300 ppm             0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
-offset and data jitter measured             300.47 ppm, 2.019 ps  300.48 ppm, 2.019 ps  300.49 ppm, 2.019 ps  300 ppm, 2 ps
-ring period jitter measured                 1.010 ps              1.010 ps              1.010 ps              1 ps
-bit errors at half rate                     0 in 109,024          0 in 113,456          0 in 107,312          0 in 10^5
-cold lock: band, average code, GAIN x128    4, 84.13, 23          7, 48.13, 22          0, 66.25, 24
-block runs, model runs, budget (CPU s)      351, 75, 14           378, 63, 13           369, 58, 14           300, 300
+pad-to-word latency, worst bit              38.98 UI              39.03 UI              38.76 UI              64 UI (48)
+wake to error-free data, worst of 16        76.99 ns              77.18 ns              77.03 ns              100 ns
+bit errors at +300 and -300 ppm             0 in 1,015,712        0 in 1,031,232        0 in 1,011,360        0 in 10^6
+offset and data jitter measured             300.50 ppm, 2.019 ps  300.51 ppm, 2.019 ps  300.48 ppm, 2.019 ps  300 ppm, 2 ps
+ring period jitter measured                 1.011 ps              1.011 ps              1.011 ps              1 ps
+bit errors at half rate                     0 in 107,840          0 in 115,616          0 in 105,680          0 in 10^5
+out and back, -40 to 105 C, 0.1% per C      0 in 1,026,592        0 in 1,029,184        0 in 1,018,368        0 in 10^6
+band moves up and down in that run          1 and 1               1 and 1               1 and 1               1 each way
+out and back at the measured drift          0 in 1,020,368        0 in 1,036,160        0 in 1,018,368
+ring drift at -40 and 105 C                 -1.57%, -0.38%        -2.36%, 0             0, -0.088%
+cold lock: band, average code, GAIN x128    4, 84.06, 23          7, 48.06, 22          0, 66.25, 24
+cold lock word                              9,556                 5,349                 5,188
+worst match error up and down               0.016%, -0.020%       -0.027%, -0.017%      0.020%, -0.033%
+block runs, model runs, budget (CPU s)      626, 235, 32          618, 212, 38          645, 235, 36          300, 300
 ==========================================  ====================  ====================  ====================  ===============
+
+The cold lock comes later at tt, where the lock band has neighbours both ways and eight matches are measured, than at ss and ff, whose lock bands sit at the ends of the bank with four. The ring drift is given relative to the corner's own table, so the end at the corner's own temperature reads 0.
 
 The logic bench (scripts/logic_bench.py, `make logic`) runs 29 self-checking cases of rx_logic in the model on a fixed parameter set (model/params/tt_blocks.json). The set holds the blocks of today's ring at tt 25 C, measured by hand on this machine by the model bench (scripts/rxbench.py model --corner tt, schematic), with the ring also run at -40 and 105 C. The cases are cold lock at both rates, PRBS31 checked by the logic's own checker, an offset calibration that cannot succeed, a dead far end, each of the seven time-outs, a target in the middle of a band overlap, locks at both ends of the bank, wake at +2% and -2% ring error from four starting phases at both rates, a wake whose re-trim moves the band, a wake with the measured settling, tracking over -40 to 105 C at the measured drift and at 2% per 20 C (two band moves) and out and back again, a reset in the middle of training, a far end that stops in DATA and in the delimiter search, a ring jump that loses lock, idle requested again in WAKE and in DELIMITER, LOOP written after lock, and PRBS31 with jitter and 300 ppm that raises no alarm. The ring scales of the band-overlap, bank-end and band-move cases are computed from the set. On commit 2c3e7f7 it gave 0 failures in 29 cases (run by hand with two workers, 125 CPU s). The reset test (scripts/reset_bench.py, `make reset`) drives rst_n high to low at a set time, once with wclk running and once with it stopped, at start-up and again during training, and checks all 304 output bits of rx_logic (trim_select_n among them) for unknown values from the falling edge on: 0 unknown bits of 304 in the CI run of commit 72f431c (8 CPU s).
 
@@ -221,16 +229,17 @@ The jitter figures below are estimates from the model with the logic, over about
 Figure                                      tt 25 C               ss 105 C              ff -40 C              Row
 ==========================================  ====================  ====================  ====================  ===============
 loop wander at 1 ps ring jitter, rms, peak  7.6, 34.6 ps          7.8, 34.8 ps          7.5, 32.8 ps
-timing sum at Q 5.6                         48.4 ps               47.0 ps               45.7 ps
+band-move hit at the worst match error      -0.37 ps              1.86 ps               1.45 ps
+timing sum at Q 5.6                         45.5 ps               48.0 ps               45.5 ps
 eye width at +-20 mV from the pulse         113.0 ps              111.8 ps              112.8 ps
-timing margin                               8.0 ps                8.9 ps                10.6 ps               0 ps (12.5)
-bit errors at 1.5 ps ring jitter            0 in 1,018,064        0 in 1,026,928        0 in 1,014,624        0 in 10^6
-offset, data and ring jitter measured       300.50 ppm, 2.021,    300.52 ppm, 2.021,    300.47 ppm, 2.021,    300 ppm, 2 ps,
-                                            1.510 ps              1.510 ps              1.510 ps              1.5 ps
-bit errors at 2 ps ring jitter (stretch)    9                     17                    3                     0
+timing margin                               11.0 ps               7.9 ps                10.9 ps               0 ps (12.5)
+bit errors at 1.5 ps ring jitter            0 in 1,015,664        0 in 1,031,216        0 in 1,011,360        0 in 10^6
+offset, data and ring jitter measured       300.50 ppm, 2.020,    300.47 ppm, 2.021,    300.48 ppm, 2.020,    300 ppm, 2 ps,
+                                            1.511 ps              1.511 ps              1.511 ps              1.5 ps
+bit errors at 2 ps ring jitter (stretch)    1                     2                     19                    0
 ==========================================  ====================  ====================  ====================  ===============
 
-These figures are from the model bench in the CI run of commit 72f431c, whose GAIN came from the logic's own cold lock at each corner. The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner. The errors at 2 ps turn on the blocks: on the blocks that the model bench measured by hand on this machine the same runs gave 184,825 errors with a slipped bit at tt, 14 at ss and 6 at ff.
+These figures are from the model bench in the CI run of commit CIRUN, whose GAIN came from the logic's own cold lock at each corner. The band-move hit is the budget's phase hit of a move to a match off by the worst measured error of its direction; at tt it is below the wander of the same run without a move. The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner.
 
 Ring period jitter
 ------------------
@@ -273,33 +282,33 @@ The margin is sensitive to the trained code: runs by hand at ss 105 C on the log
 CPU time
 --------
 
-Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 72f431c on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine. The same commit's first CI run (commit 6a2f57d, which differs only in the row its planted fine-bit swap was aimed at) took 10 to 25% less CPU per bench on the same machine. The lane, its block runs and the model's ring table run at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances.
+Every bench prints the CPU time of its ngspice runs, taken from the kernel's accounting of each simulator process. The figures below are from the CI run of commit 9e80e08 on 8 cores, with eight benches side by side and up to three ngspice runs in each, so they include the slowdown of a loaded machine. The benches whose decks did not change since the CI run of commit 72f431c (ring, sampler, eye, deser and front end) took 1.7 to 2.3 times the CPU of that run on the same machine, so the machine itself ran slower on this day.
 
 ============================  =============================================================  ============
 Bench and corner              Block runs before the lane or the model runs (CPU s)           CPU s
 ============================  =============================================================  ============
-lane, tt 25 C                 ring 163, sampler 68, pulse 14, settle 24                      465
-lane, tt -40 C                ring 171, sampler 72, pulse 12, settle 22                      483
-lane, tt 105 C                ring 155, sampler 63, pulse 12, settle 21                      472
-lane, ss -40 C                ring 184, sampler 69, pulse 14, settle 25                      470
-lane, ss 105 C                ring 164, sampler 54, pulse 13, settle 21                      444
-lane, ff -40 C                ring 145, sampler 64, pulse 12, settle 21                      536
-lane, ff 105 C                ring 138, sampler 57, pulse 11, settle 21                      481
-lane, ss 105 C, wires x2      ring 143, sampler 48, pulse 15, settle 24                      418
-model, tt                     351 in all                                                     75 and 14
-model, ss                     378 in all                                                     63 and 13
-model, ff                     369 in all                                                     58 and 14
-ring, tt -40 and 105                                                                         726 and 734
-ring, ss -40 and 105                                                                         637 and 587
-ring, ff -40 and 105                                                                         582 and 582
-sampler, tt, ss and ff                                                                       459, 450 and 499
-eye, ss -40 and 105                                                                          147 and 143
-frontend, every corner end                                                                   25 to 33
-deser, tt, ss, ff                                                                            134 to 138
-deser_fast, every corner end                                                                 114 to 138
-logic and reset                                                                              32 and 8
+lane, tt 25 C                 ring 280, sampler 110, pulse 25, settle 43                     880
+lane, tt -40 C                ring 284, sampler 130, pulse 24, settle 48                     930
+lane, tt 105 C                ring 271, sampler 112, pulse 25, settle 45                     880
+lane, ss -40 C                ring 319, sampler 120, pulse 25, settle 51                     839
+lane, ss 105 C                ring 331, sampler 119, pulse 26, settle 42                     824
+lane, ff -40 C                ring 293, sampler 140, pulse 28, settle 42                     978
+lane, ff 105 C                ring 258, sampler 118, pulse 23, settle 52                     969
+lane, ss 105 C, wires x2      ring 308, sampler 118, pulse 29, settle 48                     not run
+model, tt                     626 in all (ring with both ends 350)                           235 and 32
+model, ss                     618 in all (ring with both ends 353)                           212 and 38
+model, ff                     645 in all (ring with both ends 322)                           235 and 36
+ring, tt -40 and 105                                                                         1,421 and 1,421
+ring, ss -40 and 105                                                                         1,247 and 1,097
+ring, ff -40 and 105                                                                         1,200 and 1,153
+sampler, tt, ss and ff                                                                       854, 806 and 985
+eye, ss -40 and 105                                                                          331 and 319
+frontend, every corner end                                                                   55 to 71
+deser, tt, ss, ff                                                                            269 to 303
+deser_fast, every corner end                                                                 206 to 250
+logic and reset                                                                              139 and 22
 ============================  =============================================================  ============
 
-The last column gives the lane transient alone, the model runs of the model bench with their Verilator build and then the budget's loop iteration, and the whole run of the other benches. The lane's block runs skip the ring run 20 C away, which its cold lock does not use, and take 227 to 292 CPU s, within their budget of 300. The model's jitter tolerance runs and the budget added about 30 CPU s a corner.
+The last column gives the lane transient alone, the model runs of the model bench with their Verilator build and then the budget's loop iteration, and the whole run of the other benches. The model runs grew from about 65 CPU s a corner to 212 to 235 with the longer cold preamble, the two out-and-back runs and the slower machine; the two out-and-back runs take 7 to 15 CPU s each.
 
-The CI run of commit 72f431c took 35 minutes 0 seconds of wall time and 15,039 CPU s (user), of which the spec checks took 31.0 minutes and the planted slips 3.9 minutes, and pytest 2 minutes 40 seconds beside them. The first CI run of the same work, commit 6a2f57d, took 29 minutes 14 seconds and 12,352 CPU s, and the run of commit bb3a3e3, whose ring bench takes its netlist from benches/ring_loads.sp, repeated every figure in 33 minutes 10 seconds and 14,071 CPU s. Both meet the architecture's 60 minutes on 8 cores on this machine, and the first meets the specification's aim of 30 minutes. Earlier runs of the same benches took 75 minutes 28 seconds and 31,140 CPU s (commit 9a00320) and 62 minutes (commit b83922a) on other machines, so the wall time turns on the machine: on 2 cores the CPU of this run alone needs over two hours. The eight lane runs (about 700 CPU s each with their block runs) and the ring bench (582 to 734 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).
+The CI run of commit 9e80e08 took 67 minutes 59 seconds of wall time and 28,829 CPU s (user), of which the spec checks took 58.5 minutes and the planted slips 9.3 minutes, with pytest (9 minutes 15 seconds) beside them. It failed on the reset test and on a planted slip (doc/failures.rst, RETURN_UP unknown after reset in Icarus, and Planted fine-bit swap without a margin), and every other row of the configuration was met or on signoff/pending. The CI run of commit 72f431c took 35 minutes and 15,039 CPU s on the same machine with the same transistor benches, so the wall time turns on the machine's speed on the day as much as on the project: on 2 cores the CPU of this run alone needs four hours. The eight lane runs (about 1,400 CPU s each with their block runs) and the ring bench (1,100 to 1,420 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).

@@ -237,6 +237,9 @@ Logic bench on a stale ring table
 RETURN_UP unknown after reset in Icarus
    The CI run of commit 9e80e08 failed reset_unknowns with 8 unknown bits: reg_rdata[7:0] stayed unknown while the reset test read address 0x30 (RETURN_UP). The four match read-outs were continuous assigns of a function that reads the cdr's array of matches, and Icarus Verilog 13 did not evaluate RETURN_UP's again when the array was reset, although MATCH_UP, built the same way, read 0. The read-outs are now assigned in an always_comb block, and the reset test gives 0 unknown bits of 304 with wclk running and stopped (scripts/reset_bench.py, run by hand).
 
+Planted fine-bit swap without a margin
+   In the CI run of commit 9e80e08 the planted swap of fine bits 5 and 6 was not caught: the model bench at tt exited with an error before it printed a figure, because the faulted logic matched no band move downwards and budget.py refused to take a band-move hit without one. A logic that refuses every match one way is a design outcome, not a garbled input, so the bench now leaves the timing figures without a value in that case (which fails the timing rows) and prints every other figure. With the swap the calibration fails in GAIN with the landing flag in all 26 runs of the model bench at tt (run by hand on this machine, schematic blocks of the faulted ring), so the runs carry no data and their error figures have no value either. The project row model_runs (failed runs of the model bench, at most 0) gives that outcome a value, and the planted swap is aimed at its copy at tt, model_runs_typical, instead of the copy of jitter_tolerance.
+
 Landing not clear at ss with every wire load doubled
    In the CI run of commit 9e80e08 the stretch lane at ss 105 C with wire_scale 2 did not train: the cold lock on the model failed in GAIN with FAIL_CAUSE bit 7. On the ring table of that run's block runs, code 111 of band 7 lands on code 31.04 of band 6, 0.96 code short of the 32 that a move down must clear, and code 16 of band 6 lands on 94.99 of band 7. The doubled wire loads slow every band by about the same capacitance, which narrows the overlap of the fastest pair, and the lane locks in band 7 at ss. The calibration does what Y2 asks, so the stretch row prbs_wire_doubled gave no figure in that run. Widening the overlap of bands 6 and 7 is a change to the ring's band legs and is left to the wire-load study.
 

@@ -167,6 +167,10 @@ def match_errors_pct(blocks, lock_band, codes):
     return errors
 
 
+class NoMatchedMove(ValueError):
+    """The logic matched no band move one way, so no band-move hit can be taken that way."""
+
+
 def worst_match_errors(blocks, runs):
     """Largest match error (%) by magnitude, with its sign, of the up moves and of the down
     moves over the runs given (each with lock_band and match_codes)."""
@@ -179,7 +183,7 @@ def worst_match_errors(blocks, runs):
                 worst[direction] = error
     for direction in ("up", "down"):
         if direction not in worst:
-            raise ValueError(f"no {direction} move was matched")
+            raise NoMatchedMove(f"no {direction} move was matched")
     return worst
 
 

@@ -316,7 +316,12 @@ def timing_figures(blocks, results):
     trained = [result for result in results.values() if result and result.get("match_codes")]
     if not gain or not trained:
         return {name: None for name in TIMING_FIGURES}
-    errors = budget.worst_match_errors(blocks, trained)
+    # a logic that refused every match one way leaves the margin without a value, which fails its row
+    try:
+        errors = budget.worst_match_errors(blocks, trained)
+    except budget.NoMatchedMove as error:
+        print(f"* timing margin not computed: {error}", flush=True)
+        return {name: None for name in TIMING_FIGURES}
     figures = budget.timing(blocks, gain=round(gain * 128), match_errors=errors)
     return {name: figures[name] for name in TIMING_FIGURES}
 

@@ -254,8 +254,10 @@ def test_worst_match_error_each_way_in_either_order():
         assert worst["up"] < 0
         assert worst["down"] == pytest.approx(
             budget.match_errors_pct(blocks, 3, {"up_inner_back": 30.0})["up_inner_back"])
-    with pytest.raises(ValueError, match="down"):
+    with pytest.raises(budget.NoMatchedMove, match="down"):
         budget.worst_match_errors(blocks, [{"lock_band": 3, "match_codes": {"up_inner": code}}])
+    with pytest.raises(budget.NoMatchedMove, match="up"):
+        budget.worst_match_errors(blocks, [{"lock_band": 3, "match_codes": {"up_inner_back": 30.0}}])
 
 
 def test_band_move_hit_follows_each_way_its_own_error():

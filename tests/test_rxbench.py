@@ -200,6 +200,17 @@ def test_timing_figures_need_the_cold_lock_gain(monkeypatch):
     assert rxbench.timing_figures({}, {"cold": {"gain": 0.2}})["match_error_up_pct"] is None
 
 
+def test_timing_figures_without_a_move_one_way_have_no_value_and_garbled_codes_fail(capsys):
+    from model import make_params
+    blocks = make_params.synthetic_blocks()
+    up_only = {"gain": 0.2, "lock_band": 3, "match_codes": {"up_inner": 80.0, "up_inner_back": None}}
+    figures = rxbench.timing_figures(blocks, {"cold": up_only})
+    assert set(figures) == set(rxbench.TIMING_FIGURES) and all(value is None for value in figures.values())
+    assert "no down move was matched" in capsys.readouterr().out
+    with pytest.raises(ValueError):
+        rxbench.timing_figures(blocks, {"cold": {"gain": 0.2, "lock_band": 3, "match_codes": {"sideways": 80.0}}})
+
+
 def test_figure_lines(capsys):
     missing = rxbench.print_figures({"latency_ui": 41.0, "ppm_errors": 2, "wake_ns": None})
     assert capsys.readouterr().out == "latency_ui = 41.0000\nppm_errors = 2\n"

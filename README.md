@@ -12,7 +12,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` in the CI run of commit 72f431c (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), and are schematic figures unless the row says otherwise. Every device carries its junction areas. The worst corner is given where a row holds at several. The lane, its block runs and the model's ring table ran at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances (doc/failures.rst, Lane).
+The figures below come from `signoff run signoff/rx.toml` in the CI run of commit CIRUN (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), and are schematic figures unless the row says otherwise. Every device carries its junction areas. The worst corner is given where a row holds at several. The lane, its block runs and the model's ring table ran at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances (doc/failures.rst, Lane).
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
@@ -32,24 +32,25 @@ The figures below come from `signoff run signoff/rx.toml` in the CI run of commi
 | PRBS7 bit errors at tt 25 C, pad to word | 0 in 127 bits | 0, at least 127 bits | schematic lane, picker RTL | lane, tt |
 | energy per bit on vdd_a at tt 25 C | 0.2908 pJ/bit (0.0069 pJ/bit more on vdd_d) | at most 1.2 pJ/bit | schematic lane | lane, tt |
 | PRBS7 at the other corner ends | 0 in 127 bits at each of tt, ss and ff at -40 and 105 C; 0.2281 to 0.3743 pJ/bit | 0, at least 127 bits | schematic lane, picker RTL | lane, tt, ss and ff at -40 and 105 C |
-| PRBS7 at ss with every wire load doubled (stretch) | 0 in 127 bits, 0.2338 pJ/bit | 0 | schematic lane | lane, ss 105 C, wire_scale 2 |
-| codes found by the logic at tt 25 C | band 4, fine 84.0625 | | model with logic, blocks measured at the corner | lane, tt |
+| PRBS7 at ss with every wire load doubled (stretch) | no figure: the calibration flags the landing of bands 7 to 6 (31.04, under 32) | 0 | model with logic, schematic blocks | lane, ss 105 C, wire_scale 2 |
+| codes found by the logic at tt 25 C | band 4, fine 84.125 | | model with logic, blocks measured at the corner | lane, tt |
 
 The rows of the model and the logic below come from the same CI run (datasheet, Logic and model).
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|
-| pad-to-word latency, worst bit | 39.26 UI at worst (tt) | at most 64 UI (stretch 48) | model with logic | model, tt, ss and ff |
-| wake to error-free data after 20 C of drift, worst of 16 cases | 61.13 ns at worst (ff) | at most 100 ns | model with logic | model, as above |
-| bit errors at +300 and -300 ppm, 2 ps data and 1 ps ring jitter | 0 in at least 1,014,624 bits each | 0 in at least 10^6 bits | model with logic, an estimate | model, as above |
-| bit errors at half rate (4 Gb/s) | 0 in at least 107,312 bits | 0 in at least 10^5 bits | model with logic | model, as above |
-| timing margin at +-20 mV and Q 5.6, loop at alpha 1/64 | 8.05 ps at worst (tt) | at least 0 ps (project row; stretch 12.5 ps, missed) | budget.py on the blocks, GAIN from the logic | model, as above |
-| bit errors at +300 and -300 ppm with 1.5 ps ring jitter, PRBS31 | 0 in at least 1,014,624 bits each | 0 in at least 10^6 bits (project row) | model with logic, an estimate | model, as above |
-| the same with 2 ps ring jitter (stretch) | 3 to 17 errors | 0 | model with logic, an estimate | model, as above |
+| pad-to-word latency, worst bit | 39.03 UI at worst (ss) | at most 64 UI (stretch 48) | model with logic | model, tt, ss and ff |
+| wake to error-free data after 20 C of drift, worst of 16 cases | 77.18 ns at worst (ss), on a 32-word wake preamble | at most 100 ns | model with logic | model, as above |
+| bit errors at +300 and -300 ppm, 2 ps data and 1 ps ring jitter | 0 in at least 1,011,360 bits each | 0 in at least 10^6 bits | model with logic, an estimate | model, as above |
+| bit errors at half rate (4 Gb/s) | 0 in at least 105,680 bits | 0 in at least 10^5 bits | model with logic | model, as above |
+| timing margin at +-20 mV and Q 5.6, loop at alpha 1/64 | 7.92 ps at worst (ss) | at least 0 ps (project row; stretch 12.5 ps, missed) | budget.py on the blocks, GAIN from the logic | model, as above |
+| bit errors at +300 and -300 ppm with 1.5 ps ring jitter, PRBS31 | 0 in at least 1,011,360 bits each | 0 in at least 10^6 bits (project row) | model with logic, an estimate | model, as above |
+| the same with 2 ps ring jitter (stretch) | 1 to 19 errors | 0 | model with logic, an estimate | model, as above |
 | ring period jitter from the devices' own noise | 0.120 to 0.144 ps rms (tt, ss, ff) | 1 ps assumed by the offset rows | schematic ring with its loads, seeded noise sources sized from .noise, run by hand | make jitter, outside CI |
-| logic bench | 0 failures in 21 cases | 0 failures, at least 8 cases | rx_logic in the model, tt blocks | logic |
+| out and back from -40 to 105 C and back, 0.1% per C, PRBS31, 2 ps data and 1 ps ring jitter | 0 in at least 1,018,368 bits, one band move each way at every corner | 0 in at least 10^6 bits, a move each way (project row) | model with logic, an estimate | model, as above |
+| logic bench | 0 failures in 29 cases | 0 failures, at least 8 cases | rx_logic in the model, tt blocks | logic |
 | unknown output bits after reset | 0 of 304 | 0, at least 16 checked | rx_logic in Icarus | reset |
-| model against transistors, eye width and sampling margin | at most 1.13% (tt 105 C) and 7.86% (ss 105 C) | at most 20% each | schematic lane and model | lane, every corner end |
+| model against transistors, eye width and sampling margin | at most 1.13% (tt 105 C) and 5.65% (ss -40 C) | at most 20% each | schematic lane and rx_model.sv replayed on its bits, codes and trims | lane, every corner end |
 
 ![CTLE eye at ss 105 C](doc/img/eye_ss.png) ![CTLE eye at ss -40 C](doc/img/eye_ss_cold.png) ![CTLE eye of the lane at tt](doc/img/lane_eye_tt.png)
 

@@ -152,7 +152,7 @@ Lane figures
 
 The lane bench (scripts/rxbench.py, `make lane`) measures the blocks at the corner, trains the logic on the real-number model and then runs the whole transistor lane in the plain deck benches/lane.sp, from the transmitter through the channel, pads, termination, CTLE, ring, phase buffers, samplers and deserialiser. The script writes only the files that the deck includes: the transmitter's PWL sources, the band levels and trim selects with the fine bank's sigma-delta sequence of the model's final average code, the sampler mismatch and the start state of the line. The lane starts from rest with the supplies up and ring_start high for 200 ps, because its operating point does not converge. The sample words are read at the rising edges of wclk and passed through the picker RTL in Icarus, which acquires the edge slot on a 1010 preamble. The run uses a 4 ps maximum step, as do the lane's ring table and sampler runs, and 16 fixed threshold offsets of 15 mV sigma across each sampler pair (seed 1). The ring bench runs at 3 ps and the sampler bench at 2 ps.
 
-The figures are from the CI run of commit CIRUN, with the lane and its block runs at a 4 ps step and the loop at alpha 1/64. Every figure is schematic, and the codes come from the model with the logic. The model's sampling margin is that of rx_model.sv replayed open loop on the lane's own bits, codes, trims and ring phase, with its words passed through the same picker RTL and the margin counted towards the bit that was sent.
+The figures are from the CI run of commit 7b5fda9, with the lane and its block runs at a 4 ps step and the loop at alpha 1/64. Every figure is schematic, and the codes come from the model with the logic. The model's sampling margin is that of rx_model.sv replayed open loop on the lane's own bits, codes, trims and ring phase, with its words passed through the same picker RTL and the margin counted towards the bit that was sent.
 
 ====================  ======================  ============================================  ======================
 Corner                Codes on the model      PRBS7 errors, energy on vdd_a and on vdd_d    Sampling margin,
@@ -177,7 +177,7 @@ rx_logic (rtl/) trains the lane from reset with no reference clock. After a 16-w
 
 The model bench (scripts/rxbench.py model, `make model`) measures the blocks at the corner and runs rx_logic inside the real-number model (model/rx_model.sv) in Verilator. The ring table covers every band and fine code: every band is run at fine 0 and 127, and at the band nearest 2 GHz codes 1, 3, 7, 15, 31, 63 and 64 give each bit's capacitance and the bank's curvature. The ring's drift is measured at fine 0 and 127 of that band at -40 and 105 C, where the corner's own temperature is one end at ss and ff, and the model takes the period as piecewise linear in temperature through the two ends and the corner's table. The CTLE's settling after ctle_en rises is measured in benches/settle.sp. The reader of these parameters refuses any that is missing. The far end sends a fixed cold preamble of 12,800 words, the delimiter and PRBS7 or PRBS31, with a ppm offset and seeded edge jitter, and the ring carries seeded period jitter. The runs are a cold lock, 10^6 bits at +300 ppm (PRBS7) and at -300 ppm (PRBS31) with 2 ps rms data jitter and 1 ps rms ring jitter, the same offsets on PRBS31 with the ring jitter raised to 1.5 ps (jitter tolerance) and to 2 ps (its stretch row), 10^5 bits at half rate, 16 wake cases (both rates, 20 C of drift either way in idle, four starting phases of the far end), and two out-and-back temperature runs. Each of these locks cold at -40 C, ramps to 105 C over 30,000 words, holds 1,000 words and ramps back over 30,000 words, on PRBS31 with 2 ps data jitter and 1 ps ring jitter, and compares at least 10^6 bits. The first runs at the measured drift, which moves the ring by 0.1 to 2.4% (1 to 17 fine codes) over the whole range, less than the landing clearance that a move back needs, so it cannot move the band both ways. The second runs at +0.1% per C through the corner's table, the 2% per 20 C of the plan's budget, which moves the band each way. The ring is made slower when hot, because with the opposite sign the ring at ss -40 C and at ff 105 C lies outside every band. The bench then runs model/budget.py's loop iteration at the GAIN that the logic latched in its cold lock and prints the timing margin. The wake time runs from the idle release to the word clock after which no bit is wrong. The offset and jitter figures are measured from the generated edges and periods.
 
-The figures below are from the model bench in the CI run of commit CIRUN, at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
+The figures below are from the model bench in the CI run of commit 7b5fda9, at alpha 1/64. The error counts are estimates from the model with the jitter stated above, and about 10^6 bits prove no error rate below about 10^-6. The ring drift is measured by the model bench alone; the lane's block runs skip it, and the model refuses a run that changes the temperature on a table without it.
 
 ==========================================  ====================  ====================  ====================  ===============
 Figure (model with logic)                   tt 25 C               ss 105 C              ff -40 C              Limit
@@ -239,7 +239,7 @@ offset, data and ring jitter measured       300.50 ppm, 2.020,    300.47 ppm, 2.
 bit errors at 2 ps ring jitter (stretch)    1                     2                     19                    0
 ==========================================  ====================  ====================  ====================  ===============
 
-These figures are from the model bench in the CI run of commit CIRUN, whose GAIN came from the logic's own cold lock at each corner. The band-move hit is the budget's phase hit of a move to a match off by the worst measured error of its direction; at tt it is below the wander of the same run without a move. The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner.
+These figures are from the model bench in the CI run of commit 7b5fda9, whose GAIN came from the logic's own cold lock at each corner. The band-move hit is the budget's phase hit of a move to a match off by the worst measured error of its direction; at tt it is below the wander of the same run without a move. The timing margin and both jitter tolerance rows are met at every corner, and both stretch rows are missed: the timing margin stays under a tenth of a UI, and at 2 ps of ring jitter the model errs at every corner.
 
 Ring period jitter
 ------------------
@@ -260,19 +260,19 @@ The figures are from runs by hand on this machine on 2026-12-21, at the lock cod
 
 The lane bench compares the model with the transistors at every corner end. The model side is a replay of model/rx_model.sv, open loop, on the lane's own bits, band and trims, with the fine code of each word switched at the time the deck switches it (the middle of the fine lines' 20 ps edge). Its ring starts at the phase of the transistors' first sample of the words that the picker saw, with whole cycles ahead of it where the lane's ring was still starting. The model writes its sample instants, its sampler input at each of them, the words of its deserialiser and its CTLE output, and its words pass through the same picker RTL as the lane's. The eye width is taken at the CTLE output over the 127 compared bits, from each side's own waveform. The sampling margin is the smallest CTLE output at the compared picked bits, counted towards the bit that was sent, so that a sample on the wrong side of zero gives a negative margin. It is read at the vdd/2 crossings of the lane's 16 sampler clocks and at the model's own instants. The replay runs the Verilator build of the training's cold lock and takes under a second.
 
-The table below is from the CI run of commit 72f431c, which compared the lane with a Python superposition of the measured pulse sampled by a Python copy of the ring, not with rx_model.sv. At 2 ps (CI run of commit a5ca601) the margins agreed within 1.32%; at 4 ps the lane read its margin up to 6.8% below the superposition's, whose pulse response comes from a run at 2 ps.
+The table below is from the CI run of commit 7b5fda9, the first CI run in which the model side is the replay of rx_model.sv. In the CI run of commit 72f431c the lane was compared with a Python superposition of the measured pulse sampled by a Python copy of the ring, which gave at most 1.13% on the eye width and 7.86% on the margin (ss 105 C).
 
 ================  ==========================  ==========================  ==============
 Corner            Eye width, model against    Sampling margin,            Limit
                   transistors                 transistors and model
 ================  ==========================  ==========================  ==============
-tt 25 C           0.81%                       158.5, 164.4 mV (3.72%)     20%
-tt -40 C          0.59%                       175.3, 179.5 mV (2.38%)     20%
-tt 105 C          1.13%                       140.6, 144.3 mV (2.62%)     20%
-ss -40 C          0.14%                       171.1, 182.7 mV (6.82%)     20%
-ss 105 C          0.53%                       139.7, 150.6 mV (7.86%)     20%
-ff -40 C          0.66%                       159.6, 154.4 mV (3.27%)     20%
-ff 105 C          0.78%                       121.8, 122.0 mV (0.10%)     20%
+tt 25 C           0.81%                       158.5, 162.3 mV (2.38%)     20%
+tt -40 C          0.59%                       175.3, 179.2 mV (2.20%)     20%
+tt 105 C          1.13%                       140.6, 142.4 mV (1.24%)     20%
+ss -40 C          0.14%                       173.7, 183.5 mV (5.65%)     20%
+ss 105 C          0.52%                       142.4, 149.6 mV (5.05%)     20%
+ff -40 C          0.47%                       158.1, 151.9 mV (3.95%)     20%
+ff 105 C          0.00%                       122.2, 118.4 mV (3.10%)     20%
 ================  ==========================  ==========================  ==============
 
 A lane run by hand at tt 25 C on this machine on 2026-12-22 (schematic, 4 ps step, blocks measured in the same run, band 4 and fine 84.125) was compared both ways from its saved waveforms. The superposition gave 0.813% on the eye width and 164.4 mV against 158.5 mV on the margin (3.72%). The replay gave 0.813% and 162.3 mV (2.38%), picked the same sample slot, made no error in the 127 bits and differed from the lane in 2 of 816 samples. Its instants drifted 10.4 ps from the lane's over the 51 ring cycles recorded, because the lane's ring ran at 499.8 ps a cycle against the 500.0 ps of the ring table at that code, and near 499.5 ps in its first ten cycles after the start. The other corner ends have not been run with the replay.

@@ -102,7 +102,7 @@ Cases of the second reading
      - At half rate the 384 UI short preamble and the 16-bit delimiter take 100 ns alone, so error-free data comes after the wake limit.
      - medium
      - The short preamble is defined as 24 words at both rates (384 UI at full rate, 192 UI at half rate), and the wake case runs at both rates.
-     - The model sends the 24-word short preamble at both rates, and the model row wake is the worst over both rates. Logic bench case wake_half.
+     - The model sends the short preamble at both rates, and the model row wake is the worst over both rates. Logic bench case wake_half. The preamble is 32 words since the wake re-trim runs over 16 words (doc/failures.rst, Wake lost at tt after the longer calibration).
 
 Review of the first lane
 ------------------------
@@ -252,7 +252,7 @@ The landing that met every transistor row at every corner end and built the logi
      - Nothing detected loss of signal or loss of lock in DELIMITER or DATA. With the far end quiet from word 7,500 and idle never asserted, the status read DATA, locked and data_valid 1,500 words later, with fail low.
      - high
      - rtl/monitor.sv flags loss of signal after SIGNAL_WORDS words without a bit edge (default 8, above PRBS31's longest run at both rates) and loss of lock when 3/8 of the transitions fall within a quarter UI of the data sample in two LOCK_WORDS windows in a row, or when the average is pinned within 6 codes of a bank end with no move left. Each sets its FAIL_CAUSE bit (5 and 6) and drops locked and data_valid.
-     - Logic bench cases signal_lost_data (both rates), signal_lost_delimiter, lock_lost (a 3% ring jump, flagged 122 words later) and no_false_alarm (20,000 words of PRBS31 at each rate with jitter and +300 ppm). Every data case of the bench misses on either bit. tests/test_logic.py.
+     - Logic bench cases signal_lost_data (both rates), signal_lost_delimiter, lock_lost (a 3% ring jump either way, flagged 162 words later) and no_false_alarm (20,000 words of PRBS31 at each rate with jitter and +300 ppm). Every data case of the bench misses on either bit. tests/test_logic.py.
    * - X7
      - idle was honoured only in DATA and IDLE. Asserted again 15 words after a wake, it left the enables on and the lane failed with a DELIMITER time-out 9,000 words later.
      - medium
@@ -267,7 +267,7 @@ The landing that met every transistor row at every corner end and built the logi
      - model_eye and model_margin compared the transistor lane with a Python superposition of the pulse on a Python copy of the ring, so an error in rx_model.sv's waveform, code switch timing or margin could not fail them.
      - high
      - rx_model.sv replays the lane open loop on its bits, band, fine codes word by word, trims and ring phase, and writes its own instants, sampler inputs, words and CTLE output. Its words go through the lane's picker, and the margin is counted towards the sent bit. The lane bench and its comparison share their constants from one module.
-     - Rows model_eye and model_margin at every corner end, run by hand at tt 25 C only so far (0.81% and 2.38%). tests/test_model.py and tests/test_lane_compare.py, where a doubled ring period, a swapped edge, a doubled pulse and a cut replay output fail.
+     - Rows model_eye and model_margin at every corner end: at most 1.13% (tt 105 C) and 5.65% (ss -40 C) in the CI run of commit 7b5fda9. tests/test_model.py and tests/test_lane_compare.py, where a doubled ring period, a swapped edge, a doubled pulse and a cut replay output fail.
    * - X10
      - The records cited a run that ended SIGNOFF FAIL, called the ring start absent (S2) and prbs_corners at ss pending (R3), described removed circuits in the present tense, called the CI time within its aim, and named a session in a note.
      - medium
@@ -297,7 +297,7 @@ The landing that met every transistor row at every corner end and built the logi
      - A loss-of-signal monitor that retrained would turn a far end that stops before idle into a band search on a quiet line, and the next wake would need a cold preamble.
      - medium
      - On loss of signal the sequencer waits in LOST with fail low, the cdr coasting at its running average with band, GAIN, trims and matches kept. Two words with edges start the wake re-trim, and only loss of lock or a re-trim that times out after a loss of signal retrains.
-     - Logic bench cases signal_lost_data and signal_lost_delimiter: data again 57.0 ns (full rate) and 63.0 ns (half rate) after the edges return, no training state entered.
+     - Logic bench cases signal_lost_data and signal_lost_delimiter: data again 73.0 ns (full rate) and 79.0 ns (half rate) after the edges return on a 32-word wake preamble, no training state entered (logic bench run by hand on commit 51dfc16).
    * - Y5
      - Each corner's lane waits for its own block runs and training before its transient, so eight corner lanes alone take about 16,800 CPU s, 35 minutes of 8 cores, and the 30-minute aim cannot be met with the plan's budgets.
      - low

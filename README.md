@@ -12,7 +12,7 @@ rxp/rxn -- pad -- rx_term -- rx_ctle --+--> sampler[15:0] --> deser --> samples[
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` in the CI run of commit CIRUN (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), and are schematic figures unless the row says otherwise. Every device carries its junction areas. The worst corner is given where a row holds at several. The lane, its block runs and the model's ring table ran at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances (doc/failures.rst, Lane).
+The figures below come from `signoff run signoff/rx.toml` in the CI run of commit 7b5fda9 (a clean clone, `bash .ci/run` with an empty HOME on 8 cores), and are schematic figures unless the row says otherwise. Every device carries its junction areas. The worst corner is given where a row holds at several. The lane, its block runs and the model's ring table ran at a 4 ps step and the ring bench at 3 ps, and the lane and ring decks with loosened Newton tolerances (doc/failures.rst, Lane).
 
 | Figure | Value | Limit | Source | Bench and corners |
 |---|---|---|---|---|

@@ -311,4 +311,4 @@ logic and reset                                                                 
 
 The last column gives the lane transient alone, the model runs of the model bench with their Verilator build and then the budget's loop iteration, and the whole run of the other benches. The model runs grew from about 65 CPU s a corner to 212 to 235 with the longer cold preamble, the two out-and-back runs and the slower machine; the two out-and-back runs take 7 to 15 CPU s each.
 
-The CI run of commit 9e80e08 took 67 minutes 59 seconds of wall time and 28,829 CPU s (user), of which the spec checks took 58.5 minutes and the planted slips 9.3 minutes, with pytest (9 minutes 15 seconds) beside them. It failed on the reset test and on a planted slip (doc/failures.rst, RETURN_UP unknown after reset in Icarus, and Planted fine-bit swap without a margin), and every other row of the configuration was met or on signoff/pending. The CI run of commit 72f431c took 35 minutes and 15,039 CPU s on the same machine with the same transistor benches, so the wall time turns on the machine's speed on the day as much as on the project: on 2 cores the CPU of this run alone needs four hours. The eight lane runs (about 1,400 CPU s each with their block runs) and the ring bench (1,100 to 1,420 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).
+The CI run of commit 9e80e08 took 67 minutes 59 seconds of wall time and 28,829 CPU s (user), of which the spec checks took 58.5 minutes and the planted slips 9.3 minutes, with pytest (9 minutes 15 seconds) beside them. It failed on the reset test and on a planted slip (doc/failures.rst, RETURN_UP unknown after reset in Icarus, and Planted fine-bit swap without a margin), and every other row of the configuration was met or on signoff/pending. The CI run of commit 7b5fda9, with the reset read-out and the planted slip's aim mended, was green (SIGNOFF OPEN, 3 of 3 planted slips caught) in 71 minutes 38 seconds and 30,135 CPU s, with every figure of the tables above repeated. The CI run of commit 72f431c took 35 minutes and 15,039 CPU s on the same machine with the same transistor benches, so the wall time turns on the machine's speed on the day as much as on the project: on 2 cores the CPU of this run alone needs four hours. The eight lane runs (about 1,400 CPU s each with their block runs) and the ring bench (1,100 to 1,420 CPU s a corner end) still cost most of it (doc/failures.rst, CI over its time budget).
